@@ -1,0 +1,55 @@
+PYTHON ?= python3
+VENV = .venv
+PY = $(VENV)/bin/python
+STAMP = $(VENV)/.installed
+PACKAGES = numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
+
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOCK_RUN = build/signoff/fumelo.sim.loop/spec/loop/tt
+TUNING_RUN = build/signoff/fumelo.sim.vco/spec/vco/tt
+BEHAV_DIR = build/behav
+
+.PHONY: test lock behav plots tuning clean
+
+# the cache is left out so that pip never needs a home folder
+$(STAMP): Makefile
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --no-cache-dir --quiet $(PACKAGES)
+	touch $@
+
+test: $(STAMP)
+	$(PY) -m pytest -q tests
+	@if [ -z "$(CONFIGS)" ]; then echo "no signoff configuration in signoff/"; exit 1; fi
+	@mkdir -p build/test
+	@status=0; \
+	for config in $(CONFIGS); do \
+		log=build/test/$$(basename $$config .toml).log; \
+		echo "signoff run $$config"; \
+		signoff run $$config > $$log 2>&1; \
+		code=$$?; \
+		tail -n 20 $$log; \
+		case "$$(tail -n 1 $$log)" in \
+			"SIGNOFF FAIL"*|"SIGNOFF ERROR"*) status=1 ;; \
+		esac; \
+		if [ $$code -ne 0 ]; then status=1; fi; \
+	done; \
+	if [ -f signoff/pending ]; then echo "signoff/pending:"; cat signoff/pending; fi; \
+	exit $$status
+
+# signoff sim exits 1 whenever a row is missed, and the plot is wanted then too
+lock: $(STAMP)
+	-signoff sim signoff/fumelo.toml loop --corner tt
+	$(PY) scripts/plot_lock.py $(LOCK_RUN) doc/lock_tt.png
+
+behav: $(STAMP)
+	$(PY) scripts/behav.py --out $(BEHAV_DIR)
+
+tuning: $(STAMP)
+	-signoff sim signoff/fumelo.toml vco --corner tt
+	$(PY) scripts/plot_tuning.py $(TUNING_RUN)
+
+plots: tuning lock
+
+clean:
+	rm -rf $(VENV) build/signoff/fumelo build/signoff/fumelo.sim.* build/test $(BEHAV_DIR) .pytest_cache
+	find fumelo tests scripts -name __pycache__ -type d -prune -exec rm -rf {} +
