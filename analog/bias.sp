@@ -1,0 +1,59 @@
+.subckt bias en tap0 tap1 vtap ib_cp ib_vco ib_div ib_buf vdd vss
+
+* control inverters
+xmenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmt0p tap0b tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmt0n tap0b tap0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmt1p tap1b tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmt1n tap1b tap1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* reference core
+* The 8:1 pair runs in weak inversion, so its PTAT current rises with
+* temperature while the VGS current through xrc falls. Their sum tracks the
+* rppd corner, which keeps the outputs within 7% over the corners.
+xmn1 ng ng vss vss sg13_lv_nmos w=10u l=1u
+xmn2 pg ng ns vss sg13_lv_nmos w=10u l=1u m=8
+xrs ns vss vss rppd w=1u l=8u $ 2.1 kOhm, about 0.11 V of PTAT drop
+xrc ng vss vss rppd w=1u l=193u $ 50 kOhm, VGS over this adds the falling share
+xmp1 ng pg vdd vdd sg13_lv_pmos w=10u l=2u
+xmp2 pg pg vdd vdd sg13_lv_pmos w=10u l=2u
+
+* start-up
+xmsu1 su enb vdd vdd sg13_lv_pmos w=0.3u l=20u $ below 0.1 uA pull-up
+xmsu2 su ng vss vss sg13_lv_nmos w=2u l=0.5u
+xmsu3 pg su ng vss sg13_lv_nmos w=1u l=0.13u
+xmsu4 su enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* power down
+xmoffp pg en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmoffn ng enb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* current outputs
+xmocp ib_cp pg vdd vdd sg13_lv_pmos w=10u l=2u $ L 2u for 0.4 to 0.8 V at the receiving diode
+xmovco ib_vco pg vdd vdd sg13_lv_pmos w=10u l=2u
+xmodiv ib_div pg vdd vdd sg13_lv_pmos w=10u l=2u
+xmobuf ib_buf pg vdd vdd sg13_lv_pmos w=10u l=2u
+
+* tap ladder
+xmlad vdd enb lt vdd sg13_lv_pmos w=8u l=0.13u
+xrl4 lt l3 vss rppd w=1u l=17.4u
+xrl3 l3 l2 vss rppd w=1u l=14.2u
+xrl2 l2 l1 vss rppd w=1u l=14.8u
+xrl1 l1 l0 vss rppd w=1u l=14.2u
+xrl0 l0 vss vss rppd w=1u l=12.3u
+
+* tap mux, tap0 then tap1
+xmm0an m0 tap0b l0 vss sg13_lv_nmos w=1u l=0.13u
+xmm0ap m0 tap0 l0 vdd sg13_lv_pmos w=2u l=0.13u
+xmm0bn m0 tap0 l1 vss sg13_lv_nmos w=1u l=0.13u
+xmm0bp m0 tap0b l1 vdd sg13_lv_pmos w=2u l=0.13u
+xmm1an m1 tap0b l2 vss sg13_lv_nmos w=1u l=0.13u
+xmm1ap m1 tap0 l2 vdd sg13_lv_pmos w=2u l=0.13u
+xmm1bn m1 tap0 l3 vss sg13_lv_nmos w=1u l=0.13u
+xmm1bp m1 tap0b l3 vdd sg13_lv_pmos w=2u l=0.13u
+xmm2an vtap tap1b m0 vss sg13_lv_nmos w=1u l=0.13u
+xmm2ap vtap tap1 m0 vdd sg13_lv_pmos w=2u l=0.13u
+xmm2bn vtap tap1 m1 vss sg13_lv_nmos w=1u l=0.13u
+xmm2bp vtap tap1b m1 vdd sg13_lv_pmos w=2u l=0.13u
+.ends

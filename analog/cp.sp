@@ -1,0 +1,119 @@
+.subckt cp up upb dn dnb icp0 icp1 icp2 ibias out vdd vss
+
+* bias from ib_cp
+xmnref ibias ibias vss vss sg13_lv_nmos w=6u l=3u m=7 $ 7 units of 7.14 uA, 0.35 mV sigma(vt) over 126 um2
+xmnbp vbp ibias vss vss sg13_lv_nmos w=6u l=3u
+xmpbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u
+
+* code decode
+xmi0p bit0b icp0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmi0n bit0b icp0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmi1p bit1b icp1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmi1n bit1b icp1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmi2p bit2b icp2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmi2n bit2b icp2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* sink gates
+xmgn0 vgn0 icp0 ibias vss sg13_lv_nmos w=1u l=0.13u
+xmgp0 vgn0 bit0b ibias vdd sg13_lv_pmos w=1u l=0.13u
+xmoff0 vgn0 bit0b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmgn1 vgn1 icp1 ibias vss sg13_lv_nmos w=1u l=0.13u
+xmgp1 vgn1 bit1b ibias vdd sg13_lv_pmos w=1u l=0.13u
+xmoff1 vgn1 bit1b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmgn2 vgn2 icp2 ibias vss sg13_lv_nmos w=1u l=0.13u
+xmgp2 vgn2 bit2b ibias vdd sg13_lv_pmos w=1u l=0.13u
+xmoff2 vgn2 bit2b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* source gates
+xmhn0 vgp0 icp0 vgp vss sg13_lv_nmos w=1u l=0.13u
+xmhp0 vgp0 bit0b vgp vdd sg13_lv_pmos w=1u l=0.13u
+xmup0 vgp0 icp0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmhn1 vgp1 icp1 vgp vss sg13_lv_nmos w=1u l=0.13u
+xmhp1 vgp1 bit1b vgp vdd sg13_lv_pmos w=1u l=0.13u
+xmup1 vgp1 icp1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmhn2 vgp2 icp2 vgp vss sg13_lv_nmos w=1u l=0.13u
+xmhp2 vgp2 bit2b vgp vdd sg13_lv_pmos w=1u l=0.13u
+xmup2 vgp2 icp2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* down sinks, base then binary branches
+xmsn ns ibias vss vss sg13_lv_nmos w=6u l=3u m=28 $ 200 uA, W/L 2 keeps vdsat near 0.1 V for out at 0.25 V
+xmsn0 ns vgn0 vss vss sg13_lv_nmos w=6u l=3u m=10
+xmsn1 ns vgn1 vss vss sg13_lv_nmos w=6u l=3u m=20
+xmsn2 ns vgn2 vss vss sg13_lv_nmos w=6u l=3u m=40
+
+* up sources, base then binary branches
+xmsp ps vgp vdd vdd sg13_lv_pmos w=8u l=1u m=28 $ 8 um2 a unit keeps the up-to-down sigma under 1% at code 0
+xmsp0 ps vgp0 vdd vdd sg13_lv_pmos w=8u l=1u m=10
+xmsp1 ps vgp1 vdd vdd sg13_lv_pmos w=8u l=1u m=20
+xmsp2 ps vgp2 vdd vdd sg13_lv_pmos w=8u l=1u m=40
+
+* steering switches, two fingers each
+xmswpo out upb ps vdd sg13_lv_pmos w=10u l=0.13u m=2 $ 0.24 V drop at 500 uA, wider would load the PFD more
+xmswpd dummy up ps vdd sg13_lv_pmos w=10u l=0.13u m=2
+xmswno out dn ns vss sg13_lv_nmos w=4u l=0.13u m=2 $ 0.17 V drop at 500 uA
+xmswnd dummy dnb ns vss sg13_lv_nmos w=4u l=0.13u m=2
+
+* Each control line carries one PMOS gate over ps and one NMOS gate over ns,
+* so the four PFD outputs see the same load and up and dn arrive together.
+xmldu ns up ns vss sg13_lv_nmos w=4u l=0.13u m=2
+xmldub ns upb ns vss sg13_lv_nmos w=4u l=0.13u m=2
+xmldd ps dn ps vdd sg13_lv_pmos w=10u l=0.13u m=2
+xmlddb ps dnb ps vdd sg13_lv_pmos w=10u l=0.13u m=2
+
+* replica at half scale
+* The replica follows the code so that its switches carry the same current
+* density as the main ones and rp, rn track ps, ns at every setting.
+xmrp rp vgp vdd vdd sg13_lv_pmos w=8u l=1u m=14
+xmrp0 rp vgp0 vdd vdd sg13_lv_pmos w=8u l=1u m=5
+xmrp1 rp vgp1 vdd vdd sg13_lv_pmos w=8u l=1u m=10
+xmrp2 rp vgp2 vdd vdd sg13_lv_pmos w=8u l=1u m=20
+xmrsp rep vss rp vdd sg13_lv_pmos w=10u l=0.13u $ one finger of the two-finger main switch
+xmrsn rep vdd rn vss sg13_lv_nmos w=4u l=0.13u
+xmrn rn ibias vss vss sg13_lv_nmos w=6u l=3u m=14
+xmrn0 rn vgn0 vss vss sg13_lv_nmos w=6u l=3u m=5
+xmrn1 rn vgn1 vss vss sg13_lv_nmos w=6u l=3u m=10
+xmrn2 rn vgn2 vss vss sg13_lv_nmos w=6u l=3u m=20
+
+* replica amplifier, nmos pair
+* Each amplifier has an NMOS and a PMOS pair because out spans 0.25 to 0.85 V
+* at vdd 1.14 V, which neither pair covers alone.
+xmta ta ibias vss vss sg13_lv_nmos w=6u l=3u $ 7 uA tail
+xmna1 na rep ta vss sg13_lv_nmos w=4u l=1u $ weak inversion, 2.7 mV sigma offset
+xmna2 vgp out ta vss sg13_lv_nmos w=4u l=1u
+xmla1 na na vdd vdd sg13_lv_pmos w=4u l=1u
+xmla2 vgp na vdd vdd sg13_lv_pmos w=4u l=1u
+
+* replica amplifier, pmos pair
+* Both drains of this pair go to NMOS diodes and come back to vgp through
+* mirrors, because at out 0.25 V and vdd 1.26 V the tail sits only 30 mV
+* above vgp and a drain on vgp leaves the pair in triode.
+xmtb tb vbp vdd vdd sg13_lv_pmos w=8u l=1u
+xmpa1 pa rep tb vdd sg13_lv_pmos w=8u l=1u
+xmpa2 pb out tb vdd sg13_lv_pmos w=8u l=1u
+xmlb1 pa pa vss vss sg13_lv_nmos w=2u l=2u
+xmlb2 vgp pa vss vss sg13_lv_nmos w=2u l=2u
+xmlb3 pb pb vss vss sg13_lv_nmos w=2u l=2u
+xmlb4 pc pb vss vss sg13_lv_nmos w=2u l=2u
+xmlb5 pc pc vdd vdd sg13_lv_pmos w=4u l=1u
+xmlb6 vgp pc vdd vdd sg13_lv_pmos w=4u l=1u
+
+* replica loop compensation
+xrz vgp cz vss rppd w=1u l=6u $ about 1.7 kOhm, near 1/gm of the replica source, cancels the right-half-plane zero
+xcm cz rep cap_cmim w=26u l=26u $ 1 pF
+
+* dummy buffer, nmos pair
+xmtc tc ibias vss vss sg13_lv_nmos w=6u l=3u m=2 $ 14 uA covers the steering error current
+xmnc1 nc out tc vss sg13_lv_nmos w=4u l=1u
+xmnc2 dummy dummy tc vss sg13_lv_nmos w=4u l=1u
+xmlc1 nc nc vdd vdd sg13_lv_pmos w=4u l=1u
+xmlc2 dummy nc vdd vdd sg13_lv_pmos w=4u l=1u
+
+* dummy buffer, pmos pair
+xmtd td vbp vdd vdd sg13_lv_pmos w=8u l=1u m=2
+xmpd1 pd out td vdd sg13_lv_pmos w=8u l=1u
+xmpd2 dummy dummy td vdd sg13_lv_pmos w=8u l=1u
+xmld1 pd pd vss vss sg13_lv_nmos w=2u l=1u
+xmld2 dummy pd vss vss sg13_lv_nmos w=2u l=1u
+
+xcd dummy vss cap_cmim w=26u l=26u $ 1 pF absorbs the charge of unbalanced steering edges
+.ends

@@ -1,0 +1,73 @@
+.subckt pfd ref fb pump_en up upb dn dnb vdd vss
+
+* input buffers, identical for ref and fb
+xmri1p refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmri1n refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmri2p cku refb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmri2n cku refb vss vss sg13_lv_nmos w=1u l=0.13u $ fanout 3 into the clock gates
+xmfi1p fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmfi1n fbb fb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmfi2p ckd fbb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmfi2n ckd fbb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* enable inverter
+xmenp enb pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmenn enb pump_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* up flip-flop
+* xu holds its level dynamically while cku is high, for at most half a reference period.
+xmu1 pu1 cku vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmu2 pu2 rst pu1 vdd sg13_lv_pmos w=1u l=0.13u
+xmu3 xu enb pu2 vdd sg13_lv_pmos w=2u l=0.13u
+xmu4 xu rst vss vss sg13_lv_nmos w=1.5u l=0.13u $ reset pull-down, one of three stages in the reset loop
+xmu5 xu enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ static hold, not timed
+xmu6 yu cku vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmu7 yu xu vdd vdd sg13_lv_pmos w=3u l=0.13u $ ends the pulse, sized with xmrp* for the overlap
+xmu8 yu xu nu1 vss sg13_lv_nmos w=4u l=0.13u $ sharp falling yu so the narrow pulse reaches full swing
+xmu9 nu1 cku vss vss sg13_lv_nmos w=4u l=0.13u
+xmu10 qu yu vdd vdd sg13_lv_pmos w=3u l=0.13u $ fanout 2 into both output paths
+xmu11 qu yu vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* down flip-flop
+xmd1 pd1 ckd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmd2 pd2 rst pd1 vdd sg13_lv_pmos w=1u l=0.13u
+xmd3 xd enb pd2 vdd sg13_lv_pmos w=2u l=0.13u
+xmd4 xd rst vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmd5 xd enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmd6 yd ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmd7 yd xd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmd8 yd xd nd1 vss sg13_lv_nmos w=4u l=0.13u
+xmd9 nd1 ckd vss vss sg13_lv_nmos w=4u l=0.13u
+xmd10 qd yd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmd11 qd yd vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* reset nor, stacks mirrored so yu and yd see the same load
+* The loop is only three stages (nor, xu, yu), so the pulse width rests on the
+* weak nor pull-up. Adding two inverters here gave 212 ps at ss_hot.
+xmrp1 rs1 yu vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ weak pull-up sets the overlap, 99 ps at tt
+xmrp2 rst yd rs1 vdd sg13_lv_pmos w=1.2u l=0.13u
+xmrp3 rs2 yd vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmrp4 rst yu rs2 vdd sg13_lv_pmos w=1.2u l=0.13u
+xmrn1 rst yu vss vss sg13_lv_nmos w=1u l=0.13u
+xmrn2 rst yd vss vss sg13_lv_nmos w=1u l=0.13u
+
+* up outputs, the pass gate matches one inverter delay
+xmua1p qub qu vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmua1n qub qu vss vss sg13_lv_nmos w=1.5u l=0.13u $ fanout 3 into the output inverter
+xmua2p up qub vdd vdd sg13_lv_pmos w=8u l=0.13u $ drives about 60 fF of switch gates
+xmua2n up qub vss vss sg13_lv_nmos w=4u l=0.13u
+xmub1p qup vss qu vdd sg13_lv_pmos w=3u l=0.13u
+xmub1n qup vdd qu vss sg13_lv_nmos w=1.5u l=0.13u
+xmub2p upb qup vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmub2n upb qup vss vss sg13_lv_nmos w=4u l=0.13u
+
+* down outputs
+xmda1p qdb qd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmda1n qdb qd vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmda2p dn qdb vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmda2n dn qdb vss vss sg13_lv_nmos w=4u l=0.13u
+xmdb1p qdp vss qd vdd sg13_lv_pmos w=3u l=0.13u
+xmdb1n qdp vdd qd vss sg13_lv_nmos w=1.5u l=0.13u
+xmdb2p dnb qdp vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmdb2n dnb qdp vss vss sg13_lv_nmos w=4u l=0.13u
+.ends

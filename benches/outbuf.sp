@@ -1,0 +1,77 @@
+output buffer at 8.2 ghz, smallest tank swing
+
+xdut inp inn outp outn en ibias vdd 0 outbuf
+
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+
+* bias output stand-in
+* a pmos mirror gives ibias a real compliance, so the node rises only to vdd
+* when en low opens the diode.
+vbias_supply vdd_bias 0 {vdd}
+iref bias_gate 0 50u
+xbias_diode bias_gate bias_gate vdd_bias vdd_bias sg13_lv_pmos w=4u l=1u
+xbias_out ibias bias_gate vdd_bias vdd_bias sg13_lv_pmos w=4u l=1u
+
+* tank stand-in, 100 ohm per side
+vtank_p tank_p 0 sin({vdd} 0.35 8.2g 0 0 0)
+vtank_n tank_n 0 sin({vdd} 0.35 8.2g 0 0 180)
+rtank_p tank_p inp 100
+rtank_n tank_n inn 100
+
+* converter clock input
+cload_p outp 0 150f
+cload_n outn 0 150f
+
+.tran 0.5p 2.75n
+
+.control
+set num_threads=1
+let period = 1/8.2e9
+let start = 20*period
+let middle = 21*period
+let stop = 22*period
+
+run
+let diff = v(outp) - v(outn)
+let common = (v(outp) + v(outn))/2
+meas tran swing_first pp diff from=$&start to=$&middle
+meas tran swing_second pp diff from=$&middle to=$&stop
+meas tran common_low min common from=$&start to=$&stop
+meas tran common_high max common from=$&start to=$&stop
+meas tran supply_current avg i(vsupply) from=$&start to=$&stop
+
+* duty from zero crossings
+* the edge times are preset so that a failed measure leaves a duty of zero.
+let edge_rise = 0
+let edge_fall = 0
+let edge_next = 0
+meas tran edge_rise when diff=0 rise=1 from=$&start
+meas tran edge_fall when diff=0 fall=1 from=$&edge_rise
+meas tran edge_next when diff=0 rise=2 from=$&start
+let duty_pct = 0
+if edge_next > edge_fall
+  if edge_fall > edge_rise
+    let duty_pct = 100*(edge_fall - edge_rise)/(edge_next - edge_rise)
+  end
+end
+
+let swing_vppd = min(swing_first, swing_second)
+let cm_min_v = common_low
+let cm_max_v = common_high
+let ibuf_ma = -1000*supply_current
+print swing_vppd cm_min_v cm_max_v duty_pct ibuf_ma
+
+* disabled
+alter ven dc = 0
+run
+let diff = v(outp) - v(outn)
+meas tran off_first pp diff from=$&start to=$&middle
+meas tran off_second pp diff from=$&middle to=$&stop
+meas tran off_current avg i(vsupply) from=$&start to=$&stop
+let swing_off_vppd = max(off_first, off_second)
+let ioff_ua = -1e6*off_current
+print swing_off_vppd ioff_ua
+.endc
+
+.end
