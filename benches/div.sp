@@ -1,0 +1,150 @@
+* divider chain: cml_div2, cml2cmos and four tspc_div2 divide by 32
+
+.param fin=8e9
+.param trel=0.6n
+
+* supplies, one per block for the current figures
+vdd vdd 0 {vdd}
+vcml vdd vdd_cml 0
+vconv vdd vdd_conv 0
+vt1 vdd vdd_t1 0
+vt2 vdd vdd_t2 0
+vt3 vdd vdd_t3 0
+vt4 vdd vdd_t4 0
+vrun run 0 {vdd}
+
+* bias block stand-in: its 50 uA PMOS mirror output
+iib vdd ibias 50u
+
+* tank stand-in at the smallest swing, 100 ohm per side
+vtp tankp 0 sin({vdd} 0.35 {fin})
+vtn tankn 0 sin({vdd} -0.35 {fin})
+rtp tankp inp 100
+rtn tankn inn 100
+
+* chain
+xcml inp inn divp divn run ibias vdd_cml 0 cml_div2
+xconv divp divn clk4g run vdd_conv 0 cml2cmos
+xt1 clk4g rst q1 q1b vdd_t1 0 tspc_div2
+xt2 q1 rst q2 q2b vdd_t2 0 tspc_div2
+xt3 q2 rst q3 q3b vdd_t3 0 tspc_div2
+xt4 q3 rst fb fbb vdd_t4 0 tspc_div2
+
+* fb load: the next divider and the pfd input
+xt5 fb rst q5 q5b vdd 0 tspc_div2
+cpfd fb 0 5f
+
+* reset, released asynchronously
+vrst rstsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
+rrst rstsrc rst 1k
+
+* the latch pair is symmetric, so a noiseless run stays at its balance point unless it is kicked
+.ic v(divp)=1.1 v(divn)=0.9 v(xcml.mp)=1.1 v(xcml.mn)=0.9
+
+.options method=trap
+
+.control
+let fmax = 0
+let capped = 0
+let ok65 = 0
+foreach f 6.5e9 7e9 7.5e9 8e9 8.5e9 9e9 9.5e9 10e9 11e9 12e9
+  alterparam fin = $f
+  reset
+  let tstep = 1/(50*$f)
+  let tstop = 0.6e-9 + 64/$f + 1.5e-9
+  tran $&tstep $&tstop 0 $&tstep
+
+  * rising fb edges after the release
+  let high = v(fb) gt 0.6
+  let len = length(high)
+  let edges = (high[1,len-1] - high[0,len-2]) gt 0.5
+  let late = time[1,len-1] gt 0.65e-9
+  let nedge = mean(edges*late)*(len-1)
+  let drops = (high[0,len-2] - high[1,len-1]) gt 0.5
+  let nfall = mean(drops*late)*(len-1)
+
+  let ok = 0
+  * the first edge after the release can be late, so the periods skip it
+  if (nedge ge 3) and (nfall ge 2)
+    let t2 = 0
+    let t3 = 0
+    let f1 = 0
+    let f2 = 0
+    meas tran t2 when v(fb)=0.6 rise=2 td=0.65n
+    meas tran t3 when v(fb)=0.6 rise=3 td=0.65n
+    meas tran f1 when v(fb)=0.6 fall=1 td=0.65n
+    meas tran f2 when v(fb)=0.6 fall=2 td=0.65n
+    let ideal = 32/$f
+    let err1 = abs((f2-f1)/ideal - 1)
+    let err2 = abs((t3-t2)/ideal - 1)
+    if (err1 lt 0.01) and (err2 lt 0.01)
+      let ok = 1
+    end
+  end
+
+  if ok = 0
+    let capped = 1
+  end
+  if (ok = 1) and (capped = 0)
+    let fmax = $f/1e9
+  end
+  if $f = 6.5e9
+    let ok65 = ok
+  end
+  let mhz = $f/1e6
+  echo "ok_$&mhz = $&ok"
+
+  * currents and delay at 8 GHz
+  if $f = 8e9
+    meas tran icml avg i(vcml) from=0.65n to=$&tstop
+    meas tran iconv avg i(vconv) from=0.65n to=$&tstop
+    meas tran it1 avg i(vt1) from=0.65n to=$&tstop
+    meas tran it2 avg i(vt2) from=0.65n to=$&tstop
+    meas tran it3 avg i(vt3) from=0.65n to=$&tstop
+    meas tran it4 avg i(vt4) from=0.65n to=$&tstop
+    let icml_ma = icml*1e3
+    let iconv_ma = iconv*1e3
+    let itspc1_ma = it1*1e3
+    let itspc2_ma = it2*1e3
+    let itspc3_ma = it3*1e3
+    let itspc4_ma = it4*1e3
+    let idiv_ma = icml_ma + iconv_ma + itspc1_ma + itspc2_ma + itspc3_ma + itspc4_ma
+    echo "icml_ma = $&icml_ma"
+    echo "iconv_ma = $&iconv_ma"
+    echo "itspc1_ma = $&itspc1_ma"
+    echo "itspc2_ma = $&itspc2_ma"
+    echo "itspc3_ma = $&itspc3_ma"
+    echo "itspc4_ma = $&itspc4_ma"
+    echo "idiv_ma = $&idiv_ma"
+
+    * walk back from the second fb edge to the tank edge that caused it
+    if ok = 1
+      let input = v(inp) - v(inn)
+      let output = v(divp) - v(divn)
+      let start3 = t2 - 8/$f
+      meas tran tq3 when v(q3)=0.6 rise=1 td=$&start3
+      let start2 = tq3 - 4/$f
+      meas tran tq2 when v(q2)=0.6 rise=1 td=$&start2
+      let start1 = tq2 - 2/$f
+      meas tran tq1 when v(q1)=0.6 rise=1 td=$&start1
+      * a whole clk4g period here, because the first tspc_div2 takes more than half of one at ss_hot
+      let startck = tq1 - 2/$f
+      meas tran tck when v(clk4g)=0.6 rise=1 td=$&startck
+      let startdiv = tck - 2/$f
+      meas tran tdiv when output=0 fall=1 td=$&startdiv
+      let startin = tdiv - 1/$f
+      meas tran tin when input=0 fall=1 td=$&startin
+      let delay_ps = (t2 - tin)*1e12
+      let dcml_ps = (tdiv - tin)*1e12
+      let dconv_ps = (tck - tdiv)*1e12
+      echo "delay_ps = $&delay_ps"
+      echo "dcml_ps = $&dcml_ps"
+      echo "dconv_ps = $&dconv_ps"
+    end
+  end
+end
+echo "fmax_ghz = $&fmax"
+echo "fmin_ok = $&ok65"
+.endc
+
+.end
