@@ -5,7 +5,7 @@ STAMP = $(VENV)/.installed
 PACKAGES = numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LOCK_RUN = build/signoff/fumelo.sim.loop/spec/loop/tt
+LOCK_RUN = build/signoff/fumelo.sim.loop/spec/loop/tt/closed
 TUNING_RUN = build/signoff/fumelo.sim.vco/spec/vco/tt
 BEHAV_DIR = build/behav
 

@@ -53,10 +53,14 @@ xmswpd dummy up ps vdd sg13_lv_pmos w=10u l=0.13u m=2
 xmswno out dn ns vss sg13_lv_nmos w=4u l=0.13u m=2 $ 0.17 V drop at 500 uA
 xmswnd dummy dnb ns vss sg13_lv_nmos w=4u l=0.13u m=2
 
-* Each control line carries one PMOS gate over ps and one NMOS gate over ns,
-* so the four PFD outputs see the same load and up and dn arrive together.
-xmldu ns up ns vss sg13_lv_nmos w=4u l=0.13u m=2
-xmldub ns upb ns vss sg13_lv_nmos w=4u l=0.13u m=2
+* complements of the up switches
+* The up side is a transmission gate because at out 0.30 V the PMOS switch
+* alone has little overdrive, and the shape of the upb pulse then sets the
+* charge. Each control line still carries one PMOS and one NMOS gate.
+xmcpo out up ps vss sg13_lv_nmos w=4u l=0.13u m=2
+xmcpd dummy upb ps vss sg13_lv_nmos w=4u l=0.13u m=2
+
+* gate load on dn and dnb
 xmldd ps dn ps vdd sg13_lv_pmos w=10u l=0.13u m=2
 xmlddb ps dnb ps vdd sg13_lv_pmos w=10u l=0.13u m=2
 
@@ -69,6 +73,7 @@ xmrp1 rp vgp1 vdd vdd sg13_lv_pmos w=8u l=1u m=10
 xmrp2 rp vgp2 vdd vdd sg13_lv_pmos w=8u l=1u m=20
 xmrsp rep vss rp vdd sg13_lv_pmos w=10u l=0.13u $ one finger of the two-finger main switch
 xmrsn rep vdd rn vss sg13_lv_nmos w=4u l=0.13u
+xmrcp rep vdd rp vss sg13_lv_nmos w=4u l=0.13u
 xmrn rn ibias vss vss sg13_lv_nmos w=6u l=3u m=14
 xmrn0 rn vgn0 vss vss sg13_lv_nmos w=6u l=3u m=5
 xmrn1 rn vgn1 vss vss sg13_lv_nmos w=6u l=3u m=10

@@ -6,7 +6,11 @@
 xbias en tap0 tap1 vtap ib_cp ib_vco ib_div ib_buf vdd vss bias
 
 * phase detector, pump, filter
-xpfd ref fb pump_en up upb dn dnb vdd vss pfd
+* both inputs pass through the same buffer, so the phase detector sees equal edges
+* whatever the reference source and the divider corner
+xrefbuf ref refp vdd vss clkbuf
+xfbbuf fbq fb vdd vss clkbuf
+xpfd refp fb pump_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp0 icp1 icp2 ib_cp vctrl vdd vss cp
 xlpf vctrl vtap hold cal vdd vss lpf
 
@@ -20,13 +24,13 @@ xconv d4p d4n c4g run vdd vss cml2cmos
 xfb1 c4g div_rst q2g q2gb vdd vss tspc_div2
 xfb2 q2g div_rst q1g q1gb vdd vss tspc_div2
 xfb3 q1g div_rst q500 q500b vdd vss tspc_div2
-xfb4 q500 div_rst fb fbb vdd vss tspc_div2
+xfb4 q500 div_rst fbq fbb vdd vss tspc_div2
 
 * logic clocks, 62.5 MHz
 * the reference path stays on in standby, so its dividers have no reset
 xref1 ref vss r125 r125b vdd vss tspc_div2
 xref2 r125 vss clk_ref4 clk_ref4b vdd vss tspc_div2
-* the fb logic divider hangs on fbb, because its state-dependent input load on fb
+* the fb logic divider hangs on fbb, because its state-dependent input load
 * moved alternate fb edges by 2.5 ps at the phase detector
 xlog1 fbb div_rst f125 f125b vdd vss tspc_div2
 xlog2 f125 div_rst clk_fb4 clk_fb4b vdd vss tspc_div2
@@ -42,8 +46,10 @@ cw_up up vss 3f
 cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
-* cw_fb: 60 um of Metal2 from the last divider stage to the phase detector, 0.08 fF/um
+* cw_fb: 60 um of Metal2 from the fb buffer to the phase detector, 0.08 fF/um
 cw_fb fb vss 5f
+* cw_refp: 60 um of Metal2 from the ref buffer to the phase detector, 0.08 fF/um
+cw_refp refp vss 5f
 * cw_c4g: 40 um of Metal2 from the converter to the first TSPC stage, 0.08 fF/um
 cw_c4g c4g vss 3f
 .ends fumelo

@@ -30,6 +30,7 @@ loop_gain_target = 500e-6 * 150e6
 
 t_release = 2.0e-9
 t_open = 8.0e-9
+t_probe = 1.0e-9
 
 deck_head = """\
 * fumelo closed loop at {corner}
@@ -75,11 +76,11 @@ cloadn outn 0 150f
 .tran {step} {t_stop} 0 {step}
 
 .control
-save v(ref) v(x1.fb) v(vctrl) v(x1.tankp) v(x1.tankn) i(vvdd) i(vvddvco)
+save v(x1.refp) v(x1.fb) v(vctrl) v(x1.tankp) v(x1.tankn) i(vvdd) i(vvddvco)
 run
 let tank = v(x1.tankp) - v(x1.tankn)
 let supply = -(i(vvdd) + i(vvddvco)) * {vdd}
-wrdata loop.txt v(ref) v(x1.fb) v(vctrl)
+wrdata loop.txt v(x1.refp) v(x1.fb) v(vctrl)
 wrdata tank.txt tank supply
 .endc
 .end
@@ -106,7 +107,7 @@ def simulate(env, name, band, vctrl, icp, t_stop, t_ref=None):
         corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=root,
         vdd=vdd, kick_high=vdd + 0.02, kick_low=vdd - 0.02, t_release=t_release, t_release_end=t_release + 50e-12,
         t_pump=1e-9, t_pump_end=1.05e-9, pump_level=vdd if closed else 0,
-        t_ref=t_ref if closed else t_stop, ref_high=period / 2 - 50e-12, period=period,
+        t_ref=t_ref if closed else t_probe, ref_high=period / 2 - 50e-12, period=period,
         band0=vdd * (band & 1), band1=vdd * (band >> 1 & 1), band2=vdd * (band >> 2 & 1),
         icp0=vdd * (icp & 1), icp1=vdd * (icp >> 1 & 1), icp2=vdd * (icp >> 2 & 1),
         vctrl=vctrl, step=step, t_stop=t_stop)
@@ -172,23 +173,25 @@ def main():
     env = corner()
     band, icp, kvco, vctrl, folder = preset(env)
 
-    # first fb edge of the open run fixes the reference phase
+    # the open run gives the first fb edge and the delay of the reference buffer
+    half = float(env["SIGNOFF_VDD"]) / 2
     waves = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "vctrl"])
-    fb_edges = measure.crossings(*waves["fb"], float(env["SIGNOFF_VDD"]) / 2, "rise")
-    if not len(fb_edges):
-        sys.exit(f"loop: no fb edge in the open run {folder}")
+    fb_edges = measure.crossings(*waves["fb"], half, "rise")
+    ref_edges = measure.crossings(*waves["ref"], half, "rise")
+    if not len(fb_edges) or not len(ref_edges):
+        sys.exit(f"loop: no fb or ref edge at the phase detector in the open run {folder}")
     t_fb = fb_edges[0]
-    t_ref = t_fb - lead - 25e-12
+    ref_delay = ref_edges[0] - t_probe
+    t_ref = t_fb - lead - ref_delay
     t_stop = t_ref + cycles * period + 0.5e-9
-    print(f"first fb edge {t_fb * 1e9:.4f} ns; band {band}, icp code {icp}, vctrl {vctrl:.4f} V")
+    print(f"first fb edge {t_fb * 1e9:.4f} ns, reference buffer {ref_delay * 1e12:.1f} ps; band {band}, icp code {icp}, vctrl {vctrl:.4f} V")
 
     closed = simulate(env, "closed", band, vctrl, icp, t_stop, t_ref)
     waves = measure.read_wrdata(closed / "loop.txt", ["ref", "fb", "vctrl"])
-    half = float(env["SIGNOFF_VDD"]) / 2
     ref_edges = measure.crossings(*waves["ref"], half, "rise")
     fb_edges = measure.crossings(*waves["fb"], half, "rise")
-    ref_edges = ref_edges[ref_edges >= t_ref]
-    fb_edges = fb_edges[fb_edges >= t_ref - period / 2]
+    ref_edges = ref_edges[ref_edges >= t_ref + ref_delay - period / 4]
+    fb_edges = fb_edges[fb_edges >= t_ref + ref_delay - period / 2]
     errors = measure.phase_errors(ref_edges, fb_edges)
     for index, (edge, error) in enumerate(zip(ref_edges, errors)):
         print(f"cycle {index:2d} at {edge * 1e9:8.3f} ns: phase error {error * 1e12:8.2f} ps")

@@ -1,0 +1,99 @@
+pfd and charge pump static phase offset
+
+vdd vdd 0 {vdd}
+
+* bias, other receivers estimated as 50 uA diode-connected NMOS
+xbias vdd 0 0 vtap ib_cp ib_vco ib_div ib_buf vdd 0 bias
+xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=2u m=7
+xddiv ib_div ib_div 0 0 sg13_lv_nmos w=4u l=2u m=7
+xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
+
+* pump with out held at the lock voltage
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+xcp up upb dn dnb b0 b1 b2 ib_cp out vdd 0 cp
+vout out 0 0.68
+xpfd ref fb vdd up upb dn dnb vdd 0 pfd
+
+* ref from 50 Ohm with 50 ps edges, through the input buffer
+vref rs 0 pulse(0 {vdd} 1.095n 50p 50p 1.95n 4n)
+rref rs refin 50
+xrefbuf refin ref vdd 0 clkbuf
+cw_ref ref 0 5f $ wire from the buffer to the pfd
+
+* fb from the last divider stage, loaded as in the loop
+* The 500 MHz clock of that stage stands in for the stage before it.
+vclk cs 0 pulse(0 {vdd} 1n 40p 40p 0.96n 2n)
+rclk cs clk 50
+xdiv clk 0 fbq fbb vdd 0 tspc_div2
+xfbbuf fbq fb vdd 0 clkbuf
+xlog fbb 0 log logb vdd 0 tspc_div2
+cw_fb fb 0 5f $ wire from the buffer to the pfd
+
+.control
+set num_threads=1
+op
+let vv = v(vdd)
+set vhigh = "$&vv"
+let vm = vv/2
+set vmid = "$&vm"
+set worst = 0
+
+* each point takes three runs over two reference cycles. the second and third
+* step by secant towards zero charge, and the last two give the offset by
+* linear interpolation
+foreach code 0 4 7
+  alter vb0 dc=0
+  alter vb1 dc=0
+  alter vb2 dc=0
+  if $code = 4
+    alter vb2 dc=$vhigh
+  end
+  if $code = 7
+    alter vb0 dc=$vhigh
+    alter vb1 dc=$vhigh
+    alter vb2 dc=$vhigh
+  end
+  let current = (200 + $code*500/7)*1e-6
+  set icp = "$&current"
+  foreach vlock 300 680 850
+    let level = $vlock/1000
+    alter vout dc=$&level
+    set shift = 0
+    set dlast = 0
+    set qlast = 0
+    foreach step 1 2 3
+      let td = 1.095e-9 - ($shift)*1e-12
+      alter @vref[pulse] = [ 0 $vhigh $&td 50p 50p 1.95n 4n ]
+      tran 5p 14.5n
+      meas tran tref3 when v(ref)=$vmid rise=3
+      meas tran tref4 when v(ref)=$vmid rise=4
+      meas tran tfb3 when v(fb)=$vmid rise=3
+      meas tran tfb4 when v(fb)=$vmid rise=4
+      meas tran qnet integ i(vout) from=6.5n to=14.5n
+      let delta = (tfb3 + tfb4 - tref3 - tref4)/2*1e12
+      let charge = qnet*1e15
+      if $step = 1
+        let slope = 4*$icp*1e3
+      else
+        let slope = (charge - ($qlast))/(delta - ($dlast))
+      end
+      let zero = delta - charge/slope
+      if $step = 3
+        echo "offset_ps_{$vlock}mv_c$code = $&zero"
+        let size = abs(zero)
+        if size > $worst
+          set worst = "$&size"
+        end
+      end
+      let next = ($shift) + zero - delta
+      set shift = "$&next"
+      set dlast = "$&delta"
+      set qlast = "$&charge"
+    end
+  end
+end
+echo "offset_max_ps = $worst"
+.endc
+.end
