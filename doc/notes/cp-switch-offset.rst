@@ -17,4 +17,4 @@ ss_hot   -43.4        -24.6
 ff_cold  -18.0        -14.5
 =======  ===========  ==========
 
-Note that the charge in cp_offset is taken over two reference cycles, because the logic divider on fb loads it differently on alternate edges and a single cycle alternates by about 1 fC (5 ps at code 0).
+The rest of the input delay could not be removed inside the PFD, because no fixed edge on ref matches the divider's edge at every corner (40 ps from the source against 25 to 77 ps from a buffered divider). Both inputs now pass through the same four-stage buffer (clkbuf), so the PFD sees equal edges whatever the source, and the logic divider on fb hangs on fbb so that it no longer loads the fb path. The largest offset in cp_offset is then +8.1 ps at tt (code 7, out 0.68 V) and +9.6 ps at ss_hot (code 4, out 0.68 V), with fb now lagging slightly. ff_cold was not run on this version.
