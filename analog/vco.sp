@@ -21,25 +21,42 @@ xcc2 outp g2 cap_cmim w=12u l=12u
 xrg1 g1 vb vss rppd w=0.5u l=20u $ 10 kohm: about 3 % of the tank loss
 xrg2 g2 vb vss rppd w=0.5u l=20u
 
-* bias string, referred to vdd_vco
-* a plain sink has too little headroom below vpad and would let vpad follow only about 0.7 of
-* a vdd_vco step, so the sink is a self-cascode. xrx takes over part of the sink current as
-* vdd_vco rises, so vpad moves about 1.2 times as far and the padding offsets the varactor pushing.
-xrb1 vdd_vco vb vss rppd w=0.5u l=30u $ 0.1 V at 6 uA
-xrb2 vb vpad vss rppd w=0.5u l=125u $ 0.4 V at 6 uA
-xnp vpad gt sink vss sg13_lv_nmos w=32u l=1u ng=16 $ wide top device, near weak inversion
-xnq sink gt vss vss sg13_lv_nmos w=1u l=2u $ bottom device in triode sets about 8 uA
-xrx vdd_vco sink vss rppd w=0.5u l=720u $ 370 kohm: 2.4 uA, sets the 1.2 tracking slope
+* pair gate bias
+xrb1 vdd_vco vb vss rppd w=2u l=30u $ 0.1 V at 24 uA
+xnb vb gt vss vss sg13_lv_nmos w=2u l=1.55u $ 24 uA, so vb settles in 5 ns
 xcb vb vss cap_cmim w=20u l=20u $ 0.6 pF: holds vb against the gate current at 2f
+
+* padding reference, referred to vdd_vco
+* a plain sink has too little headroom below padref and would let it follow only about 0.7 of
+* a vdd_vco step, so the sink is a self-cascode. xrx takes over part of the sink current as
+* vdd_vco rises, so padref moves about 1.17 times as far and the padding offsets the varactor pushing.
+xrp vdd_vco padref vss rppd w=2u l=155u $ 20 kohm: 0.5 V at 25 uA
+xnp padref gt sink vss sg13_lv_nmos w=40u l=0.3u ng=20 $ wide top device, near weak inversion
+xnq sink gt vss vss sg13_lv_nmos w=2.42u l=1u $ bottom device in triode sets about 36 uA
+xrx vdd_vco sink vss rppd w=2u l=640u $ 83 kohm: 11 uA, sets the tracking slope
+
+* padding buffer
+* the padding wells draw about 0.1 uA from vpad while the tank swings, and the start-up pumps
+* charge into them. a resistive feed made vpad a 100 ns node that pulled the frequency long after
+* start-up, so vpad is driven by a unity-gain amplifier and padref carries no load current.
+xbt tailb gt vss vss sg13_lv_nmos w=6u l=0.5u ng=3 $ three 2 um units, 150 uA
+xb1 mirror padref tailb vss sg13_lv_nmos w=48u l=0.5u ng=24 $ near weak inversion: 0.7 kohm at vpad, settles in under 2 ns
+xb2 vpad vpad tailb vss sg13_lv_nmos w=48u l=0.5u ng=24
+xb3 mirror mirror vdd_vco vdd_vco sg13_lv_pmos w=42u l=0.5u ng=21 $ diode sits within 10 mV of vpad: small systematic offset
+xb4 vpad mirror vdd_vco vdd_vco sg13_lv_pmos w=42u l=0.5u ng=21
 xcs vpad vss cap_cmim w=20u l=20u $ 0.6 pF: return for the padding current at 2f
 
 * tail mirror
+* xm3 takes its gate from its own diode. on gt, the tail step at start-up kicked gt through the
+* drain overlap, and the padding reference followed gt about six times over.
 xm4 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u $ one 2 um unit at 50 uA
-xm3 tail gt vss vss sg13_lv_nmos w=48u l=0.5u ng=24 $ 24 units: 1.2 mA, about half the tail
-xm5 ibias run gt vss sg13_lv_nmos w=2u l=0.13u $ pass gate, 0.6 V overdrive
+xm5 ibias run gt vss sg13_lv_nmos w=8u l=0.13u ng=4 $ pass gate, wide to keep gt quick
 xm6 gt runb vss vss sg13_lv_nmos w=1u l=0.13u $ holds the tail off when run is low
 xm7 runb run vdd_vco vdd_vco sg13_lv_pmos w=2u l=0.13u $ static, minimum
 xm8 runb run vss vss sg13_lv_nmos w=1u l=0.13u $ static, minimum
+xpt gtail pd vdd_vco vdd_vco sg13_lv_pmos w=10u l=0.5u ng=10 $ 10 units of 5 uA
+xnt gtail gtail vss vss sg13_lv_nmos w=2u l=0.5u $ one 2 um unit at 50 uA
+xm3 tail gtail vss vss sg13_lv_nmos w=48u l=0.5u ng=24 $ 24 units: 1.2 mA, about half the tail
 
 * amplitude loop
 * the detectors pull more than the 40 uA source once the tank swing passes about 0.45 V at tt,
