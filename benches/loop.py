@@ -28,8 +28,9 @@ window = (0.20, 0.90)
 kvco_nominal = 150e6
 loop_gain_target = 500e-6 * 150e6
 
-t_release = 2.0e-9
-t_open = 8.0e-9
+t_release = 10.0e-9
+t_settle = 8.0e-9
+t_open = 16.0e-9
 t_probe = 1.0e-9
 
 deck_head = """\
@@ -134,17 +135,21 @@ def tank_frequency(folder, start):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def open_loop(env, name, band, vctrl, icp, t_stop):
+def open_loop(env, name, band, vctrl, icp, t_stop, start):
     folder = simulate(env, name, band, vctrl, icp, t_stop)
-    return folder, tank_frequency(folder, t_release)
+    return folder, tank_frequency(folder, start)
 
 
 def preset(env):
-    """Band, pump code and vctrl for 8.000 GHz, from short runs with the pump off."""
+    """Band, pump code and vctrl for 8.000 GHz, from short runs with the pump off.
+
+    The probes read the tank before its amplitude loop has settled, which is close enough to pick
+    the band. The trims read it from 8 ns, when it has settled, and the dividers start at 10 ns.
+    """
     band, probes = band_preset, (0.45, 0.65)
     for attempt in range(4):
-        low = open_loop(env, f"probe{attempt}a", band, probes[0], 4, 5e-9)[1]
-        high = open_loop(env, f"probe{attempt}b", band, probes[1], 4, 5e-9)[1]
+        low = open_loop(env, f"probe{attempt}a", band, probes[0], 4, 5e-9, 2.5e-9)[1]
+        high = open_loop(env, f"probe{attempt}b", band, probes[1], 4, 5e-9, 2.5e-9)[1]
         kvco = (high - low) / (probes[1] - probes[0])
         if kvco <= 0:
             sys.exit(f"loop: tuning slope {kvco / 1e6:.1f} MHz/V in band {band}")
@@ -160,7 +165,7 @@ def preset(env):
     icp = icp_code(kvco)
 
     for attempt in range(3):
-        folder, frequency = open_loop(env, f"trim{attempt}", band, vctrl, icp, t_open)
+        folder, frequency = open_loop(env, f"trim{attempt}", band, vctrl, icp, t_open, t_settle)
         error = frequency - f_target
         print(f"trim {attempt}: {frequency / 1e9:.6f} GHz at {vctrl:.4f} V")
         if abs(error) < 0.2e6:

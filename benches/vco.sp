@@ -16,18 +16,13 @@ rb1 band1_drive band1 1k
 rb2 band2_drive band2 1k
 rrun run_drive run 1k
 
-* bias current from an rppd reference, 50 uA at tt
-* the current tracks the rppd corner and temperature like the bias block output
-vref ref 0 0.2635
-xrref ref sense 0 rppd w=1u l=20u
-vsense sense 0 0
-fbias vdd ibias vsense 1
+* bias from the bias block, as in the chip
+xbias vdd 0 0 vtap ibcp ibias ibdiv ibbuf vdd 0 bias
+xdcp ibcp ibcp 0 0 sg13_lv_nmos w=6u l=3u m=7 $ the pump's bias diode
 
 * tank loads
 xdiv outp outn divp divn vdd ibdiv vdd 0 cml_div2
 xbuf outp outn bufp bufn vdd ibbuf vdd 0 outbuf
-ibdiv vdd ibdiv 50u
-ibbuf vdd ibbuf 50u
 cdivp divp 0 10f $ converter input estimate
 cdivn divn 0 10f
 cbufp bufp 0 150f
@@ -68,26 +63,29 @@ while band < 8
     alterparam vc = $&vset
     alterparam rail = $&railset
     reset
-    tran 2.3p 5n 0 2.3p
+    tran 2.3p 11.4n 0 2.3p
     set tranplot = $curplot
 
     * frequency over 15 cycles after settling
+    * every figure is read from 9 ns because the amplitude loop, vpad and the band switch nodes
+    * take about 8 ns to recover from the start. a window from 2.6 ns read up to 53 MHz off the
+    * settled frequency.
     let vdiff = v(outp) - v(outn)
     let t1 = -1
     let t2 = -1
-    meas tran t1 when vdiff=0 rise=1 td=2.6n
-    meas tran t2 when vdiff=0 rise=16 td=2.6n
+    meas tran t1 when vdiff=0 rise=1 td=9n
+    meas tran t2 when vdiff=0 rise=16 td=9n
     let freq = 0
     if (t1 > 0) & (t2 > t1)
       let freq = 15/(t2 - t1)/1e9
     end
 
     * amplitude and tuning voltage
-    meas tran ptop max v(outp) from=2.6n to=5n
-    meas tran pbot min v(outp) from=2.6n to=5n
-    meas tran ntop max v(outn) from=2.6n to=5n
-    meas tran nbot min v(outn) from=2.6n to=5n
-    meas tran vact avg v(vctrl) from=2.6n to=5n
+    meas tran ptop max v(outp) from=9n to=11.4n
+    meas tran pbot min v(outp) from=9n to=11.4n
+    meas tran ntop max v(outn) from=9n to=11.4n
+    meas tran nbot min v(outn) from=9n to=11.4n
+    meas tran vact avg v(vctrl) from=9n to=11.4n
     let amp = (ptop - pbot + ntop - nbot)/4
 
     * oxide voltage of every device that sees the tank swing
@@ -128,7 +126,7 @@ while band < 8
     let stress = (stress + next + abs(stress - next))/2
     let next = abs(v(xdut.x) - v(xdut.tail))
     let stress = (stress + next + abs(stress - next))/2
-    meas tran vox max stress from=2.6n to=5n
+    meas tran vox max stress from=9n to=11.4n
 
     set freq_value = "$&freq"
     set amp_value = "$&amp"
@@ -175,13 +173,13 @@ while side < 3
     let vset = vfold[point]
     alterparam vc = $&vset
     reset
-    tran 2.3p 5n 0 2.3p
+    tran 2.3p 11.4n 0 2.3p
     set tranplot = $curplot
     let vdiff = v(outp) - v(outn)
     let t1 = -1
     let t2 = -1
-    meas tran t1 when vdiff=0 rise=1 td=2.6n
-    meas tran t2 when vdiff=0 rise=16 td=2.6n
+    meas tran t1 when vdiff=0 rise=1 td=9n
+    meas tran t2 when vdiff=0 rise=16 td=9n
     let freq = 0
     if (t1 > 0) & (t2 > t1)
       let freq = 15/(t2 - t1)/1e9
@@ -211,18 +209,18 @@ while side < 2
   let dv = 0.02*side - 0.01
   alterparam dvco = $&dv
   reset
-  tran 2.3p 5n 0 2.3p
+  tran 2.3p 11.4n 0 2.3p
   set tranplot = $curplot
   let vdiff = v(outp) - v(outn)
   let t1 = -1
   let t2 = -1
-  meas tran t1 when vdiff=0 rise=1 td=2.6n
-  meas tran t2 when vdiff=0 rise=16 td=2.6n
+  meas tran t1 when vdiff=0 rise=1 td=9n
+  meas tran t2 when vdiff=0 rise=16 td=9n
   let freq = 0
   if (t1 > 0) & (t2 > t1)
     let freq = 15/(t2 - t1)/1e9
   end
-  meas tran isup avg i(vvco) from=2.6n to=5n
+  meas tran isup avg i(vvco) from=9n to=11.4n
   set freq_value = "$&freq"
   set isup_value = "$&isup"
   setplot $resplot
