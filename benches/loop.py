@@ -25,7 +25,6 @@ step = 1 / (f_target * 50)
 # preset codes from the tt vco bench: band 4 holds 8.0 GHz near mid window
 band_preset = 4
 window = (0.20, 0.90)
-kvco_nominal = 150e6
 loop_gain_target = 500e-6 * 150e6
 
 t_release = 10.0e-9
