@@ -1,6 +1,6 @@
 # Fumelo
 
-Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13G2 1.2 V CMOS. It multiplies a 250 MHz reference by a fixed 32 and clocks an 8 GS/s data converter. The loop is type 2 and third order, with a passive R, C1, C2 filter placed for a bandwidth near 4 MHz. The oscillator is an NMOS cross-coupled LC tank tuned by pMOS varactors whose gates sit on the tank and whose source, drain and n-well form the tuning node, with a three-bit cap_cmim bank for eight overlapping bands. Every block is a hand-written SPICE subcircuit on the kit's devices.
+Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13G2 1.2 V CMOS. It multiplies a 250 MHz reference by a fixed 32 and clocks an 8 GS/s data converter. The loop is type 2 and third order, with a passive R, C1, C2 filter placed for a bandwidth near 4 MHz. The oscillator is an NMOS cross-coupled LC tank tuned by pMOS varactors whose gates sit on the tank and whose source, drain and n-well form the tuning node, with a three-bit cap_cmim bank for eight overlapping bands. The reference and the divided clock reach the phase detector through two equal buffers (clkbuf), so that its static offset does not depend on the edge of either source. Every block is a hand-written SPICE subcircuit on the kit's devices.
 
 ```
  ref 250 MHz ──► pfd ──up/dn──► cp (icp[2:0]) ──► lpf ──vctrl──► vco (band[2:0]) ──► outbuf ──► converter clock 8 GHz
@@ -25,8 +25,8 @@ Every figure below comes from a `signoff sim` run of the named bench on the sche
 | divider_speed | at least 9.0 GHz | 12 | 10 | 12 | div | met |
 | lock_tt | at most 40 ppm | 0.14 | | | loop | met |
 | lock_tt_phase | at most 15 ps | 8.9 | | | loop | met |
-| lock | at most 40 ppm | 0.14 | LF_SS | LF_FF | loop | open at ss_hot |
-| lock_phase | at most 15 ps | 8.9 | LP_SS | LP_FF | loop | open at ss_hot |
+| lock | at most 40 ppm | 0.14 | not measured | 3.05 | loop | open at ss_hot |
+| lock_phase | at most 15 ps | 8.9 | not measured | 0.95 | loop | open at ss_hot |
 | power | at most 36 mW | 15.8 | | | loop | met |
 | pump_offset (project) | at most 15 ps | 8.1 | 9.6 | 6.3 | cp_offset | met |
 | clock_swing (project) | at least 0.5 V | 0.87 | 0.75 | 0.95 | outbuf | met |
@@ -36,7 +36,9 @@ Every figure below comes from a `signoff sim` run of the named bench on the sche
 | relock, agreement | 3 us, 20% | | | | relock, loop | model not written |
 | logic rows | | | | | logic, flow | logic not written |
 
-The loop bench starts near lock with the band and pump code that its own short open-loop runs find at the corner, vctrl preset, the oscillator started by an initial condition, and the reference 20 ps early at the phase detector. It runs 48 reference cycles with trap integration at 50 steps an oscillator cycle. The frequency error is taken over the last ten reference cycles of the divided clock and the phase error over the last five, between the buffered ref and fb at the phase detector. doc/lock_tt.png shows the tt run. At ss_hot the oscillator cannot reach 8.0 GHz with the bias block's current (doc/notes/vco-bench-bias.rst), so that corner does not lock.
+The loop bench starts near lock with the band and pump code that its own short open-loop runs find at the corner, vctrl preset, the oscillator started by an initial condition, and the reference 20 ps early at the phase detector. It runs 48 reference cycles with trap integration at 50 steps an oscillator cycle. The frequency error is taken over the last ten reference cycles of the divided clock and the phase error over the last five, between the buffered ref and fb at the phase detector. doc/lock_tt.png shows the tt run. At ss_hot the bench stops in its first short probe, which sees 19 tank crossings where it requires 20, so that corner is not measured. Behind that fault, the oscillator cannot reach 8.0 GHz at ss_hot with the bias block's current (doc/notes/vco-bench-bias.rst).
+
+The behavioural loop (`make behav`, ideal stand-ins for every block, no corner) settles to 3.1 ps and 7.9 ppm from the same start, and is kept as the fallback settling run.
 
 Design notes for every failure met are in doc/notes/, and the plan's review cases with their status are in doc/design_review.rst.
 
@@ -55,7 +57,7 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The loop bench's CPU time at tt is 1834 s (all its ngspice runs, from `cpu_s` in its output). The vco bench takes about 13 minutes of CPU a corner and the pump offset bench about 7. A whole `signoff run` on 8 cores took CI_WALL of wall time in a clean clone.
+The loop bench's CPU time at tt was 1920 s in the CI run below and 1834 s in a run on its own (all its ngspice runs, from `cpu_s` in its output), just over the 30 minutes a corner that the transistor loop may take. The vco bench takes about 20 minutes of CPU a corner and the pump offset bench about 7. A whole `.ci/run` on 8 cores took 2381 s (40 minutes) of wall time in a clean clone with an empty HOME, over the 30-minute aim, because the three loop corners and the three vco corners each take 20 to 37 minutes of CPU. It ended SIGNOFF OPEN with 33 pytest cases passed.
 
 ## Layout
 
