@@ -1,4 +1,4 @@
-.subckt bias en tap0 tap1 vtap ib_cp ib_vco ib_div ib_buf vdd vss
+.subckt bias en tap0 tap1 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd_vco vss
 
 * control inverters
 xmenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -37,6 +37,7 @@ xmobuf ib_buf pg vdd vdd sg13_lv_pmos w=10u l=2u
 
 * tap ladder
 xmlad vdd enb lt vdd sg13_lv_pmos w=8u l=0.13u
+xrcl lt vclamp vss rppd w=1u l=4u $ placeholder until the clamp reference exists: vclamp sits at the ladder top
 xrl4 lt l3 vss rppd w=1u l=17.4u
 xrl3 l3 l2 vss rppd w=1u l=14.2u
 xrl2 l2 l1 vss rppd w=1u l=14.8u

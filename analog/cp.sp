@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb icp0 icp1 icp2 ibias out vdd vss
+.subckt cp up upb dn dnb icp0 icp1 icp2 icp3 ibias vclamp out vdd vss
 
 * bias from ib_cp
 xmnref ibias ibias vss vss sg13_lv_nmos w=6u l=3u m=7 $ 7 units of 7.14 uA, 0.35 mV sigma(vt) over 126 um2

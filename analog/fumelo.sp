@@ -1,9 +1,9 @@
 * fumelo top level: blocks and wires only
 .subckt fumelo ref outp outn clk_ref4 clk_fb4 vctrl en run pump_en hold cal div_rst
-+ band0 band1 band2 icp0 icp1 icp2 tap0 tap1 vdd vdd_vco vss
++ band0 band1 band2 icp0 icp1 icp2 icp3 tap0 tap1 vdd vdd_vco vss
 
 * bias and taps
-xbias en tap0 tap1 vtap ib_cp ib_vco ib_div ib_buf vdd vss bias
+xbias en tap0 tap1 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd_vco vss bias
 
 * phase detector, pump, filter
 * both inputs pass through the same buffer, so the phase detector sees equal edges
@@ -11,7 +11,7 @@ xbias en tap0 tap1 vtap ib_cp ib_vco ib_div ib_buf vdd vss bias
 xrefbuf ref refp vdd vss clkbuf
 xfbbuf fbq fb vdd vss clkbuf
 xpfd refp fb pump_en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb icp0 icp1 icp2 ib_cp vctrl vdd vss cp
+xcp up upb dn dnb icp0 icp1 icp2 icp3 ib_cp vclamp vctrl vdd vss cp
 xlpf vctrl vtap hold cal vdd vss lpf
 
 * oscillator and output

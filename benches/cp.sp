@@ -9,7 +9,7 @@ vddl vddl 0 {vdd}
 vddc2 vddc2 0 {vdd}
 
 * bias, receivers estimated as 50 uA diode-connected NMOS
-xbias vdd t0 t1 vtap ib_cp ib_vco ib_div ib_buf vddb 0 bias
+xbias vdd t0 t1 vtap vclamp ib_cp ib_vco ib_div ib_buf vddb vddb 0 bias
 vt0 t0 0 0
 vt1 t1 0 0
 vmcp ib_cp ibias 0
@@ -21,7 +21,7 @@ xddiv ddiv ddiv 0 0 sg13_lv_nmos w=4u l=2u m=7
 xdbuf dbuf dbuf 0 0 sg13_lv_nmos w=4u l=2u m=7
 
 * pump under test, held levels, out forced, filter as load
-xcp up upb dn dnb b0 b1 b2 ibias out vddc 0 cp
+xcp up upb dn dnb b0 b1 b2 0 ibias vclamp out vddc 0 cp
 vout out 0 0.55
 vup up 0 0
 vupb upb 0 {vdd}
@@ -38,7 +38,7 @@ rref rs ref 50
 vfb fs 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rfb fs fb 50
 xpfd ref fb vddp pu pub pd pdb vddp 0 pfd
-xcp2 pu pub pd pdb 0 0 vddc2 ib2 out2 vddc2 0 cp
+xcp2 pu pub pd pdb 0 0 vddc2 0 ib2 vclamp out2 vddc2 0 cp
 ib2 vddc2 ib2 50u
 vout2 out2 0 0.55
 

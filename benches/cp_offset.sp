@@ -3,7 +3,7 @@ pfd and charge pump static phase offset
 vdd vdd 0 {vdd}
 
 * bias, other receivers estimated as 50 uA diode-connected NMOS
-xbias vdd 0 0 vtap ib_cp ib_vco ib_div ib_buf vdd 0 bias
+xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd 0 bias
 xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=2u m=7
 xddiv ib_div ib_div 0 0 sg13_lv_nmos w=4u l=2u m=7
 xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
@@ -12,7 +12,7 @@ xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-xcp up upb dn dnb b0 b1 b2 ib_cp out vdd 0 cp
+xcp up upb dn dnb b0 b1 b2 0 ib_cp vclamp out vdd 0 cp
 vout out 0 0.68
 xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 

@@ -53,6 +53,7 @@ vband2 band2 0 {band2}
 vicp0 icp0 0 {icp0}
 vicp1 icp1 0 {icp1}
 vicp2 icp2 0 {icp2}
+vicp3 icp3 0 0
 vrst div_rst 0 pwl(0 {vdd} {t_release} {vdd} {t_release_end} 0)
 vpump pump_en 0 pwl(0 0 {t_pump} 0 {t_pump_end} {pump_level})
 
@@ -61,7 +62,7 @@ vrefsource refsource 0 pulse(0 {vdd} {t_ref} 50p 50p {ref_high} {period})
 rrefsource refsource ref 50
 
 x1 ref outp outn clk_ref4 clk_fb4 vctrl en run pump_en hold cal div_rst
-+ band0 band1 band2 icp0 icp1 icp2 tap0 tap1 vdd vdd_vco 0 fumelo
++ band0 band1 band2 icp0 icp1 icp2 icp3 tap0 tap1 vdd vdd_vco 0 fumelo
 
 * converter clock input
 cloadp outp 0 150f

@@ -17,7 +17,7 @@ rb2 band2_drive band2 1k
 rrun run_drive run 1k
 
 * bias from the bias block, as in the chip
-xbias vdd 0 0 vtap ibcp ibias ibdiv ibbuf vdd 0 bias
+xbias vdd 0 0 vtap vclamp ibcp ibias ibdiv ibbuf vdd vdd_vco 0 bias
 xdcp ibcp ibcp 0 0 sg13_lv_nmos w=6u l=3u m=7 $ the pump's bias diode
 
 * tank loads
