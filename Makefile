@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV = .venv
 PY = $(VENV)/bin/python
 STAMP = $(VENV)/.installed
-PACKAGES = numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
+PACKAGES = numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOCK_RUN = build/signoff/fumelo.sim.loop/spec/loop/tt/closed
