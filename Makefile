@@ -50,6 +50,28 @@ tuning: $(STAMP)
 
 plots: tuning lock
 
+# the controller's cocotb bench on Verilator and its Icarus reset test, in build/logic
+.PHONY: logic
+
+logic: $(STAMP)
+	$(PY) benches/logic.py
+
+# the vco bench at the supply and temperature ends, typical process, one run at a time because
+# each signoff sim empties the bench's build folder; then the calibrated loop moved between them
+DRIFT_DIR = build/drift
+DRIFT_ENDS = 1.14V_-40C 1.14V_125C 1.26V_-40C 1.26V_125C
+
+.PHONY: drift
+
+$(DRIFT_DIR)/vco_curves_%.csv: $(STAMP)
+	@mkdir -p $(DRIFT_DIR)
+	vdd=$$(echo $* | sed 's/V_.*//'); temp=$$(echo $* | sed 's/.*V_//; s/C$$//'); \
+	signoff sim signoff/fumelo.toml vco --corner tt --at vdd=$$vdd,temp=$$temp > $(DRIFT_DIR)/vco_$*.log 2>&1; \
+	$(PY) scripts/vco_curves.py $(DRIFT_DIR)/vco_$*.log -o $@
+
+drift: $(foreach end,$(DRIFT_ENDS),$(DRIFT_DIR)/vco_curves_$(end).csv)
+	$(PY) scripts/drift.py $(DRIFT_DIR) > $(DRIFT_DIR)/drift.txt; status=$$?; cat $(DRIFT_DIR)/drift.txt; exit $$status
+
 clean:
 	rm -rf $(VENV) build/signoff/fumelo build/signoff/fumelo.sim.* build/test $(BEHAV_DIR) .pytest_cache
 	find fumelo tests scripts -name __pycache__ -type d -prune -exec rm -rf {} +

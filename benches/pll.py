@@ -1,0 +1,676 @@
+#!/usr/bin/env python3
+"""Block characterisation at one corner and the phase-domain model, run by signoff as the
+benches model, relock and loop."""
+
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+root = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(root))
+
+from fumelo import characterise as ch  # noqa: E402
+from fumelo import measure  # noqa: E402
+from fumelo.model import lockpoint, noise  # noqa: E402
+from fumelo.model.calibration import calibrate  # noqa: E402
+from fumelo.model.curves import OscillatorCurves  # noqa: E402
+from fumelo.model.nonlinear import Loop  # noqa: E402
+from fumelo.model.parameters import LoopParameters, PumpTable  # noqa: E402
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+DIVIDE = 32
+F_TARGET = F_REF * DIVIDE
+PLACEMENT_GAIN = 82e-6 * 1e9
+STEP = 1 / (F_TARGET * 50)
+
+LOOP_CYCLES = 44
+MODEL_SKEWS = (-20e-12, -10e-12, 0.0, 10e-12, 20e-12)
+LOOP_SKEWS = tuple(skew * 1e-12 for skew in (-60, -35, -20, -10, 0, 10, 20, 35, 60))
+LOOP_STEP_PS = 27.0
+T_RELEASE = 5e-9
+T_SETTLED = 12e-9
+
+
+def report(name, value, digits=3):
+    print(f"{name} = {value:.{digits}f}")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# block measurements shared by the benches
+
+def oscillator_ramp(corner, band, low, high, name, t_ramp):
+    t_hold = 8e-9
+    points = [(0.0, low), (t_hold, low), (t_hold + t_ramp, high)]
+    deck = ch.oscillator_deck(corner, band, points, t_hold + t_ramp, STEP)
+    return deck, (t_hold + 0.2e-9, t_hold + t_ramp)
+
+
+def ramp_points(folder, window):
+    signals = measure.read_wrdata(folder / "osc.txt", ["vdiff", "vctrl"])
+    times, freq = ch.cycle_frequency(*signals["vdiff"], window[0] - 1e-9)
+    return ch.ramp_curve(times, freq, *signals["vctrl"], *window)
+
+
+def smooth_curve(vctrl, freq, degree=3):
+    fit = np.polynomial.Polynomial.fit(vctrl, freq, degree)
+    return fit, fit.deriv()
+
+
+def lock_on_fit(fit, low, high):
+    grid = np.linspace(low, high, 1401)
+    values = fit(grid) - F_TARGET
+    above = np.nonzero(values >= 0)[0]
+    if above.size == 0:
+        return None, "below"
+    if above[0] == 0:
+        return None, "above"
+    index = above[0]
+    return float(np.interp(0.0, values[index - 1:index + 1], grid[index - 1:index + 1])), None
+
+
+def pump_table(corner, folder):
+    vctrl = None
+    up, down = [], []
+    for code in range(16):
+        sweep, up_current = ch.read_sweep(folder / f"up{code}.txt", "up")
+        _, down_current = ch.read_sweep(folder / f"down{code}.txt", "down")
+        if vctrl is None:
+            vctrl = sweep
+        up.append(np.clip(up_current, 0, None))
+        down.append(np.clip(down_current, 0, None))
+    return PumpTable(vctrl, np.array(up), np.array(down))
+
+
+def clamp_voltage(pump, code):
+    """vctrl where the up current has fallen to half its value at mid supply."""
+    grid = pump.vctrl
+    up = pump.up_a[code]
+    middle = up[np.argmin(np.abs(grid - 0.5 * grid[-1]))]
+    above = np.nonzero((grid > 0.5 * grid[-1]) & (up < 0.5 * middle))[0]
+    return float(grid[above[0]]) if above.size else float(grid[-1])
+
+
+def filter_values(folder):
+    signals = measure.read_wrdata(folder / "filter.txt", ["zr", "zi"])
+    freq, real = signals["zr"]
+    _, imag = signals["zi"]
+    return ch.fit_filter(freq, real + 1j * imag)
+
+
+def detector_decks(corner, code, vctrl, skews, name, parts):
+    groups = [skews[index::parts] for index in range(parts)]
+    return {f"{name}{index}": ch.detector_deck(corner, code, vctrl, group) for index, group in enumerate(groups) if group}
+
+
+def detector_table(folders, names, skews):
+    """Skews, net charges and pulse widths from the detector decks, sorted by skew."""
+    rows = []
+    for name in names:
+        values = ch.printed_values(folders[name])
+        count = sum(1 for key in values if key.startswith("skew_s"))
+        rows.append(ch.detector_results(values, count))
+    table = np.concatenate(rows, axis=1)
+    table = table[:, np.argsort(table[0])]
+    if table.shape[1] != len(skews):
+        raise ValueError(f"detector decks gave {table.shape[1]} skews, {len(skews)} expected")
+    return table
+
+
+def zero_skew(table):
+    index = int(np.argmin(np.abs(table[0])))
+    if abs(table[0][index]) > 1e-15:
+        raise ValueError("detector table has no point at zero skew")
+    return min(table[2][index], table[3][index])
+
+
+class ChargeCurve:
+    """Net charge of a reference cycle against the skew of fb behind ref, from the detector
+    decks, continued beyond the measured skews at the pump's DC current."""
+
+    def __init__(self, skews, charges, current_a):
+        self.skews = np.asarray(skews, dtype=float)
+        self.charges = np.asarray(charges, dtype=float)
+        self.current = current_a
+
+    def __call__(self, skew):
+        if skew < self.skews[0]:
+            return self.charges[0] + self.current * (skew - self.skews[0])
+        if skew > self.skews[-1]:
+            return self.charges[-1] + self.current * (skew - self.skews[-1])
+        return float(np.interp(skew, self.skews, self.charges))
+
+    def balance(self):
+        """Skew of zero net charge and the charge slope there."""
+        return ch.charge_balance(*self.near_zero())
+
+    def near_zero(self):
+        crossing = np.nonzero(np.diff(np.sign(self.charges)) > 0)[0]
+        if crossing.size != 1:
+            raise ValueError("the net charge does not cross zero once over the measured skews")
+        index = int(crossing[0])
+        return self.skews[index:index + 2], self.charges[index:index + 2]
+
+
+class DetectorLoop(Loop):
+    """The event-driven loop with its phase detector and pump given by the measured net charge
+    against skew: after the later edge the pump delivers what the cycle still owes, spread over
+    the reset overlap. The phase detector's outputs and the pump's switching transients both
+    move that charge, which a fixed overlap and DC currents miss."""
+
+    def __init__(self, params, band, code, charge, **options):
+        super().__init__(params, band, code, **options)
+        self.charge = charge
+        self.first_edge = None
+        self.extra_a = 0.0
+
+    def _on_ref(self):
+        before = self.up or self.down
+        super()._on_ref()
+        self._edge(before, "ref")
+
+    def _on_fb(self):
+        before = self.up or self.down
+        super()._on_fb()
+        self._edge(before, "fb")
+
+    def _edge(self, before, which):
+        if not self.pump_en:
+            return
+        if not before and (self.up or self.down):
+            self.first_edge = (self.t, which)
+        elif before and self.up and self.down and self.first_edge is not None:
+            start, first = self.first_edge
+            width = self.t - start
+            if first == "ref":
+                skew, delivered = width, self.params.pump.up(self.code, self.v2) * width
+            else:
+                skew, delivered = -width, -self.params.pump.down(self.code, self.v2) * width
+            self.extra_a = (self.charge(skew) - delivered) / self.params.overlap_s
+            self.first_edge = None
+
+    def _currents(self):
+        if self.up and self.down:
+            return max(self.extra_a, 0.0), max(-self.extra_a, 0.0)
+        return super()._currents()
+
+    def _on_reset(self):
+        super()._on_reset()
+        self.first_edge = None
+        self.extra_a = 0.0
+
+
+def choose_code(pump, gain, vctrl):
+    currents = np.array([pump.mean(code, vctrl) for code in range(16)])
+    return int(np.argmin(np.abs(np.log(currents * gain / PLACEMENT_GAIN))))
+
+
+# loop bench
+
+def loop_band(corner):
+    """Band and f(vctrl) near 8 GHz from window ramps, moving one band at a time."""
+    band, seen = 4, {}
+    for _ in range(4):
+        deck, window = oscillator_ramp(corner, band, 0.15, 0.95, f"ramp{band}", 16e-9)
+        folder = ch.simulate(corner, f"ramp{band}", deck)
+        vctrl, freq = ramp_points(folder, window)
+        fit, slope = smooth_curve(vctrl, freq)
+        lock, side = lock_on_fit(fit, vctrl[0], vctrl[-1])
+        seen[band] = (vctrl, freq, fit, slope, lock)
+        print(f"band {band}: {freq[0] / 1e9:.4f} GHz at {vctrl[0]:.3f} V to {freq[-1] / 1e9:.4f} GHz "
+              f"at {vctrl[-1]:.3f} V, 8 GHz at {'none' if lock is None else f'{lock:.3f} V'}")
+        move = 0
+        if side == "below" or (lock is not None and lock > 0.75):
+            move = 1
+        elif side == "above" or (lock is not None and lock < 0.35):
+            move = -1
+        if move == 0 or not 0 <= band + move <= 7 or band + move in seen:
+            break
+        band += move
+    usable = {key: value for key, value in seen.items() if value[4] is not None}
+    if not usable:
+        raise ch.SimulationError("no band reaches 8 GHz inside the window ramps")
+    band = min(usable, key=lambda key: abs(usable[key][4] - 0.55))
+    return band, usable[band]
+
+
+def fb_edges(folder, vdd):
+    signals = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "vctrl"])
+    return (measure.crossings(*signals["ref"], vdd / 2, "rise"),
+            measure.crossings(*signals["fb"], vdd / 2, "rise"), signals)
+
+
+def model_response(params, band, code, vctrl, offset_hz, start_error, cycles, charge):
+    """Phase errors of the model at the compared reference edges, the first one start_error."""
+    loop = DetectorLoop(params, band, code, charge, vctrl=vctrl, start_phase=1.0 + start_error / PERIOD)
+    loop.offset_hz = offset_hz
+    loop.pump_en = False
+    loop.run_for(0.5 * PERIOD)
+    loop.pump_en = True
+    loop.run_for((cycles + 0.5) * PERIOD)
+    errors = np.array(loop.phase_errors)
+    if errors.size < cycles or not np.all(np.isfinite(errors[:cycles])):
+        raise ValueError(f"the model gave {errors.size} phase errors, {cycles} needed")
+    return errors[:cycles]
+
+
+def agreement(errors, params, band, code, vctrl, offset_hz, charge):
+    """Largest difference of the phase responses in percent of the step, with a constant
+    added to the model's own static offset as a free parameter. Returns the settled offset
+    (the model's and the constant), the step from the start to it, the difference in percent
+    and the residual of every cycle."""
+    cycles = errors.size
+
+    def residual(offset):
+        model = model_response(params, band, code, vctrl, offset_hz, errors[0] - offset, cycles, charge)
+        return errors - model - offset
+
+    def worst(offset):
+        return float(np.max(np.abs(residual(offset))))
+
+    bound = 40e-12
+    result = minimize_scalar(worst, bounds=(-bound, bound), method="bounded", options={"xatol": 1e-15})
+    offset = float(result.x)
+    settled = model_response(params, band, code, vctrl, offset_hz, errors[0] - offset, cycles + 40, charge)[-1]
+    step = errors[0] - offset - settled
+    if abs(step) < 1e-12:
+        raise ValueError("the fitted offset leaves no step to compare")
+    return offset + settled, step, worst(offset) / abs(step) * 100, residual(offset)
+
+
+def bench_loop(corner):
+    vdd = corner.vdd
+    band, (ramp_v, ramp_f, fit, slope, lock) = loop_band(corner)
+    pump_folder = ch.simulate(corner, "pump", ch.pump_deck(corner, range(16)))
+    pump = pump_table(corner, pump_folder)
+    gain = float(slope(lock))
+    code = choose_code(pump, gain, lock)
+    print(f"preset band {band}, code {code}, vctrl {lock:.4f} V, kvco {gain / 1e6:.1f} MHz/V, "
+          f"pump {pump.mean(code, lock) * 1e6:.1f} uA")
+
+    # open loop, filter and phase detector at once
+    t_open = T_RELEASE + 14e-9
+    detectors = detector_decks(corner, code, lock, LOOP_SKEWS, "detector", 4)
+    folders = ch.simulate_all(corner, {
+        "open": ch.top_deck(corner, band, code, lock, T_RELEASE, t_open, STEP),
+        "filter": ch.filter_deck(corner, band, code, lock), **detectors})
+    tank_t, tank_v = measure.read_wrdata(folders["open"] / "tank.txt", ["tank"])["tank"]
+    f_open = ch.settled_frequency(tank_t, tank_v, T_SETTLED)
+    ref, fb, _ = fb_edges(folders["open"], vdd)
+    if fb.size < 4 or ref.size < 1:
+        raise ch.SimulationError(f"open loop gave {fb.size} fb and {ref.size} ref edges, 4 and 1 needed")
+    ref_delay = ref[0] - 1e-9
+    r_ohm, c1_f, c2_f, g_s = filter_values(folders["filter"])
+    table = detector_table(folders, detectors, LOOP_SKEWS)
+    overlap = zero_skew(table)
+    charge = ChargeCurve(table[0], table[1], pump.mean(code, lock))
+    offset_guess, slope_a = charge.balance()
+    print("phase detector and pump, net charge against skew: " + ", ".join(
+        f"{skew * 1e12:.0f} ps {value * 1e15:.2f} fC" for skew, value in zip(table[0], table[1])))
+    print(f"charge slope at the offset {slope_a * 1e6:.0f} uA against {pump.mean(code, lock) * 1e6:.0f} uA "
+          f"of DC current")
+    print(f"open loop: {f_open / 1e9:.6f} GHz at {lock:.4f} V, fb edges {np.round(fb[:4] * 1e9, 4)} ns, "
+          f"ref buffer {ref_delay * 1e12:.1f} ps")
+    print(f"filter from vctrl: R {r_ohm / 1e3:.2f} kOhm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF; "
+          f"overlap {overlap * 1e12:.1f} ps, offset estimate {offset_guess * 1e12:.2f} ps")
+
+    # trim vctrl, and move the expected fb edges by the change of frequency
+    vctrl = lock - (f_open - F_TARGET) / gain
+    f_closed = f_open + gain * (vctrl - lock)
+    settled = fb[1:] - fb[1:] * (f_closed - f_open) / f_open
+    direction = -1.0 if offset_guess > 0 else 1.0
+    start_error = offset_guess + direction * LOOP_STEP_PS * 1e-12
+    t_pump = settled[0] + 0.5 * PERIOD
+    first = settled[1]
+    t_ref = first - start_error - ref_delay
+    t_ref -= math.floor((t_ref - 0.5e-9) / PERIOD) * PERIOD
+    t_stop = first + LOOP_CYCLES * PERIOD + 0.6e-9
+    closed = ch.simulate(corner, "closed", ch.top_deck(corner, band, code, vctrl, T_RELEASE, t_stop, STEP,
+                                                         t_ref=t_ref, t_pump=t_pump, supply=True))
+
+    ref, fb, signals = fb_edges(closed, vdd)
+    ref = ref[ref > t_pump]
+    fb = fb[fb > t_pump - 0.5 * PERIOD]
+    errors = measure.phase_errors(ref, fb)
+    for index, (edge, error) in enumerate(zip(ref, errors)):
+        print(f"cycle {index:2d} at {edge * 1e9:8.3f} ns: phase error {error * 1e12:8.2f} ps")
+    t_supply, power = measure.read_wrdata(closed / "supply.txt", ["supply"])["supply"]
+    keep = t_supply >= t_stop - 10 * PERIOD
+    power_mw = np.trapezoid(power[keep], t_supply[keep]) / (t_supply[keep][-1] - t_supply[keep][0]) * 1e3
+
+    # model on the same start
+    curves = OscillatorCurves.from_points({band: (np.linspace(ramp_v[0], ramp_v[-1], 41),
+                                                  fit(np.linspace(ramp_v[0], ramp_v[-1], 41)))}, vdd)
+    params = LoopParameters(curves=curves, pump=pump, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, overlap_s=overlap,
+                            clamp_v=clamp_voltage(pump, code), vdd=vdd, source=f"loop bench, {corner.name}")
+    offset_hz = f_open - float(fit(lock))
+    offset, step, error_pct, residual = agreement(errors, params, band, code, vctrl, offset_hz, charge)
+    print(f"model against transistors: fitted offset {offset * 1e12:.2f} ps, step {step * 1e12:.2f} ps, "
+          f"largest difference {np.max(np.abs(residual)) * 1e12:.2f} ps at cycle {int(np.argmax(np.abs(residual)))}")
+
+    print(f"band = {band}")
+    print(f"icp_code = {code}")
+    report("kvco_mhz_v", gain / 1e6, 2)
+    report("vctrl_start_v", vctrl, 4)
+    report("vctrl_end_v", signals["vctrl"][1][-1], 4)
+    report("start_phase_error_ps", errors[0] * 1e12)
+    report("step_ps", step * 1e12)
+    report("offset_ps", offset * 1e12)
+    report("freq_error_ppm", abs(measure.freq_error_ppm(fb, PERIOD, 10)))
+    report("phase_error_ps", measure.phase_error_ps(ref, fb, 5))
+    report("power_mw", power_mw)
+    report("charge_slope_ua", slope_a * 1e6, 1)
+    report("model_error_pct", error_pct, 2)
+
+
+# model bench
+
+def coil_inductance():
+    for line in (root / "analog" / "vco.sp").read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0] == "lcp":
+            return float(fields[3].lower().rstrip("h").replace("n", "e-9").replace("p", "e-12"))
+    raise ch.SimulationError("analog/vco.sp has no coil half lcp")
+
+
+def band_curves(corner, bands, low, high, t_ramp):
+    decks, windows = {}, {}
+    for band in bands:
+        decks[f"ramp{band}"], windows[band] = oscillator_ramp(corner, band, low, high, f"ramp{band}", t_ramp)
+    folders = ch.simulate_all(corner, decks)
+    return {band: ramp_points(folders[f"ramp{band}"], windows[band]) for band in bands}
+
+
+def oscillator_noise(corner, band, vctrl):
+    """Impulse sensitivity from one transient of charge kicks, and the tank's current noise
+    at eight points of the cycle (estimate)."""
+    kicks, settle, spacing, charge = 20, 0.9e-9, 1.5e-9, 5e-15
+    step = 1 / (F_TARGET * 100)
+    times = ch.kick_times(10e-9, kicks, spacing, 1 / F_TARGET)
+    t_stop = times[-1] + spacing
+    folder = ch.simulate(corner, "isf", ch.oscillator_deck(corner, band, vctrl, t_stop, step, times, charge,
+                                                          save_nodes=True))
+    t, vdiff = measure.read_wrdata(folder / "osc.txt", ["vdiff", "vctrl"])["vdiff"]
+    edges = measure.crossings(t, vdiff, 0.0, "rise")
+    edges = edges[edges > 8e-9]
+    steps, periods = ch.phase_steps(edges, times, settle)
+    phases = ch.kick_phases(edges, times)
+
+    names = ["outp", "outn", "g1", "g2", "tail", "x", "vb"]
+    nodes = measure.read_wrdata(folder / "nodes.txt", names)
+    cycle_start = edges[np.searchsorted(edges, 9e-9)]
+    period = float(np.median(periods))
+    node_t = nodes["outp"][0]
+    window = (node_t >= cycle_start) & (node_t < cycle_start + period)
+    amplitude = 0.5 * (np.max(nodes["outp"][1][window]) - np.min(nodes["outp"][1][window]))
+    x_mean = float(np.mean(nodes["x"][1][window]))
+    noise_phases = np.arange(8) * 2 * np.pi / 8
+    points = []
+    for phase in noise_phases:
+        at = cycle_start + phase / (2 * np.pi) * period
+        point = {name: float(np.interp(at, *nodes[name])) for name in ("outp", "outn", "g1", "g2")}
+        point["x"] = x_mean
+        points.append(point)
+    noise_folder = ch.simulate(corner, "tank_noise", ch.tank_noise_deck(corner, band, vctrl, points))
+    whites, corners = [], []
+    for index in range(8):
+        freq, psd = ch.read_noise(noise_folder / f"tank_noise{index}.txt")
+        white, flicker = ch.white_and_corner(freq, psd)
+        whites.append(white)
+        corners.append(flicker)
+    whites = np.array(whites)
+
+    c_side = 1 / ((2 * np.pi / period) ** 2 * coil_inductance())
+    q_max = c_side * amplitude
+    gamma = steps * q_max / charge
+    gamma_rms, gamma_dc, mean_white = ch.effective_isf(phases, gamma, noise_phases, whites)
+    flicker_corner = float(np.sum(whites * np.array(corners)) / np.sum(whites))
+    print(f"impulse sensitivity: {kicks} kicks of {charge * 1e15:.1f} fC, Gamma {np.round(gamma, 3).tolist()} "
+          f"at {np.round(np.degrees(phases)).astype(int).tolist()} deg; amplitude {amplitude:.3f} V, "
+          f"q_max {q_max * 1e15:.1f} fC")
+    print(f"tank current noise at eight points of the cycle: {np.round(whites * 1e24, 2).tolist()} pA^2/Hz, "
+          f"flicker corners {np.round(np.array(corners) / 1e3).astype(int).tolist()} kHz")
+    # both tank nodes carry their own noise with mirrored sensitivity
+    return dict(gamma_rms=gamma_rms, gamma_dc=gamma_dc, tank_psd_a2_hz=2 * mean_white, q_max_c=q_max,
+                flicker_corner_hz=flicker_corner)
+
+
+def pump_noise(corner, code, vctrl, bandwidth):
+    folder = ch.simulate(corner, "pump_noise", ch.pump_noise_deck(corner, code, vctrl))
+    freq, psd = ch.read_noise(folder / "pump_noise.txt")
+    return ch.mean_psd(freq, psd, noise.F_LOW, bandwidth)
+
+
+def bench_model(corner):
+    vdd = corner.vdd
+    grid_bands = range(8)
+    pump_job = {"pump": ch.pump_deck(corner, range(16))}
+    folders = ch.simulate_all(corner, pump_job)
+    pump = pump_table(corner, folders["pump"])
+    points = band_curves(corner, grid_bands, 0.0, vdd, 24e-9)
+    curves = OscillatorCurves.from_points(points, vdd)
+    for band in grid_bands:
+        peak_f, peak_v = curves.peak(band)
+        print(f"band {band}: {curves.frequency(band, 0.2) / 1e9:.4f} GHz at 0.20 V, "
+              f"{curves.frequency(band, 0.9) / 1e9:.4f} GHz at 0.90 V, peak {peak_f / 1e9:.4f} GHz at {peak_v:.3f} V")
+
+    base = LoopParameters(curves=curves, pump=pump, vdd=vdd, source=f"model bench, {corner.name}")
+    nominal = calibrate(lockpoint.counter(base))
+    if nominal.cause is not None:
+        raise ch.SimulationError(f"calibration fails at the corner: {nominal.cause} (band {nominal.band})")
+    band, code = nominal.band, nominal.code
+    vlock = curves.lock_voltage(band, F_TARGET)
+    print(f"calibration: band {band}, code {code}, counts {nominal.counts}, lock at {vlock:.4f} V "
+          f"(fit {nominal.lock_v:.4f} V), gain {nominal.gain_hz_v / 1e6:.1f} MHz/V "
+          f"(curve {curves.gain(band, vlock) / 1e6:.1f} MHz/V)")
+    candidates, _ = lockpoint.lock_points(base)
+    codes = {point.code: point.vctrl for point in candidates}
+    codes.setdefault(code, vlock)
+
+    # filter at the calibrated lock point, the detector at every code the calibration can choose
+    decks = {"filter": ch.filter_deck(corner, band, code, vlock),
+             "check": ch.oscillator_deck(corner, band, vlock, 13e-9, STEP)}
+    names = {}
+    for each, vctrl in codes.items():
+        names[each] = detector_decks(corner, each, vctrl, MODEL_SKEWS, f"detector{each}_", 1)
+        decks.update(names[each])
+    folders = ch.simulate_all(corner, decks)
+    r_ohm, c1_f, c2_f, _ = filter_values(folders["filter"])
+    check_f = ch.settled_frequency(*measure.read_wrdata(folders["check"] / "osc.txt", ["vdiff", "vctrl"])["vdiff"],
+                                   10.5e-9)
+    scale = np.ones(16)
+    for each, vctrl in sorted(codes.items()):
+        table = detector_table(folders, names[each], MODEL_SKEWS)
+        dc = pump.mean(each, vctrl)
+        offset_each, slope_a = ChargeCurve(table[0], table[1], dc).balance()
+        scale[each] = slope_a / dc
+        if each == code:
+            overlap = zero_skew(table)
+            offset_nominal = offset_each
+        print(f"code {each} at {vctrl:.4f} V: static offset {offset_each * 1e12:.2f} ps, charge slope "
+              f"{slope_a * 1e6:.0f} uA against {dc * 1e6:.0f} uA of DC current")
+    measured = sorted(codes)
+    for each in range(16):
+        if each not in codes:
+            scale[each] = scale[min(measured, key=lambda known: abs(known - each))]
+    effective = PumpTable(pump.vctrl, pump.up_a * scale[:, None], pump.down_a * scale[:, None])
+    print(f"filter from vctrl: R {r_ohm / 1e3:.2f} kOhm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF; "
+          f"reset overlap {overlap * 1e12:.1f} ps")
+    dc_params = base.replace(r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, overlap_s=overlap, clamp_v=clamp_voltage(pump, code))
+    params = dc_params.replace(pump=effective)
+
+    # worst over every lock point the calibration can choose, with the pump gain that the
+    # phase detector and pump show for small errors
+    worst = lockpoint.worst_lock_point(params)
+    worst_dc = lockpoint.worst_lock_point(dc_params)
+    for label, point in (("lowest bandwidth", worst.bw_low), ("highest bandwidth", worst.bw_high),
+                         ("lowest phase margin", worst.pm_low)):
+        print(f"{label}: {point.bw_hz / 1e6:.3f} MHz, {point.pm_deg:.2f} deg at band {point.band}, code {point.code}, "
+              f"vctrl {point.vctrl:.4f} V, count errors {point.errors}")
+    print(f"{len(worst.points)} lock points, {len(worst.failures)} count combinations without one")
+    print(f"with the pump's DC current in place of its charge slope: {worst_dc.bw_low.bw_hz / 1e6:.3f} to "
+          f"{worst_dc.bw_high.bw_hz / 1e6:.3f} MHz, at least {worst_dc.pm_low.pm_deg:.2f} deg")
+    bw_nominal, pm_nominal = lockpoint.linear.loop_figures(params, band, code, vlock)
+
+    # noise estimates at the calibrated lock point
+    osc = oscillator_noise(corner, band, vlock)
+    pump_psd = pump_noise(corner, code, vlock, max(bw_nominal, 1e6))
+    inputs = noise.NoiseInputs(pump_psd_a2_hz=pump_psd, temperature_k=corner.temp + 273.15, **osc)
+    jitter = noise.jitter_estimate(params, band, code, vlock, inputs)
+    offsets = np.array([10e3, 100e3, 1e6, 10e6, 100e6])
+    grid, spectra = noise.phase_noise_estimate(params, band, code, vlock, inputs,
+                                               offsets=np.geomspace(noise.F_LOW, noise.F_HIGH, 2001))
+    print("jitter and phase noise below are estimates from .noise and impulse-sensitivity runs, "
+          "not from a noisy transient")
+    print(f"pump and bias current noise {pump_psd * 1e24:.2f} pA^2/Hz over 10 kHz to the bandwidth, "
+          f"on for {overlap * 1e12:.1f} ps a reference period")
+
+    report("ramp_check_mhz", (float(curves.frequency(band, vlock)) - check_f) / 1e6, 2)
+    report("lock_band", band, 0)
+    report("lock_code", code, 0)
+    report("lock_v", vlock, 4)
+    report("r_kohm", r_ohm / 1e3)
+    report("c1_pf", c1_f * 1e12)
+    report("c2_pf", c2_f * 1e12)
+    report("overlap_ps", overlap * 1e12, 1)
+    report("static_offset_ps", offset_nominal * 1e12, 2)
+    report("charge_gain", scale[code], 3)
+    report("bw_dc_low_mhz", worst_dc.bw_low.bw_hz / 1e6)
+    report("bw_dc_high_mhz", worst_dc.bw_high.bw_hz / 1e6)
+    report("pm_dc_deg", worst_dc.pm_low.pm_deg, 2)
+    report("bw_nominal_mhz", bw_nominal / 1e6)
+    report("pm_nominal_deg", pm_nominal, 2)
+    report("bw_mhz", worst.bw_low.bw_hz / 1e6)
+    report("bw_mhz", worst.bw_high.bw_hz / 1e6)
+    report("pm_deg", worst.pm_low.pm_deg, 2)
+    for label, point in (("bw_low", worst.bw_low), ("bw_high", worst.bw_high), ("pm_low", worst.pm_low)):
+        report(f"{label}_band", point.band, 0)
+        report(f"{label}_code", point.code, 0)
+        report(f"{label}_vctrl_v", point.vctrl, 4)
+    report("gamma_rms", osc["gamma_rms"], 4)
+    report("gamma_dc", osc["gamma_dc"], 4)
+    report("flicker_corner_khz", osc["flicker_corner_hz"] / 1e3, 1)
+    for name, value in jitter.items():
+        report("jitter_ps" if name == "total" else f"jitter_{name}_ps", value * 1e12, 4)
+    for name, spectrum in spectra.items():
+        for offset in offsets:
+            level = 10 * np.log10(np.interp(offset, grid, spectrum) / 2)
+            report(f"pn_{name}_{int(offset / 1e3)}k_dbc_hz", level, 1)
+
+
+# relock bench
+
+def wake_cycles():
+    text = (root / "rtl" / "sequencer.sv").read_text()
+    for line in text.splitlines():
+        if "WAKE_CYCLES" in line and "localparam" in line:
+            return int(line.split("=")[1].split(";")[0].strip().split("'d")[-1])
+    raise ch.SimulationError("rtl/sequencer.sv gives no WAKE_CYCLES")
+
+
+def restart_time(corner, band, vctrl):
+    """Time from run to a settled oscillator, with the start from the tank's thermal noise
+    added from the measured growth rate (estimate)."""
+    t_run, t_stop, kick = 0.1e-9, 30e-9, 1e-3
+    folder = ch.simulate(corner, "restart", ch.restart_deck(corner, band, vctrl, t_run, t_stop, kick))
+    t, vdiff = measure.read_wrdata(folder / "osc.txt", ["vdiff", "vctrl"])["vdiff"]
+    times, peaks = ch.envelope(t, vdiff, t_run)
+    final = float(np.median(peaks[times > t_stop - 3e-9]))
+    growing = (peaks > 3 * kick) & (peaks < 0.3 * final)
+    if growing.sum() < 4:
+        raise ValueError("the restart shows no exponential growth")
+    rate, start = np.polyfit(times[growing] - t_run, np.log(peaks[growing]), 1)
+    c_side = 1 / ((2 * np.pi * F_TARGET) ** 2 * coil_inductance())
+    thermal = math.sqrt(2 * 1.380649e-23 * (corner.temp + 273.15) / c_side)
+    extra = max(start - math.log(thermal), 0.0) / rate
+
+    cycle_t, freq = ch.cycle_frequency(t, vdiff, t_run)
+    tail = freq[cycle_t > t_stop - 3e-9]
+    final_f = float(np.mean(tail))
+    groups = (freq.size // 8) * 8
+    group_t = cycle_t[:groups].reshape(-1, 8).mean(axis=1)
+    group_f = 8 / (1 / freq[:groups]).reshape(-1, 8).sum(axis=1)
+    settled = measure.settle_time(group_t, (group_f / final_f - 1) * 1e6, 40.0) - t_run
+    print(f"restart: growth {rate / 1e9:.2f} /ns from {math.exp(start) * 1e3:.3f} mV, thermal start "
+          f"{thermal * 1e6:.0f} uV adds {extra * 1e9:.2f} ns; within 40 ppm of {final_f / 1e9:.5f} GHz "
+          f"{settled * 1e9:.2f} ns after run")
+    return settled + extra
+
+
+def bench_relock(corner):
+    vdd = corner.vdd
+    band, (ramp_v, ramp_f, fit, slope, lock) = loop_band(corner)
+    pump_folder = ch.simulate(corner, "pump", ch.pump_deck(corner, range(16)))
+    pump = pump_table(corner, pump_folder)
+    gain = float(slope(lock))
+    code = choose_code(pump, gain, lock)
+    detectors = detector_decks(corner, code, lock, LOOP_SKEWS, "detector", 3)
+    folders = ch.simulate_all(corner, {
+        "filter": ch.filter_deck(corner, band, code, lock),
+        "leakage": ch.leakage_deck(corner, lock), **detectors})
+    restart = restart_time(corner, band, lock)
+    r_ohm, c1_f, c2_f, _ = filter_values(folders["filter"])
+    table = detector_table(folders, detectors, LOOP_SKEWS)
+    overlap = zero_skew(table)
+    charge = ChargeCurve(table[0], table[1], pump.mean(code, lock))
+    leakage = ch.printed_values(folders["leakage"])
+    leak_c1, leak_vctrl = leakage["leak_c1_a"], leakage["leak_vctrl_a"]
+
+    grid = np.linspace(ramp_v[0], ramp_v[-1], 41)
+    curves = OscillatorCurves.from_points({band: (grid, fit(grid))}, vdd)
+    params = LoopParameters(curves=curves, pump=pump, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, overlap_s=overlap,
+                            clamp_v=clamp_voltage(pump, code), leak_c1_a=leak_c1, restart_s=restart, vdd=vdd,
+                            source=f"relock bench, {corner.name}")
+    loop = DetectorLoop(params, band, code, charge)
+    loop.run_for(2e-6)
+    locked_v = loop.v2
+    standby = 100e-6
+    loop.standby(standby)
+    # the model holds vctrl in standby, so its own leakage is taken here
+    loop.v2 = min(max(loop.v2 - leak_vctrl * standby / c2_f, 0.0), vdd)
+    held_v1, held_v2 = loop.v1, loop.v2
+
+    t_wake = loop.t
+    loop.run = True
+    loop.osc_start = loop.t + restart
+    loop.advance(loop.t + wake_cycles() * 4 * PERIOD)
+    edge = loop._next_ref()
+    loop.advance(edge - 1e-15)
+    loop.release_dividers()
+    loop.hold = False
+    loop.pump_en = True
+    loop.run_for(6e-6)
+    relock = loop.settling_time(since=t_wake, ppm=40.0)
+    print(f"band {band}, code {code}, lock at {locked_v:.4f} V; leakage {leak_c1 * 1e12:.2f} pA from C1 and "
+          f"{leak_vctrl * 1e12:.2f} pA from vctrl; after {standby * 1e6:.0f} us C1 at {held_v1:.4f} V and "
+          f"vctrl at {held_v2:.4f} V; restart {restart * 1e9:.2f} ns, wake-up wait {wake_cycles()} clk_ref4 cycles")
+    report("leak_c1_pa", leak_c1 * 1e12, 2)
+    report("leak_vctrl_pa", leak_vctrl * 1e12, 2)
+    report("restart_ns", restart * 1e9, 2)
+    report("c1_droop_mv", (locked_v - held_v1) * 1e3, 2)
+    report("relock_us", relock * 1e6)
+
+
+def main():
+    benches = {"model": bench_model, "relock": bench_relock, "loop": bench_loop}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit(f"usage: pll.py {'|'.join(benches)}")
+    try:
+        corner = ch.Corner.from_environment()
+        benches[sys.argv[1]](corner)
+    except (ch.SimulationError, ValueError, KeyError) as error:
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        sys.exit(f"{sys.argv[1]}: {error}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    main()

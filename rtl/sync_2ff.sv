@@ -1,0 +1,23 @@
+module sync_2ff #(
+    parameter logic RESET_VALUE = 1'b0
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic d,
+    output logic q
+);
+
+    // meta is the only flop that may go metastable; the flow constrains the path into it
+    logic meta;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            meta <= RESET_VALUE;
+            q <= RESET_VALUE;
+        end else begin
+            meta <= d;
+            q <= meta;
+        end
+    end
+
+endmodule

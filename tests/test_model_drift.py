@@ -1,0 +1,53 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fumelo.model.curves import OscillatorCurves
+from fumelo.model.parameters import LoopParameters
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "drift.py"
+spec = importlib.util.spec_from_file_location("drift", SCRIPT)
+drift = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(drift)
+
+VCTRL = np.linspace(0.0, 1.2, 25)
+
+
+def curves(offset_hz):
+    return OscillatorCurves.from_points({
+        band: (VCTRL, 7.45e9 + band * 100e6 + 400e6 * (VCTRL - 0.5 * VCTRL ** 2) + offset_hz)
+        for band in range(8)}, 1.2)
+
+
+def test_lock_voltage_below_the_clamp():
+    params = LoopParameters.nominal(curves(0.0))
+    assert drift.locks(params, curves(0.0), 4) == pytest.approx(0.5, abs=1e-6)
+    # 8.0 GHz sits past the 0.95 V clamp, or is never reached
+    assert drift.locks(params, curves(-185e6), 4) is None
+    assert drift.locks(params, curves(-300e6), 4) is None
+    assert drift.locks(params, curves(+200e6), 4) is None
+
+
+@pytest.mark.parametrize("offset_hz, fraction", [(-40e6, 1.0), (-200e6, 0.5), (+300e6, 0.5)])
+def test_tracked_fraction(offset_hz, fraction):
+    # band 4 holds 8.0 GHz from +150 MHz (0 V) to -178 MHz (at the clamp)
+    params = LoopParameters.nominal(curves(0.0))
+    kept = drift.tracked_fraction(params, curves(0.0), curves(offset_hz), 4)
+    if fraction == 1.0:
+        assert kept == 1.0
+    else:
+        limit = 150e6 if offset_hz > 0 else (8.0e9 - curves(0.0).frequency(4, 0.95))
+        assert kept == pytest.approx(abs(limit / offset_hz), abs=1 / drift.STEPS)
+
+
+def test_missing_curve_file_fails(tmp_path, capsys):
+    import sys
+    argv = sys.argv
+    sys.argv = ["drift.py", str(tmp_path)]
+    try:
+        with pytest.raises(SystemExit, match="not found"):
+            drift.main()
+    finally:
+        sys.argv = argv
