@@ -50,14 +50,32 @@ tuning: $(STAMP)
 
 plots: tuning lock
 
+# the vco bench at the three corners at once, each in its own output folder, then the curve
+# files that the model and the logic bench read, and a tuning plot of each corner
+CURVES_DIR = build/signoff/fumelo.sim.vco.curves
+CURVE_CORNERS = tt ss_hot ff_cold
+
+.PHONY: curves
+
+curves: $(STAMP)
+	@mkdir -p $(CURVES_DIR)
+	-for corner in $(CURVE_CORNERS); do \
+		signoff sim signoff/fumelo.toml vco --corner $$corner --out $(CURVES_DIR)/$$corner \
+			> $(CURVES_DIR)/$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(CURVE_CORNERS); do \
+		$(PY) scripts/vco_curves.py $$corner $(CURVES_DIR)/$$corner || exit 1; \
+		$(PY) scripts/plot_tuning.py $(CURVES_DIR)/$$corner --corner $$corner || exit 1; \
+	done
+
 # the controller's cocotb bench on Verilator and its Icarus reset test, in build/logic
 .PHONY: logic
 
 logic: $(STAMP)
 	$(PY) benches/logic.py
 
-# the vco bench at the supply and temperature ends, typical process, one run at a time because
-# each signoff sim empties the bench's build folder; then the calibrated loop moved between them
+# the vco bench at the supply and temperature ends, typical process, each in its own output
+# folder; then the calibrated loop moved between them
 DRIFT_DIR = build/drift
 DRIFT_ENDS = 1.14V_-40C 1.14V_125C 1.26V_-40C 1.26V_125C
 
@@ -66,8 +84,12 @@ DRIFT_ENDS = 1.14V_-40C 1.14V_125C 1.26V_-40C 1.26V_125C
 $(DRIFT_DIR)/vco_curves_%.csv: $(STAMP)
 	@mkdir -p $(DRIFT_DIR)
 	vdd=$$(echo $* | sed 's/V_.*//'); temp=$$(echo $* | sed 's/.*V_//; s/C$$//'); \
-	signoff sim signoff/fumelo.toml vco --corner tt --at vdd=$$vdd,temp=$$temp > $(DRIFT_DIR)/vco_$*.log 2>&1; \
-	$(PY) scripts/vco_curves.py $(DRIFT_DIR)/vco_$*.log -o $@
+	rm -rf $(DRIFT_DIR)/vco_$*; \
+	signoff sim signoff/fumelo.toml vco --corner tt --at vdd=$$vdd --at temp=$$temp --out $(DRIFT_DIR)/vco_$* \
+		> $(DRIFT_DIR)/vco_$*.log 2>&1; \
+	points=$$(find $(DRIFT_DIR)/vco_$* -name vco_points.txt | head -n 1); \
+	if [ -z "$$points" ]; then echo "no vco_points.txt from the vco run at $*, see $(DRIFT_DIR)/vco_$*.log"; exit 1; fi; \
+	$(PY) scripts/vco_curves.py tt,vdd=$$vdd,temp=$$temp $$(dirname $$points) -o $@
 
 drift: $(foreach end,$(DRIFT_ENDS),$(DRIFT_DIR)/vco_curves_$(end).csv)
 	$(PY) scripts/drift.py $(DRIFT_DIR) > $(DRIFT_DIR)/drift.txt; status=$$?; cat $(DRIFT_DIR)/drift.txt; exit $$status

@@ -35,9 +35,45 @@ xmovco ib_vco pg vdd vdd sg13_lv_pmos w=10u l=2u
 xmodiv ib_div pg vdd vdd sg13_lv_pmos w=10u l=2u
 xmobuf ib_buf pg vdd vdd sg13_lv_pmos w=10u l=2u
 
+* fold reference
+* The varactors invert once the tank trough, vdd_vco less the amplitude, falls about a pMOS
+* threshold below vctrl, and the tuning folds there. tr sits a fixed drop under vdd_vco for
+* the amplitude and the margin. The core current alone rises 30% from 27 to 125 C, so the
+* drop is a third of vdd_vco from the divider plus a smaller share of core current, a mix
+* that held within 15 mV at tt, ss_hot, ff_cold and the fast, hot, low-supply crossing.
+xmfi fd pg vdd vdd sg13_lv_pmos w=2u l=2u $ 10 uA
+xmfd fd fd vss vss sg13_lv_nmos w=2u l=1u
+xmfs tr2 fd vss vss sg13_lv_nmos w=2u l=1u
+xrfa vdd_vco tr vss rppd w=1u l=55u $ 14 kOhm
+xrfg tr vss vss rppd w=1u l=115u $ 30 kOhm, with xrfa a third of vdd_vco
+xrfb tr tr2 vss rppd w=1u l=23u $ 6 kOhm, 60 mV more for the top tap
+
+* clamp level and top tap, followers of the varactor's type
+* at 0.1 uA/um their |vgs| falls with temperature and process as the fold does
+xmfc vclamp pg vdd vdd sg13_lv_pmos w=1u l=2u $ 5 uA
+xmfv vss tr vclamp vclamp sg13_lv_pmos w=50u l=0.5u ng=10 $ the varactor's length
+xmft vtop pg vdd vdd sg13_lv_pmos w=4u l=2u $ 20 uA, so the top tap settles C1 like the ladder
+xmfw vss tr2 vtop vtop sg13_lv_pmos w=200u l=0.5u ng=40
+
+* top tap select
+* The top tap takes the lower of l3 and vtop, so that calibration never holds vctrl above
+* the fold. sel rises once l3 passes vtop.
+xmst st fd vss vss sg13_lv_nmos w=2u l=2u $ 5 uA tail
+xmsa sa l3 st vss sg13_lv_nmos w=4u l=1u
+xmsb sd vtop st vss sg13_lv_nmos w=4u l=1u
+xmsc sd sd vdd vdd sg13_lv_pmos w=4u l=1u
+xmsd sa sd vdd vdd sg13_lv_pmos w=4u l=1u
+xmse sel sa vdd vdd sg13_lv_pmos w=2u l=0.5u
+xmsf sel fd vss vss sg13_lv_nmos w=1u l=2u $ 2.5 uA load
+xmsg selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmsh selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmtln t3 selb l3 vss sg13_lv_nmos w=2u l=0.13u
+xmtlp t3 sel l3 vdd sg13_lv_pmos w=4u l=0.13u
+xmtvn t3 sel vtop vss sg13_lv_nmos w=2u l=0.13u
+xmtvp t3 selb vtop vdd sg13_lv_pmos w=4u l=0.13u
+
 * tap ladder
 xmlad vdd enb lt vdd sg13_lv_pmos w=8u l=0.13u
-xrcl lt vclamp vss rppd w=1u l=4u $ placeholder until the clamp reference exists: vclamp sits at the ladder top
 xrl4 lt l3 vss rppd w=1u l=17.4u
 xrl3 l3 l2 vss rppd w=1u l=14.2u
 xrl2 l2 l1 vss rppd w=1u l=14.8u
@@ -51,8 +87,8 @@ xmm0bn m0 tap0 l1 vss sg13_lv_nmos w=1u l=0.13u
 xmm0bp m0 tap0b l1 vdd sg13_lv_pmos w=2u l=0.13u
 xmm1an m1 tap0b l2 vss sg13_lv_nmos w=1u l=0.13u
 xmm1ap m1 tap0 l2 vdd sg13_lv_pmos w=2u l=0.13u
-xmm1bn m1 tap0 l3 vss sg13_lv_nmos w=1u l=0.13u
-xmm1bp m1 tap0b l3 vdd sg13_lv_pmos w=2u l=0.13u
+xmm1bn m1 tap0 t3 vss sg13_lv_nmos w=1u l=0.13u
+xmm1bp m1 tap0b t3 vdd sg13_lv_pmos w=2u l=0.13u
 xmm2an vtap tap1b m0 vss sg13_lv_nmos w=1u l=0.13u
 xmm2ap vtap tap1 m0 vdd sg13_lv_pmos w=2u l=0.13u
 xmm2bn vtap tap1 m1 vss sg13_lv_nmos w=1u l=0.13u

@@ -1,8 +1,17 @@
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 ibias vclamp out vdd vss
 
 * bias from ib_cp
-xmnref ibias ibias vss vss sg13_lv_nmos w=6u l=3u m=7 $ 7 units of 7.14 uA, 0.35 mV sigma(vt) over 126 um2
-xmnbp vbp ibias vss vss sg13_lv_nmos w=6u l=3u
+* The code sets both ends of the mirror. icp[3:0] adds output units, and icp2 with icp3 adds
+* a further group, while icp0 to icp3 also take 1, 2, 1 and 3 of the 16 reference units off
+* ibias. Binary output units alone miss 150 uA x 5^(code/15) by 9%. The counts below were
+* fitted to the currents read in bench cp, because at code 0 the reference sits at 0.28 V
+* in weak inversion and the sinks near 0.48 V read 9% above the unit ratio.
+xmnref ibias ibias vss vss sg13_lv_nmos w=6u l=3u m=9 $ 9 fixed of 16 units, 3.2 uA each at code 0
+xmnr0 ibias vgr0 vss vss sg13_lv_nmos w=6u l=3u
+xmnr1 ibias vgr1 vss vss sg13_lv_nmos w=6u l=3u m=2
+xmnr2 ibias vgr2 vss vss sg13_lv_nmos w=6u l=3u
+xmnr3 ibias vgr3 vss vss sg13_lv_nmos w=6u l=3u m=3
+xmnbp vbp ibias vss vss sg13_lv_nmos w=6u l=3u m=2
 xmpbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u
 
 * code decode
@@ -12,6 +21,28 @@ xmi1p bit1b icp1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmi1n bit1b icp1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmi2p bit2b icp2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmi2n bit2b icp2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmi3p bit3b icp3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmi3n bit3b icp3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmn23a bit23b icp2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn23b bit23b icp3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn23c bit23b icp2 n23 vss sg13_lv_nmos w=1u l=0.13u
+xmn23d n23 icp3 vss vss sg13_lv_nmos w=1u l=0.13u
+xmi23p bit23 bit23b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmi23n bit23 bit23b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* reference gates, on while their bit is low
+xmfn0 vgr0 bit0b ibias vss sg13_lv_nmos w=1u l=0.13u
+xmfp0 vgr0 icp0 ibias vdd sg13_lv_pmos w=1u l=0.13u
+xmfo0 vgr0 icp0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmfn1 vgr1 bit1b ibias vss sg13_lv_nmos w=1u l=0.13u
+xmfp1 vgr1 icp1 ibias vdd sg13_lv_pmos w=1u l=0.13u
+xmfo1 vgr1 icp1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmfn2 vgr2 bit2b ibias vss sg13_lv_nmos w=1u l=0.13u
+xmfp2 vgr2 icp2 ibias vdd sg13_lv_pmos w=1u l=0.13u
+xmfo2 vgr2 icp2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmfn3 vgr3 bit3b ibias vss sg13_lv_nmos w=1u l=0.13u
+xmfp3 vgr3 icp3 ibias vdd sg13_lv_pmos w=1u l=0.13u
+xmfo3 vgr3 icp3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * sink gates
 xmgn0 vgn0 icp0 ibias vss sg13_lv_nmos w=1u l=0.13u
@@ -23,6 +54,12 @@ xmoff1 vgn1 bit1b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmgn2 vgn2 icp2 ibias vss sg13_lv_nmos w=1u l=0.13u
 xmgp2 vgn2 bit2b ibias vdd sg13_lv_pmos w=1u l=0.13u
 xmoff2 vgn2 bit2b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmgn3 vgn3 icp3 ibias vss sg13_lv_nmos w=1u l=0.13u
+xmgp3 vgn3 bit3b ibias vdd sg13_lv_pmos w=1u l=0.13u
+xmoff3 vgn3 bit3b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmgn23 vgn23 bit23 ibias vss sg13_lv_nmos w=1u l=0.13u
+xmgp23 vgn23 bit23b ibias vdd sg13_lv_pmos w=1u l=0.13u
+xmoff23 vgn23 bit23b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * source gates
 xmhn0 vgp0 icp0 vgp vss sg13_lv_nmos w=1u l=0.13u
@@ -34,18 +71,28 @@ xmup1 vgp1 icp1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmhn2 vgp2 icp2 vgp vss sg13_lv_nmos w=1u l=0.13u
 xmhp2 vgp2 bit2b vgp vdd sg13_lv_pmos w=1u l=0.13u
 xmup2 vgp2 icp2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmhn3 vgp3 icp3 vgp vss sg13_lv_nmos w=1u l=0.13u
+xmhp3 vgp3 bit3b vgp vdd sg13_lv_pmos w=1u l=0.13u
+xmup3 vgp3 icp3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmhn23 vgp23 bit23 vgp vss sg13_lv_nmos w=1u l=0.13u
+xmhp23 vgp23 bit23b vgp vdd sg13_lv_pmos w=1u l=0.13u
+xmup23 vgp23 bit23 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* down sinks, base then binary branches
-xmsn ns ibias vss vss sg13_lv_nmos w=6u l=3u m=28 $ 200 uA, W/L 2 keeps vdsat near 0.1 V for out at 0.25 V
-xmsn0 ns vgn0 vss vss sg13_lv_nmos w=6u l=3u m=10
-xmsn1 ns vgn1 vss vss sg13_lv_nmos w=6u l=3u m=20
-xmsn2 ns vgn2 vss vss sg13_lv_nmos w=6u l=3u m=40
+* down sinks, base then code branches
+xmsn ns ibias vss vss sg13_lv_nmos w=6u l=3u m=44 $ W/L 2 keeps vdsat near 0.1 V for out at 0.25 V
+xmsn0 ns vgn0 vss vss sg13_lv_nmos w=6u l=3u m=2
+xmsn1 ns vgn1 vss vss sg13_lv_nmos w=6u l=3u m=4
+xmsn2 ns vgn2 vss vss sg13_lv_nmos w=6u l=3u m=20
+xmsn3 ns vgn3 vss vss sg13_lv_nmos w=6u l=3u m=42
+xmsn23 ns vgn23 vss vss sg13_lv_nmos w=6u l=3u m=18
 
-* up sources, base then binary branches
-xmsp ps vgp vdd vdd sg13_lv_pmos w=8u l=1u m=28 $ 8 um2 a unit keeps the up-to-down sigma under 1% at code 0
-xmsp0 ps vgp0 vdd vdd sg13_lv_pmos w=8u l=1u m=10
-xmsp1 ps vgp1 vdd vdd sg13_lv_pmos w=8u l=1u m=20
-xmsp2 ps vgp2 vdd vdd sg13_lv_pmos w=8u l=1u m=40
+* up sources, base then code branches
+xmsp ps vgp vdd vdd sg13_lv_pmos w=8u l=1u m=44 $ 352 um2 at code 0, sized by hand for an up-to-down sigma under 1% with the replica
+xmsp0 ps vgp0 vdd vdd sg13_lv_pmos w=8u l=1u m=2
+xmsp1 ps vgp1 vdd vdd sg13_lv_pmos w=8u l=1u m=4
+xmsp2 ps vgp2 vdd vdd sg13_lv_pmos w=8u l=1u m=20
+xmsp3 ps vgp3 vdd vdd sg13_lv_pmos w=8u l=1u m=42
+xmsp23 ps vgp23 vdd vdd sg13_lv_pmos w=8u l=1u m=18
 
 * steering switches, two fingers each
 xmswpo out upb ps vdd sg13_lv_pmos w=10u l=0.13u m=2 $ 0.24 V drop at 500 uA, wider would load the PFD more
@@ -67,22 +114,26 @@ xmlddb ps dnb ps vdd sg13_lv_pmos w=10u l=0.13u m=2
 * replica at half scale
 * The replica follows the code so that its switches carry the same current
 * density as the main ones and rp, rn track ps, ns at every setting.
-xmrp rp vgp vdd vdd sg13_lv_pmos w=8u l=1u m=14
-xmrp0 rp vgp0 vdd vdd sg13_lv_pmos w=8u l=1u m=5
-xmrp1 rp vgp1 vdd vdd sg13_lv_pmos w=8u l=1u m=10
-xmrp2 rp vgp2 vdd vdd sg13_lv_pmos w=8u l=1u m=20
+xmrp rp vgp vdd vdd sg13_lv_pmos w=8u l=1u m=22
+xmrp0 rp vgp0 vdd vdd sg13_lv_pmos w=8u l=1u
+xmrp1 rp vgp1 vdd vdd sg13_lv_pmos w=8u l=1u m=2
+xmrp2 rp vgp2 vdd vdd sg13_lv_pmos w=8u l=1u m=10
+xmrp3 rp vgp3 vdd vdd sg13_lv_pmos w=8u l=1u m=21
+xmrp23 rp vgp23 vdd vdd sg13_lv_pmos w=8u l=1u m=9
 xmrsp rep vss rp vdd sg13_lv_pmos w=10u l=0.13u $ one finger of the two-finger main switch
 xmrsn rep vdd rn vss sg13_lv_nmos w=4u l=0.13u
 xmrcp rep vdd rp vss sg13_lv_nmos w=4u l=0.13u
-xmrn rn ibias vss vss sg13_lv_nmos w=6u l=3u m=14
-xmrn0 rn vgn0 vss vss sg13_lv_nmos w=6u l=3u m=5
-xmrn1 rn vgn1 vss vss sg13_lv_nmos w=6u l=3u m=10
-xmrn2 rn vgn2 vss vss sg13_lv_nmos w=6u l=3u m=20
+xmrn rn ibias vss vss sg13_lv_nmos w=6u l=3u m=22
+xmrn0 rn vgn0 vss vss sg13_lv_nmos w=6u l=3u
+xmrn1 rn vgn1 vss vss sg13_lv_nmos w=6u l=3u m=2
+xmrn2 rn vgn2 vss vss sg13_lv_nmos w=6u l=3u m=10
+xmrn3 rn vgn3 vss vss sg13_lv_nmos w=6u l=3u m=21
+xmrn23 rn vgn23 vss vss sg13_lv_nmos w=6u l=3u m=9
 
 * replica amplifier, nmos pair
 * Each amplifier has an NMOS and a PMOS pair because out spans 0.25 to 0.85 V
 * at vdd 1.14 V, which neither pair covers alone.
-xmta ta ibias vss vss sg13_lv_nmos w=6u l=3u $ 7 uA tail
+xmta ta ibias vss vss sg13_lv_nmos w=6u l=3u m=2 $ 6 to 11 uA tail over the code
 xmna1 na rep ta vss sg13_lv_nmos w=4u l=1u $ weak inversion, 2.7 mV sigma offset
 xmna2 vgp out ta vss sg13_lv_nmos w=4u l=1u
 xmla1 na na vdd vdd sg13_lv_pmos w=4u l=1u
@@ -107,7 +158,7 @@ xrz vgp cz vss rppd w=1u l=6u $ about 1.7 kOhm, near 1/gm of the replica source,
 xcm cz rep cap_cmim w=26u l=26u $ 1 pF
 
 * dummy buffer, nmos pair
-xmtc tc ibias vss vss sg13_lv_nmos w=6u l=3u m=2 $ 14 uA covers the steering error current
+xmtc tc ibias vss vss sg13_lv_nmos w=6u l=3u m=4 $ 12 to 22 uA covers the steering error current
 xmnc1 nc out tc vss sg13_lv_nmos w=4u l=1u
 xmnc2 dummy dummy tc vss sg13_lv_nmos w=4u l=1u
 xmlc1 nc nc vdd vdd sg13_lv_pmos w=4u l=1u
@@ -121,4 +172,21 @@ xmld1 pd pd vss vss sg13_lv_nmos w=2u l=1u
 xmld2 dummy pd vss vss sg13_lv_nmos w=2u l=1u
 
 xcd dummy vss cap_cmim w=26u l=26u $ 1 pF absorbs the charge of unbalanced steering edges
+
+* clamp
+* Once out passes the trip, the comparator pulls vgp to vdd and every up source stops, the
+* replica's too. The out device is 1.5 times as wide, so the trip sits 25 to 45 mV under
+* vclamp and the up current is gone by vclamp itself. Two gain stages after the pair make
+* the trip sharp. Below it the pull-up gate rests at vdd and leaks only nanoamperes into vgp,
+* which the replica amplifier absorbs.
+xmtk tk ibias vss vss sg13_lv_nmos w=6u l=3u m=2 $ 6 to 11 uA over the code
+xmka kb out tk vss sg13_lv_nmos w=6u l=1u
+xmkb ka vclamp tk vss sg13_lv_nmos w=4u l=1u
+xmkc ka ka vdd vdd sg13_lv_pmos w=4u l=1u
+xmkd kb ka vdd vdd sg13_lv_pmos w=4u l=1u
+xmke kc kb vdd vdd sg13_lv_pmos w=2u l=0.5u
+xmkf kc ibias vss vss sg13_lv_nmos w=6u l=3u $ 3 to 6 uA load
+xmkg kd kc vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmkh kd kc vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmkp vgp kd vdd vdd sg13_lv_pmos w=4u l=0.13u $ about 1 mA fully on, outruns both replica amplifiers
 .ends

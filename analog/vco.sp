@@ -26,56 +26,42 @@ xrb1 vdd_vco vb vss rppd w=2u l=30u $ 0.1 V at 24 uA
 xnb vb gt vss vss sg13_lv_nmos w=2u l=1.55u $ 24 uA, so vb settles in 5 ns
 xcb vb vss cap_cmim w=20u l=20u $ 0.6 pF: holds vb against the gate current at 2f
 
-* padding reference, referred to vdd_vco
-* a plain sink has too little headroom below padref and would let it follow only about 0.7 of
-* a vdd_vco step, so the sink is a self-cascode. xrx takes over part of the sink current as
-* vdd_vco rises, so padref moves about 1.17 times as far and the padding offsets the varactor pushing.
-xrp vdd_vco padref vss rppd w=2u l=155u $ 20 kohm: 0.5 V at 25 uA
-xnp padref gt sink vss sg13_lv_nmos w=40u l=0.3u ng=20 $ wide top device, near weak inversion
-xnq sink gt vss vss sg13_lv_nmos w=2.42u l=1u $ bottom device in triode sets about 36 uA
-xrx vdd_vco sink vss rppd w=2u l=640u $ 83 kohm: 11 uA, sets the tracking slope
-
-* padding buffer
-* the padding wells draw about 0.1 uA from vpad while the tank swings, and the start-up pumps
-* charge into them. a resistive feed made vpad a 100 ns node that pulled the frequency long after
-* start-up, so vpad is driven by a unity-gain amplifier and padref carries no load current.
-xbt tailb gt vss vss sg13_lv_nmos w=6u l=0.5u ng=3 $ three 2 um units, 150 uA
-xb1 mirror padref tailb vss sg13_lv_nmos w=48u l=0.5u ng=24 $ near weak inversion: 0.7 kohm at vpad, settles in under 2 ns
-xb2 vpad vpad tailb vss sg13_lv_nmos w=48u l=0.5u ng=24
-xb3 mirror mirror vdd_vco vdd_vco sg13_lv_pmos w=42u l=0.5u ng=21 $ diode sits within 10 mV of vpad: small systematic offset
-xb4 vpad mirror vdd_vco vdd_vco sg13_lv_pmos w=42u l=0.5u ng=21
-xcs vpad vss cap_cmim w=20u l=20u $ 0.6 pF: return for the padding current at 2f
-
 * tail mirror
-* xm3 takes its gate from its own diode. on gt, the tail step at start-up kicked gt through the
-* drain overlap, and the padding reference followed gt about six times over.
+* xm3 takes its gate from its own diode, so the tail step at start-up does not reach gt
+* through the drain overlap
 xm4 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u $ one 2 um unit at 50 uA
 xm5 ibias run gt vss sg13_lv_nmos w=8u l=0.13u ng=4 $ pass gate, wide to keep gt quick
 xm6 gt runb vss vss sg13_lv_nmos w=1u l=0.13u $ holds the tail off when run is low
 xm7 runb run vdd_vco vdd_vco sg13_lv_pmos w=2u l=0.13u $ static, minimum
 xm8 runb run vss vss sg13_lv_nmos w=1u l=0.13u $ static, minimum
+xna pd gt vss vss sg13_lv_nmos w=1u l=0.5u $ 25 uA into the pmos mirror
+xpa pd pd vdd_vco vdd_vco sg13_lv_pmos w=5u l=0.5u ng=5 $ 5 units of 5 uA
 xpt gtail pd vdd_vco vdd_vco sg13_lv_pmos w=10u l=0.5u ng=10 $ 10 units of 5 uA
 xnt gtail gtail vss vss sg13_lv_nmos w=2u l=0.5u $ one 2 um unit at 50 uA
 xm3 tail gtail vss vss sg13_lv_nmos w=48u l=0.5u ng=24 $ 24 units: 1.2 mA, about half the tail
 
 * amplitude loop
-* the detectors pull more than the 40 uA source once the tank swing passes about 0.45 V at tt,
-* and node x then turns the second tail device down
+* two detectors pull from x and a replica pair biased delta above them pushes into x through
+* xqm and xqx. the pair's current follows its own k, so the two balance at a detector swing
+* near 2 delta whatever the mobility. delta comes from rppd across vdd_vco less one vgs,
+* because a drop from the bias block's current rose 70 % from -40 to 125 C.
 xm9 tail x vss vss sg13_lv_nmos w=128u l=0.5u ng=64 $ 64 units: holds band 0 above 0.35 V at ss_hot
 xm10 x runb vss vss sg13_lv_nmos w=1u l=0.13u $ holds x low when run is low
 xcx x vss cap_cmim w=10u l=10u $ 150 fF: settles in about 2 ns without ringing
-xna pd gt vss vss sg13_lv_nmos w=1u l=0.5u $ 25 uA into the pmos mirror
-xpa pd pd vdd_vco vdd_vco sg13_lv_pmos w=5u l=0.5u ng=5 $ 5 units of 5 uA
-xpb x pd vdd_vco vdd_vco sg13_lv_pmos w=8u l=0.5u ng=8 $ 40 uA reference into x
-xpc vdb pd vdd_vco vdd_vco sg13_lv_pmos w=1u l=0.5u $ 5 uA into the replica
-xd3 vdb vdb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ replica: detectors idle at 5 uA each
-xd1 x d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ same as the replica
+xra1 vdd_vco vrp vss rppd w=0.5u l=120u $ 62 kohm: about 10 uA
+xra2 vrp vdb vss rppd w=0.5u l=29u $ 15 kohm: delta near 0.16 V
+xd3 vdb vdb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ same as a detector: sets their idle current
+xq1 m vrp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ replica pair, one for each detector
+xq2 m vrp vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xqm m m vdd_vco vdd_vco sg13_lv_pmos w=8u l=0.5u ng=8 $ 1:1 mirror into x
+xqx x m vdd_vco vdd_vco sg13_lv_pmos w=8u l=0.5u ng=8
+xd1 x d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ short, so they follow the 8 GHz swing
 xd2 x d2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xcd1 outp d1 cap_cmim w=3.7u l=3.7u $ with xce1, 42 % of the tank swing on the detector gate
-xcd2 outn d2 cap_cmim w=3.7u l=3.7u
-xce1 d1 vss cap_cmim w=3.83u l=3.83u $ 22 fF, sets the regulated amplitude
-xce2 d2 vss cap_cmim w=3.83u l=3.83u
-xrd4 d1 vdb vss rppd w=0.5u l=40u $ 21 kohm: corner near 160 MHz
+xcd1 outp d1 cap_cmim w=5.23u l=5.23u $ 41 fF against 15 fF and the gate: 65 % of the tank swing on the detector
+xcd2 outn d2 cap_cmim w=5.23u l=5.23u
+xce1 d1 vss cap_cmim w=3.16u l=3.16u $ 15 fF
+xce2 d2 vss cap_cmim w=3.16u l=3.16u
+xrd4 d1 vdb vss rppd w=0.5u l=40u $ 21 kohm: corner near 120 MHz
 xrd5 d2 vdb vss rppd w=0.5u l=40u
 
 * varactors
@@ -99,28 +85,36 @@ xne vsw vsw vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ about 0.4 V
 
 * band bank
 * a band bit high opens its switch, so the frequency rises with the code
-xc0p outp a0 cap_cmim w=3.83u l=3.83u $ 22 fF: steps of 75 to 95 MHz
-xc0n outn b0 cap_cmim w=3.83u l=3.83u
-xs0 a0 en0 b0 vss sg13_lv_nmos w=16u l=0.13u ng=8 $ scaled with its cap, so every bit has the same q
+xc0p outp a0 cap_cmim w=4.28u l=4.28u $ 27 fF: steps of 76 to 142 MHz over the corners
+xc0n outn b0 cap_cmim w=4.28u l=4.28u
+xs0 a0 en0 b0 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ scaled with its cap, so every bit has the same q
 xr0a a0 vsw vss rppd w=0.5u l=100u $ 52 kohm: negligible loss
 xr0b b0 vsw vss rppd w=0.5u l=100u
-xc1p outp a1 cap_cmim w=5.22u l=5.22u $ slightly under twice bit 0, whose off state loses more
-xc1n outn b1 cap_cmim w=5.22u l=5.22u
-xs1 a1 en1 b1 vss sg13_lv_nmos w=30u l=0.13u ng=15
+xc1p outp a1 cap_cmim w=5.84u l=5.84u $ slightly under twice bit 0, whose off state loses more
+xc1n outn b1 cap_cmim w=5.84u l=5.84u
+xs1 a1 en1 b1 vss sg13_lv_nmos w=38u l=0.13u ng=19
 xr1a a1 vsw vss rppd w=0.5u l=100u
 xr1b b1 vsw vss rppd w=0.5u l=100u
-xc2p outp a2 cap_cmim w=7.28u l=7.28u $ 3.5 times bit 0 for equal steps across bit 2
-xc2n outn b2 cap_cmim w=7.28u l=7.28u
-xs2 a2 en2 b2 vss sg13_lv_nmos w=60u l=0.13u ng=30
+xc2p outp a2 cap_cmim w=8.14u l=8.14u $ 3.6 times bit 0 for equal steps across bit 2
+xc2n outn b2 cap_cmim w=8.14u l=8.14u
+xs2 a2 en2 b2 vss sg13_lv_nmos w=76u l=0.13u ng=38
 xr2a a2 vsw vss rppd w=0.5u l=100u
 xr2b b2 vsw vss rppd w=0.5u l=100u
 
 * padding
-* pmos capacitors in place of mim, so the band range does not follow the 10 % mim corner.
-* with the well at vpad they sit about 0.5 V into depletion and add about 1.5 GHz per volt
-* of vdd_vco - vpad, which the bias string turns into the pushing offset.
-xcfp vpad outp vpad vpad sg13_lv_pmos w=132u l=0.5u ng=66 $ sets band 0 at 0.20 V near 7.6 GHz
-xcfn vpad outn vpad vpad sg13_lv_pmos w=132u l=0.5u ng=66
+* nmos capacitors in strong inversion, gate on the tank and channel at vs, with the body at
+* vss. near cox they follow only the oxide corner (4 %) and lose about 3 % from -40 to 125 C,
+* where a pmos held in depletion had followed its threshold. vs at a fifth of vdd_vco keeps
+* gate to channel under 1.6 V at 1.26 V and the trough above threshold at 1.14 V. 0.15 um
+* keeps the channel resistance under 1 ohm a side.
+xcfp vs outp vs vss sg13_lv_nmos w=164u l=0.15u ng=82 $ 0.29 pF: sets band 0 at 0.20 V near 7.53 GHz at tt
+xcfn vs outn vs vss sg13_lv_nmos w=164u l=0.15u ng=82
+xrv1 vdd_vco vs1 vss rppd w=1u l=23u $ five equal 6 kohm units, so vs is a ratio of vdd_vco
+xrv2 vs1 vs2 vss rppd w=1u l=23u
+xrv3 vs2 vs3 vss rppd w=1u l=23u
+xrv4 vs3 vs vss rppd w=1u l=23u
+xrv5 vs vss vss rppd w=1u l=23u
+xcvs vs vss cap_cmim w=20u l=20u $ 0.6 pF: return for the 2f channel current
 
 * wiring
 cw_p outp vss 30f $ 300 um of 3 um TopMetal1 from the coil to the pair and bank, 0.1 fF/um

@@ -21,7 +21,9 @@ xddiv ddiv ddiv 0 0 sg13_lv_nmos w=4u l=2u m=7
 xdbuf dbuf dbuf 0 0 sg13_lv_nmos w=4u l=2u m=7
 
 * pump under test, held levels, out forced, filter as load
-xcp up upb dn dnb b0 b1 b2 0 ibias vclamp out vddc 0 cp
+* vlift raises the pump's clamp reference to read the same pump unclamped
+xcp up upb dn dnb b0 b1 b2 b3 ibias vclamp_cp out vddc 0 cp
+vlift vclamp_cp vclamp 0
 vout out 0 0.55
 vup up 0 0
 vupb upb 0 {vdd}
@@ -29,7 +31,8 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 vb0 b0 0 0
 vb1 b1 0 0
-vb2 b2 0 {vdd}
+vb2 b2 0 0
+vb3 b3 0 {vdd}
 xlpf out vtap 0 0 vddl 0 lpf
 
 * pfd from 250 MHz clocks, 50 Ohm and 50 ps edges, loaded by a second pump
@@ -74,30 +77,31 @@ print vtap3_v
 alter vt0 dc=0
 alter vt1 dc=0
 
-* idle supply at code 4, the 500 uA point
+* idle supply at code 11, the 489 uA point
+alter vb0 dc=$vhigh
+alter vb1 dc=$vhigh
 op
 let idd_cp_ma = -i(vddc)*1e3
 let idd_lpf_ma = -i(vddl)*1e3
 print idd_cp_ma idd_lpf_ma
 
-* pump currents over out for codes 0, 3, 4, 7
+* pump currents over out for every code
 set worst = 0
-foreach code 0 3 4 7
-  alter vb0 dc=0
-  alter vb1 dc=0
-  alter vb2 dc=0
-  if $code = 3
-    alter vb0 dc=$vhigh
-    alter vb1 dc=$vhigh
-  end
-  if $code = 4
-    alter vb2 dc=$vhigh
-  end
-  if $code = 7
-    alter vb0 dc=$vhigh
-    alter vb1 dc=$vhigh
-    alter vb2 dc=$vhigh
-  end
+set worst_code = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level = $code
+  let bit = level - 2*floor(level/2)
+  let drive = bit*$vhigh
+  alter vb0 dc=$&drive
+  let bit = floor(level/2) - 2*floor(level/4)
+  let drive = bit*$vhigh
+  alter vb1 dc=$&drive
+  let bit = floor(level/4) - 2*floor(level/8)
+  let drive = bit*$vhigh
+  alter vb2 dc=$&drive
+  let bit = floor(level/8)
+  let drive = bit*$vhigh
+  alter vb3 dc=$&drive
   alter vup dc=$vhigh
   alter vupb dc=0
   dc vout 0.25 0.85 0.05
@@ -115,18 +119,82 @@ foreach code 0 3 4 7
   let err = vecmax(abs(iup - idn)/(iup + idn)*200)
   if err > $worst
     set worst = "$&err"
+    set worst_code = $code
   end
   let iu = iup[6]*1e6
   let id = idn[6]*1e6
+  let target = 150*5^($code/15)
+  let dev = (iu + id)/2/target*100 - 100
   echo "icp_up_ua_c$code = $&iu"
   echo "icp_dn_ua_c$code = $&id"
+  echo "icp_error_pct_c$code = $&dev"
   echo "mismatch_pct_c$code = $&err"
-  if $code = 3
-    echo "icp_up_ua = $&iu"
-    echo "icp_dn_ua = $&id"
-  end
 end
 echo "mismatch_pct = $worst"
+echo "mismatch_worst_code = $worst_code"
+
+* clamp at codes 0 and 15, up on, against the same pump with its reference lifted
+op
+let level = v(vclamp)
+set clamp_level = "$&level"
+echo "vclamp_v = $clamp_level"
+set clamp_worst = 0
+set kept_worst = 200
+foreach code 0 15
+  let drive = $code/15*$vhigh
+  alter vb0 dc=$&drive
+  alter vb1 dc=$&drive
+  alter vb2 dc=$&drive
+  alter vb3 dc=$&drive
+  alter vup dc=$vhigh
+  alter vupb dc=0
+  alter vlift dc=0.5
+  alter vout dc=0.85
+  op
+  let free = i(vout)
+  set free_085 = "$&free"
+  alter vout dc=$clamp_level
+  op
+  let free = i(vout)
+  set free_clamp = "$&free"
+  alter vlift dc=0
+  alter vout dc=0.85
+  op
+  let kept = i(vout)/$free_085*100
+  let up085 = i(vout)*1e6
+  echo "up_085_ua_c$code = $&up085"
+  echo "up_kept_085_pct_c$code = $&kept"
+  if kept < $kept_worst
+    set kept_worst = "$&kept"
+  end
+  alter vout dc=$clamp_level
+  op
+  let stopped = i(vout)*1e6
+  let stopped_pct = i(vout)/$free_clamp*100
+  echo "clamp_up_ua_c$code = $&stopped"
+  echo "clamp_up_pct_c$code = $&stopped_pct"
+  if abs(stopped) > abs($clamp_worst)
+    set clamp_worst = "$&stopped"
+  end
+  dc vout 0.6 1.2 0.005
+  let iclamp = i(vout)
+  let half = $free_clamp/2
+  meas dc trip when iclamp=$&half fall=1
+  echo "clamp_trip_v_c$code = $&trip"
+  alter vup dc=0
+  alter vupb dc=$vhigh
+  alter vout dc=0.55
+end
+let stopped = $clamp_worst*1000
+echo "clamp_up_na = $&stopped"
+echo "up_kept_085_pct = $kept_worst"
+
+* leakage into out at 0.85 V with the pump idle, code 15
+alter vout dc=0.85
+op
+let leak = i(vout)*1e9
+echo "idle_leak_085_na = $&leak"
+alter vout dc=0.55
 
 * pfd in lock, third cycle
 tran 2p 13n

@@ -12,7 +12,8 @@ xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-xcp up upb dn dnb b0 b1 b2 0 ib_cp vclamp out vdd 0 cp
+vb3 b3 0 0
+xcp up upb dn dnb b0 b1 b2 b3 ib_cp vclamp out vdd 0 cp
 vout out 0 0.68
 xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 
@@ -43,19 +44,20 @@ set worst = 0
 * each point takes three runs over two reference cycles. the second and third
 * step by secant towards zero charge, and the last two give the offset by
 * linear interpolation
-foreach code 0 4 7
+foreach code 0 8 15
   alter vb0 dc=0
   alter vb1 dc=0
   alter vb2 dc=0
-  if $code = 4
-    alter vb2 dc=$vhigh
+  alter vb3 dc=$vhigh
+  if $code = 0
+    alter vb3 dc=0
   end
-  if $code = 7
+  if $code = 15
     alter vb0 dc=$vhigh
     alter vb1 dc=$vhigh
     alter vb2 dc=$vhigh
   end
-  let current = (200 + $code*500/7)*1e-6
+  let current = 150*5^($code/15)*1e-6
   set icp = "$&current"
   foreach vlock 300 680 850
     let level = $vlock/1000

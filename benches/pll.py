@@ -8,7 +8,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize_scalar
 
 root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root))
@@ -18,7 +17,6 @@ from fumelo import measure  # noqa: E402
 from fumelo.model import lockpoint, noise  # noqa: E402
 from fumelo.model.calibration import calibrate  # noqa: E402
 from fumelo.model.curves import OscillatorCurves  # noqa: E402
-from fumelo.model.nonlinear import Loop  # noqa: E402
 from fumelo.model.parameters import LoopParameters, PumpTable  # noqa: E402
 
 F_REF = 250e6
@@ -43,6 +41,11 @@ def report(name, value, digits=3):
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def print_cpu():
+    print("cpu of each run: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in ch.RUN_CPU_S.items()))
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 # block measurements shared by the benches
@@ -132,82 +135,6 @@ def zero_skew(table):
     return min(table[2][index], table[3][index])
 
 
-class ChargeCurve:
-    """Net charge of a reference cycle against the skew of fb behind ref, from the detector
-    decks, continued beyond the measured skews at the pump's DC current."""
-
-    def __init__(self, skews, charges, current_a):
-        self.skews = np.asarray(skews, dtype=float)
-        self.charges = np.asarray(charges, dtype=float)
-        self.current = current_a
-
-    def __call__(self, skew):
-        if skew < self.skews[0]:
-            return self.charges[0] + self.current * (skew - self.skews[0])
-        if skew > self.skews[-1]:
-            return self.charges[-1] + self.current * (skew - self.skews[-1])
-        return float(np.interp(skew, self.skews, self.charges))
-
-    def balance(self):
-        """Skew of zero net charge and the charge slope there."""
-        return ch.charge_balance(*self.near_zero())
-
-    def near_zero(self):
-        crossing = np.nonzero(np.diff(np.sign(self.charges)) > 0)[0]
-        if crossing.size != 1:
-            raise ValueError("the net charge does not cross zero once over the measured skews")
-        index = int(crossing[0])
-        return self.skews[index:index + 2], self.charges[index:index + 2]
-
-
-class DetectorLoop(Loop):
-    """The event-driven loop with its phase detector and pump given by the measured net charge
-    against skew: after the later edge the pump delivers what the cycle still owes, spread over
-    the reset overlap. The phase detector's outputs and the pump's switching transients both
-    move that charge, which a fixed overlap and DC currents miss."""
-
-    def __init__(self, params, band, code, charge, **options):
-        super().__init__(params, band, code, **options)
-        self.charge = charge
-        self.first_edge = None
-        self.extra_a = 0.0
-
-    def _on_ref(self):
-        before = self.up or self.down
-        super()._on_ref()
-        self._edge(before, "ref")
-
-    def _on_fb(self):
-        before = self.up or self.down
-        super()._on_fb()
-        self._edge(before, "fb")
-
-    def _edge(self, before, which):
-        if not self.pump_en:
-            return
-        if not before and (self.up or self.down):
-            self.first_edge = (self.t, which)
-        elif before and self.up and self.down and self.first_edge is not None:
-            start, first = self.first_edge
-            width = self.t - start
-            if first == "ref":
-                skew, delivered = width, self.params.pump.up(self.code, self.v2) * width
-            else:
-                skew, delivered = -width, -self.params.pump.down(self.code, self.v2) * width
-            self.extra_a = (self.charge(skew) - delivered) / self.params.overlap_s
-            self.first_edge = None
-
-    def _currents(self):
-        if self.up and self.down:
-            return max(self.extra_a, 0.0), max(-self.extra_a, 0.0)
-        return super()._currents()
-
-    def _on_reset(self):
-        super()._on_reset()
-        self.first_edge = None
-        self.extra_a = 0.0
-
-
 def choose_code(pump, gain, vctrl):
     currents = np.array([pump.mean(code, vctrl) for code in range(16)])
     return int(np.argmin(np.abs(np.log(currents * gain / PLACEMENT_GAIN))))
@@ -216,25 +143,29 @@ def choose_code(pump, gain, vctrl):
 # loop bench
 
 def loop_band(corner):
-    """Band and f(vctrl) near 8 GHz from window ramps, moving one band at a time."""
+    """Band and f(vctrl) near 8 GHz from window ramps: band 4, then the end band on the side
+    of the target, then bands interpolated from the mid-window frequencies."""
     band, seen = 4, {}
-    for _ in range(4):
+    while band not in seen:
         deck, window = oscillator_ramp(corner, band, 0.15, 0.95, f"ramp{band}", 16e-9)
         folder = ch.simulate(corner, f"ramp{band}", deck)
         vctrl, freq = ramp_points(folder, window)
         fit, slope = smooth_curve(vctrl, freq)
-        lock, side = lock_on_fit(fit, vctrl[0], vctrl[-1])
+        lock, _ = lock_on_fit(fit, vctrl[0], vctrl[-1])
         seen[band] = (vctrl, freq, fit, slope, lock)
         print(f"band {band}: {freq[0] / 1e9:.4f} GHz at {vctrl[0]:.3f} V to {freq[-1] / 1e9:.4f} GHz "
               f"at {vctrl[-1]:.3f} V, 8 GHz at {'none' if lock is None else f'{lock:.3f} V'}")
-        move = 0
-        if side == "below" or (lock is not None and lock > 0.75):
-            move = 1
-        elif side == "above" or (lock is not None and lock < 0.35):
-            move = -1
-        if move == 0 or not 0 <= band + move <= 7 or band + move in seen:
+        if lock is not None and 0.35 <= lock <= 0.75:
             break
-        band += move
+        middle = {key: float(value[2](0.55)) for key, value in seen.items()}
+        if len(seen) == 1:
+            band = 7 if middle[band] < F_TARGET else 0
+            continue
+        low, high = min(middle), max(middle)
+        step = (middle[high] - middle[low]) / (high - low) if high > low else 0.0
+        if step <= 0:
+            break
+        band = int(np.clip(round(low + (F_TARGET - middle[low]) / step), 0, 7))
     usable = {key: value for key, value in seen.items() if value[4] is not None}
     if not usable:
         raise ch.SimulationError("no band reaches 8 GHz inside the window ramps")
@@ -246,44 +177,6 @@ def fb_edges(folder, vdd):
     signals = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "vctrl"])
     return (measure.crossings(*signals["ref"], vdd / 2, "rise"),
             measure.crossings(*signals["fb"], vdd / 2, "rise"), signals)
-
-
-def model_response(params, band, code, vctrl, offset_hz, start_error, cycles, charge):
-    """Phase errors of the model at the compared reference edges, the first one start_error."""
-    loop = DetectorLoop(params, band, code, charge, vctrl=vctrl, start_phase=1.0 + start_error / PERIOD)
-    loop.offset_hz = offset_hz
-    loop.pump_en = False
-    loop.run_for(0.5 * PERIOD)
-    loop.pump_en = True
-    loop.run_for((cycles + 0.5) * PERIOD)
-    errors = np.array(loop.phase_errors)
-    if errors.size < cycles or not np.all(np.isfinite(errors[:cycles])):
-        raise ValueError(f"the model gave {errors.size} phase errors, {cycles} needed")
-    return errors[:cycles]
-
-
-def agreement(errors, params, band, code, vctrl, offset_hz, charge):
-    """Largest difference of the phase responses in percent of the step, with a constant
-    added to the model's own static offset as a free parameter. Returns the settled offset
-    (the model's and the constant), the step from the start to it, the difference in percent
-    and the residual of every cycle."""
-    cycles = errors.size
-
-    def residual(offset):
-        model = model_response(params, band, code, vctrl, offset_hz, errors[0] - offset, cycles, charge)
-        return errors - model - offset
-
-    def worst(offset):
-        return float(np.max(np.abs(residual(offset))))
-
-    bound = 40e-12
-    result = minimize_scalar(worst, bounds=(-bound, bound), method="bounded", options={"xatol": 1e-15})
-    offset = float(result.x)
-    settled = model_response(params, band, code, vctrl, offset_hz, errors[0] - offset, cycles + 40, charge)[-1]
-    step = errors[0] - offset - settled
-    if abs(step) < 1e-12:
-        raise ValueError("the fitted offset leaves no step to compare")
-    return offset + settled, step, worst(offset) / abs(step) * 100, residual(offset)
 
 
 def bench_loop(corner):
@@ -311,7 +204,7 @@ def bench_loop(corner):
     r_ohm, c1_f, c2_f, g_s = filter_values(folders["filter"])
     table = detector_table(folders, detectors, LOOP_SKEWS)
     overlap = zero_skew(table)
-    charge = ChargeCurve(table[0], table[1], pump.mean(code, lock))
+    charge = ch.ChargeCurve(table[0], table[1], pump.mean(code, lock))
     offset_guess, slope_a = charge.balance()
     print("phase detector and pump, net charge against skew: " + ", ".join(
         f"{skew * 1e12:.0f} ps {value * 1e15:.2f} fC" for skew, value in zip(table[0], table[1])))
@@ -352,7 +245,7 @@ def bench_loop(corner):
     params = LoopParameters(curves=curves, pump=pump, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, overlap_s=overlap,
                             clamp_v=clamp_voltage(pump, code), vdd=vdd, source=f"loop bench, {corner.name}")
     offset_hz = f_open - float(fit(lock))
-    offset, step, error_pct, residual = agreement(errors, params, band, code, vctrl, offset_hz, charge)
+    offset, step, error_pct, residual = ch.agreement(errors, params, band, code, vctrl, offset_hz, charge)
     print(f"model against transistors: fitted offset {offset * 1e12:.2f} ps, step {step * 1e12:.2f} ps, "
           f"largest difference {np.max(np.abs(residual)) * 1e12:.2f} ps at cycle {int(np.argmax(np.abs(residual)))}")
 
@@ -490,7 +383,7 @@ def bench_model(corner):
     for each, vctrl in sorted(codes.items()):
         table = detector_table(folders, names[each], MODEL_SKEWS)
         dc = pump.mean(each, vctrl)
-        offset_each, slope_a = ChargeCurve(table[0], table[1], dc).balance()
+        offset_each, slope_a = ch.ChargeCurve(table[0], table[1], dc).balance()
         scale[each] = slope_a / dc
         if each == code:
             overlap = zero_skew(table)
@@ -620,7 +513,7 @@ def bench_relock(corner):
     r_ohm, c1_f, c2_f, _ = filter_values(folders["filter"])
     table = detector_table(folders, detectors, LOOP_SKEWS)
     overlap = zero_skew(table)
-    charge = ChargeCurve(table[0], table[1], pump.mean(code, lock))
+    charge = ch.ChargeCurve(table[0], table[1], pump.mean(code, lock))
     leakage = ch.printed_values(folders["leakage"])
     leak_c1, leak_vctrl = leakage["leak_c1_a"], leakage["leak_vctrl_a"]
 
@@ -629,7 +522,7 @@ def bench_relock(corner):
     params = LoopParameters(curves=curves, pump=pump, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, overlap_s=overlap,
                             clamp_v=clamp_voltage(pump, code), leak_c1_a=leak_c1, restart_s=restart, vdd=vdd,
                             source=f"relock bench, {corner.name}")
-    loop = DetectorLoop(params, band, code, charge)
+    loop = ch.DetectorLoop(params, band, code, charge)
     loop.run_for(2e-6)
     locked_v = loop.v2
     standby = 100e-6
@@ -667,9 +560,9 @@ def main():
         corner = ch.Corner.from_environment()
         benches[sys.argv[1]](corner)
     except (ch.SimulationError, ValueError, KeyError) as error:
-        print(f"cpu_s = {cpu_seconds():.0f}")
+        print_cpu()
         sys.exit(f"{sys.argv[1]}: {error}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print_cpu()
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-vco tuning curves, amplitude and oxide stress
+vco tuning curves, fold, amplitude, oxide stress, pushing and drift
 
 .param vc=0.2 rail=0 b0=0 b1=0 b2=0 dvco=0
 
@@ -34,18 +34,26 @@ cbufn bufn 0 150f
 .control
 setplot new
 set resplot = $curplot
-let fres = vector(48)*0
-let vres = vector(48)*0
-let ares = vector(48)*0
-let vox_max = 0
-let nfail = 0
-let vlist = vector(6)*0
+
+* tuning points of every band: 0 V, the four taps with 0.80 V, then the fold up to vdd
+let npoint = 9
+let vlist = vector(9)*0
 let vlist[1] = 0.2
 let vlist[2] = 0.43
 let vlist[3] = 0.67
-let vlist[4] = 0.9
+let vlist[4] = 0.8
+let vlist[5] = 0.9
+let vlist[6] = 1.0
+let vlist[7] = 1.1
+let fres = vector(72)*0
+let vres = vector(72)*0
+let ares = vector(72)*0
+let vox_max = 0
+let vbody_max = 0
+let nfail = 0
 
-* band and tuning sweep
+* every figure is read over 15 cycles from 4.5 ns, when the amplitude loop and the switch
+* nodes are within about 2 MHz of their settled frequency at every corner
 let band = 0
 while band < 8
   let bit0 = band - 2*floor(band/2)
@@ -55,40 +63,36 @@ while band < 8
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
   let point = 0
-  while point < 6
+  while point < npoint
     let vset = vlist[point]
-    let railset = floor(point/5)
-    let index = band*6 + point
-    let window_end = (point = 1) | (point = 4)
+    let railset = (point = npoint - 1)
+    let index = band*npoint + point
+    let window_end = (point = 1) | (point = 5)
     alterparam vc = $&vset
     alterparam rail = $&railset
     reset
-    tran 2.3p 11.4n 0 2.3p
+    tran 2.3p 6.9n 0 2.3p
     set tranplot = $curplot
 
-    * frequency over 15 cycles after settling
-    * every figure is read from 9 ns because the amplitude loop, vpad and the band switch nodes
-    * take about 8 ns to recover from the start. a window from 2.6 ns read up to 53 MHz off the
-    * settled frequency.
     let vdiff = v(outp) - v(outn)
     let t1 = -1
     let t2 = -1
-    meas tran t1 when vdiff=0 rise=1 td=9n
-    meas tran t2 when vdiff=0 rise=16 td=9n
+    meas tran t1 when vdiff=0 rise=1 td=4.5n
+    meas tran t2 when vdiff=0 rise=16 td=4.5n
     let freq = 0
     if (t1 > 0) & (t2 > t1)
       let freq = 15/(t2 - t1)/1e9
     end
-
-    * amplitude and tuning voltage
-    meas tran ptop max v(outp) from=9n to=11.4n
-    meas tran pbot min v(outp) from=9n to=11.4n
-    meas tran ntop max v(outn) from=9n to=11.4n
-    meas tran nbot min v(outn) from=9n to=11.4n
-    meas tran vact avg v(vctrl) from=9n to=11.4n
+    meas tran ptop max v(outp) from=4.5n to=6.9n
+    meas tran pbot min v(outp) from=4.5n to=6.9n
+    meas tran ntop max v(outn) from=4.5n to=6.9n
+    meas tran nbot min v(outn) from=4.5n to=6.9n
+    meas tran vact avg v(vctrl) from=4.5n to=6.9n
     let amp = (ptop - pbot + ntop - nbot)/4
 
     * oxide voltage of every device that sees the tank swing
+    * the padding is counted gate to channel: its channel is inverted at the tank peak, so
+    * the depletion layer under it carries the rest of the gate to substrate voltage
     let stress = abs(v(xdut.g1) - v(outp))
     let next = abs(v(xdut.g1) - v(xdut.tail))
     let stress = (stress + next + abs(stress - next))/2
@@ -104,9 +108,9 @@ while band < 8
     let stress = (stress + next + abs(stress - next))/2
     let next = abs(v(outn) - v(vctrl))
     let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(outp) - v(xdut.vpad))
+    let next = abs(v(outp) - v(xdut.vs))
     let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(outn) - v(xdut.vpad))
+    let next = abs(v(outn) - v(xdut.vs))
     let stress = (stress + next + abs(stress - next))/2
     let next = abs(v(xdut.en0) - v(xdut.a0))
     let stress = (stress + next + abs(stress - next))/2
@@ -126,12 +130,14 @@ while band < 8
     let stress = (stress + next + abs(stress - next))/2
     let next = abs(v(xdut.x) - v(xdut.tail))
     let stress = (stress + next + abs(stress - next))/2
-    meas tran vox max stress from=9n to=11.4n
+    meas tran vox max stress from=4.5n to=6.9n
+    meas tran vbody max v(outp) from=4.5n to=6.9n
 
     set freq_value = "$&freq"
     set amp_value = "$&amp"
     set vact_value = "$&vact"
     set vox_value = "$&vox"
+    set vbody_value = "$&vbody"
     setplot $resplot
     destroy $tranplot
     let fres[index] = $freq_value
@@ -143,57 +149,12 @@ while band < 8
     if window_end & ($vox_value > vox_max)
       let vox_max = $vox_value
     end
+    if window_end & ($vbody_value > vbody_max)
+      let vbody_max = $vbody_value
+    end
     let point = point + 1
   end
   let band = band + 1
-end
-
-* fold above the window, bands 0, 3 and 7 only
-let fbands = vector(3)*0
-let fbands[1] = 3
-let fbands[2] = 7
-let ffold = vector(12)*0
-let vfold = vector(4)*0
-let vfold[0] = 0.95
-let vfold[1] = 1.0
-let vfold[2] = 1.05
-let vfold[3] = 1.1
-alterparam rail = 0
-let side = 0
-while side < 3
-  let band = fbands[side]
-  let bit0 = band - 2*floor(band/2)
-  let bit1 = floor(band/2) - 2*floor(band/4)
-  let bit2 = floor(band/4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  let point = 0
-  while point < 4
-    let vset = vfold[point]
-    alterparam vc = $&vset
-    reset
-    tran 2.3p 11.4n 0 2.3p
-    set tranplot = $curplot
-    let vdiff = v(outp) - v(outn)
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when vdiff=0 rise=1 td=9n
-    meas tran t2 when vdiff=0 rise=16 td=9n
-    let freq = 0
-    if (t1 > 0) & (t2 > t1)
-      let freq = 15/(t2 - t1)/1e9
-    end
-    set freq_value = "$&freq"
-    setplot $resplot
-    destroy $tranplot
-    let ffold[side*4 + point] = $freq_value
-    if ffold[side*4 + point] = 0
-      let nfail = nfail + 1
-    end
-    let point = point + 1
-  end
-  let side = side + 1
 end
 
 * supply pushing and current, band 3 at mid window
@@ -209,18 +170,18 @@ while side < 2
   let dv = 0.02*side - 0.01
   alterparam dvco = $&dv
   reset
-  tran 2.3p 11.4n 0 2.3p
+  tran 2.3p 6.9n 0 2.3p
   set tranplot = $curplot
   let vdiff = v(outp) - v(outn)
   let t1 = -1
   let t2 = -1
-  meas tran t1 when vdiff=0 rise=1 td=9n
-  meas tran t2 when vdiff=0 rise=16 td=9n
+  meas tran t1 when vdiff=0 rise=1 td=4.5n
+  meas tran t2 when vdiff=0 rise=16 td=4.5n
   let freq = 0
   if (t1 > 0) & (t2 > t1)
     let freq = 15/(t2 - t1)/1e9
   end
-  meas tran isup avg i(vvco) from=9n to=11.4n
+  meas tran isup avg i(vvco) from=4.5n to=6.9n
   set freq_value = "$&freq"
   set isup_value = "$&isup"
   setplot $resplot
@@ -232,29 +193,68 @@ while side < 2
   end
   let side = side + 1
 end
+alterparam dvco = 0
+
+* temperature drift, band 3 at 0.55 V, -40 and 125 C
+* these two runs alone set their own temperature, after the reset that reloads the corner's,
+* because the drift is a slope at one process and must come from one deck. every other
+* figure above is at the corner's temperature, and the next reset restores it.
+let tdrift = vector(2)*0
+let tdrift[0] = -40
+let tdrift[1] = 125
+let fdrift = vector(2)*0
+let side = 0
+while side < 2
+  let tset = tdrift[side]
+  reset
+  option temp = $&tset
+  tran 2.3p 6.9n 0 2.3p
+  set tranplot = $curplot
+  let vdiff = v(outp) - v(outn)
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when vdiff=0 rise=1 td=4.5n
+  meas tran t2 when vdiff=0 rise=16 td=4.5n
+  let freq = 0
+  if (t1 > 0) & (t2 > t1)
+    let freq = 15/(t2 - t1)/1e9
+  end
+  set freq_value = "$&freq"
+  setplot $resplot
+  destroy $tranplot
+  let fdrift[side] = $freq_value
+  if fdrift[side] = 0
+    let nfail = nfail + 1
+  end
+  let side = side + 1
+end
+reset
 
 * figures over the tuning window
 let fmin = fres[1]
-let fmax = fres[46]
+let fmax = fres[7*npoint + 5]
 let kmin = 1e9
 let kmax = -1e9
 let krail = 1e9
 let span_min = 1e9
+let span_max = -1e9
+let step_min = 1e9
 let step_max = -1e9
 let overlap_min = 1e9
 let amp_min = 1e9
 let amp_max = -1e9
-let fold_peak = vector(3)*0
+let fold = vector(8)*0
+let span = vector(8)*0
 let band = 0
 while band < 8
-  let base = band*6
+  let base = band*npoint
   let point = 0
-  while point < 5
+  while point < npoint - 1
     let slope = 1000*(fres[base+point+1] - fres[base+point])/(vres[base+point+1] - vres[base+point])
     if slope < krail
       let krail = slope
     end
-    if (point > 0) & (point < 4)
+    if (point > 0) & (point < 5)
       if slope < kmin
         let kmin = slope
       end
@@ -265,84 +265,89 @@ while band < 8
     let point = point + 1
   end
   let point = 1
-  while point < 5
+  while point < 6
     if ares[base+point] < amp_min
       let amp_min = ares[base+point]
     end
     if ares[base+point] > amp_max
       let amp_max = ares[base+point]
     end
-    if band < 7
-      let step = 1000*(fres[base+6+point] - fres[base+point])
-      if step > step_max
-        let step_max = step
-      end
-    end
     let point = point + 1
   end
-  if (band = 0) | (band = 3) | (band = 7)
-    let side = (band = 3) + 2*(band = 7)
-
-    * fine points from 0.90 V to vdd, and the peak from a parabola through the highest three
-    let vfine = vector(6)*0
-    let ffine = vector(6)*0
-    let vfine[0] = vres[base+4]
-    let ffine[0] = fres[base+4]
-    let point = 1
-    while point < 5
-      let vfine[point] = vfold[point-1]
-      let ffine[point] = ffold[side*4 + point-1]
-      let point = point + 1
-    end
-    let vfine[5] = vres[base+5]
-    let ffine[5] = fres[base+5]
-    let top = 0
-    let point = 0
-    while point < 5
-      let slope = 1000*(ffine[point+1] - ffine[point])/(vfine[point+1] - vfine[point])
-      if slope < krail
-        let krail = slope
-      end
-      if ffine[point+1] > ffine[top]
-        let top = point + 1
-      end
-      let point = point + 1
-    end
-    let vpeak = vfine[top]
-    if (top > 0) & (top < 5)
-      let x1 = vfine[top-1]
-      let x2 = vfine[top]
-      let x3 = vfine[top+1]
-      let y1 = ffine[top-1]
-      let y2 = ffine[top]
-      let y3 = ffine[top+1]
-      let curve = x3*(y2 - y1) + x2*(y1 - y3) + x1*(y3 - y2)
-      let linear = x3*x3*(y1 - y2) + x2*x2*(y3 - y1) + x1*x1*(y2 - y3)
-      if curve > 0
-        let vpeak = -linear/(2*curve)
-      end
-    end
-    let fold_peak[side] = vpeak
-  end
-  let span = 1000*(fres[base+4] - fres[base+1])
-  if span < span_min
-    let span_min = span
-  end
   if band < 7
-    let overlap = 1000*(fres[base+4] - fres[base+7])
+    let step = 1000*(fres[base+npoint+1] - fres[base+1])
+    let step_min = (step_min + step - abs(step_min - step))/2
+    let step_max = (step_max + step + abs(step_max - step))/2
+    let step = 1000*(fres[base+npoint+5] - fres[base+5])
+    let step_min = (step_min + step - abs(step_min - step))/2
+    let step_max = (step_max + step + abs(step_max - step))/2
+    let overlap = 1000*(fres[base+5] - fres[base+npoint+1])
     if overlap < overlap_min
       let overlap_min = overlap
     end
   end
+  let span[band] = 1000*(fres[base+5] - fres[base+1])
+  let span_min = (span_min + span[band] - abs(span_min - span[band]))/2
+  let span_max = (span_max + span[band] + abs(span_max - span[band]))/2
+
+  * fold: the highest point, refined by a parabola through it and its neighbours
+  let top = 0
+  let point = 1
+  while point < npoint
+    if fres[base+point] > fres[base+top]
+      let top = point
+    end
+    let point = point + 1
+  end
+  let vpeak = vres[base+top]
+  if (top > 0) & (top < npoint - 1)
+    let x1 = vres[base+top-1]
+    let x2 = vres[base+top]
+    let x3 = vres[base+top+1]
+    let y1 = fres[base+top-1]
+    let y2 = fres[base+top]
+    let y3 = fres[base+top+1]
+    let curve = x3*(y2 - y1) + x2*(y1 - y3) + x1*(y3 - y2)
+    let linear = x3*x3*(y1 - y2) + x2*x2*(y3 - y1) + x1*x1*(y2 - y3)
+    if curve > 0
+      let vpeak = -linear/(2*curve)
+    end
+  end
+  let fold[band] = vpeak
+  let band = band + 1
+end
+let fold_min = 1e9
+let band = 0
+while band < 8
+  let fold_min = (fold_min + fold[band] - abs(fold_min - fold[band]))/2
   let band = band + 1
 end
 let pushing = 1000*(fpush[1] - fpush[0])/0.02
 let ivco = (ipush[0] + ipush[1])/2
+let drift_signed = 1000*(fdrift[1] - fdrift[0])/165
+let drift = abs(drift_signed)
 
 * a point that did not oscillate fails the range rows
 if nfail > 0
   let fmin = 99
   let fmax = 0
+end
+
+* points for the curve files, one line a point
+echo "band vctrl_v freq_hz amplitude_v" > vco_points.txt
+let band = 0
+while band < 8
+  let point = 0
+  while point < npoint
+    let index = band*npoint + point
+    let value_v = vres[index]
+    let value_f = fres[index]*1e9
+    let value_a = ares[index]
+    set band_text = "$&band"
+    echo "$band_text $&value_v $&value_f $&value_a" >> vco_points.txt
+    let point = point + 1
+  end
+  let band = band + 1
 end
 
 echo "fmin_ghz = $&fmin"
@@ -351,38 +356,47 @@ echo "overlap_min_mhz = $&overlap_min"
 echo "kvco_min_mhz_v = $&kmin"
 echo "kvco_max_mhz_v = $&kmax"
 echo "span_min_mhz = $&span_min"
+echo "span_max_mhz = $&span_max"
+echo "step_min_mhz = $&step_min"
 echo "step_max_mhz = $&step_max"
 echo "vox_max_v = $&vox_max"
+echo "tank_peak_max_v = $&vbody_max"
 echo "amplitude_min_v = $&amp_min"
 echo "amplitude_max_v = $&amp_max"
 echo "pushing_mhz_v = $&pushing"
+echo "drift_mhz_k = $&drift"
+echo "drift_signed_mhz_k = $&drift_signed"
 echo "kvco_rail_min_mhz_v = $&krail"
+echo "fold_min_v = $&fold_min"
 echo "ivco_ma = $&ivco"
 echo "failed_points = $&nfail"
-let value = fold_peak[0]
-echo "fold_b0_v = $&value"
-let value = fold_peak[1]
-echo "fold_b3_v = $&value"
-let value = fold_peak[2]
-echo "fold_b7_v = $&value"
-let side = 0
-while side < 3
-  let band = fbands[side]
-  let point = 0
-  while point < 4
-    let value = ffold[side*4 + point]
-    set band_text = "$&band"
-    set point_text = "$&point"
-    echo "f_b{$band_text}_r{$point_text}_ghz = $&value"
-    let point = point + 1
-  end
-  let side = side + 1
+let value = fdrift[0]
+echo "f_drift_m40_ghz = $&value"
+let value = fdrift[1]
+echo "f_drift_125_ghz = $&value"
+let band = 0
+while band < 8
+  set band_text = "$&band"
+  let value = fold[band]
+  echo "fold_b{$band_text}_v = $&value"
+  let value = span[band]
+  echo "span_b{$band_text}_mhz = $&value"
+  let band = band + 1
+end
+let band = 0
+while band < 7
+  set band_text = "$&band"
+  let value = 1000*(fres[band*npoint + npoint + 1] - fres[band*npoint + 1])
+  echo "step_b{$band_text}_low_mhz = $&value"
+  let value = 1000*(fres[band*npoint + npoint + 5] - fres[band*npoint + 5])
+  echo "step_b{$band_text}_high_mhz = $&value"
+  let band = band + 1
 end
 let band = 0
 while band < 8
   let point = 0
-  while point < 6
-    let value = fres[band*6 + point]
+  while point < npoint
+    let value = fres[band*npoint + point]
     set band_text = "$&band"
     set point_text = "$&point"
     echo "f_b{$band_text}_v{$point_text}_ghz = $&value"

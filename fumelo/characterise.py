@@ -5,12 +5,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 from fumelo import measure
+from fumelo.model.nonlinear import Loop
 
 ROOT = Path(__file__).resolve().parents[1]
 F_TARGET = 8.0e9
+
+
+RUN_CPU_S = {}
 
 
 class SimulationError(RuntimeError):
@@ -48,13 +52,16 @@ def simulate(corner, name, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    RUN_CPU_S[name] = usage.ru_utime + usage.ru_stime
     text = (folder / "run.log").read_text(errors="replace")
     bad = [line.strip() for line in text.splitlines()
            if line.lower().lstrip().startswith(("error", "fatal"))
            or "timestep too small" in line.lower() or "simulation interrupted" in line.lower()]
-    if result.returncode or bad:
-        raise SimulationError(f"ngspice failed in {folder}: {'; '.join(bad[:3]) or f'exit {result.returncode}'}")
+    if process.returncode or bad:
+        raise SimulationError(f"ngspice failed in {folder}: {'; '.join(bad[:3]) or f'exit {process.returncode}'}")
     return folder
 
 
@@ -401,6 +408,122 @@ def charge_balance(skews, charges):
     if not slope > 0:
         raise ValueError(f"net charge falls as fb comes later (slope {slope:.3g} A)")
     return -intercept / slope, slope
+
+
+# model against the transistors
+
+class ChargeCurve:
+    """Net charge of a reference cycle against the skew of fb behind ref, from the detector
+    decks, continued beyond the measured skews at the pump's DC current."""
+
+    def __init__(self, skews, charges, current_a):
+        self.skews = np.asarray(skews, dtype=float)
+        self.charges = np.asarray(charges, dtype=float)
+        self.current = current_a
+
+    def __call__(self, skew):
+        if skew < self.skews[0]:
+            return self.charges[0] + self.current * (skew - self.skews[0])
+        if skew > self.skews[-1]:
+            return self.charges[-1] + self.current * (skew - self.skews[-1])
+        return float(np.interp(skew, self.skews, self.charges))
+
+    def balance(self):
+        """Skew of zero net charge and the charge slope there."""
+        return charge_balance(*self.near_zero())
+
+    def near_zero(self):
+        crossing = np.nonzero(np.diff(np.sign(self.charges)) > 0)[0]
+        if crossing.size != 1:
+            raise ValueError("the net charge does not cross zero once over the measured skews")
+        index = int(crossing[0])
+        return self.skews[index:index + 2], self.charges[index:index + 2]
+
+
+class DetectorLoop(Loop):
+    """The event-driven loop with its phase detector and pump given by the measured net charge
+    against skew: after the later edge the pump delivers what the cycle still owes, spread over
+    the reset overlap. The phase detector's outputs and the pump's switching transients both
+    move that charge, which a fixed overlap and DC currents miss."""
+
+    def __init__(self, params, band, code, charge, **options):
+        super().__init__(params, band, code, **options)
+        self.charge = charge
+        self.first_edge = None
+        self.extra_a = 0.0
+
+    def _on_ref(self):
+        before = self.up or self.down
+        super()._on_ref()
+        self._edge(before, "ref")
+
+    def _on_fb(self):
+        before = self.up or self.down
+        super()._on_fb()
+        self._edge(before, "fb")
+
+    def _edge(self, before, which):
+        if not self.pump_en:
+            return
+        if not before and (self.up or self.down):
+            self.first_edge = (self.t, which)
+        elif before and self.up and self.down and self.first_edge is not None:
+            start, first = self.first_edge
+            width = self.t - start
+            if first == "ref":
+                skew, delivered = width, self.params.pump.up(self.code, self.v2) * width
+            else:
+                skew, delivered = -width, -self.params.pump.down(self.code, self.v2) * width
+            self.extra_a = (self.charge(skew) - delivered) / self.params.overlap_s
+            self.first_edge = None
+
+    def _currents(self):
+        if self.up and self.down:
+            return max(self.extra_a, 0.0), max(-self.extra_a, 0.0)
+        return super()._currents()
+
+    def _on_reset(self):
+        super()._on_reset()
+        self.first_edge = None
+        self.extra_a = 0.0
+
+
+def model_response(params, band, code, vctrl, offset_hz, start_error, cycles, charge):
+    """Phase errors of the model at the compared reference edges, the first one start_error."""
+    loop = DetectorLoop(params, band, code, charge, vctrl=vctrl, start_phase=1.0 + start_error / params.t_ref)
+    loop.offset_hz = offset_hz
+    loop.pump_en = False
+    loop.run_for(0.5 * params.t_ref)
+    loop.pump_en = True
+    loop.run_for((cycles + 0.5) * params.t_ref)
+    errors = np.array(loop.phase_errors)
+    if errors.size < cycles or not np.all(np.isfinite(errors[:cycles])):
+        raise ValueError(f"the model gave {errors.size} phase errors, {cycles} needed")
+    return errors[:cycles]
+
+
+def agreement(errors, params, band, code, vctrl, offset_hz, charge):
+    """Largest difference of the phase responses in percent of the step, with a constant
+    added to the model's own static offset as a free parameter. Returns the settled offset
+    (the model's and the constant), the step from the start to it, the difference in percent
+    and the residual of every cycle."""
+    cycles = errors.size
+
+    def residual(offset):
+        model = model_response(params, band, code, vctrl, offset_hz, errors[0] - offset, cycles, charge)
+        return errors - model - offset
+
+    def worst(offset):
+        return float(np.max(np.abs(residual(offset))))
+
+    bound = 40e-12
+    result = minimize_scalar(worst, bounds=(-bound, bound), method="bounded", options={"xatol": 1e-15})
+    offset = float(result.x)
+    settled = model_response(params, band, code, vctrl, offset_hz, errors[0] - offset, cycles + 400, charge)[-1]
+    step = errors[0] - offset - settled
+    if abs(step) < 1e-12:
+        raise ValueError("the fitted offset leaves no step to compare")
+    return offset + settled, step, worst(offset) / abs(step) * 100, residual(offset)
 
 
 # whole loop on transistors

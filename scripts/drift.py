@@ -48,7 +48,7 @@ def tracked_fraction(params, start, end, band):
     """Largest fraction of the move from start to end over which the band still locks."""
     kept = 0.0
     for weight in np.linspace(0.0, 1.0, STEPS + 1):
-        if locks(params, start.blend(end, weight), band) is None:
+        if locks(params, start.blend(end, weight, bands=[band]), band) is None:
             return kept
         kept = weight
     return 1.0
@@ -103,10 +103,10 @@ def reach(row, start_end, target_end):
     return f"{vdd:.3f} V {temp:.0f} C"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="folder of the curve files vco_curves_VDDV_TEMPC.csv")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     try:
         curves = {end: OscillatorCurves.from_csv(curve_file(args.folder, *end)) for end in ENDS}

@@ -30,24 +30,17 @@ def test_lock_voltage_below_the_clamp():
     assert drift.locks(params, curves(+200e6), 4) is None
 
 
-@pytest.mark.parametrize("offset_hz, fraction", [(-40e6, 1.0), (-200e6, 0.5), (+300e6, 0.5)])
-def test_tracked_fraction(offset_hz, fraction):
-    # band 4 holds 8.0 GHz from +150 MHz (0 V) to -178 MHz (at the clamp)
+@pytest.mark.parametrize("offset_hz", [-40e6, -200e6, +300e6])
+def test_tracked_fraction(offset_hz):
+    # band 4 holds 8.0 GHz from a shift of +150 MHz (lock at 0 V) to about -178 MHz (lock at
+    # the clamp)
     params = LoopParameters.nominal(curves(0.0))
     kept = drift.tracked_fraction(params, curves(0.0), curves(offset_hz), 4)
-    if fraction == 1.0:
-        assert kept == 1.0
-    else:
-        limit = 150e6 if offset_hz > 0 else (8.0e9 - curves(0.0).frequency(4, 0.95))
-        assert kept == pytest.approx(abs(limit / offset_hz), abs=1 / drift.STEPS)
+    low = 8.0e9 - curves(0.0).frequency(4, 0.95)
+    limit = 150e6 if offset_hz > 0 else low
+    assert kept == pytest.approx(min(1.0, abs(limit / offset_hz)), abs=1 / drift.STEPS)
 
 
-def test_missing_curve_file_fails(tmp_path, capsys):
-    import sys
-    argv = sys.argv
-    sys.argv = ["drift.py", str(tmp_path)]
-    try:
-        with pytest.raises(SystemExit, match="not found"):
-            drift.main()
-    finally:
-        sys.argv = argv
+def test_missing_curve_file_fails(tmp_path):
+    with pytest.raises(SystemExit, match="not found"):
+        drift.main([str(tmp_path)])

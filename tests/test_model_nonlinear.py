@@ -1,16 +1,20 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.integrate import quad
 
 from fumelo.model import linear
+from fumelo.model.calibration import calibrate
 from fumelo.model.curves import OscillatorCurves
+from fumelo.model.lockpoint import counter
 from fumelo.model.nonlinear import Loop, Trajectory, filter_step
 from fumelo.model.parameters import LoopParameters
 
 VCTRL = np.linspace(0.0, 1.2, 25)
 BAND, CODE = 4, 6
+TT_CURVES = Path(__file__).parent / "cases" / "vco_curves_tt.csv"
 
 
 def folded(band, vctrl):
@@ -122,11 +126,17 @@ def test_up_current_stops_at_the_clamp():
     assert loop.v2 == pytest.approx(params.clamp_v, abs=2e-3)
 
 
-@pytest.mark.parametrize("phase", np.arange(16) / 16)
-def test_cold_start_locks_from_every_phase(phase):
-    loop = Loop.cold_start(synthetic_params(), BAND, CODE, 0.2, phase, 2.5e-6)
+@pytest.mark.parametrize("index", range(16))
+def test_cold_start_locks_from_every_phase(index):
+    # the typical corner's curves, with the band and code that the calibration picks there,
+    # started from either end of the window
+    phase, vctrl = index / 16, (0.2, 0.9)[index % 2]
+    curves = OscillatorCurves.from_csv(TT_CURVES)
+    params = LoopParameters.nominal(curves)
+    result = calibrate(counter(params))
+    loop = Loop.cold_start(params, result.band, result.code, vctrl, phase, 2.5e-6)
     assert loop.settling_time() < 1.5e-6
-    assert loop.v2 == pytest.approx(0.5, abs=1e-3)
+    assert loop.v2 == pytest.approx(curves.lock_voltage(result.band, 8.0e9), abs=1e-3)
 
 
 def test_frequency_step_settles_to_the_new_rate():

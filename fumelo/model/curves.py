@@ -96,14 +96,14 @@ class OscillatorCurves:
         """The same curves with offset_hz added to every frequency."""
         return OscillatorCurves(self._points, self.vdd, self.offset_hz + offset_hz)
 
-    def blend(self, other, weight):
+    def blend(self, other, weight, bands=None):
         """Curves a fraction weight of the way from these to other, point by point in
         frequency on a common vctrl grid (a drift between two measured ends)."""
         if set(self.bands) != set(other.bands):
             raise ValueError(f"bands differ: {list(self.bands)} against {list(other.bands)}")
         vdd = (1 - weight) * self.vdd + weight * other.vdd
         points = {}
-        for band in self.bands:
+        for band in self.bands if bands is None else bands:
             grid = np.union1d(self.points(band)[0], other.points(band)[0])
             freq = (1 - weight) * self.frequency(band, grid) + weight * other.frequency(band, grid)
             points[band] = (grid, freq)

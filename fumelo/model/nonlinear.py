@@ -310,25 +310,28 @@ class Loop:
                 span = min(span, 30.0 * trajectory.tau)
             if trajectory.b != 0.0:
                 span = min(span, 100e-9)
-            reached = None
-            for level in limits:
-                crossing = trajectory.crossing(level, span)
-                if crossing is not None and crossing < span:
-                    span, reached = crossing, level
-
             counting = self._oscillating() and not self.div_rst
+            free = counting and not self.pump_en and trajectory.b == 0.0 and trajectory.c == 0.0
             fb_event = False
-            if counting and not self.pump_en and trajectory.b == 0.0 and trajectory.c == 0.0:
-                self._free_edges(trajectory.a, span)
-            elif counting:
+            if counting and not free:
+                phase_span = span
                 phase = self._phase(trajectory, span)
                 target = self.fb_index * divide - self.cycles
                 if phase >= target:
                     span = self._time_of_phase(trajectory, target, span, phase)
                     fb_event = True
-                    reached = None
-                else:
-                    self.cycles += phase
+
+            # a limit reached before the fb edge ends the interval there instead
+            reached = None
+            for level in limits:
+                crossing = trajectory.crossing(level, span)
+                if crossing is not None and crossing < span:
+                    span, reached, fb_event = crossing, level, False
+
+            if free:
+                self._free_edges(trajectory.a, span)
+            elif counting and not fb_event:
+                self.cycles += phase if span == phase_span else self._phase(trajectory, span)
 
             if span <= 0.0 and not fb_event:
                 stalled += 1

@@ -1,0 +1,12 @@
+loop: CPU time and the ss_hot probe
+===================================
+
+The first loop bench took 1834 s of CPU at tt on its own and 1920 s in CI (schematic), just over the 30 minutes a corner that the transistor loop may take. Its presets came from up to eight 5 ns probes and three 16 ns trims of the whole deck, 58 to 88 ns of open-loop transistor simulation before a 202 ns closed run. The whole deck costs about 4.5 s of CPU for every nanosecond at 50 steps an oscillator cycle. At ss_hot the first probe, read from 2.5 ns, saw 19 tank crossings where the bench required 20, so that corner was never run.
+
+The bench now characterises once:
+
+- the band and its f(vctrl) from 24 ns ramps of the oscillator alone over the window (about 1 s of CPU a nanosecond), band 4 first, then the end band on the side of the target and the band interpolated between them;
+- the pump's up and down currents of every code from one DC deck, the filter from an AC run of lpf, vco and cp on vctrl, and the phase detector and pump's net charge at nine input skews;
+- one 19 ns open-loop run of the whole deck, whose settled tank frequency (from 12 ns on, about 850 crossings) trims vctrl once and whose fb edges place the reference.
+
+The closed run compares 45 reference cycles, from the third fb edge after the divider is released at 5 ns. At tt the whole bench then took 916 s of CPU (loop, schematic, pump before its four-bit code), of which the closed run took about 760 s.

@@ -1,0 +1,26 @@
+model: gain of the phase detector and pump
+==========================================
+
+The phase-domain model first took the pump as its DC up and down currents and the phase detector as a fixed reset overlap after the later edge. On the loop bench's phase step (tt, schematic, code 0 of the pump before its four-bit code) this model differed from the transistor loop by 39.8% of the step. The transistor loop reached its peak error after 9 reference cycles, several times sooner than the 3.6 MHz loop that the DC current of 211 uA gives.
+
+The detector decks of the benches feed ref and fb through the two input buffers into the phase detector and pump, with out held at the lock voltage, and integrate the net charge of one reference cycle for a range of input skews (tt, code 0, out 0.495 V):
+
+=========  ===========  ==========  ============
+skew (ps)  charge (fC)  up (ps)     down (ps)
+=========  ===========  ==========  ============
+-150       -50.3        77.6        280.5
+-40        -25.0        78.5        152.5
+-20        -17.3        84.1        124.6
+-10        -11.8        90.9        111.9
+0          -4.8         100.4       100.5
+10         3.0          111.7       91.0
+20         9.8          124.6       84.1
+40         18.6         152.6       78.5
+150        39.5         280.8       77.5
+=========  ===========  ==========  ============
+
+Near the offset the charge rises by 775 uA, 3.7 times the DC current. Two effects add. Within about 30 ps of zero skew the later pulse shortens by as much as the earlier one lengthens, so the difference of the pulse widths is twice the skew and the reset follows the earlier edge rather than the later one. Its cause inside the phase detector's reset path was not traced here. The pulses also deliver about 1.8 times more charge per picosecond of width difference than the DC current, the effect seen in doc/notes/cp-switch-offset.rst. Beyond about 60 ps both effects fade and the slope returns towards the DC current.
+
+The benches now give the model the measured charge against skew. The loop and relock benches run the event-driven loop with a phase detector that, at the later edge, delivers the charge that the cycle still owes over the reset overlap (DetectorLoop in benches/pll.py), continued at the DC current beyond the measured skews. With it the same tt run agreed within 7.8% of a 9.9 ps step, and the next tt run within 8.2% of a 28.5 ps step (loop, tt, schematic). The model bench takes the charge slope at the static offset of every code that the calibration can choose as the pump's small-signal current in the loop-gain equation, and prints the figures with the DC current beside it.
+
+The consequence for the design is large. At tt the model bench (pump before its four-bit code) gave 8.1 to 9.1 MHz and 55.2 degrees with the DC current, and 22.6 to 24.8 MHz and 22.0 degrees with the charge slope, 3.8 times the DC current at codes 4 and 5. The calibration places Icp Kvco by the DC current, so the loop runs well above the specification's bandwidth and below its phase margin until the phase detector's reset waits for the later edge and the pump's charge per picosecond matches its DC current, or the placement gain is divided by the measured ratio.
