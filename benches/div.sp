@@ -13,8 +13,11 @@ vt3 vdd vdd_t3 0
 vt4 vdd vdd_t4 0
 vrun run 0 {vdd}
 
-* bias block stand-in: its 50 uA PMOS mirror output
-iib vdd ibias 50u
+* bias from the bias block, as in the chip, with the other receivers' diodes
+xbias vdd 0 0 vtap vclamp ibcp ibvco ibias ibbuf vdd vdd 0 bias
+xdcp ibcp ibcp 0 0 sg13_lv_nmos w=6u l=3u m=16 $ the pump's reference at code 0
+xdvco ibvco ibvco 0 0 sg13_lv_nmos w=2u l=0.5u $ the oscillator's tail diode
+xdbuf ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=1u $ the buffer's diode
 
 * tank stand-in at the smallest swing, 100 ohm per side
 vtp tankp 0 sin({vdd} 0.35 {fin})

@@ -5,13 +5,12 @@ xdut inp inn outp outn en ibias vdd 0 outbuf
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 
-* bias output stand-in
-* a pmos mirror gives ibias a real compliance, so the node rises only to vdd
-* when en low opens the diode.
+* bias from the bias block on its own supply, as in the chip, with the other receivers' diodes
 vbias_supply vdd_bias 0 {vdd}
-iref bias_gate 0 50u
-xbias_diode bias_gate bias_gate vdd_bias vdd_bias sg13_lv_pmos w=4u l=1u
-xbias_out ibias bias_gate vdd_bias vdd_bias sg13_lv_pmos w=4u l=1u
+xbias vdd_bias 0 0 vtap vclamp ibcp ibvco ibdiv ibias vdd_bias vdd_bias 0 bias
+xdcp ibcp ibcp 0 0 sg13_lv_nmos w=6u l=3u m=16 $ the pump's reference at code 0
+xdvco ibvco ibvco 0 0 sg13_lv_nmos w=2u l=0.5u $ the oscillator's tail diode
+xddiv ibdiv ibdiv 0 0 sg13_lv_nmos w=1.75u l=0.13u $ the divider's reference diode
 
 * tank stand-in, 100 ohm per side
 vtank_p tank_p 0 sin({vdd} 0.35 8.2g 0 0 0)

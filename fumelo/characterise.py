@@ -271,7 +271,7 @@ cdivp divp 0 10f
 cdivn divn 0 10f
 xlpf vctrl vtap 0 0 vdd 0 lpf
 xvco tankp tankn vctrl b0 b1 b2 vdd ib_vco vdd_vco 0 vco
-xcp 0 {vdd} 0 {vdd} c0 c1 c2 c3 ib_cp vclamp vctrl vdd 0 cp
+xcp 0 vdd 0 vdd c0 c1 c2 c3 ib_cp vclamp vctrl vdd 0 cp
 vb0 b0 0 {band_levels[0]}
 vb1 b1 0 {band_levels[1]}
 vb2 b2 0 {band_levels[2]}
@@ -605,7 +605,7 @@ xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd 0 bias
 xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=2u m=7
 xddiv ib_div ib_div 0 0 sg13_lv_nmos w=4u l=2u m=7
 xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
-xcp {vdd} 0 {vdd} 0 c0 c1 c2 c3 ib_cp vclamp out vdd 0 cp
+xcp vdd 0 vdd 0 c0 c1 c2 c3 ib_cp vclamp out vdd 0 cp
 vout out 0 {vctrl}
 hsense sense 0 vout 1
 vc0 c0 0 {levels[0]}
@@ -772,9 +772,9 @@ def leakage_deck(corner, vctrl):
 vdd vdd 0 {vdd}
 vvco vdd_vco 0 {vdd}
 xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd_vco 0 bias
-xlpf vctrl vtap {vdd} 0 vdd 0 lpf
+xlpf vctrl vtap vdd 0 vdd 0 lpf
 xvco tankp tankn vctrl 0 0 0 0 ib_vco vdd_vco 0 vco
-xcp 0 {vdd} 0 {vdd} 0 0 0 0 ib_cp vclamp vctrl vdd 0 cp
+xcp 0 vdd 0 vdd 0 0 0 0 ib_cp vclamp vctrl vdd 0 cp
 xdiv tankp tankn divp divn 0 ib_div vdd 0 cml_div2
 xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
 cdivp divp 0 10f

@@ -24,3 +24,18 @@ ff_cold     band 0, 0.20 V   7.73543 GHz   -26.4 MHz        0.0 MHz
 The settling is slowest at ss_hot, where fmax_ghz still reads 3.5 MHz low and fmin_ghz 2.2 MHz high. Both errors are on the safe side of the range rows. Figures built from small frequency differences moved most with the later window. The supply pushing now reads -101 MHz/V at tt, -146 MHz/V at ss_hot and -137 MHz/V at ff_cold, against -136, -229 and -108 MHz/V before. The later window makes every run about 2.6 times as long, 12.6 CPU minutes at tt and ss_hot and 14.1 CPU minutes at ff_cold.
 
 An earlier version of the bench counted 17 crossings after 2.8 ns in a transient that stopped at 5 ns, and near 7.5 GHz the last crossing fell after the end of the run. Its measure t2 failed at band 0, 0 V and band 2, 0.20 V. The window has spanned 15 cycles since then. A point that still fails keeps the sentinel value, is counted in failed_points, and forces fmin_ghz and fmax_ghz to failing values.
+
+With the inversion padding and the replica amplitude loop, nothing in the oscillator settles slower than a few nanoseconds. Open-loop runs of 30 ns from the bench's initial condition (schematic, 8-cycle windows, compared with the window from 28 ns) gave the errors below, so the window now starts at 4.5 ns and each transient stops at 6.9 ns. A slow tail of about 2 MHz remains at ss and -40 C.
+
+=====================  ===============  ==========  ==========  ==========
+run                    point            from 4 ns   from 5 ns   from 6 ns
+=====================  ===============  ==========  ==========  ==========
+tt                     band 0, 0.20 V   +1.2 MHz    +0.9 MHz    +0.8 MHz
+tt                     band 7, 0.90 V   +1.3 MHz    +1.0 MHz    +0.8 MHz
+ss_hot                 band 7, 0.90 V   +1.0 MHz    +1.2 MHz    +1.2 MHz
+ss, -40 C, 1.14 V      band 0, 0.20 V   +2.4 MHz    +2.4 MHz    +2.2 MHz
+ff_cold                band 0, 0.20 V   +0.4 MHz    +0.3 MHz    +0.3 MHz
+ff, 125 C, 1.14 V      band 7, 0.90 V   -0.2 MHz    -0.3 MHz    -0.3 MHz
+=====================  ===============  ==========  ==========  ==========
+
+The bench now runs nine points in every band (0 V, the four taps with 0.80 V, 1.00 V, 1.10 V and vdd), then two for the pushing and two for the drift, 76 transients of 6.9 ns against 62 of 11.4 ns before.

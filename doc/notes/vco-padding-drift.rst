@@ -26,3 +26,5 @@ ff_cold     0.7578 V      8.11897 GHz     8.11903 GHz     0.06 MHz
 In the same runs the tuning varactors draw 12 nA from vctrl at tt, 8 nA at ss_hot and 17 nA at ff_cold. The vco bench now reports a pushing of -136 MHz/V at tt, -229 MHz/V at ss_hot and -108 MHz/V at ff_cold, against -107, -158 and -97 MHz/V before, and the oscillator takes 0.16 to 0.29 mA more from vdd_vco.
 
 The vco bench measures 15 cycles from 2.6 ns, before the amplitude loop has settled. At band 4 and 0.45 V this reads 30 MHz below the settled frequency at tt, 13 MHz above it at ss_hot and 41 MHz below it at ff_cold. The range rows therefore carry this much uncertainty. The smallest margin is fmax_ghz at ss_hot (33 MHz on the bench).
+
+The depletion padding, its reference string and the padding buffer were later removed, because the padding followed the threshold voltage with temperature (doc/notes/vco-padding-temperature.rst). The inversion padding that replaced them takes its bias from a resistor ratio of vdd_vco and draws no DC current.

@@ -4,8 +4,9 @@ import numpy as np
 from scipy import signal
 from scipy.optimize import brentq
 
-# The phase detector samples once a reference period; its delay is taken as half a period,
-# exp(-s Tref / 2), the usual first-order account of the sampling.
+# The phase detector samples once a reference period, and its delay is taken as half a period,
+# exp(-s Tref / 2). The event-driven model's step response lies closer to the loop without
+# that delay, so the margins given here err on the safe side.
 
 
 def filter_impedance(s, R, C1, C2):

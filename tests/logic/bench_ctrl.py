@@ -563,6 +563,7 @@ async def logic_bench(dut):
     await bench.detach()
 
     bench.lines.append(f"failures = {bench.failures}")
-    results.write_text("\n".join(bench.lines) + "\n")
+    results.write_text("# written by tests/logic/bench_ctrl.py under benches/logic.py\n"
+                       + "\n".join(bench.lines) + "\n")
     for line in bench.lines:
         dut._log.info(line)

@@ -1,5 +1,4 @@
 import math
-import os
 from pathlib import Path
 
 import cocotb
@@ -27,24 +26,11 @@ OUTPUTS = ("band", "icp", "tap", "en", "run", "pump_en", "hold", "cal", "div_rst
 
 
 def corner_curves(corner):
-    """The oscillator curves of a corner from the vco bench. Synthetic curves stand in only
-    when LOGIC_SYNTHETIC_CURVES is set, while the curve files are being made."""
+    """The oscillator curves of a corner, as written from the vco bench."""
     path = CASES / f"vco_curves_{corner}.csv"
-    if path.is_file():
-        return OscillatorCurves.from_csv(path), str(path.relative_to(ROOT))
-    if os.environ.get("LOGIC_SYNTHETIC_CURVES"):
-        return synthetic_curves({"tt": 0.0, "ss_hot": -60e6, "ff_cold": 70e6}[corner]), "synthetic"
-    raise FileNotFoundError(f"{path.relative_to(ROOT)} is missing")
-
-
-def synthetic_curves(shift_hz=0.0):
-    vctrl = np.linspace(0.0, 1.2, 49)
-    points = {}
-    for band in range(8):
-        rise = 400e6 * (1 - np.exp(-vctrl / 0.5))
-        fold = -900e6 * np.clip(vctrl - 1.0, 0, None) ** 2
-        points[band] = (vctrl, 7.45e9 + shift_hz + 100e6 * band + rise + fold)
-    return OscillatorCurves.from_points(points, 1.2)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path.relative_to(ROOT)} is missing")
+    return OscillatorCurves.from_csv(path), str(path.relative_to(ROOT))
 
 
 def ideal_count(curves, band, volts, window, offset_hz=0.0):
