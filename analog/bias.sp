@@ -38,9 +38,9 @@ xmobuf ib_buf pg vdd vdd sg13_lv_pmos w=10u l=2u
 * fold reference
 * The varactors invert once the tank trough, vdd_vco less the amplitude, falls about a pMOS
 * threshold below vctrl, and the tuning folds there. tr sits a fixed drop under vdd_vco for
-* the amplitude and the margin. The core current alone rises 30% from 27 to 125 C, so the
-* drop is a third of vdd_vco from the divider plus a smaller share of core current, a mix
-* that held within 15 mV at tt, ss_hot, ff_cold and the fast, hot, low-supply crossing.
+* the amplitude and the margin. The core current rises with temperature, so the drop is a
+* third of vdd_vco from the divider plus a smaller share of core current, a mix that held
+* within 20 mV at tt, ss_hot, ff_cold and the fast, hot, low-supply crossing.
 xmfi fd pg vdd vdd sg13_lv_pmos w=2u l=2u $ 10 uA
 xmfd fd fd vss vss sg13_lv_nmos w=2u l=1u
 xmfs tr2 fd vss vss sg13_lv_nmos w=2u l=1u

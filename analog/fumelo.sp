@@ -41,6 +41,8 @@ cw_tankp tankp vss 9f
 cw_tankn tankn vss 9f
 * cw_vctrl: 200 um of 1 um Metal3 from the filter to the varactors, 0.05 fF/um
 cw_vctrl vctrl vss 10f
+* cw_vclamp: 150 um of Metal2 from the bias block to the pump, 0.08 fF/um
+cw_vclamp vclamp vss 12f
 * cw_pump: 40 um of Metal2 from the phase detector to the pump, 0.08 fF/um
 cw_up up vss 3f
 cw_upb upb vss 3f

@@ -279,9 +279,10 @@ vc0 c0 0 {code_levels[0]}
 vc1 c1 0 {code_levels[1]}
 vc2 c2 0 {code_levels[2]}
 vc3 c3 0 {code_levels[3]}
-* bias through 100 GOhm: open at every frequency of the fit
+* bias through 100 kH, so that leakage at 125 C cannot move vctrl while the choke stays open
+* at every frequency of the fit
 vset vset 0 {vctrl}
-rset vset vctrl 100g
+lset vset vctrl 100k
 iac 0 vctrl dc 0 ac 1
 .ac dec 20 1k 10g
 .control
