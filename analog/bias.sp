@@ -37,16 +37,16 @@ xmobuf ib_buf pg vdd vdd sg13_lv_pmos w=10u l=2u
 
 * fold reference
 * The varactors invert once the tank trough, vdd_vco less the amplitude, falls about a pMOS
-* threshold below vctrl, and the tuning folds there. tr sits a fixed drop under vdd_vco for
-* the amplitude and the margin. The core current rises with temperature, so the drop is a
-* third of vdd_vco from the divider plus a smaller share of core current, a mix that held
-* within 20 mV at tt, ss_hot, ff_cold and the fast, hot, low-supply crossing.
+* threshold below vctrl, and the tuning folds there. The amplitude loop lets the amplitude
+* grow with the supply, so the trough moves only a little with vdd_vco, and tr, the trough
+* less a margin, takes 0.45 of vdd_vco from the divider plus a share of core current that
+* rises with temperature as the followers' threshold falls.
 xmfi fd pg vdd vdd sg13_lv_pmos w=2u l=2u $ 10 uA
 xmfd fd fd vss vss sg13_lv_nmos w=2u l=1u
-xmfs tr2 fd vss vss sg13_lv_nmos w=2u l=1u
-xrfa vdd_vco tr vss rppd w=1u l=55u $ 14 kOhm
-xrfg tr vss vss rppd w=1u l=115u $ 30 kOhm, with xrfa a third of vdd_vco
-xrfb tr tr2 vss rppd w=1u l=23u $ 6 kOhm, 60 mV more for the top tap
+xmfj tr pg vdd vdd sg13_lv_pmos w=2u l=2u $ 10 uA into tr
+xrfa vdd_vco tr vss rppd w=1u l=103u $ 26.5 kOhm
+xrfb tr tr2 vss rppd w=1u l=7.8u $ 2 kOhm, 60 mV more for the top tap
+xrfg tr2 vss vss rppd w=1u l=76u $ 19.5 kOhm
 
 * clamp level and top tap, followers of the varactor's type
 * at 0.1 uA/um their |vgs| falls with temperature and process as the fold does

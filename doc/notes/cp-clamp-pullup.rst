@@ -5,15 +5,15 @@ The active clamp compares out with vclamp in an NMOS pair and, once out passes t
 
 kb now drives a PMOS gain stage and an inverter, and the pull-up (w=4u l=0.13u) sees its gate at 0 V past the trip and at vdd below it. The up current falls from full to nanoamperes within about 25 mV of out.
 
-The trip was then placed by the width of the out device in the pair. With equal devices it sat 2 to 8 mV above vclamp at tt and ss_hot, so the full current still flowed at vclamp. With the out device twice as wide it sat 35 to 58 mV below, which left ss_hot only 2 mV above 0.85 V. At 1.5 times it sits 23 to 46 mV below vclamp at the three corners (bench cp, schematic).
+The trip was then placed by the width of the out device in the pair. With equal devices it sat 2 to 8 mV above vclamp at tt and ss_hot, so the full current still flowed at vclamp. With the out device twice as wide it sat 35 to 58 mV below, which left ss_hot only 2 mV above 0.85 V. At 1.5 times it sits 24 to 46 mV below vclamp at the three corners (bench cp, schematic, with the final reference described in the note on the clamp reference).
 
 =======================  ======  ======  =======
 figure                   tt      ss_hot  ff_cold
 =======================  ======  ======  =======
-vclamp (V)               1.026   0.934   1.081
-trip, code 0 (V)         0.997   0.897   1.058
-trip, code 15 (V)        0.992   0.887   1.052
-up at vclamp, code 15    1.6 nA  122 nA  -1.9 nA
+vclamp (V)               1.001   0.944   1.011
+trip, code 0 (V)         0.972   0.907   0.987
+trip, code 15 (V)        0.967   0.898   0.982
+up at vclamp, code 15    1.7 nA  120 nA  -1.4 nA
 up kept at 0.85 V        100%    100%    100%
 =======================  ======  ======  =======
 

@@ -1,7 +1,7 @@
 loop: CPU time and the ss_hot probe
 ===================================
 
-The first loop bench took 1834 s of CPU at tt on its own and 1920 s in CI (schematic), just over the 30 minutes a corner that the transistor loop may take. Its presets came from up to eight 5 ns probes and three 16 ns trims of the whole deck, 58 to 88 ns of open-loop transistor simulation before a 202 ns closed run. The whole deck costs about 4.5 s of CPU for every nanosecond at 50 steps an oscillator cycle. At ss_hot the first probe, read from 2.5 ns, saw 19 tank crossings where the bench required 20, so that corner was never run.
+The first loop bench took 1834 s of CPU at tt on its own and 1920 s in CI (schematic), just over the 30 minutes a corner that the transistor loop may take. Its presets came from up to eight 5 ns probes and three 16 ns trims of the whole deck, 58 to 88 ns of open-loop transistor simulation before a 202 ns closed run. The whole deck costs about 5 s of CPU for every nanosecond at 50 steps an oscillator cycle. At ss_hot the first probe, read from 2.5 ns, saw 19 tank crossings where the bench required 20, so that corner was never run.
 
 The bench now characterises once:
 
@@ -9,4 +9,4 @@ The bench now characterises once:
 - the pump's up and down currents of every code from one DC deck, the filter from an AC run of lpf, vco and cp on vctrl, and the phase detector and pump's net charge at nine input skews;
 - one 19 ns open-loop run of the whole deck, whose settled tank frequency (from 12 ns on, about 850 crossings) trims vctrl once and whose fb edges place the reference.
 
-The closed run compares 45 reference cycles, from the third fb edge after the divider is released at 5 ns. At tt the whole bench then took 916 s of CPU (loop, schematic, pump before its four-bit code), of which the closed run took about 760 s.
+The closed run compares 45 reference cycles, from the third fb edge after the divider is released at 5 ns. At tt the whole bench then took 916 s of CPU with the pump before its four-bit code and 1229 s with the four-bit pump (loop, schematic), of which the open run took 100 s and the closed run 987 s.

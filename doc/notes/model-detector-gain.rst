@@ -21,6 +21,6 @@ skew (ps)  charge (fC)  up (ps)     down (ps)
 
 Near the offset the charge rises by 775 uA, 3.7 times the DC current. Two effects add. Within about 30 ps of zero skew the later pulse shortens by as much as the earlier one lengthens, so the difference of the pulse widths is twice the skew and the reset follows the earlier edge rather than the later one. Its cause inside the phase detector's reset path was not traced here. The pulses also deliver about 1.8 times more charge per picosecond of width difference than the DC current, the effect seen in doc/notes/cp-switch-offset.rst. Beyond about 60 ps both effects fade and the slope returns towards the DC current.
 
-The benches now give the model the measured charge against skew. The loop and relock benches run the event-driven loop with a phase detector that, at the later edge, delivers the charge that the cycle still owes over the reset overlap (DetectorLoop in benches/pll.py), continued at the DC current beyond the measured skews. With it the same tt run agreed within 7.8% of a 9.9 ps step, and the next tt run within 8.2% of a 28.5 ps step (loop, tt, schematic). The model bench takes the charge slope at the static offset of every code that the calibration can choose as the pump's small-signal current in the loop-gain equation, and prints the figures with the DC current beside it.
+The benches now give the model the measured charge against skew. The loop and relock benches run the event-driven loop with a phase detector that, at the later edge, delivers the charge that the cycle still owes over the reset overlap (DetectorLoop in benches/pll.py), continued at the DC current beyond the measured skews. With it the same tt run agreed within 7.8% of a 9.9 ps step, and the next tt run within 8.2% of a 28.5 ps step (loop, tt, schematic, pump before its four-bit code). The model bench takes the charge slope at the static offset of every code that the calibration can choose as the pump's small-signal current in the loop-gain equation, and prints the figures with the DC current beside it.
 
-The consequence for the design is large. At tt the model bench (pump before its four-bit code) gave 8.1 to 9.1 MHz and 55.2 degrees with the DC current, and 22.6 to 24.8 MHz and 22.0 degrees with the charge slope, 3.8 times the DC current at codes 4 and 5. The calibration places Icp Kvco by the DC current, so the loop runs well above the specification's bandwidth and below its phase margin until the phase detector's reset waits for the later edge and the pump's charge per picosecond matches its DC current, or the placement gain is divided by the measured ratio.
+The consequence for the design is large. With the four-bit pump at tt the model bench gave 4.0 to 4.4 MHz and at least 62.5 degrees with the DC current, but 11.0 to 14.1 MHz and 41.7 degrees with the charge slope, which is 3.1 to 3.9 times the DC current over codes 3 to 7 (model, tt, schematic). The calibration places Icp Kvco by the DC current, so the loop runs above the specification's bandwidth and below its phase margin until the phase detector's reset follows the later edge and the pump's charge per picosecond matches its DC current, or the placement gain is divided by the measured ratio. The loop bench's transistor run agrees with this: with the four-bit pump at tt (code 7, charge slope 1230 uA against 318 uA) its error peaked 9 reference cycles after a 29.0 ps step, and the model with the measured charge followed it within 8.8% of the step.
