@@ -77,29 +77,26 @@ xi1n en1 band1 vss vss sg13_lv_nmos w=1u l=0.13u
 xi2p en2 band2 vdd_vco vdd_vco sg13_lv_pmos w=2u l=0.13u
 xi2n en2 band2 vss vss sg13_lv_nmos w=1u l=0.13u
 
-* switch node bias
-* the switch nodes sit at vsw in both states, which keeps the off junctions reverse biased
-* without dc current. vsw is referred to vss, so the off junctions do not move with vdd_vco.
-xpe vsw pd vdd_vco vdd_vco sg13_lv_pmos w=1u l=0.5u $ 5 uA, as the replica
-xne vsw vsw vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ about 0.4 V
-
 * band bank
-* a band bit high opens its switch, so the frequency rises with the code
+* a band bit high opens its switch, so the frequency rises with the code. the switch nodes
+* sit at vs, a fifth of vdd_vco, in both states, with no dc current. from a diode near 0.45 V
+* the on switches had only 0.1 to 0.2 V of overdrive at ss and -40 C, and the band plan there
+* moved about -2 GHz per volt of vdd_vco.
 xc0p outp a0 cap_cmim w=4.28u l=4.28u $ 27 fF: steps of 76 to 142 MHz over the corners
 xc0n outn b0 cap_cmim w=4.28u l=4.28u
 xs0 a0 en0 b0 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ scaled with its cap, so every bit has the same q
-xr0a a0 vsw vss rppd w=0.5u l=100u $ 52 kohm: negligible loss
-xr0b b0 vsw vss rppd w=0.5u l=100u
+xr0a a0 vs vss rppd w=0.5u l=100u $ 52 kohm: negligible loss
+xr0b b0 vs vss rppd w=0.5u l=100u
 xc1p outp a1 cap_cmim w=5.84u l=5.84u $ slightly under twice bit 0, whose off state loses more
 xc1n outn b1 cap_cmim w=5.84u l=5.84u
 xs1 a1 en1 b1 vss sg13_lv_nmos w=38u l=0.13u ng=19
-xr1a a1 vsw vss rppd w=0.5u l=100u
-xr1b b1 vsw vss rppd w=0.5u l=100u
+xr1a a1 vs vss rppd w=0.5u l=100u
+xr1b b1 vs vss rppd w=0.5u l=100u
 xc2p outp a2 cap_cmim w=8.14u l=8.14u $ 3.6 times bit 0 for equal steps across bit 2
 xc2n outn b2 cap_cmim w=8.14u l=8.14u
 xs2 a2 en2 b2 vss sg13_lv_nmos w=76u l=0.13u ng=38
-xr2a a2 vsw vss rppd w=0.5u l=100u
-xr2b b2 vsw vss rppd w=0.5u l=100u
+xr2a a2 vs vss rppd w=0.5u l=100u
+xr2b b2 vs vss rppd w=0.5u l=100u
 
 * padding
 * nmos capacitors in strong inversion, gate on the tank and channel at vs, with the body at

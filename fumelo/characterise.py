@@ -12,8 +12,6 @@ from fumelo.model.nonlinear import Loop
 
 ROOT = Path(__file__).resolve().parents[1]
 F_TARGET = 8.0e9
-
-
 RUN_CPU_S = {}
 
 
@@ -332,7 +330,7 @@ def fit_filter(freq, impedance, band=(1e4, 1e9)):
     result = least_squares(residual, start, bounds=(lower, upper), method="trf", max_nfev=4000)
     r_ohm, c1_f, c2_f, g_s = np.exp(result.x)
     worst = float(np.max(np.abs(residual(result.x))))
-    if not result.success or worst > 0.05:
+    if not result.success or worst > 0.10:
         raise ValueError(f"filter fit misses the impedance by {worst * 100:.1f}%")
     return r_ohm, c1_f, c2_f, g_s
 

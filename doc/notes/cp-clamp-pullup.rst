@@ -1,7 +1,7 @@
 Clamp pull-up too weak
 ======================
 
-The active clamp compares out with vclamp in an NMOS pair and, once out passes the trip, pulls vgp to vdd so that every up source stops, the replica's too. In the first version the comparator output kb drove a pull-up of w=2u l=0.5u on vgp directly. Bench cp (tt, schematic, vclamp 0.946 V) still read 97% of the unclamped up current at code 0 and 95% at code 15 with out at vclamp, and the current fell to half only at 1.12 to 1.16 V. kb fell only to the pair's tail, about 0.58 V, so the pull-up had 0.6 V of gate drive and carried a few microamperes, while the two replica amplifiers can sink about 20 uA from vgp at code 15 and held it at 0.726 V.
+The active clamp compares out with vclamp in an NMOS pair and, once out passes the trip, pulls vgp to vdd so that every up source stops, the replica's too. In the first version the comparator output kb drove a pull-up of w=2u l=0.5u on vgp directly. Bench cp (tt, schematic, vclamp 0.946 V) still read 97% of the unclamped up current at code 0 and 95% at code 15 with out at vclamp, and the current fell to half only at 1.12 to 1.16 V. kb fell only to the pair's tail, about 0.58 V, so the pull-up had about 0.6 V of gate drive. That was too little against the two replica amplifiers, which can sink two tail currents from vgp (about 20 uA at code 15), and vgp stayed at 0.726 V.
 
 kb now drives a PMOS gain stage and an inverter, and the pull-up (w=4u l=0.13u) sees its gate at 0 V past the trip and at vdd below it. The up current falls from full to nanoamperes within about 25 mV of out.
 

@@ -29,3 +29,5 @@ code  target  tt     tt error    ss_hot  ff_cold
 ====  ======  =====  ==========  ======  =======
 
 Currents are in uA and the error in percent. The worst up-to-down mismatch over out 0.25 to 0.85 V is 0.07% at tt, 1.15% at ss_hot (code 15 at out 0.85 V, where the up source has the least headroom) and 0.07% at ff_cold.
+
+With the kit's mismatch models (ten fixed-seed samples at tt, schematic, a DC probe of the bias block and the pump alone) the up-to-down difference has a sigma of 0.50% at code 0 with out at 0.30, 0.55 and 0.85 V, and 0.21% at code 15 with out at 0.55 V. The probe is not part of the project's benches, and the static phase error under mismatch waits for bench pfdcp.

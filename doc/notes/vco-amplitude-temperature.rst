@@ -1,7 +1,7 @@
 Tank amplitude over temperature
 ===============================
 
-The amplitude loop compared the two detectors' current with a 40 uA reference mirrored from the bias block. Once the padding no longer drifted (doc/notes/vco-padding-temperature.rst), short runs of band 3 at 0.55 V with the bench's loads (schematic, private copy with the new padding and the old loop) showed the set point moving with temperature: 0.36, 0.42 and 0.50 V single-ended at -40, 27 and 125 C at tt, and 0.29 to 0.31 V at ss, 1.14 V and -40 C, under the 0.35 V floor. The bias block's output into a diode was 38.1, 50.8 and 65.2 uA at -40, 27 and 125 C (DC run, tt), nearly proportional to absolute temperature, while the detectors' transconductance falls with mobility. Both raise the set point with temperature. The frequency follows the amplitude by several hundred MHz per volt through the pair and the varactors, so the amplitude also set most of the remaining drift.
+The amplitude loop compared the two detectors' current with a 40 uA reference mirrored from the bias block. Once the padding no longer drifted (doc/notes/vco-padding-temperature.rst), short runs of band 3 at 0.55 V with the bench's loads (schematic, a test copy with the new padding and the old loop) showed the set point moving with temperature: 0.36, 0.42 and 0.50 V single-ended at -40, 27 and 125 C at tt, and 0.29 to 0.31 V at ss, 1.14 V and -40 C, under the 0.35 V floor. The bias block's output into a diode was 38.1, 50.8 and 65.2 uA at -40, 27 and 125 C (DC run, tt), nearly proportional to absolute temperature, while the detectors' transconductance falls with mobility. Both raise the set point with temperature. The frequency follows the amplitude by several hundred MHz per volt through the pair and the varactors, so the amplitude also set most of the remaining drift.
 
 Fix
 ---

@@ -18,7 +18,7 @@ ff, 125 C, 1.14 V  738    604    298      60 / 30     160    55      165        
 
 All values are in fF. The -40 and 125 C rows at tt come from short runs of the oscillator with the bench's loads at the two window ends (schematic), the two crossing rows from bench vco at those crossings. The swing used for each row is the amplitude of that run (0.36 to 0.54 V).
 
-The fixed capacitance is now mostly oxide (padding, pair, switches) and moves with the oxide corner, -4 % at ss and +4 % at ff, while the bank and the coupling capacitors are MIM and move +10 % at ss_hot and -10 % at ff_cold. At the sign-off corners the two partly cancel. A corner with ss transistors and bcs capacitors is not in the configuration; it would raise the band plan by about 60 MHz against ss_hot.
+The fixed capacitance is now mostly oxide (padding, pair, switches) and moves with the oxide corner, -4 % at ss and +4 % at ff, while the bank and the coupling capacitors are MIM and move +10 % at ss_hot and -10 % at ff_cold. At the sign-off corners the two partly cancel. A corner with ss transistors and bcs capacitors is not in the configuration. Short runs with the bench's loads at the two window ends (schematic, a deck outside the configuration) gave 7.748 to 8.594 GHz at ss, bcs, 1.14 V and -40 C, and 7.343 to 8.278 GHz at ff, wcs, 1.14 V and 125 C, so the range still holds there, with 52 and 78 MHz to spare.
 
 Layout
 ------
@@ -28,15 +28,15 @@ Nothing here is extracted. The wiring estimates cw_p and cw_n stand for 300 um o
 Calibrated margin
 -----------------
 
-The calibration picks the band whose 0.20 and 0.90 V counts bracket 8.000 GHz with the most margin. After that the loop must track the supply over its whole range and 40 K of temperature either way. The margin needed is the bench's pushing times 0.12 V plus its drift times 40 K. The pushing is that of band 3 at 0.55 V, near the lock points below.
+The calibration picks the band whose 0.20 and 0.90 V counts bracket 8.000 GHz with the most margin. After that the loop must track the supply anywhere in 1.14 to 1.26 V and 40 K of temperature either way, within -40 to 125 C. The margin needed on a side is the bench's pushing times the supply change plus its drift times the temperature change. The pushing is that of band 3 at 0.55 V, near the lock points below. The margins come from the curve files of the three corners (bench vco, schematic).
 
-=======  ====  ==============  ==============  ==========  ===========  ============
-corner   band  margin at       margin at       pushing     drift        needed
-               0.20 V          0.90 V
-=======  ====  ==============  ==============  ==========  ===========  ============
-tt       4     95 MHz          108 MHz         -698 MHz/V  -0.05 MHz/K  86 MHz
-ss_hot   3     135 MHz         52 MHz          -752 MHz/V  -0.55 MHz/K  112 MHz
-ff_cold  5     110 MHz         107 MHz         -711 MHz/V  -0.07 MHz/K  88 MHz
-=======  ====  ==============  ==============  ==========  ===========  ============
+=======  ====  ========  ========  ==========  ===========  ==================  ==================
+corner   band  margin    margin    pushing     drift        needed, supply      needed, supply
+               0.20 V    0.90 V                             within range        0.12 V either way
+=======  ====  ========  ========  ==========  ===========  ==================  ==================
+tt       4     103 MHz   99 MHz    -660 MHz/V  -0.003       40 MHz each side    79 MHz each side
+ss_hot   4     41 MHz    153 MHz   -627 MHz/V  +0.097       79 MHz at 0.90 V    79 MHz each side
+ff_cold  5     116 MHz   101 MHz   -700 MHz/V  -0.057       86 MHz at 0.20 V    86 MHz each side
+=======  ====  ========  ========  ==========  ===========  ==================  ==================
 
-At tt and ff_cold the margin holds. At ss_hot the supply can only rise from 1.14 V, which lowers the frequency and moves the lock point up, where 52 MHz remain against 90 MHz of pushing over 0.12 V. The margin therefore fails at ss_hot by about 60 MHz. The temperature part alone (2 to 22 MHz) fits at every corner, and the supply part would fit within 0.06 V at every corner. The cause is the pushing, which the old padding offset and the inversion padding does not (doc/notes/vco-padding-temperature.rst).
+The drift is in MHz/K. At ss_hot the supply can only rise and the temperature only fall, and both lower the frequency, so the lock point moves up, where 153 MHz remain. At ff_cold both raise it and 116 MHz remain below. At tt a move of 60 mV and 40 K needs 40 MHz on either side. The margin therefore holds at every corner for any supply inside the range. Taken as 0.12 V in either direction at every corner, it fails at ss_hot on the low side (41 MHz against 79 MHz). The temperature part alone is under 4 MHz at every corner. The pushing is about six and a half times what the old padding's offset left (doc/notes/vco-padding-temperature.rst), and is the figure to watch when the band plan or the lock target moves.
