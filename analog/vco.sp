@@ -49,7 +49,7 @@ xm9 tail x vss vss sg13_lv_nmos w=128u l=0.5u ng=64 $ 64 units: holds band 0 abo
 xm10 x runb vss vss sg13_lv_nmos w=1u l=0.13u $ holds x low when run is low
 xcx x vss cap_cmim w=10u l=10u $ 150 fF: settles in about 2 ns without ringing
 xra1 vdd_vco vrp vss rppd w=0.5u l=120u $ 62 kohm: about 10 uA
-xra2 vrp vdb vss rppd w=0.5u l=29u $ 15 kohm: delta near 0.16 V
+xra2 vrp vdb vss rppd w=0.5u l=28.5u $ 15 kohm: delta near 0.16 V, which centres the amplitude in 0.35 to 0.55 V
 xd3 vdb vdb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ same as a detector: sets their idle current
 xq1 m vrp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ replica pair, one for each detector
 xq2 m vrp vss vss sg13_lv_nmos w=4u l=0.13u ng=2

@@ -7,16 +7,14 @@ The tank is a 1.2 nH differential coil with its center tap at vdd_vco, so each s
 run                total  total  padding  varactor    bank   coil,   remainder   remainder
                    b0     b7              0.20/0.90 V        wires   b0          b7
 =================  =====  =====  =======  ==========  =====  ======  ==========  ==========
-tt                 744    590    293      60 / 27     178    55      158         215
-tt, -40 C          746    594    298      59 / 26     178    55      156         215
-tt, 125 C          745    592    288      62 / 29     178    55      162         219
-ss_hot             742    575    275      58 / 27     196    55      158         218
-ff_cold            753    613    312      64 / 28     160    55      162         217
-ss, -40 C, 1.14 V  716    582    285      54 / 24     196    55      127         217
-ff, 125 C, 1.14 V  738    604    298      60 / 30     160    55      165         221
+tt                 745    592    293      60 / 27     178    55      159         217
+ss_hot             744    576    275      58 / 27     196    55      161         220
+ff_cold            753    614    312      64 / 28     160    55      162         218
+ss, -40 C, 1.14 V  748    584    285      53 / 24     196    55      159         220
+ff, 125 C, 1.14 V  738    605    298      60 / 30     160    55      165         222
 =================  =====  =====  =======  ==========  =====  ======  ==========  ==========
 
-All values are in fF. The -40 and 125 C rows at tt come from short runs of the oscillator with the bench's loads at the two window ends (schematic), the two crossing rows from bench vco at those crossings. The swing used for each row is the amplitude of that run (0.36 to 0.54 V).
+All values are in fF. The two crossing rows come from bench vco run at those crossings. The swing used for each row is the bench's mean amplitude there (0.37 to 0.54 V). At tt the padding moves from 298 to 288 fF between -40 and 125 C, and the varactor at 0.20 V from 59 to 62 fF, by the same estimate.
 
 The fixed capacitance is now mostly oxide (padding, pair, switches) and moves with the oxide corner, -4 % at ss and +4 % at ff, while the bank and the coupling capacitors are MIM and move +10 % at ss_hot and -10 % at ff_cold. At the sign-off corners the two partly cancel. A corner with ss transistors and bcs capacitors is not in the configuration. Short runs with the bench's loads at the two window ends (schematic, a deck outside the configuration) gave 7.748 to 8.594 GHz at ss, bcs, 1.14 V and -40 C, and 7.343 to 8.278 GHz at ff, wcs, 1.14 V and 125 C, so the range still holds there, with 52 and 78 MHz to spare.
 
