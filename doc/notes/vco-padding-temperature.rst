@@ -17,9 +17,9 @@ Results of bench vco (schematic), band 3 at 0.55 V, runs at -40 and 125 C inside
 =========  =============  ============  ============
 process    -40 C          125 C         drift
 =========  =============  ============  ============
-tt         7.9177 GHz     7.9173 GHz    -0.003 MHz/K
-ss         7.9537 GHz     7.9697 GHz    +0.097 MHz/K
-ff         7.8428 GHz     7.8334 GHz    -0.057 MHz/K
+tt         7.9167 GHz     7.9173 GHz    +0.003 MHz/K
+ss         7.9517 GHz     7.9686 GHz    +0.103 MHz/K
+ff         7.8432 GHz     7.8340 GHz    -0.056 MHz/K
 =========  =============  ============  ============
 
 The project row vco_drift holds the magnitude at tt to 0.5 MHz/K. The ss and ff rows come from the same two runs in the ss_hot and ff_cold decks, whose supply and passives are those of the corner. Before the band switches got their present bias (doc/notes/vco-switch-overdrive.rst) the ss figure was -0.55 MHz/K, because the on switches weakened at low temperature.
@@ -27,6 +27,6 @@ The project row vco_drift holds the magnitude at tt to 0.5 MHz/K. The ss and ff 
 Side effects
 ------------
 
-The inversion padding has no steep slope against its bias, so it no longer offsets the varactor's supply pushing. pushing_mhz_v is -660.5 at tt, -626.5 at ss_hot and -699.5 at ff_cold (bench vco, schematic), against -101, -146 and -137 before. Test copies with ideal references split the tt figure of an earlier version (-698 MHz/V, with the band switches still biased from a diode) into about -306 MHz/V from the varactors (minus Kvco at 0.55 V), -250 from the padding, whose gate to channel voltage moves by 0.8 of vdd_vco, -196 from the band switches and the buffer's input pair, whose gates sit on the tank, and +54 from the amplitude loop. The calibrated margin against the supply is checked in doc/notes/vco-tank-budget.rst.
+The inversion padding has no steep slope against its bias, so it no longer offsets the varactor's supply pushing. pushing_mhz_v is -654 at tt, -622.5 at ss_hot and -693 at ff_cold (bench vco, schematic), against -101, -146 and -137 before. Test copies with ideal references split the tt figure of an earlier version (-698 MHz/V, with the band switches still biased from a diode) into about -306 MHz/V from the varactors (minus Kvco at 0.55 V), -250 from the padding, whose gate to channel voltage moves by 0.8 of vdd_vco, -196 from the band switches and the buffer's input pair, whose gates sit on the tank, and +54 from the amplitude loop. The calibrated margin against the supply is checked in doc/notes/vco-tank-budget.rst.
 
 The padding's channel resistance is not in the kit's quasi-static model. At 0.15 um and 0.6 V of overdrive it is about 0.6 ohm a side, a Q near 150 at 8 GHz, which the simulation does not show.

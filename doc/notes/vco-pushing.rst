@@ -23,4 +23,4 @@ Because the offset is fixed while the varactor part follows Kvco, the pushing ch
 
 The padding reference was later put behind a buffer (see the note "Slow drift of the padding bias"). xrx is now 83 kOhm against a 20 kOhm string, the tracking slope is about 1.17, and the bench point reads -136 MHz/V at tt, -229 MHz/V at ss_hot and -108 MHz/V at ff_cold. The other rows of the table were not repeated.
 
-The depletion padding was later replaced by nMOS capacitors in inversion, which have no steep slope against their bias, so the offset is gone. The bench point now reads -660.5 MHz/V at tt, -626.5 MHz/V at ss_hot and -699.5 MHz/V at ff_cold (bench vco, schematic). The split of that figure and the margin it leaves are in doc/notes/vco-padding-temperature.rst and doc/notes/vco-tank-budget.rst.
+The depletion padding was later replaced by nMOS capacitors in inversion, which have no steep slope against their bias, so the offset is gone. The bench point now reads -654 MHz/V at tt, -622.5 MHz/V at ss_hot and -693 MHz/V at ff_cold (bench vco, schematic). The split of that figure and the margin it leaves are in doc/notes/vco-padding-temperature.rst and doc/notes/vco-tank-budget.rst.

@@ -32,9 +32,9 @@ The calibration picks the band whose 0.20 and 0.90 V counts bracket 8.000 GHz wi
 corner   band  margin    margin    pushing     drift        needed, supply      needed, supply
                0.20 V    0.90 V                             within range        0.12 V either way
 =======  ====  ========  ========  ==========  ===========  ==================  ==================
-tt       4     103 MHz   99 MHz    -660 MHz/V  -0.003       40 MHz each side    79 MHz each side
-ss_hot   4     41 MHz    153 MHz   -627 MHz/V  +0.097       79 MHz at 0.90 V    79 MHz each side
-ff_cold  5     116 MHz   101 MHz   -700 MHz/V  -0.057       86 MHz at 0.20 V    86 MHz each side
+tt       4     104 MHz   98 MHz    -654 MHz/V  +0.003       39 MHz each side    79 MHz each side
+ss_hot   4     43 MHz    152 MHz   -623 MHz/V  +0.103       79 MHz at 0.90 V    79 MHz each side
+ff_cold  5     116 MHz   101 MHz   -693 MHz/V  -0.056       85 MHz at 0.20 V    85 MHz each side
 =======  ====  ========  ========  ==========  ===========  ==================  ==================
 
-The drift is in MHz/K. At ss_hot the supply can only rise and the temperature only fall, and both lower the frequency, so the lock point moves up, where 153 MHz remain. At ff_cold both raise it and 116 MHz remain below. At tt a move of 60 mV and 40 K needs 40 MHz on either side. The margin therefore holds at every corner for any supply inside the range. Taken as 0.12 V in either direction at every corner, it fails at ss_hot on the low side (41 MHz against 79 MHz). The temperature part alone is under 4 MHz at every corner. The pushing is about six and a half times what the old padding's offset left (doc/notes/vco-padding-temperature.rst), and is the figure to watch when the band plan or the lock target moves.
+The drift is in MHz/K. At ss_hot the supply can only rise and the temperature only fall, and both lower the frequency, so the lock point moves up, where 152 MHz remain. At ff_cold both raise it and 116 MHz remain below. At tt a move of 60 mV and 40 K needs 39 MHz on either side. The margin therefore holds at every corner for any supply inside the range. Taken as 0.12 V in either direction at every corner, it fails at ss_hot on the low side (43 MHz against 79 MHz). The temperature part alone is under 4 MHz at every corner. The pushing is about six and a half times what the old padding's offset left (doc/notes/vco-padding-temperature.rst), and is the figure to watch when the band plan or the lock target moves.
