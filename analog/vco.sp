@@ -82,7 +82,7 @@ xi2n en2 band2 vss vss sg13_lv_nmos w=1u l=0.13u
 * sit at vs, a fifth of vdd_vco, in both states, with no dc current. from a diode near 0.45 V
 * the on switches had only 0.1 to 0.2 V of overdrive at ss and -40 C, and the band plan there
 * moved about -2 GHz per volt of vdd_vco.
-xc0p outp a0 cap_cmim w=4.28u l=4.28u $ 27 fF: steps of 76 to 142 MHz over the corners
+xc0p outp a0 cap_cmim w=4.28u l=4.28u $ 27 fF: steps of 75 to 145 MHz over the corners
 xc0n outn b0 cap_cmim w=4.28u l=4.28u
 xs0 a0 en0 b0 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ scaled with its cap, so every bit has the same q
 xr0a a0 vs vss rppd w=0.5u l=100u $ 52 kohm: negligible loss

@@ -18,11 +18,11 @@ delta is a ratio of vdd_vco less one Vgs, so the set point still rises with supp
 =====================  ===============
 run                    amplitude
 =====================  ===============
-tt                     0.476 to 0.486 V
-ss_hot                 0.428 to 0.444 V
-ff_cold                0.537 to 0.546 V
-ss, -40 C, 1.14 V      0.369 to 0.378 V
-ff, 125 C, 1.14 V      0.532 to 0.549 V
+tt                     0.472 to 0.482 V
+ss_hot                 0.424 to 0.440 V
+ff_cold                0.532 to 0.540 V
+ss, -40 C, 1.14 V      0.365 to 0.374 V
+ff, 125 C, 1.14 V      0.528 to 0.544 V
 =====================  ===============
 
-The amplitude is lowest at ss and low temperature and highest at ff, and the window of 0.35 to 0.55 V holds at every corner and crossing, with 19 mV to spare at the bottom and 1 mV at the top (ff, 125 C, 1.14 V). The oscillator takes 3.1 mA from vdd_vco at tt, against 2.7 mA before, because the set point at tt rose from 0.43 to 0.48 V.
+The amplitude is lowest at ss and low temperature and highest at ff, and the window of 0.35 to 0.55 V holds at every corner and crossing, with 15 mV to spare at the bottom (ss, -40 C, 1.14 V) and 6 mV at the top (ff, 125 C, 1.14 V). The step delta was trimmed for that balance (xra2 at 28.5 um). The oscillator takes 3.1 mA from vdd_vco at tt, against 2.7 mA before, because the set point at tt rose from 0.43 to 0.48 V.

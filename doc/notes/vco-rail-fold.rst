@@ -12,3 +12,17 @@ band   tt      ss_hot  ff_cold
 =====  ======  ======  =======
 
 Above the peak the slope reaches -180 MHz/V at tt, -202 MHz/V at ss_hot and -170 MHz/V at ff_cold, between 1.10 V and vdd. Between 0.90 V and the peak the gain is below 80 MHz/V. The fold is not removed in the oscillator, because the varactor type and its bias are fixed. The loop must instead hold vctrl below 0.95 V, which clears the lowest fold (band 7 at ss_hot) by about 10 mV.
+
+With the inversion padding and the replica amplitude loop, the bench runs 1.00 V, 1.10 V and vdd in every band, besides 0 V and the window points, and prints the fold of all eight bands as fold_bN_v. The fold follows vdd_vco less the amplitude plus a pMOS threshold, so it is lowest where the supply is low, the amplitude high and the threshold small.
+
+=====================  ================  =========================================
+run                    fold, bands 0-7   least slope in the window
+=====================  ================  =========================================
+tt                     1.036 to 1.037 V  114.7 MHz/V
+ss_hot                 0.995 to 0.999 V  108.6 MHz/V
+ff_cold                1.046 to 1.047 V  138.0 MHz/V
+ss, -40 C, 1.14 V      none below vdd    54.9 MHz/V
+ff, 125 C, 1.14 V      0.900 to 0.902 V  59.1 MHz/V
+=====================  ================  =========================================
+
+All figures are from bench vco (schematic), the slope being kvco_min_mhz_v. At the fast, hot, low-supply crossing every band peaks at the top tap, so the tuning is still monotonic over the window at the bench's points but flat at 0.90 V, and the clamp and the top tap must sit below the fold there. At the slow, cold crossing the frequency still rises at vdd (by 9.5 MHz/V from 1.10 V), and the slope flattens toward the top of the window instead.

@@ -9,19 +9,19 @@ run                total  total  padding  varactor    bank   coil,   remainder  
 =================  =====  =====  =======  ==========  =====  ======  ==========  ==========
 tt                 745    592    293      60 / 27     178    55      159         217
 ss_hot             744    576    275      58 / 27     196    55      161         220
-ff_cold            753    614    312      64 / 28     160    55      162         218
-ss, -40 C, 1.14 V  748    584    285      53 / 24     196    55      159         220
+ff_cold            754    614    312      64 / 28     160    55      162         218
+ss, -40 C, 1.14 V  749    584    285      53 / 24     196    55      160         220
 ff, 125 C, 1.14 V  738    605    298      60 / 30     160    55      165         222
 =================  =====  =====  =======  ==========  =====  ======  ==========  ==========
 
 All values are in fF. The two crossing rows come from bench vco run at those crossings. The swing used for each row is the bench's mean amplitude there (0.37 to 0.54 V). At tt the padding moves from 298 to 288 fF between -40 and 125 C, and the varactor at 0.20 V from 59 to 62 fF, by the same estimate.
 
-The fixed capacitance is now mostly oxide (padding, pair, switches) and moves with the oxide corner, -4 % at ss and +4 % at ff, while the bank and the coupling capacitors are MIM and move +10 % at ss_hot and -10 % at ff_cold. At the sign-off corners the two partly cancel. A corner with ss transistors and bcs capacitors is not in the configuration. Short runs with the bench's loads at the two window ends (schematic, a deck outside the configuration) gave 7.748 to 8.594 GHz at ss, bcs, 1.14 V and -40 C, and 7.343 to 8.278 GHz at ff, wcs, 1.14 V and 125 C, so the range still holds there, with 52 and 78 MHz to spare.
+The fixed capacitance is now mostly oxide (padding, pair, switches) and moves with the oxide corner, -4 % at ss and +4 % at ff, while the bank and the coupling capacitors are MIM and move +10 % at ss_hot and -10 % at ff_cold. At the sign-off corners the two partly cancel. A corner with ss transistors and bcs capacitors is not in the configuration. Short runs with the bench's loads at the two window ends (schematic, a deck outside the configuration, before the last trim of the amplitude step) gave 7.748 to 8.594 GHz at ss, bcs, 1.14 V and -40 C, and 7.343 to 8.278 GHz at ff, wcs, 1.14 V and 125 C, so the range still holds there, with 52 and 78 MHz to spare.
 
 Layout
 ------
 
-Nothing here is extracted. The wiring estimates cw_p and cw_n stand for 300 um of TopMetal1. The padding array (82 fingers a side), the bank switches and the varactor array will add their own routing, estimated at 10, 5 and 3 fF a side, about 18 fF or -110 MHz. This is larger than the smallest range margin (51 MHz at ff_cold), so the padding must be trimmed after extraction by the extracted excess (1.8 fF per um of padding width, about 11 MHz per um).
+Nothing here is extracted. The wiring estimates cw_p and cw_n stand for 300 um of TopMetal1. The padding array (82 fingers a side), the bank switches and the varactor array will add their own routing, estimated at 10, 5 and 3 fF a side, about 18 fF or -110 MHz. This is larger than the smallest range margin (94 MHz above 8.2 GHz at ff_cold, 44 MHz beyond the drift margin), so the padding must be trimmed after extraction by the extracted excess (1.8 fF per um of padding width, about 11 MHz per um).
 
 Calibrated margin
 -----------------
