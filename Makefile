@@ -62,7 +62,13 @@ curves: $(STAMP)
 	-for corner in $(CURVE_CORNERS); do \
 		signoff sim signoff/fumelo.toml vco --corner $$corner --out $(CURVES_DIR)/$$corner \
 			> $(CURVES_DIR)/$$corner.log 2>&1 & \
-	done; wait
+	done; \
+	signoff sim signoff/fumelo.toml vco --corner ff_cold --at vdd=1.14 --at temp=125 \
+		--out $(CURVES_DIR)/ff_1v14_125c > $(CURVES_DIR)/ff_1v14_125c.log 2>&1 & \
+	wait
+	$(PY) scripts/vco_curves.py "ff_cold,vdd=1.14,temp=125" \
+		$(CURVES_DIR)/ff_1v14_125c/spec/vco/ff_cold_temp_125.0_vdd_1.14 \
+		-o tests/cases/vco_curves_ff_cold_1v14_125c.csv
 	for corner in $(CURVE_CORNERS); do \
 		$(PY) scripts/vco_curves.py $$corner $(CURVES_DIR)/$$corner || exit 1; \
 		$(PY) scripts/plot_tuning.py $(CURVES_DIR)/$$corner --corner $$corner || exit 1; \

@@ -195,3 +195,29 @@ def test_curve_drift_is_tracked():
 def test_needs_a_band_that_reaches_the_target():
     with pytest.raises(ValueError, match="does not reach"):
         Loop(synthetic_params(), 0, CODE)
+
+
+# cold start at every corner's curves and at the fast, hot, low-supply crossing, with the
+# clamp trip of code 15 and the top tap that bench cp gives there (schematic)
+COLD_START_CASES = {
+    "tt": ("vco_curves_tt.csv", 0.967, 0.902),
+    "ss_hot": ("vco_curves_ss_hot.csv", 0.898, 0.855),
+    "ff_cold": ("vco_curves_ff_cold.csv", 0.982, 0.945),
+    "ff_1v14_125c": ("vco_curves_ff_cold_1v14_125c.csv", 0.832, 0.815),
+}
+
+
+@pytest.mark.parametrize("case", sorted(COLD_START_CASES))
+def test_cold_start_locks_at_every_corner(case):
+    name, clamp, top_tap = COLD_START_CASES[case]
+    curves = OscillatorCurves.from_csv(TT_CURVES.parent / name)
+    params = LoopParameters.nominal(curves).replace(clamp_v=clamp, taps=(0.20, 0.43, 0.67, top_tap))
+    result = calibrate(counter(params))
+    assert result.cause is None
+    lock = curves.lock_voltage(result.band, 8.0e9)
+    assert lock is not None and lock < clamp
+    for index in range(16):
+        vctrl = (0.2, top_tap)[index % 2]
+        loop = Loop.cold_start(params, result.band, result.code, vctrl, index / 16, 2.5e-6)
+        assert loop.settling_time() < 2e-6
+        assert loop.v2 == pytest.approx(lock, abs=1e-3)
