@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was checked by reading and hand calculation, with concrete failing cases worked through it. Eleven faults were shown and the plan was fixed for each. A second reading of the fixed plan gave five more cases (R1 to R5 below). The tables give each case, its severity, the fix and the run that covers it. The status column says what has been run so far and what it showed. Figures name their bench and corner and come from the schematic unless said otherwise.
+Before any design work the plan was checked by reading and hand calculation, with concrete failing cases worked through it. Eleven faults were shown and the plan was fixed for each. A second reading of the fixed plan gave five more cases (R1 to R5), and a reading of the revised plan after the first closed loop gave five more (R6 to R10). The tables give each case, its severity, the fix and the run that covers it. The status column says what has been run so far and what it showed. Figures name their bench and corner and come from the schematic unless said otherwise.
 
 First review
 ------------
@@ -86,25 +86,63 @@ Second review
    * - R1
      - The loop can latch at the upper rail if the varactors invert there and the tuning slope reverses, since a cold start can throw vctrl to a rail and the vco bench looked only inside the window.
      - function
-     - Frequency is measured from 0 V to vdd, and the fold voltage is found in bands 0, 3 and 7. vctrl must be held below the fold by an active clamp that stops the up current above a reference.
-     - Bench vco figures kvco_rail_min_mhz_v and fold_b*_v. The case holds. Tuning peaks at 1.05 V at tt, 0.96 to 0.98 V at ss_hot and 1.10 V at ff_cold (bands 0, 3 and 7), with slopes down to -186 MHz/V above the peak. The pump still sources 643 uA at 0.94 V at ss_hot (bench cp), so a passive clamp cannot stop it by 0.93 V and leak under 20 nA at 0.85 V. The active clamp is not built and the case is listed as open.
+     - Frequency is measured from 0 V to vdd in every band. An active clamp in the pump stops the up current below the fold, and its reference follows the fold (see R6).
+     - Bench vco prints the fold of every band, bench cp the clamp, and the model cold start covers the rail. Built. The folds lie at 1.036 to 1.037 V (tt), 0.995 to 0.999 V (ss_hot) and 1.046 to 1.047 V (ff_cold) (bench vco). The clamp trips at code 15 at 0.967, 0.898 and 0.982 V, and the up current at the clamp point is at most 120 nA against 743 uA unclamped (bench cp, rows clamp_up_current and pump_up_085, met). In the model, a vctrl started at 1.15 or 1.2 V comes back under the clamp, and a cold start from 16 phases locks at every corner's curves (pytest, tests/test_model_nonlinear.py). No transistor run has yet driven vctrl into the clamp, so the case stays listed.
    * - R2
-     - A 25 MHz drift margin does not cover a calibration at one supply and temperature extreme followed by operation at the other (pushing alone moves the oscillator 26 MHz over 120 mV).
+     - A 25 MHz drift margin does not cover a calibration at one supply and temperature extreme followed by operation at the other.
      - function over supply and temperature
-     - The band plan must leave more calibrated margin than the summed supply and temperature drift, and the logic bench must fail when lock is lost between the extremes without a recalibration.
-     - Model drift run and logic bench (not built). Measured pushing is -98 to -258 MHz/V, so 120 mV of supply moves the oscillator 12 to 31 MHz, and the case still holds once temperature is added.
+     - The band plan leaves more calibrated margin than the summed supply and temperature drift, the model reports the range tracked, and the logic bench fails when lock is lost between the extremes without a recalibration.
+     - make drift (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, typical process, nominal pump and filter) kept lock in all 12 moves, with at least 60 MHz to the window ends. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.003 MHz/K but its pushing rose to -620 to -700 MHz/V (bench vco), so a calibration at 1.14 V at ss_hot followed by 1.26 V needs 79 MHz where 43 MHz remain (doc/notes/vco-tank-budget.rst). Within the supply range seen from any one calibration the margin holds. The pump and filter are not measured at those ends, so the case stays listed.
    * - R3
      - The lock detector compares counts only, so a loop pinned at a rail 125 ppm off frequency still reads as locked.
      - function
-     - Lock detection also watches cycle slips, and the count difference is accumulated across windows while locked.
-     - Logic bench case (logic not built).
+     - The count difference is accumulated across windows while locked and never cleared, and loss of lock is declared past one count either way.
+     - Logic bench case rail_pinned: met. With vctrl held at 0.95 V 125 ppm off, loss of lock was declared 160 us after the step (bench logic, model stand-in).
    * - R4
      - Two pump-code bits cannot hold Icp Kvco within 15% when Kvco varies three times across the window.
      - bandwidth rows
-     - The pump code is three bits, 200 to 700 uA in steps of 500/7 uA. The model will report bandwidth and phase margin as the worst over every lock point that calibration allows.
-     - Bench cp prints the pump current by code: 213, 504 and 716 uA at codes 0, 4 and 7 (tt). Kvco runs from 138 to 433 MHz/V across the window at tt and up to 530 MHz/V at ff_cold, so the lowest code leaves the loop gain up to 50% high at the steepest point. The band plan must keep lock points away from the bottom of the window, or the pump range must reach lower.. Model rows (not built).
+     - A four-bit pump code of 150 to 751 uA in steps of about 11% (see R7), and bandwidth and phase margin reported as the worst over every lock point that calibration allows.
+     - Built. Bench cp gives 153.7 to 743.0 uA at tt, within -1.4% to +2.4% of the table. Bench model reports the worst over 81 calibrations (count errors of -1, 0 and +1 at every tap). With the DC current the worst lock point gives 4.34, 5.16 and 3.90 MHz and at least 60.4 degrees (tt, ss_hot, ff_cold), but with the measured charge slope of the phase detector and pump the loop is 3.2 to 3.9 times faster (see R7) and bandwidth_high and phase_margin are missed.
    * - R5
      - No bench checked the clock delivered to the converter, so a dead output buffer passed every row.
      - purpose of the IP
      - The converter's clock input is taken to need at least 0.5 V peak-to-peak differential and a common mode of 0.75 to 1.05 V. The buffer bench measures both at the 150 fF load.
-     - Rows clock_swing, clock_common_mode_low and clock_common_mode_high (bench outbuf): met. 0.87, 0.75 and 0.95 V peak-to-peak differential and a common mode of 0.85 to 0.95 V (tt, ss_hot, ff_cold).
+     - Rows clock_swing, clock_common_mode_low and clock_common_mode_high (bench outbuf, now fed by the bias block): met. 0.870, 0.750 and 0.952 V peak-to-peak differential and a common mode of 0.85 to 0.95 V (tt, ss_hot, ff_cold).
+
+Review after the first closed loop
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R6
+     - At the fast, hot, low-supply crossing the tuning fold falls inside the window (bands 0 and 7 peaked at 0.85 V, under 40 MHz/V from 0.80 V), so a clamp set from the ss_hot fold lets vctrl run onto the negative slope.
+     - lock function and tuning_slope at a crossing
+     - The clamp reference in the bias block is a replica of vdd_vco minus the regulated amplitude plus a pMOS threshold, and the top tap is the lower of 0.90 V and 60 mV under it. The band search rejects a band whose top-tap count does not exceed its third-tap count.
+     - Built. At the crossing the folds now lie at 0.900 to 0.902 V (bench vco), the clamp trips at 0.832 V and the top tap sits at 0.815 V (bench cp). The logic bench's folded_band case rejects the bent band. The model's cold start from 16 phases locks with the crossing's curves and clamp (pytest). Kvco falls to 55 to 59 MHz/V near the top of the window at both crossings, outside what the pump code trims, and the bias currents move by +38% and -41% there (listed as crossings and bias_crossing_current).
+   * - R7
+     - A segment chord and a three-bit pump code left the loop gain at 0.68 to 0.74 of placement, 2.75 to 2.9 MHz at tt.
+     - bandwidth_low at the worst lock point
+     - A four-bit pump code in steps of about 11%, placement raised to 82 uA GHz/V, and the gain taken at the predicted lock voltage from a cubic through the four tap counts.
+     - Built (rtl/band_fit.sv and its Python mirror). The worst low bandwidth is 4.34, 5.16 and 3.90 MHz with the DC current (bench model). The transistor loop is faster than placed: the phase detector and pump deliver 3.2 to 3.9 times their DC current per picosecond of skew near lock, so bench model gives 12.1, 15.0 and 12.9 MHz and 45.7, 35.2 and 47.5 degrees with the measured charge slope (tt, ss_hot, ff_cold), and bandwidth_high and phase_margin are listed as missed (doc/notes/model-detector-gain.rst). A reworked phase detector brings the ratio to 1.19 to 1.39 at every corner, but it exposes about 4 fC of the pump's own charge at code 0 and 0.30 V (pump_offset -34.9 ps), so it is not yet in the loop (doc/notes/pfd-reset-skew.rst).
+   * - R8
+     - The depletion-mode padding moved the oscillator about -5.8 MHz/K, so no band reached 8.0 GHz at 125 C at typical and fast process or at either crossing.
+     - range at 125 C and at the crossings, relock, lock over temperature
+     - nMOS padding held in strong inversion near Cox, from a fifth of vdd_vco by a resistor ratio, with the amplitude set point and the band switches referred to vdd_vco rather than to the bias current.
+     - Row vco_drift (bench vco, tt): met at 0.003 MHz/K. range_low and range_high met at every corner: 7.526, 7.531 and 7.485 GHz and 8.445, 8.558 and 8.295 GHz (tt, ss_hot, ff_cold), and at both crossings (7.509 to 8.503 GHz and 7.561 to 8.354 GHz). The capacitance budget is in doc/notes/vco-tank-budget.rst. Pushing rose to about -650 MHz/V (see R2).
+   * - R9
+     - The transistor loop started only about 3 ps from its equilibrium, because the first fb edge after the divider reset comes 9 ps late and the static offset was not taken off the start, so 20% agreement could not be measured.
+     - agreement
+     - The reference is placed from settled fb edges of an open-loop run and from the skew of zero net charge of the phase detector and pump, for a step of about 27 ps; the static offset is fitted with the model's response.
+     - Bench loop prints step_ps, offset_ps and model_error_pct. At tt the step seen was about 29 ps and the model followed within 8.8% of it (doc/notes/loop-start-step.rst); the three corners' figures are in the README.
+   * - R10
+     - The CPU table was about 2.5 times low, with the loop bench just over 30 minutes a corner.
+     - CI time
+     - One open-loop characterisation instead of repeated probes and trims, relock as its own short bench, faults aimed at the shortest bench, and a CPU table of every bench in the README.
+     - The loop bench took 1229 s at tt and 1291 s at ss_hot (bench loop), under 25 minutes. The CPU time of every bench at every corner is in the README's table.

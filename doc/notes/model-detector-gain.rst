@@ -23,4 +23,14 @@ Near the offset the charge rises by 775 uA, 3.7 times the DC current. Two effect
 
 The benches now give the model the measured charge against skew. The loop and relock benches run the event-driven loop with a phase detector that, at the later edge, delivers the charge that the cycle still owes over the reset overlap (DetectorLoop in benches/pll.py), continued at the DC current beyond the measured skews. With it the same tt run agreed within 7.8% of a 9.9 ps step, and the next tt run within 8.2% of a 28.5 ps step (loop, tt, schematic, pump before its four-bit code). The model bench takes the charge slope at the static offset of every code that the calibration can choose as the pump's small-signal current in the loop-gain equation, and prints the figures with the DC current beside it.
 
-The consequence for the design is large. With the four-bit pump at tt the model bench gave 4.0 to 4.4 MHz and at least 62.5 degrees with the DC current, but 11.0 to 14.1 MHz and 41.7 degrees with the charge slope, which is 3.1 to 3.9 times the DC current over codes 3 to 7 (model, tt, schematic). The calibration places Icp Kvco by the DC current, so the loop runs above the specification's bandwidth and below its phase margin until the phase detector's reset follows the later edge and the pump's charge per picosecond matches its DC current, or the placement gain is divided by the measured ratio. The loop bench's transistor run agrees with this: with the four-bit pump at tt (code 7, charge slope 1230 uA against 318 uA) its error peaked 9 reference cycles after a 29.0 ps step, and the model with the measured charge followed it within 8.8% of the step.
+The consequence for the design is large. With the four-bit pump the model bench gives, as the worst over every lock point the calibration can choose (model, schematic):
+
+=======  ==============  ================  ====================  ======================
+corner   charge / DC     bandwidth (MHz)   phase margin (deg)    with the DC current
+=======  ==============  ================  ====================  ======================
+tt       3.2 to 3.3      11.08 to 12.11    45.67                 3.93 to 4.34 MHz, 62.06 deg
+ss_hot   3.7             13.96 to 14.99    35.17                 4.73 to 5.16 MHz, 60.94 deg
+ff_cold  3.9             11.88 to 12.91    47.52                 3.54 to 3.90 MHz, 60.41 deg
+=======  ==============  ================  ====================  ======================
+
+The calibration places Icp Kvco by the DC current, so the loop runs above the specification's bandwidth and below its phase margin until the phase detector's reset follows the later edge and the pump's charge per picosecond matches its DC current, or the placement gain is divided by the measured ratio. The transistor loop agrees with this. With the four-bit pump at tt (code 7, charge slope 1236 uA against 318 uA) its error peaked 9 reference cycles after a 29 ps step, and the model with the measured charge followed the loop bench's runs within 8.7% of the step at tt, 13.7% at ss_hot and 6.3% at ff_cold (loop, model against schematic).
