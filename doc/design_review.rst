@@ -19,12 +19,12 @@ First review
      - The band was chosen at a voltage midpoint, but the varactor works between depletion and accumulation with a convex C-V, so a band reaches only about a third of its span upward from there. About 11% of targets never lock, and Kvco at the lock point varies from 0.34 to 1.9 times nominal.
      - function, bandwidth and phase margin
      - The band is chosen by frequency, bracketing the target between counts at the 0.20 and 0.90 V taps. The local gain is estimated from the two inner taps and the pump code holds Icp Kvco within 15%. Span at least 150 MHz, step at most 100 MHz.
-     - Model calibration at every corner and a make target that sweeps the target across one band step (not built). C-V shape: run. A C-V run of one varactor (16 um, tt, schematic) gave 78 fF at 0.20 V, 42 fF at 0.55 V and 31 fF at 0.90 V. The curve is concave from 0.20 to about 0.37 V and convex above, with its inflection near 0.83 V gate to well, close to the expected flat band. It is therefore not convex over the whole window, but the spread behind the finding is confirmed: Kvco falls by 2.5 to 2.8 times across the window in every band (bench vco, all three corners).
+     - Bench model runs the calibration at every corner (built); the make target that sweeps the target across one band step is not built. C-V shape: run. A C-V run of one varactor (16 um, tt, schematic) gave 78 fF at 0.20 V, 42 fF at 0.55 V and 31 fF at 0.90 V. The curve is concave from 0.20 to about 0.37 V and convex above, with its inflection near 0.83 V gate to well, close to the expected flat band. It is therefore not convex over the whole window, but the spread behind the finding is confirmed: Kvco falls by 2.5 to 2.8 times across the window in every band (bench vco, all three corners).
    * - 2
      - No margin for temperature drift after calibration. The coil's Q alone moves the oscillator 12 MHz over temperature, which can push vctrl out of the window, and auto_recal then hops bands under the converter.
      - function over temperature
      - Drift margin of at least 25 MHz each side of the lock point (span 150 MHz, step 100 MHz).
-     - Model run calibrated at one temperature end and ramped to the other (not built). See also R2.
+     - make drift: lock kept in all 12 moves between the supply and temperature ends (model, typical process). See R2.
    * - 3
      - A 40-cycle transistor loop started 100 ps off cannot settle to 15 ps and 40 ppm (loop time constant about 160 ns).
      - lock rows
@@ -39,22 +39,22 @@ First review
      - With ss_hot passives and 1.58 times the placement gain the phase margin is 54.6 degrees.
      - phase_margin at ss_hot
      - C2 near 0.8 pF in total (pole near 20 MHz) and the loop gain within 15% by the pump code.
-     - Model rows bandwidth and phase_margin (not built).
+     - Model rows bandwidth and phase_margin (bench model, built): with the DC pump current the worst lock point keeps at least 60.4 degrees at every corner, but with the measured charge slope of the phase detector and pump the margin is 35.2 to 47.5 degrees (see R7).
    * - 6
      - Tank amplitude squeezed between oxide stress (vdd_vco + A - vctrl over 1.65 V) and varactor inversion at the window top.
      - reliability and function
      - Amplitude held within 0.35 to 0.55 V single-ended peak at every corner.
-     - Rows oxide_stress and tuning_slope, amplitude printed by bench vco. run. Bench vco gives 0.42 to 0.44 V (tt), 0.42 to 0.45 V (ss_hot) and 0.41 to 0.42 V (ff_cold) of settled single-ended amplitude, and vox_max of 1.41, 1.35 and 1.46 V. An amplitude loop in the oscillator holds the window, because a plain mirror could not over corners.
+     - Rows oxide_stress and tuning_slope, amplitude printed by bench vco: met. With the amplitude set point now referred to vdd_vco, bench vco gives 0.472 to 0.482 V (tt), 0.424 to 0.440 V (ss_hot) and 0.532 to 0.540 V (ff_cold) of settled single-ended amplitude, 0.365 to 0.544 V at the two crossings, and vox_max of 1.463, 1.382 and 1.558 V.
    * - 7
      - Supply pushing equals Kvco because the tank rests at the supply, and no bench saw it.
      - reference spur
      - Oscillator core on its own pin vdd_vco. The vco bench prints the pushing.
-     - Bench vco figure pushing_mhz_v: -98, -123 and -258 MHz/V (tt, ss_hot, ff_cold) after the padding bias was referred to vdd_vco (doc/notes/vco-pushing.rst). By the plan's spur formula (not a run) 1 mV of 250 MHz ripple on vdd_vco then gives about -66 dBc at ff_cold. The spur for a 1 mV ripple at 250 MHz goes into the datasheet (not written).
+     - Bench vco figure pushing_mhz_v: -654, -622.5 and -693 MHz/V (tt, ss_hot, ff_cold) with the inversion padding, which no longer offsets the varactors (doc/notes/vco-pushing.rst). By the plan's spur formula (not a run) 1 mV of 250 MHz ripple on vdd_vco then gives about -57 dBc at ff_cold. The spur for a 1 mV ripple at 250 MHz goes into the datasheet (not written).
    * - 8
      - Logic states that cannot be left: reference stopped while locked, clk_fb4 missing during a count, cal_fail with auto_recal.
      - function
      - Watchdog in the clk_fb4 domain, count time-out setting cal_fail, retry limit on auto_recal.
-     - Logic bench cases (logic not built).
+     - Logic bench cases reference_stop, no_feedback, no_band and retry_limit: met (bench logic). The watchdog dropped locked and pump_en 312 ns after clk_ref4 stopped, a missing clk_fb4 set cal_fail 4.8 us into a count, and under cal_fail with auto_recal set no recalibration was started.
    * - 9
      - The first TSPC stage is at its speed limit at ss_hot (up to 4.2 GHz).
      - lock at ss_hot
@@ -69,7 +69,7 @@ First review
      - Eight bands of 110 MHz span and 93.5 MHz step cover 764 MHz, not 800 MHz.
      - range_low, range_high
      - Span at least 150 MHz, step at most 100 MHz, 850 MHz in all.
-     - Bench vco at every corner: not met. With the bias block feeding the oscillator, fmin_ghz is 7.64, 7.31 and 7.87 and fmax_ghz 8.41, 8.02 and 8.68 (tt, ss_hot, ff_cold), so range_high misses at ss_hot and range_low at ff_cold. Overlap is at least 75 MHz and step at most 92 MHz, but the span falls to 146 MHz at ss_hot. The padding reference follows the bias current, which widens the corner spread (doc/notes/vco-bench-bias.rst).
+     - Bench vco at every corner and both crossings: met. fmin_ghz is 7.526, 7.531 and 7.485 and fmax_ghz 8.445, 8.558 and 8.295 (tt, ss_hot, ff_cold). Overlap is at least 45.7 MHz, span 149 to 232 MHz and step 75 to 145 MHz over corners and crossings (see R8).
 
 Second review
 -------------
