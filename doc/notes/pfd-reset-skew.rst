@@ -47,7 +47,7 @@ ff_cold  7     359.6       1.19   303.1        76.9         5.6          4.8
 ff_cold  15    947.7       1.32   717.8        76.6         5.5          7.9
 =======  ====  ==========  =====  ===========  ===========  ===========  ===========
 
-The same runs with the old detector at tt gave ratios of 3.43 (code 0, out 0.495 V), 3.50 (code 7) and 3.68 (code 15, both at 0.55 V), with overlaps of 75 to 78 ps and spreads of 23 to 24 ps. The code 0 charge of the reworked detector at tt and out 0.55 V:
+At tt and code 0 with out at 0.30 and 0.85 V the slope was 101 and 139 uA against 141 and 157 uA (ratios 0.72 and 0.88), with overlaps of 99 and 98 ps and a spread of 7.1 ps. The same runs with the old detector at tt gave ratios of 3.43 (code 0, out 0.495 V), 3.50 (code 7) and 3.68 (code 15, both at 0.55 V), with overlaps of 75 to 78 ps and spreads of 23 to 24 ps. The code 0 charge of the reworked detector at tt and out 0.55 V:
 
 =========  ===========  ========  ========
 skew (ps)  charge (fC)  up (ps)   dn (ps)
@@ -68,7 +68,7 @@ At large skews and frequency offsets (the detector deck's circuit run for 37 ns 
 Pump offset
 -----------
 
-The testbench cp_offset with the reworked detector (schematic) gave the offsets below, in ps, against 15 ps. The ss_hot run was stopped after code 0 and the ff_cold run after code 8.
+The testbench cp_offset with the reworked detector (schematic) gave the offsets below, in ps, against 15 ps. The ss_hot run was stopped after code 0.
 
 =======  ====  =========  =========  =========
 corner   code  0.30 V     0.68 V     0.85 V
@@ -79,6 +79,100 @@ tt       15    7.7        10.4       8.8
 ss_hot   0     -25.7      15.4       33.0
 ff_cold  0     -44.7      5.7        11.4
 ff_cold  8     -13.2      6.3        6.2
+ff_cold  15    -1.5       7.6        6.2
 =======  ====  =========  =========  =========
 
-The cause is the pump's charge at zero skew. At code 0 and out 0.30 V the detector deck (tt, schematic) gave +4.17 fC at zero skew with the reworked detector and +3.38 fC with the old one. The old detector's slope of 410 uA turned this into -8.3 ps, while the true slope of 101 uA turns it into -37.9 ps. At out 0.85 V the charges were -2.62 fC and +0.12 fC. The excess gain of the old detector therefore hid a pump offset of about 4 fC at code 0. At 0.30 V this charge hardly depends on the overlap or the drive strength of the detector. A variant with 88 ps of overlap gave +4.08 fC (0.30 V) and -2.67 fC (0.85 V), and one with 10 um and 5 um output drivers gave +3.87 fC and -1.35 fC (same deck and corner). A detector whose slope is close to the DC current meets the 15 ps row at code 0 only if the pump's zero-skew charge stays within about 2 fC (15 ps at 141 uA) at every out voltage. The reworked detector can go into analog/pfd.sp once the pump meets that.
+The cause is mainly the pump's charge at zero skew. At code 0 and out 0.30 V the detector deck (tt, schematic) gave +4.17 fC at zero skew with the reworked detector and +3.38 fC with the old one. The old detector's slope of 410 uA turned this into -8.3 ps, while the true slope of 101 uA turns it into -37.9 ps. At out 0.85 V the charges were -2.62 fC and +0.12 fC, so there the sharper edges of the reworked detector add to it. The excess gain of the old detector therefore hid a pump offset of about 4 fC at code 0. At 0.30 V this charge hardly depends on the overlap or the drive strength of the detector. A variant with 88 ps of overlap gave +4.08 fC (0.30 V) and -2.67 fC (0.85 V), and one with 10 um and 5 um output drivers gave +3.87 fC and -1.35 fC (same deck and corner). A detector whose slope is close to the DC current meets the 15 ps row at code 0 only if the pump's zero-skew charge stays within about 2 fC (15 ps at 141 uA) at every out voltage. The reworked detector can go into analog/pfd.sp once the pump meets that.
+
+Candidate netlist
+-----------------
+
+The reworked detector as run in the tables above (schematic), kept here until the pump's zero-skew charge allows it into analog/pfd.sp:
+
+.. code-block:: none
+
+   .subckt pfd ref fb pump_en up upb dn dnb vdd vss
+   
+   * input buffers, identical for ref and fb
+   xmri1p refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u
+   xmri1n refb ref vss vss sg13_lv_nmos w=4u l=0.13u $ threshold 0.5 V instead of 0.6 V halves the extra delay of a slow fb edge
+   xmri2p cku refb vdd vdd sg13_lv_pmos w=8u l=0.13u
+   xmri2n cku refb vss vss sg13_lv_nmos w=4u l=0.13u
+   xmfi1p fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u
+   xmfi1n fbb fb vss vss sg13_lv_nmos w=4u l=0.13u
+   xmfi2p ckd fbb vdd vdd sg13_lv_pmos w=8u l=0.13u
+   xmfi2n ckd fbb vss vss sg13_lv_nmos w=4u l=0.13u
+   
+   * enable inverter
+   xmenp enb pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+   xmenn enb pump_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+   
+   * up flip-flop
+   * xu holds its level dynamically while cku is high, for at most half a reference period.
+   xmu1 pu1 cku vdd vdd sg13_lv_pmos w=2u l=0.13u
+   xmu2 pu2 rst pu1 vdd sg13_lv_pmos w=1u l=0.13u
+   xmu3 xu enb pu2 vdd sg13_lv_pmos w=2u l=0.13u
+   xmu4 xu rst vss vss sg13_lv_nmos w=6u l=0.13u
+   xmu5 xu enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ static hold, not timed
+   xmu6 yu cku vdd vdd sg13_lv_pmos w=1u l=0.13u
+   xmu7 yu xu vdd vdd sg13_lv_pmos w=8u l=0.13u
+   xmu8 yu xu nu1 vss sg13_lv_nmos w=12u l=0.13u
+   xmu9 nu1 cku nu2 vss sg13_lv_nmos w=12u l=0.13u
+   xmu12 nu2 rstb vss vss sg13_lv_nmos w=16u l=0.13u
+   xmu13 yu rstb vdd vdd sg13_lv_pmos w=8u l=0.13u
+   
+   * down flip-flop
+   xmd1 pd1 ckd vdd vdd sg13_lv_pmos w=2u l=0.13u
+   xmd2 pd2 rst pd1 vdd sg13_lv_pmos w=1u l=0.13u
+   xmd3 xd enb pd2 vdd sg13_lv_pmos w=2u l=0.13u
+   xmd4 xd rst vss vss sg13_lv_nmos w=6u l=0.13u
+   xmd5 xd enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+   xmd6 yd ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
+   xmd7 yd xd vdd vdd sg13_lv_pmos w=8u l=0.13u
+   xmd8 yd xd nd1 vss sg13_lv_nmos w=12u l=0.13u
+   xmd9 nd1 ckd nd2 vss sg13_lv_nmos w=12u l=0.13u
+   xmd12 nd2 rstb vss vss sg13_lv_nmos w=16u l=0.13u
+   xmd13 yd rstb vdd vdd sg13_lv_pmos w=8u l=0.13u
+   
+   * reset detection
+   xmtup tu yu vdd vdd sg13_lv_pmos w=4u l=0.13u
+   xmtun tu yu vss vss sg13_lv_nmos w=2u l=0.13u
+   xmtdp td yd vdd vdd sg13_lv_pmos w=4u l=0.13u
+   xmtdn td yd vss vss sg13_lv_nmos w=2u l=0.13u
+   xmrn1 rstb tu rn1 vss sg13_lv_nmos w=8u l=0.13u
+   xmrn2 rn1 td vss vss sg13_lv_nmos w=8u l=0.13u
+   xmrn3 rstb td rn2 vss sg13_lv_nmos w=8u l=0.13u
+   xmrn4 rn2 tu vss vss sg13_lv_nmos w=8u l=0.13u
+   xmrp1 rstb tu vdd vdd sg13_lv_pmos w=1u l=0.13u
+   xmrp2 rstb td vdd vdd sg13_lv_pmos w=1u l=0.13u
+   xmrip rst rstb vdd vdd sg13_lv_pmos w=8u l=0.13u
+   xmrin rst rstb vss vss sg13_lv_nmos w=4u l=0.13u
+   
+   * up outputs, the pass gate matches one inverter delay
+   xmua1p qu yu vdd vdd sg13_lv_pmos w=3.2u l=0.13u
+   xmua1n qu yu vss vss sg13_lv_nmos w=2.35u l=0.13u
+   xmua2p qub qu vdd vdd sg13_lv_pmos w=8.7u l=0.13u
+   xmua2n qub qu vss vss sg13_lv_nmos w=3.2u l=0.13u
+   xmua3p up qub vdd vdd sg13_lv_pmos w=16u l=0.13u $ drives about 60 fF of switch gates
+   xmua3n up qub vss vss sg13_lv_nmos w=8u l=0.13u
+   xmub1p yup vss yu vdd sg13_lv_pmos w=4u l=0.13u
+   xmub1n yup vdd yu vss sg13_lv_nmos w=2u l=0.13u
+   xmub3p qupb yup vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+   xmub3n qupb yup vss vss sg13_lv_nmos w=3.7u l=0.13u
+   xmub4p upb qupb vdd vdd sg13_lv_pmos w=16u l=0.13u
+   xmub4n upb qupb vss vss sg13_lv_nmos w=8u l=0.13u
+   
+   * down outputs
+   xmda1p qd yd vdd vdd sg13_lv_pmos w=3.2u l=0.13u
+   xmda1n qd yd vss vss sg13_lv_nmos w=2.35u l=0.13u
+   xmda2p qdb qd vdd vdd sg13_lv_pmos w=8.7u l=0.13u
+   xmda2n qdb qd vss vss sg13_lv_nmos w=3.2u l=0.13u
+   xmda3p dn qdb vdd vdd sg13_lv_pmos w=16u l=0.13u $ drives about 60 fF of switch gates
+   xmda3n dn qdb vss vss sg13_lv_nmos w=8u l=0.13u
+   xmdb1p ydp vss yd vdd sg13_lv_pmos w=4u l=0.13u
+   xmdb1n ydp vdd yd vss sg13_lv_nmos w=2u l=0.13u
+   xmdb3p qdpb ydp vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+   xmdb3n qdpb ydp vss vss sg13_lv_nmos w=3.7u l=0.13u
+   xmdb4p dnb qdpb vdd vdd sg13_lv_pmos w=16u l=0.13u
+   xmdb4n dnb qdpb vss vss sg13_lv_nmos w=8u l=0.13u
+   .ends
