@@ -9,4 +9,4 @@ The bench now characterises once:
 - the pump's up and down currents of every code from one DC deck, the filter from an AC run of lpf, vco and cp on vctrl, and the phase detector and pump's net charge at nine input skews;
 - one 19 ns open-loop run of the whole deck, whose settled tank frequency (from 12 ns on, about 850 crossings) trims vctrl once and whose fb edges place the reference.
 
-The closed run compares 45 reference cycles, from the third fb edge after the divider is released at 5 ns. With the four-bit pump the whole bench took 1247 s of CPU at tt, 1234 s at ss_hot and 1413 s at ff_cold (loop, schematic), of which the closed run took 1023, 1009 and 1135 s. Every corner stays under 25 minutes, so the settling run stays on transistors and the two-run scheme is not needed. ss_hot, whose oscillator now reaches 8 GHz in band 4, runs through with 850 tank crossings in the window that sets the trim.
+The closed run compares 45 reference cycles, from the third fb edge after the divider is released at 5 ns. With the four-bit pump the whole bench took 1247 s of CPU at tt, 1234 s at ss_hot and 1413 s at ff_cold (loop, schematic), of which the closed run took 1023, 1009 and 1135 s. A rerun on the later oscillator took 1374, 1417 and 1524 s, so ff_cold sits just over the 25-minute aim and every corner stays under the 30 minutes at which the two-run scheme would take over. ss_hot, whose oscillator now reaches 8 GHz in band 4, runs through with 850 tank crossings in the window that sets the trim.
