@@ -7,9 +7,8 @@ PACKAGES = numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOCK_RUN = build/signoff/fumelo.sim.loop/spec/loop/tt/closed
 TUNING_RUN = build/signoff/fumelo.sim.vco/spec/vco/tt
-BEHAV_DIR = build/behav
 
-.PHONY: test lock behav plots tuning clean
+.PHONY: test lock plots tuning clean
 
 # the cache is left out so that pip never needs a home folder
 $(STAMP): Makefile
@@ -40,9 +39,6 @@ test: $(STAMP)
 lock: $(STAMP)
 	-signoff sim signoff/fumelo.toml loop --corner tt
 	$(PY) scripts/plot_lock.py $(LOCK_RUN) doc/lock_tt.png
-
-behav: $(STAMP)
-	$(PY) scripts/behav.py --out $(BEHAV_DIR)
 
 tuning: $(STAMP)
 	-signoff sim signoff/fumelo.toml vco --corner tt
@@ -101,5 +97,5 @@ drift: $(foreach end,$(DRIFT_ENDS),$(DRIFT_DIR)/vco_curves_$(end).csv)
 	$(PY) scripts/drift.py $(DRIFT_DIR) > $(DRIFT_DIR)/drift.txt; status=$$?; cat $(DRIFT_DIR)/drift.txt; exit $$status
 
 clean:
-	rm -rf $(VENV) build/signoff/fumelo build/signoff/fumelo.sim.* build/test $(BEHAV_DIR) .pytest_cache
+	rm -rf $(VENV) build/signoff/fumelo build/signoff/fumelo.sim.* build/test .pytest_cache
 	find fumelo tests scripts -name __pycache__ -type d -prune -exec rm -rf {} +
