@@ -1,50 +1,67 @@
 # Fumelo
 
-Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13G2 1.2 V CMOS. It multiplies a 250 MHz reference by a fixed 32 and clocks an 8 GS/s data converter. The loop is type 2 and third order, with a passive R, C1, C2 filter placed for a bandwidth near 4 MHz. The oscillator is an NMOS cross-coupled LC tank tuned by pMOS varactors whose gates sit on the tank and whose source, drain and n-well form the tuning node, with a three-bit cap_cmim bank for eight overlapping bands. The reference and the divided clock reach the phase detector through two equal buffers (clkbuf), so that its static offset does not depend on the edge of either source. Every block is a hand-written SPICE subcircuit on the kit's devices.
+Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13G2 1.2 V CMOS. It multiplies a 250 MHz reference by a fixed 32 and clocks an 8 GS/s data converter. The loop is type 2 and third order, with a passive R, C1, C2 filter placed for a bandwidth near 4 MHz. The oscillator is an NMOS cross-coupled LC tank tuned by pMOS varactors whose gates sit on the tank and whose source, drain and n-well form the tuning node. A three-bit cap_cmim bank sets eight overlapping bands, and nMOS padding held in strong inversion keeps the tank stable with temperature. The pump has a four-bit code from 150 to 751 uA in steps of about 11%, and an active clamp whose reference follows the tuning fold. The reference and the divided clock reach the phase detector through two equal buffers (clkbuf). Every block is a hand-written SPICE subcircuit on the kit's devices.
+
+A controller in SystemVerilog (rtl/) starts the loop, counts clk_fb4 against clk_ref4 at four forced control voltages to pick the band and the pump code, detects lock and loss of lock, and runs standby and wake-up. A phase-domain model in Python (fumelo/model/) takes its parameters from block simulations at each corner and gives the bandwidth, phase margin, jitter and relock time.
 
 ```
- ref 250 MHz ──► pfd ──up/dn──► cp (icp[2:0]) ──► lpf ──vctrl──► vco (band[2:0]) ──► outbuf ──► converter clock 8 GHz
-   │              ▲                             │ hold, cal        │
-   │              │ fb 250 MHz         vtap ◄── bias (tap[1:0])    cml_div2 (4 GHz)
-   │              └── tspc_div2 ×4 ◄── cml2cmos ◄──────────────────┘
+ ref 250 MHz ► clkbuf ► pfd ─up/dn─► cp (icp[3:0]) ─► lpf ─vctrl─► vco (band[2:0]) ──► outbuf ──► converter clock 8 GHz
+   │                      ▲              ▲ vclamp    │ hold, cal     │
+   │      fb 250 MHz ► clkbuf            └─ bias (tap[1:0]) ► vtap    cml_div2 (4 GHz)
+   │              └── tspc_div2 ×4 ◄── cml2cmos ◄─────────────────┘
    │                    │
    └► tspc_div2 ×2 ─► clk_ref4 62.5 MHz          tspc_div2 ×2 ─► clk_fb4 62.5 MHz
+                          │                                         │
+                          └──────► ctrl (rtl/) ◄────────────────────┘
 ```
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the named bench on the schematic (no layout is drawn yet) at the corners given, with the kit's typical, slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) models. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending with their reason.
+Every figure below comes from the `signoff run` inside one `.ci/run` in a clean clone of commit 108b5c8, on the schematic (no layout is drawn yet), with the kit's typical, slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) models. Figures marked model come from the phase-domain model with parameters measured on the schematic at the same corner; relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending with their best figure and each attempt.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
-|---|---|---|---|---|---|---|
-| range_low | at most 7.8 GHz | 7.639 | 7.311 | 7.874 | vco | open at ff_cold |
-| range_high | at least 8.2 GHz | 8.412 | 8.022 | 8.675 | vco | open at ss_hot |
-| band_overlap | at least 10 MHz | 110.1 | 74.8 | 156.8 | vco | met |
-| tuning_slope | at least 20 MHz/V | 138.5 | 116.8 | 168.2 | vco | met |
-| oxide_stress | at most 1.65 V | 1.41 | 1.35 | 1.46 | vco | met |
-| divider_speed | at least 9.0 GHz | 12 | 10 | 12 | div | met |
-| lock_tt | at most 40 ppm | 0.14 | | | loop | met |
-| lock_tt_phase | at most 15 ps | 8.9 | | | loop | met |
-| lock | at most 40 ppm | 0.14 | not measured | 3.05 | loop | open at ss_hot |
-| lock_phase | at most 15 ps | 8.9 | not measured | 0.95 | loop | open at ss_hot |
-| power | at most 36 mW | 15.8 | | | loop | met |
-| pump_offset (project) | at most 15 ps | 8.1 | 9.6 | 6.3 | cp_offset | met |
-| clock_swing (project) | at least 0.5 V | 0.87 | 0.75 | 0.95 | outbuf | met |
-| clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.94 to 0.95 | outbuf | met |
-| spur, static_phase | -45 dBc, 15 ps | | | | pfdcp | bench not written |
-| bandwidth, phase_margin, jitter | 3 to 6 MHz, 55 deg, 1.5 ps | | | | model | model not written |
-| relock, agreement | 3 us, 20% | | | | relock, loop | model not written |
-| logic rows | | | | | logic, flow | logic not written |
+| Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 7.8 GHz | 7.526 | 7.531 | 7.485 | vco | schematic | met |
+| range_high | at least 8.2 GHz | 8.445 | 8.558 | 8.295 | vco | schematic | met |
+| band_overlap | at least 10 MHz | 84.2 | 60.2 | 108.7 | vco | schematic | met |
+| tuning_slope | at least 20 MHz/V | 114.7 | 108.6 | 138.0 | vco | schematic | met |
+| oxide_stress | at most 1.65 V | 1.463 | 1.382 | 1.558 | vco | schematic | met |
+| vco_drift (project) | at most 0.5 MHz/K | 0.003 | | | vco | schematic | met |
+| divider_speed | at least 9.0 GHz | 12 | 10 | 12 | div | schematic | met |
+| lock_tt | at most 40 ppm | 4.22 | | | loop | schematic | met |
+| lock_tt_phase | at most 15 ps | 8.67 | | | loop | schematic | met |
+| lock | at most 40 ppm | 4.22 | 20.39 | 7.78 | loop | schematic | met |
+| lock_phase | at most 15 ps | 8.67 | 13.04 | 5.27 | loop | schematic | met |
+| power | at most 36 mW | 16.36 | | | loop | schematic | met |
+| agreement | at most 20% | 8.73 | 13.48 | 6.36 | loop | model against schematic | met |
+| bandwidth_low | at least 3 MHz | 11.08 | 13.96 | 11.88 | model | model | met |
+| bandwidth_high | at most 6 MHz | 12.11 | 14.99 | 12.91 | model | model | open |
+| phase_margin | at least 55 deg | 45.67 | 35.17 | 47.52 | model | model | open |
+| jitter | at most 1.5 ps | 0.32 | | | model | model, estimate | met (stretch 1.2 ps met) |
+| relock (at 125 C) | at most 3 us | 0.708 | 0.668 | 0.764 | relock | model | met |
+| logic_bench | 0 failures | 0 | | | logic | model stand-in | met |
+| logic_reset | 0 unknown outputs | 0 | | | logic | Icarus | met |
+| pump_offset (project) | at most 15 ps | 8.74 | 8.88 | 9.66 | cp_offset | schematic | met |
+| clamp_up_current (project) | -1000 to 1000 nA | 1.7 | 120.4 | -1.4 | cp | schematic | met |
+| pump_up_085 (project) | at least 99.5% | 100 | 100 | 99.9999 | cp | schematic | met |
+| clock_swing (project) | at least 0.5 V | 0.870 | 0.750 | 0.952 | outbuf | schematic | met |
+| clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | outbuf | schematic | met |
+| spur, static_phase | -45 dBc, 15 ps | | | | pfdcp | | bench not written |
+| logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | | | | flow | | flow not written |
 
-The loop bench starts near lock with the band and pump code that its own short open-loop runs find at the corner, vctrl preset, the oscillator started by an initial condition, and the reference 20 ps early at the phase detector. It runs 48 reference cycles with trap integration at 50 steps an oscillator cycle. The frequency error is taken over the last ten reference cycles of the divided clock and the phase error over the last five, between the buffered ref and fb at the phase detector. doc/lock_tt.png shows the tt run. At ss_hot the bench stops in its first short probe, which sees 19 tank crossings where it requires 20, so that corner is not measured. Behind that fault, the oscillator cannot reach 8.0 GHz at ss_hot with the bias block's current (doc/notes/vco-bench-bias.rst).
+Other figures of the same run: the worst lock point is band 5 at 0.347 V (tt), band 4 at 0.484 V (ss_hot) and band 6 at 0.424 V (ff_cold) with codes 3 to 6. The measured filter is 10.79 kOhm, 15.13 pF and 0.769 pF at tt. The charge of the phase detector and pump rises 3.24, 3.71 and 3.88 times faster with skew than their DC current (model bench, tt, ss_hot, ff_cold). The loop saw steps of -28.8, -29.1 and -27.5 ps and settled at fitted offsets of 8.47, 12.91 and 4.15 ps. The jitter estimate at tt is 0.30 ps from the oscillator, 0.10 ps from the pump and 0.04 ps from the filter resistor, with the dividers and phase detector left out, and the phase noise is -123.1 dBc/Hz at 10 kHz, -116.5 at 1 MHz and -111.9 at 10 MHz offset. In standby at 125 C, 2.1 to 3.8 nA leave C1 and 3.4 to 6.3 nA leave vctrl, and the oscillator restarts in 24 to 31 ns. The oscillator's amplitude is 0.47 to 0.48, 0.42 to 0.44 and 0.53 to 0.54 V single-ended and its pushing -654, -623 and -693 MHz/V. The pump mismatch is at most 1.15% over 0.25 to 0.85 V (ss_hot, code 15), the clamp reference sits at 1.001, 0.944 and 1.011 V and the top tap at 0.902, 0.855 and 0.945 V.
 
-The behavioural loop (`make behav`, ideal stand-ins for every block, no corner) settles to 3.1 ps and 7.9 ppm from the same start, and is kept as the fallback settling run.
+The loop bench presets band, pump code and vctrl from one open-loop characterisation at the corner and places the reference so that the first comparison sees a phase step of about 27 ps against settled feedback edges and the static offset (doc/notes/loop-start-step.rst). It compares 45 reference cycles with trap integration at 50 steps an oscillator cycle. The frequency error is taken over the last ten reference cycles of the divided clock and the phase error over the last five, between the buffered ref and fb at the phase detector. The model is run on the same step with the measured charge of the phase detector and pump against skew, and model_error_pct is the largest difference of the two phase responses in percent of the step, with the static offset fitted. doc/lock_tt.png shows the tt run.
+
+The loop is faster than it was placed. Near lock the phase detector and pump deliver 3.2 to 3.9 times more charge per picosecond of skew than their DC current, so the worst lock point gives 11 to 15 MHz and 35 to 48 degrees, where the DC current gives 3.5 to 5.2 MHz and at least 60 degrees (doc/notes/model-detector-gain.rst). The transistor loop shows the same gain: its error peaks about 9 reference cycles after the step, and the model with the measured charge follows it. A reworked phase detector brings the ratio to 1.19 to 1.39, but it exposes about 4 fC of the pump's own charge at code 0 and 0.30 V, which breaks pump_offset, so it is not yet in the loop (doc/notes/pfd-reset-skew.rst). bandwidth_high and phase_margin stay open for that reason.
+
+The oscillator drifts 0.003 MHz/K at typical process (vco_drift), and its supply pushing is -620 to -700 MHz/V. `make drift` calibrates the model at each end of 1.14 to 1.26 V and -40 to 125 C (bench vco curves at typical process, nominal pump and filter) and moves it to each other end. Lock was kept in all 12 moves, with at least 60 MHz left to the window ends and 3.5 to 5.0 MHz and at least 60.8 degrees after the move with the DC pump current (one `make drift` run on the oscillator of this table). The crossings were run for the oscillator (range met at ss, 1.14 V, -40 C and at ff, 1.14 V, 125 C, bench vco) and the pump clamp (bench cp). The divider missed at ss, 1.14 V, -40 C (7.5 GHz against 9.0, bench div before it was fed by the bias block) and was not run there again, and the other blocks have not been run at the crossings.
 
 Design notes for every failure met are in doc/notes/, and the plan's review cases with their status are in doc/design_review.rst.
 
 ## Use
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the venv module, GNU make, and `signoff`, the sign-off command installed on the project's machines. `signoff run` judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5.036 or later, Icarus Verilog, a C++ compiler, Python 3.11 with the venv module, GNU make, and `signoff`, the sign-off command installed on the project's machines. `signoff run` judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
 
 On a fresh machine two commands do all the set-up:
 
@@ -53,20 +70,44 @@ On a fresh machine two commands do all the set-up:
 | `make lock` | the main job: the typical closed-loop transient on transistors, its lock figures and doc/lock_tt.png |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, then the pending list; fails on SIGNOFF FAIL or ERROR |
 
-Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matplotlib and pytest on first use. CI runs `.ci/run`, which installs what it needs and calls `make test`. Other targets are `make behav` (the behavioural loop), `make plots` (tuning curves and lock transient) and `make clean`.
+Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matplotlib, pytest and cocotb on first use. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+
+| Other target | What it does |
+|---|---|
+| `make curves` | bench vco at the three corners and at ff, 1.14 V, 125 C, then the curve files in tests/cases/ and the tuning plots |
+| `make logic` | the controller's cocotb bench on Verilator and its Icarus reset test, in build/logic |
+| `make drift` | the model calibrated at each supply and temperature end and moved to the others, in build/drift |
+| `make plots` | the tuning curves and the lock transient at tt |
+| `make clean` | removes the venv and the build folders |
+
 
 ## Run times
 
-The loop bench's CPU time at tt was 1920 s in the CI run below and 1834 s in a run on its own (all its ngspice runs, from `cpu_s` in its output), just over the 30 minutes a corner that the transistor loop may take. The vco bench takes about 20 minutes of CPU a corner and the pump offset bench about 7. A whole `.ci/run` on 8 cores took 2381 s (40 minutes) of wall time in a clean clone with an empty HOME, over the 30-minute aim, because the three loop corners and the three vco corners each take 20 to 37 minutes of CPU. It ended SIGNOFF OPEN with 33 pytest cases passed.
+The table gives each bench's time in the same `.ci/run`, one thread an ngspice run. The command benches print their own CPU time (cpu_s, all their ngspice runs). The deck benches print none, so their figure is the wall time of the run from the deck's start to its log, on a machine loaded above its 8 cores for most of the run, which overstates the CPU time (bench vco took 640 to 654 s of CPU a corner in earlier runs on a quieter machine).
+
+| Bench | tt | ss_hot | ff_cold | Measure |
+|---|---|---|---|---|
+| vco | 1028 | 1030 | 1038 | wall s |
+| div | 319 | 317 | 322 | wall s |
+| cp | 155 | 148 | 170 | wall s |
+| cp_offset | 582 | 545 | 516 | wall s |
+| outbuf | 22 | 25 | 26 | wall s |
+| model | 720 | 704 | 710 | CPU s |
+| relock (125 C) | 225 | 233 | 284 | CPU s |
+| loop | 1241 | 1203 | 1268 | CPU s |
+| logic (no corner) | 58.5 | | | CPU s |
+
+The two faults took 324 s of wall time (the model bench at three corners for filter_swap, the logic bench for band_search_inverted). The whole `.ci/run` took 2138 s (35.6 minutes) of wall time and about 13,740 s (229 minutes) of CPU on 8 cores, with an empty HOME, against the 30-minute and 240 CPU-minute aims. It ended SIGNOFF OPEN with 238 pytest cases passed. The loop bench, the longest, stays under the 25 minutes a corner of its aim.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a block, and fumelo.sp, which joins them |
-| benches/ | ngspice decks for the block benches, the loop bench script and the behavioural loop |
-| fumelo/ | the project's measurement code |
-| scripts/ | plot and behavioural-loop scripts |
+| rtl/ | the controller, one module a file (top ctrl) |
+| benches/ | ngspice decks for the block benches, benches/pll.py for the model, relock and loop benches, and benches/logic.py |
+| fumelo/ | measurement code, block characterisation (characterise.py) and the phase-domain model (model/) |
+| scripts/ | plot, curve-file and drift scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases, with their inputs in tests/cases/ |
+| tests/ | pytest cases, the cocotb bench (logic/), fault patches (faults/) and inputs in cases/ |
 | doc/ | design review, design notes and plots |
