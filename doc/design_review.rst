@@ -140,9 +140,9 @@ Review after the first closed loop
      - The transistor loop started only about 3 ps from its equilibrium, because the first fb edge after the divider reset comes 9 ps late and the static offset was not taken off the start, so 20% agreement could not be measured.
      - agreement
      - The reference is placed from settled fb edges of an open-loop run and from the skew of zero net charge of the phase detector and pump, for a step of about 27 ps; the static offset is fitted with the model's response.
-     - Bench loop prints step_ps, offset_ps and model_error_pct. At tt the step seen was about 29 ps and the model followed within 8.8% of it (doc/notes/loop-start-step.rst); the three corners' figures are in the README.
+     - Bench loop prints step_ps, offset_ps and model_error_pct: met. The steps seen were -28.8, -29.1 and -27.5 ps, the fitted offsets 8.47, 12.91 and 4.15 ps, and the model followed within 8.73, 13.48 and 6.36% of the step (tt, ss_hot, ff_cold, clean-clone CI run; doc/notes/loop-start-step.rst).
    * - R10
      - The CPU table was about 2.5 times low, with the loop bench just over 30 minutes a corner.
      - CI time
      - One open-loop characterisation instead of repeated probes and trims, relock as its own short bench, faults aimed at the shortest bench, and a CPU table of every bench in the README.
-     - The loop bench took 1229 s at tt and 1291 s at ss_hot (bench loop), under 25 minutes. The CPU time of every bench at every corner is in the README's table.
+     - The loop bench took 1241, 1203 and 1268 s of CPU (tt, ss_hot, ff_cold), under 25 minutes a corner, and the whole clean-clone CI run 229 CPU-minutes and 35.6 minutes of wall time on 8 cores. The time of every bench at every corner is in the README's table.
