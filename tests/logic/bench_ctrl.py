@@ -115,6 +115,17 @@ class Cases:
         figures["counts"] = len(counts)
         return ok, figures, mirror
 
+    async def into_fourth_count(self, curves, window):
+        """Starts a calibration and returns half-way through its fourth count."""
+        bench = self.bench
+        await bench.reset()
+        loop = await bench.attach(curves)
+        await bench.write(CAL_CFG, config_byte(window))
+        await bench.write(CTRL, START)
+        await bench.wait_for(lambda: len(self.cal_counts()) >= 3, calibration_bound_ns(window))
+        await Timer(window * REF4_NS // 2, unit="ns")
+        return loop
+
     async def wait_lock(self, bound_us=LOCK_BOUND_US, release_ns=2000):
         bench = self.bench
         released = await bench.wait_for(lambda: not bench.signal("cal"), release_ns, poll_ns=REF4_NS)
@@ -361,12 +372,7 @@ class Cases:
     async def no_feedback(self, curves):
         bench = self.bench
         window = 512
-        await bench.reset()
-        loop = await bench.attach(curves)
-        await bench.write(CAL_CFG, config_byte(window))
-        await bench.write(CTRL, START)
-        await bench.wait_for(lambda: len(self.cal_counts()) >= 3, calibration_bound_ns(window))
-        await Timer(window * REF4_NS // 2, unit="ns")
+        loop = await self.into_fourth_count(curves, window)
         loop.feedback = False
         lost_at = now_ns()
         bound = (window + 80) * REF4_NS
@@ -423,12 +429,7 @@ class Cases:
     async def reset_in_search(self, curves):
         bench = self.bench
         window = 256
-        await bench.reset()
-        loop = await bench.attach(curves)
-        await bench.write(CAL_CFG, config_byte(window))
-        await bench.write(CTRL, START)
-        await bench.wait_for(lambda: len(self.cal_counts()) >= 3, calibration_bound_ns(window))
-        await Timer(window * REF4_NS // 2, unit="ns")
+        loop = await self.into_fourth_count(curves, window)
         dut = self.dut
         dut.rst_n.value = 0
         await Timer(3 * REF4_NS, unit="ns")
