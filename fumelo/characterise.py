@@ -110,6 +110,25 @@ def tank_wire_loads():
     return loads
 
 
+def tank_surroundings():
+    """The bias block feeding the oscillator and the tank's loads, as in the chip."""
+    loads = tank_wire_loads()
+    return f"""* bias block and the pump's bias diode
+xbias vdd 0 0 vtap vclamp ibcp ibias ibdiv ibbuf vdd vdd_vco 0 bias
+xdcp ibcp ibcp 0 0 sg13_lv_nmos w=6u l=3u m=7
+
+* tank loads
+xdiv outp outn divp divn vdd ibdiv vdd 0 cml_div2
+xbuf outp outn bufp bufn vdd ibbuf vdd 0 outbuf
+cdivp divp 0 10f
+cdivn divn 0 10f
+cbufp bufp 0 150f
+cbufn bufn 0 150f
+cw_tankp outp 0 {loads["tankp"]}
+cw_tankn outn 0 {loads["tankn"]}
+"""
+
+
 def oscillator_deck(corner, band, vctrl, t_stop, step, kicks=(), kick_charge=0.0, save_nodes=False):
     """vctrl is a constant or a list of (time, voltage) points."""
     vdd = corner.vdd
@@ -125,7 +144,6 @@ def oscillator_deck(corner, band, vctrl, t_stop, step, kicks=(), kick_charge=0.0
         for time in kicks:
             points.append(f"{time - 1e-12:.6g} 0 {time:.6g} {kick_charge / 1e-12:.6g} {time + 1e-12:.6g} 0")
         kick_lines = "* charge kicks into one tank node, 2 ps triangles\nikick 0 outp pwl(" + " ".join(points) + ")\n"
-    loads = tank_wire_loads()
     saves = "v(outp) v(outn) v(vctrl)"
     if save_nodes:
         saves += " v(xdut.g1) v(xdut.g2) v(xdut.tail) v(xdut.x) v(xdut.vb)"
@@ -138,19 +156,7 @@ vctl vctrl 0 {source}
 vrun run_drive 0 {vdd}
 rrun run_drive run 1k
 
-* bias block and the pump's bias diode
-xbias vdd 0 0 vtap vclamp ibcp ibias ibdiv ibbuf vdd vdd_vco 0 bias
-xdcp ibcp ibcp 0 0 sg13_lv_nmos w=6u l=3u m=7
-
-* tank loads
-xdiv outp outn divp divn vdd ibdiv vdd 0 cml_div2
-xbuf outp outn bufp bufn vdd ibbuf vdd 0 outbuf
-cdivp divp 0 10f
-cdivn divn 0 10f
-cbufp bufp 0 150f
-cbufn bufn 0 150f
-cw_tankp outp 0 {loads["tankp"]}
-cw_tankn outn 0 {loads["tankn"]}
+{tank_surroundings()}
 {kick_lines}
 .ic v(outp)={vdd + 0.02} v(outn)={vdd - 0.02} v(xdut.x)=0.5
 .option method=trap
@@ -626,7 +632,6 @@ def tank_noise_deck(corner, band, vctrl, points):
     points is a list of dicts with outp, outn, g1, g2 and x."""
     vdd = corner.vdd
     band_levels = bits(band, 3, vdd)
-    loads = tank_wire_loads()
     runs = []
     for index, point in enumerate(points):
         runs.append(f"""alter vp dc={point['outp']:.6f}
@@ -647,16 +652,7 @@ vctl vctrl 0 {vctrl}
 vb0 band0 0 {band_levels[0]}
 vb1 band1 0 {band_levels[1]}
 vb2 band2 0 {band_levels[2]}
-xbias vdd 0 0 vtap vclamp ibcp ibias ibdiv ibbuf vdd vdd_vco 0 bias
-xdcp ibcp ibcp 0 0 sg13_lv_nmos w=6u l=3u m=7
-xdiv outp outn divp divn vdd ibdiv vdd 0 cml_div2
-xbuf outp outn bufp bufn vdd ibbuf vdd 0 outbuf
-cdivp divp 0 10f
-cdivn divn 0 10f
-cbufp bufp 0 150f
-cbufn bufn 0 150f
-cw_tankp outp 0 {loads["tankp"]}
-cw_tankn outn 0 {loads["tankn"]}
+{tank_surroundings()}
 
 * the cycle's state, held by sources
 vp outp 0 {vdd}
