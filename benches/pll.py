@@ -179,13 +179,18 @@ def fb_edges(folder, vdd):
             measure.crossings(*signals["fb"], vdd / 2, "rise"), signals)
 
 
+def preset(corner):
+    """The band that holds 8 GHz, its fitted curve and lock voltage, the pump table, and the code
+    that places the loop gain there."""
+    band, (ramp_v, ramp_f, fit, slope, lock) = loop_band(corner)
+    pump = pump_table(ch.simulate(corner, "pump", ch.pump_deck(corner, range(16))))
+    gain = float(slope(lock))
+    return band, ramp_v, fit, lock, gain, pump, choose_code(pump, gain, lock)
+
+
 def bench_loop(corner):
     vdd = corner.vdd
-    band, (ramp_v, ramp_f, fit, slope, lock) = loop_band(corner)
-    pump_folder = ch.simulate(corner, "pump", ch.pump_deck(corner, range(16)))
-    pump = pump_table(pump_folder)
-    gain = float(slope(lock))
-    code = choose_code(pump, gain, lock)
+    band, ramp_v, fit, lock, gain, pump, code = preset(corner)
     print(f"preset band {band}, code {code}, vctrl {lock:.4f} V, kvco {gain / 1e6:.1f} MHz/V, "
           f"pump {pump.mean(code, lock) * 1e6:.1f} uA")
 
@@ -505,11 +510,7 @@ def restart_time(corner, band, vctrl):
 
 def bench_relock(corner):
     vdd = corner.vdd
-    band, (ramp_v, ramp_f, fit, slope, lock) = loop_band(corner)
-    pump_folder = ch.simulate(corner, "pump", ch.pump_deck(corner, range(16)))
-    pump = pump_table(pump_folder)
-    gain = float(slope(lock))
-    code = choose_code(pump, gain, lock)
+    band, ramp_v, fit, lock, gain, pump, code = preset(corner)
     detectors = detector_decks(corner, code, lock, LOOP_SKEWS, "detector", 3)
     folders = ch.simulate_all(corner, {
         "filter": ch.filter_deck(corner, band, code, lock),
