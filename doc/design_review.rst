@@ -130,7 +130,7 @@ Review after the first closed loop
      - A segment chord and a three-bit pump code left the loop gain at 0.68 to 0.74 of placement, 2.75 to 2.9 MHz at tt.
      - bandwidth_low at the worst lock point
      - A four-bit pump code in steps of about 11%, placement raised to 82 uA GHz/V, and the gain taken at the predicted lock voltage from a cubic through the four tap counts.
-     - Built (rtl/band_fit.sv and its Python mirror). The worst low bandwidth is 4.34, 5.16 and 3.90 MHz with the DC current (bench model). The transistor loop is faster than placed: the phase detector and pump deliver 3.2 to 3.9 times their DC current per picosecond of skew near lock, so bench model gives 12.1, 15.0 and 12.9 MHz and 45.7, 35.2 and 47.5 degrees with the measured charge slope (tt, ss_hot, ff_cold), and bandwidth_high and phase_margin are listed as missed (doc/notes/model-detector-gain.rst). A reworked phase detector brings the ratio to 1.19 to 1.39 at every corner, but it exposes about 4 fC of the pump's own charge at code 0 and 0.30 V (pump_offset -34.9 ps), so it is not yet in the loop (doc/notes/pfd-reset-skew.rst).
+     - Built (rtl/band_fit.sv and its Python mirror). The worst low bandwidth is 4.34, 5.16 and 3.90 MHz with the DC current (bench model). The transistor loop is faster than placed: the phase detector and pump deliver 3.2 to 3.9 times their DC current per picosecond of skew near lock, so bench model gives 12.1, 15.0 and 12.9 MHz and 45.7, 35.2 and 47.5 degrees with the measured charge slope (tt, ss_hot, ff_cold), and bandwidth_high and phase_margin are listed as missed (doc/notes/model-detector-gain.rst). A reworked phase detector brings the ratio to 1.19 to 1.39 at every corner, but it exposes about 4 fC of the pump's own charge at code 0 and 0.30 V (pump_offset -34.9 ps), so it is not yet in the loop (doc/notes/pfd-reset-skew.rst). A third attempt joined that detector with a two-stage follower on the pump's dummy node and placed the code by the DC current times a charge gain of 1.33. The model met bandwidth and phase margin at every corner (3.49 to 5.17 MHz, at least 56.2 degrees), but the transistor loop then missed lock and lock_phase (53.8, 40.5 and 54.8 ppm, 17.1, 26.4 and 11.7 ps), because the placed loop leaves about 6 ps of a 30 ps step after 44 cycles and settles 16.9 ps late at ss_hot. The attempt was not kept (doc/notes/model-detector-gain.rst, section Third attempt).
    * - R8
      - The depletion-mode padding moved the oscillator about -5.8 MHz/K, so no band reached 8.0 GHz at 125 C at typical and fast process or at either crossing.
      - range at 125 C and at the crossings, relock, lock over temperature

@@ -34,3 +34,30 @@ ff_cold  3.9             11.88 to 12.91    47.52                 3.54 to 3.90 MH
 =======  ==============  ================  ====================  ======================
 
 The calibration places Icp Kvco by the DC current, so the loop runs above the specification's bandwidth and below its phase margin until the phase detector's reset follows the later edge and the pump's charge per picosecond matches its DC current, or the placement gain is divided by the measured ratio. The transistor loop agrees with this. With the four-bit pump at tt (code 7, charge slope 1236 uA against 318 uA) its error peaked 9 reference cycles after a 29 ps step, and the model with the measured charge followed the loop bench's runs within 8.7% of the step at tt, 13.7% at ss_hot and 6.3% at ff_cold (loop, model against schematic).
+
+Third attempt: placement by the charge gain
+-------------------------------------------
+
+The third attempt combined the reworked phase detector (doc/notes/pfd-reset-skew.rst), a two-stage follower on the pump's dummy node (doc/notes/cp-dummy-follower.rst) and a calibration that places the code by the DC current times a charge gain of 1.33, the ratio of the detector deck at tt over codes 0 to 7 and out 0.30 to 0.55 V (a constant beside the placement gain in fumelo/model/calibration.py, the code boundaries of rtl/band_fit.sv scaled with it). With the detector and the follower the charge slope near lock is 1.2 to 1.7 times the DC current, where it was 3.2 to 3.9. The rest comes from the detector's pulse widths, which still differ by about 1.1 times the skew, and from the settling of the pump's source nodes after each crossover.
+
+The model bench met its rows at every corner (worst lock point over the calibrations, model with parameters measured on the schematic at the same corner):
+
+=======  ================  =====  ==========  ===============  ==========  =========================
+corner   lock point        codes  charge/DC   bandwidth (MHz)  PM (deg)    with the DC current
+=======  ================  =====  ==========  ===============  ==========  =========================
+tt       band 5, 0.347 V   0, 1   1.22        3.49 to 3.84     58.84       2.93 to 3.22 MHz, 58.72
+ss_hot   band 4, 0.484 V   2, 3   1.38        4.69 to 5.17     56.18       3.53 to 3.88 MHz, 59.37
+ff_cold  band 6, 0.424 V   0, 1   1.60, 1.73  4.31 to 4.42     57.69       2.68 to 2.93 MHz, 55.64
+=======  ================  =====  ==========  ===============  ==========  =========================
+
+The jitter estimate rose to 0.50, 0.53 and 0.37 ps and relock took 0.90, 0.90 and 0.85 us (benches model and relock). The loop bench then missed lock and lock_phase:
+
+=======  ==============  ===========  ==========  =============  ==============  ==========
+corner   preset          step (ps)    offset      lock (ppm)     lock_phase      agreement
+=======  ==============  ===========  ==========  =============  ==============  ==========
+tt       band 4, code 4  -30.3        10.12 ps    53.8           17.05 ps        10.98%
+ss_hot   band 4, code 2  -34.2        16.87 ps    40.5           26.39 ps        17.61%
+ff_cold  band 5, code 4  -28.9        6.87 ps     54.8           11.72 ps        4.64%
+=======  ==============  ===========  ==========  =============  ==============  ==========
+
+Two effects add. The loop now runs at its placed bandwidth, so after a step of about 30 ps it overshoots by 8 ps and decays with the filter zero's time constant (R C1 near 170 ns, about 42 reference cycles). After 44 cycles about 6 ps and 50 ppm of the step remain at every corner. The lower codes also expose the pump's charge at zero skew. At ss_hot the loop settles 16.9 ps late, against 9.9 ps from the detector deck at the same code, and that alone breaks the 15 ps row. The design was therefore not kept, and analog/pfd.sp, analog/cp.sp and the calibration are as before. The loop's static phase error has to come down to about 7 ps at the lock points first, and the start step has to be taken from the settled offset rather than from zero skew.

@@ -53,7 +53,7 @@ Other figures of the same run: the worst lock point is band 5 at 0.347 V (tt), b
 
 The loop bench presets band, pump code and vctrl from one open-loop characterisation at the corner and places the reference so that the first comparison sees a phase step of about 27 ps against settled feedback edges and the static offset (doc/notes/loop-start-step.rst). It compares 45 reference cycles with trap integration at 50 steps an oscillator cycle. The frequency error is taken over the last ten reference cycles of the divided clock and the phase error over the last five, between the buffered ref and fb at the phase detector. The model is run on the same step with the measured charge of the phase detector and pump against skew, and model_error_pct is the largest difference of the two phase responses in percent of the step, with the static offset fitted. doc/lock_tt.png shows the tt run.
 
-The loop is faster than it was placed. Near lock the phase detector and pump deliver 3.2 to 3.9 times more charge per picosecond of skew than their DC current, so the worst lock point gives 11 to 15 MHz and 35 to 48 degrees, where the DC current gives 3.5 to 5.2 MHz and at least 60 degrees (doc/notes/model-detector-gain.rst). The transistor loop shows the same gain: its error peaks about 9 reference cycles after the step, and the model with the measured charge follows it. A reworked phase detector brings the ratio to 1.19 to 1.39, but it exposes about 4 fC of the pump's own charge at code 0 and 0.30 V, which breaks pump_offset, so it is not yet in the loop (doc/notes/pfd-reset-skew.rst). bandwidth_high and phase_margin stay open for that reason.
+The loop is faster than it was placed. Near lock the phase detector and pump deliver 3.2 to 3.9 times more charge per picosecond of skew than their DC current, so the worst lock point gives 11 to 15 MHz and 35 to 48 degrees, where the DC current gives 3.5 to 5.2 MHz and at least 60 degrees (doc/notes/model-detector-gain.rst). The transistor loop shows the same gain: its error peaks about 9 reference cycles after the step, and the model with the measured charge follows it. A reworked phase detector brings the ratio to 1.19 to 1.39, but it exposes about 4 fC of the pump's own charge at code 0 and 0.30 V, which breaks pump_offset, so it is not yet in the loop (doc/notes/pfd-reset-skew.rst). A third attempt added a two-stage follower on the pump's dummy node and placed the code by the charge gain. The model then met bandwidth and phase margin at every corner, but the transistor loop missed lock and lock_phase, so that design was not kept either (doc/notes/model-detector-gain.rst). bandwidth_high and phase_margin stay open after these three attempts.
 
 The oscillator drifts 0.003 MHz/K at typical process (vco_drift), and its supply pushing is -620 to -700 MHz/V. `make drift` calibrates the model at each end of 1.14 to 1.26 V and -40 to 125 C (bench vco curves at typical process, nominal pump and filter) and moves it to each other end. Lock was kept in all 12 moves, with at least 60 MHz left to the window ends and 3.5 to 5.0 MHz and at least 60.8 degrees after the move with the DC pump current (one `make drift` run on the oscillator of this table). The crossings were run for the oscillator (range met at ss, 1.14 V, -40 C and at ff, 1.14 V, 125 C, bench vco) and the pump clamp (bench cp). The divider missed at ss, 1.14 V, -40 C (7.5 GHz against 9.0, bench div before it was fed by the bias block) and was not run there again, and the other blocks have not been run at the crossings.
 
