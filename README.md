@@ -97,7 +97,7 @@ The table gives each bench's time in the same `.ci/run`, one thread an ngspice r
 | loop | 1241 | 1203 | 1268 | CPU s |
 | logic (no corner) | 58.5 | | | CPU s |
 
-The two faults took 324 s of wall time (the model bench at three corners for filter_swap, the logic bench for band_search_inverted). The whole `.ci/run` took 2138 s (35.6 minutes) of wall time and about 13,740 s (229 minutes) of CPU on 8 cores, with an empty HOME, against the 30-minute and 240 CPU-minute aims. It ended SIGNOFF OPEN with 238 pytest cases passed. The loop bench, the longest, stays under the 25 minutes a corner of its aim.
+The two faults took 324 s of wall time (the model bench at three corners for filter_swap, the logic bench for band_search_inverted). The whole `.ci/run` took 2138 s (35.6 minutes) of wall time and about 13,740 s (229 minutes) of CPU on 8 cores, with an empty HOME, against the 30-minute and 240 CPU-minute aims. It ended SIGNOFF OPEN with 238 pytest cases passed. The loop bench, the longest, stays under the 25 minutes a corner of its aim. A later clean-clone run of commit 4beaa56, whose circuits, benches and logic are those of 108b5c8, printed the same figures and ended SIGNOFF OPEN with 238 pytest cases passed. It took 2396 s of wall time, and on a machine loaded by the parallel benches the loop bench took 1488, 1486 and 1543 s of CPU (tt, ss_hot, ff_cold), so at ff_cold it passed the 25-minute aim by 43 s. The model bench took 647 to 676 s and the faults 342 s.
 
 ## Layout
 
