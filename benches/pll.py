@@ -14,7 +14,7 @@ sys.path.insert(0, str(root))
 from fumelo import characterise as ch  # noqa: E402
 from fumelo import measure  # noqa: E402
 from fumelo.model import lockpoint, noise  # noqa: E402
-from fumelo.model.calibration import calibrate  # noqa: E402
+from fumelo.model.calibration import PLACEMENT_GAIN, calibrate  # noqa: E402
 from fumelo.model.curves import OscillatorCurves  # noqa: E402
 from fumelo.model.parameters import LoopParameters, PumpTable  # noqa: E402
 
@@ -22,7 +22,6 @@ F_REF = 250e6
 PERIOD = 1 / F_REF
 DIVIDE = 32
 F_TARGET = F_REF * DIVIDE
-PLACEMENT_GAIN = 82e-6 * 1e9
 STEP = 1 / (F_TARGET * 50)
 
 LOOP_CYCLES = 44
