@@ -50,7 +50,7 @@ ss_hot   band 4, 0.484 V   2, 3   1.38        4.69 to 5.17     56.18       3.53 
 ff_cold  band 6, 0.424 V   0, 1   1.60, 1.73  4.31 to 4.42     57.69       2.68 to 2.93 MHz, 55.64
 =======  ================  =====  ==========  ===============  ==========  =========================
 
-The jitter estimate rose to 0.50, 0.53 and 0.37 ps and relock took 0.90, 0.90 and 0.85 us (benches model and relock). The loop bench then missed lock and lock_phase:
+The jitter estimate rose to 0.50, 0.53 and 0.37 ps and relock took 0.90, 0.90 and 0.85 us (benches model and relock, model). The transistor loop then missed lock and lock_phase (bench loop, schematic, model against schematic for the agreement):
 
 =======  ==============  ===========  ==========  =============  ==============  ==========
 corner   preset          step (ps)    offset      lock (ppm)     lock_phase      agreement

@@ -17,7 +17,7 @@ A controller in SystemVerilog (rtl/) starts the loop, counts clk_fb4 against clk
 
 ## Results
 
-Every figure below comes from the `signoff run` inside one `.ci/run` in a clean clone of commit 108b5c8, on the schematic (no layout is drawn yet), with the kit's typical, slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) models. Figures marked model come from the phase-domain model with parameters measured on the schematic at the same corner; relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending with their best figure and each attempt.
+Every figure below comes from the `signoff run` inside one `.ci/run` in a clean clone of commit 4beaa56 (the same figures as the run of 108b5c8, whose circuits, benches and logic it shares), on the schematic (no layout is drawn yet), with the kit's typical, slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) models. Figures marked model come from the phase-domain model with parameters measured on the schematic at the same corner; relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending with their best figure and each attempt.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,17 +87,17 @@ The table gives each bench's time in the same `.ci/run`, one thread an ngspice r
 
 | Bench | tt | ss_hot | ff_cold | Measure |
 |---|---|---|---|---|
-| vco | 1028 | 1030 | 1038 | wall s |
-| div | 319 | 317 | 322 | wall s |
-| cp | 155 | 148 | 170 | wall s |
-| cp_offset | 582 | 545 | 516 | wall s |
-| outbuf | 22 | 25 | 26 | wall s |
-| model | 720 | 704 | 710 | CPU s |
-| relock (125 C) | 225 | 233 | 284 | CPU s |
-| loop | 1241 | 1203 | 1268 | CPU s |
-| logic (no corner) | 58.5 | | | CPU s |
+| vco | 1035 | 1047 | 1060 | wall s |
+| div | 294 | 294 | 307 | wall s |
+| cp | 199 | 204 | 235 | wall s |
+| cp_offset | 718 | 698 | 664 | wall s |
+| outbuf | 20 | 27 | 30 | wall s |
+| model | 647 | 660 | 676 | CPU s |
+| relock (125 C) | 209 | 205 | 282 | CPU s |
+| loop | 1488 | 1486 | 1543 | CPU s |
+| logic (no corner) | 58.1 | | | CPU s |
 
-The two faults took 324 s of wall time (the model bench at three corners for filter_swap, the logic bench for band_search_inverted). The whole `.ci/run` took 2138 s (35.6 minutes) of wall time and about 13,740 s (229 minutes) of CPU on 8 cores, with an empty HOME, against the 30-minute and 240 CPU-minute aims. It ended SIGNOFF OPEN with 238 pytest cases passed. The loop bench, the longest, stays under the 25 minutes a corner of its aim. A later clean-clone run of commit 4beaa56, whose circuits, benches and logic are those of 108b5c8, printed the same figures and ended SIGNOFF OPEN with 238 pytest cases passed. It took 2396 s of wall time, and on a machine loaded by the parallel benches the loop bench took 1488, 1486 and 1543 s of CPU (tt, ss_hot, ff_cold), so at ff_cold it passed the 25-minute aim by 43 s. The model bench took 647 to 676 s and the faults 342 s.
+The two faults took 342 s of wall time (the model bench at three corners for filter_swap, the logic bench for band_search_inverted). The whole `.ci/run` took 2396 s (39.9 minutes) of wall time on 8 cores with an empty HOME, against the 30-minute aim, and ended SIGNOFF OPEN with 238 pytest cases passed. Its total CPU time was not measured. On the loaded machine the loop bench passed the 25 minutes a corner of its aim by 43 s at ff_cold, where the run of 108b5c8 on a quieter machine took 1203 to 1268 s of CPU a corner for the same decks, and about 229 CPU-minutes for the whole run.
 
 ## Layout
 
