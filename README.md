@@ -97,7 +97,7 @@ The table gives each bench's time in the same `.ci/run`, one thread an ngspice r
 | loop | 1488 | 1486 | 1543 | CPU s |
 | logic (no corner) | 58.1 | | | CPU s |
 
-The two faults took 342 s of wall time (the model bench at three corners for filter_swap, the logic bench for band_search_inverted). The whole `.ci/run` took 2396 s (39.9 minutes) of wall time on 8 cores with an empty HOME, against the 30-minute aim, and ended SIGNOFF OPEN with 238 pytest cases passed. Its total CPU time was not measured. On the loaded machine the loop bench passed the 25 minutes a corner of its aim by 43 s at ff_cold, where the run of 108b5c8 on a quieter machine took 1203 to 1268 s of CPU a corner for the same decks, and about 229 CPU-minutes for the whole run.
+The two faults took 342 s of wall time (the model bench at three corners for filter_swap, the logic bench for band_search_inverted). The whole `.ci/run` took 2396 s (39.9 minutes) of wall time on 8 cores with an empty HOME, against the 30-minute aim, and ended SIGNOFF OPEN with 238 pytest cases passed. Its total CPU time was not measured. On the loaded machine the loop bench passed the 25 minutes a corner of its aim by 43 s at ff_cold, where the run of 108b5c8 on a quieter machine took 1203 to 1268 s of CPU a corner for the same decks, and about 229 CPU-minutes for the whole run. The clean-clone run of 9ce81a7, which changes no circuit, bench or figure, took 2218 s of wall time, and its loop bench took 1333, 1291 and 1380 s of CPU (tt, ss_hot, ff_cold).
 
 ## Layout
 
