@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+import os
+import resource
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+root = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(root))
+
+from fumelo import characterise as ch  # noqa: E402
+from fumelo import measure, spur  # noqa: E402
+from fumelo.model.calibration import WINDOW_MAX, _gain_scale, pump_code  # noqa: E402
+from fumelo.model.curves import OscillatorCurves  # noqa: E402
+
+DECK = root / "benches" / "pfdcp.sp"
+ANALOG = root / "analog"
+CURVES = root / "tests" / "cases" / "vco_curves_{corner}.csv"
+LIMITS = root / "signoff" / "fumelo.limits.toml"
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+F_OUT = 8e9
+T_REF = 1e-9
+STEP = 50e-12
+HELD_CYCLES = 14
+FREE_CYCLES = 6
+KEPT = 4
+
+# while C1 is held the loop is of type 1 and settles on the pump's charge balance, and twice the
+# oscillator gain there halves the cycles that it needs
+HELD_GAIN = 2.0
+
+# tanh(k sin) rises from 20 to 80% in 0.8825 ns / k at 250 MHz, so 29.4 gives ref's 30 ps
+SHARPNESS = 29.4
+
+# A drift of 0.05 ps a cycle in the phase error leaves the figure within a few tenths of a
+# picosecond of the periodic state (runs of 32 cycles at tt). C1 keeps drifting by 2 to 3 uV a
+# cycle at ss_hot, because its node leaks at 125 C and only the slow R C1 path settles that, but
+# even 50 uV a cycle adds no more than 50 uV / pi to the 250 MHz tone of vctrl.
+PHASE_STEP_LIMIT = 0.05e-12
+C1_STEP_LIMIT = 50e-6
+PRESET_LIMIT = 0.1e-3
+EDGE_LIMIT = 0.1e-12
+
+
+def report(name, value, digits=3):
+    print(f"{name} = {value:.{digits}f}")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# lock point and codes
+
+def lock_points(environ):
+    """vlock from signoff, or else every lock point that the rows on this bench name."""
+    if environ.get("SIGNOFF_VLOCK"):
+        return [float(environ["SIGNOFF_VLOCK"])]
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    points = sorted({float(value) for row in rows if row.get("figure", "").startswith("pfdcp.")
+                     for value in np.atleast_1d(row.get("at", {}).get("vlock", []))})
+    if not points:
+        raise ValueError(f"no SIGNOFF_VLOCK, and no row in {LIMITS.name} gives vlock for pfdcp")
+    return points
+
+
+def oscillator_gain(curves, vlock):
+    """The band whose 8 GHz point lies nearest vlock, and its Kvco in Hz/V at vlock."""
+    locks = {band: curves.lock_voltage(band, F_OUT) for band in curves.bands}
+    locks = {band: volts for band, volts in locks.items() if volts is not None}
+    if not locks:
+        raise ValueError("no band of the oscillator curves reaches 8 GHz")
+    band = min(locks, key=lambda each: (abs(locks[each] - vlock), each))
+    gain = float(curves.gain(band, vlock))
+    if not gain > 0:
+        raise ValueError(f"band {band} has no rising slope at {vlock:.3f} V")
+    return band, gain
+
+
+def calibrated_code(gain):
+    """The controller's pump code for a measured gain, through its own thresholds."""
+    slope = int(round(gain * _gain_scale(WINDOW_MAX)))
+    return pump_code(slope, WINDOW_MAX.bit_length() - 1)
+
+
+def pump_current(code):
+    return 150e-6 * 5.0 ** (code / 15)
+
+
+def setup_text(corner, vlock, gain, code, missing):
+    includes = [corner.header, corner.netlist] + [str(ANALOG / f"{name}.sp") for name in missing]
+    release = T_REF + (HELD_CYCLES - 0.5) * PERIOD
+    params = {
+        "vlock": vlock,
+        "gain": 1e12 * gain / F_OUT,
+        "held_gain": HELD_GAIN,
+        "icp": pump_current(code),
+        "period": PERIOD,
+        "tref": T_REF,
+        "sharp": SHARPNESS,
+        "release": release,
+        "stop": release + FREE_CYCLES * PERIOD,
+        "step": STEP,
+        **{f"code{bit}": level for bit, level in enumerate(ch.bits(code, 4, 1))},
+    }
+    return "".join(f".include {path}\n" for path in includes) + \
+        "".join(f".param {name}={value:.10g}\n" for name, value in params.items())
+
+
+def missing_cells(netlist):
+    """Cells that the deck needs and the netlist lacks, to be taken from their schematics; pfd and
+    cp only where pfdcp itself is missing."""
+    defined = set()
+    for line in Path(netlist).read_text(errors="replace").lower().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0] == ".subckt":
+            defined.add(fields[1])
+    needed = ["bias", "clkbuf", "lpf", "pfdcp"] + ([] if "pfdcp" in defined else ["pfd", "cp"])
+    return [name for name in needed if name not in defined]
+
+
+# figures from the closed run
+
+def settled_figures(signals, vdd, vlock, gain, lag):
+    t_fs, fs = signals["fs"]
+    t_tau, tau = signals["tau"]
+    t_vctrl, vctrl = signals["vctrl"]
+    t_c1, c1 = signals["c1"]
+    release = T_REF + (HELD_CYCLES - 0.5) * PERIOD
+
+    # the preset must hold at the start, and C1 at the release
+    start = {"vctrl": vctrl[0] - vlock, "C1": c1[0] - vlock,
+             "C1 at the release": float(spur.samples_at(t_c1, c1, [release])[0]) - vlock}
+    for name, error in start.items():
+        if abs(error) > PRESET_LIMIT:
+            raise ValueError(f"{name} starts {error * 1e3:.3f} mV from vlock")
+    if abs(tau[0]) > 1e-3:
+        raise ValueError(f"tau starts at {tau[0]:.4f} ps")
+
+    # fb source against its ideal edges
+    edges = measure.crossings(t_fs, fs, vdd / 2, "rise")
+    count = np.rint((edges - T_REF) / PERIOD)
+    ideal = T_REF + 25e-12 + count * PERIOD + (lag - np.interp(edges, t_tau, tau)) * 1e-12
+    edge_error = float(np.max(np.abs(edges - ideal)))
+    if edge_error > EDGE_LIMIT:
+        raise ValueError(f"fb source edges miss their ideal times by {edge_error * 1e12:.3f} ps")
+
+    ref = measure.crossings(*signals["refin"], vdd / 2, "rise")
+    fb = measure.crossings(*signals["fbin"], vdd / 2, "rise")
+    errors = spur.edge_pairs(ref, fb)
+    if errors.size != HELD_CYCLES + FREE_CYCLES:
+        raise ValueError(f"{errors.size} reference edges, {HELD_CYCLES + FREE_CYCLES} expected")
+
+    # periodic over the last cycles
+    c1_samples = spur.samples_at(t_c1, c1, ref - PERIOD / 4)
+    phase_step = abs(spur.drift(errors, KEPT))
+    c1_step = abs(spur.drift(c1_samples, KEPT))
+    if phase_step > PHASE_STEP_LIMIT or c1_step > C1_STEP_LIMIT:
+        raise ValueError(f"ripple not periodic over the last {KEPT} cycles: phase error moves "
+                         f"{phase_step * 1e12:.4f} ps and C1 {c1_step * 1e6:.2f} uV a cycle")
+
+    stop = t_vctrl[-1]
+    window = (stop - KEPT * PERIOD, stop)
+    amplitude = spur.tone_amplitude(t_vctrl, vctrl, PERIOD, *window)
+    return {
+        "spur_dbc": spur.spur_dbc(amplitude, gain, F_REF),
+        "phase_error": spur.static_phase(ref, fb, KEPT),
+        "balance": float(errors[HELD_CYCLES - 1]),
+        "dj": spur.ripple_jitter(t_vctrl, vctrl, PERIOD, *window, gain, F_OUT),
+        "ripple": amplitude,
+        "phase_step": phase_step,
+        "c1_step": c1_step,
+        "edge_error": edge_error,
+        "errors": errors,
+        "c1": c1_samples - vlock,
+        "start": max(abs(error) for error in start.values()),
+    }
+
+
+def run_lock_point(corner, vlock, name):
+    curves = OscillatorCurves.from_csv(Path(str(CURVES).format(corner=corner.name)))
+    band, gain = oscillator_gain(curves, vlock)
+    code = calibrated_code(gain)
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "setup.sp").write_text(setup_text(corner, vlock, gain, code, missing_cells(corner.netlist)))
+    ch.simulate(corner, name, DECK.read_text())
+    names = ["refin", "fbin", "fs", "vctrl", "c1", "tau"]
+    values = ch.printed_values(folder)
+    passes = [(values.get(f"open_{index}_skew_ps"), values.get(f"open_{index}_charge_fc")) for index in (1, 2, 3)]
+    lag = values.get("preset_lag_ps")
+    if lag is None or not np.all(np.isfinite(np.array(passes + [(lag, lag)], dtype=float))):
+        raise ValueError(f"{folder / 'run.log'} gives no finite charge balance: passes {passes}, preset {lag}")
+    figures = settled_figures(spur.read_loop(folder / "loop.txt", names), corner.vdd, vlock, gain, lag)
+
+    print(f"vlock {vlock:.3f} V: band {band}, kvco {gain / 1e6:.1f} MHz/V, code {code} "
+          f"({pump_current(code) * 1e6:.0f} uA)")
+    print("open-loop passes with C1 held, skew ps and charge fC: "
+          + ", ".join(f"{skew:.3f} {charge:.4f}" for skew, charge in passes))
+    print("fb minus ref each cycle, ps: " + " ".join(f"{value * 1e12:.3f}" for value in figures["errors"]))
+    print("C1 less vlock each cycle, uV: " + " ".join(f"{value * 1e6:.1f}" for value in figures["c1"]))
+    print(f"C1 released after cycle {HELD_CYCLES}; over the last {KEPT} cycles the phase error moves "
+          f"{figures['phase_step'] * 1e12:.4f} ps and C1 {figures['c1_step'] * 1e6:.2f} uV a cycle; "
+          f"ripple {figures['ripple'] * 1e6:.2f} uV at 250 MHz; vctrl and C1 within "
+          f"{figures['start'] * 1e6:.2f} uV of vlock at the start and C1 at the release; fb source within "
+          f"{figures['edge_error'] * 1e15:.1f} fs of its ideal edges")
+    report("spur_dbc", figures["spur_dbc"], 2)
+    report("phase_error_ps", abs(figures["phase_error"]) * 1e12)
+    report("phase_error_signed_ps", figures["phase_error"] * 1e12)
+    report("dj_ps", figures["dj"] * 1e12, 4)
+    report("kvco_mhz_v", gain / 1e6, 1)
+    report("band", band, 0)
+    report("code", code, 0)
+    report("preset_skew_ps", lag)
+    report("balance_skew_ps", figures["balance"] * 1e12)
+    report("cycles", HELD_CYCLES + FREE_CYCLES, 0)
+
+
+def main():
+    try:
+        corner = ch.Corner.from_environment()
+        for vlock in lock_points(os.environ):
+            run_lock_point(corner, vlock, f"lock_{round(vlock * 1000)}mv")
+    except (ch.SimulationError, ValueError, KeyError, OSError) as error:
+        report("cpu_s", cpu_seconds(), 0)
+        sys.exit(f"pfdcp: {error}")
+    report("cpu_s", cpu_seconds(), 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,188 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fumelo.model.calibration import PUMP_CODE_CURRENTS
+from fumelo.model.curves import OscillatorCurves
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("pfdcp_bench", ROOT / "benches" / "pfdcp.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+VDD = 1.2
+VLOCK = 0.3
+GAIN = 400e6
+
+
+# lock point, band and code
+
+def test_lock_point_from_signoff():
+    assert bench.lock_points({"SIGNOFF_VLOCK": "0.85"}) == [0.85]
+
+
+def test_lock_points_from_the_rows_without_signoff():
+    assert bench.lock_points({}) == [0.3, 0.85]
+
+
+def curves_with(locks):
+    """Straight bands of 200 MHz/V through 8 GHz at the given vctrl each."""
+    grid = np.linspace(0.0, 1.2, 13)
+    return OscillatorCurves.from_points(
+        {band: (grid, 8e9 + 200e6 * (grid - lock)) for band, lock in locks.items()}, VDD)
+
+
+@pytest.mark.parametrize("locks, band", [
+    ({3: 0.45, 4: 0.20}, 4),
+    ({3: 0.20, 4: 0.45}, 3),
+    ({3: 0.90, 4: 0.45, 5: 0.05}, 4),
+])
+def test_band_nearest_the_lock_point(locks, band):
+    assert bench.oscillator_gain(curves_with(locks), VLOCK) == (band, pytest.approx(200e6, rel=1e-6))
+
+
+def test_band_needs_one_that_reaches_8_ghz():
+    grid = np.linspace(0.0, 1.2, 13)
+    curves = OscillatorCurves.from_points({0: (grid, 7e9 + 100e6 * grid)}, VDD)
+    with pytest.raises(ValueError, match="8 GHz"):
+        bench.oscillator_gain(curves, VLOCK)
+
+
+def test_gain_of_the_tt_curves():
+    curves = OscillatorCurves.from_csv(ROOT / "tests" / "cases" / "vco_curves_tt.csv")
+    band, gain = bench.oscillator_gain(curves, VLOCK)
+    assert band == 5
+    assert gain == pytest.approx(402.4e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain, code", [(402.4e6, 3), (131.0e6, 13), (160.2e6, 11)])
+def test_code_places_the_loop_gain(gain, code):
+    assert bench.calibrated_code(gain) == code
+    assert PUMP_CODE_CURRENTS[code] * gain == pytest.approx(82e-6 * 1e9, rel=0.06)
+
+
+def test_code_falls_as_the_gain_rises():
+    codes = [bench.calibrated_code(gain) for gain in np.geomspace(60e6, 800e6, 40)]
+    assert codes == sorted(codes, reverse=True)
+    assert codes[0] == 15 and codes[-1] == 0
+
+
+def test_pump_current_matches_the_calibration_table():
+    assert [bench.pump_current(code) for code in range(16)] == pytest.approx(PUMP_CODE_CURRENTS)
+
+
+# netlist and parameters
+
+def netlist(tmp_path, cells):
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n" + "".join(f".SUBCKT {name} a b\nr1 a b 1\n.ends\n" for name in cells))
+    return path
+
+
+def test_cells_today_add_only_the_drawn_cell(tmp_path):
+    assert bench.missing_cells(netlist(tmp_path, ["bias", "clkbuf", "pfd", "cp", "lpf"])) == ["pfdcp"]
+
+
+def test_extracted_cell_needs_no_pfd_or_cp(tmp_path):
+    assert bench.missing_cells(netlist(tmp_path, ["bias", "clkbuf", "lpf", "pfdcp"])) == []
+
+
+def test_drawn_cell_alone_takes_the_rest_from_schematics(tmp_path):
+    assert bench.missing_cells(netlist(tmp_path, ["pfdcp"])) == ["bias", "clkbuf", "lpf"]
+
+
+def test_a_comment_is_not_a_cell(tmp_path):
+    path = netlist(tmp_path, ["bias", "clkbuf", "pfd", "cp", "lpf"])
+    path.write_text(path.read_text() + "* .subckt pfdcp comes later\n")
+    assert bench.missing_cells(path) == ["pfdcp"]
+
+
+def test_setup_includes_the_missing_cells():
+    class Corner:
+        header, netlist = "/h.spice", "/n.spice"
+
+    text = bench.setup_text(Corner, 0.3, GAIN, 5, ["pfdcp"])
+    assert text.startswith(f".include /h.spice\n.include /n.spice\n.include {bench.ANALOG / 'pfdcp.sp'}\n")
+    assert "pfdcp.sp" not in bench.setup_text(Corner, 0.3, GAIN, 5, [])
+    assert ".param gain=5e+10\n" in text
+    assert ".param code0=1\n.param code1=0\n.param code2=1\n.param code3=0\n" in text
+
+
+# figures from a synthetic closed run
+
+def closed_run(skew=-4e-12, ripple=200e-6, drift_ps=0.0, c1_drift=0.0, start_error=0.0):
+    """Waveforms of a locked run: ref and fb edges with 30 ps ramps, fb skew s behind ref, a tone
+    of the given amplitude on vctrl, and optional drifts of the phase and of C1 each cycle; also
+    the preset lag in ps."""
+    cycles = bench.HELD_CYCLES + bench.FREE_CYCLES
+    stop = bench.T_REF + (cycles - 0.5) * bench.PERIOD
+    t = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    t[-1] = stop
+    count = np.floor((t - bench.T_REF + bench.PERIOD / 2) / bench.PERIOD)
+
+    def clock(delay):
+        phase = np.mod(t - bench.T_REF - delay + bench.PERIOD / 2, bench.PERIOD) - bench.PERIOD / 2
+        return VDD * np.clip(0.5 + phase / 60e-12, 0, 1) * (phase < bench.PERIOD / 4)
+
+    fb_delay = skew + drift_ps * 1e-12 * np.clip(count, 0, None)
+    tau = -drift_ps * np.clip(count, 0, None)
+    vctrl = VLOCK + start_error + ripple * np.sin(2 * np.pi * t / bench.PERIOD)
+    c1 = np.full_like(t, VLOCK) + start_error + c1_drift * np.clip(count - bench.HELD_CYCLES, 0, None)
+    signals = {"refin": clock(0.0), "fbin": clock(fb_delay), "fs": clock(fb_delay + 25e-12),
+               "vctrl": vctrl, "c1": c1, "tau": tau}
+    return {name: (t, value) for name, value in signals.items()}, skew * 1e12
+
+
+def figures_of(**options):
+    signals, lag = closed_run(**options)
+    return bench.settled_figures(signals, VDD, VLOCK, GAIN, lag)
+
+
+def test_figures_of_a_known_lock():
+    figures = figures_of()
+    assert figures["phase_error"] == pytest.approx(-4e-12, abs=1e-15)
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(GAIN * 200e-6 / 500e6), abs=0.05)
+    expected_dj = 2 * 200e-6 / (2 * np.pi * 250e6) * GAIN / 8e9
+    assert figures["dj"] == pytest.approx(expected_dj, rel=0.01)
+
+
+def test_figures_keep_the_sign_of_the_skew():
+    figures = figures_of(skew=6e-12)
+    assert figures["phase_error"] == pytest.approx(6e-12, abs=1e-15)
+
+
+def test_figures_accept_a_small_drift():
+    figures = figures_of(drift_ps=0.02, c1_drift=2e-6)
+    assert figures["phase_step"] == pytest.approx(0.02e-12, abs=1e-15)
+
+
+def test_figures_need_a_periodic_phase():
+    with pytest.raises(ValueError, match="not periodic"):
+        figures_of(drift_ps=0.1)
+
+
+def test_figures_need_a_still_c1():
+    with pytest.raises(ValueError, match="not periodic"):
+        figures_of(c1_drift=80e-6)
+
+
+def test_figures_need_the_preset():
+    with pytest.raises(ValueError, match="from vlock"):
+        figures_of(start_error=1e-3)
+
+
+def test_figures_need_fb_edges_where_tau_puts_them():
+    signals, lag = closed_run()
+    with pytest.raises(ValueError, match="ideal"):
+        bench.settled_figures(signals, VDD, VLOCK, GAIN, lag + 0.2)
+
+
+def test_figures_need_every_cycle():
+    signals, lag = closed_run()
+    t, _ = signals["refin"]
+    keep = t < t[-1] - 2 * bench.PERIOD
+    signals = {name: (time[keep], value[keep]) for name, (time, value) in signals.items()}
+    with pytest.raises(ValueError, match="reference edges"):
+        bench.settled_figures(signals, VDD, VLOCK, GAIN, lag)
