@@ -104,12 +104,14 @@ xmswnd dummy dnb ns vss sg13_lv_nmos w=4u l=0.13u m=2
 * The up side is a transmission gate because at out 0.30 V the PMOS switch
 * alone has little overdrive, and the shape of the upb pulse then sets the
 * charge. Each control line still carries one PMOS and one NMOS gate.
-xmcpo out up ps vss sg13_lv_nmos w=4u l=0.13u m=2
-xmcpd dummy upb ps vss sg13_lv_nmos w=4u l=0.13u m=2
+xmcpo out up ps vss sg13_lv_nmos w=3u l=0.13u m=2 $ 3 um rather than 4 um lightens up and upb, which balances the up and down charge of a narrow pulse
+xmcpd dummy upb ps vss sg13_lv_nmos w=3u l=0.13u m=2
 
 * gate load on dn and dnb
-xmldd ps dn ps vdd sg13_lv_pmos w=10u l=0.13u m=2
-xmlddb ps dnb ps vdd sg13_lv_pmos w=10u l=0.13u m=2
+* Source and drain sit on vdd, because on ps these loads coupled the dnb edge
+* into the up source and made its charge follow the timing of dnb against dn.
+xmldd vdd dn vdd vdd sg13_lv_pmos w=10u l=0.13u m=2
+xmlddb vdd dnb vdd vdd sg13_lv_pmos w=10u l=0.13u m=2
 
 * replica at half scale
 * The replica follows the code so that its switches carry the same current
@@ -122,7 +124,7 @@ xmrp3 rp vgp3 vdd vdd sg13_lv_pmos w=8u l=1u m=21
 xmrp23 rp vgp23 vdd vdd sg13_lv_pmos w=8u l=1u m=9
 xmrsp rep vss rp vdd sg13_lv_pmos w=10u l=0.13u $ one finger of the two-finger main switch
 xmrsn rep vdd rn vss sg13_lv_nmos w=4u l=0.13u
-xmrcp rep vdd rp vss sg13_lv_nmos w=4u l=0.13u
+xmrcp rep vdd rp vss sg13_lv_nmos w=3u l=0.13u
 xmrn rn ibias vss vss sg13_lv_nmos w=6u l=3u m=22
 xmrn0 rn vgn0 vss vss sg13_lv_nmos w=6u l=3u
 xmrn1 rn vgn1 vss vss sg13_lv_nmos w=6u l=3u m=2
@@ -157,21 +159,53 @@ xmlb6 vgp pc vdd vdd sg13_lv_pmos w=4u l=1u
 xrz vgp cz vss rppd w=1u l=6u $ about 1.7 kOhm, near 1/gm of the replica source, cancels the right-half-plane zero
 xcm cz rep cap_cmim w=26u l=26u $ 1 pF
 
-* dummy buffer, nmos pair
-xmtc tc ibias vss vss sg13_lv_nmos w=6u l=3u m=4 $ 12 to 22 uA covers the steering error current
-xmnc1 nc out tc vss sg13_lv_nmos w=4u l=1u
-xmnc2 dummy dummy tc vss sg13_lv_nmos w=4u l=1u
-xmlc1 nc nc vdd vdd sg13_lv_pmos w=4u l=1u
-xmlc2 dummy nc vdd vdd sg13_lv_pmos w=4u l=1u
+* dummy follower
+* Any offset of dummy from out scales the charge of every pulse, by a fixed amount per cycle
+* that is largest at low out and low code. A two-stage amplifier therefore holds dummy at out.
+* Both input pairs feed low-voltage cascode mirrors that sum into h, so every mirror device
+* sits at the drain voltage of its diode.
+xmbc1 vcn vbp vdd vdd sg13_lv_pmos w=8u l=1u
+xmbc2 vcn vcn vss vss sg13_lv_nmos w=2u l=4u $ long diode puts vcn between what the mirrors and their cascodes each need
+xmbc3 vcp ibias vss vss sg13_lv_nmos w=6u l=3u
+xmbc4 vcp vcp vdd vdd sg13_lv_pmos w=2u l=2u $ weak diode, so vcp sits low enough to leave the pmos mirrors saturated
 
-* dummy buffer, pmos pair
-xmtd td vbp vdd vdd sg13_lv_pmos w=8u l=1u m=2
-xmpd1 pd out td vdd sg13_lv_pmos w=8u l=1u
-xmpd2 dummy dummy td vdd sg13_lv_pmos w=8u l=1u
-xmld1 pd pd vss vss sg13_lv_nmos w=2u l=1u
-xmld2 dummy pd vss vss sg13_lv_nmos w=2u l=1u
+* follower nmos pair
+xmtf tf ibias vss vss sg13_lv_nmos w=6u l=3u m=2
+xmfa sp dummy tf vss sg13_lv_nmos w=4u l=2u $ narrow, so that the tail keeps its headroom at out 0.85 V and ss_hot
+xmfb fp out tf vss sg13_lv_nmos w=4u l=2u
 
-xcd dummy vss cap_cmim w=26u l=26u $ 1 pF absorbs the charge of unbalanced steering edges
+* follower pmos pair
+xmtg tg vbp vdd vdd sg13_lv_pmos w=8u l=1u
+xmga sn dummy tg vdd sg13_lv_pmos w=32u l=2u
+xmgb fn out tg vdd sg13_lv_pmos w=32u l=2u
+
+* follower pmos mirrors
+xmdsp spa sp vdd vdd sg13_lv_pmos w=8u l=1u m=2
+xmdspc sp vcp spa vdd sg13_lv_pmos w=4u l=0.5u m=2
+xmdfp fpa fp vdd vdd sg13_lv_pmos w=8u l=1u m=2
+xmdfpc fp vcp fpa vdd sg13_lv_pmos w=4u l=0.5u m=2
+xmmfp fma fp vdd vdd sg13_lv_pmos w=8u l=1u m=2
+xmmfpc sn vcp fma vdd sg13_lv_pmos w=4u l=0.5u m=2
+xmhp hpa sp vdd vdd sg13_lv_pmos w=8u l=1u m=2
+xmhpc h vcp hpa vdd sg13_lv_pmos w=4u l=0.5u m=2
+
+* follower nmos mirrors
+xmdsn sna sn vss vss sg13_lv_nmos w=2u l=1u m=2
+xmdsnc sn vcn sna vss sg13_lv_nmos w=2u l=0.5u m=2
+xmdfn fna fn vss vss sg13_lv_nmos w=2u l=1u m=2
+xmdfnc fn vcn fna vss sg13_lv_nmos w=2u l=0.5u m=2
+xmmfn fnb fn vss vss sg13_lv_nmos w=2u l=1u m=2
+xmmfnc sp vcn fnb vss sg13_lv_nmos w=2u l=0.5u m=2
+xmhn hna sn vss vss sg13_lv_nmos w=2u l=1u m=2
+xmhnc h vcn hna vss sg13_lv_nmos w=2u l=0.5u m=2
+
+* follower output stage
+xmon dummy h vss vss sg13_lv_nmos w=2u l=1u m=7
+xmop dummy vbp vdd vdd sg13_lv_pmos w=8u l=1u m=14 $ sized to the supply budget of the pump
+xrf h hc vss rppd w=1u l=20u $ about 5 kOhm, damps the peak of the output impedance
+xcf hc dummy cap_cmim w=40u l=40u $ 2.4 pF
+
+xcd dummy vss cap_cmim w=26u l=26u m=4 $ 4 pF, holds one cycle's skew charge at code 15 to a few mV
 
 * clamp
 * Once out passes the trip, the comparator pulls vgp to vdd and every up source stops, the
