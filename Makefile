@@ -16,7 +16,7 @@ $(STAMP): Makefile
 	$(PY) -m pip install --no-cache-dir --quiet $(PACKAGES)
 	touch $@
 
-test: $(STAMP)
+test: $(STAMP) build/layout/pfdcp.gds
 	$(PY) -m pytest -q tests
 	@if [ -z "$(CONFIGS)" ]; then echo "no signoff configuration in signoff/"; exit 1; fi
 	@mkdir -p build/test
@@ -99,3 +99,15 @@ drift: $(foreach end,$(DRIFT_ENDS),$(DRIFT_DIR)/vco_curves_$(end).csv)
 clean:
 	rm -rf $(VENV) build/signoff/fumelo build/signoff/fumelo.sim.* build/test .pytest_cache
 	find fumelo tests scripts -name __pycache__ -type d -prune -exec rm -rf {} +
+
+# the drawn PFD and pump; the kit's PCells run in KLayout's own Python
+.PHONY: layout-plot
+
+LAYOUT_PY = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
+
+build/layout/pfdcp.gds: layout/pfdcp.py
+	@if [ -z "$(PYTHON_EXE)" ]; then echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; fi
+	$(LAYOUT_PY) layout/pfdcp.py $@
+
+layout-plot: build/layout/pfdcp.gds
+	$(LAYOUT_PY) scripts/plot_layout.py build/layout/pfdcp.gds doc/layout_pfdcp.png
