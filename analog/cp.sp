@@ -190,13 +190,13 @@ xmhp hpa sp vdd vdd sg13_lv_pmos w=8u l=1u m=2
 xmhpc h vcp hpa vdd sg13_lv_pmos w=4u l=0.5u m=2
 
 * follower nmos mirrors
-xmdsn sna sn vss vss sg13_lv_nmos w=2u l=1u m=2
+xmdsn sna sn vss vss sg13_lv_nmos w=4u l=2u m=2 $ 16 um2 each, because at 2 um by 1 um these four set 3.2 mV sigma of dummy against out
 xmdsnc sn vcn sna vss sg13_lv_nmos w=2u l=0.5u m=2
-xmdfn fna fn vss vss sg13_lv_nmos w=2u l=1u m=2
+xmdfn fna fn vss vss sg13_lv_nmos w=4u l=2u m=2
 xmdfnc fn vcn fna vss sg13_lv_nmos w=2u l=0.5u m=2
-xmmfn fnb fn vss vss sg13_lv_nmos w=2u l=1u m=2
+xmmfn fnb fn vss vss sg13_lv_nmos w=4u l=2u m=2
 xmmfnc sp vcn fnb vss sg13_lv_nmos w=2u l=0.5u m=2
-xmhn hna sn vss vss sg13_lv_nmos w=2u l=1u m=2
+xmhn hna sn vss vss sg13_lv_nmos w=4u l=2u m=2
 xmhnc h vcn hna vss sg13_lv_nmos w=2u l=0.5u m=2
 
 * follower output stage

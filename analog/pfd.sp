@@ -3,11 +3,11 @@
 * input buffers, identical for ref and fb
 xmri1p refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmri1n refb ref vss vss sg13_lv_nmos w=4u l=0.13u $ threshold 0.5 V instead of 0.6 V halves the extra delay of a slow fb edge
-xmri2p cku refb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmri2p cku refb vdd vdd sg13_lv_pmos w=4u l=0.18u $ 0.18 um halves the drive spread from the length mismatch, which at 0.13 um set 1 ps sigma of skew
 xmri2n cku refb vss vss sg13_lv_nmos w=1u l=0.13u $ fanout 3 into the clock gates
 xmfi1p fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmfi1n fbb fb vss vss sg13_lv_nmos w=4u l=0.13u
-xmfi2p ckd fbb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmfi2p ckd fbb vdd vdd sg13_lv_pmos w=4u l=0.18u
 xmfi2n ckd fbb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * enable inverter
