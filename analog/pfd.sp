@@ -44,10 +44,10 @@ xmd11 qd yd vss vss sg13_lv_nmos w=1.5u l=0.13u
 * reset nor, stacks mirrored so yu and yd see the same load
 * The loop is only three stages (nor, xu, yu), so the pulse width rests on the
 * weak nor pull-up. Adding two inverters here gave 212 ps at ss_hot.
-xmrp1 rs1 yu vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ weak pull-up sets the overlap, 99 ps at tt
-xmrp2 rst yd rs1 vdd sg13_lv_pmos w=1.2u l=0.13u
-xmrp3 rs2 yd vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xmrp4 rst yu rs2 vdd sg13_lv_pmos w=1.2u l=0.13u
+xmrp1 rs1 yu vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ pull-up sets the overlap; at 1.2 um the drawn cell's wiring on rst and the output nets widened the pulses to about 250 ps
+xmrp2 rst yd rs1 vdd sg13_lv_pmos w=2.4u l=0.13u
+xmrp3 rs2 yd vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xmrp4 rst yu rs2 vdd sg13_lv_pmos w=2.4u l=0.13u
 xmrn1 rst yu vss vss sg13_lv_nmos w=1u l=0.13u
 xmrn2 rst yd vss vss sg13_lv_nmos w=1u l=0.13u
 

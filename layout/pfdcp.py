@@ -12,11 +12,11 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 PFD = """
 xmri1p   p refb   ref     vdd       1 0.13   1
 xmri1n   n refb   ref     vss       4 0.13   1
-xmri2p   p cku    refb    vdd       2 0.13   1
+xmri2p   p cku    refb    vdd       4 0.18   1
 xmri2n   n cku    refb    vss       1 0.13   1
 xmfi1p   p fbb    fb      vdd       1 0.13   1
 xmfi1n   n fbb    fb      vss       4 0.13   1
-xmfi2p   p ckd    fbb     vdd       2 0.13   1
+xmfi2p   p ckd    fbb     vdd       4 0.18   1
 xmfi2n   n ckd    fbb     vss       1 0.13   1
 xmenp    p enb    pump_en vdd       1 0.13   1
 xmenn    n enb    pump_en vss     0.5 0.13   1
@@ -42,10 +42,10 @@ xmd8     n yd     xd      nd1       4 0.13   1
 xmd9     n nd1    ckd     vss       4 0.13   1
 xmd10    p qd     yd      vdd       3 0.13   1
 xmd11    n qd     yd      vss     1.5 0.13   1
-xmrp1    p rs1    yu      vdd     1.2 0.13   1
-xmrp2    p rst    yd      rs1     1.2 0.13   1
-xmrp3    p rs2    yd      vdd     1.2 0.13   1
-xmrp4    p rst    yu      rs2     1.2 0.13   1
+xmrp1    p rs1    yu      vdd     2.4 0.13   1
+xmrp2    p rst    yd      rs1     2.4 0.13   1
+xmrp3    p rs2    yd      vdd     2.4 0.13   1
+xmrp4    p rst    yu      rs2     2.4 0.13   1
 xmrn1    n rst    yu      vss       1 0.13   1
 xmrn2    n rst    yd      vss       1 0.13   1
 xmua1p   p qub    qu      vdd       3 0.13   1
@@ -197,13 +197,13 @@ xmmfp    p fma    fp      vdd       8    1   2
 xmmfpc   p sn     vcp     fma       4  0.5   2
 xmhp     p hpa    sp      vdd       8    1   2
 xmhpc    p h      vcp     hpa       4  0.5   2
-xmdsn    n sna    sn      vss       2    1   2
+xmdsn    n sna    sn      vss       4    2   2
 xmdsnc   n sn     vcn     sna       2  0.5   2
-xmdfn    n fna    fn      vss       2    1   2
+xmdfn    n fna    fn      vss       4    2   2
 xmdfnc   n fn     vcn     fna       2  0.5   2
-xmmfn    n fnb    fn      vss       2    1   2
+xmmfn    n fnb    fn      vss       4    2   2
 xmmfnc   n sp     vcn     fnb       2  0.5   2
-xmhn     n hna    sn      vss       2    1   2
+xmhn     n hna    sn      vss       4    2   2
 xmhnc    n h      vcn     hna       2  0.5   2
 xmon     n dummy  h       vss       2    1   7
 xmop     p dummy  vbp     vdd       8    1  14
@@ -223,6 +223,9 @@ PORTS = "ref fb pump_en icp0 icp1 icp2 icp3 ibias vclamp out vdd vss".split()
 SUPPLY = {"n": "vss", "p": "vdd"}
 
 # rows from the bottom up; @x moves on to x um along the row, and a trailing * mirrors the device
+# The phase detector sits right under the pump, each half mirroring the other about the reset nor,
+# so that its up and down nets are alike and its outputs reach the drivers without long columns.
+# The devices on rst stand next to the nor, because every femtofarad on rst widens the reset pulse.
 ROWS = [
     ("n", "code", "xmi0n xmi1n xmi2n xmi3n xmn23c xmn23d xmi23n xmfn0 xmfo0 xmgn0 xmoff0 xmhn0 "
                   "xmfn1 xmfo1 xmgn1 xmoff1 xmhn1 xmfn2 xmfo2 xmgn2 xmoff2 xmhn2 "
@@ -230,17 +233,20 @@ ROWS = [
     ("p", "code", "xmi0p xmi1p xmi2p xmi3p xmn23a xmn23b xmi23p xmfp0 xmgp0 xmhp0 xmup0 "
                   "xmfp1 xmgp1 xmhp1 xmup1 xmfp2 xmgp2 xmhp2 xmup2 "
                   "xmfp3 xmgp3 xmhp3 xmup3 xmgp23 xmhp23 xmup23"),
-    ("n", "pump", "xmua2n xmcpo @5.5 xmcpd* xmub2n* @11 xmda2n xmswno @16.5 xmswnd* xmdb2n* @22 "
+    ("n", "pfd", "xmenn xmri1n xmri2n xmu9 xmu8 xmu11 xmub1n xmua1n xmu5 xmu4 xmrn1 "
+                 "xmrn2* xmd4* xmd5* xmda1n* xmdb1n* xmd11* xmd8* xmd9* xmfi2n* xmfi1n*"),
+    ("p", "pfd", "xmenp xmri1p xmri2p xmu6 xmu7 xmu10 xmub1p xmua1p xmu1 xmu2 xmu3 xmrp4 xmrp1 "
+                 "xmrp2* xmrp3* xmd3* xmd2* xmd1* xmda1p* xmdb1p* xmd10* xmd7* xmd6* xmfi2p* xmfi1p*"),
+    ("n", "pump", "@PUMP xmua2n xmcpo @+5.5 xmcpd* xmub2n* @+11 xmda2n xmswno @+16.5 xmswnd* xmdb2n* @+22 "
                   "xmna2 xmka xmkb xmna1 xmrsn xmrcp xmlb1 xmlb2 xmlb3 xmlb4 xmkh"),
-    ("p", "pump", "xmua2p xmswpd @5.5 xmswpo* xmub2p* @11 xmda2p xmldd @16.5 xmlddb* xmdb2p* @22 "
+    ("p", "pump", "@PUMP xmua2p xmswpd @+5.5 xmswpo* xmub2p* @+11 xmda2p xmldd @+16.5 xmlddb* xmdb2p* @+22 "
                   "xmpa2 xmpa1 xmtb xmpbp xmla1 xmla2 xmlb5 xmlb6 xmkc xmkd xmke xmkg xmkp xmrsp"),
-    ("n", "pump", "xmfa xmbc2 xmdsn xmdsnc xmdfn xmdfnc @21 xmfb xmmfn xmmfnc xmhn xmhnc xmon"),
+    ("n", "pump", "xmfa xmbc2 xmdsn xmdsnc xmdfn xmdfnc @26 xmfb xmmfn xmmfnc xmhn xmhnc xmon"),
     ("p", "pump", "xmga xmgb xmtg xmbc1 xmbc4 xmdsp xmdspc xmdfp xmdfpc xmmfp xmmfpc xmhp xmhpc xmop"),
-    ("n", "pfd", "xmri1n xmri2n xmfi1n xmfi2n xmenn xmu4 xmu5 xmu8 xmu9 xmu11 xmrn1 xmrn2 "
-                 "xmd4 xmd5 xmd8 xmd9 xmd11 xmua1n xmub1n xmda1n xmdb1n"),
-    ("p", "pfd", "xmri1p xmri2p xmfi1p xmfi2p xmenp xmu1 xmu2 xmu3 xmu6 xmu7 xmu10 xmrp1 xmrp2 "
-                 "xmrp3 xmrp4 xmd1 xmd2 xmd3 xmd6 xmd7 xmd10 xmua1p xmub1p xmda1p xmdb1p"),
 ]
+
+# start of the pump's drivers, so that the middle of their four groups faces the reset nor
+PUMP = 9.0
 
 # matched unit arrays, dealt out evenly and closed by a dummy at each end of a row
 SINKS = "xmsn xmsn0 xmsn1 xmsn2 xmsn3 xmsn23 xmrn xmrn0 xmrn1 xmrn2 xmrn3 xmrn23 " \
@@ -382,6 +388,12 @@ class Row:
 
 
 def place(row, name, group):
+    if name == "@PUMP":
+        row.x = row.origin = START + PUMP
+        return
+    if name.startswith("@+"):
+        row.x = row.origin + float(name[2:])
+        return
     if name.startswith("@"):
         row.x = START + float(name[1:])
         return
@@ -475,8 +487,21 @@ for parts in PASSIVES:
 
 # channel tracks, one per net of the row, in order of the net's first pin
 # The four switch controls share the lowest track of a row, so that their stubs are equal,
-# and out takes the next.
+# and out or rst takes the next.
 SHARED = ["up", "upb", "dn", "dnb"]
+
+# up and down nets of the phase detector on neighbouring tracks, so that their stubs and columns are alike
+TWINS = {}
+for pair in ("ref fb", "refb fbb", "cku ckd", "xu xd", "yu yd", "qu qd", "qub qdb", "qup qdp", "pu1 pd1", "pu2 pd2",
+             "nu1 nd1", "rs1 rs2"):
+    for net in pair.split():
+        TWINS[net] = pair.split()
+
+
+def first_pin(net, spans):
+    return min(spans[name][0] for name in TWINS.get(net, [net]) if name in spans)
+
+
 y = 0.0
 tracks = {}
 for row in rows:
@@ -486,7 +511,8 @@ for row in rows:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
     shared = [net for net in SHARED if net in spans]
-    others = sorted((net for net in spans if net not in SHARED), key=lambda net: (net != "out", spans[net][0]))
+    others = sorted((net for net in spans if net not in SHARED),
+                    key=lambda net: (net not in ("out", "rst"), first_pin(net, spans), net))
     order = ([shared] if shared else []) + [[net] for net in others]
     base = row.y + row.height + 0.45
     row.tracks = {net: base + index * TRACK for index, group in enumerate(order) for net in group}
@@ -505,21 +531,41 @@ for row in rows:
         via("via2", x, track_y)
 
 # one Metal4 column for each net that spans rows, at the free slot nearest the middle of its pins
-taken = set()
+# A slot is taken only over the height of the column in it, so short columns can share one.
+taken = {}
+
+
+def free(slot, low, high):
+    return all(high + 1.0 < other_low or other_high + 1.0 < low for other_low, other_high in taken.get(slot, []))
+
+
 for row in rows:
     if row.kind == "mim":
-        taken |= {round(x / COLUMN) + shift for _, x, _ in row.pins for shift in (-1, 0, 1)}
+        for _, x, _ in row.pins:
+            for shift in (-1, 0, 1):
+                taken.setdefault(round(x / COLUMN) + shift, []).append((row.y, row.y + row.height))
+
+# The switch controls keep other columns 2 um away and the phase detector's nets 0.5 um, because
+# neighbouring columns of its opposite edges (qub and qup) coupled 14 fF in the first layout. The
+# detector's timing nets choose their slots first.
+FIRST = ["qub", "qdb", "qup", "qdp", "rst", "xu", "xd", "yu", "yd", "qu", "qd", "cku", "ckd"]
+detector = {net for (block, _), unit in devices.items() if block == "pfd" for net in (unit["d"], unit["g"], unit["s"])}
 columns = {}
-for net in SHARED + ["out"] + sorted(set(tracks) - set(SHARED) - {"out"}):
+order = SHARED + ["out"] + FIRST + sorted(detector - set(SHARED) - set(FIRST)) + sorted(set(tracks) - detector - {"out"})
+for net in [net for net in order if net in tracks]:
     if len(tracks[net]) > 1 and net not in SUPPLY_X:
         xs = [x for row, _ in tracks[net] for n, x, _ in row.pins if n == net]
+        ys = [track_y for _, track_y in tracks[net]]
+        low, high = min(ys), max(ys)
         slot = round(sum(xs) / len(xs) / COLUMN)
+        clearance = 4 if net in SHARED else 1 if net in detector else 0
+        need = 0 if net in SHARED else clearance
         for shift in sorted(range(-400, 400), key=abs):
-            if slot + shift not in taken and (slot + shift) * COLUMN > 0.5:
+            if all(free(slot + shift + k, low, high) for k in range(-need, need + 1)) and (slot + shift) * COLUMN > 0.5:
                 slot += shift
                 break
-        # the switch controls keep other columns 2 um away
-        taken |= set(range(slot - 4, slot + 5)) if net in SHARED else {slot}
+        for k in range(-clearance, clearance + 1):
+            taken.setdefault(slot + k, []).append((low, high))
         columns[net] = slot * COLUMN
 columns.update(SUPPLY_X)
 
@@ -554,11 +600,13 @@ def wire(net):
     return shapes
 
 
-# port pins at the left end of each port's first track
+# port pins at the left end of each port's first track, fb's at the right end beside its buffer
 for net in PORTS:
     if net not in SUPPLY_X:
         row, track_y = tracks[net][0]
-        left = extent(net, row)[0]
+        left, end = extent(net, row)
+        if net == "fb":
+            left = end + 0.8
         for name in ("m3", "m3pin"):
             rect(name, left - 0.8, track_y - 0.1, left, track_y + 0.1)
         top.shapes(layer["m3pin"]).insert(db.DText(net, db.DTrans(snap(left - 0.4), snap(track_y))))
