@@ -5,13 +5,12 @@
 * bias and taps
 xbias en tap0 tap1 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd_vco vss bias
 
-* phase detector, pump, filter
+* phase detector and pump, drawn as one cell, and filter
 * both inputs pass through the same buffer, so the phase detector sees equal edges
 * whatever the reference source and the divider corner
 xrefbuf ref refp vdd vss clkbuf
 xfbbuf fbq fb vdd vss clkbuf
-xpfd refp fb pump_en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb icp0 icp1 icp2 icp3 ib_cp vclamp vctrl vdd vss cp
+xpfdcp refp fb pump_en icp0 icp1 icp2 icp3 ib_cp vclamp vctrl vdd vss pfdcp
 xlpf vctrl vtap hold cal vdd vss lpf
 
 * oscillator and output
@@ -43,11 +42,6 @@ cw_tankn tankn vss 9f
 cw_vctrl vctrl vss 10f
 * cw_vclamp: 150 um of Metal2 from the bias block to the pump, 0.08 fF/um
 cw_vclamp vclamp vss 12f
-* cw_pump: 40 um of Metal2 from the phase detector to the pump, 0.08 fF/um
-cw_up up vss 3f
-cw_upb upb vss 3f
-cw_dn dn vss 3f
-cw_dnb dnb vss 3f
 * cw_fb: 60 um of Metal2 from the fb buffer to the phase detector, 0.08 fF/um
 cw_fb fb vss 5f
 * cw_refp: 60 um of Metal2 from the ref buffer to the phase detector, 0.08 fF/um

@@ -1,4 +1,6 @@
 pfd, charge pump, loop filter and bias
+.include $ROOT/analog/pfd.sp
+.include $ROOT/analog/cp.sp
 
 * supplies, one per block for idd
 vdd vdd 0 {vdd}

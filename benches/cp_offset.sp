@@ -13,9 +13,8 @@ vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
-xcp up upb dn dnb b0 b1 b2 b3 ib_cp vclamp out vdd 0 cp
+xdut ref fb vdd b0 b1 b2 b3 ib_cp vclamp out vdd 0 pfdcp
 vout out 0 0.68
-xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 
 * ref from 50 Ohm with 50 ps edges, through the input buffer
 vref rs 0 pulse(0 {vdd} 1.095n 50p 50p 1.95n 4n)

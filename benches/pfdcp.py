@@ -116,11 +116,7 @@ def setup_text(corner, vlock, gain, code, missing):
 def missing_cells(netlist):
     """Cells that the deck needs and the netlist lacks, to be taken from their schematics; pfd and
     cp only where pfdcp itself is missing."""
-    defined = set()
-    for line in Path(netlist).read_text(errors="replace").lower().splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0] == ".subckt":
-            defined.add(fields[1])
+    defined = ch.defined_cells(netlist)
     needed = ["bias", "clkbuf", "lpf", "pfdcp"] + ([] if "pfdcp" in defined else ["pfd", "cp"])
     return [name for name in needed if name not in defined]
 

@@ -11,6 +11,7 @@ from fumelo import measure
 from fumelo.model.nonlinear import Loop
 
 ROOT = Path(__file__).resolve().parents[1]
+ANALOG = ROOT / "analog"
 F_TARGET = 8.0e9
 RUN_CPU_S = {}
 
@@ -85,11 +86,21 @@ def printed_values(folder):
     return values
 
 
-def deck_head(corner, title):
-    return f"""{title}
-.include {corner.header}
-.include {corner.netlist}
-"""
+def defined_cells(netlist):
+    names = set()
+    for line in Path(netlist).read_text(errors="replace").lower().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0] == ".subckt":
+            names.add(fields[1])
+    return names
+
+
+def deck_head(corner, title, cells=()):
+    """Models and netlist, and the schematics of the named cells that the netlist lacks. The pump
+    and detector alone come from their schematics once the drawn pfdcp stands in for them."""
+    missing = [name for name in cells if name not in defined_cells(corner.netlist)]
+    return f"{title}\n" + "".join(f".include {path}\n" for path in
+                                  [corner.header, corner.netlist] + [ANALOG / f"{name}.sp" for name in missing])
 
 
 def bits(code, count, vdd):
@@ -231,7 +242,7 @@ dc vout 0 {vdd} 0.01
 let idn = -i(vout)
 wrdata down{code}.txt idn
 """)
-    return deck_head(corner, "* charge pump currents over the output voltage") + f"""
+    return deck_head(corner, "* charge pump currents over the output voltage", ["cp"]) + f"""
 vdd vdd 0 {vdd}
 xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd 0 bias
 xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=2u m=7
@@ -265,7 +276,7 @@ def filter_deck(corner, band, code, vctrl):
     vdd = corner.vdd
     band_levels = bits(band, 3, vdd)
     code_levels = bits(code, 4, vdd)
-    return deck_head(corner, "* loop filter, oscillator wells and pump output seen from vctrl") + f"""
+    return deck_head(corner, "* loop filter, oscillator wells and pump output seen from vctrl", ["cp"]) + f"""
 vdd vdd 0 {vdd}
 vvco vdd_vco 0 {vdd}
 xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd_vco 0 bias
@@ -353,8 +364,8 @@ def detector_deck(corner, code, vctrl, skews):
     for index, skew in enumerate(skews):
         runs.append(f"""alter @vfb[pulse] = [ 0 {vdd} {1e-9 + skew:.6g} 50p 50p {2e-9 - 50e-12:.6g} 4n ]
 tran 10p 17n
-meas tran wup trig v(up) val={vdd / 2} rise=4 targ v(up) val={vdd / 2} fall=4
-meas tran wdn trig v(dn) val={vdd / 2} rise=4 targ v(dn) val={vdd / 2} fall=4
+meas tran wup trig v(xdut.up) val={vdd / 2} rise=4 targ v(xdut.up) val={vdd / 2} fall=4
+meas tran wdn trig v(xdut.dn) val={vdd / 2} rise=4 targ v(xdut.dn) val={vdd / 2} fall=4
 meas tran qnet integ i(vout) from=12.5n to=16.5n
 echo "skew_s{index} = {skew:.6g}"
 echo "up_s{index} = $&wup"
@@ -362,7 +373,7 @@ echo "down_s{index} = $&wdn"
 echo "charge_c{index} = $&qnet"
 destroy all
 """)
-    return deck_head(corner, "* phase detector and pump charge against input skew") + f"""
+    return deck_head(corner, "* phase detector and pump charge against input skew", ["pfdcp"]) + f"""
 vdd vdd 0 {vdd}
 xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd 0 bias
 xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=2u m=7
@@ -376,8 +387,7 @@ xrefbuf refin ref vdd 0 clkbuf
 xfbbuf fbin fb vdd 0 clkbuf
 cw_ref ref 0 5f
 cw_fb fb 0 5f
-xpfd ref fb vdd up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb c0 c1 c2 c3 ib_cp vclamp out vdd 0 cp
+xdut ref fb vdd c0 c1 c2 c3 ib_cp vclamp out vdd 0 pfdcp
 vout out 0 {vctrl}
 vc0 c0 0 {levels[0]}
 vc1 c1 0 {levels[1]}
@@ -604,7 +614,7 @@ def pump_noise_deck(corner, code, vctrl):
     """Output current noise of the pump with both sources on, as during the reset overlap, bias block included."""
     vdd = corner.vdd
     levels = bits(code, 4, vdd)
-    return deck_head(corner, "* pump and bias current noise at the lock bias") + f"""
+    return deck_head(corner, "* pump and bias current noise at the lock bias", ["cp"]) + f"""
 vdd vdd 0 dc {vdd} ac 1
 xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd 0 bias
 xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=2u m=7
@@ -763,7 +773,7 @@ def effective_isf(phases, gamma, noise_phases, noise_psd, grid=64):
 def leakage_deck(corner, vctrl):
     """Current leaving C1 through the open hold switch, and leaving vctrl, in standby."""
     vdd = corner.vdd
-    return deck_head(corner, "* standby leakage of C1 and vctrl") + f"""
+    return deck_head(corner, "* standby leakage of C1 and vctrl", ["cp"]) + f"""
 vdd vdd 0 {vdd}
 vvco vdd_vco 0 {vdd}
 xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd_vco 0 bias
