@@ -28,7 +28,7 @@ F_OUT = 8e9
 T_REF = 1e-9
 STEP = 50e-12
 HELD_CYCLES = 14
-FREE_CYCLES = 6
+FREE_CYCLES = 10
 KEPT = 4
 
 # while C1 is held the loop is of type 1 and settles on the pump's charge balance, and twice the

@@ -34,7 +34,7 @@ First review
      - Static phase error over budget at ss_hot: 250 ps overlap with 5% mismatch is 12.5 ps before random mismatch.
      - static_phase
      - Overlap between 60 ps (ff_cold) and 150 ps (ss_hot), systematic mismatch within 1.5% by the replica loop, sigma(dI/I) at most 1%, input skew at most 2 ps.
-     - Rows static_phase and spur in bench pfdcp (not built). Bench cp gives a reset overlap of 100, 140 and 70 ps (tt, ss_hot, ff_cold), up-to-down mismatch of at most 0.28% over 0.25 to 0.85 V, and 0.003 ps of input skew. The first closed loop showed a dynamic offset of -23 ps that bench cp did not see. Equal buffers on both inputs and a transmission-gate up switch bring it to at most 8.1, 9.6 and 6.3 ps with no mismatch (row pump_offset, bench cp_offset, doc/notes/cp-switch-offset.rst).
+     - Rows static_phase and spur in bench pfdcp (built), ten samples at vlock 0.30 and 0.85 V at every corner on the drawn and extracted pfdcp (run coord.samples): spur met with at most -73.3 dBc, static_phase missed at ss_hot and 0.85 V with 16.34 ps, the other points within 13.5 ps. Bench cp gives a reset overlap of 97, 136 and 68 ps (tt, ss_hot, ff_cold, schematic, before the reset pull-ups were widened for the drawn cell) and up-to-down mismatch of at most 1.15%. The systematic part fell from 8.7 to 9.7 ps to 4.1 to 6.9 ps in bench cp_offset with a two-stage dummy follower (doc/notes/cp-zero-skew-charge.rst), and the spread is set mostly by the timing mismatch of the clock buffers and the detector, not by the sources (doc/notes/pfdcp-mismatch-contributors.rst). The drawn cell alone meets static_phase_drawn with 3.2 to 5.5 ps (run coord.pfdcp2).
    * - 5
      - With ss_hot passives and 1.58 times the placement gain the phase margin is 54.6 degrees.
      - phase_margin at ss_hot

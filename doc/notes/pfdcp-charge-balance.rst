@@ -17,6 +17,8 @@ The bench now holds C1 and leaves vctrl free in every step before the release:
 
 1. Three open-loop passes of one reference cycle each, with the integrator off, find the skew of zero net charge by secant.
 2. From that skew the loop runs for 14 cycles with C1 still held. It is then a type-1 loop on the pump's charge balance, run at twice the oscillator gain, and the ripple, the dummy node and the replica loop reach their periodic state.
-3. C1 is released in the quiet half of a cycle, and six free cycles follow. The figures are taken over the last four. A straight line through their phase errors must rise or fall by less than 0.05 ps a cycle, and one through C1 by less than 50 uV a cycle.
+3. C1 is released in the quiet half of a cycle, and ten free cycles follow. The figures are taken over the last four. A straight line through their phase errors must rise or fall by less than 0.05 ps a cycle, and one through C1 by less than 50 uV a cycle.
 
 In the trial runs of this version the phase error at tt came within 0.02 ps of a run of 32 cycles (bench pfdcp, schematic, no mismatch). C1 still drifts by 1 to 4 uV a cycle after the release at ss_hot (run bench.pfdcp_ss_hot_samples). Its own node leaks at 125 C, and with C1 held the hold source supplied that current, so C1 must settle about R times the leakage away from vlock through the slow R C1 path. The drift moves the 250 MHz tone of vctrl by no more than a microvolt, and the phase error by a few hundredths of a picosecond.
+
+With six free cycles, one of the sixty runs of the first sampled run on the drawn cell (ss_hot, 0.30 V, sample 2, run coord.samples, extracted) still moved by 0.055 ps a cycle over the last four and failed the check. The loop now runs ten free cycles before the figures are taken.

@@ -17,7 +17,7 @@ A controller in SystemVerilog (rtl/) starts the loop, counts clk_fb4 against clk
 
 ## Results
 
-Every figure below comes from the `signoff run` inside one `.ci/run` in a clean clone of commit 4beaa56 (the same figures as the run of 108b5c8, whose circuits, benches and logic it shares), on the schematic (no layout is drawn yet), with the kit's typical, slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) models. Figures marked model come from the phase-domain model with parameters measured on the schematic at the same corner; relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending with their best figure and each attempt.
+The rows of the locked phase detector and pump (bench pfdcp) come from runs on the drawn and extracted pfdcp of this commit's circuits: coord.samples (`signoff sim signoff/fumelo.toml pfdcp --samples 10` at the three corners) and coord.pfdcp2 (`signoff run signoff/pfdcp.toml`, no mismatch). Every other figure comes from the `signoff run` inside one `.ci/run` in a clean clone of commit 4beaa56, on the schematic, before the pump's dummy follower, the resized clock buffers and the drawn cell. Since then the model, relock and loop benches simulate the extracted pfdcp, and their rows are judged on it by every `.ci/run`, but no figure of theirs from the drawn cell is in this table yet. Figures marked model come from the phase-domain model with parameters measured at the same corner; relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending with their best figure and each attempt.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +46,10 @@ Every figure below comes from the `signoff run` inside one `.ci/run` in a clean 
 | pump_up_085 (project) | at least 99.5% | 100 | 100 | 99.9999 | cp | schematic | met |
 | clock_swing (project) | at least 0.5 V | 0.870 | 0.750 | 0.952 | outbuf | schematic | met |
 | clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | outbuf | schematic | met |
-| spur, static_phase | -45 dBc, 15 ps | | | | pfdcp | | bench not written |
+| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -76.95 / -86.40 | -73.34 / -77.04 | -79.40 / -88.78 | pfdcp | extracted | met (stretch -50 dBc met) |
+| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 9.87 / 10.93 | 13.53 / 16.34 | 6.31 / 8.18 | pfdcp | extracted | open |
+| static_phase_drawn (no mismatch, 0.30 / 0.85 V) | at most 15 ps | 4.38 / 3.91 | 4.62 / 5.46 | 3.24 / 4.00 | pfdcp (pfdcp.toml) | extracted | met |
+| ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.020 / 0.011 | 0.026 / 0.022 | 0.016 / 0.008 | pfdcp | extracted | printed |
 | logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | | | | flow | | flow not written |
 
 Other figures of the same run: the worst lock point is band 5 at 0.347 V (tt), band 4 at 0.484 V (ss_hot) and band 6 at 0.424 V (ff_cold) with codes 3 to 6. The measured filter is 10.79 kOhm, 15.13 pF and 0.769 pF at tt. The charge of the phase detector and pump rises 3.24, 3.71 and 3.88 times faster with skew than their DC current (model bench, tt, ss_hot, ff_cold). The loop saw steps of -28.8, -29.1 and -27.5 ps and settled at fitted offsets of 8.47, 12.91 and 4.15 ps. The jitter estimate at tt is 0.30 ps from the oscillator, 0.10 ps from the pump and 0.04 ps from the filter resistor, with the dividers and phase detector left out, and the phase noise is -123.1 dBc/Hz at 10 kHz, -116.5 at 1 MHz and -111.9 at 10 MHz offset. In standby at 125 C, 2.1 to 3.8 nA leave C1 and 3.4 to 6.3 nA leave vctrl, and the oscillator restarts in 24 to 31 ns. The oscillator's amplitude is 0.47 to 0.48, 0.42 to 0.44 and 0.53 to 0.54 V single-ended and its pushing -654, -623 and -693 MHz/V. The pump mismatch is at most 1.15% over 0.25 to 0.85 V (ss_hot, code 15), the clamp reference sits at 1.001, 0.944 and 1.011 V and the top tap at 0.902, 0.855 and 0.945 V.
@@ -55,20 +58,22 @@ The loop bench presets band, pump code and vctrl from one open-loop characterisa
 
 The loop is faster than it was placed. Near lock the phase detector and pump deliver 3.2 to 3.9 times more charge per picosecond of skew than their DC current, so the worst lock point gives 11 to 15 MHz and 35 to 48 degrees, where the DC current gives 3.5 to 5.2 MHz and at least 60 degrees (doc/notes/model-detector-gain.rst). The transistor loop shows the same gain: its error peaks about 9 reference cycles after the step, and the model with the measured charge follows it. A reworked phase detector brings the ratio to 1.19 to 1.39, but it exposes about 4 fC of the pump's own charge at code 0 and 0.30 V, which breaks pump_offset, so it is not yet in the loop (doc/notes/pfd-reset-skew.rst). A third attempt added a two-stage follower on the pump's dummy node and placed the code by the charge gain. The model then met bandwidth and phase margin at every corner, but the transistor loop missed lock and lock_phase, so that design was not kept either (doc/notes/model-detector-gain.rst). bandwidth_high and phase_margin stay open after these three attempts.
 
+The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on the kit's PCells (doc/layout_pfdcp.png). The up sources with the replica's, and the down sinks with the replica's, the reference mirror and the tails, sit in interdigitated unit arrays closed by dummies, and the four switch controls carry 5.3 to 5.7 fF of wiring each. The cell passes the kit's DRC and LVS (209 devices, 12 ports) and extracts with 4.1 pF of wiring in all. Bench pfdcp locks the cell, behind the two clock buffers and with the bias block and filter, at vctrl 0.30 and 0.85 V under a phase integrator that stands for the oscillator and dividers, with the oscillator gain of the band that holds 8 GHz there (the corner's curve file) and the controller's pump code for it. It presets the charge balance, settles with C1 held, releases C1 and accepts the run only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle. The spur comes from the 250 MHz tone of vctrl and the oscillator gain, and dj_ps from the running integral of the ripple. On the drawn cell the static phase error spreads by 2.8 to 5.7 ps (one sigma over ten samples) about a systematic -2.6 to -5.5 ps, and its worst sample misses the row at ss_hot and 0.85 V (16.34 ps). The timing mismatch of the clock buffers and the detector's own flip-flops is the largest part (doc/notes/pfdcp-mismatch-contributors.rst). One of the sixty runs of coord.samples (ss_hot, 0.30 V, sample 2) failed the bench's periodicity check, and the bench now runs ten free cycles instead of six, so the ss_hot 0.30 V figures above cover nine samples. A rerun of samples 1 and 2 there with ten free cycles gave -8.35 and -3.43 ps and -77.1 and -75.2 dBc (run coord.s2), at 106 to 109 s of CPU a run.
+
 The oscillator drifts 0.003 MHz/K at typical process (vco_drift), and its supply pushing is -620 to -700 MHz/V. `make drift` calibrates the model at each end of 1.14 to 1.26 V and -40 to 125 C (bench vco curves at typical process, nominal pump and filter) and moves it to each other end. Lock was kept in all 12 moves, with at least 60 MHz left to the window ends and 3.5 to 5.0 MHz and at least 60.8 degrees after the move with the DC pump current (one `make drift` run on the oscillator of this table). The crossings were run for the oscillator (range met at ss, 1.14 V, -40 C and at ff, 1.14 V, 125 C, bench vco) and the pump clamp (bench cp). The divider missed at ss, 1.14 V, -40 C (7.5 GHz against 9.0, bench div before it was fed by the bias block) and was not run there again, and the other blocks have not been run at the crossings.
 
 Design notes for every failure met are in doc/notes/, and the plan's review cases with their status are in doc/design_review.rst.
 
 ## Use
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5.036 or later, Icarus Verilog, a C++ compiler, Python 3.11 with the venv module, GNU make, and `signoff`, the sign-off command installed on the project's machines. `signoff run` judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in the interpreter named by `$PYTHON_EXE` (for the layout script and its plot), Verilator 5.036 or later, Icarus Verilog, a C++ compiler, Python 3.11 with the venv module, GNU make, and `signoff`, the sign-off command installed on the project's machines. `signoff run` judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
 
 On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make lock` | the main job: the typical closed-loop transient on transistors, its lock figures and doc/lock_tt.png |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/, then the pending list; fails on SIGNOFF FAIL or ERROR |
+| `make test` | the layout of pfdcp (build/layout/pfdcp.gds), pytest, then `signoff run` on every configuration in signoff/, then the pending list; fails on SIGNOFF FAIL or ERROR |
 
 Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matplotlib, pytest and cocotb on first use. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -78,6 +83,7 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 | `make logic` | the controller's cocotb bench on Verilator and its Icarus reset test, in build/logic |
 | `make drift` | the model calibrated at each supply and temperature end and moved to the others, in build/drift |
 | `make plots` | the tuning curves and the lock transient at tt |
+| `make layout-plot` | doc/layout_pfdcp.png from the layout of pfdcp |
 | `make clean` | removes the venv and the build folders |
 
 
@@ -96,6 +102,7 @@ The table gives each bench's time in the same `.ci/run`, one thread an ngspice r
 | relock (125 C) | 209 | 205 | 282 | CPU s |
 | loop | 1488 | 1486 | 1543 | CPU s |
 | logic (no corner) | 58.1 | | | CPU s |
+| pfdcp (one lock point and sample, run coord.samples) | 70 to 122 | 61 to 107 | 67 to 118 | CPU s |
 
 The two faults took 342 s of wall time (the model bench at three corners for filter_swap, the logic bench for band_search_inverted). The whole `.ci/run` took 2396 s (39.9 minutes) of wall time on 8 cores with an empty HOME, against the 30-minute aim, and ended SIGNOFF OPEN with 238 pytest cases passed. Its total CPU time was not measured. On the loaded machine the loop bench passed the 25 minutes a corner of its aim by 43 s at ff_cold, where the run of 108b5c8 on a quieter machine took 1203 to 1268 s of CPU a corner for the same decks, and about 229 CPU-minutes for the whole run. The clean-clone run of 9ce81a7, which changes no circuit, bench or figure, took 2218 s of wall time, and its loop bench took 1333, 1291 and 1380 s of CPU (tt, ss_hot, ff_cold).
 
@@ -103,11 +110,12 @@ The two faults took 342 s of wall time (the model bench at three corners for fil
 
 | Folder | Contents |
 |---|---|
-| analog/ | one subcircuit a block, and fumelo.sp, which joins them |
+| analog/ | one subcircuit a block, pfdcp.sp (the drawn phase detector and pump), and fumelo.sp, which joins them |
+| layout/ | pfdcp.py, the klayout.db script that draws pfdcp on the kit's PCells into build/layout/ |
 | rtl/ | the controller, one module a file (top ctrl) |
-| benches/ | ngspice decks for the block benches, benches/pll.py for the model, relock and loop benches, and benches/logic.py |
+| benches/ | ngspice decks for the block benches, benches/pfdcp.py with its deck for the locked phase detector and pump, benches/pll.py for the model, relock and loop benches, and benches/logic.py |
 | fumelo/ | measurement code, block characterisation (characterise.py) and the phase-domain model (model/) |
 | scripts/ | plot, curve-file and drift scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (fumelo.toml for the whole PLL, pfdcp.toml for the drawn cell alone), the locked limits and the pending list |
 | tests/ | pytest cases, the cocotb bench (logic/), fault patches (faults/) and inputs in cases/ |
 | doc/ | design review, design notes and plots |
