@@ -64,7 +64,7 @@ def read_wrdata(path, names):
     return signals
 
 
-def crossings(t, v, level, edge):
+def waveform(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.shape != t.shape:
@@ -75,6 +75,11 @@ def crossings(t, v, level, edge):
         raise ValueError("time or value holds NaN or infinite samples")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level, edge):
+    t, v = waveform(t, v)
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
 

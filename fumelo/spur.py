@@ -5,20 +5,6 @@ from fumelo import measure
 WHOLE_PERIOD_TOLERANCE = 1e-6
 
 
-def _waveform(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.shape != t.shape:
-        raise ValueError(f"time and value differ in shape: {t.shape} against {v.shape}")
-    if t.size < 2:
-        raise ValueError("fewer than two samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("time or value holds NaN or infinite samples")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time does not increase")
-    return t, v
-
-
 def _periods(start, stop, period):
     if not period > 0:
         raise ValueError(f"period must be positive, not {period}")
@@ -33,7 +19,7 @@ def _periods(start, stop, period):
 
 def _window(t, v, period, start, stop):
     """Count of periods, and the samples from start to stop with both ends interpolated."""
-    t, v = _waveform(t, v)
+    t, v = measure.waveform(t, v)
     count = _periods(start, stop, period)
     if start < t[0] or stop > t[-1]:
         raise ValueError(f"record from {t[0]:.6g} to {t[-1]:.6g} s does not cover "
@@ -122,7 +108,7 @@ def drift(values, count):
 
 def samples_at(t, v, times):
     """v at the given times, which must lie inside the record."""
-    t, v = _waveform(t, v)
+    t, v = measure.waveform(t, v)
     times = np.asarray(times, dtype=float)
     if times.size == 0 or not np.all(np.isfinite(times)):
         raise ValueError("no sample times, or NaN among them")
