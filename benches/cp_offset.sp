@@ -31,6 +31,11 @@ xfbbuf fbq fb vdd 0 clkbuf
 xlog fbb 0 log logb vdd 0 tspc_div2
 cw_fb fb 0 5f $ wire from the buffer to the pfd
 
+* Gmin stepping fails on the dividers' dynamic nodes and then costs about 15 s of CPU an
+* operating point before source stepping finds it. Source stepping alone finds the same point
+* in about 2 s (offset within 0.003 ps at tt, code 0, 0.30 V, extracted pfdcp).
+.option gminsteps=0
+
 .control
 set num_threads=1
 op

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import dataclasses
 import os
-import re
 import resource
 import sys
 import tomllib
@@ -27,13 +25,20 @@ PERIOD = 1 / F_REF
 F_OUT = 8e9
 T_REF = 1e-9
 STEP = 50e-12
-HELD_CYCLES = 14
-FREE_CYCLES = 10
+PASSES = 2
 KEPT = 4
 
-# while C1 is held the loop is of type 1 and settles on the pump's charge balance, and twice the
-# oscillator gain there halves the cycles that it needs
-HELD_GAIN = 2.0
+# The phase error settles in two or three held cycles, but the pump's own state keeps drifting
+# for longer and the loop follows it after the release. With six free cycles the phase error of
+# mismatch samples at ss_hot and 0.30 V still moved by 0.034 ps a cycle over the last four.
+HELD_CYCLES = 6
+FREE_CYCLES = 8
+
+# While C1 is held, a conductance pulls vctrl to its target in the quiet part of each cycle and the
+# integrator takes CHARGE_GAIN of the step that the secant's slope asks for the charge so removed.
+DAMPING = 2e-3
+CHARGE_GAIN = 0.5
+SETTLE_RATE = 2.5e8
 
 # tanh(k sin) rises from 20 to 80% in 0.8825 ns / k at 250 MHz, so 29.4 gives ref's 30 ps
 SHARPNESS = 29.4
@@ -101,7 +106,9 @@ def setup_text(corner, vlock, gain, code, missing):
     params = {
         "vlock": vlock,
         "gain": 1e12 * gain / F_OUT,
-        "held_gain": HELD_GAIN,
+        "damping": DAMPING,
+        "charge_gain": CHARGE_GAIN,
+        "settle_rate": SETTLE_RATE,
         "icp": pump_current(code),
         "period": PERIOD,
         "tref": T_REF,
@@ -121,70 +128,6 @@ def missing_cells(netlist):
     defined = ch.defined_cells(netlist)
     needed = ["bias", "clkbuf", "lpf", "pfdcp"] + ([] if "pfdcp" in defined else ["pfd", "cp"])
     return [name for name in needed if name not in defined]
-
-
-# extracted netlist
-
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-JUNCTIONS = ("ad", "as", "pd", "ps")
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def merged_netlist(text):
-    """The netlist with each set of parallel kit transistors of one size as one device, whose m is
-    their count and whose junctions are their mean, and with transistors that have every terminal
-    on one net left out."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    out, groups, scope = [], {}, 0
-    for line in lines:
-        fields = line.split()
-        if fields and fields[0].lower() in (".subckt", ".ends"):
-            scope += 1
-        if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[5].lower() not in MOS_MODELS:
-            out.append(line)
-            continue
-        drain, gate, source, bulk = fields[1:5]
-        if any("=" not in field for field in fields[6:]):
-            raise ValueError(f"unreadable transistor: {line}")
-        params = {key.lower(): value for key, value in (field.split("=", 1) for field in fields[6:])}
-        if len({drain, gate, source, bulk}) == 1:
-            continue
-        if source < drain:
-            drain, source = source, drain
-            for first, second in (("ad", "as"), ("pd", "ps")):
-                if first in params or second in params:
-                    params[first], params[second] = params.get(second, "0"), params.get(first, "0")
-        count = spice_number(params.pop("m", "1"))
-        junctions = {name: spice_number(params.pop(name, "0")) for name in JUNCTIONS}
-        key = (scope, fields[5].lower(), drain, gate, source, bulk, tuple(sorted(params.items())))
-        if key not in groups:
-            groups[key] = {"index": len(out), "name": fields[0], "count": 0.0,
-                           "sums": dict.fromkeys(JUNCTIONS, 0.0)}
-            out.append(None)
-        group = groups[key]
-        group["count"] += count
-        for name, value in junctions.items():
-            group["sums"][name] += value * count
-
-    for (_, model, drain, gate, source, bulk, params), group in groups.items():
-        count = group["count"]
-        values = [f"{name}={value}" for name, value in params]
-        values += [f"{name}={group['sums'][name] / count:.6g}" for name in JUNCTIONS]
-        out[group["index"]] = " ".join([group["name"], drain, gate, source, bulk, model, *values, f"m={count:g}"])
-    return "\n".join(out) + "\n"
 
 
 # figures from the closed run
@@ -245,6 +188,19 @@ def settled_figures(signals, vdd, vlock, gain, lag):
     }
 
 
+def preset(values, source):
+    """Skew and charge of each open-loop pass, and the lag that the closed run starts from."""
+    passes = [(values.get(f"open_{index}_skew_ps"), values.get(f"open_{index}_charge_fc"))
+              for index in range(1, PASSES + 1)]
+    lag = values.get("preset_lag_ps")
+    if lag is None or not np.all(np.isfinite(np.array(passes + [(lag, lag)], dtype=float))):
+        raise ValueError(f"{source} gives no finite charge balance: passes {passes}, preset {lag}")
+    gain = values.get("charge_gain_ps_fc")
+    if gain is None or not 0 < gain < np.inf:
+        raise ValueError(f"{source} gives no positive charge gain for the held loop, but {gain}")
+    return passes, lag
+
+
 def run_lock_point(corner, vlock, name):
     curves = OscillatorCurves.from_csv(Path(str(CURVES).format(corner=corner.name)))
     band, gain = oscillator_gain(curves, vlock)
@@ -254,11 +210,7 @@ def run_lock_point(corner, vlock, name):
     (folder / "setup.sp").write_text(setup_text(corner, vlock, gain, code, missing_cells(corner.netlist)))
     ch.simulate(corner, name, DECK.read_text())
     names = ["refin", "fbin", "fs", "vctrl", "c1", "tau"]
-    values = ch.printed_values(folder)
-    passes = [(values.get(f"open_{index}_skew_ps"), values.get(f"open_{index}_charge_fc")) for index in (1, 2, 3)]
-    lag = values.get("preset_lag_ps")
-    if lag is None or not np.all(np.isfinite(np.array(passes + [(lag, lag)], dtype=float))):
-        raise ValueError(f"{folder / 'run.log'} gives no finite charge balance: passes {passes}, preset {lag}")
+    passes, lag = preset(ch.printed_values(folder), folder / "run.log")
     figures = settled_figures(spur.read_loop(folder / "loop.txt", names), corner.vdd, vlock, gain, lag)
 
     print(f"vlock {vlock:.3f} V: band {band}, kvco {gain / 1e6:.1f} MHz/V, code {code} "
@@ -286,15 +238,7 @@ def run_lock_point(corner, vlock, name):
 
 def main():
     try:
-        corner = ch.Corner.from_environment()
-
-        # The drawn arrays come out as one transistor per unit, three times the devices of the
-        # schematic, and each run took about three times the CPU. Merged, the devices are the
-        # schematic's, and the kit scales their mismatch with m as it does there.
-        merged = corner.folder / "merged.spice"
-        merged.parent.mkdir(parents=True, exist_ok=True)
-        merged.write_text(merged_netlist(Path(corner.netlist).read_text(errors="replace")))
-        corner = dataclasses.replace(corner, netlist=str(merged))
+        corner = ch.merged(ch.Corner.from_environment())
 
         for vlock in lock_points(os.environ):
             run_lock_point(corner, vlock, f"lock_{round(vlock * 1000)}mv")

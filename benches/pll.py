@@ -562,7 +562,7 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: pll.py {'|'.join(benches)}")
     try:
-        corner = ch.Corner.from_environment()
+        corner = ch.merged(ch.Corner.from_environment())
         benches[sys.argv[1]](corner)
     except (ch.SimulationError, ValueError, KeyError) as error:
         print_cpu()

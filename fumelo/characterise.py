@@ -1,13 +1,13 @@
 import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
-from fumelo import measure
+from fumelo import measure, netlist
 from fumelo.model.nonlinear import Loop
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,6 +38,14 @@ class Corner:
             raise SimulationError(f"{', '.join(missing)} not set; run through signoff")
         return cls(environ["SIGNOFF_CORNER"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
                    Path(environ["SIGNOFF_DIR"]), float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]))
+
+
+def merged(corner):
+    """The corner with its netlist's parallel transistors of one size merged into m-devices. The
+    drawn unit arrays extract as one transistor per unit, three times the devices of the schematic,
+    and every deck that holds them runs about three times slower."""
+    target = netlist.merge_file(corner.netlist, corner.folder / "merged.spice")
+    return replace(corner, netlist=str(target))
 
 
 def workers():

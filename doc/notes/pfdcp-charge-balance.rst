@@ -22,3 +22,5 @@ The bench now holds C1 and leaves vctrl free in every step before the release:
 In the trial runs of this version the phase error at tt came within 0.02 ps of a run of 32 cycles (bench pfdcp, schematic, no mismatch). C1 still drifts by 1 to 4 uV a cycle after the release at ss_hot (run bench.pfdcp_ss_hot_samples). Its own node leaks at 125 C, and with C1 held the hold source supplied that current, so C1 must settle about R times the leakage away from vlock through the slow R C1 path. The drift moves the 250 MHz tone of vctrl by no more than a microvolt, and the phase error by a few hundredths of a picosecond.
 
 With six free cycles, one of the sixty runs of the first sampled run on the drawn cell (ss_hot, 0.30 V, sample 2, run coord.samples, extracted) still moved by 0.055 ps a cycle over the last four and failed the check. The loop now runs ten free cycles before the figures are taken.
+
+The settling described above has since been replaced to save CPU time. The bench now runs two open-loop passes, six held cycles in which vctrl is damped between the pump pulses and the integrator corrects each cycle's net charge, and eight free cycles, with the same acceptance limits (note Run time of bench pfdcp).
