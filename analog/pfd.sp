@@ -19,37 +19,46 @@ xmenn enb pump_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmu1 pu1 cku vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmu2 pu2 rst pu1 vdd sg13_lv_pmos w=1u l=0.13u
 xmu3 xu enb pu2 vdd sg13_lv_pmos w=2u l=0.13u
-xmu4 xu rst vss vss sg13_lv_nmos w=1.5u l=0.13u $ reset pull-down, one of three stages in the reset loop
+xmu4 xu rst vss vss sg13_lv_nmos w=4.5u l=0.13u $ reset pull-down
 xmu5 xu enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ static hold, not timed
 xmu6 yu cku vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmu7 yu xu vdd vdd sg13_lv_pmos w=3u l=0.13u $ ends the pulse, sized with xmrp* for the overlap
+xmu7 yu xu vdd vdd sg13_lv_pmos w=9u l=0.13u $ ends the pulse, sized with the reset gate for the overlap
 xmu8 yu xu nu1 vss sg13_lv_nmos w=4u l=0.13u $ sharp falling yu so the narrow pulse reaches full swing
 xmu9 nu1 cku vss vss sg13_lv_nmos w=4u l=0.13u
-xmu10 qu yu vdd vdd sg13_lv_pmos w=3u l=0.13u $ fanout 2 into both output paths
+xmu10 qu yu vdd vdd sg13_lv_pmos w=4u l=0.13u $ fanout 2 into both output paths
 xmu11 qu yu vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * down flip-flop
 xmd1 pd1 ckd vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmd2 pd2 rst pd1 vdd sg13_lv_pmos w=1u l=0.13u
 xmd3 xd enb pd2 vdd sg13_lv_pmos w=2u l=0.13u
-xmd4 xd rst vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmd4 xd rst vss vss sg13_lv_nmos w=4.5u l=0.13u
 xmd5 xd enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmd6 yd ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmd7 yd xd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmd7 yd xd vdd vdd sg13_lv_pmos w=9u l=0.13u
 xmd8 yd xd nd1 vss sg13_lv_nmos w=4u l=0.13u
 xmd9 nd1 ckd vss vss sg13_lv_nmos w=4u l=0.13u
-xmd10 qd yd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmd10 qd yd vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmd11 qd yd vss vss sg13_lv_nmos w=1.5u l=0.13u
 
-* reset nor, stacks mirrored so yu and yd see the same load
-* The loop is only three stages (nor, xu, yu), so the pulse width rests on the
-* weak nor pull-up. Adding two inverters here gave 212 ps at ss_hot.
-xmrp1 rs1 yu vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ pull-up sets the overlap; at 1.2 um the drawn cell's wiring on rst and the output nets widened the pulses to about 250 ps
-xmrp2 rst yd rs1 vdd sg13_lv_pmos w=2.4u l=0.13u
-xmrp3 rs2 yd vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xmrp4 rst yu rs2 vdd sg13_lv_pmos w=2.4u l=0.13u
-xmrn1 rst yu vss vss sg13_lv_nmos w=1u l=0.13u
-xmrn2 rst yd vss vss sg13_lv_nmos w=1u l=0.13u
+* reset gate
+* Each y node is sensed by its own small inverter, so that the nand sees sharp edges and the
+* reset follows the later y edge by the same delay at any skew. A nor on the y nodes reset the
+* later side 11 ps sooner at 60 ps of skew than at zero skew, and the later pulse was lost.
+xmsup au yu vdd vdd sg13_lv_pmos w=4u l=0.13u $ skewed to switch early in the fall of y, which keeps the overlap short
+xmsun au yu vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmsdp ad yd vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmsdn ad yd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmnpu rb au vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmnpd rb ad vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmnn1 rb au rm1 vss sg13_lv_nmos w=4u l=0.13u $ stacks mirrored so au and ad see the same load
+xmnn2 rm1 ad vss vss sg13_lv_nmos w=4u l=0.13u
+xmnn3 rb ad rm2 vss sg13_lv_nmos w=4u l=0.13u
+xmnn4 rm2 au vss vss sg13_lv_nmos w=4u l=0.13u
+xmrip1 rst rb vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ split in two halves, one beside each flip-flop
+xmrip2 rst rb vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+xmrin1 rst rb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmrin2 rst rb vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * up outputs, the pass gate matches one inverter delay
 xmua1p qub qu vdd vdd sg13_lv_pmos w=3u l=0.13u

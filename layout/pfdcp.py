@@ -23,31 +23,39 @@ xmenn    n enb    pump_en vss     0.5 0.13   1
 xmu1     p pu1    cku     vdd       2 0.13   1
 xmu2     p pu2    rst     pu1       1 0.13   1
 xmu3     p xu     enb     pu2       2 0.13   1
-xmu4     n xu     rst     vss     1.5 0.13   1
+xmu4     n xu     rst     vss     4.5 0.13   1
 xmu5     n xu     enb     vss     0.5 0.13   1
 xmu6     p yu     cku     vdd       1 0.13   1
-xmu7     p yu     xu      vdd       3 0.13   1
+xmu7     p yu     xu      vdd       9 0.13   1
 xmu8     n yu     xu      nu1       4 0.13   1
 xmu9     n nu1    cku     vss       4 0.13   1
-xmu10    p qu     yu      vdd       3 0.13   1
+xmu10    p qu     yu      vdd       4 0.13   1
 xmu11    n qu     yu      vss     1.5 0.13   1
 xmd1     p pd1    ckd     vdd       2 0.13   1
 xmd2     p pd2    rst     pd1       1 0.13   1
 xmd3     p xd     enb     pd2       2 0.13   1
-xmd4     n xd     rst     vss     1.5 0.13   1
+xmd4     n xd     rst     vss     4.5 0.13   1
 xmd5     n xd     enb     vss     0.5 0.13   1
 xmd6     p yd     ckd     vdd       1 0.13   1
-xmd7     p yd     xd      vdd       3 0.13   1
+xmd7     p yd     xd      vdd       9 0.13   1
 xmd8     n yd     xd      nd1       4 0.13   1
 xmd9     n nd1    ckd     vss       4 0.13   1
-xmd10    p qd     yd      vdd       3 0.13   1
+xmd10    p qd     yd      vdd       4 0.13   1
 xmd11    n qd     yd      vss     1.5 0.13   1
-xmrp1    p rs1    yu      vdd     2.4 0.13   1
-xmrp2    p rst    yd      rs1     2.4 0.13   1
-xmrp3    p rs2    yd      vdd     2.4 0.13   1
-xmrp4    p rst    yu      rs2     2.4 0.13   1
-xmrn1    n rst    yu      vss       1 0.13   1
-xmrn2    n rst    yd      vss       1 0.13   1
+xmsup    p au     yu      vdd       4 0.13   1
+xmsun    n au     yu      vss     0.5 0.13   1
+xmsdp    p ad     yd      vdd       4 0.13   1
+xmsdn    n ad     yd      vss     0.5 0.13   1
+xmnpu    p rb     au      vdd       1 0.13   1
+xmnpd    p rb     ad      vdd       1 0.13   1
+xmnn1    n rb     au      rm1       4 0.13   1
+xmnn2    n rm1    ad      vss       4 0.13   1
+xmnn3    n rb     ad      rm2       4 0.13   1
+xmnn4    n rm2    au      vss       4 0.13   1
+xmrip1   p rst    rb      vdd     4.5 0.13   1
+xmrip2   p rst    rb      vdd     4.5 0.13   1
+xmrin1   n rst    rb      vss     1.5 0.13   1
+xmrin2   n rst    rb      vss     1.5 0.13   1
 xmua1p   p qub    qu      vdd       3 0.13   1
 xmua1n   n qub    qu      vss     1.5 0.13   1
 xmua2p   p up     qub     vdd       8 0.13   1
@@ -223,9 +231,9 @@ PORTS = "ref fb pump_en icp0 icp1 icp2 icp3 ibias vclamp out vdd vss".split()
 SUPPLY = {"n": "vss", "p": "vdd"}
 
 # rows from the bottom up; @x moves on to x um along the row, and a trailing * mirrors the device
-# The phase detector sits right under the pump, each half mirroring the other about the reset nor,
+# The phase detector sits right under the pump, each half mirroring the other about the reset gate,
 # so that its up and down nets are alike and its outputs reach the drivers without long columns.
-# The devices on rst stand next to the nor, because every femtofarad on rst widens the reset pulse.
+# The reset gate stands in the middle, beside the devices on rst.
 ROWS = [
     ("n", "code", "xmi0n xmi1n xmi2n xmi3n xmn23c xmn23d xmi23n xmfn0 xmfo0 xmgn0 xmoff0 xmhn0 "
                   "xmfn1 xmfo1 xmgn1 xmoff1 xmhn1 xmfn2 xmfo2 xmgn2 xmoff2 xmhn2 "
@@ -233,10 +241,10 @@ ROWS = [
     ("p", "code", "xmi0p xmi1p xmi2p xmi3p xmn23a xmn23b xmi23p xmfp0 xmgp0 xmhp0 xmup0 "
                   "xmfp1 xmgp1 xmhp1 xmup1 xmfp2 xmgp2 xmhp2 xmup2 "
                   "xmfp3 xmgp3 xmhp3 xmup3 xmgp23 xmhp23 xmup23"),
-    ("n", "pfd", "xmenn xmri1n xmri2n xmu9 xmu8 xmu11 xmub1n xmua1n xmu5 xmu4 xmrn1 "
-                 "xmrn2* xmd4* xmd5* xmda1n* xmdb1n* xmd11* xmd8* xmd9* xmfi2n* xmfi1n*"),
-    ("p", "pfd", "xmenp xmri1p xmri2p xmu6 xmu7 xmu10 xmub1p xmua1p xmu1 xmu2 xmu3 xmrp4 xmrp1 "
-                 "xmrp2* xmrp3* xmd3* xmd2* xmd1* xmda1p* xmdb1p* xmd10* xmd7* xmd6* xmfi2p* xmfi1p*"),
+    ("n", "pfd", "xmenn xmri1n xmri2n xmu9 xmu8 xmu11 xmub1n xmua1n xmu5 xmu4 xmsun xmnn2 xmnn1 xmrin1 "
+                 "xmrin2* xmnn3* xmnn4* xmsdn* xmd4* xmd5* xmda1n* xmdb1n* xmd11* xmd8* xmd9* xmfi2n* xmfi1n*"),
+    ("p", "pfd", "xmenp xmri1p xmri2p xmu6 xmu7 xmu10 xmub1p xmua1p xmu1 xmu2 xmu3 xmsup xmnpu xmrip1 "
+                 "xmrip2* xmnpd* xmsdp* xmd3* xmd2* xmd1* xmda1p* xmdb1p* xmd10* xmd7* xmd6* xmfi2p* xmfi1p*"),
     ("n", "pump", "@PUMP xmua2n xmcpo @+5.5 xmcpd* xmub2n* @+11 xmda2n xmswno @+16.5 xmswnd* xmdb2n* @+22 "
                   "xmna2 xmka xmkb xmna1 xmrsn xmrcp xmlb1 xmlb2 xmlb3 xmlb4 xmkh"),
     ("p", "pump", "@PUMP xmua2p xmswpd @+5.5 xmswpo* xmub2p* @+11 xmda2p xmldd @+16.5 xmlddb* xmdb2p* @+22 "
@@ -245,7 +253,7 @@ ROWS = [
     ("p", "pump", "xmga xmgb xmtg xmbc1 xmbc4 xmdsp xmdspc xmdfp xmdfpc xmmfp xmmfpc xmhp xmhpc xmop"),
 ]
 
-# start of the pump's drivers, so that the middle of their four groups faces the reset nor
+# start of the pump's drivers, so that the middle of their four groups faces the reset gate
 PUMP = 9.0
 
 # matched unit arrays, dealt out evenly and closed by a dummy at each end of a row
@@ -493,7 +501,7 @@ SHARED = ["up", "upb", "dn", "dnb"]
 # up and down nets of the phase detector on neighbouring tracks, so that their stubs and columns are alike
 TWINS = {}
 for pair in ("ref fb", "refb fbb", "cku ckd", "xu xd", "yu yd", "qu qd", "qub qdb", "qup qdp", "pu1 pd1", "pu2 pd2",
-             "nu1 nd1", "rs1 rs2"):
+             "nu1 nd1", "au ad", "rm1 rm2"):
     for net in pair.split():
         TWINS[net] = pair.split()
 
