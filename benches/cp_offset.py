@@ -14,23 +14,24 @@ LOCK_MV = (300, 680, 850)
 CELLS = ["bias", "clkbuf", "pfdcp", "tspc_div2"]
 
 
-def code_deck(text, code):
-    """The deck with its loop over the pump codes cut down to one code."""
-    pattern = r"^foreach code .*$"
-    if len(re.findall(pattern, text, flags=re.MULTILINE)) != 1:
-        raise ValueError(f"{DECK.name} has no single loop over the pump codes")
-    return re.sub(pattern, f"foreach code {code}", text, flags=re.MULTILINE)
+def point_deck(text, code, millivolts):
+    """The deck with its loops over the pump codes and lock voltages cut down to one point."""
+    for name, value in (("code", code), ("vlock", millivolts)):
+        pattern = rf"^(\s*)foreach {name} .*$"
+        if len(re.findall(pattern, text, flags=re.MULTILINE)) != 1:
+            raise ValueError(f"{DECK.name} has no single loop over {name}")
+        text = re.sub(pattern, rf"\g<1>foreach {name} {value}", text, flags=re.MULTILINE)
+    return text
 
 
-def offsets(values_by_code):
+def offsets(values_by_point):
     """Offset of every lock point and code, in ps, from each deck's printout."""
     found = {}
-    for code, values in values_by_code.items():
-        for millivolts in LOCK_MV:
-            name = f"offset_ps_{millivolts}mv_c{code}"
-            if name not in values:
-                raise ValueError(f"the deck of code {code} printed no {name}")
-            found[name] = values[name]
+    for (code, millivolts), values in values_by_point.items():
+        name = f"offset_ps_{millivolts}mv_c{code}"
+        if name not in values:
+            raise ValueError(f"the deck of code {code} at {millivolts} mV printed no {name}")
+        found[name] = values[name]
     return found
 
 
@@ -45,9 +46,11 @@ def main():
         corner = ch.merged(ch.Corner.from_environment())
         title, body = DECK.read_text().split("\n", 1)
         head = ch.deck_head(corner, title, CELLS)
-        decks = {f"code{code}": head + code_deck(body, code) for code in CODES}
+        points = [(code, millivolts) for code in CODES for millivolts in LOCK_MV]
+        decks = {f"c{code}_{millivolts}mv": head + point_deck(body, code, millivolts) for code, millivolts in points}
         folders = ch.simulate_all(corner, decks)
-        found = offsets({code: ch.printed_values(folders[f"code{code}"]) for code in CODES})
+        found = offsets({(code, millivolts): ch.printed_values(folders[f"c{code}_{millivolts}mv"])
+                         for code, millivolts in points})
     except (ch.SimulationError, ValueError, OSError) as error:
         sys.exit(f"cp_offset: {error}")
     for name, value in found.items():

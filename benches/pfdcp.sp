@@ -137,7 +137,14 @@ echo "preset_lag_ps = $lag"
 
 * locked run from that preset, with the held loop's charge gain from the secant's slope
 alter vlag dc=$lag
-let kq_ps_fc = charge_gain/$slast
+* The charge can run flat over the 2 ps between the passes, and a gain from that slope alone
+* made the held loop overshoot (tt, 0.30 V, one mismatch sample), so the slope taken is at
+* least that of the DC current.
+let slope_held = $slast
+if slope_held < icp*1e3
+  let slope_held = icp*1e3
+end
+let kq_ps_fc = charge_gain/slope_held
 echo "charge_gain_ps_fc = $&kq_ps_fc"
 alter vkq dc=$&kq_ps_fc
 alter vrun dc=1

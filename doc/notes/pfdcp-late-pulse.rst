@@ -103,6 +103,23 @@ ff_cold  8     -1.32     -0.69     -5.86
 
 The largest offset grew in every corner, from 5.63, 6.87 and 4.14 ps (tt, ss_hot and ff_cold, run spread.checks) to 8.42, 12.36 and 7.89 ps, always at code 0 and 0.85 V. The sharper reset exposes more of the pump's own charge at zero skew, as the note PFD reset timing against input skew found for its reworked detector.
 
+Up and down widths of the drawn cell
+------------------------------------
+
+With this detector the testbench cp_offset on the extracted layout gave -15.97 ps at ss_hot, code 0 and 0.85 V (run v2.cpoff_ss_hot), against the 15 ps of pump_offset. The dn pulse of the drawn cell was 16 ps shorter than up at zero skew at ss_hot, and the wiring of the two output paths showed why: qdb carries 14.8 fF and qub 9.9 fF (extracted). Every offset of the drawn cell therefore sat about 11 ps more negative than the schematic's. On copies of the extracted netlist (detector deck, ss_hot, code 0, out 0.85 V, hand runs m_base, m_dn12 and m_dn15), the skew of zero net charge moved from about -14 ps to -3.2 and +2.9 ps with the devices that drive qdb (xmda1p, xmda1n) 1.25 and 1.5 times wider, and dn grew from 161 to 179 and 185 ps against 178 ps for up.
+
+The qdb stage is now 1.25 times wider than its up twin (3.75 and 1.9 um). With it, DRC and LVS of pfdcp pass and static_phase_drawn gave the figures below (run v3.pfdcp, extracted, no mismatch).
+
+=======  ================  ================
+corner   0.30 V (ps)       0.85 V (ps)
+=======  ================  ================
+tt       -0.17             +3.58
+ss_hot   +5.27             +6.45
+ff_cold  -0.85             -0.41
+=======  ================  ================
+
+The testbench cp_offset at ss_hot (run v3.cpoff_ss_hot, extracted) gave -4.53 ps at code 0 and 0.85 V, but the other points moved by about the same 11 ps towards positive values, and the largest is now +13.44 ps at code 8 and 0.30 V. The offsets of the nine points spread over 18 ps, which is the pump's own charge at zero skew, so a width balance alone can only centre that spread.
+
 Open points
 -----------
 
