@@ -71,8 +71,8 @@ xmub2p upb qup vdd vdd sg13_lv_pmos w=8u l=0.13u
 xmub2n upb qup vss vss sg13_lv_nmos w=4u l=0.13u
 
 * down outputs
-xmda1p qdb qd vdd vdd sg13_lv_pmos w=3.75u l=0.13u $ a quarter above xmua1p for the longer qdb wire of the drawn cell, which left dn 7 to 16 ps shorter than up
-xmda1n qdb qd vss vss sg13_lv_nmos w=1.9u l=0.13u
+xmda1p qdb qd vdd vdd sg13_lv_pmos w=3.3u l=0.13u $ a tenth above xmua1p for the longer qdb wire of the drawn cell, which left dn 7 to 16 ps shorter than up
+xmda1n qdb qd vss vss sg13_lv_nmos w=1.65u l=0.13u
 xmda2p dn qdb vdd vdd sg13_lv_pmos w=8u l=0.13u
 xmda2n dn qdb vss vss sg13_lv_nmos w=4u l=0.13u
 xmdb1p qdp vss qd vdd sg13_lv_pmos w=3u l=0.13u

@@ -64,8 +64,8 @@ xmub1p   p qup    vss     qu        3 0.13   1
 xmub1n   n qup    vdd     qu      1.5 0.13   1
 xmub2p   p upb    qup     vdd       8 0.13   1
 xmub2n   n upb    qup     vss       4 0.13   1
-xmda1p   p qdb    qd      vdd    3.75 0.13   1
-xmda1n   n qdb    qd      vss     1.9 0.13   1
+xmda1p   p qdb    qd      vdd     3.3 0.13   1
+xmda1n   n qdb    qd      vss    1.65 0.13   1
 xmda2p   p dn     qdb     vdd       8 0.13   1
 xmda2n   n dn     qdb     vss       4 0.13   1
 xmdb1p   p qdp    vss     qd        3 0.13   1

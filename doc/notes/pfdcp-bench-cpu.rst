@@ -104,3 +104,8 @@ Operating points by source stepping
 -----------------------------------
 
 With gmin stepping turned off (``gminsteps=0``), ngspice finds each operating point by source stepping alone. Both lock points together then took 127 s of CPU at tt and 107 s at ss_hot (runs gmin0.tt and gmin0.ss, no mismatch), against 162 s and 137 s with the settings above. The phase error moved by at most 0.008 ps (-4.398 and -3.895 ps at tt, -4.743 and -5.444 ps at ss_hot), and the spur by 0.12 dB at 0.30 V. At 0.85 V the spur read -93.33 dBc at tt and -84.30 dBc at ss_hot, inside the scatter of the short runs described above.
+
+Held-loop gain
+--------------
+
+With the detector whose reset follows the later edge (note Late pulse of the drawn detector at large skew), one of the sixty mismatch runs (tt, 0.30 V, sample 3, run v3.stt, extracted) failed the periodicity check with 0.092 ps a cycle. Its two passes, 2 ps apart, gave a charge slope of only 93 uA against about 200 uA of DC current, because the net charge runs flat over some picoseconds near the balance, and the held loop then corrected each cycle twice over. The slope that sets the held loop's gain is now at least that of the DC current. The ten samples at that point then all passed, with the worst phase error at 9.07 ps (run v4.stt03).

@@ -120,6 +120,8 @@ ff_cold  -0.85             -0.41
 
 The testbench cp_offset at ss_hot (run v3.cpoff_ss_hot, extracted) gave -4.53 ps at code 0 and 0.85 V, but the other points moved by about the same 11 ps towards positive values, and the largest is now +13.44 ps at code 8 and 0.30 V. The offsets of the nine points spread over 18 ps, which is the pump's own charge at zero skew, so a width balance alone can only centre that spread.
 
+In the clean-clone run ci4 on this stage (1.25 times), every row of the drawn cell was met, but the transistor loop at ss_hot settled at a fitted offset of 15.02 ps and missed lock_phase with 16.05 ps (bench loop, extracted pfdcp). Its lock point, band 4 at 0.485 V with code 5, lies between the points of cp_offset, where that bench gives 8.7 to 13.4 ps. The stage was therefore narrowed to 1.1 times its up twin (3.3 and 1.65 um), which centres the nine points of cp_offset at ss_hot between -10.02 and +8.65 ps (run q.cpoff_ss_hot, extracted), and the loop bench's own estimate of the offset at ss_hot fell from 12.9 to 6.74 ps (run q.loop_ss_hot).
+
 Open points
 -----------
 

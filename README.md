@@ -17,7 +17,7 @@ A controller in SystemVerilog (rtl/) starts the loop, counts clk_fb4 against clk
 
 ## Results
 
-The rows of the locked phase detector and pump (bench pfdcp) come from runs on the drawn and extracted pfdcp of this commit's circuits: coord.samples (`signoff sim signoff/fumelo.toml pfdcp --samples 10` at the three corners) and coord.pfdcp2 (`signoff run signoff/pfdcp.toml`, no mismatch). Every other figure comes from the `signoff run` inside one `.ci/run` in a clean clone of commit 4beaa56, on the schematic, before the pump's dummy follower, the resized clock buffers and the drawn cell. Since then the model, relock and loop benches simulate the extracted pfdcp, and their rows are judged on it by every `.ci/run`, but no figure of theirs from the drawn cell is in this table yet. Figures marked model come from the phase-domain model with parameters measured at the same corner; relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending with their best figure and each attempt.
+Every figure below comes from the `signoff run` inside one `.ci/run` in a clean clone of commit 7def270 (run ci4), except static_phase_drawn, which comes from `signoff run signoff/pfdcp.toml` on the same circuits and layout (run v3.pfdcp). The phase detector and pump are the drawn and extracted pfdcp in every bench that holds them (benches pfdcp, cp_offset, model, relock and loop), and the other blocks are schematics. Bench cp holds the schematics of the detector and pump. Figures marked model come from the phase-domain model with parameters measured at the same corner, and relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending with their best figure and each attempt.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,37 +28,39 @@ The rows of the locked phase detector and pump (bench pfdcp) come from runs on t
 | oxide_stress | at most 1.65 V | 1.463 | 1.382 | 1.558 | vco | schematic | met |
 | vco_drift (project) | at most 0.5 MHz/K | 0.003 | | | vco | schematic | met |
 | divider_speed | at least 9.0 GHz | 12 | 10 | 12 | div | schematic | met |
-| lock_tt | at most 40 ppm | 4.22 | | | loop | schematic | met |
-| lock_tt_phase | at most 15 ps | 8.67 | | | loop | schematic | met |
-| lock | at most 40 ppm | 4.22 | 20.39 | 7.78 | loop | schematic | met |
-| lock_phase | at most 15 ps | 8.67 | 13.04 | 5.27 | loop | schematic | met |
-| power | at most 36 mW | 16.36 | | | loop | schematic | met |
-| agreement | at most 20% | 8.73 | 13.48 | 6.36 | loop | model against schematic | met |
-| bandwidth_low | at least 3 MHz | 11.08 | 13.96 | 11.88 | model | model | met |
-| bandwidth_high | at most 6 MHz | 12.11 | 14.99 | 12.91 | model | model | open |
-| phase_margin | at least 55 deg | 45.67 | 35.17 | 47.52 | model | model | open |
-| jitter | at most 1.5 ps | 0.32 | | | model | model, estimate | met (stretch 1.2 ps met) |
-| relock (at 125 C) | at most 3 us | 0.708 | 0.668 | 0.764 | relock | model | met |
+| lock_tt | at most 40 ppm | 10.72 | | | loop | extracted pfdcp | met |
+| lock_tt_phase | at most 15 ps | 8.84 | | | loop | extracted pfdcp | met |
+| lock | at most 40 ppm | 10.72 | 25.24 | 12.56 | loop | extracted pfdcp | met |
+| lock_phase | at most 15 ps | 8.84 | 16.05 | 5.10 | loop | extracted pfdcp | missed at ss_hot in run ci4 |
+| power | at most 36 mW | 16.66 | | | loop | extracted pfdcp | met |
+| agreement | at most 20% | 8.79 | 18.49 | 6.09 | loop | model against extracted pfdcp | met |
+| bandwidth_low | at least 3 MHz | 7.84 | 8.96 | 7.80 | model | model | met |
+| bandwidth_high | at most 6 MHz | 8.49 | 9.61 | 8.44 | model | model | open |
+| phase_margin | at least 55 deg | 47.64 | 42.19 | 49.96 | model | model | open |
+| jitter | at most 1.5 ps | 0.38 | | | model | model, estimate | met (stretch 1.2 ps met) |
+| relock (at 125 C) | at most 3 us | 0.764 | 0.728 | 0.800 | relock | model | met |
 | logic_bench | 0 failures | 0 | | | logic | model stand-in | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | Icarus | met |
-| pump_offset (project) | at most 15 ps | 8.74 | 8.88 | 9.66 | cp_offset | schematic | met |
-| clamp_up_current (project) | -1000 to 1000 nA | 1.7 | 120.4 | -1.4 | cp | schematic | met |
-| pump_up_085 (project) | at least 99.5% | 100 | 100 | 99.9999 | cp | schematic | met |
+| pump_offset (project) | at most 15 ps | 11.34 | 13.44 | 5.70 | cp_offset | extracted pfdcp | met |
+| clamp_up_current (project) | -1000 to 1000 nA | 2.1 | 120.6 | -1.0 | cp | schematic | met |
+| pump_up_085 (project) | at least 99.5% | 99.9999 | 99.9998 | 99.9998 | cp | schematic | met |
 | clock_swing (project) | at least 0.5 V | 0.870 | 0.750 | 0.952 | outbuf | schematic | met |
 | clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | outbuf | schematic | met |
-| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -76.95 / -86.40 | -73.34 / -77.04 | -79.40 / -88.78 | pfdcp | extracted | met (stretch -50 dBc met) |
-| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 9.87 / 10.93 | 13.53 / 16.34 | 6.31 / 8.18 | pfdcp | extracted | open |
-| static_phase_drawn (no mismatch, 0.30 / 0.85 V) | at most 15 ps | 4.38 / 3.91 | 4.62 / 5.46 | 3.24 / 4.00 | pfdcp (pfdcp.toml) | extracted | met |
-| ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.020 / 0.011 | 0.026 / 0.022 | 0.016 / 0.008 | pfdcp | extracted | printed |
+| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -74.76 / -85.93 | -71.57 / -75.65 | -77.56 / -89.83 | pfdcp | extracted | met (stretch -50 dBc met) |
+| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 9.07 / 8.17 | 10.49 / 12.53 | 9.07 / 9.09 | pfdcp | extracted | met |
+| static_phase_drawn (no mismatch, 0.30 / 0.85 V) | at most 15 ps | -0.17 / +3.58 | +5.27 / +6.45 | -0.85 / -0.41 | pfdcp (pfdcp.toml) | extracted | met |
+| ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.027 / 0.013 | 0.034 / 0.028 | 0.021 / 0.007 | pfdcp | extracted | printed |
 | logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | | | | flow | | flow not written |
 
-Other figures of the same run: the worst lock point is band 5 at 0.347 V (tt), band 4 at 0.484 V (ss_hot) and band 6 at 0.424 V (ff_cold) with codes 3 to 6. The measured filter is 10.79 kOhm, 15.13 pF and 0.769 pF at tt. The charge of the phase detector and pump rises 3.24, 3.71 and 3.88 times faster with skew than their DC current (model bench, tt, ss_hot, ff_cold). The loop saw steps of -28.8, -29.1 and -27.5 ps and settled at fitted offsets of 8.47, 12.91 and 4.15 ps. The jitter estimate at tt is 0.30 ps from the oscillator, 0.10 ps from the pump and 0.04 ps from the filter resistor, with the dividers and phase detector left out, and the phase noise is -123.1 dBc/Hz at 10 kHz, -116.5 at 1 MHz and -111.9 at 10 MHz offset. In standby at 125 C, 2.1 to 3.8 nA leave C1 and 3.4 to 6.3 nA leave vctrl, and the oscillator restarts in 24 to 31 ns. The oscillator's amplitude is 0.47 to 0.48, 0.42 to 0.44 and 0.53 to 0.54 V single-ended and its pushing -654, -623 and -693 MHz/V. The pump mismatch is at most 1.15% over 0.25 to 0.85 V (ss_hot, code 15), the clamp reference sits at 1.001, 0.944 and 1.011 V and the top tap at 0.902, 0.855 and 0.945 V.
+Over the ten samples the static phase error has a mean of -2.30 / +2.39 ps at tt, +3.08 / +5.33 ps at ss_hot and -2.94 / -1.64 ps at ff_cold (0.30 / 0.85 V) and a standard deviation of 3.4 to 4.7 ps. Each lock point of bench pfdcp took 50 to 93 s of CPU in run ci4. The calibrated lock point is band 5 at 0.347 V (tt), band 4 at 0.485 V (ss_hot) and band 6 at 0.424 V (ff_cold), with codes 3 to 5, and the measured filter is 11.10 kOhm, 15.03 pF and 1.035 pF at tt. The reset overlap of the drawn detector is 125.5, 177.5 and 90.9 ps (model bench), so ss_hot lies above the 150 ps that the plan allows. The charge of the phase detector and pump rises 2.24, 2.23 and 2.46 times faster with skew than their DC current (model bench, tt, ss_hot, ff_cold). The jitter estimate at tt is 0.36 ps from the oscillator, 0.13 ps from the pump and 0.05 ps from the filter resistor, with the dividers and phase detector left out, and the phase noise is -119.1 dBc/Hz at 10 kHz, -112.9 at 1 MHz and -109.3 at 10 MHz offset. In standby at 125 C the oscillator restarts in 24 to 31 ns (relock bench). The transistor loop settled at fitted offsets of 8.48, 15.02 and 4.44 ps after steps of -28.8, -29.3 and -28.0 ps (tt, ss_hot, ff_cold), and each corner's loop bench took 1929 to 2150 s of CPU.
 
 The loop bench presets band, pump code and vctrl from one open-loop characterisation at the corner and places the reference so that the first comparison sees a phase step of about 27 ps against settled feedback edges and the static offset (doc/notes/loop-start-step.rst). It compares 45 reference cycles with trap integration at 50 steps an oscillator cycle. The frequency error is taken over the last ten reference cycles of the divided clock and the phase error over the last five, between the buffered ref and fb at the phase detector. The model is run on the same step with the measured charge of the phase detector and pump against skew, and model_error_pct is the largest difference of the two phase responses in percent of the step, with the static offset fitted. doc/lock_tt.png shows the tt run.
 
-The loop is faster than it was placed. Near lock the phase detector and pump deliver 3.2 to 3.9 times more charge per picosecond of skew than their DC current, so the worst lock point gives 11 to 15 MHz and 35 to 48 degrees, where the DC current gives 3.5 to 5.2 MHz and at least 60 degrees (doc/notes/model-detector-gain.rst). The transistor loop shows the same gain: its error peaks about 9 reference cycles after the step, and the model with the measured charge follows it. A reworked phase detector brings the ratio to 1.19 to 1.39, but it exposes about 4 fC of the pump's own charge at code 0 and 0.30 V, which breaks pump_offset, so it is not yet in the loop (doc/notes/pfd-reset-skew.rst). A third attempt added a two-stage follower on the pump's dummy node and placed the code by the charge gain. The model then met bandwidth and phase margin at every corner, but the transistor loop missed lock and lock_phase, so that design was not kept either (doc/notes/model-detector-gain.rst). bandwidth_high and phase_margin stay open after these three attempts.
+The loop is faster than it was placed. Near lock the phase detector and pump deliver 2.2 to 2.5 times more charge per picosecond of skew than their DC current, so the worst lock point gives 7.8 to 9.6 MHz and 42 to 50 degrees, where the DC current gives 3.5 to 5.0 MHz and at least 56.5 degrees (doc/notes/model-detector-gain.rst). About half of the excess comes from the detector, whose later pulse still shortens by about 1 ps for every picosecond of skew near zero, and the rest from the pump's switching. The detector whose reset follows the later edge brought the ratio down from 3.2 to 3.9 (and 7.4 with the wide NOR pull-ups of the first drawn cell), but it also exposes the pump's own charge at zero skew: bench cp_offset spreads over 18 ps across its nine points at ss_hot, with 13.44 ps at code 8 and 0.30 V against the 15 ps of pump_offset. Earlier attempts at the loop gain are described in the same note and in doc/notes/pfd-reset-skew.rst. bandwidth_high and phase_margin stay open.
 
-The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on the kit's PCells (doc/layout_pfdcp.png). The up sources with the replica's, and the down sinks with the replica's, the reference mirror and the tails, sit in interdigitated unit arrays closed by dummies, and the four switch controls carry 5.3 to 5.7 fF of wiring each. The cell passes the kit's DRC and LVS (209 devices, 12 ports) and extracts with 4.1 pF of wiring in all. Bench pfdcp locks the cell, behind the two clock buffers and with the bias block and filter, at vctrl 0.30 and 0.85 V under a phase integrator that stands for the oscillator and dividers, with the oscillator gain of the band that holds 8 GHz there (the corner's curve file) and the controller's pump code for it. It presets the charge balance, settles with C1 held, releases C1 and accepts the run only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle. The spur comes from the 250 MHz tone of vctrl and the oscillator gain, and dj_ps from the running integral of the ripple. On the drawn cell the static phase error spreads by 2.8 to 5.7 ps (one sigma over ten samples) about a systematic -2.6 to -5.5 ps, and its worst sample misses the row at ss_hot and 0.85 V (16.34 ps). The timing mismatch of the clock buffers and the detector's own flip-flops is the largest part (doc/notes/pfdcp-mismatch-contributors.rst). One of the sixty runs of coord.samples (ss_hot, 0.30 V, sample 2) failed the bench's periodicity check, and the bench now runs ten free cycles instead of six, so the ss_hot 0.30 V figures above cover nine samples. A rerun of samples 1 and 2 there with ten free cycles gave -8.35 and -3.43 ps and -77.1 and -75.2 dBc (run coord.s2), at 106 to 109 s of CPU a run.
+The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on the kit's PCells (doc/layout_pfdcp.png). The up sources with the replica's, and the down sinks with the replica's, the reference mirror and the tails, sit in interdigitated unit arrays closed by dummies, and the four switch controls carry 5.3 to 5.7 fF of wiring each. The cell passes the kit's DRC and LVS (217 devices, 12 ports) and extracts with 4.0 pF of wiring in all. The detector ends its pulses through a sense inverter on each flip-flop node and a NAND, so that the reset follows the later edge by the same delay at any skew and the later pulse stays at least 65 ps wide at ff_cold (doc/notes/pfdcp-late-pulse.rst). The stage that drives dn is a quarter wider than its up twin, because its wire in the drawn cell is longer.
+
+Bench pfdcp locks the cell, behind the two clock buffers and with the bias block and filter, at vctrl 0.30 and 0.85 V under a phase integrator that stands for the oscillator and dividers, with the oscillator gain of the band that holds 8 GHz there (the corner's curve file) and the controller's pump code for it. It presets the charge balance in two open-loop passes, settles in six cycles with C1 held and vctrl damped between the pump pulses, releases C1 and runs eight free cycles, and accepts the run only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst). The spur comes from the 250 MHz tone of vctrl and the oscillator gain, and dj_ps from the running integral of the ripple. The clock buffers and the detector's own flip-flops set most of the spread of the static phase error (doc/notes/pfdcp-mismatch-contributors.rst).
 
 The oscillator drifts 0.003 MHz/K at typical process (vco_drift), and its supply pushing is -620 to -700 MHz/V. `make drift` calibrates the model at each end of 1.14 to 1.26 V and -40 to 125 C (bench vco curves at typical process, nominal pump and filter) and moves it to each other end. Lock was kept in all 12 moves, with at least 60 MHz left to the window ends and 3.5 to 5.0 MHz and at least 60.8 degrees after the move with the DC pump current (one `make drift` run on the oscillator of this table). The crossings were run for the oscillator (range met at ss, 1.14 V, -40 C and at ff, 1.14 V, 125 C, bench vco) and the pump clamp (bench cp). The divider missed at ss, 1.14 V, -40 C (7.5 GHz against 9.0, bench div before it was fed by the bias block) and was not run there again, and the other blocks have not been run at the crossings.
 
@@ -89,23 +91,22 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The table gives each bench's time in the same `.ci/run`, one thread an ngspice run. The command benches print their own CPU time (cpu_s, all their ngspice runs). The deck benches print none, so their figure is the wall time of the run from the deck's start to its log, on a machine loaded above its 8 cores for most of the run, which overstates the CPU time (bench vco took 640 to 654 s of CPU a corner in earlier runs on a quieter machine).
+The table gives each bench's time in run ci4, one thread an ngspice run, with signoff running up to eight jobs at once on the machine's 8 cores. The command benches print their own CPU time (cpu_s, all their ngspice runs). The deck benches print none, so their figure is the wall time from the deck's start to its log, which overstates the CPU time on the loaded machine.
 
 | Bench | tt | ss_hot | ff_cold | Measure |
 |---|---|---|---|---|
-| vco | 1035 | 1047 | 1060 | wall s |
-| div | 294 | 294 | 307 | wall s |
-| cp | 199 | 204 | 235 | wall s |
-| cp_offset | 718 | 698 | 664 | wall s |
-| outbuf | 20 | 27 | 30 | wall s |
-| model | 647 | 660 | 676 | CPU s |
-| relock (125 C) | 209 | 205 | 282 | CPU s |
-| loop | 1488 | 1486 | 1543 | CPU s |
-| logic (no corner) | 58.1 | | | CPU s |
-| pfdcp (one lock point and sample, run coord.samples) | 70 to 122 | 61 to 107 | 67 to 118 | CPU s |
+| vco | 1026 | 1056 | 1115 | wall s |
+| div | 259 | 269 | 271 | wall s |
+| cp | 778 | 661 | 429 | wall s |
+| cp_offset (nine decks) | 981 | 929 | 1000 | CPU s |
+| outbuf | 17 | 45 | 31 | wall s |
+| model | 1007 | 965 | 984 | CPU s |
+| relock (125 C) | 400 | 391 | 457 | CPU s |
+| loop | 2006 | 1929 | 2150 | CPU s |
+| logic (no corner) | 86.7 | | | CPU s |
+| pfdcp (one lock point and sample) | 52 to 89 | 50 to 78 | 54 to 93 | CPU s |
 
-The two faults took 342 s of wall time (the model bench at three corners for filter_swap, the logic bench for band_search_inverted). The whole `.ci/run` took 2396 s (39.9 minutes) of wall time on 8 cores with an empty HOME, against the 30-minute aim, and ended SIGNOFF OPEN with 238 pytest cases passed. Its total CPU time was not measured. On the loaded machine the loop bench passed the 25 minutes a corner of its aim by 43 s at ff_cold, where the run of 108b5c8 on a quieter machine took 1203 to 1268 s of CPU a corner for the same decks, and about 229 CPU-minutes for the whole run. The clean-clone run of 9ce81a7, which changes no circuit, bench or figure, took 2218 s of wall time, and its loop bench took 1333, 1291 and 1380 s of CPU (tt, ss_hot, ff_cold).
-
+The benches of fumelo.toml ran from 16:35 to 17:46 of wall time, about 71 minutes against the 30-minute aim, most of it in the loop bench, which the queue reached only after bench pfdcp. Run ci4 was stopped before its faults and before signoff/pfdcp.toml, once its lock_phase miss at ss_hot was known, so it gave no verdict and no total time. The CPU time of the drawn cell before its netlists were merged, and the cause of the earlier time-out, are in doc/notes/ci-extracted-cpu.rst.
 ## Layout
 
 | Folder | Contents |
