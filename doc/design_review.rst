@@ -34,7 +34,7 @@ First review
      - Static phase error over budget at ss_hot: 250 ps overlap with 5% mismatch is 12.5 ps before random mismatch.
      - static_phase
      - Overlap between 60 ps (ff_cold) and 150 ps (ss_hot), systematic mismatch within 1.5% by the replica loop, sigma(dI/I) at most 1%, input skew at most 2 ps.
-     - Rows static_phase and spur in bench pfdcp (built), ten samples at vlock 0.30 and 0.85 V at every corner on the drawn and extracted pfdcp: both met, static_phase with at most 12.53 ps (ss_hot, 0.85 V) and spur with at most -71.6 dBc (runs v3.stt, v4.stt03, v3.s03, v3.s085 and v3.sff). The drawn cell's overlap is 114, 162 and 83 ps at tt, ss_hot and ff_cold, so ss_hot sits above the planned 150 ps, and its later pulse stays at least 65.6 ps wide at every skew (doc/notes/pfdcp-late-pulse.rst). The systematic part is -0.2 to +6.5 ps on the drawn cell alone (static_phase_drawn, run v3.pfdcp) and at most 13.44 ps over three codes and lock points in bench cp_offset at ss_hot (run v3.cpoff_ss_hot, extracted), where the pump's own charge at zero skew spreads the nine points over 18 ps. The spread is set mostly by the timing mismatch of the clock buffers and the detector, not by the sources (doc/notes/pfdcp-mismatch-contributors.rst). The pump_mirror fault (up sources at 1.2 times) takes static_phase to 15.57 ps at tt and 15.05 ps at ff_cold, 0.30 V (runs mirror.stt and mirror.sff, in a patched copy).
+     - Rows static_phase and spur in bench pfdcp (built), ten samples at vlock 0.30 and 0.85 V at every corner on the drawn and extracted pfdcp: both met in run ci4, static_phase with at most 12.53 ps (ss_hot, 0.85 V) and spur with at most -71.57 dBc. The drawn cell's overlap is 125.5, 177.5 and 90.9 ps at tt, ss_hot and ff_cold (model bench, run ci4), so ss_hot sits above the planned 150 ps, and its later pulse stays at least 65.6 ps wide at every skew (doc/notes/pfdcp-late-pulse.rst). The systematic part is -0.9 to +6.5 ps on the drawn cell alone (static_phase_drawn, run v3.pfdcp), but over three codes and lock points bench cp_offset spreads over about 18 ps at ss_hot from the pump's own charge at zero skew: 13.44 ps at most in run ci4, and 10.02 ps once the qdb stage was narrowed (run q.cpoff_ss_hot). The same charge put the transistor loop at ss_hot 15.0 ps off in run ci4, so that lock_phase missed there with 16.05 ps. The spread is set mostly by the timing mismatch of the clock buffers and the detector, not by the sources (doc/notes/pfdcp-mismatch-contributors.rst). The pump_mirror fault (up sources at 1.2 times) takes static_phase to 15.57 ps at tt and 15.05 ps at ff_cold, 0.30 V, with the qdb stage of run ci4 (runs mirror.stt and mirror.sff, in a patched copy), and to 16.89 ps at ss_hot and 0.85 V on the final circuits (run qm.sss, 54 of its 60 runs read).
    * - 5
      - With ss_hot passives and 1.58 times the placement gain the phase margin is 54.6 degrees.
      - phase_margin at ss_hot

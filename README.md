@@ -52,6 +52,8 @@ Every figure below comes from the `signoff run` inside one `.ci/run` in a clean 
 | ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.027 / 0.013 | 0.034 / 0.028 | 0.021 / 0.007 | pfdcp | extracted | printed |
 | logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | | | | flow | | flow not written |
 
+Run ci4 held the stage that drives qdb at 1.25 times its up twin. Because the loop at ss_hot missed lock_phase there, that stage is now 1.1 times its twin, and the following were rerun on the final circuits (extracted pfdcp, runs q.*): DRC and LVS pass, pump_offset is 8.32, 10.02 and 5.40 ps (tt, ss_hot, ff_cold), static_phase is at most 8.72 ps at tt and 0.30 V, 8.38 and 6.80 ps at ff_cold and 0.30 and 0.85 V, and 8.32 ps at ss_hot and 0.85 V, and the loop bench's own estimate of the offset at ss_hot fell from 12.9 to 6.74 ps. The pump_mirror fault takes static_phase to 16.89 ps at ss_hot and 0.85 V (run qm.sss, in a patched copy). The loop, model and relock benches, static_phase at tt and 0.85 V and at ss_hot and 0.30 V, and signoff/pfdcp.toml's bench have not been rerun on it.
+
 Over the ten samples the static phase error has a mean of -2.30 / +2.39 ps at tt, +3.08 / +5.33 ps at ss_hot and -2.94 / -1.64 ps at ff_cold (0.30 / 0.85 V) and a standard deviation of 3.4 to 4.7 ps. Each lock point of bench pfdcp took 50 to 93 s of CPU in run ci4. The calibrated lock point is band 5 at 0.347 V (tt), band 4 at 0.485 V (ss_hot) and band 6 at 0.424 V (ff_cold), with codes 3 to 5, and the measured filter is 11.10 kOhm, 15.03 pF and 1.035 pF at tt. The reset overlap of the drawn detector is 125.5, 177.5 and 90.9 ps (model bench), so ss_hot lies above the 150 ps that the plan allows. The charge of the phase detector and pump rises 2.24, 2.23 and 2.46 times faster with skew than their DC current (model bench, tt, ss_hot, ff_cold). The jitter estimate at tt is 0.36 ps from the oscillator, 0.13 ps from the pump and 0.05 ps from the filter resistor, with the dividers and phase detector left out, and the phase noise is -119.1 dBc/Hz at 10 kHz, -112.9 at 1 MHz and -109.3 at 10 MHz offset. In standby at 125 C the oscillator restarts in 24 to 31 ns (relock bench). The transistor loop settled at fitted offsets of 8.48, 15.02 and 4.44 ps after steps of -28.8, -29.3 and -28.0 ps (tt, ss_hot, ff_cold), and each corner's loop bench took 1929 to 2150 s of CPU.
 
 The loop bench presets band, pump code and vctrl from one open-loop characterisation at the corner and places the reference so that the first comparison sees a phase step of about 27 ps against settled feedback edges and the static offset (doc/notes/loop-start-step.rst). It compares 45 reference cycles with trap integration at 50 steps an oscillator cycle. The frequency error is taken over the last ten reference cycles of the divided clock and the phase error over the last five, between the buffered ref and fb at the phase detector. The model is run on the same step with the measured charge of the phase detector and pump against skew, and model_error_pct is the largest difference of the two phase responses in percent of the step, with the static offset fitted. doc/lock_tt.png shows the tt run.
