@@ -16,21 +16,29 @@ $(STAMP): Makefile
 	$(PY) -m pip install --no-cache-dir --quiet $(PACKAGES)
 	touch $@
 
+# every configuration runs at once, each with its own log, so that the drawn cell's DRC, LVS and
+# faults fill the cores that the long loop and model benches leave idle near the end
 test: $(STAMP) build/layout/pfdcp.gds
 	$(PY) -m pytest -q tests
 	@if [ -z "$(CONFIGS)" ]; then echo "no signoff configuration in signoff/"; exit 1; fi
 	@mkdir -p build/test
-	@status=0; \
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		( signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1; \
+		  echo $$? > build/test/$$(basename $$config .toml).code ) & \
+	done; \
+	wait; \
+	status=0; \
 	for config in $(CONFIGS); do \
 		log=build/test/$$(basename $$config .toml).log; \
-		echo "signoff run $$config"; \
-		signoff run $$config > $$log 2>&1; \
-		code=$$?; \
+		echo "== $$config"; \
 		tail -n 20 $$log; \
 		case "$$(tail -n 1 $$log)" in \
 			"SIGNOFF FAIL"*|"SIGNOFF ERROR"*) status=1 ;; \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+			*) echo "no verdict from signoff run $$config"; status=1 ;; \
 		esac; \
-		if [ $$code -ne 0 ]; then status=1; fi; \
+		if [ "$$(cat build/test/$$(basename $$config .toml).code)" != 0 ]; then status=1; fi; \
 	done; \
 	if [ -f signoff/pending ]; then echo "signoff/pending:"; cat signoff/pending; fi; \
 	exit $$status
