@@ -111,3 +111,25 @@ build/layout/pfdcp.gds: layout/pfdcp.py
 
 layout-plot: build/layout/pfdcp.gds
 	$(LAYOUT_PY) scripts/plot_layout.py build/layout/pfdcp.gds doc/layout_pfdcp.png
+
+# bench model at the two crossings where the bias current moves most, each in its own output
+# folder, with the charge gain and bias current of the crossing; a record, not part of test
+CROSSINGS_DIR = build/crossings
+
+.PHONY: crossings-model
+
+crossings-model: $(STAMP)
+	@mkdir -p $(CROSSINGS_DIR)
+	rm -rf $(CROSSINGS_DIR)/ff_1v14_125c $(CROSSINGS_DIR)/ss_1v14_m40c
+	-signoff sim signoff/fumelo.toml model --corner ff_cold --at vdd=1.14 --at temp=125 \
+		--out $(CROSSINGS_DIR)/ff_1v14_125c > $(CROSSINGS_DIR)/ff_1v14_125c.log 2>&1 & \
+	signoff sim signoff/fumelo.toml model --corner ss_hot --at vdd=1.14 --at temp=-40 \
+		--out $(CROSSINGS_DIR)/ss_1v14_m40c > $(CROSSINGS_DIR)/ss_1v14_m40c.log 2>&1 & \
+	wait
+	@status=0; for crossing in ff_1v14_125c ss_1v14_m40c; do \
+		log=$$(find $(CROSSINGS_DIR)/$$crossing -name command.log | head -n 1); \
+		if [ -z "$$log" ]; then echo "$$crossing: no command.log, see $(CROSSINGS_DIR)/$$crossing.log"; status=1; continue; fi; \
+		echo "$$crossing:"; \
+		grep -E "^(lock_band|lock_code|charge_gain|r_kohm|c1_pf|c2_pf|bw_mhz|pm_deg|bw_dc_low_mhz|bw_dc_high_mhz|pm_dc_deg|cpu_s) =" $$log \
+			|| { echo "$$crossing: no figures, see $$log"; status=1; }; \
+	done; exit $$status

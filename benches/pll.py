@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Benches model, relock and loop: block measurements at the corner and the phase-domain model."""
 
+import itertools
 import math
 import resource
 import sys
@@ -14,7 +15,7 @@ sys.path.insert(0, str(root))
 from fumelo import characterise as ch  # noqa: E402
 from fumelo import measure  # noqa: E402
 from fumelo.model import lockpoint, noise  # noqa: E402
-from fumelo.model.calibration import PLACEMENT_GAIN, calibrate  # noqa: E402
+from fumelo.model.calibration import PLACEMENT_GAIN, PUMP_CODE_CURRENTS, calibrate  # noqa: E402
 from fumelo.model.curves import OscillatorCurves  # noqa: E402
 from fumelo.model.parameters import LoopParameters, PumpTable  # noqa: E402
 
@@ -49,17 +50,16 @@ def print_cpu():
 
 # block measurements shared by the benches
 
-def oscillator_ramp(corner, band, low, high, t_ramp):
-    t_hold = 8e-9
+def oscillator_ramp(corner, band, low, high, t_ramp, t_hold=8e-9):
     points = [(0.0, low), (t_hold, low), (t_hold + t_ramp, high)]
     deck = ch.oscillator_deck(corner, band, points, t_hold + t_ramp, STEP)
     return deck, (t_hold + 0.2e-9, t_hold + t_ramp)
 
 
-def ramp_points(folder, window):
+def ramp_points(folder, window, cycles=8):
     signals = measure.read_wrdata(folder / "osc.txt", ["vdiff", "vctrl"])
     times, freq = ch.cycle_frequency(*signals["vdiff"], window[0] - 1e-9)
-    return ch.ramp_curve(times, freq, *signals["vctrl"], *window)
+    return ch.ramp_curve(times, freq, *signals["vctrl"], *window, cycles=cycles)
 
 
 def smooth_curve(vctrl, freq, degree=3):
@@ -79,16 +79,29 @@ def lock_on_fit(fit, low, high):
     return float(np.interp(0.0, values[index - 1:index + 1], grid[index - 1:index + 1])), None
 
 
-def pump_table(folder):
+def pump_table(folder, codes=range(16)):
+    """The pump table from the sweeps of the given codes. A code left out takes the nearest
+    measured code's currents scaled by the nominal code ratio, so that the table stays whole;
+    such a row must never reach a figure."""
+    codes = sorted(codes)
+    if not codes:
+        raise ValueError("no pump codes to read")
     vctrl = None
-    up, down = [], []
-    for code in range(16):
+    measured = {}
+    for code in codes:
         sweep, up_current = ch.read_sweep(folder / f"up{code}.txt", "up")
         _, down_current = ch.read_sweep(folder / f"down{code}.txt", "down")
         if vctrl is None:
             vctrl = sweep
-        up.append(np.clip(up_current, 0, None))
-        down.append(np.clip(down_current, 0, None))
+        elif sweep.shape != vctrl.shape or np.any(np.abs(sweep - vctrl) > 1e-9):
+            raise ValueError(f"pump code {code} was swept over other vctrl points")
+        measured[code] = (np.clip(up_current, 0, None), np.clip(down_current, 0, None))
+    up, down = [], []
+    for code in range(16):
+        nearest = min(codes, key=lambda known: abs(known - code))
+        ratio = PUMP_CODE_CURRENTS[code] / PUMP_CODE_CURRENTS[nearest]
+        up.append(measured[nearest][0] * ratio)
+        down.append(measured[nearest][1] * ratio)
     return PumpTable(vctrl, np.array(up), np.array(down))
 
 
@@ -125,6 +138,58 @@ def detector_table(folders, names, skews):
     if table.shape[1] != len(skews):
         raise ValueError(f"detector decks gave {table.shape[1]} skews, {len(skews)} expected")
     return table
+
+
+def skew_sequence_deck(corner, code, vctrl, skews, repeat=2):
+    """Phase detector and pump behind the input buffers with out held at vctrl, as in the
+    detector deck, but with every skew in one transient, each for repeat reference cycles and
+    measured on the last. Prints the same skew, charge and pulse-width lines."""
+    vdd = corner.vdd
+    levels = ch.bits(code, 4, vdd)
+    cycles = repeat * len(skews)
+    edges = [skew for skew in skews for _ in range(repeat)]
+    points = ["0 0"]
+    for index, skew in enumerate(edges):
+        start = 1e-9 + index * PERIOD + skew
+        points.append(f"{start:.6g} 0 {start + 50e-12:.6g} {vdd} {start + 2e-9:.6g} {vdd} {start + 2.05e-9:.6g} 0")
+    measures = []
+    for index, skew in enumerate(skews):
+        cycle = repeat * index + repeat - 1
+        begin = 0.5e-9 + cycle * PERIOD
+        measures.append(f"""meas tran wup{index} trig v(xdut.up) val={vdd / 2} rise={cycle + 1} targ v(xdut.up) val={vdd / 2} fall={cycle + 1}
+meas tran wdn{index} trig v(xdut.dn) val={vdd / 2} rise={cycle + 1} targ v(xdut.dn) val={vdd / 2} fall={cycle + 1}
+meas tran qnet{index} integ i(vout) from={begin:.6g} to={begin + PERIOD:.6g}
+echo "skew_s{index} = {skew:.6g}"
+echo "up_s{index} = $&wup{index}"
+echo "down_s{index} = $&wdn{index}"
+echo "charge_c{index} = $&qnet{index}"
+""")
+    return ch.deck_head(corner, "* phase detector and pump charge against input skew, one skew a cycle",
+                        ["pfdcp"]) + f"""
+vdd vdd 0 {vdd}
+xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd 0 bias
+xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=2u m=7
+xddiv ib_div ib_div 0 0 sg13_lv_nmos w=4u l=2u m=7
+xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
+vref rs 0 pulse(0 {vdd} 1n 50p 50p {2e-9 - 50e-12:.6g} 4n)
+rref rs refin 50
+vfb fs 0 pwl({" ".join(points)})
+rfb fs fbin 50
+xrefbuf refin ref vdd 0 clkbuf
+xfbbuf fbin fb vdd 0 clkbuf
+cw_ref ref 0 5f
+cw_fb fb 0 5f
+xdut ref fb vdd c0 c1 c2 c3 ib_cp vclamp out vdd 0 pfdcp
+vout out 0 {vctrl}
+vc0 c0 0 {levels[0]}
+vc1 c1 0 {levels[1]}
+vc2 c2 0 {levels[2]}
+vc3 c3 0 {levels[3]}
+.control
+tran 10p {0.5e-9 + cycles * PERIOD + 0.1e-9:.6g}
+{"".join(measures)}.endc
+.end
+"""
 
 
 def zero_skew(table):
@@ -283,32 +348,88 @@ def coil_inductance():
     raise ch.SimulationError("analog/vco.sp has no coil half lcp")
 
 
-def band_curves(corner, bands, low, high, t_ramp):
-    decks, windows = {}, {}
-    for band in bands:
-        decks[f"ramp{band}"], windows[band] = oscillator_ramp(corner, band, low, high, t_ramp)
-    folders = ch.simulate_all(corner, decks)
-    return {band: ramp_points(folders[f"ramp{band}"], windows[band]) for band in bands}
+# ramps over the taps' span only, at 0.1 V/ns after 6 ns for the amplitude to settle; a point
+# averages four cycles and lies 0.05 V from the next, as on the rail-to-rail ramps of eight
+# cycles at 0.05 V/ns, and reads 0.1 to 0.6 MHz above them (tt), a quarter of a count
+RAMP_SPAN = (0.1, 1.0)
+RAMP_TIME = 9e-9
+RAMP_HOLD = 6e-9
+RAMP_CYCLES = 4
+COUNT_ERRORS = (-1, 0, 1)
+FIRST_PROBE = 3
+
+# the pair of skews around the static offset sets the charge slope, 10 ps apart as in the
+# separate decks; two cycles a skew in this order read the slope within 1.5% and the offset
+# within 0.1 ps of them (tt), where other orders and three cycles a skew did worse
+DETECTOR_SKEWS = (0.0, 10e-12, -10e-12)
+DETECTOR_REPEAT = 2
+
+# the jitter row is judged at tt only
+NOISE_CORNERS = ("tt",)
+ISF_START, ISF_KICKS, ISF_SETTLE, ISF_SPACING, ISF_CHARGE = 7e-9, 20, 0.9e-9, 1.5e-9, 5e-15
 
 
-def oscillator_noise(corner, band, vctrl):
-    """Impulse sensitivity from one transient of charge kicks, and the tank's current noise
+class Unmeasured(Exception):
+    pass
+
+
+def bands_to_measure(points, vdd):
+    """Bands that the calibration would probe, under every combination of count errors, that
+    have no ramp yet. An empty set means the ramps cover every path of the search."""
+    if not points:
+        return {FIRST_PROBE}
+    params = LoopParameters(curves=OscillatorCurves.from_points(points, vdd), vdd=vdd)
+    missing = set()
+    for errors in itertools.product(COUNT_ERRORS, repeat=4):
+        count = lockpoint.counter(params, errors=errors)
+
+        def count_at(band, tap):
+            if band not in points:
+                missing.add(band)
+                raise Unmeasured
+            return count(band, tap)
+
+        try:
+            calibrate(count_at)
+        except Unmeasured:
+            pass
+    return missing
+
+
+def calibration_ramps(corner):
+    """Ramps of the bands that the calibration can visit at the corner, round by round."""
+    points = {}
+    while True:
+        missing = bands_to_measure(points, corner.vdd)
+        if not missing:
+            return points
+        decks, windows = {}, {}
+        for band in sorted(missing):
+            decks[f"ramp{band}"], windows[band] = oscillator_ramp(corner, band, *RAMP_SPAN, RAMP_TIME, RAMP_HOLD)
+        folders = ch.simulate_all(corner, decks)
+        for band in missing:
+            points[band] = ramp_points(folders[f"ramp{band}"], windows[band], RAMP_CYCLES)
+
+
+def isf_deck(corner, band, vctrl):
+    times = ch.kick_times(ISF_START, ISF_KICKS, ISF_SPACING, 1 / F_TARGET)
+    deck = ch.oscillator_deck(corner, band, vctrl, times[-1] + ISF_SPACING, 1 / (F_TARGET * 100), times,
+                              ISF_CHARGE, save_nodes=True)
+    return deck, times
+
+
+def oscillator_noise(corner, band, vctrl, folder, times):
+    """Impulse sensitivity from the transient of charge kicks, and the tank's current noise
     at eight points of the cycle (estimate)."""
-    kicks, settle, spacing, charge = 20, 0.9e-9, 1.5e-9, 5e-15
-    step = 1 / (F_TARGET * 100)
-    times = ch.kick_times(10e-9, kicks, spacing, 1 / F_TARGET)
-    t_stop = times[-1] + spacing
-    folder = ch.simulate(corner, "isf", ch.oscillator_deck(corner, band, vctrl, t_stop, step, times, charge,
-                                                          save_nodes=True))
     t, vdiff = measure.read_wrdata(folder / "osc.txt", ["vdiff", "vctrl"])["vdiff"]
     edges = measure.crossings(t, vdiff, 0.0, "rise")
-    edges = edges[edges > 8e-9]
-    steps, periods = ch.phase_steps(edges, times, settle)
+    edges = edges[edges > ISF_START - 2e-9]
+    steps, periods = ch.phase_steps(edges, times, ISF_SETTLE)
     phases = ch.kick_phases(edges, times)
 
     names = ["outp", "outn", "g1", "g2", "tail", "x", "vb"]
     nodes = measure.read_wrdata(folder / "nodes.txt", names)
-    cycle_start = edges[np.searchsorted(edges, 9e-9)]
+    cycle_start = edges[np.searchsorted(edges, ISF_START - 1e-9)]
     period = float(np.median(periods))
     node_t = nodes["outp"][0]
     window = (node_t >= cycle_start) & (node_t < cycle_start + period)
@@ -332,12 +453,12 @@ def oscillator_noise(corner, band, vctrl):
 
     c_side = 1 / ((2 * np.pi / period) ** 2 * coil_inductance())
     q_max = c_side * amplitude
-    gamma = steps * q_max / charge
+    gamma = steps * q_max / ISF_CHARGE
     gamma_rms, gamma_dc, mean_white = ch.effective_isf(phases, gamma, noise_phases, whites)
     flicker_corner = float(np.sum(whites * np.array(corners)) / np.sum(whites))
-    print(f"impulse sensitivity: {kicks} kicks of {charge * 1e15:.1f} fC, Gamma {np.round(gamma, 3).tolist()} "
-          f"at {np.round(np.degrees(phases)).astype(int).tolist()} deg; amplitude {amplitude:.3f} V, "
-          f"q_max {q_max * 1e15:.1f} fC")
+    print(f"impulse sensitivity: {len(times)} kicks of {ISF_CHARGE * 1e15:.1f} fC, Gamma "
+          f"{np.round(gamma, 3).tolist()} at {np.round(np.degrees(phases)).astype(int).tolist()} deg; "
+          f"amplitude {amplitude:.3f} V, q_max {q_max * 1e15:.1f} fC")
     print(f"tank current noise at eight points of the cycle: {np.round(whites * 1e24, 2).tolist()} pA^2/Hz, "
           f"flicker corners {np.round(np.array(corners) / 1e3).astype(int).tolist()} kHz")
     # both tank nodes carry their own noise with mirrored sensitivity
@@ -345,26 +466,22 @@ def oscillator_noise(corner, band, vctrl):
                 flicker_corner_hz=flicker_corner)
 
 
-def pump_noise(corner, code, vctrl, bandwidth):
-    folder = ch.simulate(corner, "pump_noise", ch.pump_noise_deck(corner, code, vctrl))
+def pump_noise(folder, bandwidth):
     freq, psd = ch.read_noise(folder / "pump_noise.txt")
     return ch.mean_psd(freq, psd, noise.F_LOW, bandwidth)
 
 
 def bench_model(corner):
     vdd = corner.vdd
-    grid_bands = range(8)
-    pump_job = {"pump": ch.pump_deck(corner, range(16))}
-    folders = ch.simulate_all(corner, pump_job)
-    pump = pump_table(folders["pump"])
-    points = band_curves(corner, grid_bands, 0.0, vdd, 24e-9)
+    points = calibration_ramps(corner)
     curves = OscillatorCurves.from_points(points, vdd)
-    for band in grid_bands:
-        peak_f, peak_v = curves.peak(band)
+    for band in curves.bands:
         print(f"band {band}: {curves.frequency(band, 0.2) / 1e9:.4f} GHz at 0.20 V, "
-              f"{curves.frequency(band, 0.9) / 1e9:.4f} GHz at 0.90 V, peak {peak_f / 1e9:.4f} GHz at {peak_v:.3f} V")
+              f"{curves.frequency(band, 0.9) / 1e9:.4f} GHz at 0.90 V")
+    print(f"bands ramped: {list(curves.bands)}, every band that the calibration can probe")
 
-    base = LoopParameters(curves=curves, pump=pump, vdd=vdd, source=f"model bench, {corner.name}")
+    # the calibration reads counts only, so the nominal pump serves until the pump is measured
+    base = LoopParameters(curves=curves, vdd=vdd, source=f"model bench, {corner.name}")
     nominal = calibrate(lockpoint.counter(base))
     if nominal.cause is not None:
         raise ch.SimulationError(f"calibration fails at the corner: {nominal.cause} (band {nominal.band})")
@@ -373,24 +490,28 @@ def bench_model(corner):
     print(f"calibration: band {band}, code {code}, counts {nominal.counts}, lock at {vlock:.4f} V "
           f"(fit {nominal.lock_v:.4f} V), gain {nominal.gain_hz_v / 1e6:.1f} MHz/V "
           f"(curve {curves.gain(band, vlock) / 1e6:.1f} MHz/V)")
-    candidates, _ = lockpoint.lock_points(base)
+    candidates, _ = lockpoint.lock_points(base, errors=COUNT_ERRORS)
     codes = {point.code: point.vctrl for point in candidates}
     codes.setdefault(code, vlock)
 
-    # filter at the calibrated lock point, the detector at every code the calibration can choose
-    decks = {"filter": ch.filter_deck(corner, band, code, vlock),
-             "check": ch.oscillator_deck(corner, band, vlock, 13e-9, STEP)}
-    names = {}
+    # pump, filter and detector at every code the calibration can choose, noise at the lock point
+    decks = {"pump": ch.pump_deck(corner, sorted(codes)),
+             "filter": ch.filter_deck(corner, band, code, vlock),
+             "check": ch.oscillator_deck(corner, band, vlock, RAMP_HOLD + 2.5e-9, STEP)}
     for each, vctrl in codes.items():
-        names[each] = detector_decks(corner, each, vctrl, MODEL_SKEWS, f"detector{each}_", 1)
-        decks.update(names[each])
+        decks[f"detector{each}"] = skew_sequence_deck(corner, each, vctrl, DETECTOR_SKEWS, DETECTOR_REPEAT)
+    with_noise = corner.name in NOISE_CORNERS
+    if with_noise:
+        decks["isf"], kicks = isf_deck(corner, band, vlock)
+        decks["pump_noise"] = ch.pump_noise_deck(corner, code, vlock)
     folders = ch.simulate_all(corner, decks)
+    pump = pump_table(folders["pump"], codes)
     r_ohm, c1_f, c2_f, _ = filter_values(folders["filter"])
     check_f = ch.settled_frequency(*measure.read_wrdata(folders["check"] / "osc.txt", ["vdiff", "vctrl"])["vdiff"],
-                                   10.5e-9)
+                                   RAMP_HOLD)
     scale = np.ones(16)
     for each, vctrl in sorted(codes.items()):
-        table = detector_table(folders, names[each], MODEL_SKEWS)
+        table = detector_table(folders, [f"detector{each}"], DETECTOR_SKEWS)
         dc = pump.mean(each, vctrl)
         offset_each, slope_a = ch.ChargeCurve(table[0], table[1], dc).balance()
         scale[each] = slope_a / dc
@@ -398,7 +519,8 @@ def bench_model(corner):
             overlap = zero_skew(table)
             offset_nominal = offset_each
         print(f"code {each} at {vctrl:.4f} V: static offset {offset_each * 1e12:.2f} ps, charge slope "
-              f"{slope_a * 1e6:.0f} uA against {dc * 1e6:.0f} uA of DC current")
+              f"{slope_a * 1e6:.0f} uA against {dc * 1e6:.0f} uA of DC current; net charge " + ", ".join(
+                  f"{skew * 1e12:.0f} ps {value * 1e15:.2f} fC" for skew, value in zip(table[0], table[1])))
     measured = sorted(codes)
     for each in range(16):
         if each not in codes:
@@ -406,13 +528,17 @@ def bench_model(corner):
     effective = PumpTable(pump.vctrl, pump.up_a * scale[:, None], pump.down_a * scale[:, None])
     print(f"filter from vctrl: R {r_ohm / 1e3:.2f} kOhm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF; "
           f"reset overlap {overlap * 1e12:.1f} ps")
-    dc_params = base.replace(r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, overlap_s=overlap, clamp_v=clamp_voltage(pump, code))
+    dc_params = base.replace(pump=pump, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, overlap_s=overlap,
+                             clamp_v=clamp_voltage(pump, code))
     params = dc_params.replace(pump=effective)
 
     # worst over every lock point the calibration can choose, with the pump gain that the
     # phase detector and pump show for small errors
-    worst = lockpoint.worst_lock_point(params)
-    worst_dc = lockpoint.worst_lock_point(dc_params)
+    worst = lockpoint.worst_lock_point(params, errors=COUNT_ERRORS)
+    worst_dc = lockpoint.worst_lock_point(dc_params, errors=COUNT_ERRORS)
+    unmeasured = {point.code for point in worst.points + worst_dc.points} - set(codes)
+    if unmeasured:
+        raise ch.SimulationError(f"lock points at pump codes {sorted(unmeasured)}, which were not measured")
     for label, point in (("lowest bandwidth", worst.bw_low), ("highest bandwidth", worst.bw_high),
                          ("lowest phase margin", worst.pm_low)):
         print(f"{label}: {point.bw_hz / 1e6:.3f} MHz, {point.pm_deg:.2f} deg at band {point.band}, code {point.code}, "
@@ -421,19 +547,6 @@ def bench_model(corner):
     print(f"with the pump's DC current in place of its charge slope: {worst_dc.bw_low.bw_hz / 1e6:.3f} to "
           f"{worst_dc.bw_high.bw_hz / 1e6:.3f} MHz, at least {worst_dc.pm_low.pm_deg:.2f} deg")
     bw_nominal, pm_nominal = lockpoint.linear.loop_figures(params, band, code, vlock)
-
-    # noise estimates at the calibrated lock point
-    osc = oscillator_noise(corner, band, vlock)
-    pump_psd = pump_noise(corner, code, vlock, max(bw_nominal, 1e6))
-    inputs = noise.NoiseInputs(pump_psd_a2_hz=pump_psd, temperature_k=corner.temp + 273.15, **osc)
-    jitter = noise.jitter_estimate(params, band, code, vlock, inputs)
-    offsets = np.array([10e3, 100e3, 1e6, 10e6, 100e6])
-    grid, spectra = noise.phase_noise_estimate(params, band, code, vlock, inputs,
-                                               offsets=np.geomspace(noise.F_LOW, noise.F_HIGH, 2001))
-    print("jitter and phase noise below are estimates from .noise and impulse-sensitivity runs, "
-          "not from a noisy transient")
-    print(f"pump and bias current noise {pump_psd * 1e24:.2f} pA^2/Hz over 10 kHz to the bandwidth, "
-          f"on for {overlap * 1e12:.1f} ps a reference period")
 
     report("ramp_check_mhz", (float(curves.frequency(band, vlock)) - check_f) / 1e6, 2)
     report("lock_band", band, 0)
@@ -445,6 +558,7 @@ def bench_model(corner):
     report("overlap_ps", overlap * 1e12, 1)
     report("static_offset_ps", offset_nominal * 1e12, 2)
     report("charge_gain", scale[code], 3)
+    report("icp_ua", pump.mean(code, vlock) * 1e6, 1)
     report("bw_dc_low_mhz", worst_dc.bw_low.bw_hz / 1e6)
     report("bw_dc_high_mhz", worst_dc.bw_high.bw_hz / 1e6)
     report("pm_dc_deg", worst_dc.pm_low.pm_deg, 2)
@@ -457,6 +571,23 @@ def bench_model(corner):
         report(f"{label}_band", point.band, 0)
         report(f"{label}_code", point.code, 0)
         report(f"{label}_vctrl_v", point.vctrl, 4)
+    if not with_noise:
+        print(f"no noise estimate at {corner.name}: the jitter row is judged at {', '.join(NOISE_CORNERS)} only")
+        return
+
+    # noise estimates at the calibrated lock point
+    osc = oscillator_noise(corner, band, vlock, folders["isf"], kicks)
+    pump_psd = pump_noise(folders["pump_noise"], max(bw_nominal, 1e6))
+    inputs = noise.NoiseInputs(pump_psd_a2_hz=pump_psd, temperature_k=corner.temp + 273.15, **osc)
+    jitter = noise.jitter_estimate(params, band, code, vlock, inputs)
+    offsets = np.array([10e3, 100e3, 1e6, 10e6, 100e6])
+    grid, spectra = noise.phase_noise_estimate(params, band, code, vlock, inputs,
+                                               offsets=np.geomspace(noise.F_LOW, noise.F_HIGH, 2001))
+    print("jitter and phase noise below are estimates from .noise and impulse-sensitivity runs, "
+          "not from a noisy transient; jitter_pump_ps is the pump and bias current noise, "
+          "jitter_resistor_ps the filter resistor's")
+    print(f"pump and bias current noise {pump_psd * 1e24:.2f} pA^2/Hz over 10 kHz to the bandwidth, "
+          f"on for {overlap * 1e12:.1f} ps a reference period")
     report("gamma_rms", osc["gamma_rms"], 4)
     report("gamma_dc", osc["gamma_dc"], 4)
     report("flicker_corner_khz", osc["flicker_corner_hz"] / 1e3, 1)

@@ -79,7 +79,7 @@ def test_hold_keeps_vctrl_and_leaks_c1():
     before = stand_in.loop.v1
     stand_in.step(100e-6, **controls(tap=1, cal=False, pump_en=False, hold=True, run=False,
                                       div_rst=True))
-    assert stand_in.loop.v1 - before == pytest.approx(-1e-9 * 100e-6 / 15e-12, rel=1e-6)
+    assert stand_in.loop.v1 - before == pytest.approx(-1e-9 * 100e-6 / stand_in.loop.params.c1_f, rel=1e-6)
 
 
 def test_curve_change_and_offset():

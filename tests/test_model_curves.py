@@ -119,7 +119,7 @@ def test_unknown_band():
 
 def test_nominal_parameters():
     params = LoopParameters.nominal(synthetic_curves())
-    assert (params.r_ohm, params.c1_f, params.c2_f) == (10.7e3, 15e-12, 0.8e-12)
+    assert (params.r_ohm, params.c1_f, params.c2_f) == (4.42e3, 38.9e-12, 2.04e-12)
     assert (params.divide, params.f_ref, params.t_ref) == (32, 250e6, 4e-9)
     assert params.f_target == 8.0e9
     assert params.pump.up(0, 0.5) == pytest.approx(150e-6)

@@ -29,11 +29,13 @@ def test_second_order_loop_against_closed_form(Icp, Kvco):
 
 
 def test_placement_gain_gives_the_planned_loop():
-    # 82 uA GHz/V: 4.2 MHz and about 61 degrees with the half-period delay
-    bw, pm = linear.figures(410e-6, 200e6, R, C1, C2, N, TREF)
-    assert bw == pytest.approx(4.17e6, rel=0.01)
-    assert pm == pytest.approx(61.6, abs=0.2)
-    _, pm_no_delay = linear.figures(410e-6, 200e6, R, C1, C2, N, 0.0)
+    # 82 uA GHz/V and a charge gain of 2.5 on the placed filter: 4.3 MHz and about 62 degrees
+    # with the half-period delay
+    R_PLACED, C1_PLACED, C2_PLACED = 4.42e3, 38.9e-12, 2.04e-12
+    bw, pm = linear.figures(2.5 * 410e-6, 200e6, R_PLACED, C1_PLACED, C2_PLACED, N, TREF)
+    assert bw == pytest.approx(4.27e6, rel=0.01)
+    assert pm == pytest.approx(61.75, abs=0.2)
+    _, pm_no_delay = linear.figures(2.5 * 410e-6, 200e6, R_PLACED, C1_PLACED, C2_PLACED, N, 0.0)
     assert pm_no_delay - pm == pytest.approx(math.degrees(2 * math.pi * bw * TREF / 2), rel=1e-9)
 
 
@@ -87,7 +89,7 @@ def test_error_step_response_ends():
 def test_loop_figures_at_a_lock_point():
     vctrl = np.linspace(0, 1.2, 13)
     curves = OscillatorCurves.from_points({0: (vctrl, 7.9e9 + 200e6 * vctrl)}, 1.2)
-    params = LoopParameters.nominal(curves)
+    params = LoopParameters.nominal(curves).replace(r_ohm=R, c1_f=C1, c2_f=C2)
     bw, pm = linear.loop_figures(params, 0, 15, 0.5)
     assert (bw, pm) == pytest.approx(linear.figures(750e-6, 200e6, R, C1, C2, N, TREF))
     slow, _ = linear.loop_figures(params.replace(pump=params.pump.scaled(up=1.0, down=0.0)),

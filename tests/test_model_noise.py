@@ -67,7 +67,7 @@ def test_transfers_in_and_out_of_band():
     assert abs(noise.reference_transfer(100e6, Icp, Kvco, params)) < 0.5
     assert abs(noise.oscillator_transfer(100e6, Icp, Kvco, params)) == pytest.approx(1, abs=0.02)
     assert abs(noise.oscillator_transfer(10e3, Icp, Kvco, params)) < 1e-4
-    assert abs(noise.resistor_to_vctrl(1.0, params)) == pytest.approx(15 / 15.8, rel=1e-6)
+    assert abs(noise.resistor_to_vctrl(1.0, params)) == pytest.approx(params.c1_f / (params.c1_f + params.c2_f), rel=1e-6)
 
 
 @pytest.mark.parametrize("source, field", [("pump", "pump_psd_a2_hz"),

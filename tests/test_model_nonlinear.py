@@ -140,12 +140,14 @@ def test_cold_start_locks_from_every_phase(index):
 
 
 def test_frequency_step_settles_to_the_new_rate():
+    # the nominal pump's DC current alone, without the detector's charge gain, settles slowly
+    # on the placed filter, so the run is long
     loop = locked()
-    settling = loop.frequency_step(250e6 * 1e-3, 3e-6)
+    settling = loop.frequency_step(250e6 * 1e-3, 5e-6)
     assert loop.frequency() == pytest.approx(8.0e9 * (1 + 1e-3), rel=1e-8)
     edges = np.array(loop.fb_times[-11:])
     assert 10 / (edges[-1] - edges[0]) == pytest.approx(250e6 * (1 + 1e-3), rel=1e-8)
-    assert 0.2e-6 < settling < 1e-6
+    assert 0.2e-6 < settling < 1.5e-6
     assert 0 < locked().phase_step(20e-12, 1e-6) < settling
 
 
@@ -170,8 +172,8 @@ def test_standby_and_relock():
     loop = locked(params, settle=1e-6)
     vctrl = loop.v2
     loop.standby(100e-6)
-    # 2 nA for 100 us on 15 pF
-    assert loop.v1 == pytest.approx(vctrl - 2e-9 * 100e-6 / 15e-12, abs=1e-4)
+    # 2 nA for 100 us on C1
+    assert loop.v1 == pytest.approx(vctrl - 2e-9 * 100e-6 / params.c1_f, abs=1e-4)
     assert loop.frequency_hz == 0.0
     assert loop.fb_times[-1] < loop.t - 100e-6 + 1e-12
     woken = loop.wake()
@@ -186,7 +188,7 @@ def test_curve_drift_is_tracked():
     params = synthetic_params()
     loop = locked(params, settle=1e-6)
     loop.drift(params.curves.shifted(-30e6), 2e-6)
-    loop.run_for(2e-6)
+    loop.run_for(7e-6)
     expected = params.curves.shifted(-30e6).lock_voltage(BAND, 8.0e9)
     assert loop.v2 == pytest.approx(expected, abs=1e-4)
     assert loop.frequency() == pytest.approx(8.0e9, rel=1e-9)

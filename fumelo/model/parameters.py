@@ -69,9 +69,10 @@ class LoopParameters:
     pump: PumpTable = None
     f_ref: float = 250e6
     divide: int = 32
-    r_ohm: float = 10.7e3
-    c1_f: float = 15e-12
-    c2_f: float = 0.8e-12
+    # lpf seen from vctrl at tt, hold switch and wells included (bench model, run tuned_tt, schematic)
+    r_ohm: float = 4.42e3
+    c1_f: float = 38.9e-12
+    c2_f: float = 2.04e-12
     overlap_s: float = 100e-12
     clamp_v: float = 0.95
     leak_c1_a: float = 0.0
