@@ -164,7 +164,7 @@ echo "up_s{index} = $&wup{index}"
 echo "down_s{index} = $&wdn{index}"
 echo "charge_c{index} = $&qnet{index}"
 """)
-    return ch.deck_head(corner, "* phase detector and pump charge against input skew, one skew a cycle",
+    return ch.deck_head(corner, "* phase detector and pump charge against input skew, all skews in one transient",
                         ["pfdcp"]) + f"""
 vdd vdd 0 {vdd}
 xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd 0 bias

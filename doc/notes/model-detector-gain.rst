@@ -61,3 +61,20 @@ ff_cold  band 5, code 4  -28.9        6.87 ps     54.8           11.72 ps       
 =======  ==============  ===========  ==========  =============  ==============  ==========
 
 Two effects add. The loop now runs at its placed bandwidth, so after a step of about 30 ps it overshoots by 8 ps and decays with the filter zero's time constant (R C1 near 170 ns, about 42 reference cycles). After 44 cycles about 6 ps and 50 ppm of the step remain at every corner. The lower codes also expose the pump's charge at zero skew. At ss_hot the loop settles 16.9 ps late, against 9.9 ps from the detector deck at the same code, and that alone breaks the 15 ps row. The design was therefore not kept, and analog/pfd.sp, analog/cp.sp and the calibration are as before. The loop's static phase error has to come down to about 7 ps at the lock points first, and the start step has to be taken from the settled offset rather than from zero skew.
+
+Fourth attempt: the filter placed for the charge gain
+-----------------------------------------------------
+
+The drawn detector, the pump and the calibration stay as they are, so the static offset keeps its value, and the filter is placed for the charge slope instead. A first placement (4.0 kOhm, eleven cap_cmim units of 50.8 um, C2 of 33.2 um) gave 3.77 to 4.19 MHz at tt, 4.57 to 4.94 MHz at ss_hot and 3.23 to 3.70 MHz at ff_cold (runs short_tt, short_ss_hot and short_ff_cold), where the charge gain at ff_cold came out at 2.37 rather than the 2.55 of an earlier trial. The low end then lay within 10% of the 3 MHz row. R was raised by 6.5% and both capacitors lowered by 10%, which keeps R C1 near 170 ns and puts the spread of 1.53 between the lowest and highest bandwidth in the middle of the rows:
+
+=======  ================  =====  ============  ======================  ===============  ========  ======================
+corner   lock point        codes  charge/DC     R, C1, C2               bandwidth (MHz)  PM (deg)  with the DC current
+=======  ================  =====  ============  ======================  ===============  ========  ======================
+tt       band 5, 0.346 V   3, 4   2.51, 2.53    4.42 k, 38.9 p, 2.04 p  4.00 to 4.45     61.60     1.78 to 1.95 MHz, 55.8
+ss_hot   band 4, 0.483 V   4, 5   2.79, 2.78    4.94 k, 42.8 p, 2.15 p  4.82 to 5.21     59.74     1.91 to 2.07 MHz, 60.2
+ff_cold  band 6, 0.424 V   3, 4   2.37, 2.48    3.98 k, 35.1 p, 1.89 p  3.42 to 3.92     60.40     1.67 to 1.82 MHz, 50.2
+=======  ================  =====  ============  ======================  ===============  ========  ======================
+
+These are the worst lock points over every calibration that the count errors allow (runs tuned_tt, tuned_ss_hot and tuned_ff_cold, model with parameters from the schematic and the extracted pfdcp). The static offset at the calibrated code is 0.82, 6.79 and -0.07 ps. The jitter estimate at tt is 0.452 ps, of which 0.443 ps comes from the oscillator, 0.080 ps from the pump and bias and 0.041 ps from the filter resistor. Relock at 125 C takes 0.876, 0.792 and 0.880 us (runs relock_tt, relock_ss_hot and relock_ff_cold, model).
+
+The model's cold start takes the pump's DC current at every skew, which is what the drawn cell delivers beyond about 60 ps. On the committed curve files with the placed filter it settles within 40 ppm in 0.94 to 1.42 us at tt, 0.82 to 1.30 us at ss_hot, 0.94 to 1.38 us at ff_cold and 0.93 to 1.53 us at ff, 125 C, 1.14 V, from 16 starting phases (pytest, model).
