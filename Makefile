@@ -130,6 +130,6 @@ crossings-model: $(STAMP)
 		log=$$(find $(CROSSINGS_DIR)/$$crossing -name command.log | head -n 1); \
 		if [ -z "$$log" ]; then echo "$$crossing: no command.log, see $(CROSSINGS_DIR)/$$crossing.log"; status=1; continue; fi; \
 		echo "$$crossing:"; \
-		grep -E "^(lock_band|lock_code|charge_gain|r_kohm|c1_pf|c2_pf|bw_mhz|pm_deg|bw_dc_low_mhz|bw_dc_high_mhz|pm_dc_deg|cpu_s) =" $$log \
+		grep -E "^(lock_band|lock_code|charge_gain|icp_ua|r_kohm|c1_pf|c2_pf|bw_mhz|pm_deg|bw_dc_low_mhz|bw_dc_high_mhz|pm_dc_deg|cpu_s) =" $$log \
 			|| { echo "$$crossing: no figures, see $$log"; status=1; }; \
 	done; exit $$status

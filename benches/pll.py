@@ -364,7 +364,8 @@ FIRST_PROBE = 3
 DETECTOR_SKEWS = (0.0, 10e-12, -10e-12)
 DETECTOR_REPEAT = 2
 
-# the jitter row is judged at tt only
+# the jitter row is judged at tt only; the kicks start at 7 ns, once the amplitude has settled,
+# and the transient keeps 100 steps a cycle
 NOISE_CORNERS = ("tt",)
 ISF_START, ISF_KICKS, ISF_SETTLE, ISF_SPACING, ISF_CHARGE = 7e-9, 20, 0.9e-9, 1.5e-9, 5e-15
 

@@ -78,3 +78,14 @@ ff_cold  band 6, 0.424 V   3, 4   2.37, 2.48    3.98 k, 35.1 p, 1.89 p  3.42 to 
 These are the worst lock points over every calibration that the count errors allow (runs tuned_tt, tuned_ss_hot and tuned_ff_cold, model with parameters from the schematic and the extracted pfdcp). The static offset at the calibrated code is 0.82, 6.79 and -0.07 ps. The jitter estimate at tt is 0.452 ps, of which 0.443 ps comes from the oscillator, 0.080 ps from the pump and bias and 0.041 ps from the filter resistor. Relock at 125 C takes 0.876, 0.792 and 0.880 us (runs relock_tt, relock_ss_hot and relock_ff_cold, model).
 
 The model's cold start takes the pump's DC current at every skew, which is what the drawn cell delivers beyond about 60 ps. On the committed curve files with the placed filter it settles within 40 ppm in 0.94 to 1.42 us at tt, 0.82 to 1.30 us at ss_hot, 0.94 to 1.38 us at ff_cold and 0.93 to 1.53 us at ff, 125 C, 1.14 V, from 16 starting phases (pytest, model).
+
+At the two crossings where the bias block's current moves most, each with its own pump table and charge slope (make crossings-model, runs build/crossings/ff_1v14_125c and build/crossings/ss_1v14_m40c, model):
+
+=====================  ================  =====  ==================  =========  ===============  ========
+crossing               lock point        codes  pump at the code    charge/DC  bandwidth (MHz)  PM (deg)
+=====================  ================  =====  ==================  =========  ===============  ========
+ff, 125 C, 1.14 V      band 5, 0.449 V   4, 5   356 uA at code 5    2.72       5.48 to 5.94     59.91
+ss, -40 C, 1.14 V      band 4, 0.536 V   7, 8   181 uA at code 7    3.07       3.21 to 3.57     62.92
+=====================  ================  =====  ==================  =========  ===============  ========
+
+The pump runs 39% above and 43% below its nominal code current there, and the rows still hold, but with 1% to spare below 6 MHz at the fast, hot crossing and 7% above 3 MHz at the slow, cold one. At the slow, cold crossing the charge slope rises to 3.07 times the smaller DC current, which takes back part of the loss. A pump reference taken from a voltage across an rppd of the zero resistor's kind would hold Icp R against the resistor's corner and temperature and remove most of this spread, but it changes the bias block and every block fed from it, and it was not made.
