@@ -10,8 +10,7 @@ xmcin calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrz vctrl nr vss rppd w=2u l=33.2u $ 4.4 kOhm, placed for the measured charge slope of pfdcp near lock, not its DC current
 
 * hold switch
-* 7 to 110 Ohm over vctrl 0.25 to 0.85 V at tt and at most 195 Ohm at ss_hot, under 5% of R
-xmhn nr holdb nc vss sg13_lv_nmos w=120u l=0.13u
+xmhn nr holdb nc vss sg13_lv_nmos w=120u l=0.13u $ with xmhp 7 to 110 Ohm over vctrl 0.25 to 0.85 V at tt, at most 195 Ohm at ss_hot, under 5% of R
 xmhp nr hold nc nr sg13_lv_pmos w=240u l=0.13u $ well on the resistor side against the body effect; vctrl rises above C1 in standby, so it stays reverse biased
 
 * integrating capacitor, eleven units
