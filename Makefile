@@ -5,10 +5,10 @@ STAMP = $(VENV)/.installed
 PACKAGES = numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LOCK_RUN = build/signoff/fumelo.sim.loop/spec/loop/tt/closed
+LOCK_RUN = build/signoff/fumelo.sim.loop/spec/loop/tt
 TUNING_RUN = build/signoff/fumelo.sim.vco/spec/vco/tt
 
-.PHONY: test lock plots tuning clean
+.PHONY: test lock loop-long plots tuning clean
 
 # the cache is left out so that pip never needs a home folder
 $(STAMP): Makefile
@@ -39,6 +39,15 @@ test: $(STAMP) build/layout/pfdcp.gds
 lock: $(STAMP)
 	-signoff sim signoff/fumelo.toml loop --corner tt
 	$(PY) scripts/plot_lock.py $(LOCK_RUN) doc/lock_tt.png
+
+# the whole transistor loop at tt for as many cycles as the model needs to settle, about an hour
+# of one core; the figures are in the log
+LONG_OUT = build/signoff/fumelo.sim.loop_long
+
+loop-long: $(STAMP)
+	@mkdir -p $(LONG_OUT)
+	signoff sim signoff/fumelo.toml loop --corner tt -D loop_mode=long --out $(LONG_OUT) > $(LONG_OUT).log 2>&1; \
+		status=$$?; cat $(LONG_OUT)/spec/loop/tt/command.log; exit $$status
 
 tuning: $(STAMP)
 	-signoff sim signoff/fumelo.toml vco --corner tt

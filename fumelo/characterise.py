@@ -511,10 +511,13 @@ class DetectorLoop(Loop):
         self.extra_a = 0.0
 
 
-def model_response(params, band, code, vctrl, offset_hz, start_error, cycles, charge):
-    """Phase errors of the model at the compared reference edges, the first one start_error."""
+def model_response(params, band, code, vctrl, offset_hz, start_error, cycles, charge, c1=None):
+    """Phase errors of the model at the compared reference edges, the first one start_error, with
+    C1 at vctrl unless given."""
     loop = DetectorLoop(params, band, code, charge, vctrl=vctrl, start_phase=1.0 + start_error / params.t_ref)
     loop.offset_hz = offset_hz
+    if c1 is not None:
+        loop.v1 = c1
     loop.pump_en = False
     loop.run_for(0.5 * params.t_ref)
     loop.pump_en = True
@@ -525,7 +528,7 @@ def model_response(params, band, code, vctrl, offset_hz, start_error, cycles, ch
     return errors[:cycles]
 
 
-def agreement(errors, params, band, code, vctrl, offset_hz, charge):
+def agreement(errors, params, band, code, vctrl, offset_hz, charge, c1=None):
     """Largest difference of the phase responses in percent of the step, with a constant
     added to the model's own static offset as a free parameter. Returns the settled offset
     (the model's and the constant), the step from the start to it, the difference in percent
@@ -533,7 +536,7 @@ def agreement(errors, params, band, code, vctrl, offset_hz, charge):
     cycles = errors.size
 
     def residual(offset):
-        model = model_response(params, band, code, vctrl, offset_hz, errors[0] - offset, cycles, charge)
+        model = model_response(params, band, code, vctrl, offset_hz, errors[0] - offset, cycles, charge, c1)
         return errors - model - offset
 
     def worst(offset):
@@ -542,7 +545,7 @@ def agreement(errors, params, band, code, vctrl, offset_hz, charge):
     bound = 40e-12
     result = minimize_scalar(worst, bounds=(-bound, bound), method="bounded", options={"xatol": 1e-15})
     offset = float(result.x)
-    settled = model_response(params, band, code, vctrl, offset_hz, errors[0] - offset, cycles + 400, charge)[-1]
+    settled = model_response(params, band, code, vctrl, offset_hz, errors[0] - offset, cycles + 400, charge, c1)[-1]
     step = errors[0] - offset - settled
     if abs(step) < 1e-12:
         raise ValueError("the fitted offset leaves no step to compare")
@@ -551,9 +554,11 @@ def agreement(errors, params, band, code, vctrl, offset_hz, charge):
 
 # whole loop on transistors
 
-def top_deck(corner, band, code, vctrl, t_release, t_stop, step, t_ref=1e-9, t_pump=None, supply=False):
-    """The corner's whole deck with preset codes; the phase detector is enabled at t_pump, never if None."""
+def top_deck(corner, band, code, vctrl, t_release, t_stop, step, t_ref=1e-9, t_pump=None, supply=False, c1=None):
+    """The corner's whole deck with preset codes and C1 at vctrl unless given; the phase detector is
+    enabled at t_pump, never if None."""
     vdd = corner.vdd
+    c1 = vctrl if c1 is None else c1
     band_levels = bits(band, 3, vdd)
     code_levels = bits(code, 4, vdd)
     pump = "0" if t_pump is None else f"pwl(0 0 {t_pump:.6g} 0 {t_pump + 50e-12:.6g} {vdd})"
@@ -596,7 +601,7 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * preset control voltage, amplitude loop near its final state, small tank imbalance to start
-.ic v(vctrl)={vctrl:.6f} v(x1.xlpf.nc)={vctrl:.6f} v(x1.xvco.x)=0.5
+.ic v(vctrl)={vctrl:.6f} v(x1.xlpf.nc)={c1:.6f} v(x1.xvco.x)=0.5
 .ic v(x1.tankp)={vdd + 0.02} v(x1.tankn)={vdd - 0.02}
 * a symmetric latch pair does not start dividing in a noiseless run
 .ic v(x1.d4p)=1.1 v(x1.d4n)=0.9 v(x1.xdiv.mp)=1.1 v(x1.xdiv.mn)=0.9

@@ -257,6 +257,20 @@ def test_detector_loop_settles_at_the_charge_balance():
     assert errors[-1] == pytest.approx(5e-12, abs=0.3e-12)
 
 
+def test_model_response_starts_from_c1():
+    # C1 2 mV above vctrl lifts vctrl and the frequency, so fb comes earlier cycle by cycle
+    params = loop_parameters()
+    current = params.pump.mean(0, 0.5)
+    charge = ch.ChargeCurve([-60e-12, 60e-12], [-60e-12 * current, 60e-12 * current], current)
+    level = ch.model_response(params, 4, 0, 0.5, 0.0, 10e-12, 6, charge)
+    assert ch.model_response(params, 4, 0, 0.5, 0.0, 10e-12, 6, charge, c1=0.5) == pytest.approx(level, abs=1e-16)
+    high = ch.model_response(params, 4, 0, 0.5, 0.0, 10e-12, 6, charge, c1=0.502)
+    low = ch.model_response(params, 4, 0, 0.5, 0.0, 10e-12, 6, charge, c1=0.498)
+    assert high[0] == pytest.approx(level[0], abs=0.2e-12)
+    assert np.all(high[3:] < level[3:] - 0.5e-12)
+    assert np.all(low[3:] > level[3:] + 0.5e-12)
+
+
 def test_faster_charge_settles_sooner():
     params = loop_parameters()
     current = params.pump.mean(0, 0.5)
