@@ -16,6 +16,7 @@ import pll  # noqa: E402
 from fumelo import characterise as ch  # noqa: E402
 from fumelo import measure, spur  # noqa: E402
 from fumelo.model.curves import OscillatorCurves  # noqa: E402
+from fumelo.model.nonlinear import filter_step  # noqa: E402
 from fumelo.model.parameters import LoopParameters  # noqa: E402
 
 DECK = root / "benches" / "settle.sp"
@@ -42,6 +43,9 @@ TRANSISTOR_STEP_PS = 10.0
 TRANSISTOR_CYCLES = 10
 STEP_RANGE_PS = (20.0, 35.0)
 TRANSISTOR_STEP_RANGE_PS = (5.0, 15.0)
+
+# the runs stay within 35 ps of zero skew, and the charge beyond continues at the DC current
+SKEWS = tuple(skew * 1e-12 for skew in (-35, -20, -10, 0, 10, 20, 35))
 
 # the settling run lasts until the model on the same start holds the frequency within half of the
 # specification's 40 ppm and the phase within 2 ps of its end, and a quarter longer
@@ -86,7 +90,7 @@ def characterise(corner):
     detector's charge against skew at that lock point."""
     vdd = corner.vdd
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pump_job = pool.submit(ch.simulate, corner, "pump", ch.pump_deck(corner, range(16)))
+        pump_job = pool.submit(ch.simulate, corner, "pump", pump_deck(corner))
         band, (ramp_v, _, fit, slope, lock) = pll.loop_band(corner)
         pump = pll.pump_table(pump_job.result())
     gain = float(slope(lock))
@@ -94,10 +98,10 @@ def characterise(corner):
     print(f"preset band {band}, code {code}, vctrl {lock:.4f} V, kvco {gain / 1e6:.1f} MHz/V, "
           f"pump {pump.mean(code, lock) * 1e6:.1f} uA")
 
-    detectors = pll.detector_decks(corner, code, lock, pll.LOOP_SKEWS, "detector", 4)
+    detectors = pll.detector_decks(corner, code, lock, SKEWS, "detector", 4)
     folders = ch.simulate_all(corner, {"filter": ch.filter_deck(corner, band, code, lock), **detectors})
     r_ohm, c1_f, c2_f, _ = pll.filter_values(folders["filter"])
-    table = pll.detector_table(folders, detectors, pll.LOOP_SKEWS)
+    table = pll.detector_table(folders, detectors, SKEWS)
     overlap = pll.zero_skew(table)
     charge = ch.ChargeCurve(table[0], table[1], pump.mean(code, lock))
     offset_guess, slope_a = charge.balance()
@@ -112,6 +116,15 @@ def characterise(corner):
     params = LoopParameters(curves=curves, pump=pump, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, overlap_s=overlap,
                             clamp_v=pll.clamp_voltage(pump, code), vdd=vdd, source=f"loop bench, {corner.name}")
     return Preset(band, code, lock, gain, fit, ramp_v, charge, offset_guess, params)
+
+
+def pump_deck(corner):
+    """The pump table of every code at 20 mV steps, which halves the cost of the usual 10 mV."""
+    deck = ch.pump_deck(corner, range(16))
+    sweep = f"dc vout 0 {corner.vdd} 0.01"
+    if deck.count(sweep) != 32:
+        raise ValueError("the pump deck's sweeps are not the expected 32")
+    return deck.replace(sweep, f"dc vout 0 {corner.vdd} 0.02")
 
 
 def start_error(offset, step_ps):
@@ -241,7 +254,7 @@ def settle_figures(folder, vdd, lag_ps, cycles, vstart, c1start):
 # whole deck
 
 def open_run(corner, pre):
-    t_open = T_RELEASE + 14e-9
+    t_open = T_RELEASE + 12e-9
     return ch.top_deck(corner, pre.band, pre.code, pre.lock, T_RELEASE, t_open, STEP)
 
 
@@ -249,10 +262,10 @@ def open_figures(folder, pre, vdd):
     tank_t, tank_v = measure.read_wrdata(folder / "tank.txt", ["tank"])["tank"]
     f_open = ch.settled_frequency(tank_t, tank_v, T_SETTLED)
     ref, fb, _ = pll.fb_edges(folder, vdd)
-    if fb.size < 4 or ref.size < 1:
-        raise ch.SimulationError(f"open loop gave {fb.size} fb and {ref.size} ref edges, 4 and 1 needed")
+    if fb.size < 3 or ref.size < 1:
+        raise ch.SimulationError(f"open loop gave {fb.size} fb and {ref.size} ref edges, 3 and 1 needed")
     print(f"open loop: {f_open / 1e9:.6f} GHz at {pre.lock:.4f} V ({(f_open - float(pre.fit(pre.lock))) / 1e6:+.2f} "
-          f"MHz from the ramp), fb edges {np.round(fb[:4] * 1e9, 4)} ns, ref buffer {(ref[0] - T_REF) * 1e12:.1f} ps")
+          f"MHz from the ramp), fb edges {np.round(fb[:3] * 1e9, 4)} ns, ref buffer {(ref[0] - T_REF) * 1e12:.1f} ps")
     return f_open, fb, ref[0] - T_REF
 
 
@@ -289,7 +302,7 @@ def closed_run(corner, pre, name, opened, vctrl, c1, first_error, cycles):
     keep = (t_supply >= start) & (t_supply <= stop)
     power_mw = np.trapezoid(power[keep], t_supply[keep]) / (t_supply[keep][-1] - t_supply[keep][0]) * 1e3
     return {"errors": errors, "ref": ref, "fb": fb_compared, "counts": counts, "power_mw": power_mw,
-            "vctrl": signals["vctrl"], "f_closed": f_closed}
+            "vctrl": signals["vctrl"], "f_closed": f_closed, "t_pump": t_pump}
 
 
 def cycle_counts(tank_edges, fb_edges):
@@ -366,8 +379,14 @@ def bench_two_runs(corner):
     run = closed_run(corner, pre, "closed", opened, vctrl, c1, first, TRANSISTOR_CYCLES)
     print_errors("transistor run", run["ref"], run["errors"])
     offset_hz = opened[0] - float(pre.fit(pre.lock))
-    run_offset, run_step, run_pct = compare("transistor run", run["errors"], pre, vctrl, offset_hz,
-                                            TRANSISTOR_STEP_RANGE_PS, c1)
+
+    # The deck runs with the phase detector off until t_pump, and C1 and vctrl share their charge
+    # meanwhile, so the model starts from that state half a cycle before its first comparison.
+    params = pre.params
+    model_c1, model_vctrl = filter_step(c1, vctrl, 0.0, run["t_pump"] - 0.5 * PERIOD, params.r_ohm, params.c1_f,
+                                        params.c2_f)
+    run_offset, run_step, run_pct = compare("transistor run", run["errors"], pre, model_vctrl, offset_hz,
+                                            TRANSISTOR_STEP_RANGE_PS, model_c1)
 
     applied, corrected = correction(run["errors"], final)
     t_vctrl, v_vctrl = run["vctrl"]

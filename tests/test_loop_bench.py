@@ -193,3 +193,23 @@ def test_settle_figures_refuse_a_garbled_record(tmp_path):
     (tmp_path / "loop.txt").write_text("0 1 2\n")
     with pytest.raises(ValueError):
         loop.settle_figures(tmp_path, 1.2, -20.0, 5, 0.55, 0.55)
+
+
+# pump table at coarser steps
+
+def test_pump_deck_sweeps_every_code_at_20_mv(tmp_path):
+    from fumelo import characterise as ch
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cp a b\n.ends\n.subckt bias a b\n.ends\n")
+    corner = ch.Corner("tt", str(tmp_path / "header.spice"), str(netlist), tmp_path, 1.2, 27.0)
+    deck = loop.pump_deck(corner)
+    assert deck.count("dc vout 0 1.2 0.02") == 32
+    assert "0.01" not in deck
+
+
+def test_pump_deck_refuses_an_unknown_sweep(tmp_path, monkeypatch):
+    from fumelo import characterise as ch
+    monkeypatch.setattr(ch, "pump_deck", lambda corner, codes: "dc vout 0 1.2 0.005\n" * 32)
+    corner = ch.Corner("tt", "header", "netlist", tmp_path, 1.2, 27.0)
+    with pytest.raises(ValueError, match="sweeps"):
+        loop.pump_deck(corner)
