@@ -1,7 +1,7 @@
 loop: settling longer than the whole deck can run
 =================================================
 
-Once the filter was placed for the measured charge slope of pfdcp, a step's tail decays with R C1, near 170 ns. The whole transistor loop costs about 6 s of CPU for every nanosecond, and its 44 cycles after a 27 ps step left about 6 ps and 50 ppm at every corner, against the specification's 40 ppm. Running it until it settles takes 80 cycles at tt and 2439 s of CPU (make loop-long, run fumelo.sim.loop_long), well over the 30 minutes a corner after which the specification allows two shorter runs in its place. Bench loop is now those two runs.
+Once the filter was placed for the measured charge slope of pfdcp, a step's tail decays with R C1, near 170 ns. The whole transistor loop costs about 6 s of CPU for every nanosecond. Run to settling after a 29 ps step (make loop-long, tt, run fumelo.sim.loop_long), its frequency error over ten cycles still read 34 ppm after 44 cycles and 36 ppm after 50, close to the specification's 40 ppm, and fell to 13.8 ppm only after 80 cycles. That run took 2439 s of CPU, well over the 30 minutes a corner after which the specification allows two shorter runs in its place. Bench loop is now those two runs.
 
 Settling run
 ------------
