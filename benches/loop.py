@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -59,11 +58,6 @@ PRESET_LIMIT = 0.1e-3
 
 def report(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_cpu(*names):
