@@ -14,6 +14,8 @@ sys.path.insert(0, str(root / "benches"))
 import pll  # noqa: E402
 from fumelo import characterise as ch  # noqa: E402
 from fumelo import measure, spur  # noqa: E402
+from fumelo.model import lockpoint  # noqa: E402
+from fumelo.model.calibration import calibrate  # noqa: E402
 from fumelo.model.curves import OscillatorCurves  # noqa: E402
 from fumelo.model.nonlinear import filter_step  # noqa: E402
 from fumelo.model.parameters import LoopParameters  # noqa: E402
@@ -42,6 +44,9 @@ TRANSISTOR_STEP_PS = 10.0
 TRANSISTOR_CYCLES = 10
 STEP_RANGE_PS = (20.0, 35.0)
 TRANSISTOR_STEP_RANGE_PS = (5.0, 15.0)
+
+# the integrator's cubic is fitted inside the tuning window, clear of the fold above it
+FIT_SPAN = (0.15, 0.95)
 
 # the runs stay within 35 ps of zero skew, and the charge beyond continues at the DC current
 SKEWS = tuple(skew * 1e-12 for skew in (-35, -20, -10, 0, 10, 20, 35))
@@ -85,12 +90,25 @@ def characterise(corner):
     vdd = corner.vdd
     with ThreadPoolExecutor(max_workers=2) as pool:
         pump_job = pool.submit(ch.simulate, corner, "pump", pump_deck(corner))
-        band, (ramp_v, _, fit, slope, lock) = pll.loop_band(corner)
+        points = pll.calibration_ramps(corner)
         pump = pll.pump_table(pump_job.result())
+
+    # the controller's own choice from its four tap counts, as bench model makes it
+    curves = OscillatorCurves.from_points(points, vdd)
+    chosen = calibrate(lockpoint.counter(LoopParameters(curves=curves, vdd=vdd)))
+    if chosen.cause is not None:
+        raise ch.SimulationError(f"calibration fails at the corner: {chosen.cause} (band {chosen.band})")
+    band, code = chosen.band, chosen.code
+    ramp_v, ramp_f = points[band]
+    inside = (ramp_v >= FIT_SPAN[0]) & (ramp_v <= FIT_SPAN[1])
+    ramp_v, ramp_f = ramp_v[inside], ramp_f[inside]
+    fit, slope = pll.smooth_curve(ramp_v, ramp_f)
+    lock, side = pll.lock_on_fit(fit, ramp_v[0], ramp_v[-1])
+    if lock is None:
+        raise ch.SimulationError(f"the calibrated band {band} lies {side} 8 GHz over its ramp")
     gain = float(slope(lock))
-    code = pll.choose_code(pump, gain, lock)
-    print(f"preset band {band}, code {code}, vctrl {lock:.4f} V, kvco {gain / 1e6:.1f} MHz/V, "
-          f"pump {pump.mean(code, lock) * 1e6:.1f} uA")
+    print(f"preset band {band}, code {code} (calibration, counts {chosen.counts}), vctrl {lock:.4f} V, "
+          f"kvco {gain / 1e6:.1f} MHz/V, pump {pump.mean(code, lock) * 1e6:.1f} uA")
 
     detectors = pll.detector_decks(corner, code, lock, SKEWS, "detector", 4)
     folders = ch.simulate_all(corner, {"filter": ch.filter_deck(corner, band, code, lock), **detectors})
