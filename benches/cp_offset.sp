@@ -34,7 +34,10 @@ cw_fb fb 0 5f $ wire from the buffer to the pfd
 * Gmin stepping fails on the dividers' dynamic nodes and then costs about 15 s of CPU an
 * operating point before source stepping finds it. Source stepping alone finds the same point
 * in about 2 s (offset within 0.003 ps at tt, code 0, 0.30 V, extracted pfdcp).
-.option gminsteps=0
+* With the default charge tolerance the step stays at its limit, which then has to be 5 ps
+* for the edges. At 1e-16 the step shrinks at the edges and grows to 50 ps between them, with
+* a third of the time points.
+.option gminsteps=0 chgtol=1e-16
 
 .control
 set num_threads=1
@@ -45,9 +48,9 @@ let vm = vv/2
 set vmid = "$&vm"
 set worst = 0
 
-* each point takes three runs over two reference cycles. the second and third
-* step by secant towards zero charge, and the last two give the offset by
-* linear interpolation
+* each point takes two runs over two reference cycles, the second placed by the
+* charge of the first at about twice the DC current, and the two give the offset
+* by linear interpolation
 foreach code 0 8 15
   alter vb0 dc=0
   alter vb1 dc=0
@@ -69,10 +72,10 @@ foreach code 0 8 15
     set shift = 0
     set dlast = 0
     set qlast = 0
-    foreach step 1 2 3
+    foreach step 1 2
       let td = 1.095e-9 - ($shift)*1e-12
       alter @vref[pulse] = [ 0 $vhigh $&td 50p 50p 1.95n 4n ]
-      tran 5p 14.5n
+      tran 5p 14.5n 0 50p
       meas tran tref3 when v(ref)=$vmid rise=3
       meas tran tref4 when v(ref)=$vmid rise=4
       meas tran tfb3 when v(fb)=$vmid rise=3
@@ -86,14 +89,24 @@ foreach code 0 8 15
         let slope = (charge - ($qlast))/(delta - ($dlast))
       end
       let zero = delta - charge/slope
-      if $step = 3
+      if $step = 2
         echo "offset_ps_{$vlock}mv_c$code = $&zero"
         let size = abs(zero)
         if size > $worst
           set worst = "$&size"
         end
       end
-      let next = ($shift) + zero - delta
+      let move = zero - delta
+
+      * The second run lies at least 2 ps from the first, so that noise does not set the slope.
+      if abs(move) < 2
+        if move < 0
+          let move = -2
+        else
+          let move = 2
+        end
+      end
+      let next = ($shift) + move
       set shift = "$&next"
       set dlast = "$&delta"
       set qlast = "$&charge"

@@ -24,20 +24,23 @@ F_REF = 250e6
 PERIOD = 1 / F_REF
 F_OUT = 8e9
 T_REF = 1e-9
-STEP = 50e-12
-PASSES = 2
+STEP = 200e-12
 KEPT = 4
 
-# The phase error settles in two or three held cycles, but the pump's own state keeps drifting
-# for longer and the loop follows it after the release. With six free cycles the phase error of
-# mismatch samples at ss_hot and 0.30 V still moved by 0.034 ps a cycle over the last four.
-HELD_CYCLES = 6
-FREE_CYCLES = 8
+# The pump's own state (dummy node, replica loop) moves the balance by about 1 ps over the first
+# four or five cycles after the operating point, and then by a few hundredths of a picosecond a
+# cycle for tens of cycles more.
+HELD_CYCLES = 5
+FREE_CYCLES = 5
 
 # While C1 is held, a conductance pulls vctrl to its target in the quiet part of each cycle and the
-# integrator takes CHARGE_GAIN of the step that the secant's slope asks for the charge so removed.
-DAMPING = 2e-3
-CHARGE_GAIN = 0.5
+# integrator takes CHARGE_GAIN of the step that the expected charge slope asks for the charge so
+# removed. Near lock the detector and pump deliver about SLOPE_RATIO times the charge per
+# picosecond of their DC current (1.7 to 2.5 here), and far from it exactly that current, so each
+# held cycle leaves 0 to 60% of the error. The damping suits C2 near 2.1 pF.
+DAMPING = 4e-3
+CHARGE_GAIN = 0.8
+SLOPE_RATIO = 2.0
 SETTLE_RATE = 2.5e8
 
 # tanh(k sin) rises from 20 to 80% in 0.8825 ns / k at 250 MHz, so 29.4 gives ref's 30 ps
@@ -100,6 +103,11 @@ def pump_current(code):
     return 150e-6 * 5.0 ** (code / 15)
 
 
+def held_gain(code):
+    """ps of integrator step per fC of net charge while C1 is held."""
+    return CHARGE_GAIN / (SLOPE_RATIO * pump_current(code) * 1e3)
+
+
 def setup_text(corner, vlock, gain, code, missing):
     includes = [corner.header, corner.netlist] + [str(ANALOG / f"{name}.sp") for name in missing]
     release = T_REF + (HELD_CYCLES - 0.5) * PERIOD
@@ -107,9 +115,8 @@ def setup_text(corner, vlock, gain, code, missing):
         "vlock": vlock,
         "gain": 1e12 * gain / F_OUT,
         "damping": DAMPING,
-        "charge_gain": CHARGE_GAIN,
+        "kq": held_gain(code),
         "settle_rate": SETTLE_RATE,
-        "icp": pump_current(code),
         "period": PERIOD,
         "tref": T_REF,
         "sharp": SHARPNESS,
@@ -132,7 +139,7 @@ def missing_cells(netlist):
 
 # figures from the closed run
 
-def settled_figures(signals, vdd, vlock, gain, lag):
+def settled_figures(signals, vdd, vlock, gain):
     t_fs, fs = signals["fs"]
     t_tau, tau = signals["tau"]
     t_vctrl, vctrl = signals["vctrl"]
@@ -151,7 +158,7 @@ def settled_figures(signals, vdd, vlock, gain, lag):
     # fb source against its ideal edges
     edges = measure.crossings(t_fs, fs, vdd / 2, "rise")
     count = np.rint((edges - T_REF) / PERIOD)
-    ideal = T_REF + 25e-12 + count * PERIOD + (lag - np.interp(edges, t_tau, tau)) * 1e-12
+    ideal = T_REF + 25e-12 + count * PERIOD - np.interp(edges, t_tau, tau) * 1e-12
     edge_error = float(np.max(np.abs(edges - ideal)))
     if edge_error > EDGE_LIMIT:
         raise ValueError(f"fb source edges miss their ideal times by {edge_error * 1e12:.3f} ps")
@@ -188,19 +195,6 @@ def settled_figures(signals, vdd, vlock, gain, lag):
     }
 
 
-def preset(values, source):
-    """Skew and charge of each open-loop pass, and the lag that the closed run starts from."""
-    passes = [(values.get(f"open_{index}_skew_ps"), values.get(f"open_{index}_charge_fc"))
-              for index in range(1, PASSES + 1)]
-    lag = values.get("preset_lag_ps")
-    if lag is None or not np.all(np.isfinite(np.array(passes + [(lag, lag)], dtype=float))):
-        raise ValueError(f"{source} gives no finite charge balance: passes {passes}, preset {lag}")
-    gain = values.get("charge_gain_ps_fc")
-    if gain is None or not 0 < gain < np.inf:
-        raise ValueError(f"{source} gives no positive charge gain for the held loop, but {gain}")
-    return passes, lag
-
-
 def run_lock_point(corner, vlock, name):
     curves = OscillatorCurves.from_csv(Path(str(CURVES).format(corner=corner.name)))
     band, gain = oscillator_gain(curves, vlock)
@@ -210,13 +204,10 @@ def run_lock_point(corner, vlock, name):
     (folder / "setup.sp").write_text(setup_text(corner, vlock, gain, code, missing_cells(corner.netlist)))
     ch.simulate(corner, name, DECK.read_text())
     names = ["refin", "fbin", "fs", "vctrl", "c1", "tau"]
-    passes, lag = preset(ch.printed_values(folder), folder / "run.log")
-    figures = settled_figures(spur.read_loop(folder / "loop.txt", names), corner.vdd, vlock, gain, lag)
+    figures = settled_figures(spur.read_loop(folder / "loop.txt", names), corner.vdd, vlock, gain)
 
     print(f"vlock {vlock:.3f} V: band {band}, kvco {gain / 1e6:.1f} MHz/V, code {code} "
-          f"({pump_current(code) * 1e6:.0f} uA)")
-    print("open-loop passes with C1 held, skew ps and charge fC: "
-          + ", ".join(f"{skew:.3f} {charge:.4f}" for skew, charge in passes))
+          f"({pump_current(code) * 1e6:.0f} uA), held-loop gain {held_gain(code):.3f} ps/fC")
     print("fb minus ref each cycle, ps: " + " ".join(f"{value * 1e12:.3f}" for value in figures["errors"]))
     print("C1 less vlock each cycle, uV: " + " ".join(f"{value * 1e6:.1f}" for value in figures["c1"]))
     print(f"C1 released after cycle {HELD_CYCLES}; over the last {KEPT} cycles the phase error moves "
@@ -231,7 +222,6 @@ def run_lock_point(corner, vlock, name):
     report("kvco_mhz_v", gain / 1e6, 1)
     report("band", band, 0)
     report("code", code, 0)
-    report("preset_skew_ps", lag)
     report("balance_skew_ps", figures["balance"] * 1e12)
     report("cycles", HELD_CYCLES + FREE_CYCLES, 0)
 

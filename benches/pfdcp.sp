@@ -2,11 +2,7 @@ pfd and charge pump locked at vlock, with a phase integrator for the oscillator 
 .include setup.sp
 
 .csparam vdd={vdd}
-.csparam icp={icp}
-.csparam period={period}
-.csparam tref={tref}
 .csparam step={step}
-.csparam charge_gain={charge_gain}
 .csparam stop={stop}
 
 * supply and bias, other receivers estimated as 50 uA diode-connected NMOS
@@ -39,32 +35,33 @@ cw_refp refp 0 5f
 
 * oscillator and divider as a phase integrator
 * tau is the advance of fb in ps, held as a node voltage so that the tolerances act on
-* picoseconds and not on a large running phase. The integrator stands still in the open-loop
-* passes. While C1 is held it also takes v(kq) ps for every fC that leaves vctrl through R and
-* the damping below, so each cycle's net charge is corrected before the next edge.
-btau 0 tau i=v(run)*v(start)*({gain}*(v(vctrl)-{vlock})+v(kq)*1e15*(v(xlpf.nc)-{vlock}+{damping}*(v(vctrl)-{vlock}+v(vd))*v(gate))*v(held))
+* picoseconds and not on a large running phase. While C1 is held it also takes kq ps for every
+* fC that leaves vctrl through R and the damping below, so each cycle's net charge is corrected
+* before the next edge.
+btau 0 tau i=v(start)*({gain}*(v(vctrl)-{vlock})+{kq}*1e15*(v(xlpf.nc)-{vlock}+{damping}*(v(vctrl)-{vlock}+v(vd))*v(gate))*v(held))
 ctau tau 0 1
-vrun run 0 0
-vkq kq 0 0
 
 * The integrator is off in the operating point. Its gain of some 1e10 A/V on vctrl would
 * otherwise turn the small error of the .ic clamp into tens of picoseconds of tau.
 vstart start 0 pwl(0 0 10p 1)
 
 * damping of vctrl while C1 is held
-* Without it the held loop rings with R and C2 and needs some 14 cycles. The windows lie from
-* 0.8 to 1.6 ns after every clock edge, rising or falling, clear of the pump pulses and of the
-* buffers' switching, so the pump sees vctrl as it is in the free loop. vd shifts the target
-* of the damping until vctrl averages vlock, as it must once C1 is free.
+* Without it the held loop rings with R and C2. The windows lie from 0.8 to 1.6 ns after every
+* clock edge, rising or falling, clear of the pump pulses and of the buffers' switching, so the
+* pump sees vctrl as it is in the free loop. vd shifts the target of the damping until vctrl
+* averages vlock, as it must once C1 is free.
 bgate gate 0 v=0.5*(1+tanh(8*(cos(4*pi*(time-1.2n-{tref})/{period})-0.309)))
-bdamp vctrl 0 i={damping}*(v(vctrl)-{vlock}+v(vd))*v(gate)*v(held)*v(run)
-bvd 0 vd i={settle_rate}*(v(vctrl)-{vlock})*v(held)*v(run)
+bdamp vctrl 0 i={damping}*(v(vctrl)-{vlock}+v(vd))*v(gate)*v(held)*v(start)
+bvd 0 vd i={settle_rate}*(v(vctrl)-{vlock})*v(held)*v(start)
 cvd vd 0 1
 
-* fb edges lag the reference by v(lag) - v(tau) ps, 30 ps from 20 to 80% as on ref
-vlag lag 0 0
-bfb fs 0 v={vdd}/2*(1+tanh({sharp}*sin(2*pi*(time-{tref}-25p-(v(lag)-v(tau))*1e-12)/{period})))
+* fb edges lead their ideal place by v(tau) ps, 30 ps from 20 to 80% as on ref
+bfb fs 0 v={vdd}/2*(1+tanh({sharp}*sin(2*pi*(time-{tref}-25p+v(tau)*1e-12)/{period})))
 rfb fs fbin 50
+
+* A capacitor on the ideal source loads nothing, but its charge makes the step control resolve
+* the fb edges. Without it they were sampled at up to 13 ps and missed their place by 0.11 ps.
+cfs fs 0 20f
 xfbbuf fbin fb vdd 0 clkbuf
 cw_fb fb 0 5f
 
@@ -79,75 +76,17 @@ bhold xlpf.nc 0 i=(v(xlpf.nc)-{vlock})*v(held)
 .ic v(vctrl)={vlock} v(xlpf.nc)={vlock} v(tau)=0 v(vd)=0
 
 * The default charge tolerance (10 fC) exceeds a whole pump pulse, so the step would follow
-* only its 50 ps limit. With these the step shrinks around the edges and grows between them.
-* reltol 5e-4 takes a quarter fewer iterations than 2e-4 and moved the phase error by less than
-* 0.05 ps. Leave out noopiter, because without the plain Newton attempt gmin stepping fails here
-* and each operating point then costs several times as many iterations. Source stepping alone
-* (gminsteps=0) finds the operating points in fewer iterations than gmin stepping did.
-.option reltol=5e-4 chgtol=1e-16 gminsteps=0
+* only its limit. With these the step shrinks around the edges and grows between them.
+* reltol 5e-4 takes a quarter fewer iterations than 2e-4, and trtol 14 a fifth fewer than 7,
+* each moving the phase error by less than 0.1 ps. Leave out noopiter, because without the
+* plain Newton attempt gmin stepping fails here and the operating point then costs several
+* times as many iterations. Source stepping alone (gminsteps=0) finds it in fewer iterations
+* than gmin stepping did.
+.option reltol=5e-4 chgtol=1e-16 trtol=14 gminsteps=0
 
 .control
 set num_threads=1
-save v(refin) v(fbin) v(fs) v(vctrl) v(xlpf.nc) v(tau) i(vpump)
-let vmid = vdd/2
-let open_stop = tref + 0.5*period
-set lag = 0
-set dlast = 0
-set qlast = 0
-
-* two open-loop passes with C1 held, each taking the pump's net charge in its first
-* reference cycle, the second stepping by secant towards zero charge
-foreach pass 1 2
-  alter vlag dc=$lag
-  tran $&step $&open_stop 0 $&step
-  meas tran tref1 when v(refin)=$&vmid rise=1
-  meas tran tfb1 when v(fbin)=$&vmid rise=1
-  meas tran qnet integ i(vpump) from=0 to=$&open_stop
-  let delta = (tfb1 - tref1)*1e12
-  let charge = qnet*1e15
-  if $pass = 1
-    let slope = 2*icp*1e3
-  else
-    let slope = (charge - ($qlast))/(delta - ($dlast))
-  end
-  let zero = delta - charge/slope
-  echo "open_{$pass}_skew_ps = $&delta"
-  echo "open_{$pass}_charge_fc = $&charge"
-  let move = zero - delta
-
-  * The second pass lies at least 2 ps from the first, because the held loop takes its gain
-  * from their slope and a smaller step leaves that to numerical noise.
-  if $pass = 1
-    if abs(move) < 2
-      if move < 0
-        let move = -2
-      else
-        let move = 2
-      end
-    end
-  end
-  let next = ($lag) + move
-  set lag = "$&next"
-  set dlast = "$&delta"
-  set qlast = "$&charge"
-  set slast = "$&slope"
-  destroy all
-end
-echo "preset_lag_ps = $lag"
-
-* locked run from that preset, with the held loop's charge gain from the secant's slope
-alter vlag dc=$lag
-* The charge can run flat over the 2 ps between the passes, and a gain from that slope alone
-* made the held loop overshoot (tt, 0.30 V, one mismatch sample), so the slope taken is at
-* least that of the DC current.
-let slope_held = $slast
-if slope_held < icp*1e3
-  let slope_held = icp*1e3
-end
-let kq_ps_fc = charge_gain/slope_held
-echo "charge_gain_ps_fc = $&kq_ps_fc"
-alter vkq dc=$&kq_ps_fc
-alter vrun dc=1
+save v(refin) v(fbin) v(fs) v(vctrl) v(xlpf.nc) v(tau)
 tran $&step $&stop 0 $&step
 wrdata loop.txt v(refin) v(fbin) v(fs) v(vctrl) v(xlpf.nc) v(tau)
 .endc

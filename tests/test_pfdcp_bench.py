@@ -108,7 +108,7 @@ def test_setup_includes_the_missing_cells():
     assert "pfdcp.sp" not in bench.setup_text(Corner, 0.3, GAIN, 5, [])
     assert ".param gain=5e+10\n" in text
     assert ".param code0=1\n.param code1=0\n.param code2=1\n.param code3=0\n" in text
-    assert f".param charge_gain={bench.CHARGE_GAIN:.10g}\n" in text
+    assert f".param kq={bench.held_gain(5):.10g}\n" in text
     assert f".param damping={bench.DAMPING:.10g}\n" in text
 
 
@@ -123,45 +123,31 @@ def test_release_and_stop_follow_the_cycle_counts():
     assert float(params["stop"]) == pytest.approx(release + bench.FREE_CYCLES * bench.PERIOD)
 
 
-def test_deck_runs_as_many_passes_as_the_bench_reads():
-    passes = " ".join(str(index) for index in range(1, bench.PASSES + 1))
-    assert f"foreach pass {passes}\n" in bench.DECK.read_text()
+def test_deck_takes_the_held_gain_from_setup():
+    deck = bench.DECK.read_text()
+    assert "{kq}*1e15" in deck
+    assert "foreach pass" not in deck
 
 
-# preset from the open-loop passes
+# held-loop gain
 
-def printed(**overrides):
-    values = {"open_1_skew_ps": -0.003, "open_1_charge_fc": 2.366, "open_2_skew_ps": -5.719,
-              "open_2_charge_fc": -1.699, "preset_lag_ps": -3.327, "charge_gain_ps_fc": 0.703}
-    values.update(overrides)
-    return {name: value for name, value in values.items() if value is not None}
+def test_held_gain_of_code_3():
+    # 207 uA at code 3, twice that near lock: 0.414 fC a picosecond
+    assert bench.held_gain(3) == pytest.approx(bench.CHARGE_GAIN / 0.414, rel=2e-3)
 
 
-def test_preset_of_two_passes():
-    passes, lag = bench.preset(printed(), "run.log")
-    assert passes == [(-0.003, 2.366), (-5.719, -1.699)]
-    assert lag == -3.327
-
-
-@pytest.mark.parametrize("overrides", [
-    {"open_2_charge_fc": None},
-    {"preset_lag_ps": None},
-    {"open_1_skew_ps": float("nan")},
-    {"charge_gain_ps_fc": None},
-    {"charge_gain_ps_fc": -0.703},
-    {"charge_gain_ps_fc": float("inf")},
-])
-def test_preset_needs_every_value(overrides):
-    with pytest.raises(ValueError, match="run.log"):
-        bench.preset(printed(**overrides), "run.log")
+def test_held_gain_falls_as_the_code_rises():
+    gains = [bench.held_gain(code) for code in range(16)]
+    assert gains == sorted(gains, reverse=True)
+    assert gains[0] / gains[15] == pytest.approx(5.0)
 
 
 # figures from a synthetic closed run
 
 def closed_run(skew=-4e-12, ripple=200e-6, drift_ps=0.0, c1_drift=0.0, start_error=0.0):
     """Waveforms of a locked run: ref and fb edges with 30 ps ramps, fb skew s behind ref, a tone
-    of the given amplitude on vctrl, and optional drifts of the phase and of C1 each cycle; also
-    the preset lag in ps."""
+    of the given amplitude on vctrl, and optional drifts of the phase and of C1 each cycle. tau
+starts at zero and reaches the skew before the first edge."""
     cycles = bench.HELD_CYCLES + bench.FREE_CYCLES
     stop = bench.T_REF + (cycles - 0.5) * bench.PERIOD
     t = np.arange(0.0, stop + 0.5e-12, 1e-12)
@@ -173,17 +159,16 @@ def closed_run(skew=-4e-12, ripple=200e-6, drift_ps=0.0, c1_drift=0.0, start_err
         return VDD * np.clip(0.5 + phase / 60e-12, 0, 1) * (phase < bench.PERIOD / 4)
 
     fb_delay = skew + drift_ps * 1e-12 * np.clip(count, 0, None)
-    tau = -drift_ps * np.clip(count, 0, None)
+    tau = -skew * 1e12 * np.clip(t / 0.5e-9, 0, 1) - drift_ps * np.clip(count, 0, None)
     vctrl = VLOCK + start_error + ripple * np.sin(2 * np.pi * t / bench.PERIOD)
     c1 = np.full_like(t, VLOCK) + start_error + c1_drift * np.clip(count - bench.HELD_CYCLES, 0, None)
     signals = {"refin": clock(0.0), "fbin": clock(fb_delay), "fs": clock(fb_delay + 25e-12),
                "vctrl": vctrl, "c1": c1, "tau": tau}
-    return {name: (t, value) for name, value in signals.items()}, skew * 1e12
+    return {name: (t, value) for name, value in signals.items()}
 
 
 def figures_of(**options):
-    signals, lag = closed_run(**options)
-    return bench.settled_figures(signals, VDD, VLOCK, GAIN, lag)
+    return bench.settled_figures(closed_run(**options), VDD, VLOCK, GAIN)
 
 
 def test_figures_of_a_known_lock():
@@ -220,15 +205,17 @@ def test_figures_need_the_preset():
 
 
 def test_figures_need_fb_edges_where_tau_puts_them():
-    signals, lag = closed_run()
+    signals = closed_run()
+    t, tau = signals["tau"]
+    signals["tau"] = (t, tau + 0.2 * (t > bench.T_REF / 2))
     with pytest.raises(ValueError, match="ideal"):
-        bench.settled_figures(signals, VDD, VLOCK, GAIN, lag + 0.2)
+        bench.settled_figures(signals, VDD, VLOCK, GAIN)
 
 
 def test_figures_need_every_cycle():
-    signals, lag = closed_run()
+    signals = closed_run()
     t, _ = signals["refin"]
     keep = t < t[-1] - 2 * bench.PERIOD
     signals = {name: (time[keep], value[keep]) for name, (time, value) in signals.items()}
     with pytest.raises(ValueError, match="reference edges"):
-        bench.settled_figures(signals, VDD, VLOCK, GAIN, lag)
+        bench.settled_figures(signals, VDD, VLOCK, GAIN)
