@@ -52,11 +52,13 @@ def main():
         found = offsets({(code, millivolts): ch.printed_values(folders[f"c{code}_{millivolts}mv"])
                          for code, millivolts in points})
     except (ch.SimulationError, ValueError, OSError) as error:
+        print(f"cpu_s = {sum(ch.RUN_CPU_S.values()):.0f}")
         sys.exit(f"cp_offset: {error}")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     print(f"offset_max_ps = {worst_offset(found):.4f}")
     print("cpu of each run: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in ch.RUN_CPU_S.items()))
+    print(f"cpu_s = {sum(ch.RUN_CPU_S.values()):.0f}")
 
 
 if __name__ == "__main__":
