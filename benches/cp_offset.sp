@@ -49,8 +49,9 @@ set vmid = "$&vm"
 set worst = 0
 
 * each point takes two runs over two reference cycles, the second placed by the
-* charge of the first at about twice the DC current, and the two give the offset
-* by linear interpolation
+* charge of the first, and the two give the offset by linear interpolation. the
+* charge slope near the balance is 2.2 to 2.5 times the DC current, so 2.4 brings
+* the second run within a picosecond or so of the balance
 foreach code 0 8 15
   alter vb0 dc=0
   alter vb1 dc=0
@@ -84,7 +85,7 @@ foreach code 0 8 15
       let delta = (tfb3 + tfb4 - tref3 - tref4)/2*1e12
       let charge = qnet*1e15
       if $step = 1
-        let slope = 4*$icp*1e3
+        let slope = 4.8*$icp*1e3
       else
         let slope = (charge - ($qlast))/(delta - ($dlast))
       end

@@ -36,8 +36,8 @@ FREE_CYCLES = 5
 # While C1 is held, a conductance pulls vctrl to its target in the quiet part of each cycle and the
 # integrator takes CHARGE_GAIN of the step that the expected charge slope asks for the charge so
 # removed. Near lock the detector and pump deliver about SLOPE_RATIO times the charge per
-# picosecond of their DC current (1.7 to 2.5 here), and far from it exactly that current, so each
-# held cycle leaves 0 to 60% of the error. The damping suits C2 near 2.1 pF.
+# picosecond of their DC current (1.7 to 2.4 at tt and ss_hot), and far from it exactly that
+# current, so each held cycle leaves 0 to 60% of the error. The damping suits C2 near 2.1 pF.
 DAMPING = 4e-3
 CHARGE_GAIN = 0.8
 SLOPE_RATIO = 2.0

@@ -58,10 +58,6 @@ cvd vd 0 1
 * fb edges lead their ideal place by v(tau) ps, 30 ps from 20 to 80% as on ref
 bfb fs 0 v={vdd}/2*(1+tanh({sharp}*sin(2*pi*(time-{tref}-25p+v(tau)*1e-12)/{period})))
 rfb fs fbin 50
-
-* A capacitor on the ideal source loads nothing, but its charge makes the step control resolve
-* the fb edges. Without it they were sampled at up to 13 ps and missed their place by 0.11 ps.
-cfs fs 0 20f
 xfbbuf fbin fb vdd 0 clkbuf
 cw_fb fb 0 5f
 
@@ -77,12 +73,13 @@ bhold xlpf.nc 0 i=(v(xlpf.nc)-{vlock})*v(held)
 
 * The default charge tolerance (10 fC) exceeds a whole pump pulse, so the step would follow
 * only its limit. With these the step shrinks around the edges and grows between them.
-* reltol 5e-4 takes a quarter fewer iterations than 2e-4, and trtol 14 a fifth fewer than 7,
-* each moving the phase error by less than 0.1 ps. Leave out noopiter, because without the
-* plain Newton attempt gmin stepping fails here and the operating point then costs several
-* times as many iterations. Source stepping alone (gminsteps=0) finds it in fewer iterations
-* than gmin stepping did.
-.option reltol=5e-4 chgtol=1e-16 trtol=14 gminsteps=0
+* reltol 5e-4 takes a quarter fewer iterations than 2e-4. trtol 14 took a fifth fewer than 7,
+* but sampled the fb edges at up to 13 ps and placed them up to 0.13 ps from their ideal
+* times, which the bench rejects, so 10 is used. Leave out noopiter, because without the plain Newton attempt
+* gmin stepping fails here and the operating point then costs several times as many
+* iterations. Source stepping alone (gminsteps=0) finds it in fewer iterations than gmin
+* stepping did.
+.option reltol=5e-4 chgtol=1e-16 trtol=10 gminsteps=0
 
 .control
 set num_threads=1
