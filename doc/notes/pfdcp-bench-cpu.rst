@@ -109,3 +109,39 @@ Held-loop gain
 --------------
 
 With the detector whose reset follows the later edge (note Late pulse of the drawn detector at large skew), one of the sixty mismatch runs (tt, 0.30 V, sample 3, run v3.stt, extracted) failed the periodicity check with 0.092 ps a cycle. Its two passes, 2 ps apart, gave a charge slope of only 93 uA against about 200 uA of DC current, because the net charge runs flat over some picoseconds near the balance, and the held loop then corrected each cycle twice over. The slope that sets the held loop's gain is now at least that of the DC current. The ten samples at that point then all passed, with the worst phase error at 9.07 ps (run v4.stt03).
+
+Held loop from zero skew
+------------------------
+
+With the filter of 4.0 kOhm, 42.6 pF and 1.65 pF the bench as described above took 49, 40 and 48 s of CPU a lock point at tt, ss_hot and ff_cold (runs old.pfdcp.tt, old.pfdcp.ss_hot and old.pfdcp.ff_cold, no mismatch, on two shared cores). A lock point at tt and 0.30 V took 21 162 Newton iterations (hand run tt03_old), which at the 3.9 ms an iteration of a loaded CI machine gives the 81 s of a CI sample. Of these, 4 980 went into the three operating points and 1 500 into the two open-loop passes. Each operating point after the first starts from the end of the previous transient, where source stepping fails, and the transient operating point then takes about 2 200 iterations against about 550 from zero.
+
+The passes also set the balance less well than they seem to. The pump's own state moves the balance by about 1 ps over the first four or five cycles after the operating point (0.85 V at tt: -1.76, -1.74, -1.22, -0.93, -0.83 and -0.78 ps in the held cycles of run old.pfdcp.tt), so the held loop corrects their preset in any case. Keeping the passes with fewer cycles left the figure 0.27 to 0.31 ps from runs of 30 cycles (hand runs h3f5_tt03 and h3f5_tt085).
+
+The bench now runs one transient from zero skew:
+
+* The integrator takes 0.8 of the step that a charge slope of twice the DC current asks for. The passes of the earlier bench measured 1.7 to 2.4 times the DC current near the balance at tt and ss_hot, and far from it the slope is the DC current itself, so each held cycle leaves 0 to 60% of the error.
+* The damping is 4 mS, twice the earlier value, because C2 is now near 2.1 pF where it was about 1 pF. With 2 mS the held loop rang for four cycles (hand run n1_tt03).
+* Five held and five free cycles follow, and the figures are taken over the last four as before.
+* The step limit is 200 ps and trtol 10. Between the edges the step had sat at its 50 ps limit. A cycle now takes about 195 time points where it took 250.
+
+trtol 14 took a fifth fewer iterations than 7, but it sampled the fb source's edges at up to 13 ps and placed one edge 0.11 ps from its ideal time at ss_hot and 0.30 V (run new.pfdcp.ss_hot) and another 0.13 ps away in sample 8 there (run new2.pfdcp.ss_hot_samples). The bench rejects both. A 20 fF capacitor on the ideal source, which makes the step control follow its charge, did not keep every edge inside 0.1 ps. With trtol 10 the edges lie within 58 fs in that sample (hand run s8_t10), and a lock point takes about 9 300 iterations (hand runs ssh03_tr10 and s8_t10). The CPU of a corner fell by a factor of 1.7 to 2.1 (table below), so a CI sample should take 40 to 45 s where it took 81 s, short of the 30 s aimed at.
+
+Resolution
+----------
+
+The figures of a short run carry the slow drift of the pump's own state. The references below are runs of 6 held and 24 free cycles of the earlier deck (hand runs ref_tt03, ref_tt085, ref_ssh03 and ref_ffc03), which still move by up to 0.02 ps a cycle at ss_hot. Phase error in ps and spur in dBc, no mismatch, extracted pfdcp:
+
+=======  ======  ================  ================  ================
+corner   vlock   now               before            reference
+=======  ======  ================  ================  ================
+tt       0.30 V  -1.790, -84.14    -1.687, -84.09    -1.569, -83.59
+tt       0.85 V  -0.884, -86.61    -0.802, -86.20    -0.708, -85.78
+ss_hot   0.30 V  +1.708, -82.04    +1.762, -81.97    +1.916, -82.17
+ss_hot   0.85 V  -0.382, -80.58    -0.341, -80.61
+ff_cold  0.30 V  -1.995, -86.92    -1.755, -85.61    -1.721, -85.02
+ff_cold  0.85 V  -3.238, -89.49    -3.162, -89.37
+=======  ======  ================  ================  ================
+
+Both lock points of a corner took 46, 44 and 55 s of CPU now (runs new3.pfdcp.tt, new3.pfdcp.ss_hot and new3.pfdcp.ff_cold) and 98, 81 and 95 s before, on the same two shared cores. Against the references the bench now lies within 0.28 ps and 1.9 dB, where the earlier bench lay within 0.15 ps and 0.6 dB. Numerical settings alone move a figure by about as much: at tt and 0.30 V the present deck with trtol 14 and the 20 fF capacitor gave -1.600 ps, and at ss_hot and 0.30 V +1.890 ps (runs new2.pfdcp.tt and new2.pfdcp.ss_hot). The spur lies 35 dB or more inside its row.
+
+Ten mismatch samples at each lock point at ss_hot (run new3.pfdcp.ss_hot_samples) all passed the bench's checks. Over the last four cycles the phase error moved by at most 0.023 ps a cycle and C1 by at most 4.7 uV a cycle, and the fb edges lay within 53 fs of their ideal times. The largest static phase error was 14.16 ps at 0.30 V and 10.28 ps at 0.85 V (both sample 8), and the spur was at most -78.55 dBc (0.85 V, sample 6). Each run took 24 to 31 s of CPU with up to four simulations sharing the two cores. The earlier bench, run by hand on the same samples, gave 14.18 ps and -80.90 dBc for sample 8 at 0.30 V, -9.41 ps and -80.44 dBc for sample 7 at 0.85 V and +1.14 ps and -81.04 dBc for sample 1 at 0.30 V (hand runs old_s8_03, old_s7_ssh085 and old_s1_ssh03), against 14.16 ps and -80.93 dBc, -9.41 ps and -80.52 dBc and +1.17 ps and -80.98 dBc now.
