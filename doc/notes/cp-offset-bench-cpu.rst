@@ -35,6 +35,6 @@ largest       8.315      8.749     10.020      10.130
 CPU (s)       726        268       637         231
 ======  ====  =========  ========  ==========  ==========
 
-Every point moved by 0.49 ps or less, and the largest offset by 0.43 ps at tt and 0.11 ps at ss_hot. The settings alone move a point by about as much. At ss_hot, code 8 and 0.68 V, a step limit of 20 ps gave +2.616 ps and reltol 5e-4 +3.072 ps against +3.268 ps here (hand runs v20_ssh and vr_ssh), and three runs with the 50 ps limit, each from an operating point found from zero, gave +3.231 ps (hand run ssh_c8_680). A first slope of twice the DC current, which placed the second run further from the balance, moved the points by up to 0.75 ps at ss_hot (run new.cpoff.ss_hot).
+Every point moved by 0.49 ps or less, and the largest offset by 0.43 ps at tt and 0.11 ps at ss_hot. At ff_cold the bench now reads at most 5.48 ps (code 15, 0.30 V) in 271 s of CPU (run new2.cpoff.ff_cold). The settings alone move a point by about as much. At ss_hot, code 8 and 0.68 V, a step limit of 20 ps gave +2.616 ps and reltol 5e-4 +3.072 ps against +3.268 ps here (hand runs v20_ssh and vr_ssh), and three runs with the 50 ps limit, each from an operating point found from zero, gave +3.231 ps (hand run ssh_c8_680). A first slope of twice the DC current, which placed the second run further from the balance, moved the points by up to 0.75 ps at ss_hot (run new.cpoff.ss_hot).
 
 Shorter runs were tried and dropped. Taking the charge of the third cycle alone, or of the second, moved the point at tt, code 0 and 0.30 V by 0.3 and 0.5 ps (hand runs cp_D and cp_E), because the pump's own state still drifts over the first cycles after the operating point.
