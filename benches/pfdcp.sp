@@ -75,15 +75,17 @@ bhold xlpf.nc 0 i=(v(xlpf.nc)-{vlock})*v(held)
 * only its limit. With these the step shrinks around the edges and grows between them.
 * reltol 5e-4 takes a quarter fewer iterations than 2e-4. trtol 14 took a fifth fewer than 7,
 * but sampled the fb edges at up to 13 ps and placed them up to 0.13 ps from their ideal
-* times, which the bench rejects, so 10 is used. Leave out noopiter, because without the plain Newton attempt
-* gmin stepping fails here and the operating point then costs several times as many
-* iterations. Source stepping alone (gminsteps=0) finds it in fewer iterations than gmin
-* stepping did.
+* times, which the bench rejects, so 10 is used. Leave out noopiter, because without the
+* plain Newton attempt gmin stepping fails here and the operating point then costs several
+* times as many iterations. Source stepping alone (gminsteps=0) finds it in fewer iterations
+* than gmin stepping did.
 .option reltol=5e-4 chgtol=1e-16 trtol=10 gminsteps=0
 
 .control
 set num_threads=1
 save v(refin) v(fbin) v(fs) v(vctrl) v(xlpf.nc) v(tau)
+
+* held cycles from zero skew, release, free cycles
 tran $&step $&stop 0 $&step
 wrdata loop.txt v(refin) v(fbin) v(fs) v(vctrl) v(xlpf.nc) v(tau)
 .endc
