@@ -46,6 +46,11 @@ vstart start 0 pwl(0 0 10p 1)
 * fb edges lag the reference by lag - v(tau) ps, 30 ps from 20 to 80% as on ref
 bfb fs 0 v={vdd}/2*(1+tanh({sharp}*sin(2*pi*(time-{tref}-25p-({lag}-v(tau))*1e-12)/{period})))
 rfb fs fbin 50
+
+* A capacitor on the ideal source loads nothing, but its charge makes the step control resolve
+* the fb edges. Without it the first edge, before any pump pulse, was sampled at 19 ps and
+* missed its place by 0.23 ps (tt, calibrated preset band 5 at 0.345 V).
+cfs fs 0 20f
 xfbbuf fbin fb vdd 0 clkbuf
 cw_fb fb 0 5f
 
