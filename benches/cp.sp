@@ -31,10 +31,13 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 {vdd}
+
+* pump code from one source, so that a dc sweep can step through the codes
+vcode code 0 8
+bb0 b0 0 v = {vdd}*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
+bb1 b1 0 v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+bb2 b2 0 v = {vdd}*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+bb3 b3 0 v = {vdd}*floor((v(code) + 0.5)/8)
 xlpf out vtap 0 0 vddl 0 lpf
 
 * pfd from 250 MHz clocks, 50 Ohm and 50 ps edges, loaded by a second pump
@@ -47,84 +50,73 @@ xcp2 pu pub pd pdb 0 0 vddc2 0 ib2 vclamp out2 vddc2 0 cp
 ib2 vddc2 ib2 50u
 vout2 out2 0 0.55
 
+.csparam supply = {vdd}
+
 .control
 set num_threads=1
-op
-let vv = v(vdd)
+let vv = supply
 set vhigh = "$&vv"
 let vm = vv/2
 set vmid = "$&vm"
 
-* bias and taps
-let ib_cp_ua = i(vmcp)*1e6
-let ib_vco_ua = i(vmvco)*1e6
-let ib_div_ua = i(vmdiv)*1e6
-let ib_buf_ua = i(vmbuf)*1e6
-let idd_bias_ma = -i(vddb)*1e3
-let vtap0_v = v(vtap)
-print ib_cp_ua ib_vco_ua ib_div_ua ib_buf_ua idd_bias_ma vtap0_v
-alter vt0 dc=$vhigh
-op
-let vtap1_v = v(vtap)
-print vtap1_v
-alter vt0 dc=0
-alter vt1 dc=$vhigh
-op
-let vtap2_v = v(vtap)
-print vtap2_v
-alter vt0 dc=$vhigh
-op
-let vtap3_v = v(vtap)
-print vtap3_v
-alter vt0 dc=0
-alter vt1 dc=0
+* an operating point from scratch needs about 1600 newton iterations of gmin stepping, and a
+* sweep continues from its last point, so the points are taken as sweeps where they can be
 
-* idle supply at code 11, the 489 uA point
-alter vb0 dc=$vhigh
-alter vb1 dc=$vhigh
-op
-let idd_cp_ma = -i(vddc)*1e3
-let idd_lpf_ma = -i(vddl)*1e3
-print idd_cp_ma idd_lpf_ma
+* bias and taps, the four tap codes in one sweep
+dc vt0 0 $vhigh $vhigh vt1 0 $vhigh $vhigh
+let ib_cp_ua = i(vmcp)[0]*1e6
+let ib_vco_ua = i(vmvco)[0]*1e6
+let ib_div_ua = i(vmdiv)[0]*1e6
+let ib_buf_ua = i(vmbuf)[0]*1e6
+let idd_bias_ma = -i(vddb)[0]*1e3
+let vtap0_v = v(vtap)[0]
+let vtap1_v = v(vtap)[1]
+let vtap2_v = v(vtap)[2]
+let vtap3_v = v(vtap)[3]
+print ib_cp_ua ib_vco_ua ib_div_ua ib_buf_ua idd_bias_ma vtap0_v vtap1_v vtap2_v vtap3_v
 
-* pump currents over out for every code
+* idle supply at code 11, the 489 uA point, and the leakage into out at 0.85 V with the
+* pump idle at code 15
+dc vout 0.55 0.85 0.3 vcode 11 15 4
+let idd_cp_ma = -i(vddc)[0]*1e3
+let idd_lpf_ma = -i(vddl)[0]*1e3
+let idle_leak_085_na = i(vout)[3]*1e9
+let level = v(vclamp)[0]
+set clamp_level = "$&level"
+print idd_cp_ma idd_lpf_ma idle_leak_085_na
+
+* pump currents over out for every code, 13 points of out for each of the 16 codes
+alter vup dc=$vhigh
+alter vupb dc=0
+dc vout 0.25 0.85 0.05 vcode 0 15 1
+let iup = i(vout)
+set upplot = $curplot
+alter vup dc=0
+alter vupb dc=$vhigh
+alter vdn dc=$vhigh
+alter vdnb dc=0
+dc vout 0.25 0.85 0.05 vcode 0 15 1
+let idn = -i(vout)
+let iup = {$upplot}.iup
+alter vdn dc=0
+alter vdnb dc=$vhigh
+if (length(iup) ne 208) | (length(idn) ne 208)
+  echo "error: the pump table does not hold 13 points of out for each of 16 codes"
+  quit 1
+end
 set worst = 0
 set worst_code = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level = $code
-  let bit = level - 2*floor(level/2)
-  let drive = bit*$vhigh
-  alter vb0 dc=$&drive
-  let bit = floor(level/2) - 2*floor(level/4)
-  let drive = bit*$vhigh
-  alter vb1 dc=$&drive
-  let bit = floor(level/4) - 2*floor(level/8)
-  let drive = bit*$vhigh
-  alter vb2 dc=$&drive
-  let bit = floor(level/8)
-  let drive = bit*$vhigh
-  alter vb3 dc=$&drive
-  alter vup dc=$vhigh
-  alter vupb dc=0
-  dc vout 0.25 0.85 0.05
-  let iup = i(vout)
-  set upplot = $curplot
-  alter vup dc=0
-  alter vupb dc=$vhigh
-  alter vdn dc=$vhigh
-  alter vdnb dc=0
-  dc vout 0.25 0.85 0.05
-  let idn = -i(vout)
-  let iup = {$upplot}.iup
-  alter vdn dc=0
-  alter vdnb dc=$vhigh
-  let err = vecmax(abs(iup - idn)/(iup + idn)*200)
+  let first = 13*$code
+  let up = iup[first,first+12]
+  let down = idn[first,first+12]
+  let err = vecmax(abs(up - down)/(up + down)*200)
   if err > $worst
     set worst = "$&err"
     set worst_code = $code
   end
-  let iu = iup[6]*1e6
-  let id = idn[6]*1e6
+  let iu = up[6]*1e6
+  let id = down[6]*1e6
   let target = 150*5^($code/15)
   let dev = (iu + id)/2/target*100 - 100
   echo "icp_up_ua_c$code = $&iu"
@@ -136,70 +128,46 @@ echo "mismatch_pct = $worst"
 echo "mismatch_worst_code = $worst_code"
 
 * clamp at codes 0 and 15, up on, against the same pump with its reference lifted
-op
-let level = v(vclamp)
-set clamp_level = "$&level"
+* one sweep gives out at 0.85 V and at vclamp, each with the reference in place and lifted
 echo "vclamp_v = $clamp_level"
+let step = $clamp_level - 0.85
+set clamp_step = "$&step"
 set clamp_worst = 0
 set kept_worst = 200
+alter vup dc=$vhigh
+alter vupb dc=0
 foreach code 0 15
-  let drive = $code/15*$vhigh
-  alter vb0 dc=$&drive
-  alter vb1 dc=$&drive
-  alter vb2 dc=$&drive
-  alter vb3 dc=$&drive
-  alter vup dc=$vhigh
-  alter vupb dc=0
-  alter vlift dc=0.5
-  alter vout dc=0.85
-  op
-  let free = i(vout)
-  set free_085 = "$&free"
-  alter vout dc=$clamp_level
-  op
-  let free = i(vout)
-  set free_clamp = "$&free"
-  alter vlift dc=0
-  alter vout dc=0.85
-  op
-  let kept = i(vout)/$free_085*100
-  let up085 = i(vout)*1e6
+  alter vcode dc=$code
+  dc vlift 0 0.5 0.5 vout 0.85 $clamp_level $clamp_step
+  let kept = i(vout)[0]/i(vout)[1]*100
+  let up085 = i(vout)[0]*1e6
+  let stopped = i(vout)[2]*1e6
+  let stopped_pct = i(vout)[2]/i(vout)[3]*100
+  let half = i(vout)[3]/2
+  set half_level = "$&half"
   echo "up_085_ua_c$code = $&up085"
   echo "up_kept_085_pct_c$code = $&kept"
+  echo "clamp_up_ua_c$code = $&stopped"
+  echo "clamp_up_pct_c$code = $&stopped_pct"
   if kept < $kept_worst
     set kept_worst = "$&kept"
   end
-  alter vout dc=$clamp_level
-  op
-  let stopped = i(vout)*1e6
-  let stopped_pct = i(vout)/$free_clamp*100
-  echo "clamp_up_ua_c$code = $&stopped"
-  echo "clamp_up_pct_c$code = $&stopped_pct"
   if abs(stopped) > abs($clamp_worst)
     set clamp_worst = "$&stopped"
   end
   dc vout 0.6 1.2 0.005
   let iclamp = i(vout)
-  let half = $free_clamp/2
-  meas dc trip when iclamp=$&half fall=1
+  meas dc trip when iclamp=$half_level fall=1
   echo "clamp_trip_v_c$code = $&trip"
-  alter vup dc=0
-  alter vupb dc=$vhigh
-  alter vout dc=0.55
 end
+alter vup dc=0
+alter vupb dc=$vhigh
 let stopped = $clamp_worst*1000
 echo "clamp_up_na = $&stopped"
 echo "up_kept_085_pct = $kept_worst"
 
-* leakage into out at 0.85 V with the pump idle, code 15
-alter vout dc=0.85
-op
-let leak = i(vout)*1e9
-echo "idle_leak_085_na = $&leak"
-alter vout dc=0.55
-
-* pfd in lock, third cycle
-tran 2p 13n
+* pfd in lock, third cycle, and its supply over the second
+tran 2p 10n
 meas tran wup trig v(pu) val=$vmid rise=3 targ v(pu) val=$vmid fall=3
 meas tran wdn trig v(pd) val=$vmid rise=3 targ v(pd) val=$vmid fall=3
 meas tran tqu trig v(ref) val=$vmid rise=3 targ v(xpfd.qu) val=$vmid rise=3
@@ -208,7 +176,7 @@ meas tran tup trig v(ref) val=$vmid rise=3 targ v(pu) val=$vmid rise=3
 meas tran tupb trig v(ref) val=$vmid rise=3 targ v(pub) val=$vmid fall=3
 meas tran tdn trig v(fb) val=$vmid rise=3 targ v(pd) val=$vmid rise=3
 meas tran tdnb trig v(fb) val=$vmid rise=3 targ v(pdb) val=$vmid fall=3
-meas tran ipfd avg i(vddp) from=5n to=13n
+meas tran ipfd avg i(vddp) from=5n to=9n
 let overlap_up_ps = wup*1e12
 let overlap_dn_ps = wdn*1e12
 let overlap_ps = overlap_up_ps
@@ -222,5 +190,8 @@ let cross_up_ps = (tup - tupb)*1e12
 let cross_dn_ps = (tdn - tdnb)*1e12
 let idd_pfd_ma = -ipfd*1e3
 print overlap_ps overlap_up_ps overlap_dn_ps skew_ps delay_up_ps delay_dn_ps cross_up_ps cross_dn_ps idd_pfd_ma
+
+* cpu time of this run
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

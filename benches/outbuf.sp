@@ -22,14 +22,15 @@ rtank_n tank_n inn 100
 cload_p outp 0 150f
 cload_n outn 0 150f
 
-.tran 0.5p 2.75n
+* 1 ps is 120 steps a cycle, which reads a swing peak to within 0.03 %
+.tran 1p 2.2n 0 1p
 
 .control
 set num_threads=1
 let period = 1/8.2e9
-let start = 20*period
-let middle = 21*period
-let stop = 22*period
+let start = 16*period
+let middle = 17*period
+let stop = 18*period
 
 run
 let diff = v(outp) - v(outn)
@@ -62,8 +63,13 @@ let ibuf_ma = -1000*supply_current
 print swing_vppd cm_min_v cm_max_v duty_pct ibuf_ma
 
 * disabled
+* its supply current still falls by nearly 1 uA a nanosecond at 2 ns, so it is read over
+* periods 20 to 22 as before
 alter ven dc = 0
-run
+tran 1p 2.75n 0 1p
+let start = 20*period
+let middle = 21*period
+let stop = 22*period
 let diff = v(outp) - v(outn)
 meas tran off_first pp diff from=$&start to=$&middle
 meas tran off_second pp diff from=$&middle to=$&stop
@@ -71,6 +77,9 @@ meas tran off_current avg i(vsupply) from=$&start to=$&stop
 let swing_off_vppd = max(off_first, off_second)
 let ioff_ua = -1e6*off_current
 print swing_off_vppd ioff_ua
+
+* cpu time of this run
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 
 .end

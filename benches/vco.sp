@@ -1,12 +1,12 @@
 vco tuning curves, fold, amplitude, oxide stress, pushing and drift
 
-.param vc=0.2 rail=0 b0=0 b1=0 b2=0 dvco=0
+.param vc=0.2 b0=0 b1=0 b2=0 dvco=0
 
 * oscillator
 xdut outp outn vctrl band0 band1 band2 run ibias vdd_vco 0 vco
 vvco vdd_vco 0 {vdd+dvco}
 vsup vdd 0 {vdd}
-vctl vctrl 0 {vc*(1-rail)+vdd*rail}
+vctl vctrl 0 {vc}
 vb0 band0_drive 0 {b0*vdd}
 vb1 band1_drive 0 {b1*vdd}
 vb2 band2_drive 0 {b2*vdd}
@@ -28,11 +28,12 @@ cdivn divn 0 10f
 cbufp bufp 0 150f
 cbufn bufn 0 150f
 
+.csparam supply = {vdd}
+
 * start from a small differential kick with the amplitude loop near its final state
 .ic v(outp)={vdd+dvco+0.02} v(outn)={vdd+dvco-0.02} v(xdut.x)=0.5
 
 .control
-setplot new
 set resplot = $curplot
 
 * tuning points of every band: 0 V, the four taps with 0.80 V, then the fold up to vdd
@@ -45,15 +46,39 @@ let vlist[4] = 0.8
 let vlist[5] = 0.9
 let vlist[6] = 1.0
 let vlist[7] = 1.1
+let vlist[8] = supply
 let fres = vector(72)*0
 let vres = vector(72)*0
 let ares = vector(72)*0
-let vox_max = 0
-let vbody_max = 0
-let nfail = 0
+let voxres = vector(72)*0
+let peakres = vector(72)*0
 
-* every figure is read over 15 cycles from 4.5 ns, when the amplitude loop and the switch
-* nodes are within about 2 MHz of their settled frequency at every corner
+* each band starts from rest at 0 V and steps up through its points in one run, since 0.7 ns
+* after a vctrl step the frequency is as close to settled (about 2 MHz) as 4 ns after a start
+* from rest. the bands get a run each, because a band switch that opens pulls its bank nodes
+* down by 0.2 V, and they recover through 52 kohm for more than 10 ns
+let tfirst = 4n
+let ramp = 50p
+let settle = 0.65n
+let dwell = 1.6n
+let ncycle = 6
+let window = vector(npoint)*0
+let wave = vector(2 + 4*(npoint - 1))*0
+let window[0] = tfirst
+let wave[1] = vlist[0]
+let point = 1
+while point < npoint
+  let tstep = tfirst + 0.85n + (point - 1)*dwell
+  let window[point] = tstep + ramp + settle
+  let slot = 4*point - 2
+  let wave[slot] = tstep
+  let wave[slot+1] = vlist[point-1]
+  let wave[slot+2] = tstep + ramp
+  let wave[slot+3] = vlist[point]
+  let point = point + 1
+end
+let tstop = tstep + dwell
+
 let band = 0
 while band < 8
   let bit0 = band - 2*floor(band/2)
@@ -62,107 +87,93 @@ while band < 8
   alterparam b0 = $&bit0
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
+  reset
+  alter @vctl[pwl] = wave
+  tran 2.3p $&tstop 0 2.3p
+  set tranplot = $curplot
+
+  * oxide voltage of every device that sees the tank swing
+  * the padding is counted gate to channel: its channel is inverted at the tank peak, so
+  * the depletion layer under it carries the rest of the gate to substrate voltage
+  let vdiff = v(outp) - v(outn)
+  let stress = abs(v(xdut.g1) - v(outp))
+  let next = abs(v(xdut.g1) - v(xdut.tail))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.g1))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.g2) - v(outn))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.g2) - v(xdut.tail))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.g2))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(outp) - v(vctrl))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(outn) - v(vctrl))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(outp) - v(xdut.vs))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(outn) - v(xdut.vs))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.en0) - v(xdut.a0))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.en0) - v(xdut.b0))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.en1) - v(xdut.a1))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.en1) - v(xdut.b1))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.en2) - v(xdut.a2))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.en2) - v(xdut.b2))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.d1) - v(xdut.x))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.d2) - v(xdut.x))
+  let stress = (stress + next + abs(stress - next))/2
+  let next = abs(v(xdut.x) - v(xdut.tail))
+  let stress = (stress + next + abs(stress - next))/2
+
+  * each point over five whole cycles, ended before the next step. at 2.3 ps, 50 steps a cycle,
+  * the crossings are good to well under 0.1 MHz, and the settling sets the resolution
   let point = 0
   while point < npoint
-    let vset = vlist[point]
-    let railset = (point = npoint - 1)
     let index = band*npoint + point
-    let window_end = (point = 1) | (point = 5)
-    alterparam vc = $&vset
-    alterparam rail = $&railset
-    reset
-    tran 2.3p 6.9n 0 2.3p
-    set tranplot = $curplot
-
-    let vdiff = v(outp) - v(outn)
+    let start = window[point]
+    let limit = tstop
+    if point < npoint - 1
+      let limit = window[point+1] - ramp - settle
+    end
     let t1 = -1
     let t2 = -1
-    meas tran t1 when vdiff=0 rise=1 td=4.5n
-    meas tran t2 when vdiff=0 rise=16 td=4.5n
-    let freq = 0
-    if (t1 > 0) & (t2 > t1)
-      let freq = 15/(t2 - t1)/1e9
-    end
-    meas tran ptop max v(outp) from=4.5n to=6.9n
-    meas tran pbot min v(outp) from=4.5n to=6.9n
-    meas tran ntop max v(outn) from=4.5n to=6.9n
-    meas tran nbot min v(outn) from=4.5n to=6.9n
-    meas tran vact avg v(vctrl) from=4.5n to=6.9n
-    let amp = (ptop - pbot + ntop - nbot)/4
-
-    * oxide voltage of every device that sees the tank swing
-    * the padding is counted gate to channel: its channel is inverted at the tank peak, so
-    * the depletion layer under it carries the rest of the gate to substrate voltage
-    let stress = abs(v(xdut.g1) - v(outp))
-    let next = abs(v(xdut.g1) - v(xdut.tail))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.g1))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.g2) - v(outn))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.g2) - v(xdut.tail))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.g2))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(outp) - v(vctrl))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(outn) - v(vctrl))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(outp) - v(xdut.vs))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(outn) - v(xdut.vs))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.en0) - v(xdut.a0))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.en0) - v(xdut.b0))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.en1) - v(xdut.a1))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.en1) - v(xdut.b1))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.en2) - v(xdut.a2))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.en2) - v(xdut.b2))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.d1) - v(xdut.x))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.d2) - v(xdut.x))
-    let stress = (stress + next + abs(stress - next))/2
-    let next = abs(v(xdut.x) - v(xdut.tail))
-    let stress = (stress + next + abs(stress - next))/2
-    meas tran vox max stress from=4.5n to=6.9n
-    meas tran vbody max v(outp) from=4.5n to=6.9n
-
-    set freq_value = "$&freq"
-    set amp_value = "$&amp"
-    set vact_value = "$&vact"
-    set vox_value = "$&vox"
-    set vbody_value = "$&vbody"
-    setplot $resplot
-    destroy $tranplot
-    let fres[index] = $freq_value
-    let ares[index] = $amp_value
-    let vres[index] = $vact_value
-    if fres[index] = 0
-      let nfail = nfail + 1
-    end
-    if window_end & ($vox_value > vox_max)
-      let vox_max = $vox_value
-    end
-    if window_end & ($vbody_value > vbody_max)
-      let vbody_max = $vbody_value
+    meas tran t1 when vdiff=0 rise=1 td=$&start
+    meas tran t2 when vdiff=0 rise=$&ncycle td=$&start
+    let vres[index] = vlist[point]
+    if (t1 > 0) & (t2 > t1) & (t2 < limit)
+      let fres[index] = (ncycle - 1)/(t2 - t1)/1e9
+      meas tran ptop max v(outp) from=$&t1 to=$&t2
+      meas tran pbot min v(outp) from=$&t1 to=$&t2
+      meas tran ntop max v(outn) from=$&t1 to=$&t2
+      meas tran nbot min v(outn) from=$&t1 to=$&t2
+      meas tran vact avg v(vctrl) from=$&t1 to=$&t2
+      meas tran vox max stress from=$&t1 to=$&t2
+      let ares[index] = (ptop - pbot + ntop - nbot)/4
+      let vres[index] = vact
+      let voxres[index] = vox
+      let peakres[index] = ptop
     end
     let point = point + 1
   end
+  setplot $resplot
+  destroy $tranplot
   let band = band + 1
 end
 
-* supply pushing and current, band 3 at mid window
+* supply pushing and current, band 3 at mid window, each from rest
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 0
 alterparam vc = 0.55
-alterparam rail = 0
 let fpush = vector(2)*0
 let ipush = vector(2)*0
 let side = 0
@@ -170,27 +181,25 @@ while side < 2
   let dv = 0.02*side - 0.01
   alterparam dvco = $&dv
   reset
-  tran 2.3p 6.9n 0 2.3p
+  tran 2.3p 5.4n 0 2.3p
   set tranplot = $curplot
   let vdiff = v(outp) - v(outn)
   let t1 = -1
   let t2 = -1
   meas tran t1 when vdiff=0 rise=1 td=4.5n
-  meas tran t2 when vdiff=0 rise=16 td=4.5n
+  meas tran t2 when vdiff=0 rise=$&ncycle td=4.5n
   let freq = 0
+  let isup = 0
   if (t1 > 0) & (t2 > t1)
-    let freq = 15/(t2 - t1)/1e9
+    let freq = (ncycle - 1)/(t2 - t1)/1e9
+    meas tran isup avg i(vvco) from=$&t1 to=$&t2
   end
-  meas tran isup avg i(vvco) from=4.5n to=6.9n
   set freq_value = "$&freq"
   set isup_value = "$&isup"
   setplot $resplot
   destroy $tranplot
   let fpush[side] = $freq_value
   let ipush[side] = -1000*$isup_value
-  if fpush[side] = 0
-    let nfail = nfail + 1
-  end
   let side = side + 1
 end
 alterparam dvco = 0
@@ -208,27 +217,48 @@ while side < 2
   let tset = tdrift[side]
   reset
   option temp = $&tset
-  tran 2.3p 6.9n 0 2.3p
+  tran 2.3p 5.4n 0 2.3p
   set tranplot = $curplot
   let vdiff = v(outp) - v(outn)
   let t1 = -1
   let t2 = -1
   meas tran t1 when vdiff=0 rise=1 td=4.5n
-  meas tran t2 when vdiff=0 rise=16 td=4.5n
+  meas tran t2 when vdiff=0 rise=$&ncycle td=4.5n
   let freq = 0
   if (t1 > 0) & (t2 > t1)
-    let freq = 15/(t2 - t1)/1e9
+    let freq = (ncycle - 1)/(t2 - t1)/1e9
   end
   set freq_value = "$&freq"
   setplot $resplot
   destroy $tranplot
   let fdrift[side] = $freq_value
-  if fdrift[side] = 0
+  let side = side + 1
+end
+reset
+
+* oxide stress and tank peak at the window ends, and every run that did not oscillate
+let vox_max = 0
+let vbody_max = 0
+let nfail = 0
+let index = 0
+while index < 72
+  let point = index - npoint*floor(index/npoint)
+  if (point = 1) | (point = 5)
+    let vox_max = (vox_max + voxres[index] + abs(vox_max - voxres[index]))/2
+    let vbody_max = (vbody_max + peakres[index] + abs(vbody_max - peakres[index]))/2
+  end
+  if fres[index] = 0
+    let nfail = nfail + 1
+  end
+  let index = index + 1
+end
+let side = 0
+while side < 2
+  if (fpush[side] = 0) | (fdrift[side] = 0)
     let nfail = nfail + 1
   end
   let side = side + 1
 end
-reset
 
 * figures over the tuning window
 let fmin = fres[1]
@@ -404,5 +434,8 @@ while band < 8
   end
   let band = band + 1
 end
+
+* cpu time of this run
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end
