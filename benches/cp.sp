@@ -32,7 +32,7 @@ vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 
-* pump code from one source, so that a dc sweep can step through the codes
+* pump code from one source
 vcode code 0 8
 bb0 b0 0 v = {vdd}*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
 bb1 b1 0 v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
@@ -59,8 +59,10 @@ set vhigh = "$&vv"
 let vm = vv/2
 set vmid = "$&vm"
 
-* an operating point from scratch needs about 1600 newton iterations of gmin stepping, and a
-* sweep continues from its last point, so the points are taken as sweeps where they can be
+* an operating point from scratch needs about 1600 newton iterations of gmin stepping. the
+* four tap codes and the clamp points are sweeps, which continue from their last point. a
+* sweep across pump codes fell back to gmin stepping at every code, and failed outright at
+* ff_cold once it moved out and the code together, so every code gets its own sweep
 
 * bias and taps, the four tap codes in one sweep
 dc vt0 0 $vhigh $vhigh vt1 0 $vhigh $vhigh
@@ -75,48 +77,41 @@ let vtap2_v = v(vtap)[2]
 let vtap3_v = v(vtap)[3]
 print ib_cp_ua ib_vco_ua ib_div_ua ib_buf_ua idd_bias_ma vtap0_v vtap1_v vtap2_v vtap3_v
 
-* idle supply at code 11, the 489 uA point, and the leakage into out at 0.85 V with the
-* pump idle at code 15
-dc vout 0.55 0.85 0.3 vcode 11 15 4
-let idd_cp_ma = -i(vddc)[0]*1e3
-let idd_lpf_ma = -i(vddl)[0]*1e3
-let idle_leak_085_na = i(vout)[3]*1e9
-let level = v(vclamp)[0]
+* idle supply at code 11, the 489 uA point
+alter vcode dc=11
+op
+let idd_cp_ma = -i(vddc)*1e3
+let idd_lpf_ma = -i(vddl)*1e3
+let level = v(vclamp)
 set clamp_level = "$&level"
-print idd_cp_ma idd_lpf_ma idle_leak_085_na
+print idd_cp_ma idd_lpf_ma
 
-* pump currents over out for every code, 13 points of out for each of the 16 codes
-alter vup dc=$vhigh
-alter vupb dc=0
-dc vout 0.25 0.85 0.05 vcode 0 15 1
-let iup = i(vout)
-set upplot = $curplot
-alter vup dc=0
-alter vupb dc=$vhigh
-alter vdn dc=$vhigh
-alter vdnb dc=0
-dc vout 0.25 0.85 0.05 vcode 0 15 1
-let idn = -i(vout)
-let iup = {$upplot}.iup
-alter vdn dc=0
-alter vdnb dc=$vhigh
-if (length(iup) ne 208) | (length(idn) ne 208)
-  echo "error: the pump table does not hold 13 points of out for each of 16 codes"
-  quit 1
-end
+* pump currents over out for every code
 set worst = 0
 set worst_code = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let first = 13*$code
-  let up = iup[first,first+12]
-  let down = idn[first,first+12]
-  let err = vecmax(abs(up - down)/(up + down)*200)
+  alter vcode dc=$code
+  alter vup dc=$vhigh
+  alter vupb dc=0
+  dc vout 0.25 0.85 0.05
+  let iup = i(vout)
+  set upplot = $curplot
+  alter vup dc=0
+  alter vupb dc=$vhigh
+  alter vdn dc=$vhigh
+  alter vdnb dc=0
+  dc vout 0.25 0.85 0.05
+  let idn = -i(vout)
+  let iup = {$upplot}.iup
+  alter vdn dc=0
+  alter vdnb dc=$vhigh
+  let err = vecmax(abs(iup - idn)/(iup + idn)*200)
   if err > $worst
     set worst = "$&err"
     set worst_code = $code
   end
-  let iu = up[6]*1e6
-  let id = down[6]*1e6
+  let iu = iup[6]*1e6
+  let id = idn[6]*1e6
   let target = 150*5^($code/15)
   let dev = (iu + id)/2/target*100 - 100
   echo "icp_up_ua_c$code = $&iu"
@@ -167,6 +162,9 @@ echo "clamp_up_na = $&stopped"
 echo "up_kept_085_pct = $kept_worst"
 
 * pfd in lock, third cycle, and its supply over the second
+* the circuit is reloaded first, so the transient starts from the same operating point as the
+* taps. from the last clamp or leakage point its operating point failed at ff_cold
+reset
 tran 2p 10n
 meas tran wup trig v(pu) val=$vmid rise=3 targ v(pu) val=$vmid fall=3
 meas tran wdn trig v(pd) val=$vmid rise=3 targ v(pd) val=$vmid fall=3
@@ -190,6 +188,13 @@ let cross_up_ps = (tup - tupb)*1e12
 let cross_dn_ps = (tdn - tdnb)*1e12
 let idd_pfd_ma = -ipfd*1e3
 print overlap_ps overlap_up_ps overlap_dn_ps skew_ps delay_up_ps delay_dn_ps cross_up_ps cross_dn_ps idd_pfd_ma
+
+* leakage into out at 0.85 V with the pump idle, code 15
+alter vcode dc=15
+alter vout dc=0.85
+op
+let leak = i(vout)*1e9
+echo "idle_leak_085_na = $&leak"
 
 * cpu time of this run
 shell sh $ROOT/benches/cpu_time.sh $$

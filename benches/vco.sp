@@ -254,7 +254,10 @@ while index < 72
 end
 let side = 0
 while side < 2
-  if (fpush[side] = 0) | (fdrift[side] = 0)
+  if fpush[side] = 0
+    let nfail = nfail + 1
+  end
+  if fdrift[side] = 0
     let nfail = nfail + 1
   end
   let side = side + 1
