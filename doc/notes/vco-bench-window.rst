@@ -39,3 +39,5 @@ ff, 125 C, 1.14 V      band 7, 0.90 V   -0.2 MHz    -0.3 MHz    -0.3 MHz
 =====================  ===============  ==========  ==========  ==========
 
 The bench now runs nine points in every band (0 V, the four taps with 0.80 V, 1.00 V, 1.10 V and vdd), then two for the pushing and two for the drift, 76 transients of 6.9 ns against 62 of 11.4 ns before.
+
+The nine points of a band now share one transient, and only the first of them starts from rest (Run time of the deck benches, doc/notes/deck-bench-cpu.rst).
