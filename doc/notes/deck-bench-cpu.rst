@@ -42,6 +42,8 @@ Buffer bench
 
 The buffer bench ran two transients of 2.75 ns in 0.5 ps steps. It now takes 1 ps steps, 120 a cycle, and reads the enabled buffer over periods 16 to 18, so that transient stops at 2.2 ns. The swing and common mode moved by at most 0.16 mV at tt and ss_hot. The disabled buffer is still read over periods 20 to 22, because its supply current falls by nearly 1 uA a ns at 2 ns (1.86 against 1.50 uA at tt when it was read over periods 16 to 18).
 
+At the fast, hot, low-supply crossing (ff_cold at 1.14 V and 125 C) the oscillator bench gives curves within -0.6 to +0.1 MHz of tests/cases/vco_curves_ff_cold_1v14_125c.csv in 194 s (run fin_vco_ff_1v14_125c). There the pump bench gives every figure within a relative 1e-5 of the old deck, in 254 against 301 s (runs fin_cp_ff_1v14_125c and old_cp_ff_1v14_125c). Both decks miss pump_up_085 there with 0.088 %, because the clamp trips at 0.832 V, below the 0.85 V of the row.
+
 CPU time
 --------
 
