@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Benches model, relock and loop: block measurements at the corner and the phase-domain model."""
+"""Benches model and relock, and the block measurements that bench loop shares: the blocks at the corner and the phase-domain model."""
 
 import itertools
 import math
@@ -25,13 +25,7 @@ DIVIDE = 32
 F_TARGET = F_REF * DIVIDE
 STEP = 1 / (F_TARGET * 50)
 
-LOOP_CYCLES = 44
-MODEL_SKEWS = (-20e-12, -10e-12, 0.0, 10e-12, 20e-12)
 LOOP_SKEWS = tuple(skew * 1e-12 for skew in (-60, -35, -20, -10, 0, 10, 20, 35, 60))
-LOOP_STEP_PS = 27.0
-STEP_RANGE_PS = (20.0, 35.0)
-T_RELEASE = 5e-9
-T_SETTLED = 12e-9
 
 
 def report(name, value, digits=3):
@@ -250,92 +244,6 @@ def preset(corner):
     pump = pump_table(ch.simulate(corner, "pump", ch.pump_deck(corner, range(16))))
     gain = float(slope(lock))
     return band, ramp_v, fit, lock, gain, pump, choose_code(pump, gain, lock)
-
-
-def bench_loop(corner):
-    vdd = corner.vdd
-    band, ramp_v, fit, lock, gain, pump, code = preset(corner)
-    print(f"preset band {band}, code {code}, vctrl {lock:.4f} V, kvco {gain / 1e6:.1f} MHz/V, "
-          f"pump {pump.mean(code, lock) * 1e6:.1f} uA")
-
-    # open loop, filter and phase detector at once
-    t_open = T_RELEASE + 14e-9
-    detectors = detector_decks(corner, code, lock, LOOP_SKEWS, "detector", 4)
-    folders = ch.simulate_all(corner, {
-        "open": ch.top_deck(corner, band, code, lock, T_RELEASE, t_open, STEP),
-        "filter": ch.filter_deck(corner, band, code, lock), **detectors})
-    tank_t, tank_v = measure.read_wrdata(folders["open"] / "tank.txt", ["tank"])["tank"]
-    f_open = ch.settled_frequency(tank_t, tank_v, T_SETTLED)
-    ref, fb, _ = fb_edges(folders["open"], vdd)
-    if fb.size < 4 or ref.size < 1:
-        raise ch.SimulationError(f"open loop gave {fb.size} fb and {ref.size} ref edges, 4 and 1 needed")
-    ref_delay = ref[0] - 1e-9
-    r_ohm, c1_f, c2_f, g_s = filter_values(folders["filter"])
-    table = detector_table(folders, detectors, LOOP_SKEWS)
-    overlap = zero_skew(table)
-    charge = ch.ChargeCurve(table[0], table[1], pump.mean(code, lock))
-    offset_guess, slope_a = charge.balance()
-    print("phase detector and pump, net charge against skew: " + ", ".join(
-        f"{skew * 1e12:.0f} ps {value * 1e15:.2f} fC" for skew, value in zip(table[0], table[1])))
-    print(f"charge slope at the offset {slope_a * 1e6:.0f} uA against {pump.mean(code, lock) * 1e6:.0f} uA "
-          f"of DC current")
-    print(f"open loop: {f_open / 1e9:.6f} GHz at {lock:.4f} V, fb edges {np.round(fb[:4] * 1e9, 4)} ns, "
-          f"ref buffer {ref_delay * 1e12:.1f} ps")
-    print(f"filter from vctrl: R {r_ohm / 1e3:.2f} kOhm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF; "
-          f"overlap {overlap * 1e12:.1f} ps, offset estimate {offset_guess * 1e12:.2f} ps")
-
-    # trim vctrl, and move the expected fb edges by the change of frequency
-    vctrl = lock - (f_open - F_TARGET) / gain
-    f_closed = f_open + gain * (vctrl - lock)
-    settled = fb[1:] - fb[1:] * (f_closed - f_open) / f_open
-    direction = -1.0 if offset_guess > 0 else 1.0
-    start_error = offset_guess + direction * LOOP_STEP_PS * 1e-12
-    t_pump = settled[0] + 0.5 * PERIOD
-    first = settled[1]
-    t_ref = first - start_error - ref_delay
-    t_ref -= math.floor((t_ref - 0.5e-9) / PERIOD) * PERIOD
-    t_stop = first + LOOP_CYCLES * PERIOD + 0.6e-9
-    closed = ch.simulate(corner, "closed", ch.top_deck(corner, band, code, vctrl, T_RELEASE, t_stop, STEP,
-                                                         t_ref=t_ref, t_pump=t_pump, supply=True))
-
-    ref, fb, signals = fb_edges(closed, vdd)
-    ref = ref[ref > t_pump]
-    fb = fb[fb > t_pump - 0.5 * PERIOD]
-    errors = measure.phase_errors(ref, fb)
-    for index, (edge, error) in enumerate(zip(ref, errors)):
-        print(f"cycle {index:2d} at {edge * 1e9:8.3f} ns: phase error {error * 1e12:8.2f} ps")
-    t_supply, power = measure.read_wrdata(closed / "supply.txt", ["supply"])["supply"]
-    keep = t_supply >= t_stop - 10 * PERIOD
-    power_mw = np.trapezoid(power[keep], t_supply[keep]) / (t_supply[keep][-1] - t_supply[keep][0]) * 1e3
-
-    # model on the same start
-    curves = OscillatorCurves.from_points({band: (np.linspace(ramp_v[0], ramp_v[-1], 41),
-                                                  fit(np.linspace(ramp_v[0], ramp_v[-1], 41)))}, vdd)
-    params = LoopParameters(curves=curves, pump=pump, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, overlap_s=overlap,
-                            clamp_v=clamp_voltage(pump, code), vdd=vdd, source=f"loop bench, {corner.name}")
-    offset_hz = f_open - float(fit(lock))
-    offset, step, error_pct, residual = ch.agreement(errors, params, band, code, vctrl, offset_hz, charge)
-    print(f"model against transistors: fitted offset {offset * 1e12:.2f} ps, step {step * 1e12:.2f} ps, "
-          f"largest difference {np.max(np.abs(residual)) * 1e12:.2f} ps at cycle {int(np.argmax(np.abs(residual)))}")
-
-    print(f"band = {band}")
-    print(f"icp_code = {code}")
-    report("kvco_mhz_v", gain / 1e6, 2)
-    report("vctrl_start_v", vctrl, 4)
-    report("vctrl_end_v", signals["vctrl"][1][-1], 4)
-    report("start_phase_error_ps", errors[0] * 1e12)
-    report("step_ps", step * 1e12)
-    report("offset_ps", offset * 1e12)
-    report("freq_error_ppm", abs(measure.freq_error_ppm(fb, PERIOD, 10)))
-    report("phase_error_ps", measure.phase_error_ps(ref, fb, 5))
-    report("power_mw", power_mw)
-    report("charge_slope_ua", slope_a * 1e6, 1)
-    # a step outside the planned range says too little about the model, so no figure is given
-    if STEP_RANGE_PS[0] <= abs(step) * 1e12 <= STEP_RANGE_PS[1]:
-        report("model_error_pct", error_pct, 2)
-    else:
-        print(f"no model_error_pct: the step of {step * 1e12:.2f} ps lies outside {STEP_RANGE_PS[0]:.0f} to "
-              f"{STEP_RANGE_PS[1]:.0f} ps ({error_pct:.2f}% on it)")
 
 
 # model bench
@@ -690,7 +598,7 @@ def bench_relock(corner):
 
 
 def main():
-    benches = {"model": bench_model, "relock": bench_relock, "loop": bench_loop}
+    benches = {"model": bench_model, "relock": bench_relock}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: pll.py {'|'.join(benches)}")
     try:
