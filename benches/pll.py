@@ -139,7 +139,6 @@ def skew_sequence_deck(corner, code, vctrl, skews, repeat=2):
     detector deck, but with every skew in one transient, each for repeat reference cycles and
     measured on the last. Prints the same skew, charge and pulse-width lines."""
     vdd = corner.vdd
-    levels = ch.bits(code, 4, vdd)
     cycles = repeat * len(skews)
     edges = [skew for skew in skews for _ in range(repeat)]
     points = ["0 0"]
@@ -159,27 +158,7 @@ echo "down_s{index} = $&wdn{index}"
 echo "charge_c{index} = $&qnet{index}"
 """)
     return ch.deck_head(corner, "* phase detector and pump charge against input skew, all skews in one transient",
-                        ["pfdcp"]) + f"""
-vdd vdd 0 {vdd}
-xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd 0 bias
-xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=2u m=7
-xddiv ib_div ib_div 0 0 sg13_lv_nmos w=4u l=2u m=7
-xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
-vref rs 0 pulse(0 {vdd} 1n 50p 50p {2e-9 - 50e-12:.6g} 4n)
-rref rs refin 50
-vfb fs 0 pwl({" ".join(points)})
-rfb fs fbin 50
-xrefbuf refin ref vdd 0 clkbuf
-xfbbuf fbin fb vdd 0 clkbuf
-cw_ref ref 0 5f
-cw_fb fb 0 5f
-xdut ref fb vdd c0 c1 c2 c3 ib_cp vclamp out vdd 0 pfdcp
-vout out 0 {vctrl}
-vc0 c0 0 {levels[0]}
-vc1 c1 0 {levels[1]}
-vc2 c2 0 {levels[2]}
-vc3 c3 0 {levels[3]}
-.control
+                        ["pfdcp"]) + ch.detector_circuit(vdd, code, vctrl, f"pwl({' '.join(points)})") + f""".control
 tran 10p {0.5e-9 + cycles * PERIOD + 0.1e-9:.6g}
 {"".join(measures)}.endc
 .end

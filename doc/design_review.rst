@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was checked by reading and hand calculation, with concrete failing cases worked through it. Eleven faults were shown and the plan was fixed for each. A second reading of the fixed plan gave five more cases (R1 to R5), and a reading of the revised plan after the first closed loop gave five more (R6 to R10). The tables give each case, its severity, the fix and the run that covers it. The status column says what has been run so far and what it showed. Figures name their bench and corner and come from the schematic unless said otherwise.
+Before any design work the plan was checked by reading and hand calculation, with concrete failing cases worked through it. Eleven faults were shown and the plan was fixed for each. A second reading of the fixed plan gave five more cases (R1 to R5), a reading of the revised plan after the first closed loop gave five more (R6 to R10), and a reading after the drawn cell was back in the loop gave six (R11 to R16). The tables give each case, its severity, the fix and the run that covers it. The status column says what has been run so far and what it showed. Figures name their bench and corner and come from the schematic unless said otherwise.
 
 First review
 ------------
@@ -34,12 +34,12 @@ First review
      - Static phase error over budget at ss_hot: 250 ps overlap with 5% mismatch is 12.5 ps before random mismatch.
      - static_phase
      - Overlap between 60 ps (ff_cold) and 150 ps (ss_hot), systematic mismatch within 1.5% by the replica loop, sigma(dI/I) at most 1%, input skew at most 2 ps.
-     - Rows static_phase and spur in bench pfdcp (built), ten samples at vlock 0.30 and 0.85 V at every corner on the drawn and extracted pfdcp: both met in run ci4, static_phase with at most 12.53 ps (ss_hot, 0.85 V) and spur with at most -71.57 dBc. The drawn cell's overlap is 125.5, 177.5 and 90.9 ps at tt, ss_hot and ff_cold (model bench, run ci4), so ss_hot sits above the planned 150 ps, and its later pulse stays at least 65.6 ps wide at every skew (doc/notes/pfdcp-late-pulse.rst). The systematic part is -0.9 to +6.5 ps on the drawn cell alone (static_phase_drawn, run v3.pfdcp), but over three codes and lock points bench cp_offset spreads over about 18 ps at ss_hot from the pump's own charge at zero skew: 13.44 ps at most in run ci4, and 10.02 ps once the qdb stage was narrowed (run q.cpoff_ss_hot). The same charge put the transistor loop at ss_hot 15.0 ps off in run ci4, so that lock_phase missed there with 16.05 ps. The spread is set mostly by the timing mismatch of the clock buffers and the detector, not by the sources (doc/notes/pfdcp-mismatch-contributors.rst). The pump_mirror fault (up sources at 1.2 times) takes static_phase to 15.57 ps at tt and 15.05 ps at ff_cold, 0.30 V, with the qdb stage of run ci4 (runs mirror.stt and mirror.sff, in a patched copy), and to 16.89 ps at ss_hot and 0.85 V on the final circuits (run qm.sss, 54 of its 60 runs read).
+     - Rows static_phase and spur in bench pfdcp (built), ten samples at vlock 0.30 and 0.85 V at every corner on the drawn and extracted pfdcp: both met in run ci4, static_phase with at most 12.53 ps (ss_hot, 0.85 V) and spur with at most -71.57 dBc. The drawn cell's overlap is 125.5, 177.5 and 90.9 ps at tt, ss_hot and ff_cold (model bench, run ci4), so ss_hot sits above the planned 150 ps, and its later pulse stays at least 65.6 ps wide at every skew (doc/notes/pfdcp-late-pulse.rst). The systematic part is -0.9 to +6.5 ps on the drawn cell alone (static_phase_drawn, run v3.pfdcp), but over three codes and lock points bench cp_offset spreads over about 18 ps at ss_hot from the pump's own charge at zero skew: 13.44 ps at most in run ci4, and 10.02 ps once the qdb stage was narrowed (run q.cpoff_ss_hot). The same charge put the transistor loop at ss_hot 15.0 ps off in run ci4, so that lock_phase missed there with 16.05 ps. The spread is set mostly by the timing mismatch of the clock buffers and the detector, not by the sources (doc/notes/pfdcp-mismatch-contributors.rst). With the filter placed for the charge slope (R11) the worst sample at ss_hot and 0.30 V reads 14.16 ps (run new3.pfdcp.ss_hot_samples, extracted), against 10.49 ps in run ci4 on the old filter, and the drawn cell alone reads -1.78 / -0.84 ps at tt and +1.82 / -0.37 ps at ss_hot (0.30 / 0.85 V). The pump_mirror fault (up sources at 1.2 times) is aimed at pump_offset, which it takes to 19.62 ps at ss_hot against 10.13 ps without it (bench cp_offset on a patched copy, doc/notes/pfdcp-mirror-fault.rst). On the old filter it took static_phase to 15.05 to 16.89 ps, but that row costs 60 runs of bench pfdcp.
    * - 5
      - With ss_hot passives and 1.58 times the placement gain the phase margin is 54.6 degrees.
      - phase_margin at ss_hot
      - C2 near 0.8 pF in total (pole near 20 MHz) and the loop gain within 15% by the pump code.
-     - Model rows bandwidth and phase_margin (bench model, built): with the DC pump current the worst lock point keeps at least 60.4 degrees at every corner, but with the measured charge slope of the phase detector and pump the margin is 35.2 to 47.5 degrees (see R7).
+     - Model rows bandwidth and phase_margin (bench model): met once the filter was placed for the measured charge slope of the phase detector and pump, with at least 59.74 degrees at the worst lock point of every corner (see R11). With the filter placed for the DC current the margin was 35.2 to 49.3 degrees.
    * - 6
      - Tank amplitude squeezed between oxide stress (vdd_vco + A - vctrl over 1.65 V) and varactor inversion at the window top.
      - reliability and function
@@ -87,12 +87,12 @@ Second review
      - The loop can latch at the upper rail if the varactors invert there and the tuning slope reverses, since a cold start can throw vctrl to a rail and the vco bench looked only inside the window.
      - function
      - Frequency is measured from 0 V to vdd in every band. An active clamp in the pump stops the up current below the fold, and its reference follows the fold (see R6).
-     - Bench vco prints the fold of every band, bench cp the clamp, and the model cold start covers the rail. Built. The folds lie at 1.036 to 1.037 V (tt), 0.995 to 0.999 V (ss_hot) and 1.046 to 1.047 V (ff_cold) (bench vco). The clamp trips at code 15 at 0.967, 0.898 and 0.982 V, and the up current at the clamp point is at most 120 nA against 743 uA unclamped (bench cp, rows clamp_up_current and pump_up_085, met). In the model, a vctrl started at 1.15 or 1.2 V comes back under the clamp, and a cold start from 16 phases locks at every corner's curves (pytest, tests/test_model_nonlinear.py). No transistor run has yet driven vctrl into the clamp, so the case stays listed.
+     - Bench vco prints the fold of every band, bench cp the clamp, and the model cold start covers the rail. Built. The folds lie at 1.036 to 1.037 V (tt), 0.995 to 0.999 V (ss_hot) and 1.046 to 1.047 V (ff_cold) (bench vco). The clamp trips at code 15 at 0.967, 0.898 and 0.982 V, and the up current at the clamp point is at most 120 nA against 743 uA unclamped (bench cp, rows clamp_up_current and pump_up_085, met). In the model, a vctrl started at 1.15 or 1.2 V comes back under the clamp, and a cold start from 16 phases locks at every corner's curves, also on the filter placed for the charge slope (pytest, tests/test_model_nonlinear.py). No transistor run has yet driven vctrl into the clamp, so the case stays listed.
    * - R2
      - A 25 MHz drift margin does not cover a calibration at one supply and temperature extreme followed by operation at the other.
      - function over supply and temperature
      - The band plan leaves more calibrated margin than the summed supply and temperature drift, the model reports the range tracked, and the logic bench fails when lock is lost between the extremes without a recalibration.
-     - make drift (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, typical process, nominal pump and filter) kept lock in all 12 moves, with at least 60 MHz to the window ends. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.003 MHz/K but its pushing rose to -620 to -700 MHz/V (bench vco), so a calibration at 1.14 V at ss_hot followed by 1.26 V needs 79 MHz where 43 MHz remain (doc/notes/vco-tank-budget.rst). Within the supply range seen from any one calibration the margin holds. The pump and filter are not measured at those ends, so the case stays listed.
+     - make drift (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, typical process, nominal pump and filter) kept lock in all 12 moves, with at least 60 MHz to the window ends. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.003 MHz/K but its pushing rose to -620 to -700 MHz/V (bench vco), so a calibration at 1.14 V at ss_hot followed by 1.26 V needs 79 MHz where 43 MHz remain (doc/notes/vco-tank-budget.rst). The drift rule therefore fails against the measured pushing (R14). make drift has not been rerun on the filter placed for the charge slope, and the pump and filter are not measured at those ends, so the case stays listed.
    * - R3
      - The lock detector compares counts only, so a loop pinned at a rail 125 ppm off frequency still reads as locked.
      - function
@@ -102,7 +102,7 @@ Second review
      - Two pump-code bits cannot hold Icp Kvco within 15% when Kvco varies three times across the window.
      - bandwidth rows
      - A four-bit pump code of 150 to 751 uA in steps of about 11% (see R7), and bandwidth and phase margin reported as the worst over every lock point that calibration allows.
-     - Built. Bench cp gives 153.7 to 743.0 uA at tt, within -1.4% to +2.4% of the table. Bench model reports the worst over 81 calibrations (count errors of -1, 0 and +1 at every tap). With the DC current the worst lock point gives 4.34, 5.16 and 3.90 MHz and at least 60.4 degrees (tt, ss_hot, ff_cold), but with the measured charge slope of the phase detector and pump the loop is 3.2 to 3.9 times faster (see R7) and bandwidth_high and phase_margin are missed.
+     - Built. Bench cp gives 153.7 to 743.0 uA at tt, within -1.4% to +2.4% of the table. Bench model reports the worst over 81 calibrations (count errors of -1, 0 and +1 at every tap). With the DC current the worst lock point gives 4.34, 5.16 and 3.90 MHz and at least 60.4 degrees (tt, ss_hot, ff_cold), and with the measured charge slope of the phase detector and pump and the filter placed for it the worst lock points give 4.00 to 4.45, 4.82 to 5.21 and 3.42 to 3.92 MHz and at least 59.74 degrees, so the rows are met (see R11).
    * - R5
      - No bench checked the clock delivered to the converter, so a dead output buffer passed every row.
      - purpose of the IP
@@ -146,3 +146,46 @@ Review after the first closed loop
      - CI time
      - One open-loop characterisation instead of repeated probes and trims, relock as its own short bench, faults aimed at the shortest bench, and a CPU table of every bench in the README.
      - The loop bench took 1241, 1203 and 1268 s of CPU (tt, ss_hot, ff_cold), under 25 minutes a corner, and the whole clean-clone CI run 229 CPU-minutes and 35.6 minutes of wall time on 8 cores. The time of every bench at every corner is in the README's table.
+
+Review after the drawn cell
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R11
+     - The filter was placed for the pump's DC current, but near lock the drawn and extracted pfdcp delivers 2.5 to 2.7 times more charge per picosecond of skew, so the worst lock point ran at 8.0 to 11.1 MHz with 37.8 to 49.3 degrees, its C2 pole under twice the crossover.
+     - bandwidth_high, phase_margin, filter_swap
+     - The filter is placed from the loop-gain equation with the measured charge slope, with the drawn cell and the pump codes unchanged so that the static offset keeps its value: rppd of 4.4 kOhm, C1 of eleven cap_cmim units (38.5 pF, 25,560 um2) and C2 of 1.49 pF, about 2.0 pF in all with the pump output and varactor well, R C1 near 170 ns. The hold switch is three times as wide with the pMOS well on the resistor side, at most 4% of R over the window at every corner (doc/notes/lpf-hold-switch.rst).
+     - Bench model, worst lock point over every calibration: 4.00 to 4.45 MHz and 61.60 degrees at tt, 4.82 to 5.21 MHz and 59.74 degrees at ss_hot, 3.42 to 3.92 MHz and 60.40 degrees at ff_cold (runs tuned_tt, tuned_ss_hot and tuned_ff_cold, model), so bandwidth_low, bandwidth_high and phase_margin are met with at least 13% to each bandwidth limit. The filter_swap fault now takes phase_margin to -1.18 degrees at tt and -1.12 at ss_hot (patched copy) and is caught. Jitter at tt is 0.452 ps (0.443 oscillator, 0.080 pump and bias, 0.041 filter resistor, estimate) and relock 0.79 to 0.88 us at 125 C (bench relock, model). The model's cold start from 16 phases settles in 0.82 to 1.53 us on the placed filter at every corner and at the fast, hot, low-supply crossing (pytest, model). The figures of the clean-clone run are in the README.
+   * - R12
+     - The clean-clone CI run took 86.5 minutes of wall time and 475 CPU-minutes, close to the 120 minutes past which nothing lands, before the flow and standby benches exist.
+     - every row, since a refused submission lands nothing
+     - A ceiling of 300 CPU-minutes and 60 minutes of wall time. Bench model measures only what the calibration can reach and runs the noise estimate at tt only (doc/notes/model-bench-cpu.rst). The deck benches step their points inside one transient and print their CPU (doc/notes/deck-bench-cpu.rst). Bench pfdcp settles from zero skew in one transient of five held and five free cycles, and cp_offset takes two runs a point (doc/notes/pfdcp-bench-cpu.rst, doc/notes/cp-offset-bench-cpu.rst). The pump_mirror fault is aimed at pump_offset. The loop is judged by two runs (R13). The benches are listed longest first, and both configurations run at once.
+     - Bench runs alone: model 128 to 260 s of CPU a corner (from 1059 to 1136), vco 218 to 226 s (about 20 minutes of wall before), div 93 to 129 s, cp 193 to 246 s, outbuf 8 s, pfdcp 44 to 55 s a lock point (81 s), cp_offset 231 to 271 s (637 to 726 s), loop 844 to 899 s (1657 to 1680 s). The whole run's wall time and CPU are in the README, from the clean-clone run.
+   * - R13
+     - At the placed bandwidth a step's tail decays with R C1, so the whole transistor loop cannot show settling inside its CPU: 44 cycles left about 6 ps and 50 ppm in an earlier trial.
+     - lock, lock_tt
+     - The specification's two runs: a settling run of clkbuf, the drawn pfdcp, lpf and bias around a phase integrator of the calibrated band's fitted f(vctrl), for as many cycles as the model needs, then ten reference cycles of the whole transistor deck started in lock from its final state with a step of about 10 ps. The model is compared with both, and project rows hold the count and the sign of the correction (doc/notes/loop-two-runs.rst).
+     - Bench loop at the calibrated lock points (runs cal_loop_tt, cal_loop_ss_hot and cal_loop_ff_cold, extracted pfdcp): 9.44, 14.67 and 7.83 ppm and 1.59, 9.05 and 0.23 ps after 87, 64 and 100 cycles; 320 oscillator cycles in the ten fb periods at every corner, corrections of +7.56, +9.03 and +7.15 ps, 16.42 mW at tt, and the model within 10.54, 6.37 and 5.82% of the settling runs and 3.96, 4.14 and 2.84% of the transistor runs. make loop-long ran the whole deck at tt for 80 cycles from the earlier preset (band 4, code 7): 13.77 ppm and 4.60 ps, no slip, 16.66 mW, 2439 s of CPU (run fumelo.sim.loop_long).
+   * - R14
+     - The measured supply pushing of -620 to -700 MHz/V breaks the drift margin: calibrated at 1.14 V at ss_hot, a move to 1.26 V needs 74 to 84 MHz where 50 MHz remain, and 1 mV of 250 MHz ripple on vdd_vco gives about -58 dBc.
+     - lock over supply after calibration, spur from supply ripple
+     - The pushing that is not the varactors' own must come down, and the datasheet gives the supply change after calibration that lock tolerates and the spur per millivolt of ripple.
+     - Open, listed as review_drift with R2. The pushing is unchanged (bench vco). No datasheet yet.
+   * - R15
+     - A noiseless transient never restarts a symmetric oscillator that has come to rest, so a standby bench that only drops and raises run measures numerical residue, and the controller's fixed start-up count goes unchecked.
+     - standby rows, relock's restart term
+     - The standby bench runs in two parts, through standby and droop, then from wake-up with the saved state and the tank started by a seeded noise source sized from the tank's .noise.
+     - Not built, listed as standby. Bench relock takes the restart from a 1 mV kick with the thermal start added from the measured growth rate (24.3 to 30.9 ns at 125 C, estimate).
+   * - R16
+     - The pump current follows the bias block's corner, 39% up at ff, 125 C, 1.14 V and 43% down at ss, -40 C, 1.14 V, beyond the loop-gain window of -25% to +33%.
+     - bandwidth rows at the crossings
+     - A pump reference from a voltage across an rppd of the filter resistor's kind, so that Icp R holds, or the crossings' bandwidth reported and the case listed.
+     - make crossings-model (model): 5.48 to 5.94 MHz and 59.91 degrees at ff, 125 C, 1.14 V and 3.21 to 3.57 MHz and 62.92 degrees at ss, -40 C, 1.14 V, inside the rows but within 1% and 7% of their bandwidth limits. The reference from an rppd is not built, so the case is listed as bias_crossing_current.

@@ -367,7 +367,6 @@ def detector_deck(corner, code, vctrl, skews):
     against ref (positive: fb later) it prints the net charge of the fourth reference cycle and
     the widths of its up and down pulses."""
     vdd = corner.vdd
-    levels = bits(code, 4, vdd)
     runs = []
     for index, skew in enumerate(skews):
         runs.append(f"""alter @vfb[pulse] = [ 0 {vdd} {1e-9 + skew:.6g} 50p 50p {2e-9 - 50e-12:.6g} 4n ]
@@ -381,7 +380,19 @@ echo "down_s{index} = $&wdn"
 echo "charge_c{index} = $&qnet"
 destroy all
 """)
-    return deck_head(corner, "* phase detector and pump charge against input skew", ["pfdcp"]) + f"""
+    return deck_head(corner, "* phase detector and pump charge against input skew", ["pfdcp"]) + \
+        detector_circuit(vdd, code, vctrl, f"pulse(0 {vdd} 1n 50p 50p {2e-9 - 50e-12:.6g} 4n)") + f""".control
+{"".join(runs)}
+.endc
+.end
+"""
+
+
+def detector_circuit(vdd, code, vctrl, fb_source):
+    """The detector decks' circuit: bias, both input buffers from 50 Ohm, pfdcp at the code with
+    out held at vctrl, and fb from the source given."""
+    levels = bits(code, 4, vdd)
+    return f"""
 vdd vdd 0 {vdd}
 xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd 0 bias
 xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=2u m=7
@@ -389,7 +400,7 @@ xddiv ib_div ib_div 0 0 sg13_lv_nmos w=4u l=2u m=7
 xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
 vref rs 0 pulse(0 {vdd} 1n 50p 50p {2e-9 - 50e-12:.6g} 4n)
 rref rs refin 50
-vfb fs 0 pulse(0 {vdd} 1n 50p 50p {2e-9 - 50e-12:.6g} 4n)
+vfb fs 0 {fb_source}
 rfb fs fbin 50
 xrefbuf refin ref vdd 0 clkbuf
 xfbbuf fbin fb vdd 0 clkbuf
@@ -401,10 +412,6 @@ vc0 c0 0 {levels[0]}
 vc1 c1 0 {levels[1]}
 vc2 c2 0 {levels[2]}
 vc3 c3 0 {levels[3]}
-.control
-{"".join(runs)}
-.endc
-.end
 """
 
 

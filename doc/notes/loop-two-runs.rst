@@ -20,26 +20,28 @@ The phase detector stays off for about 12 ns while the oscillator starts, and in
 Figures
 -------
 
-All runs are on the extracted pfdcp with the other blocks as schematics (runs fumelo.sim.loop at tt, loop_ss_hot and loop_ff_cold).
+Band, code and vctrl are the controller's own choice: the calibration of bench model runs on the ramps of the bands that it can probe, and the integrator's cubic is fitted to the chosen band between 0.15 and 0.95 V. All runs are on the extracted pfdcp with the other blocks as schematics, and the filter of commit 7590b5c (runs cal_loop_tt, cal_loop_ss_hot and cal_loop_ff_cold).
 
-=======  =========================  ======  =========  ===========  ===========  ======  ======  =========
-corner   preset (band, code, vctrl)  cycles  step (ps)  offset (ps)  lock (ppm)   phase   model   CPU (s)
-=======  =========================  ======  =========  ===========  ===========  ======  ======  =========
-tt       4, 7, 0.6733 V             80      -25.62     3.11         8.05         3.99    1.90%   205
-ss_hot   4, 5, 0.4855 V             68      -24.90     7.33         11.85        8.89    6.01%   183
-ff_cold  5, 7, 0.6857 V             94      -26.25     0.85         7.82         1.46    1.95%   255
-=======  =========================  ======  =========  ===========  ===========  ======  ======  =========
+=======  ==========================  ======  =========  ===========  ==========  ======  ======  =========
+corner   preset (band, code, vctrl)  cycles  step (ps)  offset (ps)  lock (ppm)  phase   model   CPU (s)
+=======  ==========================  ======  =========  ===========  ==========  ======  ======  =========
+tt       5, 3, 0.3447 V              87      -24.34     0.09         9.44        1.59    10.54%  220
+ss_hot   4, 5, 0.4830 V              64      -24.97     7.40         14.67       9.05    6.37%   190
+ff_cold  6, 3, 0.4234 V              100     -25.22     -0.67        7.83        0.23    5.82%   253
+=======  ==========================  ======  =========  ===========  ==========  ======  ======  =========
 
 The phase column is the largest phase error over the last five cycles in ps, and the model column the model's difference from the settling run.
 
 =======  =========  ============  ===============  ======  ==========  ======  =========  =========
 corner   step (ps)  offset (ps)   correction (ps)  count   power (mW)  model   run (s)    bench (s)
 =======  =========  ============  ===============  ======  ==========  ======  =========  =========
-tt       -10.11     4.02          +8.30            320     16.65       3.24%   430        845
-ss_hot   -9.95      8.69          +8.94            320     13.89       3.63%   455        838
-ff_cold  -9.83      1.04          +7.47            320     20.02       2.44%   433        972
+tt       -10.02     1.53          +7.56            320     16.42       3.96%   404        844
+ss_hot   -9.53      8.59          +9.03            320     13.89       4.14%   441        899
+ff_cold  -10.79     0.79          +7.15            320     19.81       2.84%   402        896
 =======  =========  ============  ===============  ======  ==========  ======  =========  =========
 
-Every fb period of the transistor runs held 32 oscillator cycles. The transistor run settles about 1 ps further from zero than the settling run (4.02 against 3.11 ps at tt, 8.69 against 7.33 ps at ss_hot), because the divider's edge into the fb buffer is not the tanh source's. The whole deck run to settling agrees with this: it ended at 13.77 ppm and 4.60 ps after a step of -28.84 ps, settled at 4.33 ps, held 32 oscillator cycles in each of its 80 fb periods, drew 16.66 mW, and stayed within 4.59% of the model (tt, run fumelo.sim.loop_long, with nine detector skews and a 19 ns open run).
+Every fb period of the transistor runs held 32 oscillator cycles. The transistor run settles about 1 ps further from zero than the settling run (1.53 against 0.09 ps at tt, 8.59 against 7.40 ps at ss_hot), because the divider's edge into the fb buffer is not the tanh source's. The first version of the bench took the band nearest to 0.55 V from window ramps and the code from the DC current (band 4, code 7 at 0.6733 V at tt, band 5, code 7 at 0.6857 V at ff_cold), and gave the same picture: 8.05, 11.85 and 7.82 ppm, 3.99, 8.89 and 1.46 ps, and a model within 1.90 to 6.01% (runs fumelo.sim.loop, loop_ss_hot and loop_ff_cold). At the calibrated lock point at tt the first fb edge of the settling run, before any pump pulse, was sampled at 19 ps and missed its ideal place by 0.23 ps, which the bench rejects. A capacitor on the ideal source now makes the step control resolve it (0.05 ps on the same deck).
 
-The bench took 838 to 972 s of CPU a corner against 1657 to 1680 s for the 44-cycle whole deck. ff_cold sits above the 15-minute aim because its band search ramps three bands and its settling run needs 94 cycles.
+The whole deck run to settling, from the first version's preset (band 4, code 7 at 0.6733 V), agrees with this: it ended at 13.77 ppm and 4.60 ps after a step of -28.84 ps, settled at 4.33 ps, held 32 oscillator cycles in each of its 80 fb periods, drew 16.66 mW, and stayed within 4.59% of the model (tt, run fumelo.sim.loop_long, with nine detector skews and a 19 ns open run).
+
+The bench took 844 to 899 s of CPU a corner against 1657 to 1680 s for the 44-cycle whole deck, within the 15-minute aim.
