@@ -167,7 +167,7 @@ Review after the drawn cell
    * - R12
      - The clean-clone CI run took 86.5 minutes of wall time and 475 CPU-minutes, close to the 120 minutes past which nothing lands, before the flow and standby benches exist.
      - every row, since a refused submission lands nothing
-     - A ceiling of 300 CPU-minutes and 60 minutes of wall time. Bench model measures only what the calibration can reach and runs the noise estimate at tt only (doc/notes/model-bench-cpu.rst). The deck benches step their points inside one transient and print their CPU (doc/notes/deck-bench-cpu.rst). Bench pfdcp settles from zero skew in one transient of five held and five free cycles, and cp_offset takes two runs a point (doc/notes/pfdcp-bench-cpu.rst, doc/notes/cp-offset-bench-cpu.rst). The pump_mirror fault is aimed at pump_offset. The loop is judged by two runs (R13). The benches are listed longest first, and both configurations run at once.
+     - A ceiling of 300 CPU-minutes and 60 minutes of wall time. Bench model measures only what the calibration can reach and runs the noise estimate at tt only (doc/notes/model-bench-cpu.rst). The deck benches step their points inside one transient and print their CPU (doc/notes/deck-bench-cpu.rst). Bench pfdcp settles from zero skew in one transient of five held and five free cycles, and cp_offset takes two runs a point (doc/notes/pfdcp-bench-cpu.rst, doc/notes/cp-offset-bench-cpu.rst). The pump_mirror fault is aimed at pump_offset. The loop is judged by two runs (R13). Both configurations run at once. signoff starts the runs in the order of the rows that read them, the locked rows first (vco and div, then the pfdcp samples, model, relock and loop, then the project's own rows), so the order of the benches is not the project's to set.
      - Bench runs alone: model 128 to 260 s of CPU a corner (from 1059 to 1136), vco 218 to 226 s (about 20 minutes of wall before), div 93 to 129 s, cp 193 to 246 s, outbuf 8 s, pfdcp 44 to 55 s a lock point (81 s), cp_offset 231 to 271 s (637 to 726 s), loop 844 to 899 s (1657 to 1680 s). The whole run's wall time and CPU are in the README, from the clean-clone run.
    * - R13
      - At the placed bandwidth a step's tail decays with R C1, so the whole transistor loop cannot show settling inside its CPU: 44 cycles left about 6 ps and 50 ppm in an earlier trial.

@@ -76,8 +76,8 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: the typical closed-loop transient on transistors, its lock figures and doc/lock_tt.png |
-| `make test` | the layout of pfdcp (build/layout/pfdcp.gds), pytest, then `signoff run` on every configuration in signoff/, then the pending list; fails on SIGNOFF FAIL or ERROR |
+| `make lock` | the main job: bench loop at tt (the settling run and the ten transistor cycles started in lock), its lock figures and doc/lock_tt.png |
+| `make test` | the layout of pfdcp (build/layout/pfdcp.gds), pytest, then `signoff run` on every configuration in signoff/ at once, then the pending list; fails on SIGNOFF FAIL or ERROR or on a run with no verdict |
 
 Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matplotlib, pytest and cocotb on first use. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -86,6 +86,8 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 | `make curves` | bench vco at the three corners and at ff, 1.14 V, 125 C, then the curve files in tests/cases/ and the tuning plots |
 | `make logic` | the controller's cocotb bench on Verilator and its Icarus reset test, in build/logic |
 | `make drift` | the model calibrated at each supply and temperature end and moved to the others, in build/drift |
+| `make loop-long` | the whole transistor loop at tt from the calibrated preset for as many cycles as the model needs to settle (about 40 CPU-minutes), in build/signoff/fumelo.sim.loop_long |
+| `make crossings-model` | bench model at ff, 125 C, 1.14 V and at ss, -40 C, 1.14 V |
 | `make plots` | the tuning curves and the lock transient at tt |
 | `make layout-plot` | doc/layout_pfdcp.png from the layout of pfdcp |
 | `make clean` | removes the venv and the build folders |
