@@ -1,6 +1,6 @@
 # Fumelo
 
-Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13G2 1.2 V CMOS. It multiplies a 250 MHz reference by a fixed 32 and clocks an 8 GS/s data converter. The loop is type 2 and third order, with a passive R, C1, C2 filter placed for a bandwidth near 4 MHz. The oscillator is an NMOS cross-coupled LC tank tuned by pMOS varactors whose gates sit on the tank and whose source, drain and n-well form the tuning node. A three-bit cap_cmim bank sets eight overlapping bands, and nMOS padding held in strong inversion keeps the tank stable with temperature. The pump has a four-bit code from 150 to 751 uA in steps of about 11%, and an active clamp whose reference follows the tuning fold. The reference and the divided clock reach the phase detector through two equal buffers (clkbuf). Every block is a hand-written SPICE subcircuit on the kit's devices.
+Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13G2 1.2 V CMOS. It multiplies a 250 MHz reference by a fixed 32 and clocks an 8 GS/s data converter. The loop is type 2 and third order, with a passive R, C1, C2 filter (4.4 kOhm, 38.5 pF, 1.49 pF) placed for a bandwidth near 4 MHz with the measured charge slope of the phase detector and pump. The oscillator is an NMOS cross-coupled LC tank tuned by pMOS varactors whose gates sit on the tank and whose source, drain and n-well form the tuning node. A three-bit cap_cmim bank sets eight overlapping bands, and nMOS padding held in strong inversion keeps the tank stable with temperature. The pump has a four-bit code from 150 to 751 uA in steps of about 11%, and an active clamp whose reference follows the tuning fold. The reference and the divided clock reach the phase detector through two equal buffers (clkbuf). Every block is a hand-written SPICE subcircuit on the kit's devices.
 
 A controller in SystemVerilog (rtl/) starts the loop, counts clk_fb4 against clk_ref4 at four forced control voltages to pick the band and the pump code, detects lock and loss of lock, and runs standby and wake-up. A phase-domain model in Python (fumelo/model/) takes its parameters from block simulations at each corner and gives the bandwidth, phase margin, jitter and relock time.
 
@@ -17,54 +17,58 @@ A controller in SystemVerilog (rtl/) starts the loop, counts clk_fb4 against clk
 
 ## Results
 
-Every figure below comes from the `signoff run` inside one `.ci/run` in a clean clone of commit 7def270 (run ci4), except static_phase_drawn, which comes from `signoff run signoff/pfdcp.toml` on the same circuits and layout (run v3.pfdcp). The phase detector and pump are the drawn and extracted pfdcp in every bench that holds them (benches pfdcp, cp_offset, model, relock and loop), and the other blocks are schematics. Bench cp holds the schematics of the detector and pump. Figures marked model come from the phase-domain model with parameters measured at the same corner, and relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending with their best figure and each attempt.
+Every figure below comes from one `.ci/run` in a clean clone of commit 7590b5c with an empty HOME (run ci5): the `signoff run` of signoff/fumelo.toml, and of signoff/pfdcp.toml for static_phase_drawn. The commits after it change a deck writer (the decks it writes are the same to the letter), comments and documents. The phase detector and pump are the drawn and extracted pfdcp in every bench that holds them (benches pfdcp, cp_offset, model, relock and loop), and the other blocks are schematics. Bench cp holds the schematics of the detector and pump. Figures marked model come from the phase-domain model with parameters measured at the same corner, and relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 7.8 GHz | 7.526 | 7.531 | 7.485 | vco | schematic | met |
+| range_low | at most 7.8 GHz | 7.526 | 7.532 | 7.485 | vco | schematic | met |
 | range_high | at least 8.2 GHz | 8.445 | 8.558 | 8.295 | vco | schematic | met |
-| band_overlap | at least 10 MHz | 84.2 | 60.2 | 108.7 | vco | schematic | met |
-| tuning_slope | at least 20 MHz/V | 114.7 | 108.6 | 138.0 | vco | schematic | met |
-| oxide_stress | at most 1.65 V | 1.463 | 1.382 | 1.558 | vco | schematic | met |
-| vco_drift (project) | at most 0.5 MHz/K | 0.003 | | | vco | schematic | met |
+| band_overlap | at least 10 MHz | 83.8 | 59.5 | 108.4 | vco | schematic | met |
+| tuning_slope | at least 20 MHz/V | 112.5 | 106.5 | 137.4 | vco | schematic | met |
+| oxide_stress | at most 1.65 V | 1.458 | 1.380 | 1.558 | vco | schematic | met |
+| vco_drift (project) | at most 0.5 MHz/K | 0.002 | | | vco | schematic | met |
 | divider_speed | at least 9.0 GHz | 12 | 10 | 12 | div | schematic | met |
-| lock_tt | at most 40 ppm | 10.72 | | | loop | extracted pfdcp | met |
-| lock_tt_phase | at most 15 ps | 8.84 | | | loop | extracted pfdcp | met |
-| lock | at most 40 ppm | 10.72 | 25.24 | 12.56 | loop | extracted pfdcp | met |
-| lock_phase | at most 15 ps | 8.84 | 16.05 | 5.10 | loop | extracted pfdcp | missed at ss_hot in run ci4 |
-| power | at most 36 mW | 16.66 | | | loop | extracted pfdcp | met |
-| agreement | at most 20% | 8.79 | 18.49 | 6.09 | loop | model against extracted pfdcp | met |
-| bandwidth_low | at least 3 MHz | 7.84 | 8.96 | 7.80 | model | model | met |
-| bandwidth_high | at most 6 MHz | 8.49 | 9.61 | 8.44 | model | model | open |
-| phase_margin | at least 55 deg | 47.64 | 42.19 | 49.96 | model | model | open |
-| jitter | at most 1.5 ps | 0.38 | | | model | model, estimate | met (stretch 1.2 ps met) |
-| relock (at 125 C) | at most 3 us | 0.764 | 0.728 | 0.800 | relock | model | met |
+| lock_tt | at most 40 ppm | 9.44 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| lock_tt_phase | at most 15 ps | 1.59 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| lock | at most 40 ppm | 9.44 | 14.02 | 7.83 | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| lock_phase | at most 15 ps | 1.59 | 9.06 | 0.23 | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| power | at most 36 mW | 16.42 | | | loop, transistor run | extracted pfdcp | met |
+| loop_count (project) | exactly 320 cycles | 320 | 320 | 320 | loop, transistor run | extracted pfdcp | met |
+| loop_correction (project) | at least 1 ps | 7.56 | 9.02 | 7.15 | loop, transistor run | extracted pfdcp | met |
+| agreement | at most 20% | 10.54 | 6.59 | 5.82 | loop, both runs | model against extracted pfdcp | met |
+| bandwidth_low | at least 3 MHz | 4.00 | 4.82 | 3.42 | model | model | met |
+| bandwidth_high | at most 6 MHz | 4.45 | 5.21 | 3.92 | model | model | met |
+| phase_margin | at least 55 deg | 61.60 | 59.74 | 60.40 | model | model | met |
+| jitter | at most 1.5 ps | 0.45 | | | model | model, estimate | met (stretch 1.2 ps met) |
+| relock (at 125 C) | at most 3 us | 0.876 | 0.792 | 0.880 | relock | model | met |
 | logic_bench | 0 failures | 0 | | | logic | model stand-in | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | Icarus | met |
-| pump_offset (project) | at most 15 ps | 11.34 | 13.44 | 5.70 | cp_offset | extracted pfdcp | met |
-| clamp_up_current (project) | -1000 to 1000 nA | 2.1 | 120.6 | -1.0 | cp | schematic | met |
-| pump_up_085 (project) | at least 99.5% | 99.9999 | 99.9998 | 99.9998 | cp | schematic | met |
-| clock_swing (project) | at least 0.5 V | 0.870 | 0.750 | 0.952 | outbuf | schematic | met |
+| pump_offset (project) | at most 15 ps | 8.75 | 10.13 | 5.48 | cp_offset | extracted pfdcp | met |
+| clamp_up_current (project) | -1000 to 1000 nA | 0.5 | 118.3 | -4.7 | cp | schematic | met |
+| pump_up_085 (project) | at least 99.5% | 100 | 100 | 100 | cp | schematic | met |
+| clock_swing (project) | at least 0.5 V | 0.870 | 0.750 | 0.953 | outbuf | schematic | met |
 | clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | outbuf | schematic | met |
-| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -74.76 / -85.93 | -71.57 / -75.65 | -77.56 / -89.83 | pfdcp | extracted | met (stretch -50 dBc met) |
-| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 9.07 / 8.17 | 10.49 / 12.53 | 9.07 / 9.09 | pfdcp | extracted | met |
-| static_phase_drawn (no mismatch, 0.30 / 0.85 V) | at most 15 ps | -0.17 / +3.58 | +5.27 / +6.45 | -0.85 / -0.41 | pfdcp (pfdcp.toml) | extracted | met |
-| ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.027 / 0.013 | 0.034 / 0.028 | 0.021 / 0.007 | pfdcp | extracted | printed |
+| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -82.32 / -83.30 | -79.49 / -77.60 | -85.04 / -87.18 | pfdcp | extracted | met (stretch -50 dBc met) |
+| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 10.71 / 7.79 | 14.24 / 10.39 | 9.02 / 7.67 | pfdcp | extracted | met |
+| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V) | at most 15 ps | -1.80 / -0.80 | +1.78 / -0.23 | -1.90 / -3.20 | pfdcp (pfdcp.toml) | extracted | met |
+| ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.013 / 0.008 | 0.015 / 0.016 | 0.010 / 0.006 | pfdcp | extracted | printed |
 | logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | | | | flow | | flow not written |
 
-Run ci4 held the stage that drives qdb at 1.25 times its up twin. Because the loop at ss_hot missed lock_phase there, that stage is now 1.1 times its twin, and the following were rerun on the final circuits (extracted pfdcp, runs q.*): DRC and LVS pass, pump_offset is 8.32, 10.02 and 5.40 ps (tt, ss_hot, ff_cold), static_phase is at most 8.72 ps at tt and 0.30 V, 8.38 and 6.80 ps at ff_cold and 0.30 and 0.85 V, and 8.32 ps at ss_hot and 0.85 V, and the loop bench's own estimate of the offset at ss_hot fell from 12.9 to 6.74 ps. The pump_mirror fault takes static_phase to 16.89 ps at ss_hot and 0.85 V (run qm.sss, in a patched copy). The loop, model and relock benches, static_phase at tt and 0.85 V and at ss_hot and 0.30 V, and signoff/pfdcp.toml's bench have not been rerun on it.
+signoff ended SIGNOFF OPEN for fumelo.toml, with only the three flow rows failing and listed, and SIGNOFF PASS for pfdcp.toml. Its faults were caught: filter_swap took phase_margin to -1.18, -1.12 and -1.26 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.77, 19.62 and 8.38 ps, so that the row fails at ss_hot, band_search_inverted failed the logic bench, and pump_open failed LVS.
 
-Over the ten samples the static phase error has a mean of -2.30 / +2.39 ps at tt, +3.08 / +5.33 ps at ss_hot and -2.94 / -1.64 ps at ff_cold (0.30 / 0.85 V) and a standard deviation of 3.4 to 4.7 ps. Each lock point of bench pfdcp took 50 to 93 s of CPU in run ci4. The calibrated lock point is band 5 at 0.347 V (tt), band 4 at 0.485 V (ss_hot) and band 6 at 0.424 V (ff_cold), with codes 3 to 5, and the measured filter is 11.10 kOhm, 15.03 pF and 1.035 pF at tt. The reset overlap of the drawn detector is 125.5, 177.5 and 90.9 ps (model bench), so ss_hot lies above the 150 ps that the plan allows. The charge of the phase detector and pump rises 2.24, 2.23 and 2.46 times faster with skew than their DC current (model bench, tt, ss_hot, ff_cold). The jitter estimate at tt is 0.36 ps from the oscillator, 0.13 ps from the pump and 0.05 ps from the filter resistor, with the dividers and phase detector left out, and the phase noise is -119.1 dBc/Hz at 10 kHz, -112.9 at 1 MHz and -109.3 at 10 MHz offset. In standby at 125 C the oscillator restarts in 24 to 31 ns (relock bench). The transistor loop settled at fitted offsets of 8.48, 15.02 and 4.44 ps after steps of -28.8, -29.3 and -28.0 ps (tt, ss_hot, ff_cold), and each corner's loop bench took 1929 to 2150 s of CPU.
+The static phase error at ss_hot and 0.30 V is the tightest figure of the table, 0.76 ps inside its row, and was 10.49 ps there with the filter placed for the DC current (run ci4). Over the ten samples the static phase error has a mean of -2.51 / -0.09 ps at tt, +1.90 / +0.75 ps at ss_hot and -3.03 / -2.85 ps at ff_cold (0.30 / 0.85 V) and a standard deviation of 2.1 to 5.8 ps. The clock buffers and the detector's own flip-flops set most of that spread (doc/notes/pfdcp-mismatch-contributors.rst).
 
-The loop bench presets band, pump code and vctrl from one open-loop characterisation at the corner and places the reference so that the first comparison sees a phase step of about 27 ps against settled feedback edges and the static offset (doc/notes/loop-start-step.rst). It compares 45 reference cycles with trap integration at 50 steps an oscillator cycle. The frequency error is taken over the last ten reference cycles of the divided clock and the phase error over the last five, between the buffered ref and fb at the phase detector. The model is run on the same step with the measured charge of the phase detector and pump against skew, and model_error_pct is the largest difference of the two phase responses in percent of the step, with the static offset fitted. doc/lock_tt.png shows the tt run.
+The loop is placed for the charge that the drawn detector and pump deliver near lock, 2.51, 2.78 and 2.37 times their DC current per picosecond of skew (bench model, tt, ss_hot, ff_cold), with the drawn cell and the pump codes as they were, so that the static offset keeps its value. The filter measures 4.42 kOhm, 38.9 pF and 2.04 pF from vctrl at tt (C2 includes the pump output and the varactor well), 4.94 kOhm, 42.8 pF and 2.15 pF at ss_hot and 3.98 kOhm, 35.1 pF and 1.89 pF at ff_cold. C1 is eleven cap_cmim units of 48.2 um, 25,560 um2 in all. The bandwidth rows are the worst lock point over every calibration that the count errors allow. The calibrated lock point is band 5 at 0.346 V, band 4 at 0.483 V and band 6 at 0.424 V (tt, ss_hot, ff_cold), with codes 3, 5 and 3 (194 to 258 uA), and the model's static offset there is 0.82, 6.79 and -0.07 ps. Beyond about 60 ps of skew the charge falls back to the DC current, where the loop runs at 1.7 to 2.1 MHz with at least 50.2 degrees, and the model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap of the drawn detector is 120.9, 170.6 and 87.6 ps, so ss_hot lies above the 150 ps that the plan allows. The attempts that came before this placement are in doc/notes/model-detector-gain.rst.
 
-The loop is faster than it was placed. Near lock the phase detector and pump deliver 2.2 to 2.5 times more charge per picosecond of skew than their DC current, so the worst lock point gives 7.8 to 9.6 MHz and 42 to 50 degrees, where the DC current gives 3.5 to 5.0 MHz and at least 56.5 degrees (doc/notes/model-detector-gain.rst). About half of the excess comes from the detector, whose later pulse still shortens by about 1 ps for every picosecond of skew near zero, and the rest from the pump's switching. The detector whose reset follows the later edge brought the ratio down from 3.2 to 3.9 (and 7.4 with the wide NOR pull-ups of the first drawn cell), but it also exposes the pump's own charge at zero skew: bench cp_offset spreads over 18 ps across its nine points at ss_hot, with 13.44 ps at code 8 and 0.30 V against the 15 ps of pump_offset. Earlier attempts at the loop gain are described in the same note and in doc/notes/pfd-reset-skew.rst. bandwidth_high and phase_margin stay open.
+The jitter estimate at tt is 0.45 ps, of which 0.44 ps comes from the oscillator, 0.08 ps from the pump and bias and 0.04 ps from the filter resistor, with the dividers and phase detector left out. The phase noise is -120.2 dBc/Hz at 10 kHz, -106.5 at 1 MHz and -111.3 at 10 MHz offset, set by the pump in band and by the oscillator above about 1 MHz. These are estimates from .noise and impulse-sensitivity runs, made at tt only, where the jitter row stands. In standby at 125 C the oscillator restarts in 24.3 to 30.9 ns (relock bench, started from a kick with the thermal start estimated), and the hold switch lets 9.05, 3.47 and -600.9 pA leave C1.
 
-The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on the kit's PCells (doc/layout_pfdcp.png). The up sources with the replica's, and the down sinks with the replica's, the reference mirror and the tails, sit in interdigitated unit arrays closed by dummies, and the four switch controls carry 5.3 to 5.7 fF of wiring each. The cell passes the kit's DRC and LVS (217 devices, 12 ports) and extracts with 4.0 pF of wiring in all. The detector ends its pulses through a sense inverter on each flip-flop node and a NAND, so that the reset follows the later edge by the same delay at any skew and the later pulse stays at least 65 ps wide at ff_cold (doc/notes/pfdcp-late-pulse.rst). The stage that drives dn is a quarter wider than its up twin, because its wire in the drawn cell is longer.
+Bench loop is the specification's two runs. Its settling run holds the two clock buffers, the drawn pfdcp, the filter and the bias block as transistors, with the oscillator and dividers replaced by a phase integrator of the calibrated band's f(vctrl), a cubic fitted to the oscillator's ramp at the corner, that drives the feedback buffer through 50 Ohm with 30 ps edges. Band, code and vctrl are the controller's own choice from its four tap counts. The run starts 27 ps from the offset estimate and lasts as many cycles as the model needs on the same start (87, 64 and 100), and lock and lock_phase are read over its last ten and five cycles. The transistor run starts the whole deck from the settling run's final vctrl, C1 and phase with a step of about 10 ps, and runs ten reference cycles. It held 32 oscillator cycles in every fb period and took back 7.56, 9.02 and 7.15 ps of the step. The model followed the settling runs within 10.54, 6.59 and 5.82% of their steps and the transistor runs within 3.96, 4.16 and 2.84% (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt. `make loop-long` runs the whole transistor deck at tt until it settles. From the earlier preset of band 4 and code 7 at 0.673 V it ended at 13.77 ppm and 4.60 ps after 80 cycles, with no slip, 16.66 mW and the model within 4.59%, in 2439 s of CPU (run fumelo.sim.loop_long).
 
-Bench pfdcp locks the cell, behind the two clock buffers and with the bias block and filter, at vctrl 0.30 and 0.85 V under a phase integrator that stands for the oscillator and dividers, with the oscillator gain of the band that holds 8 GHz there (the corner's curve file) and the controller's pump code for it. It presets the charge balance in two open-loop passes, settles in six cycles with C1 held and vctrl damped between the pump pulses, releases C1 and runs eight free cycles, and accepts the run only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst). The spur comes from the 250 MHz tone of vctrl and the oscillator gain, and dj_ps from the running integral of the ripple. The clock buffers and the detector's own flip-flops set most of the spread of the static phase error (doc/notes/pfdcp-mismatch-contributors.rst).
+The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on the kit's PCells (doc/layout_pfdcp.png). The up sources with the replica's, and the down sinks with the replica's, the reference mirror and the tails, sit in interdigitated unit arrays closed by dummies, and the four switch controls carry 5.3 to 5.7 fF of wiring each. The cell passes the kit's DRC and LVS (217 devices, 12 ports) and extracts with 4.0 pF of wiring in all. The detector ends its pulses through a sense inverter on each flip-flop node and a NAND, so that the reset follows the later edge by the same delay at any skew and the later pulse stays at least 65 ps wide at ff_cold (doc/notes/pfdcp-late-pulse.rst). The stage that drives qdb is 1.1 times its up twin, because its wire in the drawn cell is longer.
 
-The oscillator drifts 0.003 MHz/K at typical process (vco_drift), and its supply pushing is -620 to -700 MHz/V. `make drift` calibrates the model at each end of 1.14 to 1.26 V and -40 to 125 C (bench vco curves at typical process, nominal pump and filter) and moves it to each other end. Lock was kept in all 12 moves, with at least 60 MHz left to the window ends and 3.5 to 5.0 MHz and at least 60.8 degrees after the move with the DC pump current (one `make drift` run on the oscillator of this table). The crossings were run for the oscillator (range met at ss, 1.14 V, -40 C and at ff, 1.14 V, 125 C, bench vco) and the pump clamp (bench cp). The divider missed at ss, 1.14 V, -40 C (7.5 GHz against 9.0, bench div before it was fed by the bias block) and was not run there again, and the other blocks have not been run at the crossings.
+Bench pfdcp locks the cell, behind the two clock buffers and with the bias block and filter, at vctrl 0.30 and 0.85 V under a phase integrator that stands for the oscillator and dividers, with the oscillator gain of the band that holds 8 GHz there (the corner's curve file) and the controller's pump code for it. It starts at zero skew in one transient, settles in five cycles with C1 held and vctrl damped between the pump pulses, releases C1 and runs five free cycles, and accepts the run only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst). The spur comes from the 250 MHz tone of vctrl and the oscillator gain, and dj_ps from the running integral of the ripple.
+
+The oscillator drifts 0.002 MHz/K at typical process (vco_drift), and its supply pushing is -620 to -700 MHz/V. `make drift` calibrates the model at each end of 1.14 to 1.26 V and -40 to 125 C (bench vco curves at typical process, nominal pump and the filter placed for the DC current) and moves it to each other end. Lock was kept in all 12 moves, but it has not been rerun on the present filter, and against the measured pushing the drift margin over the whole supply range is not met (review_drift in signoff/pending). At the crossings bench model gives 5.48 to 5.94 MHz and 59.91 degrees at ff, 125 C, 1.14 V and 3.21 to 3.57 MHz and 62.92 degrees at ss, -40 C, 1.14 V (`make crossings-model`), inside the rows but close to their bandwidth limits, because the pump follows the bias block's current there (bias_crossing_current). The oscillator (bench vco), the pump (bench cp) and the divider (bench div) have also been run at crossings, with the misses listed under crossings in signoff/pending. The drawn pfdcp, the loop and relock have not been run at the crossings.
 
 Design notes for every failure met are in doc/notes/, and the plan's review cases with their status are in doc/design_review.rst.
 
@@ -95,22 +99,24 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The table gives each bench's time in run ci4, one thread an ngspice run, with signoff running up to eight jobs at once on the machine's 8 cores. The command benches print their own CPU time (cpu_s, all their ngspice runs). The deck benches print none, so their figure is the wall time from the deck's start to its log, which overstates the CPU time on the loaded machine.
+The table gives each bench's CPU time in run ci5, as the bench printed it (cpu_s, all its ngspice runs), one thread an ngspice run, with signoff running up to eight jobs at once on the machine's 8 cores and both configurations running at the same time. The Python of the command benches is not counted in cpu_s.
 
-| Bench | tt | ss_hot | ff_cold | Measure |
-|---|---|---|---|---|
-| vco | 1026 | 1056 | 1115 | wall s |
-| div | 259 | 269 | 271 | wall s |
-| cp | 778 | 661 | 429 | wall s |
-| cp_offset (nine decks) | 981 | 929 | 1000 | CPU s |
-| outbuf | 17 | 45 | 31 | wall s |
-| model | 1007 | 965 | 984 | CPU s |
-| relock (125 C) | 400 | 391 | 457 | CPU s |
-| loop | 2006 | 1929 | 2150 | CPU s |
-| logic (no corner) | 86.7 | | | CPU s |
-| pfdcp (one lock point and sample) | 52 to 89 | 50 to 78 | 54 to 93 | CPU s |
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vco | 244 | 235 | 259 |
+| div | 126 | 114 | 110 |
+| cp | 333 | 278 | 319 |
+| outbuf | 10 | 10 | 11 |
+| cp_offset (nine points) | 376 | 322 | 404 |
+| pfdcp (ten samples at two lock points) | 608 | 606 | 660 |
+| pfdcp (one lock point and sample) | 24 to 42 | 25 to 38 | 26 to 41 |
+| model | 274 | 145 | 166 |
+| relock (125 C) | 348 | 334 | 410 |
+| loop (settling run, transistor run) | 1092 (322, 473) | 1009 (236, 470) | 1185 (344, 471) |
+| logic (no corner) | 72.5 | | |
 
-The benches of fumelo.toml ran from 16:35 to 17:46 of wall time, about 71 minutes against the 30-minute aim, most of it in the loop bench, which the queue reached only after bench pfdcp. Run ci4 was stopped before its faults and before signoff/pfdcp.toml, once its lock_phase miss at ss_hot was known, so it gave no verdict and no total time. The CPU time of the drawn cell before its netlists were merged, and the cause of the earlier time-out, are in doc/notes/ci-extracted-cpu.rst.
+The faults reran bench model (filter_swap, 155 to 298 s a corner), bench cp_offset (pump_mirror, 304 to 423 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp (26 to 33 s each) and the pump_open fault. The whole `.ci/run` took 33 minutes of wall time and 207 CPU-minutes (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. signoff starts its runs in the order of the rows that read them, the locked rows first, so the loop bench started about 8 minutes into the run, and the specification rows of fumelo.toml were done after 28 minutes. Alone on the machine the loop bench takes 844 to 899 s a corner (doc/notes/loop-two-runs.rst).
+
 ## Layout
 
 | Folder | Contents |
@@ -118,7 +124,7 @@ The benches of fumelo.toml ran from 16:35 to 17:46 of wall time, about 71 minute
 | analog/ | one subcircuit a block, pfdcp.sp (the drawn phase detector and pump), and fumelo.sp, which joins them |
 | layout/ | pfdcp.py, the klayout.db script that draws pfdcp on the kit's PCells into build/layout/ |
 | rtl/ | the controller, one module a file (top ctrl) |
-| benches/ | ngspice decks for the block benches, benches/pfdcp.py with its deck for the locked phase detector and pump, benches/pll.py for the model, relock and loop benches, and benches/logic.py |
+| benches/ | ngspice decks for the block benches, benches/pfdcp.py with its deck for the locked phase detector and pump, benches/pll.py for the model and relock benches, benches/loop.py with its settling deck settle.sp for the loop bench, and benches/logic.py |
 | fumelo/ | measurement code, block characterisation (characterise.py) and the phase-domain model (model/) |
 | scripts/ | plot, curve-file and drift scripts |
 | signoff/ | the sign-off configurations (fumelo.toml for the whole PLL, pfdcp.toml for the drawn cell alone), the locked limits and the pending list |
