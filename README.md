@@ -17,7 +17,7 @@ A controller in SystemVerilog (rtl/) starts the loop, counts clk_fb4 against clk
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 7590b5c with an empty HOME (run ci5): the `signoff run` of signoff/fumelo.toml, and of signoff/pfdcp.toml for static_phase_drawn. The commits after it change a deck writer (the decks it writes are the same to the letter), comments and documents. The phase detector and pump are the drawn and extracted pfdcp in every bench that holds them (benches pfdcp, cp_offset, model, relock and loop), and the other blocks are schematics. Bench cp holds the schematics of the detector and pump. Figures marked model come from the phase-domain model with parameters measured at the same corner, and relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending.
+Every figure below comes from one `.ci/run` in a clean clone of commit 7590b5c with an empty HOME (run ci5): the `signoff run` of signoff/fumelo.toml, and of signoff/pfdcp.toml for static_phase_drawn. The commits after it change a deck writer (the decks it writes are the same to the letter), comments and documents, and bench loop (`make lock`) and bench model at tt, run again on the final commit, gave the same figures to the last digit. The phase detector and pump are the drawn and extracted pfdcp in every bench that holds them (benches pfdcp, cp_offset, model, relock and loop), and the other blocks are schematics. Bench cp holds the schematics of the detector and pump. Figures marked model come from the phase-domain model with parameters measured at the same corner, and relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
