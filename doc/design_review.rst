@@ -173,7 +173,7 @@ Review after the drawn cell
      - At the placed bandwidth a step's tail decays with R C1, so the whole transistor loop cannot show settling inside its CPU: 44 cycles left about 6 ps and 50 ppm in an earlier trial.
      - lock, lock_tt
      - The specification's two runs: a settling run of clkbuf, the drawn pfdcp, lpf and bias around a phase integrator of the calibrated band's fitted f(vctrl), for as many cycles as the model needs, then ten reference cycles of the whole transistor deck started in lock from its final state with a step of about 10 ps. The model is compared with both, and project rows hold the count and the sign of the correction (doc/notes/loop-two-runs.rst).
-     - Met. Bench loop at the calibrated lock points (run ci5, extracted pfdcp): 9.44, 14.02 and 7.83 ppm and 1.59, 9.06 and 0.23 ps after 87, 64 and 100 cycles; 320 oscillator cycles in the ten fb periods at every corner, corrections of +7.56, +9.02 and +7.15 ps, 16.42 mW at tt, and the model within 10.54, 6.59 and 5.82% of the settling runs and 3.96, 4.16 and 2.84% of the transistor runs. make loop-long ran the whole deck at tt for 80 cycles from the earlier preset (band 4, code 7): 13.77 ppm and 4.60 ps, no slip, 16.66 mW, 2439 s of CPU (run fumelo.sim.loop_long).
+     - Met. Bench loop at the calibrated lock points (run ci5, extracted pfdcp): 9.44, 14.02 and 7.83 ppm and 1.59, 9.06 and 0.23 ps after 87, 64 and 100 cycles; 320 oscillator cycles in the ten fb periods at every corner, corrections of +7.56, +9.02 and +7.15 ps, 16.42 mW at tt, and the model within 10.54, 6.59 and 5.82% of the settling runs and 3.96, 4.16 and 2.84% of the transistor runs. make loop-long ran the whole deck at tt from the same preset for 87 cycles: 15.03 ppm and 2.06 ps, no slip, 16.43 mW, the model within 8.27%, 2550 s of CPU (run fumelo.sim.loop_long).
    * - R14
      - The measured supply pushing of -620 to -700 MHz/V breaks the drift margin: calibrated at 1.14 V at ss_hot, a move to 1.26 V needs 74 to 84 MHz where 50 MHz remain, and 1 mV of 250 MHz ripple on vdd_vco gives about -58 dBc.
      - lock over supply after calibration, spur from supply ripple

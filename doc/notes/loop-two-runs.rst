@@ -42,6 +42,6 @@ ff_cold  -10.79     0.79          +7.15            320     19.81       2.84%   4
 
 Every fb period of the transistor runs held 32 oscillator cycles. The transistor run settles about 1 ps further from zero than the settling run (1.53 against 0.09 ps at tt, 8.59 against 7.40 ps at ss_hot), because the divider's edge into the fb buffer is not the tanh source's. The first version of the bench took the band nearest to 0.55 V from window ramps and the code from the DC current (band 4, code 7 at 0.6733 V at tt, band 5, code 7 at 0.6857 V at ff_cold), and gave the same picture: 8.05, 11.85 and 7.82 ppm, 3.99, 8.89 and 1.46 ps, and a model within 1.90 to 6.01% (runs fumelo.sim.loop, loop_ss_hot and loop_ff_cold). At the calibrated lock point at tt the first fb edge of the settling run, before any pump pulse, was sampled at 19 ps and missed its ideal place by 0.23 ps, which the bench rejects. A capacitor on the ideal source now makes the step control resolve it (0.05 ps on the same deck).
 
-The whole deck run to settling, from the first version's preset (band 4, code 7 at 0.6733 V), agrees with this: it ended at 13.77 ppm and 4.60 ps after a step of -28.84 ps, settled at 4.33 ps, held 32 oscillator cycles in each of its 80 fb periods, drew 16.66 mW, and stayed within 4.59% of the model (tt, run fumelo.sim.loop_long, with nine detector skews and a 19 ns open run).
+The whole deck run to settling agrees with this (make loop-long, tt, same calibrated preset, run fumelo.sim.loop_long). After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, settled at 2.94 ps, held 32 oscillator cycles in each of its 87 fb periods, drew 16.43 mW and stayed within 8.27% of the model, in 2550 s of CPU. From the first version's preset (band 4, code 7 at 0.6733 V) it had ended at 13.77 ppm and 4.60 ps after 80 cycles in 2439 s.
 
 The bench took 844 to 899 s of CPU a corner against 1657 to 1680 s for the 44-cycle whole deck, within the 15-minute aim.

@@ -62,7 +62,7 @@ The loop is placed for the charge that the drawn detector and pump deliver near 
 
 The jitter estimate at tt is 0.45 ps, of which 0.44 ps comes from the oscillator, 0.08 ps from the pump and bias and 0.04 ps from the filter resistor, with the dividers and phase detector left out. The phase noise is -120.2 dBc/Hz at 10 kHz, -106.5 at 1 MHz and -111.3 at 10 MHz offset, set by the pump in band and by the oscillator above about 1 MHz. These are estimates from .noise and impulse-sensitivity runs, made at tt only, where the jitter row stands. In standby at 125 C the oscillator restarts in 24.3 to 30.9 ns (relock bench, started from a kick with the thermal start estimated), and the hold switch lets 9.05, 3.47 and -600.9 pA leave C1.
 
-Bench loop is the specification's two runs. Its settling run holds the two clock buffers, the drawn pfdcp, the filter and the bias block as transistors, with the oscillator and dividers replaced by a phase integrator of the calibrated band's f(vctrl), a cubic fitted to the oscillator's ramp at the corner, that drives the feedback buffer through 50 Ohm with 30 ps edges. Band, code and vctrl are the controller's own choice from its four tap counts. The run starts 27 ps from the offset estimate and lasts as many cycles as the model needs on the same start (87, 64 and 100), and lock and lock_phase are read over its last ten and five cycles. The transistor run starts the whole deck from the settling run's final vctrl, C1 and phase with a step of about 10 ps, and runs ten reference cycles. It held 32 oscillator cycles in every fb period and took back 7.56, 9.02 and 7.15 ps of the step. The model followed the settling runs within 10.54, 6.59 and 5.82% of their steps and the transistor runs within 3.96, 4.16 and 2.84% (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt. `make loop-long` runs the whole transistor deck at tt until it settles. From the earlier preset of band 4 and code 7 at 0.673 V it ended at 13.77 ppm and 4.60 ps after 80 cycles, with no slip, 16.66 mW and the model within 4.59%, in 2439 s of CPU (run fumelo.sim.loop_long).
+Bench loop is the specification's two runs. Its settling run holds the two clock buffers, the drawn pfdcp, the filter and the bias block as transistors, with the oscillator and dividers replaced by a phase integrator of the calibrated band's f(vctrl), a cubic fitted to the oscillator's ramp at the corner, that drives the feedback buffer through 50 Ohm with 30 ps edges. Band, code and vctrl are the controller's own choice from its four tap counts. The run starts 27 ps from the offset estimate and lasts as many cycles as the model needs on the same start (87, 64 and 100), and lock and lock_phase are read over its last ten and five cycles. The transistor run starts the whole deck from the settling run's final vctrl, C1 and phase with a step of about 10 ps, and runs ten reference cycles. It held 32 oscillator cycles in every fb period and took back 7.56, 9.02 and 7.15 ps of the step. The model followed the settling runs within 10.54, 6.59 and 5.82% of their steps and the transistor runs within 3.96, 4.16 and 2.84% (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt. `make loop-long` runs the whole transistor deck at tt from the same calibrated preset for as many cycles as the model needs. After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, with 32 oscillator cycles in every fb period, 16.43 mW and the model within 8.27%, in 2550 s of CPU (run fumelo.sim.loop_long on the final commit, extracted pfdcp).
 
 The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on the kit's PCells (doc/layout_pfdcp.png). The up sources with the replica's, and the down sinks with the replica's, the reference mirror and the tails, sit in interdigitated unit arrays closed by dummies, and the four switch controls carry 5.3 to 5.7 fF of wiring each. The cell passes the kit's DRC and LVS (217 devices, 12 ports) and extracts with 4.0 pF of wiring in all. The detector ends its pulses through a sense inverter on each flip-flop node and a NAND, so that the reset follows the later edge by the same delay at any skew and the later pulse stays at least 65 ps wide at ff_cold (doc/notes/pfdcp-late-pulse.rst). The stage that drives qdb is 1.1 times its up twin, because its wire in the drawn cell is longer.
 
