@@ -12,10 +12,9 @@ sys.path.insert(0, str(root))
 sys.path.insert(0, str(root / "benches"))
 
 import pll  # noqa: E402
+from pll import report  # noqa: E402
 from fumelo import characterise as ch  # noqa: E402
 from fumelo import measure, spur  # noqa: E402
-from fumelo.model import lockpoint  # noqa: E402
-from fumelo.model.calibration import calibrate  # noqa: E402
 from fumelo.model.curves import OscillatorCurves  # noqa: E402
 from fumelo.model.nonlinear import filter_step  # noqa: E402
 from fumelo.model.parameters import LoopParameters  # noqa: E402
@@ -61,10 +60,6 @@ EDGE_LIMIT = 0.1e-12
 PRESET_LIMIT = 0.1e-3
 
 
-def report(name, value, digits=3):
-    print(f"{name} = {value:.{digits}f}")
-
-
 def run_cpu(*names):
     return sum(ch.RUN_CPU_S.get(name, 0.0) for name in names)
 
@@ -90,14 +85,8 @@ def characterise(corner):
     vdd = corner.vdd
     with ThreadPoolExecutor(max_workers=2) as pool:
         pump_job = pool.submit(ch.simulate, corner, "pump", pump_deck(corner))
-        points = pll.calibration_ramps(corner)
+        points, _, chosen = pll.calibrated(corner)
         pump = pll.pump_table(pump_job.result())
-
-    # the controller's own choice from its four tap counts, as bench model makes it
-    curves = OscillatorCurves.from_points(points, vdd)
-    chosen = calibrate(lockpoint.counter(LoopParameters(curves=curves, vdd=vdd)))
-    if chosen.cause is not None:
-        raise ch.SimulationError(f"calibration fails at the corner: {chosen.cause} (band {chosen.band})")
     band, code = chosen.band, chosen.code
     ramp_v, ramp_f = points[band]
     inside = (ramp_v >= FIT_SPAN[0]) & (ramp_v <= FIT_SPAN[1])
@@ -132,11 +121,7 @@ def characterise(corner):
 
 def pump_deck(corner):
     """The pump table of every code at 20 mV steps, which halves the cost of the usual 10 mV."""
-    deck = ch.pump_deck(corner, range(16))
-    sweep = f"dc vout 0 {corner.vdd} 0.01"
-    if deck.count(sweep) != 32:
-        raise ValueError("the pump deck's sweeps are not the expected 32")
-    return deck.replace(sweep, f"dc vout 0 {corner.vdd} 0.02")
+    return ch.pump_deck(corner, range(16), sweep_step=0.02)
 
 
 def start_error(offset, step_ps):

@@ -299,6 +299,18 @@ def calibration_ramps(corner):
             points[band] = ramp_points(folders[f"ramp{band}"], windows[band], RAMP_CYCLES)
 
 
+def calibrated(corner):
+    """Ramps of the bands that the calibration can visit, their curves, and the controller's own
+    choice from its four tap counts. The calibration reads counts only, so the nominal pump
+    serves until the pump is measured."""
+    points = calibration_ramps(corner)
+    curves = OscillatorCurves.from_points(points, corner.vdd)
+    chosen = calibrate(lockpoint.counter(LoopParameters(curves=curves, vdd=corner.vdd)))
+    if chosen.cause is not None:
+        raise ch.SimulationError(f"calibration fails at the corner: {chosen.cause} (band {chosen.band})")
+    return points, curves, chosen
+
+
 def isf_deck(corner, band, vctrl):
     times = ch.kick_times(ISF_START, ISF_KICKS, ISF_SPACING, 1 / F_TARGET)
     deck = ch.oscillator_deck(corner, band, vctrl, times[-1] + ISF_SPACING, 1 / (F_TARGET * 100), times,
@@ -361,18 +373,13 @@ def pump_noise(folder, bandwidth):
 
 def bench_model(corner):
     vdd = corner.vdd
-    points = calibration_ramps(corner)
-    curves = OscillatorCurves.from_points(points, vdd)
+    points, curves, nominal = calibrated(corner)
     for band in curves.bands:
         print(f"band {band}: {curves.frequency(band, 0.2) / 1e9:.4f} GHz at 0.20 V, "
               f"{curves.frequency(band, 0.9) / 1e9:.4f} GHz at 0.90 V")
     print(f"bands ramped: {list(curves.bands)}, every band that the calibration can probe")
 
-    # the calibration reads counts only, so the nominal pump serves until the pump is measured
     base = LoopParameters(curves=curves, vdd=vdd, source=f"model bench, {corner.name}")
-    nominal = calibrate(lockpoint.counter(base))
-    if nominal.cause is not None:
-        raise ch.SimulationError(f"calibration fails at the corner: {nominal.cause} (band {nominal.band})")
     band, code = nominal.band, nominal.code
     vlock = curves.lock_voltage(band, F_TARGET)
     print(f"calibration: band {band}, code {code}, counts {nominal.counts}, lock at {vlock:.4f} V "

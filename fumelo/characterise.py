@@ -228,7 +228,7 @@ def settled_frequency(t, vdiff, start, stop=None):
 
 # charge pump
 
-def pump_deck(corner, codes, vclamp_tap=0):
+def pump_deck(corner, codes, vclamp_tap=0, sweep_step=0.01):
     vdd = corner.vdd
     runs = []
     for code in codes:
@@ -239,14 +239,14 @@ alter vup dc={vdd}
 alter vupb dc=0
 alter vdn dc=0
 alter vdnb dc={vdd}
-dc vout 0 {vdd} 0.01
+dc vout 0 {vdd} {sweep_step:g}
 let iup = i(vout)
 wrdata up{code}.txt iup
 alter vup dc=0
 alter vupb dc={vdd}
 alter vdn dc={vdd}
 alter vdnb dc=0
-dc vout 0 {vdd} 0.01
+dc vout 0 {vdd} {sweep_step:g}
 let idn = -i(vout)
 wrdata down{code}.txt idn
 """)

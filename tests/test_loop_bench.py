@@ -205,11 +205,3 @@ def test_pump_deck_sweeps_every_code_at_20_mv(tmp_path):
     deck = loop.pump_deck(corner)
     assert deck.count("dc vout 0 1.2 0.02") == 32
     assert "0.01" not in deck
-
-
-def test_pump_deck_refuses_an_unknown_sweep(tmp_path, monkeypatch):
-    from fumelo import characterise as ch
-    monkeypatch.setattr(ch, "pump_deck", lambda corner, codes: "dc vout 0 1.2 0.005\n" * 32)
-    corner = ch.Corner("tt", "header", "netlist", tmp_path, 1.2, 27.0)
-    with pytest.raises(ValueError, match="sweeps"):
-        loop.pump_deck(corner)
