@@ -163,17 +163,17 @@ Review after the drawn cell
      - The filter was placed for the pump's DC current, but near lock the drawn and extracted pfdcp delivers 2.5 to 2.7 times more charge per picosecond of skew, so the worst lock point ran at 8.0 to 11.1 MHz with 37.8 to 49.3 degrees, its C2 pole under twice the crossover.
      - bandwidth_high, phase_margin, filter_swap
      - The filter is placed from the loop-gain equation with the measured charge slope, with the drawn cell and the pump codes unchanged so that the static offset keeps its value: rppd of 4.4 kOhm, C1 of eleven cap_cmim units (38.5 pF, 25,560 um2) and C2 of 1.49 pF, about 2.0 pF in all with the pump output and varactor well, R C1 near 170 ns. The hold switch is three times as wide with the pMOS well on the resistor side, at most 4% of R over the window at every corner (doc/notes/lpf-hold-switch.rst).
-     - Bench model, worst lock point over every calibration: 4.00 to 4.45 MHz and 61.60 degrees at tt, 4.82 to 5.21 MHz and 59.74 degrees at ss_hot, 3.42 to 3.92 MHz and 60.40 degrees at ff_cold (bench model, model, the same in runs tuned_tt, tuned_ss_hot and tuned_ff_cold and in the clean-clone run ci5), so bandwidth_low, bandwidth_high and phase_margin are met with at least 13% to each bandwidth limit. The filter_swap fault now takes phase_margin to -1.18, -1.12 and -1.26 degrees (tt, ss_hot, ff_cold, run ci5) and is caught. Jitter at tt is 0.452 ps (0.443 oscillator, 0.080 pump and bias, 0.041 filter resistor, estimate) and relock 0.79 to 0.88 us at 125 C (bench relock, model). The model's cold start from 16 phases settles in 0.82 to 1.53 us on the placed filter at every corner and at the fast, hot, low-supply crossing (pytest, model). The static phase error of the worst mismatch sample at ss_hot and 0.30 V rose from 10.49 ps (run ci4) to 14.24 ps (run ci5), 0.76 ps inside its row.
+     - Bench model, worst lock point over every calibration: 4.00 to 4.45 MHz and 61.60 degrees at tt, 4.82 to 5.21 MHz and 59.74 degrees at ss_hot, 3.42 to 3.92 MHz and 60.40 degrees at ff_cold (bench model, model, the same in runs tuned_tt, tuned_ss_hot and tuned_ff_cold and in the clean-clone runs ci5 and ci6), so bandwidth_low, bandwidth_high and phase_margin are met with at least 13% to each bandwidth limit. The filter_swap fault now takes phase_margin to -1.18, -1.12 and -1.26 degrees (tt, ss_hot, ff_cold, runs ci5 and ci6) and is caught. Jitter at tt is 0.452 ps (0.443 oscillator, 0.080 pump and bias, 0.041 filter resistor, estimate) and relock 0.79 to 0.88 us at 125 C (bench relock, model). The model's cold start from 16 phases settles in 0.82 to 1.53 us on the placed filter at every corner and at the fast, hot, low-supply crossing (pytest, model). The static phase error of the worst mismatch sample at ss_hot and 0.30 V rose from 10.49 ps (run ci4) to 14.24 ps (runs ci5 and ci6), 0.76 ps inside its row.
    * - R12
      - The clean-clone CI run took 86.5 minutes of wall time and 475 CPU-minutes, close to the 120 minutes past which nothing lands, before the flow and standby benches exist.
      - every row, since a refused submission lands nothing
      - A ceiling of 300 CPU-minutes and 60 minutes of wall time. Bench model measures only what the calibration can reach and runs the noise estimate at tt only (doc/notes/model-bench-cpu.rst). The deck benches step their points inside one transient and print their CPU (doc/notes/deck-bench-cpu.rst). Bench pfdcp settles from zero skew in one transient of five held and five free cycles, and cp_offset takes two runs a point (doc/notes/pfdcp-bench-cpu.rst, doc/notes/cp-offset-bench-cpu.rst). The pump_mirror fault is aimed at pump_offset. The loop is judged by two runs (R13). Both configurations run at once. signoff starts the runs in the order of the rows that read them, the locked rows first (vco and div, then the pfdcp samples, model, relock and loop, then the project's own rows), so the order of the benches is not the project's to set.
-     - Met. The clean-clone run ci5 took 33 minutes of wall time and 207 CPU-minutes, faults and signoff/pfdcp.toml included. Its benches printed, a corner: model 145 to 274 s of CPU (1059 to 1136 s before), vco 235 to 259 s (about 20 minutes of wall before), div 110 to 126 s, cp 278 to 333 s, outbuf 10 to 11 s, pfdcp 24 to 42 s a lock point and sample (81 s), cp_offset 322 to 404 s (about 16 minutes), relock 334 to 410 s, loop 1009 to 1185 s (1657 to 1680 s). The table of every bench is in the README.
+     - Met. The clean-clone run ci6 of commit 5c24e63 took 39 minutes of wall time and 246 CPU-minutes, faults and signoff/pfdcp.toml included, and run ci5 of the same decks an hour earlier 33 minutes and 207 CPU-minutes. Run ci5's benches printed, a corner: model 145 to 274 s of CPU (1059 to 1136 s before), vco 235 to 259 s (about 20 minutes of wall before), div 110 to 126 s, cp 278 to 333 s, outbuf 10 to 11 s, pfdcp 24 to 42 s a lock point and sample (81 s), cp_offset 322 to 404 s (about 16 minutes), relock 334 to 410 s, loop 1009 to 1185 s (1657 to 1680 s). The table of every bench is in the README.
    * - R13
      - At the placed bandwidth a step's tail decays with R C1, so the whole transistor loop cannot show settling inside its CPU: 44 cycles left about 6 ps and 50 ppm in an earlier trial.
      - lock, lock_tt
      - The specification's two runs: a settling run of clkbuf, the drawn pfdcp, lpf and bias around a phase integrator of the calibrated band's fitted f(vctrl), for as many cycles as the model needs, then ten reference cycles of the whole transistor deck started in lock from its final state with a step of about 10 ps. The model is compared with both, and project rows hold the count and the sign of the correction (doc/notes/loop-two-runs.rst).
-     - Met. Bench loop at the calibrated lock points (run ci5, extracted pfdcp): 9.44, 14.02 and 7.83 ppm and 1.59, 9.06 and 0.23 ps after 87, 64 and 100 cycles; 320 oscillator cycles in the ten fb periods at every corner, corrections of +7.56, +9.02 and +7.15 ps, 16.42 mW at tt, and the model within 10.54, 6.59 and 5.82% of the settling runs and 3.96, 4.16 and 2.84% of the transistor runs. make loop-long ran the whole deck at tt from the same preset for 87 cycles: 15.03 ppm and 2.06 ps, no slip, 16.43 mW, the model within 8.27%, 2550 s of CPU (run fumelo.sim.loop_long).
+     - Met. Bench loop at the calibrated lock points (runs ci5 and ci6, the same figures, extracted pfdcp): 9.44, 14.02 and 7.83 ppm and 1.59, 9.06 and 0.23 ps after 87, 64 and 100 cycles; 320 oscillator cycles in the ten fb periods at every corner, corrections of +7.56, +9.02 and +7.15 ps, 16.42 mW at tt, and the model within 10.54, 6.59 and 5.82% of the settling runs and 3.96, 4.16 and 2.84% of the transistor runs. make loop-long ran the whole deck at tt from the same preset for 87 cycles: 15.03 ppm and 2.06 ps, no slip, 16.43 mW, the model within 8.27%, 2550 s of CPU (run fumelo.sim.loop_long).
    * - R14
      - The measured supply pushing of -620 to -700 MHz/V breaks the drift margin: calibrated at 1.14 V at ss_hot, a move to 1.26 V needs 74 to 84 MHz where 50 MHz remain, and 1 mV of 250 MHz ripple on vdd_vco gives about -58 dBc.
      - lock over supply after calibration, spur from supply ripple

@@ -17,7 +17,7 @@ A controller in SystemVerilog (rtl/) starts the loop, counts clk_fb4 against clk
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 7590b5c with an empty HOME (run ci5): the `signoff run` of signoff/fumelo.toml, and of signoff/pfdcp.toml for static_phase_drawn. The commits after it change a deck writer (the decks it writes are the same to the letter), comments and documents, and bench loop (`make lock`) and bench model at tt, run again on the final commit, gave the same figures to the last digit. The phase detector and pump are the drawn and extracted pfdcp in every bench that holds them (benches pfdcp, cp_offset, model, relock and loop), and the other blocks are schematics. Bench cp holds the schematics of the detector and pump. Figures marked model come from the phase-domain model with parameters measured at the same corner, and relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending.
+Every figure below comes from one `.ci/run` in a clean clone of commit 5c24e63 with an empty HOME (run ci6); the commits after it change documents only: the `signoff run` of signoff/fumelo.toml, and of signoff/pfdcp.toml for static_phase_drawn. An earlier clean-clone run of commit 7590b5c (run ci5), before the last changes to the bench scripts, which leave every deck the same to the letter, gave the same figures to the last digit. The phase detector and pump are the drawn and extracted pfdcp in every bench that holds them (benches pfdcp, cp_offset, model, relock and loop), and the other blocks are schematics. Bench cp holds the schematics of the detector and pump. Figures marked model come from the phase-domain model with parameters measured at the same corner, and relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,23 +99,23 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The table gives each bench's CPU time in run ci5, as the bench printed it (cpu_s, all its ngspice runs), one thread an ngspice run, with signoff running up to eight jobs at once on the machine's 8 cores and both configurations running at the same time. The Python of the command benches is not counted in cpu_s.
+The table gives each bench's CPU time in run ci6, as the bench printed it (cpu_s, all its ngspice runs), one thread an ngspice run, with signoff running up to eight jobs at once on the machine's 8 cores and both configurations running at the same time. The Python of the command benches is not counted in cpu_s.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 244 | 235 | 259 |
-| div | 126 | 114 | 110 |
-| cp | 333 | 278 | 319 |
-| outbuf | 10 | 10 | 11 |
-| cp_offset (nine points) | 376 | 322 | 404 |
-| pfdcp (ten samples at two lock points) | 608 | 606 | 660 |
-| pfdcp (one lock point and sample) | 24 to 42 | 25 to 38 | 26 to 41 |
-| model | 274 | 145 | 166 |
-| relock (125 C) | 348 | 334 | 410 |
-| loop (settling run, transistor run) | 1092 (322, 473) | 1009 (236, 470) | 1185 (344, 471) |
-| logic (no corner) | 72.5 | | |
+| vco | 318 | 349 | 328 |
+| div | 173 | 145 | 147 |
+| cp | 392 | 361 | 353 |
+| outbuf | 14 | 12 | 13 |
+| cp_offset (nine points) | 394 | 337 | 422 |
+| pfdcp (ten samples at two lock points) | 787 | 809 | 826 |
+| pfdcp (one lock point and sample) | 32 to 51 | 26 to 58 | 29 to 52 |
+| model | 339 | 157 | 184 |
+| relock (125 C) | 391 | 401 | 439 |
+| loop (settling run, transistor run) | 1285 (356, 559) | 1169 (268, 560) | 1392 (412, 569) |
+| logic (no corner) | 90.7 | | |
 
-The faults reran bench model (filter_swap, 155 to 298 s a corner), bench cp_offset (pump_mirror, 304 to 423 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp (26 to 33 s each) and the pump_open fault. The whole `.ci/run` took 33 minutes of wall time and 207 CPU-minutes (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. signoff starts its runs in the order of the rows that read them, the locked rows first, so the loop bench started about 8 minutes into the run, and the specification rows of fumelo.toml were done after 28 minutes. Alone on the machine the loop bench takes 844 to 899 s a corner (doc/notes/loop-two-runs.rst).
+The faults reran bench model (filter_swap, 162 to 321 s a corner), bench cp_offset (pump_mirror, 334 to 461 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp (38 to 44 s each) and the pump_open fault. The whole `.ci/run` took 39 minutes of wall time and 246 CPU-minutes (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes, and above the aim of 240 CPU-minutes. The same work took 33 minutes and 207 CPU-minutes in run ci5 an hour earlier, every bench 15 to 45% faster, so the machine's speed moves the total by about a fifth. signoff starts its runs in the order of the rows that read them, the locked rows first, so the loop bench started about 10 minutes into the run, and the specification rows of fumelo.toml were done after 33 minutes. Alone on the machine the loop bench takes 844 to 899 s a corner (doc/notes/loop-two-runs.rst).
 
 ## Layout
 
