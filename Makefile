@@ -93,9 +93,11 @@ curves: $(STAMP)
 logic: $(STAMP)
 	$(PY) benches/logic.py
 
-# the vco bench at the supply and temperature ends, typical process, each in its own output
-# folder; then the calibrated loop moved between them
-DRIFT_DIR = build/drift
+# the vco bench at the supply and temperature ends, each in its own output folder, then the
+# calibrated loop moved between them; DRIFT_CORNER=ss_hot or ff_cold takes that corner's
+# process and passives
+DRIFT_CORNER ?= tt
+DRIFT_DIR = $(if $(filter tt,$(DRIFT_CORNER)),build/drift,build/drift_$(DRIFT_CORNER))
 DRIFT_ENDS = 1.14V_-40C 1.14V_125C 1.26V_-40C 1.26V_125C
 
 .PHONY: drift
@@ -104,14 +106,14 @@ $(DRIFT_DIR)/vco_curves_%.csv: $(STAMP)
 	@mkdir -p $(DRIFT_DIR)
 	vdd=$$(echo $* | sed 's/V_.*//'); temp=$$(echo $* | sed 's/.*V_//; s/C$$//'); \
 	rm -rf $(DRIFT_DIR)/vco_$*; \
-	signoff sim signoff/fumelo.toml vco --corner tt --at vdd=$$vdd --at temp=$$temp --out $(DRIFT_DIR)/vco_$* \
+	signoff sim signoff/fumelo.toml vco --corner $(DRIFT_CORNER) --at vdd=$$vdd --at temp=$$temp --out $(DRIFT_DIR)/vco_$* \
 		> $(DRIFT_DIR)/vco_$*.log 2>&1; \
 	points=$$(find $(DRIFT_DIR)/vco_$* -name vco_points.txt | head -n 1); \
 	if [ -z "$$points" ]; then echo "no vco_points.txt from the vco run at $*, see $(DRIFT_DIR)/vco_$*.log"; exit 1; fi; \
-	$(PY) scripts/vco_curves.py tt,vdd=$$vdd,temp=$$temp $$(dirname $$points) -o $@
+	$(PY) scripts/vco_curves.py $(DRIFT_CORNER),vdd=$$vdd,temp=$$temp $$(dirname $$points) -o $@
 
 drift: $(foreach end,$(DRIFT_ENDS),$(DRIFT_DIR)/vco_curves_$(end).csv)
-	$(PY) scripts/drift.py $(DRIFT_DIR) > $(DRIFT_DIR)/drift.txt; status=$$?; cat $(DRIFT_DIR)/drift.txt; exit $$status
+	$(PY) scripts/drift.py $(DRIFT_DIR) --corner $(DRIFT_CORNER) > $(DRIFT_DIR)/drift.txt; status=$$?; cat $(DRIFT_DIR)/drift.txt; exit $$status
 
 clean:
 	rm -rf $(VENV) build/signoff/fumelo build/signoff/fumelo.sim.* build/test .pytest_cache
@@ -127,7 +129,7 @@ build/layout/pfdcp.gds: layout/pfdcp.py
 	$(LAYOUT_PY) layout/pfdcp.py $@
 
 layout-plot: build/layout/pfdcp.gds
-	$(LAYOUT_PY) scripts/plot_layout.py build/layout/pfdcp.gds doc/layout_pfdcp.png
+	$(LAYOUT_PY) scripts/plot_layout.py build/layout/pfdcp.gds doc/layout_pfdcp.png --width 600
 
 # bench model at the two crossings where the bias current moves most, each in its own output
 # folder, with the charge gain and bias current of the crossing; a record, not part of test
@@ -150,3 +152,22 @@ crossings-model: $(STAMP)
 		grep -E "^(lock_band|lock_code|charge_gain|icp_ua|r_kohm|c1_pf|c2_pf|bw_mhz|pm_deg|bw_dc_low_mhz|bw_dc_high_mhz|pm_dc_deg|cpu_s) =" $$log \
 			|| { echo "$$crossing: no figures, see $$log"; status=1; }; \
 	done; exit $$status
+
+# bench model at tt, whose noise estimate writes the phase noise of every source, then its plot
+NOISE_DIR = build/phase_noise
+
+.PHONY: phase-noise
+
+phase-noise: $(STAMP)
+	@mkdir -p $(NOISE_DIR)
+	rm -rf $(NOISE_DIR)/run
+	-signoff sim signoff/fumelo.toml model --corner tt --out $(NOISE_DIR)/run > $(NOISE_DIR)/run.log 2>&1
+	$(PY) scripts/plot_phase_noise.py $(NOISE_DIR)/run/spec/model/tt doc/phase_noise_tt.png
+
+# device area of every block from its schematic, and the outline of the drawn pfdcp
+.PHONY: area
+
+area: build/layout/pfdcp.gds
+	@mkdir -p build
+	$(LAYOUT_PY) scripts/block_area.py --gds build/layout/pfdcp.gds > build/area.txt; \
+		status=$$?; cat build/area.txt; exit $$status

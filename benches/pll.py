@@ -488,6 +488,7 @@ def bench_model(corner):
     report("flicker_corner_khz", osc["flicker_corner_hz"] / 1e3, 1)
     for name, value in jitter.items():
         report("jitter_ps" if name == "total" else f"jitter_{name}_ps", value * 1e12, 4)
+    noise.write_spectra(corner.folder / "phase_noise.csv", grid, spectra)
     for name, spectrum in spectra.items():
         for offset in offsets:
             level = 10 * np.log10(np.interp(offset, grid, spectrum) / 2)

@@ -4,6 +4,9 @@ from fumelo import measure
 
 WHOLE_PERIOD_TOLERANCE = 1e-6
 
+# the sideband J1(b) / J0(b) departs from b / 2 by 0.5% at an index b of 0.2
+MAX_FM_INDEX = 0.2
+
 
 def _periods(start, stop, period):
     if not period > 0:
@@ -58,6 +61,34 @@ def spur_dbc(amplitude_v, kvco_hz_v, f_ref):
     if not f_ref > 0:
         raise ValueError(f"reference frequency must be positive, not {f_ref}")
     return float(20 * np.log10(kvco_hz_v * amplitude_v / (2 * f_ref)))
+
+
+def _supply_inputs(pushing_hz_v, f_ripple):
+    if not (np.isfinite(pushing_hz_v) and pushing_hz_v != 0):
+        raise ValueError(f"supply pushing must be finite and not zero, not {pushing_hz_v}")
+    if not (np.isfinite(f_ripple) and f_ripple > 0):
+        raise ValueError(f"ripple frequency must be positive, not {f_ripple}")
+    return abs(float(pushing_hz_v)), float(f_ripple)
+
+
+def supply_spur_dbc(pushing_hz_v, ripple_v, f_ripple):
+    """Sideband from a tone of amplitude ripple_v on the oscillator supply, as narrow-band FM
+    through the supply pushing; the sign of the pushing does not change the level."""
+    pushing, f_ripple = _supply_inputs(pushing_hz_v, f_ripple)
+    if not (np.isfinite(ripple_v) and ripple_v > 0):
+        raise ValueError(f"ripple amplitude must be positive, not {ripple_v}")
+    index = pushing * ripple_v / f_ripple
+    if index > MAX_FM_INDEX:
+        raise ValueError(f"modulation index {index:.3g} is beyond the narrow-band form")
+    return float(20 * np.log10(index / 2))
+
+
+def supply_ripple_v(pushing_hz_v, spur_dbc, f_ripple):
+    """Ripple amplitude on the oscillator supply that gives a sideband of spur_dbc."""
+    pushing, f_ripple = _supply_inputs(pushing_hz_v, f_ripple)
+    if not (np.isfinite(spur_dbc) and spur_dbc < 20 * np.log10(MAX_FM_INDEX / 2)):
+        raise ValueError(f"sideband {spur_dbc} dBc is beyond the narrow-band form")
+    return float(2 * f_ripple * 10 ** (spur_dbc / 20) / pushing)
 
 
 def ripple_jitter(t, v, period, start, stop, kvco_hz_v, f_out):

@@ -24,6 +24,8 @@ from fumelo.model.parameters import LoopParameters  # noqa: E402
 
 ENDS = [(1.14, -40), (1.14, 125), (1.26, -40), (1.26, 125)]
 STEPS = 200
+EXTRAPOLATE = 3.0
+JUDGED_V = (0.30, 0.85)
 RAMP_S = 20e-6
 PPM = 40.0
 
@@ -36,22 +38,26 @@ def end_name(vdd, temp):
     return f"{vdd:.2f} V {temp} C"
 
 
-def locks(params, curves, band):
-    """Lock voltage at the target on the rising branch below the clamp, or None."""
+def locks(params, curves, band, window=None):
+    """Lock voltage at the target on the rising branch below the clamp, or None. A window
+    (low, high) narrows the voltages accepted."""
     vctrl = curves.lock_voltage(band, params.f_target)
     if vctrl is None or vctrl > params.clamp_v or curves.gain(band, vctrl) <= 0:
+        return None
+    if window is not None and not window[0] <= vctrl <= window[1]:
         return None
     return vctrl
 
 
-def tracked_fraction(params, start, end, band):
-    """Largest fraction of the move from start to end over which the band still locks."""
+def tracked_fraction(params, start, end, band, limit=1.0, window=None):
+    """Largest fraction of the move from start to end over which the band still locks. A limit
+    above 1 carries the move on along the straight line through the two ends."""
     kept = 0.0
-    for weight in np.linspace(0.0, 1.0, STEPS + 1):
-        if locks(params, start.blend(end, weight, bands=[band]), band) is None:
+    for weight in np.linspace(0.0, limit, int(round(STEPS * limit)) + 1):
+        if locks(params, start.blend(end, weight, bands=[band]), band, window) is None:
             return kept
         kept = weight
-    return 1.0
+    return limit
 
 
 def ramp(params, start, end, band, code):
@@ -80,6 +86,14 @@ def move(params, curves, start_end, target_end):
         row.update(kept=False, fraction=0.0, cause="no lock at the calibration end")
         return row
     row["fraction"] = tracked_fraction(base, start, end, result.band)
+
+    # supply step kept at one temperature, beyond the measured ends by extrapolation
+    if start_end[1] == target_end[1]:
+        change_mv = (target_end[0] - start_end[0]) * 1e3
+        row["step_kept_mv"] = change_mv * tracked_fraction(base, start, end, result.band,
+                                                           limit=EXTRAPOLATE)
+        row["step_judged_mv"] = change_mv * tracked_fraction(base, start, end, result.band,
+                                                             limit=EXTRAPOLATE, window=JUDGED_V)
     row["v_end"] = locks(base, end, result.band)
     row["kept"] = row["v_end"] is not None
     row["margin_low_mhz"] = (params.f_target - end.frequency(result.band, 0.0)) / 1e6
@@ -106,6 +120,8 @@ def reach(row, start_end, target_end):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="folder of the curve files vco_curves_VDDV_TEMPC.csv")
+    parser.add_argument("--corner", default="tt",
+                        help="corner whose process and passives the curve files were run at")
     args = parser.parse_args(argv)
 
     try:
@@ -114,13 +130,18 @@ def main(argv=None):
         raise SystemExit(f"drift: {error}")
     params = LoopParameters.nominal(curves[ENDS[0]])
 
-    print("# drift after calibration, model with vco-bench curves (schematic) at typical "
-          "process, nominal pump and filter")
+    print(f"# drift after calibration, model with vco-bench curves (schematic) at the process and "
+          f"passives of {args.corner}, nominal pump and the typical filter")
     print(f"# lock kept: a lock voltage on the rising branch below the {params.clamp_v} V clamp "
           f"at every point of the move, and within {PPM:.0f} ppm after a {RAMP_S * 1e6:.0f} us "
           "ramp of the event-driven loop")
+    print(f"# step_kept_mv: supply step at one temperature that keeps a lock voltage, up to "
+          f"{EXTRAPOLATE:.0f} times the move, with the curves extrapolated beyond the ends; "
+          f"step_judged_mv the same with the lock voltage inside {JUDGED_V[0]:.2f} to "
+          f"{JUDGED_V[1]:.2f} V, where the spur and static phase error are judged")
     header = ("from", "to", "band", "code", "v_start", "v_end", "tracked_to", "margin_low_mhz",
-              "margin_high_mhz", "bw_mhz", "pm_deg", "ramp_ppm", "kept")
+              "margin_high_mhz", "step_kept_mv", "step_judged_mv", "bw_mhz", "pm_deg", "ramp_ppm",
+              "kept")
     print(",".join(header))
     failures = 0
     for start_end, target_end in itertools.permutations(ENDS, 2):

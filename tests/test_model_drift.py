@@ -44,3 +44,22 @@ def test_tracked_fraction(offset_hz):
 def test_missing_curve_file_fails(tmp_path):
     with pytest.raises(SystemExit, match="not found"):
         drift.main([str(tmp_path)])
+
+
+
+@pytest.mark.parametrize("offset_hz, expected", [(-100e6, 0.495), (-40e6, 1.2375), (+100e6, 1.5)])
+def test_fraction_beyond_the_move(offset_hz, expected):
+    # band 4 locks from a shift of +150 MHz (0 V) to -49.5 MHz (the 0.95 V clamp), and the
+    # move carries on past its end along the same line
+    params = LoopParameters.nominal(curves(0.0))
+    kept = drift.tracked_fraction(params, curves(0.0), curves(offset_hz), 4, limit=3.0)
+    assert kept == pytest.approx(expected, abs=0.006)
+
+
+@pytest.mark.parametrize("offset_hz, expected", [(+100e6, 0.48), (-100e6, 0.455)])
+def test_fraction_inside_a_window(offset_hz, expected):
+    # the lock voltage, 0.5 V at no shift, reaches 0.30 V at +48 MHz and 0.85 V at -45.5 MHz
+    params = LoopParameters.nominal(curves(0.0))
+    kept = drift.tracked_fraction(params, curves(0.0), curves(offset_hz), 4, limit=3.0,
+                                  window=(0.30, 0.85))
+    assert kept == pytest.approx(expected, abs=0.006)

@@ -94,3 +94,39 @@ def test_pump_noise_follows_its_on_time():
     longer = noise.NoiseInputs(**{**INPUTS.__dict__, "pump_on_s": 400e-12})
     assert noise.jitter_estimate(params, 0, 10, 0.5, longer)["pump"] == pytest.approx(
         2 * base["pump"], rel=1e-9)
+
+
+# spectrum file
+
+def test_spectra_file_holds_single_sideband_levels(tmp_path):
+    offsets = np.array([1e4, 1e6, 1e8])
+    path = tmp_path / "phase_noise.csv"
+    noise.write_spectra(path, offsets, {"pump": np.full(3, 2e-10), "oscillator": [2e-12, 2e-13, 2e-14]})
+    read_offsets, spectra = noise.read_spectra(path)
+    assert read_offsets.tolist() == pytest.approx(offsets.tolist())
+    assert list(spectra) == ["pump", "oscillator"]
+    assert spectra["pump"] == pytest.approx([-100.0] * 3, abs=1e-4)
+    assert spectra["oscillator"] == pytest.approx([-120.0, -130.0, -140.0], abs=1e-4)
+
+
+@pytest.mark.parametrize("spectrum", [[1e-10, 0.0, 1e-10], [1e-10, np.nan, 1e-10], [1e-10, 1e-10]])
+def test_spectra_file_refuses_a_bad_spectrum(tmp_path, spectrum):
+    with pytest.raises(ValueError, match="positive, finite"):
+        noise.write_spectra(tmp_path / "pn.csv", [1e4, 1e6, 1e8], {"pump": spectrum})
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("offset_hz,pump\n1e4,-100\n", "fewer than two"),
+    ("offset,pump\n1e4,-100\n1e5,-110\n", "header"),
+    ("offset_hz,pump\n1e4,-100\n1e5\n", "columns"),
+    ("offset_hz,pump\n1e4,-100\n1e5,x\n", "not a number"),
+    ("offset_hz,pump\n1e5,-100\n1e4,-110\n", "increase"),
+    ("offset_hz,pump\n1e4,-100\n1e5,nan\n", "NaN"),
+])
+def test_spectra_file_missing_or_garbled(tmp_path, text, message):
+    path = tmp_path / "phase_noise.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        noise.read_spectra(path)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from fumelo.spur import (drift, read_loop, ripple_jitter, samples_at, spur_dbc, static_phase,
-                         tone_amplitude)
+                         supply_ripple_v, supply_spur_dbc, tone_amplitude)
 
 PERIOD = 4e-9
 F_REF = 250e6
@@ -115,6 +115,48 @@ def test_spur_rejects_garbled_samples(damage, message):
 def test_spur_rejects_no_tone_or_no_gain(amplitude, gain):
     with pytest.raises(ValueError):
         spur_dbc(amplitude, gain, F_REF)
+
+
+# supply ripple
+
+@pytest.mark.parametrize("pushing", [-654e6, 654e6])
+def test_supply_spur_of_a_known_ripple(pushing):
+    # 654 kHz of deviation at 250 MHz: index 2.616e-3, sideband 1.308e-3
+    assert supply_spur_dbc(pushing, 1e-3, F_REF) == pytest.approx(-57.67, abs=0.01)
+
+
+def test_supply_spur_scales_with_ripple_and_pushing():
+    base = supply_spur_dbc(-654e6, 1e-3, F_REF)
+    assert supply_spur_dbc(-654e6, 2e-3, F_REF) - base == pytest.approx(6.02, abs=0.01)
+    assert supply_spur_dbc(-327e6, 1e-3, F_REF) - base == pytest.approx(-6.02, abs=0.01)
+    assert supply_spur_dbc(-654e6, 1e-3, 2 * F_REF) - base == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("pushing, level, expected_mv", [
+    (-654e6, -45.0, 4.299), (-622.5e6, -45.0, 4.517), (-693e6, -50.0, 2.281)])
+def test_supply_ripple_for_a_level(pushing, level, expected_mv):
+    ripple = supply_ripple_v(pushing, level, F_REF)
+    assert ripple * 1e3 == pytest.approx(expected_mv, abs=0.002)
+    assert supply_spur_dbc(pushing, ripple, F_REF) == pytest.approx(level, abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (0.0, 1e-3, F_REF), (np.nan, 1e-3, F_REF), (-654e6, 0.0, F_REF), (-654e6, -1e-3, F_REF),
+    (-654e6, np.nan, F_REF), (-654e6, 1e-3, 0.0), (-654e6, 1e-3, -F_REF),
+])
+def test_supply_spur_rejects_bad_input(arguments):
+    with pytest.raises(ValueError):
+        supply_spur_dbc(*arguments)
+
+
+def test_supply_spur_refuses_a_wide_deviation():
+    # 100 mV at 654 MHz/V is an index of 0.26, where the sideband is no longer b / 2
+    with pytest.raises(ValueError, match="narrow-band"):
+        supply_spur_dbc(-654e6, 0.1, F_REF)
+    with pytest.raises(ValueError, match="narrow-band"):
+        supply_ripple_v(-654e6, -10.0, F_REF)
+    with pytest.raises(ValueError):
+        supply_ripple_v(-654e6, np.nan, F_REF)
 
 
 # deterministic jitter

@@ -117,3 +117,50 @@ def jitter_estimate(params, band, code, vctrl, inputs):
     f0 = params.f_target
     return {name: integrated_jitter_estimate(offsets, spectrum, f0)
             for name, spectrum in spectra.items()}
+
+
+def write_spectra(path, offsets, spectra):
+    """Single-sideband phase noise L(f) = S_phi / 2 of every source, in dBc/Hz, as CSV."""
+    offsets = np.asarray(offsets, dtype=float)
+    names = list(spectra)
+    if not names:
+        raise ValueError("no spectra to write")
+    columns = [offsets]
+    for name in names:
+        s_phi = np.asarray(spectra[name], dtype=float)
+        if s_phi.shape != offsets.shape or not np.all(np.isfinite(s_phi)) or np.any(s_phi <= 0):
+            raise ValueError(f"spectrum {name} must be positive, finite and of the offsets' length")
+        columns.append(10 * np.log10(s_phi / 2))
+    lines = ["offset_hz," + ",".join(names)]
+    lines += [",".join(f"{value:.6g}" for value in row) for row in np.column_stack(columns)]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_spectra(path):
+    """Offsets and the L(f) of every source in dBc/Hz from a file of write_spectra."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except FileNotFoundError:
+        raise ValueError(f"{path}: file not found") from None
+    if len(lines) < 3:
+        raise ValueError(f"{path}: fewer than two offsets")
+    header = lines[0].split(",")
+    if header[0] != "offset_hz" or len(header) < 2:
+        raise ValueError(f"{path}: header must start with offset_hz and name a source")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise ValueError(f"{path}, line {number}: {len(fields)} columns, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinite values")
+    if np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: offsets must be positive and increase")
+    return data[:, 0], {name: data[:, index] for index, name in enumerate(header[1:], start=1)}
