@@ -171,3 +171,11 @@ area: build/layout/pfdcp.gds
 	@mkdir -p build
 	$(LAYOUT_PY) scripts/block_area.py --gds build/layout/pfdcp.gds > build/area.txt; \
 		status=$$?; cat build/area.txt; exit $$status
+
+# spur from 250 MHz ripple on vdd_vco, from the pushing in the vco runs of make curves
+SPUR_RUNS ?= $(foreach corner,$(CURVE_CORNERS),$(corner)=$(CURVES_DIR)/$(corner))
+
+.PHONY: supply-spur
+
+supply-spur: $(STAMP)
+	$(PY) scripts/supply_spur.py $(SPUR_RUNS)
