@@ -92,7 +92,7 @@ Second review
      - A 25 MHz drift margin does not cover a calibration at one supply and temperature extreme followed by operation at the other.
      - function over supply and temperature
      - The band plan leaves more calibrated margin than the summed supply and temperature drift, the model reports the range tracked, and the logic bench fails when lock is lost between the extremes without a recalibration.
-     - make drift (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, typical process, nominal pump and filter) kept lock in all 12 moves, with at least 60 MHz to the window ends. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.003 MHz/K but its pushing rose to -620 to -700 MHz/V (bench vco), so a calibration at 1.14 V at ss_hot followed by 1.26 V needs 79 MHz where 43 MHz remain (doc/notes/vco-tank-budget.rst). The drift rule therefore fails against the measured pushing (R14). make drift has not been rerun on the filter placed for the charge slope, and the pump and filter are not measured at those ends, so the case stays listed.
+     - make drift on the filter placed for the charge slope (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, nominal pump, runs drift, drift_ss_hot and drift_ff_cold) kept lock in all 12 moves with the curves of each of tt, ss_hot and ff_cold process and passives. At the end of every move the lock voltage lay at least 59.8 MHz from 0 V and the 0.95 V clamp at tt and 78.6 MHz at ss_hot, but only 2.7 MHz from the clamp at ff_cold after a calibration at 1.14 V and -40 C and a move to 1.26 V and 125 C. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.002 MHz/K (run ci6), but its pushing is -463.5 to -739.5 MHz/V over the ends (bench vco), so the drift rule, taken as 0.12 V either way after calibration, fails at ss_hot on the 0.20 V side, 79 MHz against 43 MHz (doc/notes/vco-tank-budget.rst, R14). The pump and filter are not measured at those ends, so the case stays listed.
    * - R3
      - The lock detector compares counts only, so a loop pinned at a rail 125 ppm off frequency still reads as locked.
      - function
@@ -178,7 +178,7 @@ Review after the drawn cell
      - The measured supply pushing of -620 to -700 MHz/V breaks the drift margin: calibrated at 1.14 V at ss_hot, a move to 1.26 V needs 74 to 84 MHz where 50 MHz remain, and 1 mV of 250 MHz ripple on vdd_vco gives about -58 dBc.
      - lock over supply after calibration, spur from supply ripple
      - The pushing that is not the varactors' own must come down, and the datasheet gives the supply change after calibration that lock tolerates and the spur per millivolt of ripple.
-     - Open, listed as review_drift with R2. The pushing is unchanged (bench vco). No datasheet yet.
+     - Open, listed as review_drift with R2. The pushing is unchanged, -654, -624.5 and -692 MHz/V at tt, ss_hot and ff_cold (bench vco, schematic, runs blocks, drift_ss_hot and drift_ff_cold), so 1 mV of 250 MHz ripple on vdd_vco gives -57.7, -58.1 and -57.2 dBc and 4.06 mV reaches -45 dBc at ff_cold (calculated, make supply-spur). After calibration at any supply and temperature end, make drift kept lock over the whole supply range at every corner's process, and steps of up to 104 mV kept the lock voltage inside 0.30 to 0.85 V (model). The datasheet gives both in its section on supply sensitivity.
    * - R15
      - A noiseless transient never restarts a symmetric oscillator that has come to rest, so a standby bench that only drops and raises run measures numerical residue, and the controller's fixed start-up count goes unchecked.
      - standby rows, relock's restart term

@@ -1,0 +1,376 @@
+# Fumelo 8.0 GHz PLL
+
+Fumelo is an integer-N charge-pump PLL in IHP SG13G2 1.2 V CMOS that multiplies a 250 MHz reference by 32 and delivers an 8.0 GHz differential clock to an 8 GS/s data converter. The loop is type 2 and third order. The oscillator is an NMOS cross-coupled LC tank tuned by pMOS varactors whose gates sit on the tank and whose source, drain and n-well form the tuning node vctrl. A three-bit cap_cmim bank selects one of eight overlapping bands. A passive filter (4.4 kOhm, 38.5 pF, 1.49 pF) sets a bandwidth near 4 MHz, and a four-bit pump code from 150 to 751 uA holds the loop gain as the oscillator gain changes across the band. A synthesisable controller calibrates the band and the pump code by counting, detects lock and loss of lock, and runs standby and wake-up.
+
+Every analog block is a hand-written SPICE subcircuit on the PDK's devices. The phase detector and pump are drawn as one cell (pfdcp) and are simulated from the extracted layout in every bench that holds them. The other blocks are schematics. The controller is SystemVerilog.
+
+## Block diagram
+
+```
+                   fumelo (analog top)
+ ref 250 MHz --+--> clkbuf --> pfd --up, dn--> cp --> lpf --vctrl--> vco --+--> outbuf --> outp, outn
+               |                 ^                ^       ^                 |              8.0 GHz
+               |       fb --> clkbuf              |       | vtap            v
+               |        ^                  bias --+-------+              cml_div2
+               |        |                  (ib_cp, vclamp)                  | 4 GHz
+               |        |                                                   v
+               |        +--------- tspc_div2 x4 <------------------------ cml2cmos
+               |        |
+               |        +--> tspc_div2 x2 --> clk_fb4 62.5 MHz --+
+               |                                                 |
+               +-----------> tspc_div2 x2 --> clk_ref4 62.5 MHz -+--> ctrl --> band, icp, tap, en, run,
+                                                                               pump_en, hold, cal, div_rst
+```
+
+The oscillator core has its own supply pin vdd_vco. Every other block runs from vdd, and vss is common. The reference path and its logic divider stay powered in standby, so the controller keeps its clock.
+
+## Analog top (fumelo)
+
+| Port | Direction | Function |
+|---|---|---|
+| ref | input | 250 MHz reference, CMOS levels |
+| outp, outn | output | 8.0 GHz differential clock for the converter's clock input (150 fF per side) |
+| clk_ref4 | output | reference divided by 4, 62.5 MHz, clock of the controller |
+| clk_fb4 | output | feedback clock divided by 4, 62.5 MHz, counted by the controller |
+| vctrl | analog | oscillator control voltage, for observation only, since any load adds to C2 |
+| en | input | bias block enable |
+| run | input | oscillator, CML divider, level converter and output buffer enable |
+| pump_en | input | phase detector enable |
+| hold | input | opens the switch in series with C1 |
+| cal | input | ties vctrl to the tap voltage vtap |
+| div_rst | input | holds the feedback TSPC dividers in reset |
+| band0 to band2 | input | band code, frequency rising with the code |
+| icp0 to icp3 | input | pump code, about 150 uA x 5^(code/15) (153.7 to 743.0 uA at tt) |
+| tap0, tap1 | input | tap voltage on vtap: 0.20, 0.43, 0.67 or 0.90 V for tap 0 to 3 |
+| vdd | supply | 1.2 V for every block except the oscillator core |
+| vdd_vco | supply | 1.2 V for the oscillator core |
+| vss | ground | common ground |
+
+Every control input is active high at CMOS levels. The pump currents are those of bench cp on the schematic (run blocks). The top tap is the lower of 0.90 V and 60 mV under the clamp reference vclamp, which follows the tuning fold, so that the top count is taken below the fold.
+
+## Controller (ctrl)
+
+The controller runs on clk_ref4. Its reset rst_n is asserted asynchronously and released synchronously in each clock domain. clk_fb4 is counted in its own domain, and the count crosses to clk_ref4 through request and acknowledge handshakes.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_ref4 | input | 1 | controller clock, 62.5 MHz |
+| clk_fb4 | input | 1 | counted clock, 62.5 MHz in lock |
+| rst_n | input | 1 | reset, active low |
+| reg_address | input | 3 | register address |
+| reg_write_data | input | 8 | write data |
+| reg_write_enable | input | 1 | writes reg_write_data on the next clk_ref4 edge |
+| reg_read_data | output | 8 | read data, registered, valid one clk_ref4 cycle after the address |
+| band | output | 3 | to band0 to band2 |
+| icp | output | 4 | to icp0 to icp3 |
+| tap | output | 2 | to tap0, tap1 |
+| en, run, pump_en, hold, cal, div_rst | output | 1 each | to the analog inputs of the same names |
+| locked | output | 1 | lock indicator |
+
+### Registers
+
+| Address | Name | Bits | Field | Access | Reset | Description |
+|---|---|---|---|---|---|---|
+| 0 | CTRL | 0 | start | RW | 0 | 1 starts calibration and the loop, 0 stops everything |
+| | | 1 | standby | RW | 0 | 1 enters standby from the locked loop, 0 wakes up |
+| | | 2 | auto_recal | RW | 0 | 1 recalibrates after a loss of lock |
+| | | 3 | force_codes | RW | 0 | 1 skips calibration and uses the BAND and ICP values |
+| 1 | BAND | 2:0 | band | RW | 0 | writes the forced band, reads the band in use |
+| 2 | ICP | 3:0 | icp | RW | 7 | writes the forced pump code, reads the code in use |
+| 3 | STATUS | 0 | locked | RO | 0 | lock indicator |
+| | | 1 | loss_of_lock | RW1C | 0 | set on every loss of lock, cleared by writing 1 |
+| | | 2 | cal_done | RO | 0 | calibration has ended |
+| | | 3 | cal_fail | RO | 0 | calibration ended without a valid result |
+| | | 5:4 | cause | RO | 0 | 0 none, 1 no band, 2 no feedback, 3 no reference |
+| | | 7:6 | phase | RO | 0 | 0 off, 1 calibrating, 2 loop closed, 3 C1 held (standby or wake-up) |
+| 4 | COUNT_LOW | 7:0 | count | RO | 0 | low byte of the last clk_fb4 count, of calibration or of a lock window |
+| 5 | COUNT_HIGH | 7:0 | count | RO | 0 | high byte of the last count, captured when COUNT_LOW is addressed |
+| 6 | CAL_CFG | 2:0 | window_select | RW | 7 | calibration window of 32 x 2^window_select clk_ref4 cycles |
+| | | 4:3 | tolerance | RW | 1 | lock tolerance in counts of a 256-cycle window |
+| | | 7:5 | retry_limit | RW | 3 | recalibrations allowed after one start |
+
+Unused bits and address 7 read 0. A loss of lock in the same cycle as a write of 1 to loss_of_lock leaves the bit set. COUNT_LOW must be read before COUNT_HIGH, because the high byte is captured when the low byte is addressed. The target count of a calibration window equals the window length, which corresponds to 8.000 GHz. At the reset value of window_select a window is 4096 clk_ref4 cycles (65.5 us) and one count is 1.95 MHz of oscillator frequency.
+
+### Control outputs by state
+
+The control outputs are registered and follow the state one clk_ref4 cycle later.
+
+| State | en | run | div_rst | cal | pump_en | hold | phase |
+|---|---|---|---|---|---|---|---|
+| off (after reset or start = 0) | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
+| bias start-up | 1 | 0 | 1 | 1 | 0 | 0 | 1 |
+| oscillator start-up and calibration | 1 | 1 | 0 | 1 | 0 | 0 | 1 |
+| loop closed | 1 | 1 | 0 | 0 | 1 | 0 | 2 |
+| standby | 1 | 0 | 1 | 0 | 0 | 1 | 3 |
+| wake-up | 1 | 1 | 1 | 0 | 0 | 1 | 3 |
+
+## Operation
+
+### Start-up and calibration
+
+Writing 1 to start turns on the bias block with cal asserted and tap 0 on vctrl, and waits 16 clk_ref4 cycles (256 ns). The oscillator, CML divider and feedback dividers then start, and the controller waits another 32 cycles (512 ns). With force_codes set the loop closes at once on the BAND and ICP values, from vctrl at tap 0, and auto_recal has no effect. Otherwise the band is found by a binary search over the band code. Each probe counts clk_fb4 over one window with vctrl forced to tap 0 and again to tap 3, and every count starts 4 cycles (64 ns) after a band or tap change. The search stops at the first band whose two counts bracket the target. Its neighbours are then counted too, and of the bands that bracket the target the one with the most margin at its nearer end is kept. Two more counts at taps 1 and 2 complete a cubic fit of f(vctrl). A band whose tap 3 count does not exceed its tap 2 count is folded inside the window, so it is struck off and the next best band is taken. The fit predicts the lock voltage, gives the local gain there and sets the pump code for a loop gain nearest 82 uA GHz/V. vctrl is preset to the tap nearest the predicted lock voltage for 4 cycles, cal_done is set, cal is released and the phase detector is enabled.
+
+A calibration takes 8 to 10 counts, and two more for every band struck off. At the reset window that is 0.53 to 0.66 ms.
+
+### Lock
+
+With the loop closed the controller counts clk_fb4 in back-to-back windows of 256 clk_ref4 cycles (4.1 us), in which 256 counts is 8.000 GHz. One count of a lock window is 31.25 MHz. locked is asserted after two windows in a row within the tolerance, so it follows release by at least 8.2 us. While locked, the differences of every window (each limited to 4 counts either way) are summed and never cleared, so a loop held a fraction of a count off frequency still shows a growing sum.
+
+### Loss of lock and recalibration
+
+Loss of lock is declared when the summed difference passes one count either way, when a count times out (no clk_fb4), or when the reference is lost while locked. locked falls and loss_of_lock is set. If auto_recal is set, cal_fail is clear, force_codes is clear and fewer than retry_limit recalibrations have run since start, the controller aborts the running count, waits at least two cycles and starts a new band search. Otherwise the loop stays closed on its codes and lock can be declared again.
+
+A watchdog in the clk_fb4 domain watches a heartbeat from clk_ref4. After 15 clk_fb4 cycles without a heartbeat edge (240 ns) it drops pump_en and locked directly, since the clk_ref4 logic has then stopped, and holds its flag until clk_ref4 has seen it.
+
+### Calibration failure
+
+cal_fail is set with its cause, and the loop is closed anyway, when:
+
+- no band brackets the target (cause 1), in which case the band nearest the target is kept,
+- a count gets no answer from the clk_fb4 domain within 31 clk_ref4 cycles of a handshake step (cause 2),
+- the reference is lost during calibration (cause 3).
+
+In each case the pump code returns to 7 and cal_done is set. auto_recal never starts a recalibration after cal_fail.
+
+### Standby and wake-up
+
+Writing 1 to standby while the loop is closed aborts the running count and enters standby. A standby request during calibration takes effect once the loop has closed. hold isolates C1, the phase detector is disabled, run stops the oscillator, CML divider, level converter and output buffer, and div_rst holds the feedback dividers in reset. The bias block and the reference path stay on, and the band and pump code are kept. The pump's sources stay on and are steered into their dummy branch.
+
+Writing 0 to standby restarts the oscillator with hold and div_rst still asserted and waits a fixed 32 clk_ref4 cycles (512 ns). On the edge that ends the wait the divider reset is released, the phase detector is enabled and C1's switch closes, so the first comparison starts within one reference period. Lock is then declared again after two agreeing windows. Writing 0 to start from any state returns the controller to off.
+
+## Corners
+
+| Corner | Process | vdd, vdd_vco | Temperature | Resistors, capacitors | Coil Q at 8 GHz |
+|---|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical | 11 |
+| ss_hot | ss | 1.14 V | 125 C | worst case | 10 |
+| ff_cold | ff | 1.26 V | -40 C | best case | 12 |
+
+The coil is a pi model (1.2 nH differential, center tap at vdd_vco), because the PDK has no inductor device. Its Q folds in the TopMetal2 temperature coefficient.
+
+## Electrical characteristics
+
+Figures marked run ci6 come from the sign-off of the design in a clean clone (commit 5c24e63). Source says whether a figure comes from the phase-domain model, from schematics or from the extracted pfdcp with the other blocks as schematics.
+
+| Parameter | Specification | tt | ss_hot | ff_cold | Unit | Bench | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.526 | 7.532 | 7.485 | GHz | vco | schematic | ci6 |
+| Highest frequency, band 7 at the window top | at least 8.2 | 8.445 | 8.558 | 8.295 | GHz | vco | schematic | ci6 |
+| Smallest overlap of adjacent bands | at least 10 | 83.8 | 59.5 | 108.4 | MHz | vco | schematic | ci6 |
+| Smallest oscillator gain in the window | at least 20 | 112.5 | 106.5 | 137.4 | MHz/V | vco | schematic | ci6 |
+| Largest gate-oxide voltage | at most 1.65 | 1.458 | 1.380 | 1.558 | V | vco | schematic | ci6 |
+| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.002 | | | MHz/K | vco | schematic | ci6 |
+| Divider maximum frequency | at least 9.0 | 12 | 10 | 12 | GHz | div | schematic | ci6 |
+| Calibrated lock point (band, code, vctrl) | | 5, 3, 0.346 V | 4, 5, 0.483 V | 6, 3, 0.424 V | | model | model | ci6 |
+| Loop bandwidth, worst lock point | 3 to 6 | 4.00 to 4.45 | 4.82 to 5.21 | 3.42 to 3.92 | MHz | model | model | ci6 |
+| Phase margin, worst lock point | at least 55 | 61.60 | 59.74 | 60.40 | deg | model | model | ci6 |
+| Charge gain of pfdcp near lock | | 2.51 | 2.78 | 2.37 | times Icp | model | extracted | ci6 |
+| Reset overlap of pfdcp | | 120.9 | 170.6 | 87.6 | ps | model | extracted | ci6 |
+| Frequency error after settling | at most 40 | 9.44 | 14.02 | 7.83 | ppm | loop, settling run | extracted | ci6 |
+| Phase error after settling | at most 15 | 1.59 | 9.06 | 0.23 | ps | loop, settling run | extracted | ci6 |
+| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci6 |
+| Model against loop, phase step | at most 20 | 10.54 | 6.59 | 5.82 | % | loop | model against extracted | ci6 |
+| Relock after 100 us of standby at 125 C | at most 3 | 0.876 | 0.792 | 0.880 | us | relock | model | ci6 |
+| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.45 | | | ps rms | model | model, estimate | ci6 |
+| Power of the analog blocks in lock | at most 36 | 16.42 | 13.89 | 19.81 | mW | loop, transistor run | extracted | ci6 (tt), cal_loop_ss_hot, cal_loop_ff_cold |
+| Clock swing at the converter input | at least 0.5 | 0.870 | 0.750 | 0.953 | V ppd | outbuf | schematic | ci6 |
+| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | V | outbuf | schematic | ci6 |
+| Pump offset, three codes and three lock points | at most 15 | 8.75 | 10.13 | 5.48 | ps | cp_offset | extracted | ci6 |
+| Pump up current kept at 0.85 V | at least 99.5 | 100 | 100 | 100 | % | cp | schematic | ci6 |
+| Net up current at the clamp | -1000 to 1000 | 0.5 | 118.3 | -4.7 | nA | cp | schematic | ci6 |
+
+The specification gives jitter and power at tt only. The power figures at ss_hot and ff_cold are from the loop bench's own runs of the same decks before run ci6. The limits on the cycle count, the clamp current, the up current at 0.85 V and the pump offset are the project's own, and the others are the specification's.
+
+### Reference spur, static phase error and deterministic jitter
+
+Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bias block and the filter, under a phase integrator that stands for the oscillator and dividers at the oscillator gain of the band that holds 8.0 GHz. The spur is the 250 MHz tone of vctrl through that gain as narrowband FM. The deterministic jitter (dj_ps) is the peak-to-peak time deviation of the output that the vctrl ripple causes within one reference period, the largest over the samples. The static phase error is fb minus ref at the phase detector.
+
+| Figure (0.30 / 0.85 V) | Specification | tt | ss_hot | ff_cold | Unit |
+|---|---|---|---|---|---|
+| Reference spur, worst of ten samples | at most -45 (stretch -50) | -82.32 / -83.30 | -79.49 / -77.60 | -85.04 / -87.18 | dBc |
+| Static phase error, worst of ten samples | at most 15 | 10.71 / 7.79 | 14.24 / 10.39 | 9.02 / 7.67 | ps |
+| Static phase error, mean of ten samples | | -2.51 / -0.09 | +1.90 / +0.75 | -3.03 / -2.85 | ps |
+| Static phase error, no mismatch, signed | at most 15 | -1.80 / -0.80 | +1.78 / -0.23 | -1.90 / -3.20 | ps |
+| Deterministic jitter, largest of ten samples | | 0.013 / 0.008 | 0.015 / 0.016 | 0.010 / 0.006 | ps pp |
+
+All figures are from the extracted pfdcp in run ci6, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. The static phase error at ss_hot and 0.30 V is 0.76 ps inside its limit, the tightest margin of the design. Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources.
+
+## Supply sensitivity
+
+### Supply pushing and ripple spur
+
+The tank rests at vdd_vco, so the varactors push the frequency by about minus the oscillator gain, and the padding capacitors and the amplitude loop, which are referred to vdd_vco, add about as much again. A tone of amplitude A at frequency fm on vdd_vco then gives sidebands at fm of 20 log10(Kpush A / (2 fm)) relative to the carrier, which holds within 0.5% in amplitude up to a modulation index Kpush A / fm of 0.2. The table gives the spur from ripple at 250 MHz, which falls on the reference spur.
+
+| Figure | tt | ss_hot | ff_cold | Unit |
+|---|---|---|---|---|
+| Supply pushing, band 3 at 0.55 V | -654 | -624.5 | -692 | MHz/V |
+| Spur for 1 mV of 250 MHz on vdd_vco | -57.7 | -58.1 | -57.2 | dBc |
+| Ripple that reaches -45 dBc | 4.30 | 4.50 | 4.06 | mV |
+| Ripple that reaches -50 dBc | 2.42 | 2.53 | 2.28 | mV |
+
+The pushing comes from bench vco on the schematic, run blocks at tt and runs drift_ss_hot and drift_ff_cold at the ss_hot and ff_cold conditions. The spur and ripple are calculated from it (`make supply-spur`), not simulated. Over every supply and temperature end the pushing lies between -463.5 MHz/V (ss, 1.14 V, -40 C) and -739.5 MHz/V (ff, 1.14 V, 125 C). The 250 MHz ripple on vdd_vco must stay under 4.06 mV for the specification's -45 dBc and under 2.28 mV for the stretch -50 dBc at every corner. At 1 mV the supply's spur lies about 20 dB above the pump's own (-77.6 to -87.2 dBc), so the oscillator supply sets the reference spur.
+
+### Supply change after calibration
+
+The calibration fixes the band. Afterwards the loop holds 8.0 GHz only while the lock voltage stays on the band's rising branch below the clamp, and a supply change moves the lock voltage by the pushing over the local gain. `make drift` runs bench vco at each end of 1.14 to 1.26 V and -40 to 125 C, calibrates the model at each end and moves the curves to every other end while the event-driven loop runs. It uses the nominal pump current and the filter at tt. Lock counts as kept when a lock voltage exists on the rising branch below the 0.95 V clamp at every point of the move, and the loop ends within 40 ppm after a 20 us ramp.
+
+With the curves of each corner's process and passives, lock was kept in all 12 moves between the four ends. A calibration anywhere in the supply range therefore tolerates any later supply inside it, at either temperature end. The table gives the largest supply step at one temperature, beyond the 120 mV range by extrapolation along the straight line through the two measured ends, up to 360 mV. The second figure of each pair also keeps the lock voltage inside 0.30 to 0.85 V, the lock points at which the spur and static phase error are judged.
+
+| Curves | Temperature | Rise after calibration at 1.14 V | Fall after calibration at 1.26 V |
+|---|---|---|---|
+| tt | -40 C | +320 mV / +263 mV | beyond -360 mV / -185 mV |
+| tt | 125 C | +273 mV / +218 mV | beyond -360 mV / -167 mV |
+| ss_hot | -40 C | beyond +360 mV / beyond +360 mV | beyond -360 mV / -161 mV |
+| ss_hot | 125 C | beyond +360 mV / +305 mV | beyond -360 mV / -129 mV |
+| ff_cold | -40 C | +154 mV / +119 mV | -323 mV / -108 mV |
+| ff_cold | 125 C | +125 mV / +104 mV | -288 mV / -110 mV |
+
+The figures are from the model on bench vco curves (schematic), runs drift, drift_ss_hot and drift_ff_cold (`make drift` with DRIFT_CORNER set to each corner). At ff_cold process a calibration at 1.14 V leaves the lock voltage at 0.919 V after a rise to 1.26 V at 125 C, 2.7 MHz short of the 0.95 V clamp, so the whole range is tolerated there with little to spare. Supply steps of up to 104 mV keep the lock voltage inside 0.30 to 0.85 V at every process and temperature end. The bandwidth and phase margin that the drift runs print are at the pump's DC current, which applies only to large phase errors, and are not the loop's figures.
+
+Design review R14 stays open, because the pushing that is not the varactors' own has not come down. Its drift margin rule, taken as 0.12 V of supply in either direction after calibration, still fails at ss_hot (79 MHz needed against 43 MHz to the 0.20 V tap), but a supply inside the range can only rise from 1.14 V, and that moves the lock point away from the 0.20 V tap.
+
+## Noise
+
+Random jitter and phase noise are estimates. The pump and bias noise comes from .noise runs at the lock point, the oscillator from an impulse-sensitivity transient of charge kicks on the tank and .noise of the tank at eight points of the cycle, and the filter resistor from its thermal noise. They are combined in the linear loop at the calibrated lock point at tt. The dividers and phase detector are left out.
+
+| Source | Jitter, 10 kHz to 100 MHz | L at 10 kHz | L at 100 kHz | L at 1 MHz | L at 10 MHz | L at 100 MHz |
+|---|---|---|---|---|---|---|
+| Oscillator | 0.443 ps | -142.3 | -124.3 | -106.8 | -111.5 | -133.2 |
+| Pump and bias | 0.080 ps | -120.2 | -120.2 | -119.1 | -127.5 | -162.9 |
+| Filter resistor | 0.041 ps | -164.5 | -144.5 | -126.7 | -132.5 | -167.9 |
+| Total | 0.452 ps | -120.2 | -118.8 | -106.5 | -111.3 | -133.2 |
+
+Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from bench model at tt (make phase-noise, run phase_noise, extracted pfdcp and schematics, model estimate) at the calibrated lock point (band 5, code 3, 0.346 V), and equal those of run ci6. The pump sets the phase noise in band and the oscillator above about 200 kHz. The tank's device noise has a flicker corner of 2.9 MHz, but the impulse sensitivity has a dc part of only -0.019 against 0.376 rms, which puts the oscillator's 1/f^3 corner near 7 kHz. The pump and bias current noise is 387 pA^2/Hz, and it reaches the filter only during the 120.9 ps reset overlap of each reference period.
+
+![Phase noise by source at tt](phase_noise_tt.png)
+
+## Power and area
+
+The whole analog top draws 16.42 mW in lock at tt (bench loop, transistor run, extracted pfdcp, run ci6), and 13.89 and 19.81 mW at ss_hot and ff_cold in the loop bench's runs of the same decks. The split by block below comes from the block benches at tt on schematics (run blocks), each with its own load and drive, so it is an estimate of the shares.
+
+| Block | Supply | Current | Power | Bench and condition |
+|---|---|---|---|---|
+| outbuf | vdd | 5.63 mA | 6.75 mW | outbuf, 150 fF per side |
+| vco | vdd_vco | 3.06 mA | 3.67 mW | vco, band 3 at 0.55 V |
+| cml_div2 | vdd | 2.31 mA | 2.78 mW | div, 8 GHz input |
+| cml2cmos | vdd | 0.96 mA | 1.15 mW | div, 8 GHz input |
+| tspc_div2, feedback chain (four) | vdd | 0.18 mA | 0.22 mW | div, 8 GHz input |
+| pump of pfdcp | vdd | 1.00 mA | 1.20 mW | cp, code 11, idle |
+| phase detector of pfdcp | vdd | 0.18 mA | 0.21 mW | cp, in lock |
+| bias | vdd | 0.44 mA | 0.53 mW | cp |
+| lpf | vdd | under 1 nA | | cp |
+| Sum | | | 16.51 mW | |
+
+The two clock buffers and the four TSPC stages of the logic clocks are not measured alone. The pump is measured at code 11, while the loop locks at code 3 at tt.
+
+Area is given as device area, the sum of gate, resistor body and MIM plate areas with no wiring, wells or spacing, from the schematics by `make area` (scripts/block_area.py). Only pfdcp is drawn, and its outline is 138.1 by 384.3 um (53,083 um2), 4.8 times its device area.
+
+| Block | Instances | Device area, each | Of which cap_cmim | Source |
+|---|---|---|---|---|
+| pfdcp | 1 | 11,134 um2 (outline 53,083 um2) | 4,980 um2 | drawn layout, device area from the schematic |
+| lpf | 1 | 26,662 um2 | 26,548 um2 | schematic, estimate |
+| vco | 1 | 2,312 um2 | 1,500 um2 | schematic, estimate |
+| bias | 1 | 852 um2 | 0 | schematic, estimate |
+| outbuf | 1 | 531 um2 | 409 um2 | schematic, estimate |
+| cml_div2 | 1 | 392 um2 | 300 um2 | schematic, estimate |
+| cml2cmos | 1 | 106 um2 | 32 um2 | schematic, estimate |
+| clkbuf | 2 | 5 um2 | 0 | schematic, estimate |
+| tspc_div2 | 8 | 2 um2 | 0 | schematic, estimate |
+| fumelo, all blocks | | 42,015 um2 | 33,769 um2 | |
+
+C1 is eleven cap_cmim units of 48.2 by 48.2 um, 25,560 um2 in all, and sets the area of the filter. The coil is not a PDK device and is not counted. Its model assumes an octagon of 200 um across, which alone would take about 40,000 um2.
+
+## Standby
+
+The standby bench is being built. Its rows, with the figures that exist from other benches, are below.
+
+| Figure | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| Supply power in standby | not yet measured | not yet measured | not yet measured | |
+| Current leaving C1 through the open hold switch at 125 C | 9.05 pA | 3.47 pA | -600.9 pA | relock, schematic, run ci6 |
+| C1 droop over 100 us at 125 C | not yet measured | not yet measured | not yet measured | |
+| Oscillator restart from run at 125 C, estimate | 27.2 ns | 30.9 ns | 24.3 ns | relock, schematic, run ci6 |
+| Oscillator restart from a seeded noise start | not yet measured | not yet measured | not yet measured | |
+| Phase error at the first comparison after wake-up | not yet measured | not yet measured | not yet measured | |
+| Relock after 100 us of standby at 125 C | 0.876 us | 0.792 us | 0.880 us | relock, model, run ci6 |
+
+A negative current charges C1. The restart in bench relock starts the tank from a 1 mV kick and adds the time to grow from the tank's thermal amplitude at the measured rate, so it is an estimate, and the fixed wake-up wait of 32 clk_ref4 cycles (512 ns) has not yet been checked against a noise-started oscillator. The relock transient at tt is shown in doc/relock_tt.png.
+
+## Controller implementation
+
+The controller goes through the PDK's stock OpenROAD flow. The figures below are not yet measured.
+
+| Figure | Specification | Value |
+|---|---|---|
+| Worst setup slack, slow and fast corners with 5% derate | at least 0 ns | not yet measured |
+| Worst hold slack, slow and fast corners with 5% derate | at least 0 ns | not yet measured |
+| Routing and design-rule violations | 0 | not yet measured |
+| Cell area | | not yet measured |
+| Cell count | | not yet measured |
+
+doc/ctrl_routed.png shows the routed controller. The controller's function is checked by the logic bench, a self-checking cocotb bench on Verilator whose loops close around the phase-domain model with every corner's oscillator curves (0 failures), and by a reset test in Icarus Verilog (0 unknown outputs after reset), both in run ci6.
+
+## Crossings
+
+The crossings are the corners of the specification's ranges that the sign-off corners leave out. They are run outside sign-off, block by block.
+
+| Figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | Bench | Source | Run |
+|---|---|---|---|---|---|
+| Frequency range over all bands | 7.510 to 8.502 GHz | 7.561 to 8.353 GHz | vco | schematic | drift_ss_hot, drift_ff_cold |
+| Smallest oscillator gain in the window | 55.1 MHz/V | 59.6 MHz/V | vco | schematic | drift_ss_hot, drift_ff_cold |
+| Supply pushing, band 3 at 0.55 V | -463.5 MHz/V | -739.5 MHz/V | vco | schematic | drift_ss_hot, drift_ff_cold |
+| Bias block output current (51.3 uA at tt) | 30.1 uA | 70.9 uA | cp | schematic | design review R16 |
+| Clamp trip at code 15 | not yet measured | 0.832 V | cp | schematic | design review R6 |
+| Pump up current kept at 0.85 V | not yet measured | 0.088% | cp | schematic | pending list |
+| Divider maximum frequency | 7.5 GHz | not yet measured | div | schematic | design review case 9 |
+| Loop bandwidth, worst lock point | 3.21 to 3.57 MHz | 5.48 to 5.94 MHz | model | model | make crossings-model |
+| Phase margin, worst lock point | 62.92 deg | 59.91 deg | model | model | make crossings-model |
+| Reference spur and static phase error | not yet measured | not yet measured | pfdcp | extracted | |
+| Lock on transistors | not yet measured | not yet measured | loop | extracted | |
+| Relock at 125 C | not applicable | not yet measured | relock | model | |
+
+The crossings of the two drift runs take the passives of ss_hot and ff_cold. The divider figure at ss, 1.14 V, -40 C dates from before the divider chain took its current from the bias block and misses the 9.0 GHz row. The pump current follows the bias block, 39% up at ff, 125 C, 1.14 V and 43% down at ss, -40 C, 1.14 V, so the bandwidth at the crossings lies within 1% and 7% of its limits. At ff, 125 C, 1.14 V the clamp reaches into the window, and pump_up_085 fails there. These cases stay open in the design review (R6, R16).
+
+The drift runs also reach ff process at 1.26 V and 125 C, where the largest gate-oxide voltage of the oscillator is 1.644 V, 6 mV inside the 1.65 V row (bench vco, schematic, run drift_ff_cold).
+
+## Plots
+
+| Plot | Contents | Made by | Run |
+|---|---|---|---|
+| doc/tuning_tt.png, doc/tuning_ss_hot.png, doc/tuning_ff_cold.png | frequency against vctrl of every band | scripts/plot_tuning.py, as in `make curves` | bench vco, runs blocks (tt), drift_ss_hot and drift_ff_cold at the corners' own supply and temperature |
+| doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | loop at tt on the calibrated preset, the decks of run ci6 |
+| doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt, run phase_noise |
+| doc/layout_pfdcp.png | drawn pfdcp | `make layout-plot` (scripts/plot_layout.py) | build/layout/pfdcp.gds of this commit |
+| doc/relock_tt.png | relock transient at tt | being added with the relock bench | not yet made |
+| doc/ctrl_routed.png | routed controller | being added with the flow script | not yet made |
+
+## Bench run times
+
+The table gives the CPU time of each bench in run ci6 as the bench printed it (cpu_s, every ngspice run of the bench, one thread a run). The Python of the command benches is not counted.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vco | 318 s | 349 s | 328 s |
+| div | 173 s | 145 s | 147 s |
+| cp | 392 s | 361 s | 353 s |
+| outbuf | 14 s | 12 s | 13 s |
+| cp_offset (nine points) | 394 s | 337 s | 422 s |
+| pfdcp (ten samples at two lock points) | 787 s | 809 s | 826 s |
+| model | 339 s | 157 s | 184 s |
+| relock (125 C) | 391 s | 401 s | 439 s |
+| loop (settling run, transistor run) | 1285 s (356, 559) | 1169 s (268, 560) | 1392 s (412, 569) |
+| logic (no corner) | 90.7 s | | |
+
+The whole sign-off, faults and the drawn cell's own configuration included, took 246 CPU-minutes and 39 minutes of wall time on 8 cores.
+
+The runs made for this manual are listed below with their CPU. They ran on the decks and model of run ci6, on one core each.
+
+| Run | Folder | Benches | CPU (cpu_s) |
+|---|---|---|---|
+| blocks | build/blocks | vco, cp, div and outbuf at tt | 294, 424, 160 and 13 s |
+| phase_noise | build/phase_noise | model at tt (`make phase-noise`) | 296 s |
+| drift | build/drift | vco at tt process at the four supply and temperature ends (`make drift`) | 254, 271, 223 and 260 s |
+| drift_ss_hot | build/drift_ss_hot | the same at ss_hot process and passives | 334, 302, 259 and 317 s |
+| drift_ff_cold | build/drift_ff_cold | the same at ff_cold process and passives | 335, 345, 363 and 323 s |
+
+The drift CPU is given for the ends 1.14 V and -40 C, 1.14 V and 125 C, 1.26 V and -40 C, and 1.26 V and 125 C, in that order.
