@@ -106,28 +106,44 @@ The control outputs are registered and follow the state one clk_ref4 cycle later
 
 ## Operation
 
+The sequencer's waits and counts are fixed in the RTL, except the calibration window, the lock tolerance and the retry limit in CAL_CFG.
+
+| Wait or count | Cycles | Time |
+|---|---|---|
+| bias start-up | 16 clk_ref4 | 256 ns |
+| oscillator start-up | 32 clk_ref4 | 512 ns |
+| settling before each calibration count | 4 clk_ref4 | 64 ns |
+| calibration window | 32 x 2^window_select clk_ref4, 4096 at reset | 65.5 us at reset |
+| lock window | 256 clk_ref4 | 4.1 us |
+| wake-up wait | 32 clk_ref4 | 512 ns |
+| handshake time-out of a count | 31 clk_ref4 | 496 ns |
+| watchdog on clk_ref4 | 15 clk_fb4 | 240 ns |
+| drain of a running count | at least 2 clk_ref4 | 32 ns |
+
+Each output change comes one clk_ref4 cycle after its state change, so an output that follows a wait moves one cycle after the count ends.
+
 ### Start-up and calibration
 
-Writing 1 to start turns on the bias block with cal asserted and tap 0 on vctrl, and waits 16 clk_ref4 cycles (256 ns). The oscillator, CML divider and feedback dividers then start, and the controller waits another 32 cycles (512 ns). With force_codes set the loop closes at once on the BAND and ICP values, from vctrl at tap 0, and auto_recal has no effect. Otherwise the band is found by a binary search over the band code. Each probe counts clk_fb4 over one window with vctrl forced to tap 0 and again to tap 3, and every count starts 4 cycles (64 ns) after a band or tap change. The search stops at the first band whose two counts bracket the target. Its neighbours are then counted too, and of the bands that bracket the target the one with the most margin at its nearer end is kept. Two more counts at taps 1 and 2 complete a cubic fit of f(vctrl). A band whose tap 3 count does not exceed its tap 2 count is folded inside the window, so it is struck off and the next best band is taken. The fit predicts the lock voltage, gives the local gain there and sets the pump code for a loop gain nearest 82 uA GHz/V. vctrl is preset to the tap nearest the predicted lock voltage for 4 cycles, cal_done is set, cal is released and the phase detector is enabled.
+Writing 1 to start turns on the bias block with cal asserted and tap 0 on vctrl, and waits for the bias start-up. The oscillator, CML divider and feedback dividers then start, and the controller waits for the oscillator start-up. With force_codes set the loop closes at once on the BAND and ICP values, from vctrl at tap 0, and auto_recal has no effect. Otherwise the band is found by a binary search over the band code. Each probe counts clk_fb4 over one window with vctrl forced to tap 0 and again to tap 3, and every count starts after the settling wait that follows a band or tap change. The search stops at the first band whose two counts bracket the target. Its neighbours are then counted too, and of the bands that bracket the target the one with the most margin at its nearer end is kept. Two more counts at taps 1 and 2 complete a cubic fit of f(vctrl). A band whose tap 3 count does not exceed its tap 2 count is folded inside the window, so it is struck off and the next best band is taken. The fit predicts the lock voltage, gives the local gain there and sets the pump code for a loop gain nearest 82 uA GHz/V. vctrl is preset to the tap nearest the predicted lock voltage for one settling wait, cal_done is set, cal is released and the phase detector is enabled.
 
 A calibration takes 8 to 10 counts, and two more for every band struck off. At the reset window that is 0.53 to 0.66 ms.
 
 ### Lock
 
-With the loop closed the controller counts clk_fb4 in back-to-back windows of 256 clk_ref4 cycles (4.1 us), in which 256 counts is 8.000 GHz. One count of a lock window is 31.25 MHz. locked is asserted after two windows in a row within the tolerance, so it follows release by at least 8.2 us. While locked, the differences of every window (each limited to 4 counts either way) are summed and never cleared, so a loop held a fraction of a count off frequency still shows a growing sum.
+With the loop closed the controller counts clk_fb4 in back-to-back lock windows, in which 256 counts is 8.000 GHz. One count of a lock window is 31.25 MHz. locked is asserted after two windows in a row within the tolerance, so it follows release by at least 8.2 us. While locked, the differences of every window (each limited to 4 counts either way) are summed and never cleared, so a loop held a fraction of a count off frequency still shows a growing sum.
 
 ### Loss of lock and recalibration
 
 Loss of lock is declared when the summed difference passes one count either way, when a count times out (no clk_fb4), or when the reference is lost while locked. locked falls and loss_of_lock is set. If auto_recal is set, cal_fail is clear, force_codes is clear and fewer than retry_limit recalibrations have run since start, the controller aborts the running count, waits at least two cycles and starts a new band search. Otherwise the loop stays closed on its codes and lock can be declared again.
 
-A watchdog in the clk_fb4 domain watches a heartbeat from clk_ref4. After 15 clk_fb4 cycles without a heartbeat edge (240 ns) it drops pump_en and locked directly, since the clk_ref4 logic has then stopped, and holds its flag until clk_ref4 has seen it.
+A watchdog in the clk_fb4 domain watches a heartbeat from clk_ref4. After 15 clk_fb4 cycles without a heartbeat edge it drops pump_en and locked directly, since the clk_ref4 logic has then stopped, and holds its flag until clk_ref4 has seen it.
 
 ### Calibration failure
 
 cal_fail is set with its cause, and the loop is closed anyway, when:
 
 - no band brackets the target (cause 1), in which case the band nearest the target is kept,
-- a count gets no answer from the clk_fb4 domain within 31 clk_ref4 cycles of a handshake step (cause 2),
+- a count gets no answer from the clk_fb4 domain within the handshake time-out (cause 2),
 - the reference is lost during calibration (cause 3).
 
 In each case the pump code returns to 7 and cal_done is set. auto_recal never starts a recalibration after cal_fail.
@@ -136,7 +152,26 @@ In each case the pump code returns to 7 and cal_done is set. auto_recal never st
 
 Writing 1 to standby while the loop is closed aborts the running count and enters standby. A standby request during calibration takes effect once the loop has closed. hold isolates C1, the phase detector is disabled, run stops the oscillator, CML divider, level converter and output buffer, and div_rst holds the feedback dividers in reset. The bias block and the reference path stay on, and the band and pump code are kept. The pump's sources stay on and are steered into their dummy branch.
 
-Writing 0 to standby restarts the oscillator with hold and div_rst still asserted and waits a fixed 32 clk_ref4 cycles (512 ns). On the edge that ends the wait the divider reset is released, the phase detector is enabled and C1's switch closes, so the first comparison starts within one reference period. Lock is then declared again after two agreeing windows. Writing 0 to start from any state returns the controller to off.
+Writing 0 to standby restarts the oscillator with hold and div_rst still asserted and waits the fixed wake-up count, so that the release comes 33 clk_ref4 cycles (528 ns) after run rises. On the edge that ends the wait the divider reset is released, the phase detector is enabled and C1's switch closes, so the first comparison starts within one reference period. Lock is then declared again after two agreeing windows. Writing 0 to start from any state returns the controller to off.
+
+### Logic bench results
+
+The logic bench closes the controller's loops around the phase-domain model on each corner's oscillator curves (Verilator, run logic). Its curves are the curve files of the project's tests, so its bands and codes differ from those of bench model.
+
+| Case | Result |
+|---|---|
+| cold start, tt curves, reset window | band 4, code 4, 8 counts, calibration 544.1 us, locked 8.3 us after release |
+| cold start, ss_hot curves, 1024-cycle window | band 4, code 3, 8 counts, calibration 150.9 us, locked 8.3 us after release |
+| cold start, ff_cold curves, 1024-cycle window | band 5, code 3, 10 counts, calibration 184.2 us, locked 8.3 us after release |
+| oscillator moved 31 MHz up and down while locked | lock kept, no recalibration, at every corner's curves |
+| folded band | band 4 struck off, band 3 kept |
+| standby and wake-up | codes kept in standby, release 33 clk_ref4 cycles after run rises, locked again 7.4 us later |
+| clk_ref4 stopped | locked and pump_en low 312 ns later |
+| clk_fb4 stopped during a count (512-cycle window) | cal_fail with cause 2 after 4.8 us |
+| vctrl held at 0.95 V, 125 ppm off | loss of lock 160 us after the step |
+| no band reaches 8.0 GHz | cal_fail with cause 1 after 68.8 us, band 7 and code 7 kept, no recalibration with auto_recal set |
+
+The bench passed every case (failures = 0), and the reset test in Icarus Verilog left no output unknown. Its CPU was 96.8 s.
 
 ## Corners
 
@@ -246,7 +281,7 @@ Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from be
 
 ## Power and area
 
-The whole analog top draws 16.42 mW in lock at tt (bench loop, transistor run, extracted pfdcp, run ci6), and 13.89 and 19.81 mW at ss_hot and ff_cold in the loop bench's runs of the same decks. The split by block below comes from the block benches at tt on schematics (run blocks), each with its own load and drive, so it is an estimate of the shares.
+The whole analog top draws 16.42 mW in lock at tt (bench loop, transistor run, extracted pfdcp, run ci6), and 13.89 and 19.81 mW at ss_hot and ff_cold in the loop bench's runs of the same decks (runs cal_loop_ss_hot and cal_loop_ff_cold). The split by block below comes from the block benches at tt on schematics (run blocks), each with its own load and drive, so it is an estimate of the shares.
 
 | Block | Supply | Current | Power | Bench and condition |
 |---|---|---|---|---|
@@ -308,7 +343,7 @@ The controller goes through the PDK's stock OpenROAD flow. The figures below are
 | Cell area | | not yet measured |
 | Cell count | | not yet measured |
 
-doc/ctrl_routed.png shows the routed controller. The controller's function is checked by the logic bench, a self-checking cocotb bench on Verilator whose loops close around the phase-domain model with every corner's oscillator curves (0 failures), and by a reset test in Icarus Verilog (0 unknown outputs after reset), both in run ci6.
+doc/ctrl_routed.png shows the routed controller. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs in run ci6 and in run logic.
 
 ## Crossings
 
@@ -369,6 +404,7 @@ The runs made for this manual are listed below with their CPU. They ran on the d
 |---|---|---|---|
 | blocks | build/blocks | vco, cp, div and outbuf at tt | 294, 424, 160 and 13 s |
 | phase_noise | build/phase_noise | model at tt (`make phase-noise`) | 296 s |
+| logic | build/logic | logic bench and reset test (`make logic`) | 96.8 s |
 | drift | build/drift | vco at tt process at the four supply and temperature ends (`make drift`) | 254, 271, 223 and 260 s |
 | drift_ss_hot | build/drift_ss_hot | the same at ss_hot process and passives | 334, 302, 259 and 317 s |
 | drift_ff_cold | build/drift_ff_cold | the same at ff_cold process and passives | 335, 345, 363 and 323 s |
