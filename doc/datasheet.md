@@ -185,7 +185,7 @@ The coil is a pi model (1.2 nH differential, center tap at vdd_vco), because the
 
 ## Electrical characteristics
 
-Figures marked run ci6 come from the sign-off of the design in a clean clone (commit 5c24e63). Source says whether a figure comes from the phase-domain model, from schematics or from the extracted pfdcp with the other blocks as schematics.
+Figures marked run ci6 come from the sign-off of the design in a clean clone (commit 5c24e63). Source says whether a figure comes from the phase-domain model, from schematics or from the extracted pfdcp with the other blocks as schematics. Benches vco, div, cp and outbuf at tt and bench model at tt were run again for this manual (runs blocks and phase_noise) and gave the same figures.
 
 | Parameter | Specification | tt | ss_hot | ff_cold | Unit | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -313,7 +313,7 @@ Area is given as device area, the sum of gate, resistor body and MIM plate areas
 | tspc_div2 | 8 | 2 um2 | 0 | schematic, estimate |
 | fumelo, all blocks | | 42,015 um2 | 33,769 um2 | |
 
-C1 is eleven cap_cmim units of 48.2 by 48.2 um, 25,560 um2 in all, and sets the area of the filter. The coil is not a PDK device and is not counted. Its model assumes an octagon of 200 um across, which alone would take about 40,000 um2.
+C1 is eleven cap_cmim units of 48.2 by 48.2 um, 25,560 um2 in all, and sets the area of the filter. The coil is not a PDK device and is not counted. Its model assumes an octagon of 200 um across, whose square footprint alone is 40,000 um2.
 
 ## Standby
 
