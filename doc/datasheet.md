@@ -2,7 +2,7 @@
 
 Fumelo is an integer-N charge-pump PLL in IHP SG13G2 1.2 V CMOS that multiplies a 250 MHz reference by 32 and delivers an 8.0 GHz differential clock to an 8 GS/s data converter. The loop is type 2 and third order. The oscillator is an NMOS cross-coupled LC tank tuned by pMOS varactors whose gates sit on the tank and whose source, drain and n-well form the tuning node vctrl. A three-bit cap_cmim bank selects one of eight overlapping bands. A passive filter (4.4 kOhm, 38.5 pF, 1.49 pF) sets a bandwidth near 4 MHz, and a four-bit pump code from 150 to 751 uA holds the loop gain as the oscillator gain changes across the band. A synthesisable controller calibrates the band and the pump code by counting, detects lock and loss of lock, and runs standby and wake-up.
 
-Every analog block is a hand-written SPICE subcircuit on the PDK's devices. The phase detector and pump are drawn as one cell (pfdcp) and are simulated from the extracted layout in every bench that holds them. The other blocks are schematics. The controller is SystemVerilog.
+The analog blocks are hand-written SPICE subcircuits on the PDK's devices. The phase detector and pump are drawn as one cell (pfdcp) and are simulated from the extracted layout in every bench that holds them. The other blocks are schematics. The controller is SystemVerilog.
 
 ## Block diagram
 
@@ -22,7 +22,7 @@ Every analog block is a hand-written SPICE subcircuit on the PDK's devices. The 
                                                                                pump_en, hold, cal, div_rst
 ```
 
-The oscillator core has its own supply pin vdd_vco. Every other block runs from vdd, and vss is common. The reference path and its logic divider stay powered in standby, so the controller keeps its clock.
+The oscillator core has a separate supply pin, vdd_vco. The other blocks run from vdd, and vss is common. The reference path and its logic divider stay powered in standby, so the controller keeps its clock.
 
 ## Analog top (fumelo)
 
@@ -42,7 +42,7 @@ The oscillator core has its own supply pin vdd_vco. Every other block runs from 
 | band0 to band2 | input | band code, frequency rising with the code |
 | icp0 to icp3 | input | pump code, about 150 uA x 5^(code/15) (153.7 to 743.0 uA at tt) |
 | tap0, tap1 | input | tap voltage on vtap: 0.20, 0.43, 0.67 or 0.90 V for tap 0 to 3 |
-| vdd | supply | 1.2 V for every block except the oscillator core |
+| vdd | supply | 1.2 V for all blocks except the oscillator core |
 | vdd_vco | supply | 1.2 V for the oscillator core |
 | vss | ground | common ground |
 
@@ -50,7 +50,7 @@ Every control input is active high at CMOS levels. The pump currents are those o
 
 ## Controller (ctrl)
 
-The controller runs on clk_ref4. Its reset rst_n is asserted asynchronously and released synchronously in each clock domain. clk_fb4 is counted in its own domain, and the count crosses to clk_ref4 through request and acknowledge handshakes.
+The controller runs on clk_ref4. Its reset rst_n is asserted asynchronously and released synchronously in each clock domain. clk_fb4 is counted in the clk_fb4 domain, and the count crosses to clk_ref4 through request and acknowledge handshakes.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -126,7 +126,7 @@ Each output change comes one clk_ref4 cycle after its state change, so an output
 
 Writing 1 to start turns on the bias block with cal asserted and tap 0 on vctrl, and waits for the bias start-up. The oscillator, CML divider and feedback dividers then start, and the controller waits for the oscillator start-up. With force_codes set the loop closes at once on the BAND and ICP values, from vctrl at tap 0, and auto_recal has no effect. Otherwise the band is found by a binary search over the band code. Each probe counts clk_fb4 over one window with vctrl forced to tap 0 and again to tap 3, and every count starts after the settling wait that follows a band or tap change. The search stops at the first band whose two counts bracket the target. Its neighbours are then counted too, and of the bands that bracket the target the one with the most margin at its nearer end is kept. Two more counts at taps 1 and 2 complete a cubic fit of f(vctrl). A band whose tap 3 count does not exceed its tap 2 count is folded inside the window, so it is struck off and the next best band is taken. The fit predicts the lock voltage, gives the local gain there and sets the pump code for a loop gain nearest 82 uA GHz/V. vctrl is preset to the tap nearest the predicted lock voltage for one settling wait, cal_done is set, cal is released and the phase detector is enabled.
 
-A calibration takes 8 to 10 counts, and two more for every band struck off. At the reset window that is 0.53 to 0.66 ms.
+A calibration takes 8 to 10 counts, and two more for each band struck off. At the reset window that is 0.53 to 0.66 ms.
 
 ### Lock
 
@@ -163,7 +163,7 @@ The logic bench closes the controller's loops around the phase-domain model on e
 | cold start, tt curves, reset window | band 4, code 4, 8 counts, calibration 544.1 us, locked 8.3 us after release |
 | cold start, ss_hot curves, 1024-cycle window | band 4, code 3, 8 counts, calibration 150.9 us, locked 8.3 us after release |
 | cold start, ff_cold curves, 1024-cycle window | band 5, code 3, 10 counts, calibration 184.2 us, locked 8.3 us after release |
-| oscillator moved 31 MHz up and down while locked | lock kept, no recalibration, at every corner's curves |
+| oscillator moved 31 MHz up and down while locked | lock kept, no recalibration, at each corner's curves |
 | folded band | band 4 struck off, band 3 kept |
 | standby and wake-up | codes kept in standby, release 33 clk_ref4 cycles after run rises, locked again 7.4 us later |
 | clk_ref4 stopped | locked and pump_en low 312 ns later |
@@ -171,7 +171,7 @@ The logic bench closes the controller's loops around the phase-domain model on e
 | vctrl held at 0.95 V, 125 ppm off | loss of lock 160 us after the step |
 | no band reaches 8.0 GHz | cal_fail with cause 1 after 68.8 us, band 7 and code 7 kept, no recalibration with auto_recal set |
 
-The bench passed every case (failures = 0), and the reset test in Icarus Verilog left no output unknown. Its CPU was 96.8 s.
+The bench passed all cases (failures = 0), and the reset test in Icarus Verilog left no output unknown. Its CPU was 96.8 s.
 
 ## Corners
 
@@ -214,7 +214,7 @@ Figures marked run ci6 come from the sign-off of the design in a clean clone (co
 | Pump up current kept at 0.85 V | at least 99.5 | 100 | 100 | 100 | % | cp | schematic | ci6 |
 | Net up current at the clamp | -1000 to 1000 | 0.5 | 118.3 | -4.7 | nA | cp | schematic | ci6 |
 
-The specification gives jitter and power at tt only. The power figures at ss_hot and ff_cold are from the loop bench's own runs of the same decks before run ci6. The limits on the cycle count, the clamp current, the up current at 0.85 V and the pump offset are the project's own, and the others are the specification's.
+The specification gives jitter and power at tt only. The power figures at ss_hot and ff_cold are from the loop bench's runs of the same decks before run ci6. The limits on the cycle count, the clamp current, the up current at 0.85 V and the pump offset are the project's own, and the others are the specification's.
 
 ### Reference spur, static phase error and deterministic jitter
 
@@ -372,7 +372,7 @@ The drift runs also reach ff process at 1.26 V and 125 C, where the largest gate
 
 | Plot | Contents | Made by | Run |
 |---|---|---|---|
-| doc/tuning_tt.png, doc/tuning_ss_hot.png, doc/tuning_ff_cold.png | frequency against vctrl of every band | scripts/plot_tuning.py, as in `make curves` | bench vco, runs blocks (tt), drift_ss_hot and drift_ff_cold at the corners' own supply and temperature |
+| doc/tuning_tt.png, doc/tuning_ss_hot.png, doc/tuning_ff_cold.png | frequency against vctrl of each band | scripts/plot_tuning.py, as in `make curves` | bench vco, runs blocks (tt), drift_ss_hot and drift_ff_cold at the corners' own supply and temperature |
 | doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | loop at tt on the calibrated preset, the decks of run ci6 |
 | doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt, run phase_noise |
 | doc/layout_pfdcp.png | drawn pfdcp | `make layout-plot` (scripts/plot_layout.py) | build/layout/pfdcp.gds of this commit |
@@ -381,7 +381,7 @@ The drift runs also reach ff process at 1.26 V and 125 C, where the largest gate
 
 ## Bench run times
 
-The table gives the CPU time of each bench in run ci6 as the bench printed it (cpu_s, every ngspice run of the bench, one thread a run). The Python of the command benches is not counted.
+The table gives the CPU time of each bench in run ci6 as the bench printed it (cpu_s, all ngspice runs of the bench, one thread a run). The Python of the command benches is not counted.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -396,7 +396,7 @@ The table gives the CPU time of each bench in run ci6 as the bench printed it (c
 | loop (settling run, transistor run) | 1285 s (356, 559) | 1169 s (268, 560) | 1392 s (412, 569) |
 | logic (no corner) | 90.7 s | | |
 
-The whole sign-off, faults and the drawn cell's own configuration included, took 246 CPU-minutes and 39 minutes of wall time on 8 cores.
+The whole sign-off, faults and the configuration of the drawn cell included, took 246 CPU-minutes and 39 minutes of wall time on 8 cores.
 
 The runs made for this manual are listed below with their CPU. They ran on the decks and model of run ci6, on one core each.
 
