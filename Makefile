@@ -8,7 +8,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOCK_RUN = build/signoff/fumelo.sim.loop/spec/loop/tt
 TUNING_RUN = build/signoff/fumelo.sim.vco/spec/vco/tt
 
-.PHONY: test lock loop-long plots tuning clean
+.PHONY: test lock loop-long plots tuning relock-plot clean
 
 # the cache is left out so that pip never needs a home folder
 $(STAMP): Makefile
@@ -56,6 +56,15 @@ loop-long: $(STAMP)
 	@mkdir -p $(LONG_OUT)
 	signoff sim signoff/fumelo.toml loop --corner tt -D loop_mode=long --out $(LONG_OUT) > $(LONG_OUT).log 2>&1; \
 		status=$$?; cat $(LONG_OUT)/spec/loop/tt/command.log; exit $$status
+
+# bench relock at tt and 125 C, where its row is judged, then the model's settling after wake-up
+# and the whole deck's restart envelope
+RELOCK_OUT = build/signoff/fumelo.sim.relock
+RELOCK_RUN = $(RELOCK_OUT)/spec/relock/tt_temp_125.0
+
+relock-plot: $(STAMP)
+	-signoff sim signoff/fumelo.toml relock --corner tt --at temp=125 --out $(RELOCK_OUT)
+	$(PY) scripts/plot_relock.py $(RELOCK_RUN) doc/relock_tt.png
 
 tuning: $(STAMP)
 	-signoff sim signoff/fumelo.toml vco --corner tt

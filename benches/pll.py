@@ -25,7 +25,9 @@ DIVIDE = 32
 F_TARGET = F_REF * DIVIDE
 STEP = 1 / (F_TARGET * 50)
 
-LOOP_SKEWS = tuple(skew * 1e-12 for skew in (-60, -35, -20, -10, 0, 10, 20, 35, 60))
+# Bench relock stops at 35 ps to pay for its run of the whole deck. Its charge continues at the
+# DC current beyond, 8 to 13% under the charge measured at 60 ps (tt, 125 C).
+RELOCK_SKEWS = tuple(skew * 1e-12 for skew in (-35, -20, -10, 0, 10, 20, 35))
 
 
 def report(name, value, digits=3):
@@ -220,7 +222,8 @@ def preset(corner):
     """The band that holds 8 GHz, its fitted curve and lock voltage, the pump table, and the code
     that places the loop gain there."""
     band, (ramp_v, ramp_f, fit, slope, lock) = loop_band(corner)
-    pump = pump_table(ch.simulate(corner, "pump", ch.pump_deck(corner, range(16))))
+    # 20 mV steps, as in bench loop, half the cost of 10 mV
+    pump = pump_table(ch.simulate(corner, "pump", ch.pump_deck(corner, range(16), sweep_step=0.02)))
     gain = float(slope(lock))
     return band, ramp_v, fit, lock, gain, pump, choose_code(pump, gain, lock)
 
@@ -504,81 +507,92 @@ def wake_cycles():
     raise ch.SimulationError("rtl/sequencer.sv gives no WAKE_CYCLES")
 
 
-def restart_time(corner, band, vctrl):
-    """Time from run to a settled oscillator, with the start from the tank's thermal noise
-    added from the measured growth rate (estimate)."""
-    t_run, t_stop, kick = 0.1e-9, 30e-9, 1e-3
-    folder = ch.simulate(corner, "restart", ch.restart_deck(corner, band, vctrl, t_run, t_stop, kick))
-    t, vdiff = measure.read_wrdata(folder / "osc.txt", ["vdiff", "vctrl"])["vdiff"]
-    times, peaks = ch.envelope(t, vdiff, t_run)
-    final = float(np.median(peaks[times > t_stop - 3e-9]))
-    growing = (peaks > 3 * kick) & (peaks < 0.3 * final)
-    if growing.sum() < 4:
-        raise ValueError("the restart shows no exponential growth")
-    rate, start = np.polyfit(times[growing] - t_run, np.log(peaks[growing]), 1)
-    c_side = 1 / ((2 * np.pi * F_TARGET) ** 2 * coil_inductance())
-    thermal = math.sqrt(2 * 1.380649e-23 * (corner.temp + 273.15) / c_side)
-    extra = max(start - math.log(thermal), 0.0) / rate
+def release_as_measured(loop, lead, first_phase):
+    """Releases the model's dividers, closes C1's switch and enables its phase detector lead before
+    its next reference edge, with the first fb edge first_phase from that edge, as the whole deck
+    showed them. Returns the time of that reference edge."""
+    loop._skip_reference()
+    edge = loop._next_ref()
+    if edge - lead <= loop.t:
+        edge += loop.t_ref
+    enable = edge - lead
+    if first_phase + lead <= 0:
+        raise ValueError(f"a first fb edge {first_phase * 1e9:.3f} ns from its ref edge comes before the release")
+    loop.advance(enable)
+    loop.release_dividers()
+    loop.cycles = loop.params.divide - (first_phase + lead) * loop.frequency()
+    loop.hold = False
+    loop.pump_en = True
+    return edge
 
-    cycle_t, freq = ch.cycle_frequency(t, vdiff, t_run)
-    tail = freq[cycle_t > t_stop - 3e-9]
-    final_f = float(np.mean(tail))
-    groups = (freq.size // 8) * 8
-    group_t = cycle_t[:groups].reshape(-1, 8).mean(axis=1)
-    group_f = 8 / (1 / freq[:groups]).reshape(-1, 8).sum(axis=1)
-    settled = measure.settle_time(group_t, (group_f / final_f - 1) * 1e6, 40.0) - t_run
-    print(f"restart: growth {rate / 1e9:.2f} /ns from {math.exp(start) * 1e3:.3f} mV, thermal start "
-          f"{thermal * 1e6:.0f} uV adds {extra * 1e9:.2f} ns; within 40 ppm of {final_f / 1e9:.5f} GHz "
-          f"{settled * 1e9:.2f} ns after run")
-    return settled + extra
+
+def first_model_edge(loop, since):
+    edges = [t for t in loop.fb_times if t > since]
+    if not edges:
+        raise ValueError(f"the model gave no fb edge after {since * 1e6:.4f} us")
+    return edges[0]
 
 
 def bench_relock(corner):
+    # standby imports this module, so it is imported here
+    import standby
+
     vdd = corner.vdd
     band, ramp_v, fit, lock, gain, pump, code = preset(corner)
-    detectors = detector_decks(corner, code, lock, LOOP_SKEWS, "detector", 3)
-    folders = ch.simulate_all(corner, {
-        "filter": ch.filter_deck(corner, band, code, lock),
-        "leakage": ch.leakage_deck(corner, lock), **detectors})
-    restart = restart_time(corner, band, lock)
+    detectors = detector_decks(corner, code, lock, RELOCK_SKEWS, "detector", 3)
+    folders = ch.simulate_all(corner, {"filter": ch.filter_deck(corner, band, code, lock), **detectors})
     r_ohm, c1_f, c2_f, _ = filter_values(folders["filter"])
-    table = detector_table(folders, detectors, LOOP_SKEWS)
+    table = detector_table(folders, detectors, RELOCK_SKEWS)
     overlap = zero_skew(table)
     charge = ch.ChargeCurve(table[0], table[1], pump.mean(code, lock))
-    leakage = ch.printed_values(folders["leakage"])
-    leak_c1, leak_vctrl = leakage["leak_c1_a"], leakage["leak_vctrl_a"]
+
+    # leakage of the whole deck held in standby at the lock voltage, as bench standby takes it
+    held = standby.held_state(corner, band, code, lock, lock)
+    leak_c1, leak_vctrl = held.leak_c1, held.leak_vctrl
 
     grid = np.linspace(ramp_v[0], ramp_v[-1], 41)
     curves = OscillatorCurves.from_points({band: (grid, fit(grid))}, vdd)
     params = LoopParameters(curves=curves, pump=pump, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, overlap_s=overlap,
-                            clamp_v=clamp_voltage(pump, code), leak_c1_a=leak_c1, restart_s=restart, vdd=vdd,
+                            clamp_v=clamp_voltage(pump, code), leak_c1_a=leak_c1, vdd=vdd,
                             source=f"relock bench, {corner.name}")
     loop = ch.DetectorLoop(params, band, code, charge)
     loop.run_for(2e-6)
     locked_v = loop.v2
-    standby = 100e-6
-    loop.standby(standby)
+    standby_s = standby.STANDBY_S
+    loop.standby(standby_s)
     # the model holds vctrl in standby, so its own leakage is taken here
-    loop.v2 = min(max(loop.v2 - leak_vctrl * standby / c2_f, 0.0), vdd)
+    loop.v2 = min(max(loop.v2 - leak_vctrl * standby_s / c2_f, 0.0), vdd)
     held_v1, held_v2 = loop.v1, loop.v2
+
+    # the whole deck wakes from the held voltages, and gives the restart and the first comparison
+    woken = standby.wake_up(corner, band, code, held_v1, held_v2, held)
+    restart = woken.restart
+    loop.params = params.replace(restart_s=restart)
 
     t_wake = loop.t
     loop.run = True
     loop.osc_start = loop.t + restart
     loop.advance(loop.t + wake_cycles() * 4 * PERIOD)
-    edge = loop._next_ref()
-    loop.advance(edge - 1e-15)
-    loop.release_dividers()
-    loop.hold = False
-    loop.pump_en = True
+
+    edge = release_as_measured(loop, woken.release_lead, woken.first_phase)
     loop.run_for(6e-6)
     relock = loop.settling_time(since=t_wake, ppm=40.0)
+    edges = np.array([t for t in loop.fb_times if t >= t_wake])
+    ppm = (10 * PERIOD / (edges[10:] - edges[:-10]) - 1) * 1e6
+    np.savetxt(corner.folder / "relock_model.txt", np.column_stack([edges[10:] - t_wake, ppm]),
+               header="time after run rises (s), frequency error over the last ten fb periods (ppm)")
+    first = first_model_edge(loop, edge - woken.release_lead) - edge
     print(f"band {band}, code {code}, lock at {locked_v:.4f} V; leakage {leak_c1 * 1e12:.2f} pA from C1 and "
-          f"{leak_vctrl * 1e12:.2f} pA from vctrl; after {standby * 1e6:.0f} us C1 at {held_v1:.4f} V and "
-          f"vctrl at {held_v2:.4f} V; restart {restart * 1e9:.2f} ns, wake-up wait {wake_cycles()} clk_ref4 cycles")
+          f"{leak_vctrl * 1e12:.2f} pA from vctrl; after {standby_s * 1e6:.0f} us C1 at {held_v1:.4f} V and "
+          f"vctrl at {held_v2:.4f} V; restart {restart * 1e9:.2f} ns, wake-up wait {wake_cycles()} clk_ref4 cycles; "
+          f"first comparison {woken.first_phase * 1e12:.0f} ps in the whole deck and {first * 1e12:.0f} ps in the model")
+    if abs(first - woken.first_phase) > 1e-12:
+        raise ValueError(f"the model's first comparison lies {(first - woken.first_phase) * 1e12:.1f} ps from the "
+                         "whole deck's")
     report("leak_c1_pa", leak_c1 * 1e12, 2)
     report("leak_vctrl_pa", leak_vctrl * 1e12, 2)
     report("restart_ns", restart * 1e9, 2)
+    report("first_phase_ps", woken.first_phase * 1e12, 1)
     report("c1_droop_mv", (locked_v - held_v1) * 1e3, 2)
     report("relock_us", relock * 1e6)
 

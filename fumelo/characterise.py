@@ -788,46 +788,7 @@ def effective_isf(phases, gamma, noise_phases, noise_psd, grid=64):
     return float(np.sqrt(np.mean(weighted ** 2))), float(np.mean(weighted)), mean_noise
 
 
-# leakage and restart
-
-def leakage_deck(corner, vctrl):
-    """Current leaving C1 through the open hold switch, and leaving vctrl, in standby."""
-    vdd = corner.vdd
-    return deck_head(corner, "* standby leakage of C1 and vctrl", ["cp"]) + f"""
-vdd vdd 0 {vdd}
-vvco vdd_vco 0 {vdd}
-xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd_vco 0 bias
-xlpf vctrl vtap vdd 0 vdd 0 lpf
-xvco tankp tankn vctrl 0 0 0 0 ib_vco vdd_vco 0 vco
-xcp 0 vdd 0 vdd 0 0 0 0 ib_cp vclamp vctrl vdd 0 cp
-xdiv tankp tankn divp divn 0 ib_div vdd 0 cml_div2
-xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
-cdivp divp 0 10f
-cdivn divn 0 10f
-vc1 xlpf.nc 0 {vctrl}
-vctl vctrl 0 {vctrl}
-.op
-.control
-run
-let leak_c1 = -i(vc1)
-let leak_vctrl = -i(vctl)
-echo "leak_c1_a = $&leak_c1"
-echo "leak_vctrl_a = $&leak_vctrl"
-.endc
-.end
-"""
-
-
-def restart_deck(corner, band, vctrl, t_run, t_stop, kick_v=1e-3):
-    """Oscillator held off, then run raised at t_run, with a small tank imbalance to start from."""
-    vdd = corner.vdd
-    text = oscillator_deck(corner, band, vctrl, t_stop, 1 / (F_TARGET * 50))
-    text = text.replace(f"vrun run_drive 0 {vdd}",
-                        f"vrun run_drive 0 pwl(0 0 {t_run:.6g} 0 {t_run + 50e-12:.6g} {vdd})")
-    text = text.replace(f".ic v(outp)={vdd + 0.02} v(outn)={vdd - 0.02} v(xdut.x)=0.5",
-                        f".ic v(outp)={vdd + kick_v / 2} v(outn)={vdd - kick_v / 2}")
-    return text
-
+# restart
 
 def envelope(t, vdiff, start):
     """Peak of |vdiff| in every half cycle after start, with its time."""
