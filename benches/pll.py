@@ -26,7 +26,7 @@ F_TARGET = F_REF * DIVIDE
 STEP = 1 / (F_TARGET * 50)
 
 # Bench relock stops at 35 ps to pay for its run of the whole deck. Its charge continues at the
-# DC current beyond, 8 to 13% under the charge measured at 60 ps (tt, 125 C).
+# DC current beyond, 8 to 13% under the charge measured at 60 ps (tt, 125 C, run relock_old_tt).
 RELOCK_SKEWS = tuple(skew * 1e-12 for skew in (-35, -20, -10, 0, 10, 20, 35))
 
 
@@ -222,7 +222,8 @@ def preset(corner):
     """The band that holds 8 GHz, its fitted curve and lock voltage, the pump table, and the code
     that places the loop gain there."""
     band, (ramp_v, ramp_f, fit, slope, lock) = loop_band(corner)
-    # 20 mV steps, as in bench loop, half the cost of 10 mV
+    # 20 mV steps, as in bench loop, which took 79 s of CPU against
+    # 103 s for 10 mV (tt, 125 C, hand runs p20 and p10)
     pump = pump_table(ch.simulate(corner, "pump", ch.pump_deck(corner, range(16), sweep_step=0.02)))
     gain = float(slope(lock))
     return band, ramp_v, fit, lock, gain, pump, choose_code(pump, gain, lock)

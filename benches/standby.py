@@ -24,8 +24,8 @@ EDGE = 50e-12
 STANDBY_S = 100e-6
 
 # The transients of the whole deck take 25 steps an oscillator cycle, half the loop bench's, to
-# keep the bench near 300 s of CPU. Trap then runs the tank about 0.5% slow, which moves the
-# first fb edge after a release by under 5 ps.
+# keep the bench near 300 s of CPU. Trap then runs the tank slow by about (w h)^2 / 12, 0.5%,
+# and the first fb edge, a few oscillator cycles after the release, moves by a few ps.
 STEP = 1 / (F_TARGET * 25)
 QUIET_STEP = 50e-12
 
@@ -33,7 +33,8 @@ QUIET_STEP = 50e-12
 # delay of sg13g2_dfrbp_1 in the typical library (0.1 ns clock slope, 23 fF)
 CONTROL_DELAY = 0.25e-9
 
-# entry run: dividers released early, standby on a reference edge once the tank has settled
+# entry run: dividers released early, standby on the controller edge behind the second
+# reference edge, with clk_ref4's lag taken as 0.2 ns (156 to 263 ps measured)
 ENTRY_RELEASE = 0.5e-9
 ENTRY_EDGE = T_REF + PERIOD
 ENTRY_LAG = 0.2e-9
@@ -41,9 +42,11 @@ ENTRY_AFTER = 5e-9
 QUIET_PCT = 5.0
 
 # wake run: the divider reset is released on the first reference edge this long after run, far
-# sooner than the controller's wait, and the first comparison follows
+# sooner than the controller's wait, and the first comparison follows. At ss_hot the CML divider
+# begins to regenerate from its own noise only 14 to 18 ns after run (hand run late), so 13 ns
+# was too short.
 T_RUN = 0.2e-9
-RELEASE_AFTER = 13e-9
+RELEASE_AFTER = 21e-9
 NOISE_STEP = 25e-12
 NOISE_SEED = 1
 
@@ -59,7 +62,6 @@ class Controls:
 
 STANDBY = dict(run=0, div_rst=1, pump_en=0, hold=1)
 WAKE = dict(run=1, div_rst=1, pump_en=0, hold=1)
-TRACK = dict(run=1, div_rst=0, pump_en=1, hold=0)
 
 
 def steady(state):
@@ -136,6 +138,8 @@ def source_edge(index):
 def entry_deck(corner, band, code, vctrl):
     """From the preset with the oscillator and dividers running into standby, all outputs on one
     controller edge, until the tank has decayed."""
+    # The phase detector stays off. In lock it delivers only its reset overlap, and a preset
+    # phase would cost an open run of its own.
     t_entry = ENTRY_EDGE + 25e-12 + ENTRY_LAG + CONTROL_DELAY
     controls = Controls(run=[(0.0, 1), (t_entry, 0)], div_rst=[(0.0, 1), (ENTRY_RELEASE, 0), (t_entry, 1)],
                         pump_en=[(0.0, 0)], hold=[(0.0, 0), (t_entry, 1)])
@@ -354,6 +358,7 @@ class Wake:
     t_release: float
     sigma: float
     start: float
+    dividing: float
     folder: Path
 
 
@@ -368,9 +373,12 @@ def wake_up(corner, band, code, c1, vctrl, held, name="wake"):
 
     # the CML divider must be dividing when its reset is released
     divided = measure.crossings(*signals["c4g"], vdd / 2, "rise")
-    divided = divided[(divided > t_release - 2e-9) & (divided < t_release)]
-    if divided.size < 6:
-        raise ValueError(f"c4g rose {divided.size} times in the 2 ns before the release, about 8 expected")
+    divided = divided[divided < t_release]
+    if np.count_nonzero(divided > t_release - 2e-9) < 6:
+        raise ValueError(f"c4g rose {np.count_nonzero(divided > t_release - 2e-9)} times in the 2 ns before the "
+                         "release, about 8 expected")
+    gaps = np.nonzero(np.diff(divided) > 0.4e-9)[0]
+    dividing = float(divided[gaps[-1] + 1] if gaps.size else divided[0])
 
     times, peaks = ch.envelope(t, tank, T_RUN)
     start = float(np.max(peaks[times < T_RUN + 0.5e-9]))
@@ -385,7 +393,8 @@ def wake_up(corner, band, code, c1, vctrl, held, name="wake"):
         raise ValueError(f"fb rose at {fb[0] * 1e9:.3f} ns, before the divider reset was released")
     first = wake.first_comparison(ref, fb, enable[0], PERIOD)
     lead = float(ref[ref > enable[0]][0] - enable[0])
-    return Wake(restart, amplitude, frequency, slope, first, lead, t_release, sigma, start, folder)
+    return Wake(restart, amplitude, frequency, slope, first, lead, t_release, sigma, start, dividing - T_RUN,
+                folder)
 
 
 # bench
@@ -434,6 +443,7 @@ def bench_standby(corner):
     print(f"wake-up from C1 {c1_wake:.5f} V and vctrl {vctrl_wake:.5f} V: restart {woken.restart * 1e9:.2f} ns to "
           f"{woken.amplitude * 1e3:.0f} mV and {woken.frequency / 1e9:.5f} GHz, the frequency moving "
           f"{woken.slope * 1e-9:+.0f} ppm/ns at the release")
+    print(f"the CML divider divides steadily from {woken.dividing * 1e9:.2f} ns after run")
     print(f"the divider reset is released {(woken.t_release - T_RUN) * 1e9:.2f} ns after run, in place of the "
           f"controller's {pll.wake_cycles()} clk_ref4 cycles ({wait * 1e9:.0f} ns), to keep the run short; the first "
           f"ref edge follows the release by {woken.release_lead * 1e9:.3f} ns")
@@ -457,6 +467,7 @@ def bench_standby(corner):
     report("tank_noise_pa2_hz", held.tank_psd * 1e24, 2)
     report("divider_noise_pa2_hz", held.divider_psd * 1e24, 2)
     report("restart_ns", woken.restart * 1e9, 2)
+    report("dividing_ns", woken.dividing * 1e9, 2)
     report("release_ns", (woken.t_release - T_RUN) * 1e9, 2)
     report("wait_ns", wait * 1e9, 0)
     report("wake_margin", wait / woken.restart, 2)

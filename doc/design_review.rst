@@ -183,7 +183,7 @@ Review after the drawn cell
      - A noiseless transient never restarts a symmetric oscillator that has come to rest, so a standby bench that only drops and raises run measures numerical residue, and the controller's fixed start-up count goes unchecked.
      - standby rows, relock's restart term
      - The standby bench runs in two parts, through standby and droop, then from wake-up with the saved state and the tank started by a seeded noise source sized from the tank's .noise.
-     - Not built, listed as standby. Bench relock takes the restart from a 1 mV kick with the thermal start added from the measured growth rate (24.3 to 30.9 ns at 125 C, estimate).
+     - Bench standby runs the whole deck into standby, holds it, and wakes it from seeded noise sized from the tank's and the CML divider's own .noise, at 125 C at every corner (doc/notes/standby-bench.rst, runs standby_tt, standby_ss_hot and standby_ff_cold, extracted pfdcp). Restart 11.71, 16.79 and 4.63 ns, so the 512 ns wait is 30.5 to 110.5 times the restart (wake_margin, met). Standby power 1.90, 1.44 and 2.81 mW (standby_power, met). The first comparison comes 2841, 2642 and 3152 ps early, because the first fb edge follows the divider's release by about 0.8 ns (wake_first_phase, unmet, listed). Bench relock takes its leakage, restart and first comparison from the same runs and gives 1.384, 1.308 and 1.640 us (model).
    * - R16
      - The pump current follows the bias block's corner, 39% up at ff, 125 C, 1.14 V and 43% down at ss, -40 C, 1.14 V, beyond the loop-gain window of -25% to +33%.
      - bandwidth rows at the crossings

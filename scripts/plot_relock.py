@@ -36,13 +36,14 @@ def main():
     if not folder.is_dir():
         sys.exit(f"{folder}: not a run folder")
     time, ppm = model_trace(folder / "relock_model.txt")
-    tank_t, tank = read_wrdata(folder / "wake" / "wake.txt", ["refp", "fb", "pump_en", "vctrl", "c1", "tank"])["tank"]
+    tank_t, tank = read_wrdata(folder / "wake" / "wake.txt", ["refp", "fb", "pump_en", "vctrl", "c1", "tank", "c4g"])["tank"]
     times, peaks = envelope(tank_t, tank, T_RUN)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=90)
     upper.plot(time * 1e6, ppm, color="tab:blue", linewidth=0.8)
     upper.axhspan(-PPM_BOUND, PPM_BOUND, color="tab:green", alpha=0.2)
     upper.set_ylim(-400, 400)
+    upper.set_xlim(0, 3)
     upper.set_xlabel("time after run rises (us)")
     upper.set_ylabel("frequency error (ppm)")
     upper.set_title("model: fb frequency over ten cycles after wake-up, 40 ppm band", fontsize=9)
