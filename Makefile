@@ -129,23 +129,55 @@ build/layout/pfdcp.gds: layout/pfdcp.py
 layout-plot: build/layout/pfdcp.gds
 	$(LAYOUT_PY) scripts/plot_layout.py build/layout/pfdcp.gds doc/layout_pfdcp.png
 
-# bench model at the two crossings where the bias current moves most, each in its own output
-# folder, with the charge gain and bias current of the crossing; a record, not part of test
+# every block's shortest bench at the four crossings, each run in its own folder under
+# build/crossings/CROSSING/BENCH, then the table in the README; a record, not part of test
 CROSSINGS_DIR = build/crossings
+CROSSINGS_CONFIG = signoff/crossings/crossings.toml
+CROSSINGS = ss_1v14_m40c ff_1v14_125c ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES = cp_offset cp vco model div pfdcp outbuf
+CROSSING_LOGS = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/$(crossing)/$(bench).log))
+CROSSINGS_TABLE = $(PY) scripts/crossings.py $(CROSSINGS_DIR) --crossings "$(CROSSINGS)" \
+	--benches "$(CROSSING_BENCHES)" --readme README.md
 
-.PHONY: crossings-model
+.PHONY: crossings crossings-runs crossings-table crossings-model
+
+# the runs leave the venv out of their prerequisites, so that the inner make never rebuilds it
+crossings: $(STAMP)
+	rm -rf $(CROSSINGS_DIR)
+	@mkdir -p $(CROSSINGS_DIR)
+	git describe --always --dirty > $(CROSSINGS_DIR)/commit
+	-$(MAKE) -k -j$$(nproc) crossings-runs
+	$(CROSSINGS_TABLE)
+
+crossings-table: $(STAMP)
+	$(CROSSINGS_TABLE)
+
+crossings-runs: $(CROSSING_LOGS)
+
+# signoff sim exits 1 when a row is missed, and the table tells a miss from a run that failed
+$(CROSSINGS_DIR)/%.log:
+	@mkdir -p $(@D)
+	rm -rf $(CROSSINGS_DIR)/$*
+	-signoff sim $(CROSSINGS_CONFIG) $(*F) --corner $(*D) --samples 0 --out $(CROSSINGS_DIR)/$* > $@.part 2>&1
+	mv $@.part $@
+
+# Bench pfdcp takes its oscillator gain from the curve file of its corner. A vco run that gave no
+# curves leaves none, so that pfdcp fails rather than read an older file.
+$(foreach crossing,$(CROSSINGS),$(eval $(CROSSINGS_DIR)/$(crossing)/pfdcp.log: tests/cases/vco_curves_$(crossing).csv))
+
+$(foreach crossing,$(CROSSINGS),tests/cases/vco_curves_$(crossing).csv): tests/cases/vco_curves_%.csv: $(CROSSINGS_DIR)/%/vco.log
+	rm -f $@
+	-$(PY) scripts/vco_curves.py $* $(CROSSINGS_DIR)/$*/vco -o $@
+
+# bench model alone at the two low-supply crossings, with the charge gain and bias current
+CROSSINGS_MODEL = ss_1v14_m40c ff_1v14_125c
 
 crossings-model: $(STAMP)
-	@mkdir -p $(CROSSINGS_DIR)
-	rm -rf $(CROSSINGS_DIR)/ff_1v14_125c $(CROSSINGS_DIR)/ss_1v14_m40c
-	-signoff sim signoff/fumelo.toml model --corner ff_cold --at vdd=1.14 --at temp=125 \
-		--out $(CROSSINGS_DIR)/ff_1v14_125c > $(CROSSINGS_DIR)/ff_1v14_125c.log 2>&1 & \
-	signoff sim signoff/fumelo.toml model --corner ss_hot --at vdd=1.14 --at temp=-40 \
-		--out $(CROSSINGS_DIR)/ss_1v14_m40c > $(CROSSINGS_DIR)/ss_1v14_m40c.log 2>&1 & \
-	wait
-	@status=0; for crossing in ff_1v14_125c ss_1v14_m40c; do \
-		log=$$(find $(CROSSINGS_DIR)/$$crossing -name command.log | head -n 1); \
-		if [ -z "$$log" ]; then echo "$$crossing: no command.log, see $(CROSSINGS_DIR)/$$crossing.log"; status=1; continue; fi; \
+	rm -rf $(foreach crossing,$(CROSSINGS_MODEL),$(CROSSINGS_DIR)/$(crossing)/model $(CROSSINGS_DIR)/$(crossing)/model.log)
+	-$(MAKE) -k -j$$(nproc) $(foreach crossing,$(CROSSINGS_MODEL),$(CROSSINGS_DIR)/$(crossing)/model.log)
+	@status=0; for crossing in $(CROSSINGS_MODEL); do \
+		log=$$(find $(CROSSINGS_DIR)/$$crossing/model -name command.log | head -n 1); \
+		if [ -z "$$log" ]; then echo "$$crossing: no command.log, see $(CROSSINGS_DIR)/$$crossing/model.log"; status=1; continue; fi; \
 		echo "$$crossing:"; \
 		grep -E "^(lock_band|lock_code|charge_gain|icp_ua|r_kohm|c1_pf|c2_pf|bw_mhz|pm_deg|bw_dc_low_mhz|bw_dc_high_mhz|pm_dc_deg|cpu_s) =" $$log \
 			|| { echo "$$crossing: no figures, see $$log"; status=1; }; \
