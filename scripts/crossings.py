@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Write the README's crossings table from the signoff sim logs of make crossings."""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+root = Path(__file__).resolve().parents[1]
+
+LIMITS = [root / "signoff" / "fumelo.limits.toml", root / "signoff" / "fumelo.toml"]
+CONFIG = root / "signoff" / "crossings" / "crossings.toml"
+BEGIN = "<!-- crossings table: written by make crossings -->"
+END = "<!-- end of crossings table -->"
+
+# figures with no row of their own, printed beside the rows
+PRINTED = {
+    "vco": ["kvco_max_mhz_v", "fold_min_v", "amplitude_min_v", "amplitude_max_v"],
+    "cp": ["ib_cp_ua", "ib_vco_ua", "ib_div_ua", "ib_buf_ua", "vclamp_v"],
+    "model": ["lock_band", "lock_code", "lock_v", "icp_ua", "charge_gain"],
+    "pfdcp": ["kvco_mhz_v", "code"],
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^({NUMBER})(?:\.\.({NUMBER}))?$")
+
+
+class Row:
+    def __init__(self, name, bench, figure, low=None, high=None, unit=""):
+        self.name = name
+        self.bench = bench
+        self.figure = figure
+        self.low = low
+        self.high = high
+        self.unit = unit
+
+    def limit(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g}{unit}"
+        if self.low is not None:
+            return f"at least {self.low:g}{unit}"
+        if self.high is not None:
+            return f"at most {self.high:g}{unit}"
+        return ""
+
+    def judge(self, least, greatest):
+        if self.low is None and self.high is None:
+            return ""
+        if self.low is not None and least < self.low:
+            return "missed"
+        if self.high is not None and greatest > self.high:
+            return "missed"
+        return "met"
+
+
+def held_at_extremes(spec):
+    """A row with its own corner list counts only where it is held beyond the typical corner."""
+    corners = spec.get("corners")
+    return corners is None or any(name != "tt" for name in corners)
+
+
+def specification_rows(benches, files=LIMITS):
+    rows = []
+    for path in files:
+        with open(path, "rb") as handle:
+            specs = tomllib.load(handle).get("spec", [])
+        for spec in specs:
+            bench, _, figure = spec.get("figure", "").partition(".")
+            if bench not in benches or spec.get("stretch") or not held_at_extremes(spec):
+                continue
+            rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("unit", "")))
+    return rows
+
+
+def table_rows(benches, files=LIMITS):
+    """Rows in bench order: the specification's rows, the printed figures, then the CPU."""
+    found = specification_rows(benches, files)
+    rows = []
+    for bench in benches:
+        rows += [row for row in found if row.bench == bench]
+        rows += [Row("", bench, figure) for figure in PRINTED.get(bench, [])]
+        rows.append(Row("", bench, "cpu_s", unit="s"))
+    return rows
+
+
+def read_figures(path, bench, crossing):
+    """The figures of the bench's summary line in a signoff sim log, as {name: text}, or None when
+    the log is missing or holds no such line."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    prefix = f"{bench} {crossing}: "
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        return None
+    figures = {}
+    for pair in lines[0][len(prefix):].split(", "):
+        name, equals, text = pair.partition("=")
+        if not equals:
+            return None
+        figures[name.strip()] = text.strip()
+    return figures
+
+
+def parse_value(text):
+    """(least, greatest) of a printed value or range, or None if it is not one."""
+    match = VALUE.match(text or "")
+    if not match:
+        return None
+    least = float(match.group(1))
+    greatest = float(match.group(2)) if match.group(2) else least
+    if greatest < least:
+        return None
+    return least, greatest
+
+
+def cell(row, figures):
+    """Table cell of one row at one crossing, and its status."""
+    if figures is None:
+        return "failed", "failed"
+    text = figures.get(row.figure)
+    value = parse_value(text)
+    if value is None:
+        return "failed", "failed"
+    status = row.judge(*value)
+    return (f"{text} {status}" if status else text), status
+
+
+def crossing_corners(path=CONFIG):
+    with open(path, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
+
+
+def corner_text(corner):
+    return (f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {corner['res']}, "
+            f"coil Q {corner['params']['coil_q']:g}")
+
+
+def table(folder, crossings, benches, commit, files=LIMITS, config=CONFIG):
+    """The generated block and a count of failed and missed cells."""
+    folder = Path(folder)
+    corners = crossing_corners(config)
+    unknown = [name for name in crossings if name not in corners]
+    if unknown:
+        raise ValueError(f"{config.name} defines no corner {', '.join(unknown)}")
+    figures = {(bench, crossing): read_figures(folder / crossing / f"{bench}.log", bench, crossing)
+               for bench in benches for crossing in crossings}
+
+    lines = [
+        BEGIN,
+        "",
+        f"The table was written by `make crossings` from the runs of commit {commit}. Every figure comes "
+        "from `signoff sim` on the schematic, except that the phase detector and pump are the drawn and "
+        "extracted pfdcp in benches cp_offset, model and pfdcp. Bench pfdcp runs without mismatch, so its "
+        "spur and static phase error are the nominal figures of rows that are otherwise held over ten "
+        "samples. A run that ended without its figures shows as failed.",
+        "",
+        "| Crossing | Corner |",
+        "|---|---|",
+    ]
+    lines += [f"| {name} | {corner_text(corners[name])} |" for name in crossings]
+    lines += [
+        "",
+        "| Bench | Figure | Row | Limit | " + " | ".join(crossings) + " |",
+        "|---|---|---|---|" + "---|" * len(crossings),
+    ]
+    counts = {"failed": 0, "missed": 0}
+    for row in table_rows(benches, files):
+        cells = []
+        for crossing in crossings:
+            text, status = cell(row, figures[(row.bench, crossing)])
+            counts[status] = counts.get(status, 0) + 1
+            cells.append(text)
+        lines.append(f"| {row.bench} | {row.figure} | {row.name} | {row.limit()} | " + " | ".join(cells) + " |")
+    lines += ["", END]
+    return "\n".join(lines), counts
+
+
+def replace_block(text, block):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise ValueError("the README needs exactly one pair of crossings table markers")
+    return text[:text.index(BEGIN)] + block + text[text.index(END) + len(END):]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="build/crossings, with CROSSING/BENCH.log and commit")
+    parser.add_argument("--crossings", required=True, help="crossing names, with spaces between them")
+    parser.add_argument("--benches", required=True, help="bench names, with spaces between them")
+    parser.add_argument("--readme", help="file whose marked block is replaced; else the block is printed")
+    args = parser.parse_args(argv)
+
+    try:
+        commit_file = Path(args.folder) / "commit"
+        if not commit_file.is_file():
+            raise ValueError(f"{commit_file}: not found")
+        commit = commit_file.read_text().strip()
+        block, counts = table(args.folder, args.crossings.split(), args.benches.split(), commit)
+        if args.readme:
+            readme = Path(args.readme)
+            readme.write_text(replace_block(readme.read_text(), block))
+        else:
+            print(block)
+    except (ValueError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"crossings: {error}")
+    print(f"crossings: {counts['missed']} cells missed, {counts['failed']} failed")
+    if counts["failed"]:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
