@@ -23,7 +23,6 @@ PRINTED = {
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE = re.compile(rf"^({NUMBER})(?:\.\.({NUMBER}))?$")
 
 
 class Row:
@@ -85,46 +84,59 @@ def table_rows(benches, files=LIMITS):
     return rows
 
 
-def read_figures(path, bench, crossing):
-    """The figures of the bench's summary line in a signoff sim log, as {name: text}, or None when
-    the log is missing or holds no such line."""
+def run_ended(path, bench, crossing):
+    """Whether signoff's log of the run holds the bench's figures rather than an error."""
     path = Path(path)
     if not path.is_file():
-        return None
+        return False
     prefix = f"{bench} {crossing}: "
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.startswith(prefix)]
-    if len(lines) != 1:
+    return len(lines) == 1 and re.match(r"\w+=", lines[0][len(prefix):]) is not None
+
+
+def bench_log(folder, bench, crossing):
+    """The bench's own printout, a deck's run.log or a command's command.log."""
+    run = Path(folder) / crossing / bench / "spec" / bench / crossing
+    found = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
+    return found[0] if len(found) == 1 else None
+
+
+def read_figures(folder, bench, crossing):
+    """{name: [text, ...]} of every "name = value" line that the bench printed, in order, or None
+    when the run failed or left no printout. signoff's own summary line lists only the first
+    figures, so the printout is read."""
+    if not run_ended(Path(folder) / crossing / f"{bench}.log", bench, crossing):
+        return None
+    log = bench_log(folder, bench, crossing)
+    if log is None:
         return None
     figures = {}
-    for pair in lines[0][len(prefix):].split(", "):
-        name, equals, text = pair.partition("=")
-        if not equals:
-            return None
-        figures[name.strip()] = text.strip()
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(match.group(2))
     return figures
 
 
-def parse_value(text):
-    """(least, greatest) of a printed value or range, or None if it is not one."""
-    match = VALUE.match(text or "")
-    if not match:
+def parse_values(texts):
+    """The printed values as floats, or None if any is not a number."""
+    if not texts:
         return None
-    least = float(match.group(1))
-    greatest = float(match.group(2)) if match.group(2) else least
-    if greatest < least:
+    if not all(re.fullmatch(NUMBER, text) for text in texts):
         return None
-    return least, greatest
+    return [float(text) for text in texts]
 
 
 def cell(row, figures):
-    """Table cell of one row at one crossing, and its status."""
+    """Table cell of one row at one crossing, and its status. A figure printed more than once (once
+    for each lock point) shows every value in order and is judged on all of them."""
     if figures is None:
         return "failed", "failed"
-    text = figures.get(row.figure)
-    value = parse_value(text)
-    if value is None:
+    values = parse_values(figures.get(row.figure))
+    if values is None:
         return "failed", "failed"
-    status = row.judge(*value)
+    text = " / ".join(f"{value:.4g}" for value in values)
+    status = row.judge(min(values), max(values))
     return (f"{text} {status}" if status else text), status
 
 
@@ -145,8 +157,7 @@ def table(folder, crossings, benches, commit, files=LIMITS, config=CONFIG):
     unknown = [name for name in crossings if name not in corners]
     if unknown:
         raise ValueError(f"{config.name} defines no corner {', '.join(unknown)}")
-    figures = {(bench, crossing): read_figures(folder / crossing / f"{bench}.log", bench, crossing)
-               for bench in benches for crossing in crossings}
+    figures = {(bench, crossing): read_figures(folder, bench, crossing) for bench in benches for crossing in crossings}
 
     lines = [
         BEGIN,

@@ -35,9 +35,10 @@ def block():
 def test_known_logs(block):
     rows = rows_of(block)
     assert rows[("div", "fmax_ghz", "divider_speed")] == ["7.5 missed", "11 met"]
+    assert rows[("model", "lock_v", "")] == ["0.4617", "0.4312"]
     assert rows[("div", "cpu_s", "")] == ["151", "140"]
     assert rows[("outbuf", "swing_vppd", "clock_swing")][0] == "0.81 met"
-    assert rows[("outbuf", "cm_max_v", "clock_common_mode_high")][0] == "0.85985 met"
+    assert rows[("outbuf", "cm_max_v", "clock_common_mode_high")][0] == "0.8599 met"
     assert rows[("model", "pm_deg", "phase_margin")] == ["62.92 met", "54.3 missed"]
     assert rows[("model", "icp_ua", "")] == ["208.4", "301.7"]
     assert "from the runs of commit abc1234" in block
@@ -65,8 +66,9 @@ def test_counts():
 
 def test_range_judged_at_its_worst_end(block):
     rows = rows_of(block)
-    assert rows[("model", "bw_mhz", "bandwidth_low")] == ["2.93..3.57 missed", "5.48..6.12 met"]
-    assert rows[("model", "bw_mhz", "bandwidth_high")] == ["2.93..3.57 met", "5.48..6.12 missed"]
+    # the ff log prints its high lock point first
+    assert rows[("model", "bw_mhz", "bandwidth_low")] == ["2.93 / 3.57 missed", "6.12 / 5.48 met"]
+    assert rows[("model", "bw_mhz", "bandwidth_high")] == ["2.93 / 3.57 met", "6.12 / 5.48 missed"]
 
 
 def test_both_bounds():
@@ -77,13 +79,13 @@ def test_both_bounds():
     assert row.limit() == "-1000 to 1000 nA"
 
 
-def test_values_and_ranges():
-    assert crossings.parse_value("7.5") == (7.5, 7.5)
-    assert crossings.parse_value("-85.82..-83.5") == (-85.82, -83.5)
-    assert crossings.parse_value("1.2e-05") == (1.2e-05, 1.2e-05)
-    assert crossings.parse_value("-83.5..-85.82") is None
-    assert crossings.parse_value("nan") is None
-    assert crossings.parse_value("") is None
+def test_values():
+    assert crossings.parse_values(["7.5", "1.100000e+01"]) == [7.5, 11.0]
+    assert crossings.parse_values(["-85.82", "-83.5"]) == [-85.82, -83.5]
+    assert crossings.parse_values(["7.5", "nan"]) is None
+    assert crossings.parse_values(["0.93.1"]) is None
+    assert crossings.parse_values([]) is None
+    assert crossings.parse_values(None) is None
 
 
 # missing or garbled input fails
@@ -107,6 +109,26 @@ def test_log_without_figures_fails(tmp_path):
     text, counts = crossings.table(folder, NAMES, ["div"], "abc1234")
     assert rows_of(text)[("div", "fmax_ghz", "divider_speed")] == ["failed", "11 met"]
     assert counts["failed"] == 2
+
+
+def test_failed_command_fails_despite_its_printout(tmp_path):
+    # a command that printed figures and then exited non-zero
+    folder = tmp_path / "crossings"
+    shutil.copytree(CASES, folder)
+    (folder / "ff_1v14_125c" / "model.log").write_text(
+        "model ff_1v14_125c: the command of bench model exited with 1: model: ngspice failed\n")
+    text, _ = crossings.table(folder, NAMES, ["model"], "abc1234")
+    rows = rows_of(text)
+    assert rows[("model", "pm_deg", "phase_margin")] == ["62.92 met", "failed"]
+    assert rows[("model", "cpu_s", "")] == ["172", "failed"]
+
+
+def test_missing_printout_fails(tmp_path):
+    folder = tmp_path / "crossings"
+    shutil.copytree(CASES, folder)
+    shutil.rmtree(folder / "ss_1v14_m40c" / "div" / "spec")
+    text, _ = crossings.table(folder, NAMES, ["div"], "abc1234")
+    assert rows_of(text)[("div", "fmax_ghz", "divider_speed")] == ["failed", "11 met"]
 
 
 def test_unknown_crossing_fails():
