@@ -134,7 +134,7 @@ layout-plot: build/layout/pfdcp.gds
 CROSSINGS_DIR = build/crossings
 CROSSINGS_CONFIG = signoff/crossings/crossings.toml
 CROSSINGS = ss_1v14_m40c ff_1v14_125c ss_hot_bcs ff_cold_wcs
-CROSSING_BENCHES = cp_offset cp vco model div pfdcp outbuf
+CROSSING_BENCHES = cp cp_offset vco model div pfdcp outbuf
 CROSSING_LOGS = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/$(crossing)/$(bench).log))
 CROSSINGS_TABLE = $(PY) scripts/crossings.py $(CROSSINGS_DIR) --crossings "$(CROSSINGS)" \
 	--benches "$(CROSSING_BENCHES)" --readme README.md
