@@ -73,6 +73,59 @@ The oscillator drifts 0.002 MHz/K at typical process (vco_drift), and its supply
 Design notes for every failure met are in doc/notes/, and the plan's review cases with their status are in doc/design_review.rst.
 
 <!-- crossings table: written by make crossings -->
+
+The table was written by `make crossings` from the runs of commit b25d29a. Every figure comes from `signoff sim` on the schematic, except that the phase detector and pump are the drawn and extracted pfdcp in benches cp_offset, model and pfdcp. The configuration of the crossings puts a 1 TOhm shunt on every node, which the cold crossings need. Bench pfdcp runs without mismatch, so its spur and static phase error are the nominal figures of rows that are otherwise held over ten samples. A run that ended without its figures shows as failed.
+
+| Crossing | Corner |
+|---|---|
+| ss_1v14_m40c | ss, 1.14 V, -40 C, passives wcs, coil Q 12 |
+| ff_1v14_125c | ff, 1.14 V, 125 C, passives bcs, coil Q 10 |
+| ss_hot_bcs | ss, 1.14 V, 125 C, passives bcs, coil Q 10 |
+| ff_cold_wcs | ff, 1.26 V, -40 C, passives wcs, coil Q 12 |
+
+| Bench | Figure | Row | Limit | ss_1v14_m40c | ff_1v14_125c | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|---|
+| cp | clamp_up_na | clamp_up_current | -1000 to 1000 nA | failed | 897.7 met | 122.9 met | failed |
+| cp | up_kept_085_pct | pump_up_085 | at least 99.5 % | failed | 0.08708 missed | 100 met | failed |
+| cp | ib_cp_ua |  |  | failed | 70.88 | 57.75 | failed |
+| cp | ib_vco_ua |  |  | failed | 70.68 | 57.57 | failed |
+| cp | ib_div_ua |  |  | failed | 70.68 | 57.57 | failed |
+| cp | ib_buf_ua |  |  | failed | 70.68 | 57.57 | failed |
+| cp | vclamp_v |  |  | failed | 0.8767 | 0.9332 | failed |
+| cp | cpu_s |  |  | failed | 334.6 | 337.3 | failed |
+| cp_offset | offset_max_ps | pump_offset | at most 15 ps | failed | 440 missed | 9.839 met | 5.245 met |
+| cp_offset | cpu_s |  |  | failed | 365 | 396 | 378 |
+| vco | fmin_ghz | range_low | at most 7.8 GHz | 7.528 met | 7.547 met | 7.753 met | 7.287 met |
+| vco | fmax_ghz | range_high | at least 8.2 GHz | 8.516 met | 8.343 met | 8.632 met | 8.229 met |
+| vco | overlap_min_mhz | band_overlap | at least 10 MHz | 44.42 met | 80.32 met | 91.74 met | 78.53 met |
+| vco | kvco_min_mhz_v | tuning_slope | at least 20 MHz/V | 55.33 met | 60.53 met | 115.6 met | 123.3 met |
+| vco | vox_max_v | oxide_stress | at most 1.65 V | 1.346 met | 1.437 met | 1.381 met | 1.559 met |
+| vco | kvco_max_mhz_v |  |  | 470.8 | 373.1 | 417.6 | 404.3 |
+| vco | fold_min_v |  |  | 1.14 | 0.9015 | 0.9914 | 1.053 |
+| vco | amplitude_min_v |  |  | 0.3671 | 0.5195 | 0.4341 | 0.518 |
+| vco | amplitude_max_v |  |  | 0.3786 | 0.5376 | 0.4525 | 0.5266 |
+| vco | cpu_s |  |  | 295 | 296.4 | 345.6 | 327.9 |
+| model | bw_mhz | bandwidth_low | at least 3 MHz | 3.46 / 3.781 met | 5.415 / 5.863 met | 4.345 / 5.269 met | 2.869 / 2.869 missed |
+| model | bw_mhz | bandwidth_high | at most 6 MHz | 3.46 / 3.781 met | 5.415 / 5.863 met | 4.345 / 5.269 met | 2.869 / 2.869 met |
+| model | pm_deg | phase_margin | at least 55 deg | 62.72 met | 60.06 met | 61.01 met | 62.6 met |
+| model | lock_band |  |  | 4 | 5 | 2 | 7 |
+| model | lock_code |  |  | 6 | 5 | 7 | 3 |
+| model | lock_v |  |  | 0.479 | 0.4865 | 0.6007 | 0.3394 |
+| model | icp_ua |  |  | 161.9 | 358.5 | 345.5 | 147.5 |
+| model | charge_gain |  |  | 3.065 | 2.694 | 2.65 | 2.101 |
+| model | cpu_s |  |  | 163 | 173 | 194 | 168 |
+| div | fmax_ghz | divider_speed | at least 9 GHz | 7 missed | 12 met | 9.5 met | 12 met |
+| div | cpu_s |  |  | 48.8 | 158.3 | 127.4 | 155.1 |
+| pfdcp | spur_dbc | spur | at most -45 dBc | failed | failed | -80.1 / -76.5 met | -86.5 / -91.2 met |
+| pfdcp | phase_error_ps | static_phase | at most 15 ps | failed | failed | 2.585 / 1.227 met | 2.421 / 4.109 met |
+| pfdcp | kvco_mhz_v |  |  | failed | failed | 367.5 / 125.3 | 415.4 / 162.4 |
+| pfdcp | code |  |  | failed | failed | 4 / 14 | 3 / 11 |
+| pfdcp | cpu_s |  |  | failed | failed | 87 | 67 |
+| outbuf | swing_vppd | clock_swing | at least 0.5 V | 0.8795 met | 0.7779 met | 0.7577 met | 0.9125 met |
+| outbuf | cm_min_v | clock_common_mode_low | at least 0.75 V | 0.8368 met | 0.839 met | 0.8438 met | 0.9361 met |
+| outbuf | cm_max_v | clock_common_mode_high | at most 1.05 V | 0.8618 met | 0.8468 met | 0.8535 met | 0.9561 met |
+| outbuf | cpu_s |  |  | 13 | 12.2 | 14.1 | 13.8 |
+
 <!-- end of crossings table -->
 
 ## Use
