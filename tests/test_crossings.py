@@ -140,7 +140,7 @@ def test_unknown_crossing_fails():
 
 def test_readme_block_replaced(tmp_path):
     readme = tmp_path / "README.md"
-    readme.write_text(f"# Title\n\nbefore\n\n{crossings.BEGIN}\nold\n{crossings.END}\n\nafter\n")
+    readme.write_text(f"# Title\n\nbefore\n\n{crossings.BEGIN}\nstale table\n{crossings.END}\n\nafter\n")
     folder = tmp_path / "crossings"
     shutil.copytree(CASES, folder)
     with pytest.raises(SystemExit) as ended:
@@ -150,7 +150,7 @@ def test_readme_block_replaced(tmp_path):
     text = readme.read_text()
     assert text.startswith("# Title\n\nbefore\n\n" + crossings.BEGIN)
     assert text.endswith(crossings.END + "\n\nafter\n")
-    assert "old" not in text and "| div | fmax_ghz | divider_speed |" in text
+    assert "stale table" not in text and "| div | fmax_ghz | divider_speed |" in text
 
 
 def test_readme_without_markers_fails():
