@@ -87,7 +87,7 @@ Second review
      - The loop can latch at the upper rail if the varactors invert there and the tuning slope reverses, since a cold start can throw vctrl to a rail and the vco bench looked only inside the window.
      - function
      - Frequency is measured from 0 V to vdd in every band. An active clamp in the pump stops the up current below the fold, and its reference follows the fold (see R6).
-     - Bench vco prints the fold of every band, bench cp the clamp, and the model cold start covers the rail. Built. The folds lie at 1.036 to 1.037 V (tt), 0.995 to 0.999 V (ss_hot) and 1.046 to 1.047 V (ff_cold) (bench vco). The clamp trips at code 15 at 0.967, 0.898 and 0.982 V, and the up current at the clamp point is at most 120 nA against 743 uA unclamped (bench cp, rows clamp_up_current and pump_up_085, met). In the model, a vctrl started at 1.15 or 1.2 V comes back under the clamp, and a cold start from 16 phases locks at every corner's curves, also on the filter placed for the charge slope (pytest, tests/test_model_nonlinear.py). No transistor run has yet driven vctrl into the clamp, so the case stays listed.
+     - Bench vco prints the fold of every band, bench cp the clamp, and the model cold start covers the rail. Built. The folds lie at 1.036 to 1.037 V (tt), 0.995 to 0.999 V (ss_hot) and 1.046 to 1.047 V (ff_cold) (bench vco). The clamp trips at code 15 at 0.967, 0.898 and 0.982 V, and the up current at the clamp point is at most 120 nA against 743 uA unclamped (bench cp, rows clamp_up_current and pump_up_085, met). In the model, a vctrl started at 1.15 or 1.2 V comes back under the clamp, and a cold start from 16 phases locks at every corner's curves, also on the filter placed for the charge slope (pytest, tests/test_model_nonlinear.py). At ff, 125 C, 1.14 V the fold falls to 0.9015 V (bench vco) and the trip to 0.832 V, so the up current at 0.85 V is 0.087% of the unclamped pump's, bench cp_offset reads -439.9 ps at 0.85 V and code 8, and bench pfdcp rejects its 0.85 V run (make crossings on b25d29a). Calibration keeps the lock point under the 0.815 V top tap there. No transistor run has yet driven vctrl into the clamp, so the case stays listed.
    * - R2
      - A 25 MHz drift margin does not cover a calibration at one supply and temperature extreme followed by operation at the other.
      - function over supply and temperature
@@ -188,4 +188,4 @@ Review after the drawn cell
      - The pump current follows the bias block's corner, 39% up at ff, 125 C, 1.14 V and 43% down at ss, -40 C, 1.14 V, beyond the loop-gain window of -25% to +33%.
      - bandwidth rows at the crossings
      - A pump reference from a voltage across an rppd of the filter resistor's kind, so that Icp R holds, or the crossings' bandwidth reported and the case listed.
-     - make crossings-model (model): 5.48 to 5.94 MHz and 59.91 degrees at ff, 125 C, 1.14 V and 3.21 to 3.57 MHz and 62.92 degrees at ss, -40 C, 1.14 V, inside the rows but within 1% and 7% of their bandwidth limits. The reference from an rppd is not built, so the case is listed as bias_crossing_current.
+     - make crossings on b25d29a (bench model): 5.415 to 5.863 MHz and 60.06 degrees at ff, 125 C, 1.14 V and 3.460 to 3.781 MHz and 62.72 degrees at ss, -40 C, 1.14 V, inside the rows. With fast transistors and worst-case passives (ff, -40 C, 1.26 V) the bias current is 37.3 uA (bench cp), the pump gives 147.5 uA at code 3 and the bandwidth is 2.869 MHz, under the 3 MHz of bandwidth_low. The reference from an rppd is not built, so the case is listed as bias_crossing_current.
