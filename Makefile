@@ -150,3 +150,15 @@ crossings-model: $(STAMP)
 		grep -E "^(lock_band|lock_code|charge_gain|icp_ua|r_kohm|c1_pf|c2_pf|bw_mhz|pm_deg|bw_dc_low_mhz|bw_dc_high_mhz|pm_dc_deg|cpu_s) =" $$log \
 			|| { echo "$$crossing: no figures, see $$log"; status=1; }; \
 	done; exit $$status
+
+# the controller through the stock OpenROAD flow into build/flow, timed and checked by the bench
+.PHONY: flow flow-plot
+
+FLOW_GDS = build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
+
+flow: $(STAMP)
+	$(PY) benches/flow.py
+
+flow-plot:
+	@if [ ! -f $(FLOW_GDS) ]; then echo "no routed controller in $(FLOW_GDS), run make flow first"; exit 1; fi
+	$(LAYOUT_PY) scripts/plot_layout.py $(FLOW_GDS) doc/ctrl_routed.png

@@ -1,0 +1,46 @@
+# the stock flow includes this file from its own folder, so paths are taken from its location
+PROJECT_DIR := $(realpath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export DESIGN_NAME = ctrl
+export DESIGN_NICKNAME = ctrl
+export PLATFORM = ihp-sg13g2
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SDC_FILE = $(PROJECT_DIR)/flow/ctrl.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 16000
+# the period leaves ample slack, so synthesis maps for area
+export ABC_AREA = 1
+
+# both corners in every repair
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SETUP_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.05
+
+# floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.65
+# a free site beside every cell, so that adjacent pins do not compete for one Metal2 track
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export MAKE_TRACKS = $(PROJECT_DIR)/flow/make_tracks.tcl
+
+# the kit's fanout limit of 8 holds on the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# repair after the tree is done in the hook, with the SDC read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
+export CTRL_SDC = $(SDC_FILE)
+
+# routing
+export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
+
+# decap cells are left out because their metal meets the routes placed before them
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+export USE_FILL = 1
+
+export NUM_CORES = 2
