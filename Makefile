@@ -161,4 +161,4 @@ flow: $(STAMP)
 
 flow-plot:
 	@if [ ! -f $(FLOW_GDS) ]; then echo "no routed controller in $(FLOW_GDS), run make flow first"; exit 1; fi
-	$(LAYOUT_PY) scripts/plot_layout.py $(FLOW_GDS) doc/ctrl_routed.png
+	$(LAYOUT_PY) scripts/plot_routed.py $(FLOW_GDS) doc/ctrl_routed.png

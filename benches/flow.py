@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Controller through the stock OpenROAD flow, run by signoff as bench flow: RTL to routed GDS,
-then timing of the routed block at the slow and fast Liberty, one at a time, and a count of
-routing, antenna and design-rule violations."""
+"""Controller through the stock OpenROAD flow, run by signoff as bench flow."""
 
 import json
 import math

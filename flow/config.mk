@@ -1,4 +1,4 @@
-# the stock flow includes this file from its own folder, so paths are taken from its location
+# the stock flow includes this file from its own folder, so paths follow the file
 PROJECT_DIR := $(realpath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export DESIGN_NAME = ctrl
@@ -39,7 +39,7 @@ export CTRL_SDC = $(SDC_FILE)
 # routing
 export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 
-# decap cells are left out because their metal meets the routes placed before them
+# fill cells only, no decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 export USE_FILL = 1
 

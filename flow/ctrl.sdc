@@ -11,9 +11,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # crossings
-# The two dividers share no phase, so every path between the clocks ends on a synchroniser or
-# on a handshake's held bus. Each is bounded by one period without clock latency, so the bus
-# has settled well before its flag has crossed two flops, and hold is not checked across.
+# The two dividers share no phase. Paths between the clocks are bounded by one period without
+# clock latency, so a handshake's held bus has settled well before its flag has crossed two
+# flops, and hold is not checked across them.
 set_max_delay $period -ignore_clock_latency -from [get_clocks clk_ref4] -to [get_clocks clk_fb4]
 set_max_delay $period -ignore_clock_latency -from [get_clocks clk_fb4] -to [get_clocks clk_ref4]
 set_false_path -hold -from [get_clocks clk_ref4] -to [get_clocks clk_fb4]

@@ -1,0 +1,38 @@
+The controller in the stock flow
+================================
+
+Hold repair against a setup margin
+----------------------------------
+
+A trial of the flow at 40% utilisation (make in build/flow) found 982 endpoints with hold violations after the clock tree and inserted 1,082 buffers to clear them, which added 11.8% to the cell area. Most of these were short paths inside one domain that already met hold at the fast corner.
+
+The constraints applied their 0.2 ns clock uncertainty to hold as well as to setup, and the flow added a hold margin of 0.15 ns on top. The uncertainty is now 0.2 ns for setup and 0.05 ns for hold, with a hold margin of 0.05 ns in the flow. The first run of bench flow had 13 endpoints to repair at the same stage.
+
+Detailed routing time
+---------------------
+
+In that run, at 50% utilisation with abutted cells, pin access took 148 s of wall time (293 s of CPU on two threads) in global routing. The first detailed-routing iteration then took 21 minutes of CPU and left 3,624 violations, almost all of them spacing and shorts on Metal2, and the second took 16 minutes and left 1,710. That run was stopped there.
+
+The cells' Metal1 pins are reached only through Via1. A Via1 landing pad on Metal2 is 0.29 um wide, so two pads on neighbouring 0.48 um tracks are 0.19 um apart against a spacing of 0.21 um, and Metal2 must also meet its minimum area of 0.144 um2 at every pad. Where cells abut, the router has to move one of every such pair, and it converges slowly.
+
+Every cell is now placed with one free site on each side (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT of 1) at 40% utilisation. Pin access then took 15 s. Detailed routing still left 3,044 violations after its first iteration and reached none after its last, but it took 2,580 s of CPU, 80% of the 3,216 s of the whole bench (run fumelo.sim.flow). This is well above the aim of about 15 CPU-minutes for the bench, and it is not solved.
+
+Global density of the block
+---------------------------
+
+The flow's DRC deck (sg13g2_minimal.lydrc, run by `make drc` on the final GDS) reports 8 violations on the routed block, all of them global density rules: Activ, Metal1 to Metal4, and the filler coverage of Metal1 to Metal3. A KLayout area count on the same GDS over the 605 um square block gives the following densities, fill included, against a lower bound of 35%.
+
+======== ========
+Layer    Density
+======== ========
+Activ    29.7%
+Metal1   22.0%
+Metal2   16.3%
+Metal3   18.0%
+Metal4   31.8%
+Metal5   36.1%
+======== ========
+
+The platform's metal fill places 2 um by 5 um shapes 1 um from any other metal, so none fit between the Metal1 rails of a 3.78 um row and few fit among the short Metal2 and Metal3 wires. Activ filler must keep 1 um from NWell, which covers half of every row. Inside the core the cells and fill cells give 33.7% Activ and 24.4% Metal1, and the empty 17.5 um ring outside the core lowers the block's figure further. The kit's own filler script (scripts/filler.py of the KLayout technology) was run on the final GDS in batch mode and left it unchanged.
+
+The rule is not met, and row logic_route stays open with its figure.
