@@ -35,4 +35,6 @@ Metal5   36.1%
 
 The platform's metal fill places 2 um by 5 um shapes 1 um from any other metal, so none fit between the Metal1 rails of a 3.78 um row and few fit among the short Metal2 and Metal3 wires. Activ filler must keep 1 um from NWell, which covers half of every row. Inside the core the cells and fill cells give 33.7% Activ and 24.4% Metal1, and the empty 17.5 um ring outside the core lowers the block's figure further. The kit's own filler script (scripts/filler.py of the KLayout technology) was run on the final GDS in batch mode and left it unchanged.
 
+A finer fill was tried by hand on the routed block of the same run (density_fill on 5_route.odb, shapes of 2 to 5 um kept 0.6 um from other fill and 0.5 um from other metal, the kit's limits being 0.6 and 0.42 um). Fill and drawn metal then covered 37.4% of Metal1, 25.5% of Metal2, 28.6% of Metal3, 55.5% of Metal4 and 60.2% of Metal5, just over the upper bound of 60%. Metal2 and Metal3 hold almost all of the routing, and the gaps between their wires are mostly narrower than a 2 um fill shape and its clearances, so fill alone cannot bring them to 35%. Activ is not filled by the flow at all.
+
 The rule is not met, and row logic_route stays open with its figure.
