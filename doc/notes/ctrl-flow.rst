@@ -17,7 +17,7 @@ The cells' Metal1 pins are reached only through Via1. A Via1 landing pad on Meta
 
 Every cell is now placed with one free site on each side (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT of 1) at 40% utilisation. Pin access then took 15 s. Detailed routing still left 3,044 violations after its first iteration, again mostly on Metal2, and took 2,501 s of CPU to reach none, 78% of the 3,216 s of the whole bench (run fumelo.sim.flow.prev).
 
-The global router now also derates Metal2 by 0.5 instead of 0.3, so that fewer of its wires are planned on the layer that the pin pads crowd. The first iteration then left 2,538 violations and the second 592, and detailed routing took 1,731 s of CPU. The bench took 2,467 s, with the slacks within 30 ps of the run before (run flow_m2). This is still well above the aim of about 15 CPU-minutes for the bench.
+The global router now also derates Metal2 by 0.5 instead of 0.3, so that fewer of its wires are planned on the layer that the pin pads crowd. The first iteration then left 2,538 violations and the second 592, and detailed routing took 1,731 s of CPU. The bench took 2,467 s, with the slacks within 30 ps of the run before (run flow_m2). Under signoff the same configuration gave the same figures in 2,063 s of CPU and 23 minutes on two cores (run fumelo.sim.flow). This is still well above the aim of about 15 CPU-minutes for the bench.
 
 Global density of the block
 ---------------------------
