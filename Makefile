@@ -220,3 +220,15 @@ SPUR_RUNS ?= $(foreach corner,$(CURVE_CORNERS),$(corner)=$(CURVES_DIR)/$(corner)
 
 supply-spur: $(STAMP)
 	$(PY) scripts/supply_spur.py $(SPUR_RUNS)
+
+# the controller through the stock OpenROAD flow into build/flow, timed and checked by the bench
+.PHONY: flow flow-plot
+
+FLOW_GDS = build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
+
+flow: $(STAMP)
+	$(PY) benches/flow.py
+
+flow-plot:
+	@if [ ! -f $(FLOW_GDS) ]; then echo "no routed controller in $(FLOW_GDS), run make flow first"; exit 1; fi
+	$(LAYOUT_PY) scripts/plot_routed.py $(FLOW_GDS) doc/ctrl_routed.png
