@@ -73,6 +73,7 @@ module ctrl (
     logic ref_lost;
     logic lost_seen;
     logic lost_seen_last;
+    logic status_locked;
 
     reset_sync u_reset_ref (.clk(clk_ref4), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
     reset_sync u_reset_fb (.clk(clk_fb4), .rst_n(rst_n), .rst_sync_n(rst_fb_n));
@@ -132,8 +133,11 @@ module ctrl (
         .standby(standby), .auto_recal(auto_recal), .force_codes(force_codes),
         .force_band(force_band), .force_code(force_code), .window_select(window_select),
         .tolerance(tolerance), .retry_limit(retry_limit), .band(band), .icp(icp),
-        .locked(locked), .lol_event(lol_event), .cal_done(cal_done), .cal_fail(cal_fail),
+        .locked(status_locked), .lol_event(lol_event), .cal_done(cal_done), .cal_fail(cal_fail),
         .cause(cause), .phase(phase), .last_count(last_count));
+
+    // the status register takes the watchdog's flag through its synchroniser
+    assign status_locked = loop_locked && !lost_seen;
 
     assign phase = !en ? 2'd0 : hold ? 2'd3 : loop_pump_en ? 2'd2 : 2'd1;
 
