@@ -548,8 +548,8 @@ def bench_relock(corner):
     overlap = zero_skew(table)
     charge = ch.ChargeCurve(table[0], table[1], pump.mean(code, lock))
 
-    # leakage of the whole deck held in standby at the lock voltage, as bench standby takes it
-    held = standby.held_state(corner, band, code, lock, lock)
+    # the whole deck into standby, held and woken: its leakage, restart and first comparison
+    held, woken = standby.standby_sequence(corner, band, code, lock)
     leak_c1, leak_vctrl = held.leak_c1, held.leak_vctrl
 
     grid = np.linspace(ramp_v[0], ramp_v[-1], 41)
@@ -566,8 +566,6 @@ def bench_relock(corner):
     loop.v2 = min(max(loop.v2 - leak_vctrl * standby_s / c2_f, 0.0), vdd)
     held_v1, held_v2 = loop.v1, loop.v2
 
-    # the whole deck wakes from the held voltages, and gives the restart and the first comparison
-    woken = standby.wake_up(corner, band, code, held_v1, held_v2, held)
     restart = woken.restart
     loop.params = params.replace(restart_s=restart)
 
@@ -591,10 +589,6 @@ def bench_relock(corner):
     if abs(first - woken.first_phase) > 1e-12:
         raise ValueError(f"the model's first comparison lies {(first - woken.first_phase) * 1e12:.1f} ps from the "
                          "whole deck's")
-    report("leak_c1_pa", leak_c1 * 1e12, 2)
-    report("leak_vctrl_pa", leak_vctrl * 1e12, 2)
-    report("restart_ns", restart * 1e9, 2)
-    report("first_phase_ps", woken.first_phase * 1e12, 1)
     report("c1_droop_mv", (locked_v - held_v1) * 1e3, 2)
     report("relock_us", relock * 1e6)
 

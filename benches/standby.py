@@ -399,17 +399,9 @@ def wake_up(corner, band, code, c1, vctrl, held, name="wake"):
 
 # bench
 
-def preset(corner):
-    _, curves, chosen = pll.calibrated(corner)
-    lock = curves.lock_voltage(chosen.band, F_TARGET)
-    if lock is None:
-        raise ch.SimulationError(f"the calibrated band {chosen.band} does not reach 8 GHz")
-    return chosen.band, chosen.code, float(lock)
-
-
-def bench_standby(corner):
+def standby_sequence(corner, band, code, lock):
+    """Whole deck from lock into standby, held, and woken after STANDBY_S; prints its figures."""
     vdd = corner.vdd
-    band, code, lock = preset(corner)
     print(f"preset band {band}, code {code}, vctrl {lock:.4f} V (calibration at {corner.temp:g} C)")
 
     # into standby
@@ -472,19 +464,4 @@ def bench_standby(corner):
     report("wait_ns", wait * 1e9, 0)
     report("wake_margin", wait / woken.restart, 2)
     report("first_phase_ps", woken.first_phase * 1e12, 1)
-
-
-def main():
-    if len(sys.argv) != 1:
-        sys.exit("usage: standby.py")
-    try:
-        corner = ch.merged(ch.Corner.from_environment())
-        bench_standby(corner)
-    except (ch.SimulationError, ValueError, KeyError, OSError) as error:
-        pll.print_cpu()
-        sys.exit(f"standby: {error}")
-    pll.print_cpu()
-
-
-if __name__ == "__main__":
-    main()
+    return held, woken
