@@ -32,7 +32,7 @@ xmoffn ng enb vss vss sg13_lv_nmos w=1u l=0.13u
 * current outputs
 xmocp ib_cp pg vdd vdd sg13_lv_pmos w=10u l=2u $ L 2u for 0.4 to 0.8 V at the receiving diode
 xmovco ib_vco pg vdd vdd sg13_lv_pmos w=10u l=2u
-xmodiv ib_div pg vdd vdd sg13_lv_pmos w=10u l=2u
+xmodiv ib_div pg vdd vdd sg13_lv_pmos w=20u l=2u $ twice the unit, because the references of cml_div2 and cml_div2_low split it
 xmobuf ib_buf pg vdd vdd sg13_lv_pmos w=10u l=2u
 
 * fold reference

@@ -18,12 +18,14 @@ xvco tankp tankn vctrl band0 band1 band2 run ib_vco vdd_vco vss vco
 xbuf tankp tankn outp outn run ib_buf vdd vss outbuf
 
 * feedback divider, 8 GHz to 250 MHz
+* two CML stages ahead of the converter, because its self-biased inverters have a gain near 1
+* at 4 GHz at ss, -40 C, 1.14 V
 xdiv tankp tankn d4p d4n run ib_div vdd vss cml_div2
-xconv d4p d4n c4g run vdd vss cml2cmos
-xfb1 c4g div_rst q2g q2gb vdd vss tspc_div2
-xfb2 q2g div_rst q1g q1gb vdd vss tspc_div2
-xfb3 q1g div_rst q500 q500b vdd vss tspc_div2
-xfb4 q500 div_rst fbq fbb vdd vss tspc_div2
+xdiv2 d4p d4n d2p d2n run ib_div vdd vss cml_div2_low
+xconv d2p d2n c2g run vdd vss cml2cmos
+xfb1 c2g div_rst q1g q1gb vdd vss tspc_div2
+xfb2 q1g div_rst q500 q500b vdd vss tspc_div2
+xfb3 q500 div_rst fbq fbb vdd vss tspc_div2
 
 * logic clocks, 62.5 MHz
 * the reference path stays on in standby, so its dividers have no reset
@@ -46,6 +48,6 @@ cw_vclamp vclamp vss 12f
 cw_fb fb vss 5f
 * cw_refp: 60 um of Metal2 from the ref buffer to the phase detector, 0.08 fF/um
 cw_refp refp vss 5f
-* cw_c4g: 40 um of Metal2 from the converter to the first TSPC stage, 0.08 fF/um
-cw_c4g c4g vss 3f
+* cw_c2g: 40 um of Metal2 from the converter to the first TSPC stage, 0.08 fF/um
+cw_c2g c2g vss 3f
 .ends fumelo

@@ -1,4 +1,4 @@
-* divider chain: cml_div2, cml2cmos and four tspc_div2 divide by 32
+* divider chain: cml_div2, cml_div2_low, cml2cmos and three tspc_div2 divide by 32
 
 .param fin=8e9
 .param trel=0.6n
@@ -6,11 +6,11 @@
 * supplies, one per block for the current figures
 vdd vdd 0 {vdd}
 vcml vdd vdd_cml 0
+vcml2 vdd vdd_cml2 0
 vconv vdd vdd_conv 0
 vt1 vdd vdd_t1 0
 vt2 vdd vdd_t2 0
 vt3 vdd vdd_t3 0
-vt4 vdd vdd_t4 0
 vrun run 0 {vdd}
 
 * bias from the bias block, as in the chip, with the other receivers' diodes
@@ -27,11 +27,11 @@ rtn tankn inn 100
 
 * chain
 xcml inp inn divp divn run ibias vdd_cml 0 cml_div2
-xconv divp divn clk4g run vdd_conv 0 cml2cmos
-xt1 clk4g rst q1 q1b vdd_t1 0 tspc_div2
+xcml2 divp divn halfp halfn run ibias vdd_cml2 0 cml_div2_low
+xconv halfp halfn clk2g run vdd_conv 0 cml2cmos
+xt1 clk2g rst q1 q1b vdd_t1 0 tspc_div2
 xt2 q1 rst q2 q2b vdd_t2 0 tspc_div2
-xt3 q2 rst q3 q3b vdd_t3 0 tspc_div2
-xt4 q3 rst fb fbb vdd_t4 0 tspc_div2
+xt3 q2 rst fb fbb vdd_t3 0 tspc_div2
 
 * fb load: the next divider and the pfd input
 xt5 fb rst q5 q5b vdd 0 tspc_div2
@@ -41,8 +41,12 @@ cpfd fb 0 5f
 vrst rstsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 rrst rstsrc rst 1k
 
-* the latch pair is symmetric, so a noiseless run stays at its balance point unless it is kicked
-.ic v(divp)=1.1 v(divn)=0.9 v(xcml.mp)=1.1 v(xcml.mn)=0.9
+* the latch pairs are symmetric, so a noiseless run stays at its balance point unless it is kicked.
+* The kick is a current pulse rather than an .ic, because an .ic on divp and divn charges the
+* second divider's coupling capacitors unequally, and their 4 ns recovery moved the fb period
+* by more than 1%.
+ikick1 xcml.mp xcml.mn pulse(0 100u 0 10p 10p 100p)
+ikick2 xcml2.mp xcml2.mn pulse(0 100u 0 10p 10p 300p)
 
 .options method=trap
 
@@ -107,48 +111,51 @@ foreach f 7e9 8e9 9e9 9.5e9 10e9 12e9
   * currents and delay at 8 GHz
   if $f = 8e9
     meas tran icml avg i(vcml) from=0.65n to=$&tstop
+    meas tran icml2 avg i(vcml2) from=0.65n to=$&tstop
     meas tran iconv avg i(vconv) from=0.65n to=$&tstop
     meas tran it1 avg i(vt1) from=0.65n to=$&tstop
     meas tran it2 avg i(vt2) from=0.65n to=$&tstop
     meas tran it3 avg i(vt3) from=0.65n to=$&tstop
-    meas tran it4 avg i(vt4) from=0.65n to=$&tstop
     let icml_ma = icml*1e3
+    let icml2_ma = icml2*1e3
     let iconv_ma = iconv*1e3
     let itspc1_ma = it1*1e3
     let itspc2_ma = it2*1e3
     let itspc3_ma = it3*1e3
-    let itspc4_ma = it4*1e3
-    let idiv_ma = icml_ma + iconv_ma + itspc1_ma + itspc2_ma + itspc3_ma + itspc4_ma
+    let idiv_ma = icml_ma + icml2_ma + iconv_ma + itspc1_ma + itspc2_ma + itspc3_ma
     echo "icml_ma = $&icml_ma"
+    echo "icml2_ma = $&icml2_ma"
     echo "iconv_ma = $&iconv_ma"
     echo "itspc1_ma = $&itspc1_ma"
     echo "itspc2_ma = $&itspc2_ma"
     echo "itspc3_ma = $&itspc3_ma"
-    echo "itspc4_ma = $&itspc4_ma"
     echo "idiv_ma = $&idiv_ma"
 
     * walk back from the second fb edge to the tank edge that caused it
     if ok = 1
       let input = v(inp) - v(inn)
       let output = v(divp) - v(divn)
-      let start3 = t2 - 8/$f
-      meas tran tq3 when v(q3)=0.6 rise=1 td=$&start3
-      let start2 = tq3 - 4/$f
+      let half = v(halfp) - v(halfn)
+      let start2 = t2 - 8/$f
       meas tran tq2 when v(q2)=0.6 rise=1 td=$&start2
-      let start1 = tq2 - 2/$f
+      let start1 = tq2 - 4/$f
       meas tran tq1 when v(q1)=0.6 rise=1 td=$&start1
-      * a whole clk4g period here, because the first tspc_div2 takes more than half of one at ss_hot
-      let startck = tq1 - 2/$f
-      meas tran tck when v(clk4g)=0.6 rise=1 td=$&startck
-      let startdiv = tck - 2/$f
+      * a whole clk2g period, because the first tspc_div2 can take more than half of one
+      let startck = tq1 - 4/$f
+      meas tran tck when v(clk2g)=0.6 rise=1 td=$&startck
+      let starthalf = tck - 4/$f
+      meas tran thalf when half=0 fall=1 td=$&starthalf
+      let startdiv = thalf - 2/$f
       meas tran tdiv when output=0 fall=1 td=$&startdiv
       let startin = tdiv - 1/$f
       meas tran tin when input=0 fall=1 td=$&startin
       let delay_ps = (t2 - tin)*1e12
       let dcml_ps = (tdiv - tin)*1e12
-      let dconv_ps = (tck - tdiv)*1e12
+      let dcml2_ps = (thalf - tdiv)*1e12
+      let dconv_ps = (tck - thalf)*1e12
       echo "delay_ps = $&delay_ps"
       echo "dcml_ps = $&dcml_ps"
+      echo "dcml2_ps = $&dcml2_ps"
       echo "dconv_ps = $&dconv_ps"
     end
   end

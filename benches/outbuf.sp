@@ -10,7 +10,8 @@ vbias_supply vdd_bias 0 {vdd}
 xbias vdd_bias 0 0 vtap vclamp ibcp ibvco ibdiv ibias vdd_bias vdd_bias 0 bias
 xdcp ibcp ibcp 0 0 sg13_lv_nmos w=6u l=3u m=16 $ the pump's reference at code 0
 xdvco ibvco ibvco 0 0 sg13_lv_nmos w=2u l=0.5u $ the oscillator's tail diode
-xddiv ibdiv ibdiv 0 0 sg13_lv_nmos w=1.75u l=0.13u $ the divider's reference diode
+xddiv ibdiv ibdiv 0 0 sg13_lv_nmos w=1.75u l=0.13u $ the first divider's reference diode
+xddiv2 ibdiv ibdiv 0 0 sg13_lv_nmos w=1.75u l=0.13u $ the second divider's reference diode
 
 * tank stand-in, 100 ohm per side
 vtank_p tank_p 0 sin({vdd} 0.35 8.2g 0 0 0)

@@ -148,6 +148,7 @@ def entry_deck(corner, band, code, vctrl):
 * amplitude loop near its final state and a small tank imbalance to start from
 .ic v(x1.xvco.x)=0.5 v(x1.tankp)={vdd + 0.02} v(x1.tankn)={vdd - 0.02}
 .ic v(x1.d4p)=1.1 v(x1.d4n)=0.9 v(x1.xdiv.mp)=1.1 v(x1.xdiv.mn)=0.9
+.ic v(x1.d2p)=1.1 v(x1.d2n)=0.9 v(x1.xdiv2.mp)=1.1 v(x1.xdiv2.mn)=0.9
 .option method=trap
 .tran {STEP:.4g} {t_entry + ENTRY_AFTER:.6g} 0 {STEP:.4g}
 .control
@@ -226,9 +227,9 @@ wrdata hold.txt v(clk_ref4) v(x1.fb) tank power_vdd power_vddvco
 
 
 def noise_deck(corner, band, code, c1, vctrl):
-    """Current noise into tankp, and into the CML divider's output d4p, at the wake-up bias, with
-    both nodes of each pair shorted to ground above a few kHz, so that neither the oscillator nor
-    the divider's latches can regenerate and each short carries the node's own noise."""
+    """Current noise into tankp, and into the CML dividers' outputs d4p and d2p, at the wake-up bias,
+    with both nodes of each pair shorted to ground above a few kHz, so that neither the oscillator
+    nor the dividers' latches can regenerate and each short carries the node's own noise."""
     return whole_deck(corner, f"* fumelo tank and divider noise at the wake-up bias at {corner.name}", band, code,
                       steady(WAKE), c1, vctrl, held=True) + f"""
 vsensep x1.tankp shortp 0
@@ -239,8 +240,13 @@ vsensedp x1.d4p shortdp 0
 cshortdp shortdp 0 1u
 vsensedn x1.d4n shortdn 0
 cshortdn shortdn 0 1u
+vsensehp x1.d2p shorthp 0
+cshorthp shorthp 0 1u
+vsensehn x1.d2n shorthn 0
+cshorthn shorthn 0 1u
 htank sensetank 0 vsensep 1
 hdivider sensedivider 0 vsensedp 1
+hhalf sensehalf 0 vsensehp 1
 vnoisein noisein 0 dc 0 ac 1
 rnoisein noisein 0 1k
 .control
@@ -251,6 +257,10 @@ destroy all
 noise v(sensedivider) vnoisein lin 5 {0.475 * F_TARGET:.6g} {0.525 * F_TARGET:.6g}
 setplot noise1
 wrdata divider_noise.txt onoise_spectrum
+destroy all
+noise v(sensehalf) vnoisein lin 5 {0.2375 * F_TARGET:.6g} {0.2625 * F_TARGET:.6g}
+setplot noise1
+wrdata half_noise.txt onoise_spectrum
 .endc
 .end
 """
@@ -269,6 +279,7 @@ class Held:
     clock_lag: float
     tank_psd: float
     divider_psd: float
+    half_psd: float
 
 
 def held_state(corner, band, code, c1, vctrl):
@@ -301,9 +312,10 @@ def held_state(corner, band, code, c1, vctrl):
 
     _, tank_psd = ch.read_noise(folders["tank_noise"] / "tank_noise.txt")
     _, divider_psd = ch.read_noise(folders["tank_noise"] / "divider_noise.txt")
+    _, half_psd = ch.read_noise(folders["tank_noise"] / "half_noise.txt")
     return Held(values["leak_c1_a"], values["leak_vctrl_a"], values["cap_c1_f"], values["cap_vctrl_f"],
                 values["static_vdd_w"], values["static_vddvco_w"], power["vdd"], power["vddvco"], float(lag),
-                float(np.min(tank_psd)), float(np.min(divider_psd)))
+                float(np.min(tank_psd)), float(np.min(divider_psd)), float(np.min(half_psd)))
 
 
 # wake-up
@@ -330,17 +342,18 @@ def wake_deck(corner, band, code, c1, vctrl, held):
                         pump_en=[(0.0, 0), (t_release, 1)], hold=[(0.0, 1), (t_release, 0)])
     sigma, tank_source = noise_source("itanknoise", "x1.tankp", held.tank_psd, NOISE_SEED, t_release)
     _, divider_source = noise_source("idividernoise", "x1.d4p", held.divider_psd, NOISE_SEED + 1, t_release)
+    _, half_source = noise_source("ihalfnoise", "x1.d2p", held.half_psd, NOISE_SEED + 2, t_release)
     t_stop = t_release + PERIOD + 0.6e-9
     deck = whole_deck(corner, f"* fumelo wake-up at {corner.name}", band, code, controls, c1, vctrl) + f"""
-* seeded noise into the tank and the divider's latches up to the release
-{tank_source}{divider_source}
+* seeded noise into the tank and the dividers' latches up to the release
+{tank_source}{divider_source}{half_source}
 .option method=trap
 .tran {STEP:.4g} {t_stop:.6g} 0 {STEP:.4g}
 .control
-save v(x1.refp) v(x1.fb) v(pump_en) v(vctrl) v(x1.xlpf.nc) v(x1.tankp) v(x1.tankn) v(x1.c4g)
+save v(x1.refp) v(x1.fb) v(pump_en) v(vctrl) v(x1.xlpf.nc) v(x1.tankp) v(x1.tankn) v(x1.c2g)
 run
 let tank = v(x1.tankp) - v(x1.tankn)
-wrdata wake.txt v(x1.refp) v(x1.fb) v(pump_en) v(vctrl) v(x1.xlpf.nc) tank v(x1.c4g)
+wrdata wake.txt v(x1.refp) v(x1.fb) v(pump_en) v(vctrl) v(x1.xlpf.nc) tank v(x1.c2g)
 .endc
 .end
 """
@@ -368,16 +381,16 @@ def wake_up(corner, band, code, c1, vctrl, held, name="wake"):
     deck, t_release, sigma = wake_deck(corner, band, code, c1, vctrl, held)
     folder = ch.simulate(corner, name, deck)
     vdd = corner.vdd
-    signals = measure.read_wrdata(folder / "wake.txt", ["refp", "fb", "pump_en", "vctrl", "c1", "tank", "c4g"])
+    signals = measure.read_wrdata(folder / "wake.txt", ["refp", "fb", "pump_en", "vctrl", "c1", "tank", "c2g"])
     t, tank = signals["tank"]
 
-    # the CML divider must be dividing when its reset is released
-    divided = measure.crossings(*signals["c4g"], vdd / 2, "rise")
+    # the CML dividers must be dividing when the reset is released
+    divided = measure.crossings(*signals["c2g"], vdd / 2, "rise")
     divided = divided[divided < t_release]
-    if np.count_nonzero(divided > t_release - 2e-9) < 6:
-        raise ValueError(f"c4g rose {np.count_nonzero(divided > t_release - 2e-9)} times in the 2 ns before the "
-                         "release, about 8 expected")
-    gaps = np.nonzero(np.diff(divided) > 0.4e-9)[0]
+    if np.count_nonzero(divided > t_release - 2e-9) < 3:
+        raise ValueError(f"c2g rose {np.count_nonzero(divided > t_release - 2e-9)} times in the 2 ns before the "
+                         "release, about 4 expected")
+    gaps = np.nonzero(np.diff(divided) > 0.75e-9)[0]
     dividing = float(divided[gaps[-1] + 1] if gaps.size else divided[0])
 
     times, peaks = ch.envelope(t, tank, T_RUN)
@@ -437,13 +450,13 @@ def bench_standby(corner):
     woken = wake_up(corner, band, code, c1_wake, vctrl_wake, held)
     wait = pll.wake_cycles() * 4 * PERIOD
     print(f"current noise at the wake-up bias {held.tank_psd * 1e24:.1f} pA^2/Hz into tankp and "
-          f"{held.divider_psd * 1e24:.1f} pA^2/Hz into d4p; tank seed {woken.sigma * 1e6:.2f} uA rms every "
-          f"{NOISE_STEP * 1e12:.0f} ps (seeds {NOISE_SEED} and {NOISE_SEED + 1}), which leaves the tank at "
+          f"{held.divider_psd * 1e24:.1f} and {held.half_psd * 1e24:.1f} pA^2/Hz into d4p and d2p; tank seed "
+          f"{woken.sigma * 1e6:.2f} uA rms every {NOISE_STEP * 1e12:.0f} ps (seeds {NOISE_SEED} to {NOISE_SEED + 2}), which leaves the tank at "
           f"{woken.start * 1e6:.0f} uV in the first 0.5 ns after run")
     print(f"wake-up from C1 {c1_wake:.5f} V and vctrl {vctrl_wake:.5f} V: restart {woken.restart * 1e9:.2f} ns to "
           f"{woken.amplitude * 1e3:.0f} mV and {woken.frequency / 1e9:.5f} GHz, the frequency moving "
           f"{woken.slope * 1e-9:+.0f} ppm/ns at the release")
-    print(f"the CML divider divides steadily from {woken.dividing * 1e9:.2f} ns after run")
+    print(f"the CML dividers divide steadily from {woken.dividing * 1e9:.2f} ns after run")
     print(f"the divider reset is released {(woken.t_release - T_RUN) * 1e9:.2f} ns after run, in place of the "
           f"controller's {pll.wake_cycles()} clk_ref4 cycles ({wait * 1e9:.0f} ns), to keep the run short; the first "
           f"ref edge follows the release by {woken.release_lead * 1e9:.3f} ns")
@@ -466,6 +479,7 @@ def bench_standby(corner):
     report("power_uw", power * 1e6, 1)
     report("tank_noise_pa2_hz", held.tank_psd * 1e24, 2)
     report("divider_noise_pa2_hz", held.divider_psd * 1e24, 2)
+    report("half_noise_pa2_hz", held.half_psd * 1e24, 2)
     report("restart_ns", woken.restart * 1e9, 2)
     report("dividing_ns", woken.dividing * 1e9, 2)
     report("release_ns", (woken.t_release - T_RUN) * 1e9, 2)

@@ -22,6 +22,7 @@ xdcp ibcp ibcp 0 0 sg13_lv_nmos w=6u l=3u m=7 $ the pump's bias diode
 
 * tank loads
 xdiv outp outn divp divn vdd ibdiv vdd 0 cml_div2
+xdref2 ibdiv ibdiv 0 0 sg13_lv_nmos w=1.75u l=0.13u $ the second divider's reference diode
 xbuf outp outn bufp bufn vdd ibbuf vdd 0 outbuf
 cdivp divp 0 10f $ converter input estimate
 cdivn divn 0 10f

@@ -138,6 +138,7 @@ xdcp ibcp ibcp 0 0 sg13_lv_nmos w=6u l=3u m=7
 
 * tank loads
 xdiv outp outn divp divn vdd ibdiv vdd 0 cml_div2
+xdref2 ibdiv ibdiv 0 0 sg13_lv_nmos w=1.75u l=0.13u
 xbuf outp outn bufp bufn vdd ibbuf vdd 0 outbuf
 cdivp divp 0 10f
 cdivn divn 0 10f
@@ -289,6 +290,7 @@ vdd vdd 0 {vdd}
 vvco vdd_vco 0 {vdd}
 xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd_vco 0 bias
 xdiv tankp tankn divp divn vdd ib_div vdd 0 cml_div2
+xdref2 ib_div ib_div 0 0 sg13_lv_nmos w=1.75u l=0.13u
 xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=2u m=7
 cdivp divp 0 10f
 cdivn divn 0 10f
@@ -610,8 +612,11 @@ cloadn outn 0 150f
 * preset control voltage, amplitude loop near its final state, small tank imbalance to start
 .ic v(vctrl)={vctrl:.6f} v(x1.xlpf.nc)={c1:.6f} v(x1.xvco.x)=0.5
 .ic v(x1.tankp)={vdd + 0.02} v(x1.tankn)={vdd - 0.02}
-* a symmetric latch pair does not start dividing in a noiseless run
-.ic v(x1.d4p)=1.1 v(x1.d4n)=0.9 v(x1.xdiv.mp)=1.1 v(x1.xdiv.mn)=0.9
+* the latch pairs do not start dividing in a noiseless run. They are kicked by current pulses,
+* because an .ic on d4p and d4n charges the second divider's coupling capacitors unequally and
+* its delay then drifts for about 10 ns.
+ikick1 x1.xdiv.mp x1.xdiv.mn pulse(0 100u 0 10p 10p 100p)
+ikick2 x1.xdiv2.mp x1.xdiv2.mn pulse(0 100u 0 10p 10p 300p)
 .option method=trap
 .tran {step:.4g} {t_stop:.6g} 0 {step:.4g}
 

@@ -36,7 +36,7 @@ def main():
     if not folder.is_dir():
         sys.exit(f"{folder}: not a run folder")
     time, ppm = model_trace(folder / "relock_model.txt")
-    tank_t, tank = read_wrdata(folder / "wake" / "wake.txt", ["refp", "fb", "pump_en", "vctrl", "c1", "tank", "c4g"])["tank"]
+    tank_t, tank = read_wrdata(folder / "wake" / "wake.txt", ["refp", "fb", "pump_en", "vctrl", "c1", "tank", "c2g"])["tank"]
     times, peaks = envelope(tank_t, tank, T_RUN)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=90)

@@ -32,3 +32,25 @@ pull-downs xmn7 and xmn8 at 1.5 um (from 2 um)                 7         52 s
 =============================================================  ========  ====
 
 At 8 um in all four stages the pre-driver was loaded so much that 7 GHz failed too. The duty of the output is therefore not set by the driver alone but by the gain of the whole inverter chain. A chain that holds at this crossing needs more gain per stage at 4 GHz, for example a second differential stage ahead of the inverters so that they are driven from rail to rail, and that change must be checked at all three corners. It is not made here, and the case is listed in signoff/pending.
+
+Second CML stage
+----------------
+
+The chain now halves the clock twice in CML before the converter, so cml2cmos works at 2 GHz, and three tspc_div2 follow it to keep the ratio of 32. The second stage is cml_div2_low, which is cml_div2 with 1.2 kOhm loads in place of 600 ohm. Both mirror references hang on ib_div, and xmodiv in the bias block is twice the unit width, so that the 8 GHz stage keeps its current.
+
+A second cml_div2 with its own 600 ohm loads did not divide. The first stage's outputs swing about 0.34 V single-ended, half the swing of the tank stand-in, and the second stage's latches settled into a linear ring whose differential output decayed to zero. Bench div gave fmax_ghz 8 at ss_hot and 0 at ss, -40 C, 1.14 V (runs div_ss_hot and div_ss_cold before they were rerun on the present chain). Hand runs of the bench deck failed at 9 GHz at ss_hot with an ideal 20 or 35 uA reference into the second stage, and at 7 and 9 GHz at the cold crossing with xmodiv at three and four times the unit or with a 12 or 20 uA reference. With 900 ohm loads the cold run at 9 GHz still gave only two fb edges, and with 1.2 kOhm loads both corners divided at 9 GHz.
+
+The bench now kicks the two latch pairs with short current pulses instead of an .ic. An .ic on the first stage's outputs charges the second stage's coupling capacitors unequally, and as they recovered over about 4 ns the fb period moved by more than 1% (hand run, ss_hot, 7 GHz). The transistor deck of bench loop is kicked the same way.
+
+Bench div on the schematic, runs div_tt, div_ss_hot, div_ff_cold and div_ss_cold:
+
+============  ========  ======  ===========  ========  ======
+corner        fmax_ghz  before  idiv_ma      delay_ps  cpu_s
+============  ========  ======  ===========  ========  ======
+tt            10        12      4.48         535.4     130.2
+ss_hot        10        10      3.71         730.0     130.1
+ff_cold       10        12      5.09         409.0     133.4
+ss_1v14_m40c  10        7       2.84         767.2     127.1
+============  ========  ======  ===========  ========  ======
+
+The current and delay are read at 8 GHz. The bench's grid has no point between 10 and 12 GHz, so the loss at tt and ff_cold is less than 2 GHz and may be none. The divider row now holds at the slow, cold crossing with 1 GHz to spare.
