@@ -42,11 +42,11 @@ ENTRY_AFTER = 5e-9
 QUIET_PCT = 5.0
 
 # wake run: the divider reset is released on the first reference edge this long after run, far
-# sooner than the controller's wait, and the first comparison follows. At ss_hot the CML divider
-# begins to regenerate from its own noise only 14 to 18 ns after run (hand run late), so 13 ns
-# was too short.
+# sooner than the controller's wait, and the first comparison follows. At ss_hot the clocked
+# tails' bias of both CML dividers rises for some 20 ns after run, and the second divider began
+# to divide only 27.6 ns after run, so 21 ns was too short.
 T_RUN = 0.2e-9
-RELEASE_AFTER = 21e-9
+RELEASE_AFTER = 40e-9
 NOISE_STEP = 25e-12
 NOISE_SEED = 1
 

@@ -14,19 +14,19 @@ Run         What it holds and gives
 entry       From the preset with the oscillator running and the dividers released at 0.5 ns, with the phase detector off. Standby on the edge behind the reference edge at 5 ns (run low, div_rst high, hold high), then 5 ns until the tank is under 5% of its swing. Gives the held voltages of C1 and vctrl.
 hold        Standby with C1 and vctrl held by sources at those voltages. The operating point gives their leakage and the static supply currents, an AC run at 1 MHz their capacitance, and a 17.5 ns transient at 50 ps steps the supplies over one whole clk_ref4 cycle and the lag of clk_ref4.
 tank_noise  The deck in the wake-up state (run high, div_rst and hold high, pump_en low), with tankp, tankn and the outputs of both CML dividers (d4p, d4n, d2p and d2n) each shorted to ground through 1 uF, and .noise of the current in the tankp, d4p and d2p shorts near 8, 4 and 2 GHz.
-wake        From the standby operating point with C1 and vctrl at the held voltages less their droop over 100 us. run rises at 0.2 ns. The divider reset is released, the phase detector enabled and C1's switch closed on the controller edge behind the first reference edge 21 ns after run.
+wake        From the standby operating point with C1 and vctrl at the held voltages less their droop over 100 us. run rises at 0.2 ns. The divider reset is released, the phase detector enabled and C1's switch closed on the controller edge behind the first reference edge 40 ns after run.
 ==========  ============================================================================
 
 The droop is the leakage times 100 us over the held capacitance, linear. The wake run's tank is started by a current into tankp made of independent Gaussian samples 25 ps apart (seed 1), joined by straight lines, with a standard deviation of sqrt(S / 2 dt) for the tank's own density S. Its density is S at low frequency and falls below it above, so the source is never larger than the tank's noise. Two more sources of the same kind carry the CML dividers' own densities into d4p (seed 2) and d2p (seed 3), because their latches are symmetric too. All three run until the release.
 
 The restart time runs from run to the later of two events: the tank's envelope stays within 5% of its final value, and its frequency, over groups of eight cycles, stays within 1000 ppm of its final value, both final values taken over the 2 ns before the release. The frequency keeps moving slowly after that (30 to 205 ppm/ns at the release), as the pair's gate bias vb settles and the floating vctrl follows the varactors' charge, so a tighter tolerance only measures the length of the run. The first comparison is the first fb edge less the first ref edge at the phase detector's inputs after pump_en rises.
 
-The controller waits WAKE_CYCLES (32) clk_ref4 cycles, 512 ns, before it releases the divider reset. The whole deck costs about 7 s of CPU for each nanosecond at 25 steps an oscillator cycle, so the bench releases the reset 21 ns after run instead and prints that. The margin row still compares the controller's own wait with the restart time. Trap runs the tank slow by about 0.5% at 25 steps a cycle, which moves the first fb edge by a few picoseconds.
+The controller waits WAKE_CYCLES (32) clk_ref4 cycles, 512 ns, before it releases the divider reset. The whole deck costs about 7 s of CPU for each nanosecond at 25 steps an oscillator cycle, so the bench releases the reset 40 ns after run instead and prints that. The margin row still compares the controller's own wait with the restart time. Trap runs the tank slow by about 0.5% at 25 steps a cycle, which moves the first fb edge by a few picoseconds.
 
 Results
 -------
 
-All figures are from the whole deck (extracted pfdcp, the other blocks schematics) at 125 C, runs standby_tt, standby_ss_hot and standby_ff_cold.
+All figures are from the whole deck (extracted pfdcp, the other blocks schematics) at 125 C, runs standby_tt, standby_ss_hot and standby_ff_cold, with one CML divider stage and the release 21 ns after run. The figures with the second stage are in doc/notes/div-ss-cold.rst.
 
 =====================================  ===========  ===========  ===========
 Figure                                 tt           ss_hot       ff_cold
@@ -77,7 +77,7 @@ First comparison. The feedback chain's first fb edge comes 0.79 ns after its res
 
 Entry step. Opening the hold switch injects charge onto C1 (+4.9 to +5.9 mV), and the tank's decay after run falls moves vctrl, now isolated, by -21 to -29 mV through the varactors. vctrl then sits below C1, which opens the switch's channel and the pMOS well's junction towards vctrl, so about 1 nA leaves C1 at 125 C, against 9 pA with the two equal (relock, tt). The current into vctrl (2.7 to 4.8 nA) raises vctrl past C1 within some tens of microseconds, so the linear droop of C1 over 100 us (2.5 to 2.8 mV) is an upper bound. Opening the hold switch one clk_ref4 cycle after run falls would let C1 share the varactors' charge and keep vctrl above C1; this is not built.
 
-Divider start at ss_hot. With the divider reset released 13 ns after run, at ss_hot the CML divider's outputs were still within 1 mV of each other at the release and fb never rose (the tank had settled by 6 ns). A trial with the divider's noise raised tenfold, and one with the release at 25 ns and the divider's own noise (ss_hot, schematic and extracted pfdcp, hand runs on the bench's deck), showed the latches regenerating only from 14 to 18 ns after run. The release now comes 21 ns after run at every corner and the bench fails when the converter output (c2g) has not toggled steadily in the 2 ns before it. The divider starts well inside the controller's 512 ns, but the cause of the late regeneration was not traced.
+Divider start at ss_hot. With the divider reset released 13 ns after run, at ss_hot the CML divider's outputs were still within 1 mV of each other at the release and fb never rose (the tank had settled by 6 ns). A trial with the divider's noise raised tenfold, and one with the release at 25 ns and the divider's own noise (ss_hot, schematic and extracted pfdcp, hand runs on the bench's deck), showed the latches regenerating only from 14 to 18 ns after run. The release then came 21 ns after run at every corner, and since the second CML stage it comes 40 ns after run (doc/notes/div-ss-cold.rst). The bench fails when the converter output (c2g) has not toggled steadily in the 2 ns before it. The divider starts well inside the controller's 512 ns, but the cause of the late regeneration was not traced.
 
 Seeds. A symmetric CML divider does not start in a noiseless transient any more than the tank does. With the tank's noise alone the divider started at tt but not at ss_hot, which is why the divider carries its own seeded source. With it the divider divides steadily from 7.83, 16.82 and 3.43 ns after run.
 
