@@ -15,7 +15,7 @@ xcgate gtail vss cap_cmim w=10u l=10u $ 150 fF: return path for clock current on
 * run switch
 xminvp runb run vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum, static
 xminvn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, static
-xmpass ibias run gtail vss sg13_lv_nmos w=1u l=0.13u $ passes 0.6 V with 0.6 V overdrive
+xmpass ibias run gtail vss sg13_lv_nmos w=10u l=0.13u $ 10 um: at 1 um the body effect left it nearly off and the chain delay settled over 50 ns
 xmoff gtail runb vss vss sg13_lv_nmos w=1u l=0.13u $ discharges xcgate in about 1 ns
 
 * clocked tails

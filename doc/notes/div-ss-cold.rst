@@ -42,7 +42,7 @@ A second cml_div2 with its own 600 ohm loads did not divide. The first stage's o
 
 The bench now kicks the two latch pairs with short current pulses instead of an .ic. An .ic on the first stage's outputs charges the second stage's coupling capacitors unequally, and as they recovered over about 4 ns the fb period moved by more than 1% (hand run, ss_hot, 7 GHz). The transistor deck of bench loop is kicked the same way.
 
-Bench div on the schematic, runs div_tt, div_ss_hot, div_ff_cold and div_ss_cold:
+Bench div on the schematic with xmpass of cml_div2_low at 1 um, runs div_tt, div_ss_hot, div_ff_cold and div_ss_cold:
 
 ============  ========  ======  ===========  ========  ======
 corner        fmax_ghz  before  idiv_ma      delay_ps  cpu_s
@@ -72,4 +72,19 @@ The standby power rises by 52 to 92 uW because the doubled ib_div leg stays on i
 
 At ss_hot the bench first stopped with no figures, because the second divider had not begun to divide by the release 21 ns after run. The bias of both dividers' clocked tails is pulled to ground in standby and rises for some 20 ns after run. In a hand run of that wake deck the first divider began to divide at 18.5 ns, and the second one fell back to its balance point once the noise sources ended at the release. With the release at 30 ns the second divider divided from 27.6 ns, and the bench now releases at 40 ns (standby_ss_hot, dividing from 27.64 ns). At tt and ff_cold the release at 21 ns had been enough (standby power 1969.4 and 2906.2 uW, wake margin 40.29 and 76.3).
 
-Bench loop at tt (run loop_tt, extracted pfdcp, 986 s of CPU) fails on this chain. The transistor run's fitted step is -2.83 ps, outside the 5 to 15 ps that the bench accepts, so lock_tt, lock_tt_phase, power, loop_count, loop_correction and agreement were not judged, and no power figure was printed. The phase error went from -8.40 to -9.91 ps over the first three cycles and back to -4.02 ps after ten. The delay from a tank edge to the fb edge that it causes fell by 15.5 ps between the fb edges at 5.6 and 53.6 ns, and by 4.9 ps over the ten compared cycles, so the chain drifts while the loop settles. A 60 ns run of the bench div deck at tt and 8 GHz (hand run) shows the same drift with a time constant near 13 ns, while the bias node of cml_div2_low's clocked tails rises from 0.600 to 0.626 V and its output common mode falls from 0.77 to 0.685 V. In that deck, with the tails' bias resistors cut from 21 kOhm to 5 kOhm, the drift over the last ten cycles fell only from 4.2 to 2.8 ps, and with xmpass at 10 um it fell to 1.5 ps. Bench div then gave 9 GHz at tt and 10 GHz at the other three corners (runs div2_tt, div2_ss_hot, div2_ff_cold and div2_ss_cold, 94.7 s of CPU at tt), so the wider switch was not kept, and the loop was not run with it. The loop and relock benches have not been run on a chain that settles within the loop's first cycles.
+Bench loop at tt failed with xmpass of cml_div2_low at 1 um (run loop_tt, 986 s of CPU). The transistor run's fitted step was -2.83 ps, outside the 5 to 15 ps that the bench accepts. The delay from a tank edge to the fb edge that it causes fell by 15.5 ps between the fb edges at 5.6 and 53.6 ns, so the chain drifted while the loop settled. A 60 ns hand run of the bench div deck at tt showed the same drift with a time constant near 13 ns, as the bias node of the second stage's clocked tails rose from 0.600 to 0.626 V through the pass switch, which the body effect leaves nearly off. With the tails' bias resistors cut from 21 kOhm to 5 kOhm the drift over the last ten cycles fell only from 4.2 to 2.8 ps, and with xmpass at 10 um it fell to 1.5 ps, so xmpass is now 10 um.
+
+With xmpass at 10 um bench div gives 9 GHz at tt and 10 GHz at ss_hot, ff_cold and ss_1v14_m40c (runs div2_tt, div2_ss_hot, div2_ff_cold and div2_ss_cold, 94.7, 146.7, 149.5 and 145.9 s of CPU). The standby figures are those of the table above except the first comparison (-2993.8, -2805.6 and -3081.5 ps) and the wake margin at ss_hot (19.14), with 488, 461 and 485 s of CPU (runs standby_p10_tt, standby_p10_ss_hot and standby_p10_ff_cold). Bench loop at tt meets its rows (run loop_p10_tt, extracted pfdcp, 1157 s of CPU).
+
+=======================  ======  ======
+figure                   now     before
+=======================  ======  ======
+lock_tt (ppm)            12.34   9.44
+lock_tt_phase (ps)       1.566   1.59
+power (mW)               18.007  16.42
+loop_count (cycles)      320     320
+loop_correction (ps)     6.91    7.56
+agreement (%)            15.82   10.54
+=======================  ======  ======
+
+The agreement is now set by the transistor run (15.82 %, against 3.96 % before), so it is 4.2 points inside its row. The loop was run at tt only, and relock and the other corners of the loop were not run on this chain.
