@@ -8,7 +8,7 @@ A controller in SystemVerilog (rtl/) starts the loop, counts clk_fb4 against clk
  ref 250 MHz ► clkbuf ► pfd ─up/dn─► cp (icp[3:0]) ─► lpf ─vctrl─► vco (band[2:0]) ──► outbuf ──► converter clock 8 GHz
    │                      ▲              ▲ vclamp    │ hold, cal     │
    │      fb 250 MHz ► clkbuf            └─ bias (tap[1:0]) ► vtap    cml_div2 (4 GHz)
-   │              └── tspc_div2 ×4 ◄── cml2cmos ◄─────────────────┘
+   │              └── tspc_div2 ×3 ◄── cml2cmos ◄── cml_div2_low ◄─┘
    │                    │
    └► tspc_div2 ×2 ─► clk_ref4 62.5 MHz          tspc_div2 ×2 ─► clk_fb4 62.5 MHz
                           │                                         │
@@ -60,7 +60,7 @@ The static phase error at ss_hot and 0.30 V is the tightest figure of the table,
 
 The loop is placed for the charge that the drawn detector and pump deliver near lock, 2.51, 2.78 and 2.37 times their DC current per picosecond of skew (bench model, tt, ss_hot, ff_cold), with the drawn cell and the pump codes as they were, so that the static offset keeps its value. The filter measures 4.42 kOhm, 38.9 pF and 2.04 pF from vctrl at tt (C2 includes the pump output and the varactor well), 4.94 kOhm, 42.8 pF and 2.15 pF at ss_hot and 3.98 kOhm, 35.1 pF and 1.89 pF at ff_cold. C1 is eleven cap_cmim units of 48.2 um, 25,560 um2 in all. The bandwidth rows are the worst lock point over every calibration that the count errors allow. The calibrated lock point is band 5 at 0.346 V, band 4 at 0.483 V and band 6 at 0.424 V (tt, ss_hot, ff_cold), with codes 3, 5 and 3 (194 to 258 uA), and the model's static offset there is 0.82, 6.79 and -0.07 ps. Beyond about 60 ps of skew the charge falls back to the DC current, where the loop runs at 1.7 to 2.1 MHz with at least 50.2 degrees, and the model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap of the drawn detector is 120.9, 170.6 and 87.6 ps, so ss_hot lies above the 150 ps that the plan allows. The attempts that came before this placement are in doc/notes/model-detector-gain.rst.
 
-The jitter estimate at tt is 0.45 ps, of which 0.44 ps comes from the oscillator, 0.08 ps from the pump and bias and 0.04 ps from the filter resistor, with the dividers and phase detector left out. The phase noise is -120.2 dBc/Hz at 10 kHz, -106.5 at 1 MHz and -111.3 at 10 MHz offset, set by the pump in band and by the oscillator above about 1 MHz. These are estimates from .noise and impulse-sensitivity runs, made at tt only, where the jitter row stands. In standby at 125 C the oscillator restarts in 24.3 to 30.9 ns (relock bench, started from a kick with the thermal start estimated), and the hold switch lets 9.05, 3.47 and -600.9 pA leave C1.
+The jitter estimate at tt is 0.45 ps, of which 0.44 ps comes from the oscillator, 0.08 ps from the pump and bias and 0.04 ps from the filter resistor, with the dividers and phase detector left out. The phase noise is -120.2 dBc/Hz at 10 kHz, -106.5 at 1 MHz and -111.3 at 10 MHz offset, set by the pump in band and by the oscillator above about 1 MHz. These are estimates from .noise and impulse-sensitivity runs, made at tt only, where the jitter row stands.
 
 Bench loop is the specification's two runs. Its settling run holds the two clock buffers, the drawn pfdcp, the filter and the bias block as transistors, with the oscillator and dividers replaced by a phase integrator of the calibrated band's f(vctrl), a cubic fitted to the oscillator's ramp at the corner, that drives the feedback buffer through 50 Ohm with 30 ps edges. Band, code and vctrl are the controller's own choice from its four tap counts. The run starts 27 ps from the offset estimate and lasts as many cycles as the model needs on the same start (87, 64 and 100), and lock and lock_phase are read over its last ten and five cycles. The transistor run starts the whole deck from the settling run's final vctrl, C1 and phase with a step of about 10 ps, and runs ten reference cycles. It held 32 oscillator cycles in every fb period and took back 7.56, 9.02 and 7.15 ps of the step. The model followed the settling runs within 10.54, 6.59 and 5.82% of their steps and the transistor runs within 3.96, 4.16 and 2.84% (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt. `make loop-long` runs the whole transistor deck at tt from the same calibrated preset for as many cycles as the model needs. After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, with 32 oscillator cycles in every fb period, 16.43 mW and the model within 8.27%, in 2550 s of CPU (run fumelo.sim.loop_long on the final commit, extracted pfdcp).
 
@@ -68,7 +68,17 @@ The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on 
 
 Bench pfdcp locks the cell, behind the two clock buffers and with the bias block and filter, at vctrl 0.30 and 0.85 V under a phase integrator that stands for the oscillator and dividers, with the oscillator gain of the band that holds 8 GHz there (the corner's curve file) and the controller's pump code for it. It starts at zero skew in one transient, settles in five cycles with C1 held and vctrl damped between the pump pulses, releases C1 and runs five free cycles, and accepts the run only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst). The spur comes from the 250 MHz tone of vctrl and the oscillator gain, and dj_ps from the running integral of the ripple.
 
-The oscillator drifts 0.002 MHz/K at typical process (vco_drift), and its supply pushing is -620 to -700 MHz/V. `make drift` calibrates the model at each end of 1.14 to 1.26 V and -40 to 125 C (bench vco curves at typical process, nominal pump and the filter placed for the DC current) and moves it to each other end. Lock was kept in all 12 moves, but it has not been rerun on the present filter, and against the measured pushing the drift margin over the whole supply range is not met (review_drift in signoff/pending). At the crossings bench model gives 5.48 to 5.94 MHz and 59.91 degrees at ff, 125 C, 1.14 V and 3.21 to 3.57 MHz and 62.92 degrees at ss, -40 C, 1.14 V (`make crossings-model`), inside the rows but close to their bandwidth limits, because the pump follows the bias block's current there (bias_crossing_current). The oscillator (bench vco), the pump (bench cp) and the divider (bench div) have also been run at crossings, with the misses listed under crossings in signoff/pending. The drawn pfdcp, the loop and relock have not been run at the crossings.
+Bench relock first runs the controller's standby and wake-up on the whole deck (benches/standby.py) at 125 C and then its relock model on what that run measured. The two share one bench because signoff shares no results between benches, and a separate standby bench ran the same decks at the same temperature again, about 15 CPU-minutes a CI run. The entry run takes the locked deck into standby on a controller edge, the held run gives the leakage of C1 and vctrl, their capacitance and the standby power over a whole clk_ref4 cycle, and a .noise of the tank and of both CML dividers at the wake-up bias sizes three seeded PWL current sources that start them in the wake run, since a noiseless transient never restarts a symmetric oscillator. Standby draws @STANDBY_POWER@ uW, the tank restarts in @RESTART@ ns, so the controller's 512 ns wait is @MARGIN@ times the restart, and the model relocks in @RELOCK@ us (tt, ss_hot, ff_cold). The bench releases the divider reset 40 ns after run instead of after the controller's 512 ns, to keep the whole deck's run short, and says so. The first comparison after wake-up comes @FIRST@ ps early, because the feedback chain's first edge follows its release by about 0.8 ns while the release follows the reference edge at the phase detector, so that the detector compares it with the next reference edge. This misses the project's row wake_first_phase, listed in signoff/pending with the fix (a reset state of the feedback chain that takes out its latency), and the model starts relock from that measured phase (doc/notes/standby-bench.rst).
+
+The feedback divider halves the tank in two CML stages (cml_div2, then cml_div2_low with 1.2 kOhm loads and a 10 um pass switch) before cml2cmos at 2 GHz and three tspc_div2. With one CML stage the converter had a gain near 1 at 4 GHz at ss, -40 C, 1.14 V and the chain divided only 7 GHz there. It now gives @DIV@ GHz at tt, ss_hot and ff_cold and 10 GHz at that crossing (bench div, schematic, run div2_ss_cold, doc/notes/div-ss-cold.rst).
+
+The controller goes through the stock OpenROAD flow for ihp-sg13g2 by benches/flow.py (bench flow, `make flow`), configured by flow/config.mk and constrained by flow/ctrl.sdc. Yosys reads the SystemVerilog with read_slang and maps for area against the 16 ns period of clk_ref4 and clk_fb4. Every path between the two clocks passes a synchroniser or a handshake and is bounded by one period without clock latency, and hold is not checked across them. The flow repairs at the slow and fast Liberty together with margins of 0.2 ns for setup and 0.05 ns for hold, builds the clock trees with clusters of 8 and buffers every 100 um, and repairs timing after the tree with the constraints read again. Cells fill 43% of the core with a free site on each side, on tracks of 0.48 by 0.42 um on Metal1 to Metal5, with the global router's capacity derated by 0.3 (0.5 on Metal2). The bench times the routed block from the flow's extracted SPEF, one Liberty at a time with a 5% derate, and counts the detailed-routing violations, the antenna violations and the flow's own KLayout DRC on the final GDS. The flow's `make lvs` fails as installed and is not run. The setup and hold slacks were @SETUP@ and @HOLD@ ns at the worst corner, with no routing or antenna violation, in @FLOW_CELLS@ cells (1,004 registers) on a 605 um square block. The DRC deck reports its eight global density rules missed, so logic_route reads 8 and stays open: the platform's fill brings Activ to 29.7% and Metal1 to Metal4 to 15.7 to 28.3% against 35%, and a finer fill and the PDK's own filler script did not reach it either (doc/notes/ctrl-flow.rst). doc/ctrl_routed.png shows its routing layers.
+
+The oscillator drifts 0.002 MHz/K at typical process (vco_drift), and its supply pushing is -654, -624.5 and -692 MHz/V (tt, ss_hot, ff_cold), about twice the varactors' own share. 1 mV of 250 MHz ripple on vdd_vco gives -57.2 to -58.1 dBc, so the ripple must stay under 4.06 mV for -45 dBc (calculated, `make supply-spur`). `make drift` on the present filter kept lock in all 12 moves between 1.14 and 1.26 V and -40 and 125 C with the curves of each corner's process, but the plan's drift margin over the whole supply range is not met at ss_hot (review_drift in signoff/pending). doc/datasheet.md gives the supply step after calibration that keeps lock at each process and temperature end.
+
+The crossings are run outside CI by `make crossings`, each block's shortest bench at four crossings, and written to the table below. The oscillator and the output buffer meet their rows at all four. The divider's figure in the table is from the chain with one CML stage. The pump's clamp trips at 0.832 V at ff, 125 C, 1.14 V, under the 0.9015 V fold, so the lock point of 0.85 V at which cp, cp_offset and pfdcp read the pump does not exist there (review_rail_fold), the bias current follows the corner to 37.3 uA at ff, -40 C, 1.26 V with wcs passives and puts the bandwidth at 2.869 MHz there (bias_crossing_current), and ngspice finds no operating point for the pump at out 0.30 V at the cold crossings (crossing_operating_point). Each is listed in signoff/pending.
+
+doc/datasheet.md is the IP's reference manual: ports, registers, modes, characteristics by corner with their runs, supply sensitivity, noise, power and area, standby, the controller's flow and the crossings.
 
 Design notes for every failure met are in doc/notes/, and the plan's review cases with their status are in doc/design_review.rst.
 
@@ -130,7 +140,7 @@ The table was written by `make crossings` from the runs of commit b25d29a. Every
 
 ## Use
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in the interpreter named by `$PYTHON_EXE` (for the layout script and its plot), Verilator 5.036 or later, Icarus Verilog, a C++ compiler, Python 3.11 with the venv module, GNU make, and `signoff`, the sign-off command installed on the project's machines. `signoff run` judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in the interpreter named by `$PYTHON_EXE` (for the layout script and its plot), the OpenROAD flow scripts under `$FLOW_HOME` with their ihp-sg13g2 platform, OpenROAD, Yosys and KLayout (for the controller's flow), Verilator 5.036 or later, Icarus Verilog, a C++ compiler, Python 3.11 with the venv module, GNU make, and `signoff`, the sign-off command installed on the project's machines. `signoff run` judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
 
 On a fresh machine two commands do all the set-up:
 
@@ -145,9 +155,16 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 |---|---|
 | `make curves` | bench vco at the three corners and at ff, 1.14 V, 125 C, then the curve files in tests/cases/ and the tuning plots |
 | `make logic` | the controller's cocotb bench on Verilator and its Icarus reset test, in build/logic |
-| `make drift` | the model calibrated at each supply and temperature end and moved to the others, in build/drift |
+| `make drift` | the model calibrated at each supply and temperature end and moved to the others, in build/drift (`DRIFT_CORNER=ss_hot` or `ff_cold` for that corner's process and passives, in build/drift_CORNER) |
 | `make loop-long` | the whole transistor loop at tt from the calibrated preset for as many cycles as the model needs to settle (about 40 CPU-minutes), in build/signoff/fumelo.sim.loop_long |
-| `make crossings-model` | bench model at ff, 125 C, 1.14 V and at ss, -40 C, 1.14 V |
+| `make crossings` | every block's shortest bench (cp, cp_offset, vco, model, div, pfdcp, outbuf) at the four crossings of signoff/crossings/crossings.toml, in build/crossings, then the crossings table in this README (about 100 CPU-minutes) |
+| `make crossings-model` | bench model alone at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V |
+| `make relock-plot` | bench relock at tt and 125 C, then doc/relock_tt.png |
+| `make phase-noise` | bench model at tt, then doc/phase_noise_tt.png, the phase noise by source |
+| `make supply-spur` | the spur from 250 MHz ripple on vdd_vco, from the pushing of the vco runs of `make curves` |
+| `make area` | device area of every block from its schematic and the outline of the drawn pfdcp, in build/area.txt |
+| `make flow` | the controller through the stock OpenROAD flow into build/flow, timed and checked as bench flow does |
+| `make flow-plot` | doc/ctrl_routed.png from the routed controller of `make flow` |
 | `make plots` | the tuning curves and the lock transient at tt |
 | `make layout-plot` | doc/layout_pfdcp.png from the layout of pfdcp |
 | `make clean` | removes the venv and the build folders |
@@ -180,9 +197,10 @@ The faults reran bench model (filter_swap, 162 to 321 s a corner), bench cp_offs
 | analog/ | one subcircuit a block, pfdcp.sp (the drawn phase detector and pump), and fumelo.sp, which joins them |
 | layout/ | pfdcp.py, the klayout.db script that draws pfdcp on the kit's PCells into build/layout/ |
 | rtl/ | the controller, one module a file (top ctrl) |
-| benches/ | ngspice decks for the block benches, benches/pfdcp.py with its deck for the locked phase detector and pump, benches/pll.py for the model and relock benches, benches/loop.py with its settling deck settle.sp for the loop bench, and benches/logic.py |
+| flow/ | the controller's flow configuration (config.mk), constraints (ctrl.sdc) and the hooks and timing script that config.mk and bench flow read |
+| benches/ | ngspice decks for the block benches, benches/pfdcp.py with its deck for the locked phase detector and pump, benches/pll.py for the model and relock benches, benches/standby.py with the standby and wake-up runs that bench relock makes, benches/loop.py with its settling deck settle.sp for the loop bench, benches/logic.py and benches/flow.py |
 | fumelo/ | measurement code, block characterisation (characterise.py) and the phase-domain model (model/) |
-| scripts/ | plot, curve-file and drift scripts |
+| scripts/ | plot, curve-file, drift, crossings-table, area and supply-spur scripts |
 | signoff/ | the sign-off configurations (fumelo.toml for the whole PLL, pfdcp.toml for the drawn cell alone), the locked limits and the pending list |
 | tests/ | pytest cases, the cocotb bench (logic/), fault patches (faults/) and inputs in cases/ |
-| doc/ | design review, design notes and plots |
+| doc/ | the datasheet (datasheet.md), design review, design notes and plots |

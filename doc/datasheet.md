@@ -14,7 +14,10 @@ The analog blocks are hand-written SPICE subcircuits on the PDK's devices. The p
                |        ^                  bias --+-------+              cml_div2
                |        |                  (ib_cp, vclamp)                  | 4 GHz
                |        |                                                   v
-               |        +--------- tspc_div2 x4 <------------------------ cml2cmos
+               |        |                                              cml_div2_low
+               |        |                                                   | 2 GHz
+               |        |                                                   v
+               |        +--------- tspc_div2 x3 <------------------------ cml2cmos
                |        |
                |        +--> tspc_div2 x2 --> clk_fb4 62.5 MHz --+
                |                                                 |
@@ -305,13 +308,14 @@ Area is given as device area, the sum of gate, resistor body and MIM plate areas
 | pfdcp | 1 | 11,134 um2 (outline 53,083 um2) | 4,980 um2 | drawn layout, device area from the schematic |
 | lpf | 1 | 26,662 um2 | 26,548 um2 | schematic, estimate |
 | vco | 1 | 2,312 um2 | 1,500 um2 | schematic, estimate |
-| bias | 1 | 852 um2 | 0 | schematic, estimate |
+| bias | 1 | 872 um2 | 0 | schematic, estimate |
 | outbuf | 1 | 531 um2 | 409 um2 | schematic, estimate |
 | cml_div2 | 1 | 392 um2 | 300 um2 | schematic, estimate |
+| cml_div2_low | 1 | 429 um2 | 300 um2 | schematic, estimate |
 | cml2cmos | 1 | 106 um2 | 32 um2 | schematic, estimate |
 | clkbuf | 2 | 5 um2 | 0 | schematic, estimate |
-| tspc_div2 | 8 | 2 um2 | 0 | schematic, estimate |
-| fumelo, all blocks | | 42,015 um2 | 33,769 um2 | |
+| tspc_div2 | 7 | 2 um2 | 0 | schematic, estimate |
+| fumelo, all blocks | | 42,462 um2 | 34,069 um2 | |
 
 C1 is eleven cap_cmim units of 48.2 by 48.2 um, 25,560 um2 in all, and sets the area of the filter. The coil is not a PDK device and is not counted. Its model assumes an octagon of 200 um across, whose square footprint alone is 40,000 um2.
 
