@@ -49,7 +49,7 @@ First review
      - Supply pushing equals Kvco because the tank rests at the supply, and no bench saw it.
      - reference spur
      - Oscillator core on its own pin vdd_vco. The vco bench prints the pushing.
-     - Bench vco figure pushing_mhz_v: -654, -622.5 and -693 MHz/V (tt, ss_hot, ff_cold) with the inversion padding, which no longer offsets the varactors (doc/notes/vco-pushing.rst). By the plan's spur formula (not a run) 1 mV of 250 MHz ripple on vdd_vco then gives about -57 dBc at ff_cold. The spur for a 1 mV ripple at 250 MHz goes into the datasheet (not written).
+     - Bench vco figure pushing_mhz_v: -654, -622.5 and -693 MHz/V (tt, ss_hot, ff_cold) with the inversion padding, which no longer offsets the varactors (doc/notes/vco-pushing.rst). By the plan's spur formula (not a run) 1 mV of 250 MHz ripple on vdd_vco then gives about -57 dBc at ff_cold. The datasheet gives -57.7, -58.1 and -57.2 dBc for 1 mV of 250 MHz ripple on vdd_vco (calculated from the pushing, make supply-spur).
    * - 8
      - Logic states that cannot be left: reference stopped while locked, clk_fb4 missing during a count, cal_fail with auto_recal.
      - function
@@ -59,7 +59,7 @@ First review
      - The first TSPC stage is at its speed limit at ss_hot (up to 4.2 GHz).
      - lock at ss_hot
      - Divider chain sized for margin and judged at every corner.
-     - Row divider_speed (bench div): met. fmax_ghz is 12, 10 and 12 (tt, ss_hot, ff_cold). The crossing ss at 1.14 V and -40 C gives 7.5 and is listed as open.
+     - Row divider_speed (bench div): met. With one CML stage fmax_ghz was 12, 10 and 12 (tt, ss_hot, ff_cold) and 7 at ss, 1.14 V, -40 C, where the converter's inverters have a gain near 1 at 4 GHz (make crossings on b25d29a). A second CML stage (cml_div2_low) now halves the clock again before the converter, and three TSPC stages follow: @DIV@ GHz at tt, ss_hot and ff_cold and 10 GHz at that crossing (bench div, run div2_ss_cold, doc/notes/div-ss-cold.rst).
    * - 10
      - CI time over its aim at about 250 CPU-minutes.
      - CI time
@@ -183,7 +183,7 @@ Review after the drawn cell
      - A noiseless transient never restarts a symmetric oscillator that has come to rest, so a standby bench that only drops and raises run measures numerical residue, and the controller's fixed start-up count goes unchecked.
      - standby rows, relock's restart term
      - The standby bench runs in two parts, through standby and droop, then from wake-up with the saved state and the tank started by a seeded noise source sized from the tank's .noise.
-     - Bench standby runs the whole deck into standby, holds it, and wakes it from seeded noise sized from the tank's and the CML divider's own .noise, at 125 C at every corner (doc/notes/standby-bench.rst, runs standby_tt, standby_ss_hot and standby_ff_cold, extracted pfdcp). Restart 11.71, 16.79 and 4.63 ns, so the 512 ns wait is 30.5 to 110.5 times the restart (wake_margin, met). Standby power 1.90, 1.44 and 2.81 mW (standby_power, met). The first comparison comes 2841, 2642 and 3152 ps early, because the first fb edge follows the divider's release by about 0.8 ns (wake_first_phase, unmet, listed). Bench relock takes its leakage, restart and first comparison from the same runs and gives 1.384, 1.308 and 1.640 us (model).
+     - Bench relock runs the whole deck into standby, holds it, and wakes it from seeded noise sized from the tank's and both CML dividers' own .noise, at 125 C at every corner, and then runs its model on those figures (benches/standby.py, doc/notes/standby-bench.rst, run @RUN@, extracted pfdcp). Restart @RESTART@ ns, so the 512 ns wait is @MARGIN@ times the restart (wake_margin, met). Standby power @STANDBY_POWER@ uW (standby_power, met). The first comparison comes @FIRST@ ps early, because the first fb edge follows the divider's release by about 0.8 ns (wake_first_phase, unmet, listed). Relock @RELOCK@ us (model).
    * - R16
      - The pump current follows the bias block's corner, 39% up at ff, 125 C, 1.14 V and 43% down at ss, -40 C, 1.14 V, beyond the loop-gain window of -25% to +33%.
      - bandwidth rows at the crossings

@@ -1,7 +1,7 @@
 standby: the whole deck through standby and wake-up
 ====================================================
 
-Bench standby drives the corner's whole deck (the drawn and extracted pfdcp, the other blocks as schematics) with the controller's outputs through standby and wake-up. It runs at 125 C at every corner, where the relock row is judged, since leakage and droop matter there. The band and pump code are the controller's own choice from its calibration on the ramps of the bands it can probe, and vctrl is 8 GHz on that band's curve, as bench loop starts.
+The standby runs (benches/standby.py) drive the corner's whole deck (the drawn and extracted pfdcp, the other blocks as schematics) with the controller's outputs through standby and wake-up. It runs at 125 C at every corner, where the relock row is judged, since leakage and droop matter there. The band and pump code are the controller's own choice from its calibration on the ramps of the bands it can probe, and vctrl is 8 GHz on that band's curve, as bench loop starts.
 
 Method
 ------
@@ -52,6 +52,11 @@ CPU (s)                                378          340          373
 =====================================  ===========  ===========  ===========
 
 A negative leakage flows into the node, so vctrl rises in standby. Nearly all of the supply current in standby is static (1370.6, 1083.1 and 1924.6 uW of vdd at the operating point), and the sources of the 297 to 809 uW on vdd_vco with the oscillator stopped were not traced. The bench ran with five other benches on the same three cores, which raises each run's CPU. Beside bench relock alone it took 424 s at tt (run standby_tt_cpu), 179 s of it in the wake run, over the aim of 300 s.
+
+One bench with relock
+---------------------
+
+The standby runs first stood as their own bench, standby, beside bench relock, which called the same functions at the same 125 C for its model. signoff shares no results between benches, so the hold, tank_noise and wake decks ran twice a corner, about 15 CPU-minutes of every CI run. Bench relock now runs the whole sequence once (entry, hold, tank_noise, wake), prints the standby figures, and feeds its model from them, and the rows wake_first_phase, standby_power and wake_margin read bench relock. With the second CML stage and the release 40 ns after run it took 668 to 688 s of CPU a corner (runs v_relock_tt, v_relock_ss_hot and v_relock_ff_cold), against 900 s for the two benches apart.
 
 Relock
 ------

@@ -321,56 +321,59 @@ C1 is eleven cap_cmim units of 48.2 by 48.2 um, 25,560 um2 in all, and sets the 
 
 ## Standby
 
-The standby bench is being built. Its rows, with the figures that exist from other benches, are below.
+Bench relock takes the whole deck (extracted pfdcp, the other blocks as schematics) from lock into standby on a controller edge, holds it, and wakes it, at 125 C at every corner, and then runs the relock model on what it measured. The held run gives the leakage of C1 and vctrl with the hold switch open and the supply power over a whole clk_ref4 cycle. The wake run starts the tank and both CML dividers from seeded current noise sized from their own .noise at the wake-up bias, because a noiseless transient never restarts a symmetric oscillator. It releases the divider reset 40 ns after run, not after the controller's 512 ns, to keep the run short. The restart is the time from run until the tank's amplitude stays within 5% and its frequency within 1000 ppm of their values before the release.
 
-| Figure | tt | ss_hot | ff_cold | Source |
-|---|---|---|---|---|
-| Supply power in standby | not yet measured | not yet measured | not yet measured | |
-| Current leaving C1 through the open hold switch at 125 C | 9.05 pA | 3.47 pA | -600.9 pA | relock, schematic, run ci6 |
-| C1 droop over 100 us at 125 C | not yet measured | not yet measured | not yet measured | |
-| Oscillator restart from run at 125 C, estimate | 27.2 ns | 30.9 ns | 24.3 ns | relock, schematic, run ci6 |
-| Oscillator restart from a seeded noise start | not yet measured | not yet measured | not yet measured | |
-| Phase error at the first comparison after wake-up | not yet measured | not yet measured | not yet measured | |
-| Relock after 100 us of standby at 125 C | 0.876 us | 0.792 us | 0.880 us | relock, model, run ci6 |
+| Figure | Limit | tt | ss_hot | ff_cold | Unit |
+|---|---|---|---|---|---|
+| Supply power in standby, vdd and vdd_vco | at most 3000 | @SB_POWER@ | uW |
+| of which vdd_vco | | @SB_VCO@ | uW |
+| Current leaving C1 through the open hold switch | | @SB_LEAK_C1@ | pA |
+| Current leaving vctrl | | @SB_LEAK_VCTRL@ | pA |
+| C1 droop over 100 us, linear | | @SB_DROOP_C1@ | mV |
+| vctrl droop over 100 us, linear | | @SB_DROOP_VCTRL@ | mV |
+| Oscillator restart from a seeded noise start | | @SB_RESTART@ | ns |
+| Controller's wake-up wait over the restart | at least 2 | @SB_MARGIN@ | |
+| Phase error at the first comparison, fb less ref | -1000 to 1000 | @SB_FIRST@ | ps |
+| Relock after 100 us of standby | at most 3 | @SB_RELOCK@ | us |
 
-A negative current charges C1. The restart in bench relock starts the tank from a 1 mV kick and adds the time to grow from the tank's thermal amplitude at the measured rate, so it is an estimate, and the fixed wake-up wait of 32 clk_ref4 cycles (512 ns) has not yet been checked against a noise-started oscillator. The relock transient at tt is shown in doc/relock_tt.png.
+All figures are at 125 C from bench relock in run @RUN@. The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 23 to 31 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The first comparison misses its row at every corner: the feedback chain's first edge comes about 0.8 ns after its reset is released, and the release follows the reference edge at the phase detector, so the detector sees fb first and compares it with the next reference edge. The relock model starts from that measured phase and still relocks within the specification's 3 us. A reset state of the chain's TSPC stages that delays its first edge by six 2 GHz cycles would bring the first comparison near zero, and is not built. doc/relock_tt.png shows the relock transient at tt.
 
 ## Controller implementation
 
-The controller goes through the PDK's stock OpenROAD flow. The figures below are not yet measured.
+The controller goes through the PDK's stock OpenROAD flow (bench flow, benches/flow.py, configured by flow/config.mk and constrained by flow/ctrl.sdc). clk_ref4 and clk_fb4 are two 62.5 MHz clocks, and every path between them passes a two-flop synchroniser or a request and acknowledge handshake whose data is held while its flag crosses, so those paths are bounded by one period without clock latency and hold is not checked across them. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together, and the bench times the routed block from the flow's extracted SPEF one Liberty at a time with a 5% derate.
 
 | Figure | Specification | Value |
 |---|---|---|
-| Worst setup slack, slow and fast corners with 5% derate | at least 0 ns | not yet measured |
-| Worst hold slack, slow and fast corners with 5% derate | at least 0 ns | not yet measured |
-| Routing and design-rule violations | 0 | not yet measured |
-| Cell area | | not yet measured |
-| Cell count | | not yet measured |
+| Worst setup slack, slow and fast corners with 5% derate | at least 0 ns | @SETUP@ ns |
+| Worst hold slack, slow and fast corners with 5% derate | at least 0 ns | @HOLD@ ns |
+| Detailed-routing and antenna violations | 0 | 0 |
+| Design-rule violations of the flow's DRC deck | 0 | 8, all global density rules |
+| Cell area | | @FLOW_AREA@ um2 |
+| Cell count | | @FLOW_CELLS@ (1,004 registers) |
+| Block | | 605 um square |
 
-doc/ctrl_routed.png shows the routed controller. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs in run ci6 and in run logic.
+The figures come from run @RUN@ (bench flow, extracted). The eight violations are the minimum global densities of Activ, Metal1 to Metal4 and the fill coverage of Metal1 to Metal3, which reach 29.7% Activ and 15.7 to 28.3% metal with the platform's fill against 35%. The rule is judged here on the block alone and is not met, so logic_route stays open (doc/notes/ctrl-flow.rst). The flow's own `make lvs` fails as installed and is not run. doc/ctrl_routed.png shows the routed block. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs.
 
 ## Crossings
 
-The crossings are the corners of the specification's ranges that the sign-off corners leave out. They are run outside sign-off, block by block.
+The crossings are the corners of the specification's ranges that the sign-off corners leave out: slow transistors, cold, at 1.14 V (ss_1v14_m40c), fast transistors, hot, at 1.14 V (ff_1v14_125c), and slow and fast transistors with the other extreme of the passives (ss_hot_bcs, ff_cold_wcs). `make crossings` runs every block's shortest bench at each, outside sign-off, and writes the README's crossings table. The runs of that table are of commit b25d29a, before the divider's second CML stage. Bench pfdcp runs there without mismatch.
 
-| Figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | Bench | Source | Run |
-|---|---|---|---|---|---|
-| Frequency range over all bands | 7.510 to 8.502 GHz | 7.561 to 8.353 GHz | vco | schematic | drift_ss_hot, drift_ff_cold |
-| Smallest oscillator gain in the window | 55.1 MHz/V | 59.6 MHz/V | vco | schematic | drift_ss_hot, drift_ff_cold |
-| Supply pushing, band 3 at 0.55 V | -463.5 MHz/V | -739.5 MHz/V | vco | schematic | drift_ss_hot, drift_ff_cold |
-| Bias block output current (51.3 uA at tt) | 30.1 uA | 70.9 uA | cp | schematic | design review R16 |
-| Clamp trip at code 15 | not yet measured | 0.832 V | cp | schematic | design review R6 |
-| Pump up current kept at 0.85 V | not yet measured | 0.088% | cp | schematic | pending list |
-| Divider maximum frequency | 7.5 GHz | not yet measured | div | schematic | design review case 9 |
-| Loop bandwidth, worst lock point | 3.21 to 3.57 MHz | 5.48 to 5.94 MHz | model | model | make crossings-model |
-| Phase margin, worst lock point | 62.92 deg | 59.91 deg | model | model | make crossings-model |
-| Reference spur and static phase error | not yet measured | not yet measured | pfdcp | extracted | |
-| Lock on transistors | not yet measured | not yet measured | loop | extracted | |
-| Relock at 125 C | not applicable | not yet measured | relock | model | |
+| Figure | ss_1v14_m40c | ff_1v14_125c | ss_hot_bcs | ff_cold_wcs | Bench | Source |
+|---|---|---|---|---|---|---|
+| Frequency range over all bands | 7.528 to 8.516 GHz | 7.547 to 8.343 GHz | 7.753 to 8.632 GHz | 7.287 to 8.229 GHz | vco | schematic |
+| Smallest oscillator gain in the window | 55.3 MHz/V | 60.5 MHz/V | 115.6 MHz/V | 123.3 MHz/V | vco | schematic |
+| Lowest tuning fold | 1.14 V | 0.9015 V | 0.9914 V | 1.053 V | vco | schematic |
+| Divider maximum frequency (two CML stages) | 10 GHz | | | | div | schematic, run div2_ss_cold |
+| Bias block output current (51.3 uA at tt) | 30.1 uA | 70.9 uA | 57.8 uA | 37.3 uA | cp | schematic |
+| Pump up current kept at 0.85 V | failed to run | 0.087% | 100% | failed to run | cp | schematic |
+| Pump offset, worst of nine points | failed to run | 440 ps at 0.85 V | 9.84 ps | 5.24 ps | cp_offset | extracted |
+| Loop bandwidth, worst lock point | 3.46 to 3.78 MHz | 5.42 to 5.86 MHz | 4.35 to 5.27 MHz | 2.87 MHz | model | model |
+| Phase margin, worst lock point | 62.7 deg | 60.1 deg | 61.0 deg | 62.6 deg | model | model |
+| Reference spur, 0.30 / 0.85 V | failed to run | failed to run | -80.1 / -76.5 dBc | -86.5 / -91.2 dBc | pfdcp | extracted |
+| Static phase error, 0.30 / 0.85 V | failed to run | failed to run | 2.59 / 1.23 ps | 2.42 / 4.11 ps | pfdcp | extracted |
+| Output buffer rows | met | met | met | met | outbuf | schematic |
 
-The crossings of the two drift runs take the passives of ss_hot and ff_cold. The divider figure at ss, 1.14 V, -40 C dates from before the divider chain took its current from the bias block and misses the 9.0 GHz row. The pump current follows the bias block, 39% up at ff, 125 C, 1.14 V and 43% down at ss, -40 C, 1.14 V, so the bandwidth at the crossings lies within 1% and 7% of its limits. At ff, 125 C, 1.14 V the clamp reaches into the window, and pump_up_085 fails there. These cases stay open in the design review (R6, R16).
-
-The drift runs also reach ff process at 1.26 V and 125 C, where the largest gate-oxide voltage of the oscillator is 1.644 V, 6 mV inside the 1.65 V row (bench vco, schematic, run drift_ff_cold).
+At ff_1v14_125c the clamp trips at 0.832 V under the 0.9015 V fold, so the lock point of 0.85 V at which cp, cp_offset and pfdcp read the pump does not exist there, and the calibration keeps the loop under its 0.815 V top tap. At ff_cold_wcs the bias current follows the worst-case resistors down and the bandwidth falls to 2.87 MHz, under the specification's 3 MHz (design review R16). At the cold crossings ngspice finds no operating point for the pump at 0.30 V, although a transient ramp reaches that state, so those runs failed. The loop and relock were not run at the crossings. Each open case stands in signoff/pending.
 
 ## Plots
 
@@ -380,8 +383,8 @@ The drift runs also reach ff process at 1.26 V and 125 C, where the largest gate
 | doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | loop at tt on the calibrated preset, the decks of run ci6 |
 | doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt, run phase_noise |
 | doc/layout_pfdcp.png | drawn pfdcp | `make layout-plot` (scripts/plot_layout.py) | build/layout/pfdcp.gds of this commit |
-| doc/relock_tt.png | relock transient at tt | being added with the relock bench | not yet made |
-| doc/ctrl_routed.png | routed controller | being added with the flow script | not yet made |
+| doc/relock_tt.png | relock transient at tt: the model's frequency error after wake-up and the whole deck's restart | `make relock-plot` (scripts/plot_relock.py) | bench relock at tt and 125 C, run v_relock_tt of the final design |
+| doc/ctrl_routed.png | routing layers of the routed controller | `make flow-plot` (scripts/plot_routed.py) | bench flow, run flow_cdc of the final RTL |
 
 ## Bench run times
 
