@@ -229,6 +229,8 @@ FLOW_GDS = build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
 flow: $(STAMP)
 	$(PY) benches/flow.py
 
+# routing and supply layers only, because the cells and the fill would hide the wires
 flow-plot:
 	@if [ ! -f $(FLOW_GDS) ]; then echo "no routed controller in $(FLOW_GDS), run make flow first"; exit 1; fi
-	$(LAYOUT_PY) scripts/plot_routed.py $(FLOW_GDS) doc/ctrl_routed.png
+	$(LAYOUT_PY) scripts/plot_layout.py $(FLOW_GDS) doc/ctrl_routed.png --width 560 \
+		--layers Metal2,Metal3,Metal4,Metal5,TopMetal1,TopMetal2

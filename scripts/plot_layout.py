@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draw a GDS into a PNG with the kit's layer colours (doc/layout_pfdcp.png is made by `make layout-plot`)."""
+"""Draw a GDS into a PNG with the kit's layer colours (doc/layout_pfdcp.png and doc/ctrl_routed.png are made by
+`make layout-plot` and `make flow-plot`)."""
 
 import argparse
 import os
@@ -14,6 +15,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=700)
+    parser.add_argument("--layers", help="only these drawing layers, with commas between them")
     args = parser.parse_args()
     if not os.path.isfile(args.gds):
         raise SystemExit(f"plot_layout: no layout {args.gds}")
@@ -22,8 +24,11 @@ def main():
     view.load_layout(args.gds, False)
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
     view.load_layer_props(properties)
+    shown = {f"{layer}.drawing" for layer in args.layers.split(",")} if args.layers else None
     for entry in view.each_layer():
-        if entry.source_name in HIDDEN or entry.name.split(".")[0] in HIDDEN:
+        if shown is not None:
+            entry.visible = entry.name in shown
+        elif entry.source_name in HIDDEN or entry.name.split(".")[0] in HIDDEN:
             entry.visible = False
     view.max_hier()
 

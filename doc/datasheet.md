@@ -384,7 +384,7 @@ At ff_1v14_125c the clamp trips at 0.832 V under the 0.9015 V fold, so the lock 
 | doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt, run phase_noise |
 | doc/layout_pfdcp.png | drawn pfdcp | `make layout-plot` (scripts/plot_layout.py) | build/layout/pfdcp.gds of this commit |
 | doc/relock_tt.png | relock transient at tt: the model's frequency error after wake-up and the whole deck's restart | `make relock-plot` (scripts/plot_relock.py) | bench relock at tt and 125 C, run v_relock_tt of the final design |
-| doc/ctrl_routed.png | routing layers of the routed controller | `make flow-plot` (scripts/plot_routed.py) | bench flow, run flow_cdc of the final RTL |
+| doc/ctrl_routed.png | routing layers of the routed controller | `make flow-plot` (scripts/plot_layout.py) | bench flow, run flow_cdc of the final RTL |
 
 ## Bench run times
 
