@@ -17,62 +17,67 @@ A controller in SystemVerilog (rtl/) starts the loop, counts clk_fb4 against clk
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 5c24e63 with an empty HOME (run ci6); the commits after it change documents only: the `signoff run` of signoff/fumelo.toml, and of signoff/pfdcp.toml for static_phase_drawn. An earlier clean-clone run of commit 7590b5c (run ci5), before the last changes to the bench scripts, which leave every deck the same to the letter, gave the same figures to the last digit. The phase detector and pump are the drawn and extracted pfdcp in every bench that holds them (benches pfdcp, cp_offset, model, relock and loop), and the other blocks are schematics. Bench cp holds the schematics of the detector and pump. Figures marked model come from the phase-domain model with parameters measured at the same corner, and relock is judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending.
+Every figure below comes from one `.ci/run` in a clean clone of commit 33734b1 with an empty HOME (run ci7); the commits after it change documents and one plot script only: the `signoff run` of signoff/fumelo.toml, and of signoff/pfdcp.toml for static_phase_drawn. The phase detector and pump are the drawn and extracted pfdcp in every bench that holds them (benches pfdcp, cp_offset, model, relock and loop), and the other blocks are schematics. Bench cp holds the schematics of the detector and pump. Figures marked model come from the phase-domain model with parameters measured at the same corner, and relock and the standby rows are judged at 125 C at every corner. A row is met only where every corner shown meets it. Rows not met stand in signoff/pending.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 7.8 GHz | 7.526 | 7.532 | 7.485 | vco | schematic | met |
-| range_high | at least 8.2 GHz | 8.445 | 8.558 | 8.295 | vco | schematic | met |
-| band_overlap | at least 10 MHz | 83.8 | 59.5 | 108.4 | vco | schematic | met |
-| tuning_slope | at least 20 MHz/V | 112.5 | 106.5 | 137.4 | vco | schematic | met |
-| oxide_stress | at most 1.65 V | 1.458 | 1.380 | 1.558 | vco | schematic | met |
-| vco_drift (project) | at most 0.5 MHz/K | 0.002 | | | vco | schematic | met |
-| divider_speed | at least 9.0 GHz | 12 | 10 | 12 | div | schematic | met |
-| lock_tt | at most 40 ppm | 9.44 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
-| lock_tt_phase | at most 15 ps | 1.59 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
-| lock | at most 40 ppm | 9.44 | 14.02 | 7.83 | loop, settling run | extracted pfdcp, fitted oscillator | met |
-| lock_phase | at most 15 ps | 1.59 | 9.06 | 0.23 | loop, settling run | extracted pfdcp, fitted oscillator | met |
-| power | at most 36 mW | 16.42 | | | loop, transistor run | extracted pfdcp | met |
+| range_low | at most 7.8 GHz | 7.527 | 7.532 | 7.486 | vco | schematic | met |
+| range_high | at least 8.2 GHz | 8.445 | 8.559 | 8.295 | vco | schematic | met |
+| band_overlap | at least 10 MHz | 83.8 | 59.4 | 108.4 | vco | schematic | met |
+| tuning_slope | at least 20 MHz/V | 113.7 | 105.3 | 137.5 | vco | schematic | met |
+| oxide_stress | at most 1.65 V | 1.457 | 1.379 | 1.558 | vco | schematic | met |
+| vco_drift (project) | at most 0.5 MHz/K | 0.001 | | | vco | schematic | met |
+| divider_speed | at least 9.0 GHz | 9 | 10 | 10 | div | schematic | met |
+| lock_tt | at most 40 ppm | 12.34 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| lock_tt_phase | at most 15 ps | 1.57 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| lock | at most 40 ppm | 12.34 | 12.80 | 8.07 | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| lock_phase | at most 15 ps | 1.57 | 9.10 | 0.21 | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| power | at most 36 mW | 18.01 | | | loop, transistor run | extracted pfdcp | met |
 | loop_count (project) | exactly 320 cycles | 320 | 320 | 320 | loop, transistor run | extracted pfdcp | met |
-| loop_correction (project) | at least 1 ps | 7.56 | 9.02 | 7.15 | loop, transistor run | extracted pfdcp | met |
-| agreement | at most 20% | 10.54 | 6.59 | 5.82 | loop, both runs | model against extracted pfdcp | met |
-| bandwidth_low | at least 3 MHz | 4.00 | 4.82 | 3.42 | model | model | met |
-| bandwidth_high | at most 6 MHz | 4.45 | 5.21 | 3.92 | model | model | met |
-| phase_margin | at least 55 deg | 61.60 | 59.74 | 60.40 | model | model | met |
+| loop_correction (project) | at least 1 ps | 6.91 | 7.92 | 6.97 | loop, transistor run | extracted pfdcp | met |
+| agreement | at most 20% | 15.82 | 16.40 | 12.65 | loop, both runs | model against extracted pfdcp | met |
+| bandwidth_low | at least 3 MHz | 4.01 | 4.85 | 3.41 | model | model | met |
+| bandwidth_high | at most 6 MHz | 4.46 | 5.25 | 3.92 | model | model | met |
+| phase_margin | at least 55 deg | 61.59 | 59.66 | 60.37 | model | model | met |
 | jitter | at most 1.5 ps | 0.45 | | | model | model, estimate | met (stretch 1.2 ps met) |
-| relock (at 125 C) | at most 3 us | 0.876 | 0.792 | 0.880 | relock | model | met |
+| relock (at 125 C) | at most 3 us | 1.368 | 1.328 | 1.640 | relock | model on the whole deck's standby figures | met |
+| standby_power (project, 125 C) | at most 3000 uW | 2071.7 | 1492.3 | 2554.7 | relock, standby runs | extracted pfdcp | met |
+| wake_margin (project, 125 C) | at least 2 | 34.75 | 19.14 | 74.92 | relock, standby runs | extracted pfdcp | met |
+| wake_first_phase (project, 125 C) | -1000 to 1000 ps | -2757.5 | -2809.5 | -3082.1 | relock, standby runs | extracted pfdcp | missed, listed |
 | logic_bench | 0 failures | 0 | | | logic | model stand-in | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | Icarus | met |
-| pump_offset (project) | at most 15 ps | 8.75 | 10.13 | 5.48 | cp_offset | extracted pfdcp | met |
+| logic_setup | at least 0 ns | 4.242 | | | flow | extracted (OpenRCX) | met |
+| logic_hold | at least 0 ns | 0.068 | | | flow | extracted (OpenRCX) | met |
+| logic_route | 0 violations | 8 | | | flow | routed layout | missed, listed |
+| pump_offset (project) | at most 15 ps | 8.63 | 10.25 | 5.35 | cp_offset | extracted pfdcp | met |
 | clamp_up_current (project) | -1000 to 1000 nA | 0.5 | 118.3 | -4.7 | cp | schematic | met |
 | pump_up_085 (project) | at least 99.5% | 100 | 100 | 100 | cp | schematic | met |
 | clock_swing (project) | at least 0.5 V | 0.870 | 0.750 | 0.953 | outbuf | schematic | met |
 | clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | outbuf | schematic | met |
-| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -82.32 / -83.30 | -79.49 / -77.60 | -85.04 / -87.18 | pfdcp | extracted | met (stretch -50 dBc met) |
-| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 10.71 / 7.79 | 14.24 / 10.39 | 9.02 / 7.67 | pfdcp | extracted | met |
-| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V) | at most 15 ps | -1.80 / -0.80 | +1.78 / -0.23 | -1.90 / -3.20 | pfdcp (pfdcp.toml) | extracted | met |
+| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -82.38 / -83.26 | -79.47 / -77.80 | -84.90 / -87.19 | pfdcp | extracted | met (stretch -50 dBc met) |
+| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 10.67 / 7.85 | 14.29 / 10.37 | 8.98 / 7.57 | pfdcp | extracted | met |
+| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V) | at most 15 ps | -1.77 / -0.81 | +1.80 / -0.27 | -1.89 / -3.19 | pfdcp (pfdcp.toml) | extracted | met |
 | ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.013 / 0.008 | 0.015 / 0.016 | 0.010 / 0.006 | pfdcp | extracted | printed |
-| logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | | | | flow | | flow not written |
 
-signoff ended SIGNOFF OPEN for fumelo.toml, with only the three flow rows failing and listed, and SIGNOFF PASS for pfdcp.toml. Its faults were caught: filter_swap took phase_margin to -1.18, -1.12 and -1.26 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.77, 19.62 and 8.38 ps, so that the row fails at ss_hot, band_search_inverted failed the logic bench, and pump_open failed LVS.
+signoff ended SIGNOFF OPEN for fumelo.toml, with logic_route and wake_first_phase failing and listed, and SIGNOFF PASS for pfdcp.toml. Its faults were caught: filter_swap took phase_margin to -1.18, -1.12 and -1.26 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.78, 19.64 and 8.79 ps, so that the row fails at ss_hot, band_search_inverted failed the logic bench, and pump_open failed LVS.
 
-The static phase error at ss_hot and 0.30 V is the tightest figure of the table, 0.76 ps inside its row, and was 10.49 ps there with the filter placed for the DC current (run ci4). Over the ten samples the static phase error has a mean of -2.51 / -0.09 ps at tt, +1.90 / +0.75 ps at ss_hot and -3.03 / -2.85 ps at ff_cold (0.30 / 0.85 V) and a standard deviation of 2.1 to 5.8 ps. The clock buffers and the detector's own flip-flops set most of that spread (doc/notes/pfdcp-mismatch-contributors.rst).
+The static phase error at ss_hot and 0.30 V is the tightest figure of the table, 0.71 ps inside its row, and was 10.49 ps there with the filter placed for the DC current (run ci4). Over the ten samples the static phase error has a mean of -2.53 / -0.07 ps at tt, +1.90 / +0.73 ps at ss_hot and -3.02 / -2.83 ps at ff_cold (0.30 / 0.85 V) and a standard deviation of 2.1 to 5.8 ps. The clock buffers and the detector's own flip-flops set most of that spread (doc/notes/pfdcp-mismatch-contributors.rst).
 
-The loop is placed for the charge that the drawn detector and pump deliver near lock, 2.51, 2.78 and 2.37 times their DC current per picosecond of skew (bench model, tt, ss_hot, ff_cold), with the drawn cell and the pump codes as they were, so that the static offset keeps its value. The filter measures 4.42 kOhm, 38.9 pF and 2.04 pF from vctrl at tt (C2 includes the pump output and the varactor well), 4.94 kOhm, 42.8 pF and 2.15 pF at ss_hot and 3.98 kOhm, 35.1 pF and 1.89 pF at ff_cold. C1 is eleven cap_cmim units of 48.2 um, 25,560 um2 in all. The bandwidth rows are the worst lock point over every calibration that the count errors allow. The calibrated lock point is band 5 at 0.346 V, band 4 at 0.483 V and band 6 at 0.424 V (tt, ss_hot, ff_cold), with codes 3, 5 and 3 (194 to 258 uA), and the model's static offset there is 0.82, 6.79 and -0.07 ps. Beyond about 60 ps of skew the charge falls back to the DC current, where the loop runs at 1.7 to 2.1 MHz with at least 50.2 degrees, and the model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap of the drawn detector is 120.9, 170.6 and 87.6 ps, so ss_hot lies above the 150 ps that the plan allows. The attempts that came before this placement are in doc/notes/model-detector-gain.rst.
+The loop is placed for the charge that the drawn detector and pump deliver near lock, 2.51, 2.78 and 2.37 times their DC current per picosecond of skew (bench model, tt, ss_hot, ff_cold), with the drawn cell and the pump codes as they were, so that the static offset keeps its value. The filter measures 4.42 kOhm, 38.9 pF and 2.04 pF from vctrl at tt (C2 includes the pump output and the varactor well), 4.94 kOhm, 42.8 pF and 2.15 pF at ss_hot and 3.98 kOhm, 35.1 pF and 1.89 pF at ff_cold. C1 is eleven cap_cmim units of 48.2 um, 25,560 um2 in all. The bandwidth rows are the worst lock point over every calibration that the count errors allow. The calibrated lock point is band 5 at 0.344 V, band 4 at 0.481 V and band 6 at 0.422 V (tt, ss_hot, ff_cold), with codes 3, 5 and 3 (194 to 258 uA), and the model's static offset there is 0.78, 6.83 and -0.09 ps. Beyond about 60 ps of skew the charge falls back to the DC current, where the loop runs at 1.7 to 2.1 MHz with at least 50.2 degrees, and the model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap of the drawn detector is 120.9, 170.6 and 87.6 ps, so ss_hot lies above the 150 ps that the plan allows. The attempts that came before this placement are in doc/notes/model-detector-gain.rst.
 
 The jitter estimate at tt is 0.45 ps, of which 0.44 ps comes from the oscillator, 0.08 ps from the pump and bias and 0.04 ps from the filter resistor, with the dividers and phase detector left out. The phase noise is -120.2 dBc/Hz at 10 kHz, -106.5 at 1 MHz and -111.3 at 10 MHz offset, set by the pump in band and by the oscillator above about 1 MHz. These are estimates from .noise and impulse-sensitivity runs, made at tt only, where the jitter row stands.
 
-Bench loop is the specification's two runs. Its settling run holds the two clock buffers, the drawn pfdcp, the filter and the bias block as transistors, with the oscillator and dividers replaced by a phase integrator of the calibrated band's f(vctrl), a cubic fitted to the oscillator's ramp at the corner, that drives the feedback buffer through 50 Ohm with 30 ps edges. Band, code and vctrl are the controller's own choice from its four tap counts. The run starts 27 ps from the offset estimate and lasts as many cycles as the model needs on the same start (87, 64 and 100), and lock and lock_phase are read over its last ten and five cycles. The transistor run starts the whole deck from the settling run's final vctrl, C1 and phase with a step of about 10 ps, and runs ten reference cycles. It held 32 oscillator cycles in every fb period and took back 7.56, 9.02 and 7.15 ps of the step. The model followed the settling runs within 10.54, 6.59 and 5.82% of their steps and the transistor runs within 3.96, 4.16 and 2.84% (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt. `make loop-long` runs the whole transistor deck at tt from the same calibrated preset for as many cycles as the model needs. After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, with 32 oscillator cycles in every fb period, 16.43 mW and the model within 8.27%, in 2550 s of CPU (run fumelo.sim.loop_long on the final commit, extracted pfdcp).
+Bench loop is the specification's two runs. Its settling run holds the two clock buffers, the drawn pfdcp, the filter and the bias block as transistors, with the oscillator and dividers replaced by a phase integrator of the calibrated band's f(vctrl), a cubic fitted to the oscillator's ramp at the corner, that drives the feedback buffer through 50 Ohm with 30 ps edges. Band, code and vctrl are the controller's own choice from its four tap counts. The run starts 27 ps from the offset estimate and lasts as many cycles as the model needs on the same start (87, 64 and 100), and lock and lock_phase are read over its last ten and five cycles. The transistor run starts the whole deck from the settling run's final vctrl, C1 and phase with a step of about 10 ps, and runs ten reference cycles. It held 32 oscillator cycles in every fb period and took back 6.91, 7.92 and 6.97 ps of the step. The model followed the settling runs within 10.46, 6.59 and 5.71% of their steps and the transistor runs within 15.82, 16.40 and 12.65% (run ci7). With one CML divider stage the transistor runs agreed within 3.96, 4.16 and 2.84% (run ci6); the second stage's tail bias still settles during the first cycles after the release, which moves the chain's delay by a few picoseconds (doc/notes/div-ss-cold.rst, doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt. `make loop-long` runs the whole transistor deck at tt from the same calibrated preset for as many cycles as the model needs. After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, with 32 oscillator cycles in every fb period, 16.43 mW and the model within 8.27%, in 2550 s of CPU (run fumelo.sim.loop_long, extracted pfdcp, with one CML divider stage; not rerun on the present chain).
 
 The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on the kit's PCells (doc/layout_pfdcp.png). The up sources with the replica's, and the down sinks with the replica's, the reference mirror and the tails, sit in interdigitated unit arrays closed by dummies, and the four switch controls carry 5.3 to 5.7 fF of wiring each. The cell passes the kit's DRC and LVS (217 devices, 12 ports) and extracts with 4.0 pF of wiring in all. The detector ends its pulses through a sense inverter on each flip-flop node and a NAND, so that the reset follows the later edge by the same delay at any skew and the later pulse stays at least 65 ps wide at ff_cold (doc/notes/pfdcp-late-pulse.rst). The stage that drives qdb is 1.1 times its up twin, because its wire in the drawn cell is longer.
 
 Bench pfdcp locks the cell, behind the two clock buffers and with the bias block and filter, at vctrl 0.30 and 0.85 V under a phase integrator that stands for the oscillator and dividers, with the oscillator gain of the band that holds 8 GHz there (the corner's curve file) and the controller's pump code for it. It starts at zero skew in one transient, settles in five cycles with C1 held and vctrl damped between the pump pulses, releases C1 and runs five free cycles, and accepts the run only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst). The spur comes from the 250 MHz tone of vctrl and the oscillator gain, and dj_ps from the running integral of the ripple.
 
-Bench relock first runs the controller's standby and wake-up on the whole deck (benches/standby.py) at 125 C and then its relock model on what that run measured. The two share one bench because signoff shares no results between benches, and a separate standby bench ran the same decks at the same temperature again, about 15 CPU-minutes a CI run. The entry run takes the locked deck into standby on a controller edge, the held run gives the leakage of C1 and vctrl, their capacitance and the standby power over a whole clk_ref4 cycle, and a .noise of the tank and of both CML dividers at the wake-up bias sizes three seeded PWL current sources that start them in the wake run, since a noiseless transient never restarts a symmetric oscillator. Standby draws @STANDBY_POWER@ uW, the tank restarts in @RESTART@ ns, so the controller's 512 ns wait is @MARGIN@ times the restart, and the model relocks in @RELOCK@ us (tt, ss_hot, ff_cold). The bench releases the divider reset 40 ns after run instead of after the controller's 512 ns, to keep the whole deck's run short, and says so. The first comparison after wake-up comes @FIRST@ ps early, because the feedback chain's first edge follows its release by about 0.8 ns while the release follows the reference edge at the phase detector, so that the detector compares it with the next reference edge. This misses the project's row wake_first_phase, listed in signoff/pending with the fix (a reset state of the feedback chain that takes out its latency), and the model starts relock from that measured phase (doc/notes/standby-bench.rst).
+Bench relock first runs the controller's standby and wake-up on the whole deck (benches/standby.py) at 125 C and then its relock model on what that run measured. The two share one bench because signoff shares no results between benches, and a separate standby bench ran the same decks at the same temperature again, about 15 CPU-minutes a CI run. The entry run takes the locked deck into standby on a controller edge, the held run gives the leakage of C1 and vctrl, their capacitance and the standby power over a whole clk_ref4 cycle, and a .noise of the tank and of both CML dividers at the wake-up bias sizes three seeded PWL current sources that start them in the wake run, since a noiseless transient never restarts a symmetric oscillator. Standby draws 2071.7, 1492.3 and 2554.7 uW, the tank restarts in 14.74, 26.75 and 6.83 ns, so the controller's 512 ns wait is 34.75, 19.14 and 74.92 times the restart, and the model relocks in 1.368, 1.328 and 1.640 us (tt, ss_hot, ff_cold). The bench releases the divider reset 40 ns after run instead of after the controller's 512 ns, to keep the whole deck's run short, and says so. The first comparison after wake-up comes 2757.5, 2809.5 and 3082.1 ps early, because the feedback chain's first edge follows its release by about 0.8 ns while the release follows the reference edge at the phase detector, so that the detector compares it with the next reference edge. This misses the project's row wake_first_phase, listed in signoff/pending with the fix (a reset state of the feedback chain that takes out its latency), and the model starts relock from that measured phase (doc/notes/standby-bench.rst).
 
-The feedback divider halves the tank in two CML stages (cml_div2, then cml_div2_low with 1.2 kOhm loads and a 10 um pass switch) before cml2cmos at 2 GHz and three tspc_div2. With one CML stage the converter had a gain near 1 at 4 GHz at ss, -40 C, 1.14 V and the chain divided only 7 GHz there. It now gives @DIV@ GHz at tt, ss_hot and ff_cold and 10 GHz at that crossing (bench div, schematic, run div2_ss_cold, doc/notes/div-ss-cold.rst).
+The feedback divider halves the tank in two CML stages (cml_div2, then cml_div2_low with 1.2 kOhm loads and a 10 um pass switch) before cml2cmos at 2 GHz and three tspc_div2. With one CML stage the converter had a gain near 1 at 4 GHz at ss, -40 C, 1.14 V and the chain divided only 7 GHz there. It now gives 9, 10 and 10 GHz at tt, ss_hot and ff_cold and 10 GHz at that crossing (bench div, schematic, run div2_ss_cold, doc/notes/div-ss-cold.rst).
 
-The controller goes through the stock OpenROAD flow for ihp-sg13g2 by benches/flow.py (bench flow, `make flow`), configured by flow/config.mk and constrained by flow/ctrl.sdc. Yosys reads the SystemVerilog with read_slang and maps for area against the 16 ns period of clk_ref4 and clk_fb4. Every path between the two clocks passes a synchroniser or a handshake and is bounded by one period without clock latency, and hold is not checked across them. The flow repairs at the slow and fast Liberty together with margins of 0.2 ns for setup and 0.05 ns for hold, builds the clock trees with clusters of 8 and buffers every 100 um, and repairs timing after the tree with the constraints read again. Cells fill 43% of the core with a free site on each side, on tracks of 0.48 by 0.42 um on Metal1 to Metal5, with the global router's capacity derated by 0.3 (0.5 on Metal2). The bench times the routed block from the flow's extracted SPEF, one Liberty at a time with a 5% derate, and counts the detailed-routing violations, the antenna violations and the flow's own KLayout DRC on the final GDS. The flow's `make lvs` fails as installed and is not run. The setup and hold slacks were @SETUP@ and @HOLD@ ns at the worst corner, with no routing or antenna violation, in @FLOW_CELLS@ cells (1,004 registers) on a 605 um square block. The DRC deck reports its eight global density rules missed, so logic_route reads 8 and stays open: the platform's fill brings Activ to 29.7% and Metal1 to Metal4 to 15.7 to 28.3% against 35%, and a finer fill and the PDK's own filler script did not reach it either (doc/notes/ctrl-flow.rst). doc/ctrl_routed.png shows its routing layers.
+The controller goes through the stock OpenROAD flow for ihp-sg13g2 by benches/flow.py (bench flow, `make flow`), configured by flow/config.mk and constrained by flow/ctrl.sdc. Yosys reads the SystemVerilog with read_slang and maps for area against the 16 ns period of clk_ref4 and clk_fb4. Every path between the two clocks passes a synchroniser or a handshake and is bounded by one period without clock latency, and hold is not checked across them. The flow repairs at the slow and fast Liberty together with margins of 0.2 ns for setup and 0.05 ns for hold, builds the clock trees with clusters of 8 and buffers every 100 um, and repairs timing after the tree with the constraints read again. Cells fill 43% of the core with a free site on each side, on tracks of 0.48 by 0.42 um on Metal1 to Metal5, with the global router's capacity derated by 0.3 (0.5 on Metal2). The bench times the routed block from the flow's extracted SPEF, one Liberty at a time with a 5% derate, and counts the detailed-routing violations, the antenna violations and the flow's own KLayout DRC on the final GDS. The flow's `make lvs` fails as installed and is not run. The setup and hold slacks were 4.242 ns (slow corner) and 0.068 ns (fast corner), the worst of each, with no routing or antenna violation, in 10,492 cells (1,004 registers, 138,649 um2, run ci7) on a 605 um square block. The DRC deck reports its eight global density rules missed, so logic_route reads 8 and stays open: the platform's fill brings Activ to 29.7% and Metal1 to Metal4 to 15.7 to 28.3% against 35%, and a finer fill and the PDK's own filler script did not reach it either (doc/notes/ctrl-flow.rst). doc/ctrl_routed.png shows its routing layers.
 
 The oscillator drifts 0.002 MHz/K at typical process (vco_drift), and its supply pushing is -654, -624.5 and -692 MHz/V (tt, ss_hot, ff_cold), about twice the varactors' own share. 1 mV of 250 MHz ripple on vdd_vco gives -57.2 to -58.1 dBc, so the ripple must stay under 4.06 mV for -45 dBc (calculated, `make supply-spur`). `make drift` on the present filter kept lock in all 12 moves between 1.14 and 1.26 V and -40 and 125 C with the curves of each corner's process, but the plan's drift margin over the whole supply range is not met at ss_hot (review_drift in signoff/pending). doc/datasheet.md gives the supply step after calibration that keeps lock at each process and temperature end.
 
@@ -172,23 +177,23 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The table gives each bench's CPU time in run ci6, as the bench printed it (cpu_s, all its ngspice runs), one thread an ngspice run, with signoff running up to eight jobs at once on the machine's 8 cores and both configurations running at the same time. The Python of the command benches is not counted in cpu_s.
+The table gives each bench's CPU time in run ci7, as the bench printed it (cpu_s, all its ngspice runs, or every process of the flow), one thread an ngspice run, with signoff running up to eight jobs at once on the machine's 8 cores and both configurations running at the same time. The Python of the command benches is not counted in cpu_s.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 318 | 349 | 328 |
-| div | 173 | 145 | 147 |
-| cp | 392 | 361 | 353 |
-| outbuf | 14 | 12 | 13 |
-| cp_offset (nine points) | 394 | 337 | 422 |
-| pfdcp (ten samples at two lock points) | 787 | 809 | 826 |
-| pfdcp (one lock point and sample) | 32 to 51 | 26 to 58 | 29 to 52 |
-| model | 339 | 157 | 184 |
-| relock (125 C) | 391 | 401 | 439 |
-| loop (settling run, transistor run) | 1285 (356, 559) | 1169 (268, 560) | 1392 (412, 569) |
-| logic (no corner) | 90.7 | | |
+| vco | 349 | 364 | 340 |
+| div | 99 | 161 | 162 |
+| cp | 379 | 321 | 292 |
+| outbuf | 12 | 11 | 13 |
+| cp_offset (nine points) | 400 | 320 | 371 |
+| pfdcp (ten samples at two lock points) | 773 | 747 | 817 |
+| model | 325 | 163 | 190 |
+| relock (125 C, standby runs and model) | 700 | 700 | 759 |
+| loop | 1221 | 1123 | 1288 |
+| logic (no corner) | 80 | | |
+| flow (no corner, two threads) | 2451 | | |
 
-The faults reran bench model (filter_swap, 162 to 321 s a corner), bench cp_offset (pump_mirror, 334 to 461 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp (38 to 44 s each) and the pump_open fault. The whole `.ci/run` took 39 minutes of wall time and 246 CPU-minutes (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes, and above the aim of 240 CPU-minutes. The same work took 33 minutes and 207 CPU-minutes in run ci5 an hour earlier, every bench 15 to 45% faster, so the machine's speed moves the total by about a fifth. signoff starts its runs in the order of the rows that read them, the locked rows first, so the loop bench started about 10 minutes into the run, and the specification rows of fumelo.toml were done after 33 minutes. Alone on the machine the loop bench takes 844 to 899 s a corner (doc/notes/loop-two-runs.rst).
+The faults reran bench model (filter_swap, 144 to 279 s a corner), bench cp_offset (pump_mirror, 325 to 413 s) and the logic bench (50 s), and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp (33 to 39 s each) and the pump_open fault. The whole `.ci/run` took 47.9 minutes of wall time and 290.8 CPU-minutes (user and system time of every process, from `/usr/bin/time`), under the ceiling of 60 minutes and 300 CPU-minutes and above the aim of 240 CPU-minutes. The flow added 41 CPU-minutes, and bench relock, which now runs the whole deck through standby and wake-up, about 14 more than in run ci6 (246 CPU-minutes, 39 minutes). signoff starts its runs in the order of the rows that read them, the locked rows first, so bench flow started about 17 minutes into the run and ended after about 45, and the faults ran last. The margin to the ceiling is 3%, and the machine's speed moved the same work by about a fifth between runs ci5 and ci6.
 
 ## Layout
 

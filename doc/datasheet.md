@@ -188,36 +188,36 @@ The coil is a pi model (1.2 nH differential, center tap at vdd_vco), because the
 
 ## Electrical characteristics
 
-Figures marked run ci6 come from the sign-off of the design in a clean clone (commit 5c24e63). Source says whether a figure comes from the phase-domain model, from schematics or from the extracted pfdcp with the other blocks as schematics. Benches vco, div, cp and outbuf at tt and bench model at tt were run again for this manual (runs blocks and phase_noise) and gave the same figures.
+Figures marked run ci7 come from the sign-off of the design in a clean clone (commit 33734b1). Source says whether a figure comes from the phase-domain model, from schematics or from the extracted pfdcp with the other blocks as schematics.
 
 | Parameter | Specification | tt | ss_hot | ff_cold | Unit | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.526 | 7.532 | 7.485 | GHz | vco | schematic | ci6 |
-| Highest frequency, band 7 at the window top | at least 8.2 | 8.445 | 8.558 | 8.295 | GHz | vco | schematic | ci6 |
-| Smallest overlap of adjacent bands | at least 10 | 83.8 | 59.5 | 108.4 | MHz | vco | schematic | ci6 |
-| Smallest oscillator gain in the window | at least 20 | 112.5 | 106.5 | 137.4 | MHz/V | vco | schematic | ci6 |
-| Largest gate-oxide voltage | at most 1.65 | 1.458 | 1.380 | 1.558 | V | vco | schematic | ci6 |
-| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.002 | | | MHz/K | vco | schematic | ci6 |
-| Divider maximum frequency | at least 9.0 | 12 | 10 | 12 | GHz | div | schematic | ci6 |
-| Calibrated lock point (band, code, vctrl) | | 5, 3, 0.346 V | 4, 5, 0.483 V | 6, 3, 0.424 V | | model | model | ci6 |
-| Loop bandwidth, worst lock point | 3 to 6 | 4.00 to 4.45 | 4.82 to 5.21 | 3.42 to 3.92 | MHz | model | model | ci6 |
-| Phase margin, worst lock point | at least 55 | 61.60 | 59.74 | 60.40 | deg | model | model | ci6 |
-| Charge gain of pfdcp near lock | | 2.51 | 2.78 | 2.37 | times Icp | model | extracted | ci6 |
-| Reset overlap of pfdcp | | 120.9 | 170.6 | 87.6 | ps | model | extracted | ci6 |
-| Frequency error after settling | at most 40 | 9.44 | 14.02 | 7.83 | ppm | loop, settling run | extracted | ci6 |
-| Phase error after settling | at most 15 | 1.59 | 9.06 | 0.23 | ps | loop, settling run | extracted | ci6 |
-| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci6 |
-| Model against loop, phase step | at most 20 | 10.54 | 6.59 | 5.82 | % | loop | model against extracted | ci6 |
-| Relock after 100 us of standby at 125 C | at most 3 | 0.876 | 0.792 | 0.880 | us | relock | model | ci6 |
-| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.45 | | | ps rms | model | model, estimate | ci6 |
-| Power of the analog blocks in lock | at most 36 | 16.42 | 13.89 | 19.81 | mW | loop, transistor run | extracted | ci6 (tt), cal_loop_ss_hot, cal_loop_ff_cold |
-| Clock swing at the converter input | at least 0.5 | 0.870 | 0.750 | 0.953 | V ppd | outbuf | schematic | ci6 |
-| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | V | outbuf | schematic | ci6 |
-| Pump offset, three codes and three lock points | at most 15 | 8.75 | 10.13 | 5.48 | ps | cp_offset | extracted | ci6 |
-| Pump up current kept at 0.85 V | at least 99.5 | 100 | 100 | 100 | % | cp | schematic | ci6 |
-| Net up current at the clamp | -1000 to 1000 | 0.5 | 118.3 | -4.7 | nA | cp | schematic | ci6 |
+| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.527 | 7.532 | 7.486 | GHz | vco | schematic | ci7 |
+| Highest frequency, band 7 at the window top | at least 8.2 | 8.445 | 8.559 | 8.295 | GHz | vco | schematic | ci7 |
+| Smallest overlap of adjacent bands | at least 10 | 83.8 | 59.4 | 108.4 | MHz | vco | schematic | ci7 |
+| Smallest oscillator gain in the window | at least 20 | 113.7 | 105.3 | 137.5 | MHz/V | vco | schematic | ci7 |
+| Largest gate-oxide voltage | at most 1.65 | 1.457 | 1.379 | 1.558 | V | vco | schematic | ci7 |
+| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.001 | | | MHz/K | vco | schematic | ci7 |
+| Divider maximum frequency | at least 9.0 | 9 | 10 | 10 | GHz | div | schematic | ci7 |
+| Calibrated lock point (band, code, vctrl) | | 5, 3, 0.344 V | 4, 5, 0.481 V | 6, 3, 0.422 V | | model | model | ci7 |
+| Loop bandwidth, worst lock point | 3 to 6 | 4.01 to 4.46 | 4.85 to 5.25 | 3.41 to 3.92 | MHz | model | model | ci7 |
+| Phase margin, worst lock point | at least 55 | 61.59 | 59.66 | 60.37 | deg | model | model | ci7 |
+| Charge gain of pfdcp near lock | | 2.51 | 2.78 | 2.37 | times Icp | model | extracted | ci7 |
+| Reset overlap of pfdcp | | 120.9 | 170.6 | 87.6 | ps | model | extracted | ci7 |
+| Frequency error after settling | at most 40 | 12.34 | 12.80 | 8.07 | ppm | loop, settling run | extracted | ci7 |
+| Phase error after settling | at most 15 | 1.57 | 9.10 | 0.21 | ps | loop, settling run | extracted | ci7 |
+| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci7 |
+| Model against loop, phase step | at most 20 | 15.82 | 16.40 | 12.65 | % | loop | model against extracted | ci7 |
+| Relock after 100 us of standby at 125 C | at most 3 | 1.368 | 1.328 | 1.640 | us | relock | model on the whole deck's figures | ci7 |
+| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.45 | | | ps rms | model | model, estimate | ci7 |
+| Power of the analog blocks in lock | at most 36 | 18.01 | 15.14 | 21.85 | mW | loop, transistor run | extracted | ci7 |
+| Clock swing at the converter input | at least 0.5 | 0.870 | 0.750 | 0.953 | V ppd | outbuf | schematic | ci7 |
+| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | V | outbuf | schematic | ci7 |
+| Pump offset, three codes and three lock points | at most 15 | 8.63 | 10.25 | 5.35 | ps | cp_offset | extracted | ci7 |
+| Pump up current kept at 0.85 V | at least 99.5 | 100 | 100 | 100 | % | cp | schematic | ci7 |
+| Net up current at the clamp | -1000 to 1000 | 0.5 | 118.3 | -4.7 | nA | cp | schematic | ci7 |
 
-The specification gives jitter and power at tt only. The power figures at ss_hot and ff_cold are from the loop bench's runs of the same decks before run ci6. The limits on the cycle count, the clamp current, the up current at 0.85 V and the pump offset are the project's own, and the others are the specification's.
+The specification gives jitter and power at tt only, and the loop bench prints power at every corner. The limits on the cycle count, the clamp current, the up current at 0.85 V and the pump offset are the project's own, and the others are the specification's.
 
 ### Reference spur, static phase error and deterministic jitter
 
@@ -225,13 +225,13 @@ Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bi
 
 | Figure (0.30 / 0.85 V) | Specification | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Reference spur, worst of ten samples | at most -45 (stretch -50) | -82.32 / -83.30 | -79.49 / -77.60 | -85.04 / -87.18 | dBc |
-| Static phase error, worst of ten samples | at most 15 | 10.71 / 7.79 | 14.24 / 10.39 | 9.02 / 7.67 | ps |
-| Static phase error, mean of ten samples | | -2.51 / -0.09 | +1.90 / +0.75 | -3.03 / -2.85 | ps |
-| Static phase error, no mismatch, signed | at most 15 | -1.80 / -0.80 | +1.78 / -0.23 | -1.90 / -3.20 | ps |
+| Reference spur, worst of ten samples | at most -45 (stretch -50) | -82.38 / -83.26 | -79.47 / -77.80 | -84.90 / -87.19 | dBc |
+| Static phase error, worst of ten samples | at most 15 | 10.67 / 7.85 | 14.29 / 10.37 | 8.98 / 7.57 | ps |
+| Static phase error, mean of ten samples | | -2.53 / -0.07 | +1.90 / +0.73 | -3.02 / -2.83 | ps |
+| Static phase error, no mismatch, signed | at most 15 | -1.77 / -0.81 | +1.80 / -0.27 | -1.89 / -3.19 | ps |
 | Deterministic jitter, largest of ten samples | | 0.013 / 0.008 | 0.015 / 0.016 | 0.010 / 0.006 | ps pp |
 
-All figures are from the extracted pfdcp in run ci6, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. The static phase error at ss_hot and 0.30 V is 0.76 ps inside its limit, the tightest margin of the design. Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources.
+All figures are from the extracted pfdcp in run ci7, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. The static phase error at ss_hot and 0.30 V is 0.71 ps inside its limit, the tightest margin of the design. Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources.
 
 ## Supply sensitivity
 
@@ -278,26 +278,27 @@ Random jitter and phase noise are estimates. The pump and bias noise comes from 
 | Filter resistor | 0.041 ps | -164.5 | -144.5 | -126.7 | -132.5 | -167.9 |
 | Total | 0.452 ps | -120.2 | -118.8 | -106.5 | -111.3 | -133.2 |
 
-Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from bench model at tt (make phase-noise, run phase_noise, extracted pfdcp and schematics, model estimate) at the calibrated lock point (band 5, code 3, 0.346 V), and equal those of run ci6. The pump sets the phase noise in band and the oscillator above about 200 kHz. The tank's device noise has a flicker corner of 2.9 MHz, but the impulse sensitivity has a dc part of only -0.019 against 0.376 rms, which puts the oscillator's 1/f^3 corner near 7 kHz. The pump and bias current noise is 387 pA^2/Hz, and it reaches the filter only during the 120.9 ps reset overlap of each reference period.
+Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from bench model at tt (make phase-noise, run phase_noise, extracted pfdcp and schematics, model estimate) at the calibrated lock point (band 5, code 3, 0.346 V) of the design with one CML divider stage. Run ci7 of the present design gave the same jitter (0.452 ps, 0.443 oscillator, 0.081 pump and bias, 0.041 resistor) at 0.344 V. The pump sets the phase noise in band and the oscillator above about 200 kHz. The tank's device noise has a flicker corner of 2.9 MHz, but the impulse sensitivity has a dc part of only -0.019 against 0.376 rms, which puts the oscillator's 1/f^3 corner near 7 kHz. The pump and bias current noise is 387 pA^2/Hz, and it reaches the filter only during the 120.9 ps reset overlap of each reference period.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
 
 ## Power and area
 
-The whole analog top draws 16.42 mW in lock at tt (bench loop, transistor run, extracted pfdcp, run ci6), and 13.89 and 19.81 mW at ss_hot and ff_cold in the loop bench's runs of the same decks (runs cal_loop_ss_hot and cal_loop_ff_cold). The split by block below comes from the block benches at tt on schematics (run blocks), each with its own load and drive, so it is an estimate of the shares.
+The whole analog top draws 18.01 mW in lock at tt, and 15.14 and 21.85 mW at ss_hot and ff_cold (bench loop, transistor run, extracted pfdcp, run ci7). The split by block below comes from the block benches at tt on schematics in run ci7, each with its own load and drive, so it is an estimate of the shares.
 
 | Block | Supply | Current | Power | Bench and condition |
 |---|---|---|---|---|
 | outbuf | vdd | 5.63 mA | 6.75 mW | outbuf, 150 fF per side |
 | vco | vdd_vco | 3.06 mA | 3.67 mW | vco, band 3 at 0.55 V |
-| cml_div2 | vdd | 2.31 mA | 2.78 mW | div, 8 GHz input |
-| cml2cmos | vdd | 0.96 mA | 1.15 mW | div, 8 GHz input |
-| tspc_div2, feedback chain (four) | vdd | 0.18 mA | 0.22 mW | div, 8 GHz input |
+| cml_div2 | vdd | 2.20 mA | 2.65 mW | div, 8 GHz input |
+| cml_div2_low | vdd | 1.56 mA | 1.87 mW | div, 8 GHz input |
+| cml2cmos | vdd | 0.70 mA | 0.84 mW | div, 8 GHz input |
+| tspc_div2, feedback chain (three) | vdd | 0.09 mA | 0.11 mW | div, 8 GHz input |
 | pump of pfdcp | vdd | 1.00 mA | 1.20 mW | cp, code 11, idle |
 | phase detector of pfdcp | vdd | 0.18 mA | 0.21 mW | cp, in lock |
-| bias | vdd | 0.44 mA | 0.53 mW | cp |
+| bias | vdd | 0.48 mA | 0.58 mW | cp |
 | lpf | vdd | under 1 nA | | cp |
-| Sum | | | 16.51 mW | |
+| Sum | | | 17.88 mW | |
 
 The two clock buffers and the four TSPC stages of the logic clocks are not measured alone. The pump is measured at code 11, while the loop locks at code 3 at tt.
 
@@ -325,18 +326,18 @@ Bench relock takes the whole deck (extracted pfdcp, the other blocks as schemati
 
 | Figure | Limit | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Supply power in standby, vdd and vdd_vco | at most 3000 | @SB_POWER@ | uW |
-| of which vdd_vco | | @SB_VCO@ | uW |
-| Current leaving C1 through the open hold switch | | @SB_LEAK_C1@ | pA |
-| Current leaving vctrl | | @SB_LEAK_VCTRL@ | pA |
-| C1 droop over 100 us, linear | | @SB_DROOP_C1@ | mV |
-| vctrl droop over 100 us, linear | | @SB_DROOP_VCTRL@ | mV |
-| Oscillator restart from a seeded noise start | | @SB_RESTART@ | ns |
-| Controller's wake-up wait over the restart | at least 2 | @SB_MARGIN@ | |
-| Phase error at the first comparison, fb less ref | -1000 to 1000 | @SB_FIRST@ | ps |
-| Relock after 100 us of standby | at most 3 | @SB_RELOCK@ | us |
+| Supply power in standby, vdd and vdd_vco | at most 3000 | 2071.7 | 1492.3 | 2554.7 | uW |
+| of which vdd_vco | | 459.8 | 297.1 | 809.0 | uW |
+| Current leaving C1 through the open hold switch | | 1667 | 1111 | 955 | pA |
+| Current leaving vctrl | | -3012 | -2705 | -4789 | pA |
+| C1 droop over 100 us, linear | | 4.30 | 2.61 | 2.74 | mV |
+| vctrl droop over 100 us, linear | | -133.4 | -112.3 | -223.4 | mV |
+| Oscillator restart from a seeded noise start | | 14.74 | 26.75 | 6.83 | ns |
+| Controller's wake-up wait over the restart | at least 2 | 34.75 | 19.14 | 74.92 | |
+| Phase error at the first comparison, fb less ref | -1000 to 1000 | -2757.5 | -2809.5 | -3082.1 | ps |
+| Relock after 100 us of standby | at most 3 | 1.368 | 1.328 | 1.640 | us |
 
-All figures are at 125 C from bench relock in run @RUN@. The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 23 to 31 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The first comparison misses its row at every corner: the feedback chain's first edge comes about 0.8 ns after its reset is released, and the release follows the reference edge at the phase detector, so the detector sees fb first and compares it with the next reference edge. The relock model starts from that measured phase and still relocks within the specification's 3 us. A reset state of the chain's TSPC stages that delays its first edge by six 2 GHz cycles would bring the first comparison near zero, and is not built. doc/relock_tt.png shows the relock transient at tt.
+All figures are at 125 C from bench relock in run ci7. The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 23 to 31 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The first comparison misses its row at every corner: the feedback chain's first edge comes about 0.8 ns after its reset is released, and the release follows the reference edge at the phase detector, so the detector sees fb first and compares it with the next reference edge. The relock model starts from that measured phase and still relocks within the specification's 3 us. A reset state of the chain's TSPC stages that delays its first edge by six 2 GHz cycles would bring the first comparison near zero, and is not built. doc/relock_tt.png shows the relock transient at tt.
 
 ## Controller implementation
 
@@ -344,15 +345,15 @@ The controller goes through the PDK's stock OpenROAD flow (bench flow, benches/f
 
 | Figure | Specification | Value |
 |---|---|---|
-| Worst setup slack, slow and fast corners with 5% derate | at least 0 ns | @SETUP@ ns |
-| Worst hold slack, slow and fast corners with 5% derate | at least 0 ns | @HOLD@ ns |
+| Worst setup slack, slow and fast corners with 5% derate | at least 0 ns | 4.242 ns |
+| Worst hold slack, slow and fast corners with 5% derate | at least 0 ns | 0.068 ns |
 | Detailed-routing and antenna violations | 0 | 0 |
 | Design-rule violations of the flow's DRC deck | 0 | 8, all global density rules |
-| Cell area | | @FLOW_AREA@ um2 |
-| Cell count | | @FLOW_CELLS@ (1,004 registers) |
+| Cell area | | 138,649 um2 |
+| Cell count | | 10,492 (1,004 registers) |
 | Block | | 605 um square |
 
-The figures come from run @RUN@ (bench flow, extracted). The eight violations are the minimum global densities of Activ, Metal1 to Metal4 and the fill coverage of Metal1 to Metal3, which reach 29.7% Activ and 15.7 to 28.3% metal with the platform's fill against 35%. The rule is judged here on the block alone and is not met, so logic_route stays open (doc/notes/ctrl-flow.rst). The flow's own `make lvs` fails as installed and is not run. doc/ctrl_routed.png shows the routed block. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs.
+The figures come from run ci7 (bench flow, extracted). The eight violations are the minimum global densities of Activ, Metal1 to Metal4 and the fill coverage of Metal1 to Metal3, which reach 29.7% Activ and 15.7 to 28.3% metal with the platform's fill against 35%. The rule is judged here on the block alone and is not met, so logic_route stays open (doc/notes/ctrl-flow.rst). The flow's own `make lvs` fails as installed and is not run. doc/ctrl_routed.png shows the routed block. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs.
 
 ## Crossings
 
@@ -380,7 +381,7 @@ At ff_1v14_125c the clamp trips at 0.832 V under the 0.9015 V fold, so the lock 
 | Plot | Contents | Made by | Run |
 |---|---|---|---|
 | doc/tuning_tt.png, doc/tuning_ss_hot.png, doc/tuning_ff_cold.png | frequency against vctrl of each band | scripts/plot_tuning.py, as in `make curves` | bench vco, runs blocks (tt), drift_ss_hot and drift_ff_cold at the corners' own supply and temperature |
-| doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | loop at tt on the calibrated preset, the decks of run ci6 |
+| doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | bench loop at tt in run ci7 |
 | doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt, run phase_noise |
 | doc/layout_pfdcp.png | drawn pfdcp | `make layout-plot` (scripts/plot_layout.py) | build/layout/pfdcp.gds of this commit |
 | doc/relock_tt.png | relock transient at tt: the model's frequency error after wake-up and the whole deck's restart | `make relock-plot` (scripts/plot_relock.py) | bench relock at tt and 125 C, run v_relock_tt of the final design |
@@ -388,24 +389,25 @@ At ff_1v14_125c the clamp trips at 0.832 V under the 0.9015 V fold, so the lock 
 
 ## Bench run times
 
-The table gives the CPU time of each bench in run ci6 as the bench printed it (cpu_s, all ngspice runs of the bench, one thread a run). The Python of the command benches is not counted.
+The table gives the CPU time of each bench in run ci7 as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The Python of the command benches is not counted.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 318 s | 349 s | 328 s |
-| div | 173 s | 145 s | 147 s |
-| cp | 392 s | 361 s | 353 s |
-| outbuf | 14 s | 12 s | 13 s |
-| cp_offset (nine points) | 394 s | 337 s | 422 s |
-| pfdcp (ten samples at two lock points) | 787 s | 809 s | 826 s |
-| model | 339 s | 157 s | 184 s |
-| relock (125 C) | 391 s | 401 s | 439 s |
-| loop (settling run, transistor run) | 1285 s (356, 559) | 1169 s (268, 560) | 1392 s (412, 569) |
-| logic (no corner) | 90.7 s | | |
+| vco | 349 s | 364 s | 340 s |
+| div | 99 s | 161 s | 162 s |
+| cp | 379 s | 321 s | 292 s |
+| outbuf | 12 s | 11 s | 13 s |
+| cp_offset (nine points) | 400 s | 320 s | 371 s |
+| pfdcp (ten samples at two lock points) | 773 s | 747 s | 817 s |
+| model | 325 s | 163 s | 190 s |
+| relock (125 C, standby runs and model) | 700 s | 700 s | 759 s |
+| loop (settling run, transistor run) | 1221 s (329, 539) | 1123 s (244, 540) | 1288 s (374, 505) |
+| logic (no corner) | 80 s | | |
+| flow (no corner, two threads) | 2451 s | | |
 
-The whole sign-off, faults and the configuration of the drawn cell included, took 246 CPU-minutes and 39 minutes of wall time on 8 cores.
+The whole sign-off, faults and the configuration of the drawn cell included, took 290.8 CPU-minutes and 47.9 minutes of wall time on 8 cores.
 
-The runs made for this manual are listed below with their CPU. They ran on the decks and model of run ci6, on one core each.
+The runs made for this manual are listed below with their CPU. They ran on the decks and model of run ci6, with one CML divider stage, on one core each.
 
 | Run | Folder | Benches | CPU (cpu_s) |
 |---|---|---|---|
