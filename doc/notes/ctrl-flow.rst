@@ -40,3 +40,8 @@ The platform's metal fill places 2 um by 5 um shapes 1 um from any other metal, 
 A finer fill was tried by hand on the routed block of run fumelo.sim.flow.prev (density_fill on 5_route.odb, shapes of 2 to 5 um kept 0.6 um from other fill and 0.5 um from other metal, the kit's limits being 0.6 and 0.42 um). Fill and drawn metal then covered 37.4% of Metal1, 25.5% of Metal2, 28.6% of Metal3, 55.5% of Metal4 and 60.2% of Metal5, just over the upper bound of 60%. Metal2 and Metal3 hold almost all of the routing, and the gaps between their wires are mostly narrower than a 2 um fill shape and its clearances, so fill alone cannot bring them to 35%. Activ is not filled by the flow at all.
 
 The rule is not met, and row logic_route stays open with its figure.
+
+Status register crossing
+------------------------
+
+The flow's constraints bound every path between clk_ref4 and clk_fb4 by one period, which also covered a path that had no synchroniser: the STATUS register loaded the locked output, which the watchdog clears directly from the clk_fb4 domain, into its clk_ref4 read register. The register now reads loop_locked gated by the watchdog flag after its two-flop synchroniser (rtl/ctrl.sv), while the locked output keeps the direct path that must act when clk_ref4 has stopped. The logic bench still passed (run logic_cdc, 0 failures), and bench flow on the changed RTL gave 4.242 ns of setup slack (slow) and 0.068 ns of hold slack (fast) with 10,492 cells and the same 8 density violations (runs flow_cdc and ci7).
