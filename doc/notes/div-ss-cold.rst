@@ -58,7 +58,7 @@ The current and delay are read at 8 GHz. The bench's grid has no point between 1
 Whole deck
 ----------
 
-Bench standby meets its rows at 125 C on this chain (whole deck, extracted pfdcp, runs standby_tt, standby_ss_hot and standby_ff_cold). The figures before the change come from the same bench on the chain with one CML stage.
+The standby runs (then bench standby, now part of bench relock) met their rows at 125 C on this chain (whole deck, extracted pfdcp, runs standby_tt, standby_ss_hot and standby_ff_cold). The figures before the change come from the same bench on the chain with one CML stage.
 
 =========  ==================  ============  ====================  ============  ======
 corner     standby power (uW)  before        wake margin (x)       before        cpu_s

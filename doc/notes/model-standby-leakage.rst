@@ -17,4 +17,4 @@ The pump's output, the varactor wells and the calibration switch all sit on vctr
 
 The event-driven model holds vctrl in standby, so the bench moves vctrl by the measured current over the standby time itself, limited to the rails, before the wake-up. The charge on C2 then shares with C1 through R when the hold switch closes. The relock time runs from the oscillator's restart, the wake-up wait of 32 clk_ref4 cycles included, to a frequency within 40 ppm over ten reference cycles. The currents were measured at the lock voltage only, so the drift is taken as linear up to the rail.
 
-Bench relock now takes these currents from the whole deck held in standby, as bench standby does (doc/notes/standby-bench.rst).
+Bench relock now takes these currents from the whole deck held in standby, as its own standby runs do (doc/notes/standby-bench.rst).
