@@ -93,3 +93,18 @@ clk_ref4 lag. The first clk_ref4 edge after the operating point comes 9 ps earli
 Entry length. At ff_cold the tank still swung 75 mV of 1234 mV 4 ns after standby. The entry run now lasts 5 ns after standby, and fails if the tank is over 5% of its swing.
 
 Run time. A first wake run at 50 steps a cycle for 40 ns, with a noise sample every 10 ps throughout, took 484 s of CPU at tt. The bench now takes 25 steps a cycle, samples the noise every 25 ps, and releases the reset 21 ns after run.
+
+First comparison: attempts
+--------------------------
+
+The feedback chain with two CML stages counts down from its reset state, and its first fb edge rises when the count wraps. With every TSPC stage reset low that is the first 2 GHz edge after the release, about 0.8 ns after it, so the detector, enabled on the same clk_ref4 edge, sees fb first. Three states of the chain were run on the whole deck at 125 C (bench relock's standby runs, extracted pfdcp):
+
+=====================================================================  ==============  ==============  =========================================
+Reset state                                                            tt              ss_hot          Runs
+=====================================================================  ==============  ==============  =========================================
+every stage low, as built                                              -2757.5 ps      -2809.5 ps      ci7
+second and third stages set high by a set variant of tspc_div2         -1751.5 ps      -1801.8 ps      relock_preload_tt, relock_preload_ss_hot
+the same with node a of the set stages held low in reset               +252.6 ps       +201.0 ps       relock_preload2_tt, relock_preload2_ss_hot
+=====================================================================  ==============  ==============  =========================================
+
+A count of six in the last two stages delays the first edge by six 2 GHz cycles, 3 ns. In the second run the last stage, whose clock is the set stage before it and so high in reset, left node a floating, discharged b at the release and toggled at once, so only two cycles were gained. Holding a low in reset (one more nMOS) removes that toggle, and the first comparison then comes 253 and 201 ps late, inside the project's row of 1000 ps. These runs were made on a copy of the design with the cell tspc_div2_set, not on the design of run ci7. In the third run bench relock stopped after the deck's figures, because its model placed the first fb edge 2.3 and 2.6 ps from the deck's, against the bench's 1 ps check, so no relock time was printed. The set cell, the model's release for a chain that wraps late, and a run of every bench that holds the chain (loop, relock, div) are needed before it can be taken into the design.
