@@ -73,7 +73,7 @@ The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on 
 
 Bench pfdcp locks the cell, behind the two clock buffers and with the bias block and filter, at vctrl 0.30 and 0.85 V under a phase integrator that stands for the oscillator and dividers, with the oscillator gain of the band that holds 8 GHz there (the corner's curve file) and the controller's pump code for it. It starts at zero skew in one transient, settles in five cycles with C1 held and vctrl damped between the pump pulses, releases C1 and runs five free cycles, and accepts the run only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst). The spur comes from the 250 MHz tone of vctrl and the oscillator gain, and dj_ps from the running integral of the ripple.
 
-Bench relock first runs the controller's standby and wake-up on the whole deck (benches/standby.py) at 125 C and then its relock model on what that run measured. The two share one bench because signoff shares no results between benches, and a separate standby bench ran the same decks at the same temperature again, about 15 CPU-minutes a CI run. The entry run takes the locked deck into standby on a controller edge, the held run gives the leakage of C1 and vctrl, their capacitance and the standby power over a whole clk_ref4 cycle, and a .noise of the tank and of both CML dividers at the wake-up bias sizes three seeded PWL current sources that start them in the wake run, since a noiseless transient never restarts a symmetric oscillator. Standby draws 2071.7, 1492.3 and 2554.7 uW, the tank restarts in 14.74, 26.75 and 6.83 ns, so the controller's 512 ns wait is 34.75, 19.14 and 74.92 times the restart, and the model relocks in 1.368, 1.328 and 1.640 us (tt, ss_hot, ff_cold). The bench releases the divider reset 40 ns after run instead of after the controller's 512 ns, to keep the whole deck's run short, and says so. The first comparison after wake-up comes 2757.5, 2809.5 and 3082.1 ps early, because the feedback chain's first edge follows its release by about 0.8 ns while the release follows the reference edge at the phase detector, so that the detector compares it with the next reference edge. This misses the project's row wake_first_phase, listed in signoff/pending with the fix (a reset state of the feedback chain that takes out its latency), and the model starts relock from that measured phase (doc/notes/standby-bench.rst).
+Bench relock first runs the controller's standby and wake-up on the whole deck (benches/standby.py) at 125 C and then its relock model on what that run measured. The two share one bench because signoff shares no results between benches, and a separate standby bench ran the same decks at the same temperature again, about 15 CPU-minutes a CI run. The entry run takes the locked deck into standby on a controller edge, the held run gives the leakage of C1 and vctrl, their capacitance and the standby power over a whole clk_ref4 cycle, and a .noise of the tank and of both CML dividers at the wake-up bias sizes three seeded PWL current sources that start them in the wake run, since a noiseless transient never restarts a symmetric oscillator. Standby draws 2071.7, 1492.3 and 2554.7 uW, the tank restarts in 14.74, 26.75 and 6.83 ns, so the controller's 512 ns wait is 34.75, 19.14 and 74.92 times the restart, and the model relocks in 1.368, 1.328 and 1.640 us (tt, ss_hot, ff_cold). The bench releases the divider reset 40 ns after run instead of after the controller's 512 ns, to keep the whole deck's run short, and says so. The first comparison after wake-up comes 2757.5, 2809.5 and 3082.1 ps early, because the feedback chain's first edge follows its release by about 0.8 ns while the release follows the reference edge at the phase detector, so that the detector compares it with the next reference edge. This misses the project's row wake_first_phase, listed in signoff/pending. A copy of the design with the chain's last two TSPC stages reset high, to a count of six, brought it to +253 and +201 ps at tt and ss_hot, but is not yet in the design, and the model starts relock from that measured phase (doc/notes/standby-bench.rst).
 
 The feedback divider halves the tank in two CML stages (cml_div2, then cml_div2_low with 1.2 kOhm loads and a 10 um pass switch) before cml2cmos at 2 GHz and three tspc_div2. With one CML stage the converter had a gain near 1 at 4 GHz at ss, -40 C, 1.14 V and the chain divided only 7 GHz there. It now gives 9, 10 and 10 GHz at tt, ss_hot and ff_cold and 10 GHz at that crossing (bench div, schematic, run div2_ss_cold, doc/notes/div-ss-cold.rst).
 

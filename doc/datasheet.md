@@ -337,7 +337,7 @@ Bench relock takes the whole deck (extracted pfdcp, the other blocks as schemati
 | Phase error at the first comparison, fb less ref | -1000 to 1000 | -2757.5 | -2809.5 | -3082.1 | ps |
 | Relock after 100 us of standby | at most 3 | 1.368 | 1.328 | 1.640 | us |
 
-All figures are at 125 C from bench relock in run ci7. The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 23 to 31 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The first comparison misses its row at every corner: the feedback chain's first edge comes about 0.8 ns after its reset is released, and the release follows the reference edge at the phase detector, so the detector sees fb first and compares it with the next reference edge. The relock model starts from that measured phase and still relocks within the specification's 3 us. A reset state of the chain's TSPC stages that delays its first edge by six 2 GHz cycles would bring the first comparison near zero, and is not built. doc/relock_tt.png shows the relock transient at tt.
+All figures are at 125 C from bench relock in run ci7. The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 23 to 31 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The first comparison misses its row at every corner: the feedback chain's first edge comes about 0.8 ns after its reset is released, and the release follows the reference edge at the phase detector, so the detector sees fb first and compares it with the next reference edge. The relock model starts from that measured phase and still relocks within the specification's 3 us. A reset state of the chain's TSPC stages that delays its first edge by six 2 GHz cycles brought the first comparison to +253 and +201 ps at tt and ss_hot on a copy of the design (doc/notes/standby-bench.rst), and is not yet in the design. doc/relock_tt.png shows the relock transient at tt.
 
 ## Controller implementation
 
