@@ -85,12 +85,151 @@ def test_bad_antenna_report_fails(name):
         flow.antenna_violations(CASES / name)
 
 
-def test_drc_violations_counted():
-    assert flow.drc_violations(CASES / "drc.lyrdb") == 2
-    assert flow.drc_violations(CASES / "drc_clean.lyrdb") == 0
+# KLayout report databases of the DRC deck, written here rather than kept as report files
+DRC_REPORTS = {
+    "drc.lyrdb": """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>SG13G2 DRC runset</description>
+ <original-file/>
+ <generator>drc: script='sg13g2_minimal.lydrc'</generator>
+ <top-cell>ctrl</top-cell>
+ <tags>
+ </tags>
+ <categories>
+  <category>
+   <name>M1.b</name>
+   <description>Min. Metal1 space = 0.18</description>
+   <categories>
+   </categories>
+  </category>
+  <category>
+   <name>V1.a</name>
+   <description>Min. and max. Via1 width = 0.19</description>
+   <categories>
+   </categories>
+  </category>
+ </categories>
+ <cells>
+  <cell>
+   <name>ctrl</name>
+   <variant/>
+   <layout-name/>
+   <references>
+   </references>
+  </cell>
+ </cells>
+ <items>
+  <item>
+   <tags/>
+   <category>'M1.b'</category>
+   <cell>ctrl</cell>
+   <visited>false</visited>
+   <multiplicity>1</multiplicity>
+   <comment/>
+   <image/>
+   <values>
+    <value>edge-pair: (120.1,88.2;120.1,88.4)|(120.25,88.4;120.25,88.2)</value>
+   </values>
+  </item>
+  <item>
+   <tags/>
+   <category>'V1.a'</category>
+   <cell>ctrl</cell>
+   <visited>false</visited>
+   <multiplicity>1</multiplicity>
+   <comment/>
+   <image/>
+   <values>
+    <value>polygon: (301.1,44.52;301.1,44.71;301.29,44.71;301.29,44.52)</value>
+   </values>
+  </item>
+ </items>
+</report-database>
+""",
+    "drc_clean.lyrdb": """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>SG13G2 DRC runset</description>
+ <original-file/>
+ <generator>drc: script='sg13g2_minimal.lydrc'</generator>
+ <top-cell>ctrl</top-cell>
+ <tags>
+ </tags>
+ <categories>
+ </categories>
+ <cells>
+  <cell>
+   <name>ctrl</name>
+   <variant/>
+   <layout-name/>
+   <references>
+   </references>
+  </cell>
+ </cells>
+ <items>
+ </items>
+</report-database>
+""",
+    "drc_garbled.lyrdb": """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>SG13G2 DRC runset</description>
+ <original-file/>
+ <generator>drc: script='sg13g2_minimal.lydrc'</generator>
+ <top-cell>ctrl</top-cell>
+ <tags>
+ </tags>
+ <categories>
+  <category>
+   <name>M1.b</name>
+   <description>Min. Metal1 space = 0.18</description>
+   <categories>
+   </categories>
+  </category>
+  <category>
+   <name>V1.a</name>
+   <description>Min. and max. Via1 width = 0.19</description>
+   <categories>
+   </categories>
+  </category>
+ </categories>
+ <cells>
+  <cell>
+   <name>ctrl</name>
+   <variant/>
+   <layout-name/>
+   <references>
+   </references>
+  </cell>
+ </cells>
+ <items>
+  <item>
+   <tags/>
+   <category>'M1.b'</category>
+   <cell>ctrl</cell>
+   <visited>false</visited>
+   <multiplicity>1</multiplicity>
+   <comment/>
+   <image/>
+   <values>
+    <value>edge-pair""",
+}
 
 
-@pytest.mark.parametrize("name", ["drc_garbled.lyrdb", "absent.lyrdb"])
-def test_bad_drc_report_fails(name):
+def write_report(folder, name):
+    path = folder / name
+    path.write_text(DRC_REPORTS[name])
+    return path
+
+
+def test_drc_violations_counted(tmp_path):
+    assert flow.drc_violations(write_report(tmp_path, "drc.lyrdb")) == 2
+    assert flow.drc_violations(write_report(tmp_path, "drc_clean.lyrdb")) == 0
+
+
+def test_garbled_drc_report_fails(tmp_path):
     with pytest.raises(flow.ReportError):
-        flow.drc_violations(CASES / name)
+        flow.drc_violations(write_report(tmp_path, "drc_garbled.lyrdb"))
+
+
+def test_missing_drc_report_fails(tmp_path):
+    with pytest.raises(flow.ReportError):
+        flow.drc_violations(tmp_path / "absent.lyrdb")
