@@ -2,7 +2,6 @@
 """Benches model and relock, and the block measurements that bench loop shares: the blocks at the corner and the phase-domain model."""
 
 import itertools
-import math
 import resource
 import sys
 from pathlib import Path
