@@ -36,8 +36,22 @@ class Corner:
         missing = [name for name in names if not environ.get(name)]
         if missing:
             raise SimulationError(f"{', '.join(missing)} not set; run through signoff")
+        reference_mhz(environ)
         return cls(environ["SIGNOFF_CORNER"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
                    Path(environ["SIGNOFF_DIR"]), float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]))
+
+
+def reference_mhz(environ=os.environ):
+    """The reference rate that a row asks for, 250 MHz where it is unset. Only the 250 MHz loop
+    is built, so any other rate stops the bench rather than judge that loop as another mode."""
+    text = environ.get("SIGNOFF_REF_MHZ", "250")
+    try:
+        rate = float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_REF_MHZ={text!r} is not a number") from None
+    if rate != 250:
+        raise SimulationError(f"reference rate {text} MHz is not built; only the 250 MHz mode is")
+    return rate
 
 
 def merged(corner):

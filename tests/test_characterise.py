@@ -111,6 +111,26 @@ def test_corner_needs_signoff():
         ch.Corner.from_environment({"SIGNOFF_CORNER": "tt"})
 
 
+SIGNOFF_ENVIRONMENT = {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": "run",
+                       "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+
+
+def test_reference_rate_defaults_to_250():
+    assert ch.reference_mhz({}) == 250
+    assert ch.Corner.from_environment(SIGNOFF_ENVIRONMENT).name == "tt"
+
+
+@pytest.mark.parametrize("rate", ["125", "125.0", "500"])
+def test_reference_rate_not_built_stops_the_bench(rate):
+    with pytest.raises(ch.SimulationError, match="not built"):
+        ch.Corner.from_environment({**SIGNOFF_ENVIRONMENT, "SIGNOFF_REF_MHZ": rate})
+
+
+def test_garbled_reference_rate_fails():
+    with pytest.raises(ch.SimulationError, match="not a number"):
+        ch.reference_mhz({"SIGNOFF_REF_MHZ": "fast"})
+
+
 # phase detector and pump
 
 def test_charge_balance_finds_the_zero_crossing():
