@@ -12,9 +12,9 @@ sys.path.insert(0, str(root))
 sys.path.insert(0, str(root / "benches"))
 
 import pll  # noqa: E402
-from pll import report  # noqa: E402
 from fumelo import characterise as ch  # noqa: E402
 from fumelo import measure, spur  # noqa: E402
+from fumelo.bench import report  # noqa: E402
 from fumelo.model.curves import OscillatorCurves  # noqa: E402
 from fumelo.model.nonlinear import filter_step  # noqa: E402
 from fumelo.model.parameters import LoopParameters  # noqa: E402

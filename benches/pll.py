@@ -10,9 +10,12 @@ import numpy as np
 
 root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root))
+sys.path.insert(0, str(root / "benches"))
 
+import standby  # noqa: E402
 from fumelo import characterise as ch  # noqa: E402
 from fumelo import measure  # noqa: E402
+from fumelo.bench import report, wake_cycles  # noqa: E402
 from fumelo.model import lockpoint, noise  # noqa: E402
 from fumelo.model.calibration import PLACEMENT_GAIN, PUMP_CODE_CURRENTS, calibrate  # noqa: E402
 from fumelo.model.curves import OscillatorCurves  # noqa: E402
@@ -29,10 +32,6 @@ STEP = 1 / (F_TARGET * 50)
 RELOCK_SKEWS = tuple(skew * 1e-12 for skew in (-35, -20, -10, 0, 10, 20, 35))
 # the model's dividers are released this long before the whole deck's first fb edge
 FIRST_COUNT_S = 1e-12
-
-
-def report(name, value, digits=3):
-    print(f"{name} = {value:.{digits}f}")
 
 
 def cpu_seconds():
@@ -502,14 +501,6 @@ def bench_model(corner):
 
 # relock bench
 
-def wake_cycles():
-    text = (root / "rtl" / "sequencer.sv").read_text()
-    for line in text.splitlines():
-        if "WAKE_CYCLES" in line and "localparam" in line:
-            return int(line.split("=")[1].split(";")[0].strip().split("'d")[-1])
-    raise ch.SimulationError("rtl/sequencer.sv gives no WAKE_CYCLES")
-
-
 def release_as_measured(loop, lead, first_phase):
     """Releases the model's dividers, closes C1's switch and enables its phase detector lead before
     its next reference edge, with the first fb edge first_phase from that edge, as the whole deck
@@ -540,9 +531,6 @@ def first_model_edge(loop, since):
 
 
 def bench_relock(corner):
-    # standby imports this module, so it is imported here
-    import standby
-
     vdd = corner.vdd
     band, ramp_v, fit, lock, gain, pump, code = preset(corner)
     detectors = detector_decks(corner, code, lock, RELOCK_SKEWS, "detector", 3)

@@ -9,12 +9,10 @@ import numpy as np
 
 root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root))
-sys.path.insert(0, str(root / "benches"))
 
-import pll  # noqa: E402
-from pll import report  # noqa: E402
 from fumelo import characterise as ch  # noqa: E402
 from fumelo import measure, wake  # noqa: E402
+from fumelo.bench import report, wake_cycles  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -440,7 +438,7 @@ def standby_sequence(corner, band, code, lock):
     c1_wake = c1_held - droop_c1
     vctrl_wake = vctrl_held - droop_vctrl
     woken = wake_up(corner, band, code, c1_wake, vctrl_wake, held)
-    wait = pll.wake_cycles() * 4 * PERIOD
+    wait = wake_cycles() * 4 * PERIOD
     print(f"current noise at the wake-up bias {held.tank_psd * 1e24:.1f} pA^2/Hz into tankp and "
           f"{held.divider_psd * 1e24:.1f} and {held.half_psd * 1e24:.1f} pA^2/Hz into d4p and d2p; tank seed "
           f"{woken.sigma * 1e6:.2f} uA rms every {NOISE_STEP * 1e12:.0f} ps (seeds {NOISE_SEED} to {NOISE_SEED + 2}), which leaves the tank at "
@@ -450,7 +448,7 @@ def standby_sequence(corner, band, code, lock):
           f"{woken.slope * 1e-9:+.0f} ppm/ns at the release")
     print(f"the CML dividers divide steadily from {woken.dividing * 1e9:.2f} ns after run")
     print(f"the divider reset is released {(woken.t_release - T_RUN) * 1e9:.2f} ns after run, in place of the "
-          f"controller's {pll.wake_cycles()} clk_ref4 cycles ({wait * 1e9:.0f} ns), to keep the run short; the first "
+          f"controller's {wake_cycles()} clk_ref4 cycles ({wait * 1e9:.0f} ns), to keep the run short; the first "
           f"ref edge follows the release by {woken.release_lead * 1e9:.3f} ns")
     print(f"first comparison: fb {'after' if woken.first_phase > 0 else 'before'} ref by "
           f"{abs(woken.first_phase) * 1e12:.0f} ps")
