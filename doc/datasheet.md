@@ -25,7 +25,7 @@ The analog blocks are hand-written SPICE subcircuits on the PDK's devices. The p
                                                                                pump_en, hold, cal, div_rst
 ```
 
-The oscillator core has a separate supply pin, vdd_vco. The other blocks run from vdd, and vss is common. Of the three feedback TSPC stages, the last two are tspc_div2_set, which div_rst sets high rather than low, so that the chain's first fb edge after the release comes six 2 GHz cycles (3 ns) later than from a cleared chain and the first comparison falls near its own reference edge. The reference path and its logic divider stay powered in standby, so the controller keeps its clock.
+The oscillator core has a separate supply pin, vdd_vco. The other blocks run from vdd, and vss is common. The feedback divider halves the tank in two CML stages, cml_div2 and then cml_div2_low (1.2 kOhm loads and a 10 um pass switch), before cml2cmos at 2 GHz. A single CML stage left the level converter with a gain near 1 at 4 GHz at ss, -40 C, 1.14 V, where the chain divided only 7 GHz (doc/notes/div-ss-cold.rst). Of the three feedback TSPC stages, the last two are tspc_div2_set, which div_rst sets high rather than low, so that the chain's first fb edge after the release comes six 2 GHz cycles (3 ns) later than from a cleared chain and the first comparison falls near its own reference edge. The reference path and its logic divider stay powered in standby, so the controller keeps its clock.
 
 ## Analog top (fumelo)
 
@@ -219,9 +219,37 @@ Figures marked run ci9 come from the sign-off of the design in a clean clone (co
 
 The specification gives jitter and power at tt only, and the loop bench prints power at every corner. The limits on the cycle count, the clamp current, the up current at 0.85 V and the pump offset are the project's own, and the others are the specification's.
 
+### Loop filter and lock point
+
+The loop is placed for the charge that the drawn detector and pump deliver near lock, which is 2.51, 2.78 and 2.37 times the pump's DC current for the same skew at tt, ss_hot and ff_cold. The filter is measured from vctrl by bench model, and its C2 includes the pump output and the varactor well. C1 is eleven cap_cmim units.
+
+| Figure | tt | ss_hot | ff_cold | Unit |
+|---|---|---|---|---|
+| R | 4.42 | 4.94 | 3.98 | kOhm |
+| C1 | 38.9 | 42.8 | 35.1 | pF |
+| C2 | 2.04 | 2.15 | 1.89 | pF |
+| Static offset of the model at the calibrated lock point | 0.78 | 6.83 | -0.09 | ps |
+
+All figures are from bench model in run ci9 (extracted pfdcp, model). The calibrated codes (3, 5 and 3) give 194 to 258 uA. The bandwidth and phase margin of the characteristics table are the worst lock point over every calibration that the count errors allow. Beyond about 60 ps of skew the charge falls back to the DC current, and there the loop runs at 1.7 to 2.1 MHz with at least 50.2 degrees of phase margin. The model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap at ss_hot, 170.6 ps, lies above the 150 ps budgeted for it. The placements tried before this one are in doc/notes/model-detector-gain.rst.
+
+### Closed-loop runs
+
+Bench loop makes the two runs that the specification allows in place of a whole-deck settling run. The settling run holds the two clock buffers, the drawn pfdcp, the filter and the bias block as transistors. The oscillator and dividers are replaced by a phase integrator of the calibrated band's f(vctrl), a cubic fitted to the oscillator's ramp at the corner, which drives the feedback buffer through 50 Ohm with 30 ps edges. Band, code and vctrl are the controller's own choice from its four tap counts. The run starts 27 ps from the offset estimate and lasts as many cycles as the model needs on the same start, and the frequency and phase errors are read over its last ten and five cycles. The transistor run starts the whole deck from the settling run's final vctrl, C1 and phase with a step of about 10 ps and runs ten reference cycles. The deck releases the divider reset at 2 ns, so the chain, which wraps about 3.5 ns after its release, gives its first fb edges near 5.8, 9.8 and 13.8 ns.
+
+| Figure | tt | ss_hot | ff_cold | Unit |
+|---|---|---|---|---|
+| Cycles of the settling run | 87 | 64 | 100 | |
+| Step taken back by the transistor run | 6.76 | 7.88 | 6.84 | ps |
+| Model against the settling run | 10.46 | 6.59 | 5.71 | % of the step |
+| Model against the transistor run | 15.90 | 16.38 | 12.76 | % of the step |
+
+The figures are from run ci9 (extracted pfdcp, with a fitted oscillator in the settling run). With one CML divider stage the transistor runs agreed with the model within 3.96, 4.16 and 2.84% (run ci6). The second stage's tail bias still settles during the first cycles after the release, which moves the chain's delay by a few picoseconds (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt.
+
+`make loop-long` runs the whole transistor deck at tt from the same calibrated preset for as many cycles as the model needs. After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, with 32 oscillator cycles in every fb period, 16.43 mW and the model within 8.27%, in 2550 s of CPU (run fumelo.sim.loop_long, extracted pfdcp, one CML divider stage). It has not been rerun on the present chain.
+
 ### Reference spur, static phase error and deterministic jitter
 
-Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bias block and the filter, under a phase integrator that stands for the oscillator and dividers at the oscillator gain of the band that holds 8.0 GHz. The spur is the 250 MHz tone of vctrl through that gain as narrowband FM. The deterministic jitter (dj_ps) is the peak-to-peak time deviation of the output that the vctrl ripple causes within one reference period, the largest over the samples. The static phase error is fb minus ref at the phase detector.
+Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bias block and the filter, under a phase integrator that stands for the oscillator and dividers at the oscillator gain of the band that holds 8.0 GHz. The spur is the 250 MHz tone of vctrl through that gain as narrowband FM. The deterministic jitter (dj_ps) is the peak-to-peak time deviation of the output that the vctrl ripple causes within one reference period, the largest over the samples. The static phase error is fb minus ref at the phase detector. The bench starts at zero skew in one transient, settles for five cycles with C1 held and vctrl damped between the pump pulses, then releases C1 and runs five free cycles. A run is accepted only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst).
 
 | Figure (0.30 / 0.85 V) | Specification | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
@@ -231,7 +259,7 @@ Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bi
 | Static phase error, no mismatch, signed | at most 15 | -1.77 / -0.81 | +1.80 / -0.27 | -1.89 / -3.19 | ps |
 | Deterministic jitter, largest of ten samples | | 0.013 / 0.008 | 0.015 / 0.016 | 0.010 / 0.006 | ps pp |
 
-All figures are from the extracted pfdcp in run ci9, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. The static phase error at ss_hot and 0.30 V is 0.71 ps inside its limit, the tightest margin of the design. Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources.
+All figures are from the extracted pfdcp in run ci9, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. The static phase error at ss_hot and 0.30 V is 0.71 ps inside its limit, the tightest margin of the design. With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
 
 ## Supply sensitivity
 
@@ -321,6 +349,12 @@ Area is given as device area, the sum of gate, resistor body and MIM plate areas
 
 C1 is eleven cap_cmim units of 48.2 by 48.2 um, 25,560 um2 in all, and sets the area of the filter. The coil is not a PDK device and is not counted. Its model assumes an octagon of 200 um across, whose square footprint alone is 40,000 um2.
 
+## Phase detector and pump layout
+
+The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on the PDK's PCells (doc/layout_pfdcp.png). The up sources with the replica's, and the down sinks with the replica's, the reference mirror and the tails, are placed in interdigitated unit arrays closed by dummies. Each of the four switch controls carries 5.3 to 5.7 fF of wiring. The cell passes the PDK's DRC and LVS (217 devices, 12 ports) and extracts with 4.0 pF of wiring in all (signoff/pfdcp.toml, run ci9).
+
+The detector ends its pulses through a sense inverter on each flip-flop node and a NAND, so the reset follows the later edge by the same delay at any skew, and the later pulse stays at least 65 ps wide at ff_cold (doc/notes/pfdcp-late-pulse.rst). The stage that drives qdb is 1.1 times its up twin, because its wire in the drawn cell is longer.
+
 ## Standby
 
 Bench relock takes the whole deck (extracted pfdcp, the other blocks as schematics) from lock into standby on a controller edge, holds it, and wakes it, at 125 C at every corner, and then runs the relock model on what it measured. The held run gives the leakage of C1 and vctrl with the hold switch open and the supply power over a whole clk_ref4 cycle. The wake run starts the tank and both CML dividers from seeded current noise sized from their own .noise at the wake-up bias, because a noiseless transient never restarts a symmetric oscillator. It releases the divider reset 40 ns after run, not after the controller's 512 ns, to keep the run short. The restart is the time from run until the tank's amplitude stays within 5% and its frequency within 1000 ppm of their values before the release.
@@ -338,11 +372,13 @@ Bench relock takes the whole deck (extracted pfdcp, the other blocks as schemati
 | Phase error at the first comparison, fb less ref | -1000 to 1000 | +247.6 | +193.3 | -88.3 | ps |
 | Relock after 100 us of standby | at most 3 | 0.980 | 0.884 | 0.888 | us |
 
-All figures are at 125 C from bench relock in run ci9. The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 23 to 30 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The sequencer releases the feedback chain about 0.45 ns after a reference edge, and the chain's two set stages make its first fb edge come about 3.5 ns after the release, so the phase detector, enabled on the same edge, first compares the next reference edge with an fb edge close to it. With every stage cleared in reset the first fb edge came 0.8 ns after the release, and the detector compared it with the next reference edge 2757.5 to 3082.1 ps early (run ci7), which took relock to 1.328 to 1.640 us. doc/relock_tt.png shows the relock transient at tt.
+All figures are at 125 C from bench relock in run ci9. The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 23 to 30 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The sequencer releases the feedback chain about 0.45 ns after a reference edge, and the chain's two set stages make its first fb edge come about 3.5 ns after the release, so the phase detector, enabled on the same edge, first compares the next reference edge with an fb edge close to it. With every stage cleared in reset the first fb edge came 0.8 ns after the release, and the detector compared it with the next reference edge 2757.5 to 3082.1 ps early (run ci7), which took relock to 1.328 to 1.640 us. The relock model releases its dividers at the deck's first fb edge, and the bench fails unless the model's first comparison agrees with the deck's within 1 ps. doc/relock_tt.png shows the relock transient at tt.
 
 ## Controller implementation
 
 The controller goes through the PDK's stock OpenROAD flow (bench flow, benches/flow.py, configured by flow/config.mk and constrained by flow/ctrl.sdc). clk_ref4 and clk_fb4 are two 62.5 MHz clocks, and every path between them passes a two-flop synchroniser or a request and acknowledge handshake whose data is held while its flag crosses, so those paths are bounded by one period without clock latency and hold is not checked across them. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together, and the bench times the routed block from the flow's extracted SPEF one Liberty at a time with a 5% derate.
+
+Yosys reads the SystemVerilog with read_slang and maps for area against the 16 ns period of both clocks. Repair uses margins of 0.2 ns for setup and 0.05 ns for hold. The clock trees are built with clusters of 8 and a buffer every 100 um, and timing is repaired again after the tree with the constraints read anew. Cells fill 43% of the core with a free site on each side, on tracks of 0.48 by 0.42 um on Metal1 to Metal5, and the global router's capacity is derated by 0.3 (0.5 on Metal2). The bench also counts detailed-routing and antenna violations and runs the flow's own KLayout DRC on the final GDS.
 
 | Figure | Specification | Value |
 |---|---|---|
@@ -408,7 +444,9 @@ The table gives the CPU time of each bench in run ci9 as the bench printed it (c
 | logic (no corner) | 34 s | | | 80 s |
 | flow (no corner, two threads) | 1486 s | | | 2451 s |
 
-The whole sign-off, faults and the configuration of the drawn cell included, took 139.8 CPU-minutes and 26.8 minutes of wall time on 8 cores in run ci9, 147.9 CPU-minutes and 27.3 minutes in the final run ci10 of the same work (commit ad17bda), and 290.8 CPU-minutes and 47.9 minutes in run ci7. On the machine of run ci7 the present design would take about 298 CPU-minutes (estimate from the benches that did not change), at the ceiling of 300.
+The faults reran bench model (filter_swap, 79 to 149 s a corner), bench cp_offset (pump_mirror, 174 to 226 s) and the logic bench (37 s), and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp (16 to 19 s each) and the pump_open fault. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
+
+The whole sign-off, faults and the configuration of the drawn cell included, took 139.8 CPU-minutes and 26.8 minutes of wall time on 8 cores in run ci9, 147.9 CPU-minutes and 27.3 minutes in the final run ci10 of the same work (commit ad17bda), and 290.8 CPU-minutes and 47.9 minutes in run ci7. In run ci10 each bench took up to 22% more CPU than in the table (bench div at tt, 102 against 84 s), which is the spread of the machine. Bench vco has not changed since run ci7 and took 2.2 to 2.4 times less CPU in run ci9, so most of the drop comes from the machine. The work differs from that of run ci7 in three places. Bench div passes every frequency of its grid at every corner with runs 8 input cycles longer, the flow adds its density fill (about 160 s of CPU for the fill script and the DRC deck on the filled block, run dens_fill2), and bench cp sweeps to its clamp and idle points, which took no more CPU than its operating points side by side (doc/notes/crossings.rst). The benches that did not change took 2.2 times less CPU in all than in run ci7. Scaled by that ratio, the fill and the longer div runs add about 7 CPU-minutes to the 290.8 of run ci7, so the present design would take about 298 CPU-minutes on that machine (estimate), at the ceiling of 300, and the margin on a machine of that speed is not established.
 
 The runs made for this manual are listed below with their CPU. They ran on the decks and model of run ci6, with one CML divider stage, on one core each.
 
