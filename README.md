@@ -17,7 +17,7 @@ Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13
 
 ## Results
 
-Every figure of the table comes from one `.ci/run` in a clean clone of commit 724fc64 with an empty HOME (run ci9), that is the `signoff run` of signoff/fumelo.toml and, for static_phase_drawn, of signoff/pfdcp.toml. The phase detector and pump are the extracted pfdcp in benches pfdcp, cp_offset, model, relock and loop, and schematics in bench cp. The other blocks are schematics. A row is met only where every corner shown meets it. The final run ci10 (commit ad17bda) read the same figure in every row. Later commits add the locked rows of parts not yet built, stop the benches for any reference rate but 250 MHz and move the helpers that benches/pll.py and benches/standby.py share into fumelo/bench.py, after which bench relock at tt and 125 C gave the same figures (run relock_tt, extracted pfdcp).
+Every figure of the table comes from one `.ci/run` in a clean clone of commit 724fc64 with an empty HOME (run ci9), that is the `signoff run` of signoff/fumelo.toml and, for static_phase_drawn, of signoff/pfdcp.toml. The phase detector and pump are the extracted pfdcp in benches pfdcp, cp_offset, model, relock and loop, and schematics in bench cp. The other blocks are schematics, and model figures come from the phase-domain model with parameters measured at the same corner. A row is met only where every corner shown meets it. The final run ci10 (commit ad17bda) read the same figure in every row. Later commits add the locked rows of parts not yet built, stop the benches for any reference rate but 250 MHz and move the helpers that benches/pll.py and benches/standby.py share into fumelo/bench.py, after which bench relock at tt and 125 C gave the same figures (run relock_tt, extracted pfdcp).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,11 +59,18 @@ Every figure of the table comes from one `.ci/run` in a clean clone of commit 72
 | static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V) | at most 15 ps | -1.77 / -0.81 | +1.80 / -0.27 | -1.89 / -3.19 | pfdcp (pfdcp.toml) | extracted | met |
 | ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.013 / 0.008 | 0.015 / 0.016 | 0.010 / 0.006 | pfdcp | extracted | printed |
 
-In run ci9 signoff ended SIGNOFF PASS for fumelo.toml and pfdcp.toml, and signoff/pending held only the open review cases R1, R2 with R14 and R16 and one tool entry. It now also lists the rows of the 125 MHz reference mode and the duty-cycle monitor, which are not built. Every fault was caught: filter_swap took phase_margin to -1.18, -1.12 and -1.26 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.78, 19.64 and 8.79 ps, band_search_inverted failed the logic bench and pump_open failed LVS. The datasheet explains each group of rows, the design notes in [doc/notes/](doc/notes/) record every failure met, and [doc/design_review.rst](doc/design_review.rst) lists the review cases.
+In run ci9 signoff ended SIGNOFF PASS for fumelo.toml and pfdcp.toml, and signoff/pending held only the open review cases R1, R2 with R14 and R16 and one tool entry. It now also lists the rows of the 125 MHz reference mode and the duty-cycle monitor, which are not built. Every fault was caught: filter_swap took phase_margin to -1.18, -1.12 and -1.26 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.78, 19.64 and 8.79 ps, band_search_inverted failed the logic bench and pump_open failed LVS. The datasheet gives the detail behind the table in these sections:
+
+- [Loop filter and lock point](doc/datasheet.md#loop-filter-and-lock-point) and [Closed-loop runs](doc/datasheet.md#closed-loop-runs)
+- [Reference spur, static phase error and deterministic jitter](doc/datasheet.md#reference-spur-static-phase-error-and-deterministic-jitter)
+- [Noise](doc/datasheet.md#noise), [Standby](doc/datasheet.md#standby) and [Supply sensitivity](doc/datasheet.md#supply-sensitivity)
+- [Phase detector and pump layout](doc/datasheet.md#phase-detector-and-pump-layout) and [Controller implementation](doc/datasheet.md#controller-implementation)
+
+The design notes in [doc/notes/](doc/notes/) record every failure met, and [doc/design_review.rst](doc/design_review.rst) lists the review cases with their status.
 
 ### Crossings
 
-The two open cases at the crossings, the clamp below the 0.85 V lock point at ff, 125 C, 1.14 V and the bandwidth of 2.874 MHz at ff, -40 C, 1.26 V, are explained in the datasheet's Crossings section.
+The two open cases at the crossings, the clamp below the 0.85 V lock point at ff, 125 C, 1.14 V and the bandwidth of 2.874 MHz at ff, -40 C, 1.26 V, are explained in the datasheet's [Crossings](doc/datasheet.md#crossings) section and in [doc/notes/crossings.rst](doc/notes/crossings.rst).
 
 <!-- crossings table: written by make crossings -->
 
@@ -170,7 +177,7 @@ Each bench's CPU time in run ci9 is given in seconds as the bench printed it (cp
 | logic (no corner) | 34 | | | 80 |
 | flow (no corner, two threads) | 1486 | | | 2451 |
 
-The whole `.ci/run` took 26.8 minutes of wall time and 139.8 CPU-minutes in run ci9 (user and system time of every process, from `/usr/bin/time`), and 27.3 minutes and 147.9 CPU-minutes in run ci10. The ceiling is 60 minutes and 300 CPU-minutes and the aim 240 CPU-minutes. On the machine of run ci7 the same work would take about 298 CPU-minutes (estimate), at the ceiling, so the margin on a machine of that speed is not established. The datasheet's Bench run times section gives the faults' CPU and the basis of the estimate.
+The whole `.ci/run` took 26.8 minutes of wall time and 139.8 CPU-minutes in run ci9 (user and system time of every process, from `/usr/bin/time`), and 27.3 minutes and 147.9 CPU-minutes in run ci10. The ceiling is 60 minutes and 300 CPU-minutes and the aim 240 CPU-minutes. On the machine of run ci7 the same work would take about 298 CPU-minutes (estimate), at the ceiling, so the margin on a machine of that speed is not established. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU and the basis of the estimate.
 
 ## Folders
 
