@@ -60,6 +60,12 @@ def held_at_extremes(spec):
     return corners is None or any(name != "tt" for name in corners)
 
 
+def held_at_the_corner(spec):
+    """A row whose `at` sets its own temperature, supply, coil or reference rate is judged there and
+    not at a crossing; the lock points of `vlock` are the bench's own and keep the row."""
+    return set(spec.get("at", {})) <= {"vlock"}
+
+
 def specification_rows(benches, files=LIMITS):
     rows = []
     for path in files:
@@ -67,7 +73,8 @@ def specification_rows(benches, files=LIMITS):
             specs = tomllib.load(handle).get("spec", [])
         for spec in specs:
             bench, _, figure = spec.get("figure", "").partition(".")
-            if bench not in benches or spec.get("stretch") or not held_at_extremes(spec):
+            if (bench not in benches or spec.get("stretch") or not held_at_extremes(spec)
+                    or not held_at_the_corner(spec)):
                 continue
             rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("unit", "")))
     return rows

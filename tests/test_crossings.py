@@ -56,6 +56,19 @@ def test_rows_held_at_typical_alone_are_left_out():
     assert {"range_low", "tuning_slope", "bandwidth_low", "bandwidth_high", "spur", "static_phase"} <= set(names)
 
 
+def test_rows_with_their_own_conditions_are_left_out():
+    names = [row.name for row in crossings.table_rows(["model", "pfdcp", "relock"])]
+    assert "bandwidth_ff_hot_low_supply" not in names and "spur_ref125" not in names
+    assert "wake_first_phase" not in names and "bandwidth_low" in names and "spur" in names
+
+
+def test_own_conditions_read_from_at():
+    assert crossings.held_at_the_corner({"at": {"vlock": [0.3, 0.85]}})
+    assert crossings.held_at_the_corner({})
+    assert not crossings.held_at_the_corner({"at": {"temp": 125}})
+    assert not crossings.held_at_the_corner({"at": {"vlock": [0.3], "ref_mhz": 125}})
+
+
 def test_counts():
     _, counts = crossings.table(CASES, NAMES, BENCHES, "abc1234")
     # div, bandwidth_low and phase_margin at one crossing each, bandwidth_high at the other
