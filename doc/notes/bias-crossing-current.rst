@@ -6,3 +6,9 @@ The bias core adds a PTAT current from the 8:1 pair to a VGS current through xrc
 For the pump this moves the code table by the same ratio: 222 to 1012 uA at the fast, hot crossing and 88 to 426 uA at the slow, cold one, against 154 to 743 uA at tt. The calibration chooses the code from the oscillator's gain on the assumption of the nominal table, so the loop gain at those crossings lands 38% above or 41% below the placement value, outside its window of -25% to +33%. The clamp still trips at both crossings, at 0.832 V against a vclamp of 0.877 V at the fast, hot one and at 0.982 V against 1.005 V at the slow, cold one (code 15).
 
 This is not fixed. The core cancels temperature against the resistor corner only where the two move together, and a core that holds over both would change the bias of every block fed from it. The case is listed as open.
+
+Status with the bandgap reference
+---------------------------------
+
+The current outputs now come from a current-mode bandgap (note Bandgap reference of the bias block). ib_cp reads 47.5 uA at ss, -40 C, 1.14 V, 55.5 uA at ff, 125 C, 1.14 V and 47.5 uA at ff, -40 C, 1.26 V with the slow passives, and ib_cp times the filter's resistor stays within -1.5% and +1.0% of tt at the three corners and four crossings (benches cp and model, commit a80aa94, schematic bias). Bench model then gives 3.173 to 4.569 MHz and 60.92 degrees at the third point, where the earlier core gave 2.874 MHz. The clamp at the fast, hot crossing still trips at 0.832 V, under 0.85 V, as before.
+
