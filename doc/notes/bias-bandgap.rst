@@ -91,3 +91,18 @@ ff_cold_wcs                          band 7, code 3    2.11        3.173 to 4.56
 ===================================  ================  ==========  ===============  ========
 
 ff_cold_wcs, which read 2.874 MHz with the earlier core, now meets the 3 MHz of bandwidth_low with 5.8% to spare. Its lowest figure is set by the charge gain of 2.11 at code 3 there, the lowest of the table. The jitter estimate at tt is 0.459 ps (0.452 ps before). At ss_hot with temp = -40 and coil_q = 12 the bench did not run (note Operating point of the detector deck at ss, -40 C with the bandgap), and ss_1v14_m40c stands for that point.
+
+Static phase error under mismatch
+---------------------------------
+
+Bench pfdcp with ten mismatch samples at each lock point (extracted pfdcp, schematic bias, clock buffers and filter, commit a80aa94, runs build/h/pfdcp_CORNER):
+
+=======  ==========================  ==========================  ================
+corner   worst of ten, 0.30 V (ps)   worst of ten, 0.85 V (ps)   worst spur (dBc)
+=======  ==========================  ==========================  ================
+tt       9.631 (sample 3)            8.473 (sample 3)            -81.87
+ss_hot   8.962 (sample 8)            11.170 (sample 3)           -79.50
+ff_cold  8.119 (sample 3)            8.465 (sample 3)            -84.11
+=======  ==========================  ==========================  ================
+
+The earlier design read 10.67 / 7.85, 14.29 / 10.37 and 8.98 / 7.57 ps. The samples are not the same draws as before. The kit's mismatch parameters are drawn in netlist order from each sample's seed, and the bias block, which comes first, now holds more devices, so every block after it draws other values for the same sample number. The figures therefore show that the rows hold with the new currents, not that the spread itself fell. The clock buffers and the detector were not resized.
