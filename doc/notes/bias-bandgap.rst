@@ -61,7 +61,7 @@ ss_hot_bcs      55.16    55.05    102.35   55.05    0.596     4.052    223.5    
 ff_cold_wcs     47.46    47.40    88.27    47.40    0.494     4.828    229.1     37.30     -20.6%
 ==============  =======  =======  =======  =======  ========  =======  ========  ========  ===========
 
-Icp R stays within -1.5% and +1.0% of tt at every corner and crossing, against -36% to +27% with the earlier core. The rest is the npn13G2 corner (hbt bcs against wcs moves Vbe by 11 to 19 mV at 2 uA) and the amplifier's finite gain at the cold, low-supply end, where va and vb stand 0.5 mV apart. At tt the bias block draws 73 uA more than before, the bandgap's two branches and its amplifier. In standby at ff_cold and 125 C the whole deck draws 2441.7 uW against 2554.5 uW before, because the outputs there fell from the earlier core's hot, fast current (bench relock, run build/h/relock_ff_cold, extracted pfdcp). The same run relocked in 0.740 us with the first comparison 34.9 ps from its reference edge.
+Icp R stays within -1.5% and +1.0% of tt at every corner and crossing, against -36% to +27% with the earlier core. The rest is the npn13G2 corner (hbt bcs against wcs moves Vbe by 11 to 19 mV at 2 uA) and the amplifier's finite gain at the cold, low-supply end, where va and vb stand 0.5 mV apart. At tt the bias block draws 73 uA more than before, the bandgap's two branches and its amplifier. In standby at ff_cold and 125 C the whole deck draws 2441.7 uW against 2554.5 uW in run ci9, since at ff and 125 C the bandgap gives less current than the earlier core did (bench relock, run build/h/relock_ff_cold, extracted pfdcp). The same run relocked in 0.740 us with the first comparison 34.9 ps from its reference edge.
 
 The fold core keeps vclamp, the top tap and the fold reference exactly. The trip of the pump's clamp at code 15 moves a little where the pump current changes, because the clamp's own bias is a copy of ib_cp (bench cp, schematic):
 
