@@ -13,6 +13,7 @@ sys.path.insert(0, str(root))
 from fumelo import characterise as ch  # noqa: E402
 from fumelo import measure, spur  # noqa: E402
 from fumelo.model.calibration import WINDOW_MAX, _gain_scale, pump_code  # noqa: E402
+from fumelo.characterise import powered_up_deck, simulate_with_fallback  # noqa: E402,F401
 from fumelo.model.curves import OscillatorCurves  # noqa: E402
 
 DECK = root / "benches" / "pfdcp.sp"
@@ -54,13 +55,6 @@ PHASE_STEP_LIMIT = 0.05e-12
 C1_STEP_LIMIT = 50e-6
 PRESET_LIMIT = 0.1e-3
 EDGE_LIMIT = 0.1e-12
-
-# The deck finds its operating point by source stepping alone, and its figures move by some
-# hundredths of a picosecond with the state that another start leaves in floating nodes, so that
-# start is kept wherever it works. Where it fails (ss_1v14_m40c) the deck runs once more from a
-# transient operating point, 2 us in 10 ns steps with the supplies ramped over the first 1 us.
-POWER_UP = "optran 0 0 0 10n 2u 1u"
-OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 
 def report(name, value, digits=3):
@@ -134,30 +128,6 @@ def setup_text(corner, vlock, gain, code, missing):
     }
     return "".join(f".include {path}\n" for path in includes) + \
         "".join(f".param {name}={value:.10g}\n" for name, value in params.items())
-
-
-def powered_up_deck(text):
-    """The deck with its operating point taken from a power-up transient."""
-    lines = text.splitlines(keepends=True)
-    runs = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
-    if len(runs) != 1:
-        raise ValueError(f"{DECK.name} has {len(runs)} tran lines, 1 expected")
-    indent = lines[runs[0]][:len(lines[runs[0]]) - len(lines[runs[0]].lstrip())]
-    lines.insert(runs[0], f"{indent}{POWER_UP}\n")
-    return "".join(lines)
-
-
-def simulate_with_fallback(corner, name, text):
-    """Run the deck, and once more from a power-up transient if its operating point failed."""
-    try:
-        return ch.simulate(corner, name, text)
-    except ch.SimulationError:
-        log = corner.folder / name / "run.log"
-        if OPERATING_POINT_FAILED not in log.read_text(errors="replace"):
-            raise
-        log.rename(log.with_name("run_source_stepping.log"))
-    print(f"{name}: operating point failed with source stepping, run again from a power-up transient")
-    return ch.simulate(corner, name, powered_up_deck(text))
 
 
 def missing_cells(netlist):

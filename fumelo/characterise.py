@@ -86,9 +86,42 @@ def simulate(corner, name, deck):
     return folder
 
 
+# A deck normally finds its operating point by Newton iteration with gmin and source stepping, and
+# its figures move by some hundredths of a picosecond with the state that another start leaves in
+# floating nodes, so that start is kept wherever it works. Where it fails (the pump's decks at the
+# cold crossings, the bandgap's amplifier at slow process, -40 C and 1.14 V) the deck runs once
+# more from a transient operating point, 2 us in 10 ns steps with the supplies ramped over 1 us.
+POWER_UP = "optran 0 0 0 10n 2u 1u"
+OPERATING_POINT_FAILED = "operating point could not be simulated"
+
+
+def powered_up_deck(text):
+    """The deck with its operating point taken from a power-up transient."""
+    lines = text.splitlines(keepends=True)
+    runs = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+    if len(runs) != 1:
+        raise ValueError(f"deck has {len(runs)} tran lines, 1 expected")
+    indent = lines[runs[0]][:len(lines[runs[0]]) - len(lines[runs[0]].lstrip())]
+    lines.insert(runs[0], f"{indent}{POWER_UP}\n")
+    return "".join(lines)
+
+
+def simulate_with_fallback(corner, name, deck):
+    """Run the deck, and once more from a power-up transient if its operating point failed."""
+    try:
+        return simulate(corner, name, deck)
+    except SimulationError:
+        log = corner.folder / name / "run.log"
+        if OPERATING_POINT_FAILED not in log.read_text(errors="replace"):
+            raise
+        log.rename(log.with_name("run_source_stepping.log"))
+    print(f"{name}: operating point failed with source stepping, run again from a power-up transient")
+    return simulate(corner, name, powered_up_deck(deck))
+
+
 def simulate_all(corner, decks):
     with ThreadPoolExecutor(max_workers=min(workers(), max(1, len(decks)))) as pool:
-        futures = {name: pool.submit(simulate, corner, name, deck) for name, deck in decks.items()}
+        futures = {name: pool.submit(simulate_with_fallback, corner, name, deck) for name, deck in decks.items()}
         return {name: future.result() for name, future in futures.items()}
 
 

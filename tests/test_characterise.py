@@ -319,3 +319,24 @@ def test_agreement_sees_a_loop_three_times_faster():
     transistors = ch.model_response(params, 4, 0, 0.5, 0.0, -25e-12, 40, fast)
     _, _, error_pct, _ = ch.agreement(transistors, params, 4, 0, 0.5, 0.0, slow)
     assert error_pct > 20
+
+
+def test_simulate_all_runs_a_failed_operating_point_again_from_power_up(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(corner, name, deck):
+        folder = corner.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        decks.append(deck)
+        failed = len(decks) == 1
+        (folder / "run.log").write_text("Error: The operating point could not be simulated successfully.\n"
+                                        if failed else "done\n")
+        if failed:
+            raise ch.SimulationError("operating point")
+        return folder
+
+    monkeypatch.setattr(ch, "simulate", simulate)
+    corner = ch.Corner("ss_hot", "/h.spice", "/n.spice", tmp_path, 1.14, -40.0)
+    folders = ch.simulate_all(corner, {"detector0": "x\ntran 1p 1n\n"})
+    assert folders == {"detector0": tmp_path / "detector0"}
+    assert decks == ["x\ntran 1p 1n\n", "x\noptran 0 0 0 10n 2u 1u\ntran 1p 1n\n"]
