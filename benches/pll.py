@@ -233,11 +233,11 @@ def preset(corner):
 # model bench
 
 def coil_inductance():
-    for line in (root / "analog" / "vco.sp").read_text().splitlines():
+    for line in (root / "analog" / "coil.sp").read_text().splitlines():
         fields = line.split()
         if len(fields) >= 4 and fields[0] == "lcp":
             return float(fields[3].lower().rstrip("h").replace("n", "e-9").replace("p", "e-12"))
-    raise ch.SimulationError("analog/vco.sp has no coil half lcp")
+    raise ch.SimulationError("analog/coil.sp has no coil half lcp")
 
 
 # ramps over the taps' span only, at 0.1 V/ns after 6 ns for the amplitude to settle; a point

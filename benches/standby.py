@@ -96,6 +96,7 @@ def whole_deck(corner, title, band, code, controls, c1, vctrl, held=False):
 .include {corner.header}
 .include {corner.netlist}
 .include {root}/analog/fumelo.sp
+.include {root}/analog/vco.sp
 
 * supplies and codes
 vvdd vdd 0 {vdd}
@@ -146,7 +147,7 @@ def entry_deck(corner, band, code, vctrl):
     vdd = corner.vdd
     deck = whole_deck(corner, f"* fumelo into standby at {corner.name}", band, code, controls, vctrl, vctrl) + f"""
 * amplitude loop near its final state and a small tank imbalance to start from
-.ic v(x1.xvco.x)=0.5 v(x1.tankp)={vdd + 0.02} v(x1.tankn)={vdd - 0.02}
+.ic v(x1.xvco.xcore.x)=0.5 v(x1.tankp)={vdd + 0.02} v(x1.tankn)={vdd - 0.02}
 .ic v(x1.d4p)=1.1 v(x1.d4n)=0.9 v(x1.xdiv.mp)=1.1 v(x1.xdiv.mn)=0.9
 .ic v(x1.d2p)=1.1 v(x1.d2n)=0.9 v(x1.xdiv2.mp)=1.1 v(x1.xdiv2.mn)=0.9
 .option method=trap

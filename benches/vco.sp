@@ -3,6 +3,7 @@ vco tuning curves, fold, amplitude, oxide stress, pushing and drift
 .param vc=0.2 b0=0 b1=0 b2=0 dvco=0
 
 * oscillator
+.include $ROOT/analog/vco.sp
 xdut outp outn vctrl band0 band1 band2 run ibias vdd_vco 0 vco
 vvco vdd_vco 0 {vdd+dvco}
 vsup vdd 0 {vdd}
@@ -32,7 +33,7 @@ cbufn bufn 0 150f
 .csparam supply = {vdd}
 
 * start from a small differential kick with the amplitude loop near its final state
-.ic v(outp)={vdd+dvco+0.02} v(outn)={vdd+dvco-0.02} v(xdut.x)=0.5
+.ic v(outp)={vdd+dvco+0.02} v(outn)={vdd+dvco-0.02} v(xdut.xcore.x)=0.5
 
 .control
 set resplot = $curplot
@@ -97,42 +98,42 @@ while band < 8
   * the padding is counted gate to channel: its channel is inverted at the tank peak, so
   * the depletion layer under it carries the rest of the gate to substrate voltage
   let vdiff = v(outp) - v(outn)
-  let stress = abs(v(xdut.g1) - v(outp))
-  let next = abs(v(xdut.g1) - v(xdut.tail))
+  let stress = abs(v(xdut.xcore.g1) - v(outp))
+  let next = abs(v(xdut.xcore.g1) - v(xdut.xcore.tail))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.g1))
+  let next = abs(v(xdut.xcore.g1))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.g2) - v(outn))
+  let next = abs(v(xdut.xcore.g2) - v(outn))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.g2) - v(xdut.tail))
+  let next = abs(v(xdut.xcore.g2) - v(xdut.xcore.tail))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.g2))
+  let next = abs(v(xdut.xcore.g2))
   let stress = (stress + next + abs(stress - next))/2
   let next = abs(v(outp) - v(vctrl))
   let stress = (stress + next + abs(stress - next))/2
   let next = abs(v(outn) - v(vctrl))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(outp) - v(xdut.vs))
+  let next = abs(v(outp) - v(xdut.xcore.vs))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(outn) - v(xdut.vs))
+  let next = abs(v(outn) - v(xdut.xcore.vs))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.en0) - v(xdut.a0))
+  let next = abs(v(xdut.xcore.en0) - v(xdut.xcore.a0))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.en0) - v(xdut.b0))
+  let next = abs(v(xdut.xcore.en0) - v(xdut.xcore.b0))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.en1) - v(xdut.a1))
+  let next = abs(v(xdut.xcore.en1) - v(xdut.xcore.a1))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.en1) - v(xdut.b1))
+  let next = abs(v(xdut.xcore.en1) - v(xdut.xcore.b1))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.en2) - v(xdut.a2))
+  let next = abs(v(xdut.xcore.en2) - v(xdut.xcore.a2))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.en2) - v(xdut.b2))
+  let next = abs(v(xdut.xcore.en2) - v(xdut.xcore.b2))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.d1) - v(xdut.x))
+  let next = abs(v(xdut.xcore.d1) - v(xdut.xcore.x))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.d2) - v(xdut.x))
+  let next = abs(v(xdut.xcore.d2) - v(xdut.xcore.x))
   let stress = (stress + next + abs(stress - next))/2
-  let next = abs(v(xdut.x) - v(xdut.tail))
+  let next = abs(v(xdut.xcore.x) - v(xdut.xcore.tail))
   let stress = (stress + next + abs(stress - next))/2
 
   * each point over five whole cycles, ended before the next step. at 2.3 ps, 50 steps a cycle,

@@ -119,7 +119,8 @@ def defined_cells(netlist):
 
 def deck_head(corner, title, cells=()):
     """Models and netlist, and the schematics of the named cells that the netlist lacks. The pump
-    and detector alone come from their schematics once the drawn pfdcp stands in for them."""
+    and detector alone come from their schematics once the drawn pfdcp stands in for them, and
+    vco, never a cell, joins the netlist's vco_core and coil."""
     missing = [name for name in cells if name not in defined_cells(corner.netlist)]
     return f"{title}\n" + "".join(f".include {path}\n" for path in
                                   [corner.header, corner.netlist] + [ANALOG / f"{name}.sp" for name in missing])
@@ -180,8 +181,8 @@ def oscillator_deck(corner, band, vctrl, t_stop, step, kicks=(), kick_charge=0.0
         kick_lines = "* charge kicks into one tank node, 2 ps triangles\nikick 0 outp pwl(" + " ".join(points) + ")\n"
     saves = "v(outp) v(outn) v(vctrl)"
     if save_nodes:
-        saves += " v(xdut.g1) v(xdut.g2) v(xdut.tail) v(xdut.x) v(xdut.vb)"
-    return deck_head(corner, f"* oscillator, band {band}") + f"""
+        saves += " v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.tail) v(xdut.xcore.x) v(xdut.xcore.vb)"
+    return deck_head(corner, f"* oscillator, band {band}", ["vco"]) + f"""
 xdut outp outn vctrl band0 band1 band2 run ibias vdd_vco 0 vco
 vvco vdd_vco 0 {vdd}
 vsup vdd 0 {vdd}
@@ -192,7 +193,7 @@ rrun run_drive run 1k
 
 {tank_surroundings()}
 {kick_lines}
-.ic v(outp)={vdd + 0.02} v(outn)={vdd - 0.02} v(xdut.x)=0.5
+.ic v(outp)={vdd + 0.02} v(outn)={vdd - 0.02} v(xdut.xcore.x)=0.5
 .option method=trap
 .tran {step:.4g} {t_stop:.6g} 0 {step:.4g}
 .control
@@ -200,7 +201,7 @@ save {saves}
 run
 let vdiff = v(outp) - v(outn)
 wrdata osc.txt vdiff v(vctrl)
-{"wrdata nodes.txt v(outp) v(outn) v(xdut.g1) v(xdut.g2) v(xdut.tail) v(xdut.x) v(xdut.vb)" if save_nodes else ""}
+{"wrdata nodes.txt v(outp) v(outn) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.tail) v(xdut.xcore.x) v(xdut.xcore.vb)" if save_nodes else ""}
 .endc
 .end
 """
@@ -299,7 +300,7 @@ def filter_deck(corner, band, code, vctrl):
     vdd = corner.vdd
     band_levels = bits(band, 3, vdd)
     code_levels = bits(code, 4, vdd)
-    return deck_head(corner, "* loop filter, oscillator wells and pump output seen from vctrl", ["cp"]) + f"""
+    return deck_head(corner, "* loop filter, oscillator wells and pump output seen from vctrl", ["cp", "vco"]) + f"""
 vdd vdd 0 {vdd}
 vvco vdd_vco 0 {vdd}
 xbias vdd 0 0 vtap vclamp ib_cp ib_vco ib_div ib_buf vdd vdd_vco 0 bias
@@ -592,6 +593,7 @@ def top_deck(corner, band, code, vctrl, t_release, t_stop, step, t_ref=1e-9, t_p
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT}/analog/fumelo.sp
+.include {ROOT}/analog/vco.sp
 
 * supplies and controls
 vvdd vdd 0 {vdd}
@@ -624,7 +626,7 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * preset control voltage, amplitude loop near its final state, small tank imbalance to start
-.ic v(vctrl)={vctrl:.6f} v(x1.xlpf.nc)={c1:.6f} v(x1.xvco.x)=0.5
+.ic v(vctrl)={vctrl:.6f} v(x1.xlpf.nc)={c1:.6f} v(x1.xvco.xcore.x)=0.5
 .ic v(x1.tankp)={vdd + 0.02} v(x1.tankn)={vdd - 0.02}
 * the latch pairs do not start dividing in a noiseless run. They are kicked by current pulses,
 * because an .ic on d4p and d4n charges the second divider's coupling capacitors unequally and
@@ -693,7 +695,7 @@ setplot noise1
 wrdata tank_noise{index}.txt onoise_spectrum
 destroy all
 """)
-    return deck_head(corner, f"* oscillator tank current noise at points of the cycle, band {band}") + f"""
+    return deck_head(corner, f"* oscillator tank current noise at points of the cycle, band {band}", ["vco"]) + f"""
 xdut outp outn vctrl band0 band1 band2 vdd ibias vdd_vco 0 vco
 vvco vdd_vco 0 {vdd}
 vsup vdd 0 dc {vdd} ac 1
@@ -706,9 +708,9 @@ vb2 band2 0 {band_levels[2]}
 * the cycle's state, held by sources
 vp outp 0 {vdd}
 vn outn 0 {vdd}
-vg1 xdut.g1 0 {vdd}
-vg2 xdut.g2 0 {vdd}
-vx xdut.x 0 0.5
+vg1 xdut.xcore.g1 0 {vdd}
+vg2 xdut.xcore.g2 0 {vdd}
+vx xdut.xcore.x 0 0.5
 hsense sense 0 vp 1
 .control
 {"".join(runs)}
