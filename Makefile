@@ -18,7 +18,7 @@ $(STAMP): Makefile
 
 # every configuration runs at once, each with its own log, so that the drawn cell's DRC, LVS and
 # faults fill the cores that the long loop and model benches leave idle near the end
-test: $(STAMP) build/layout/pfdcp.gds
+test: $(STAMP) build/layout/pfdcp.gds build/layout/vco_core.gds
 	$(PY) -m pytest -q tests
 	@if [ -z "$(CONFIGS)" ]; then echo "no signoff configuration in signoff/"; exit 1; fi
 	@mkdir -p build/test
@@ -128,7 +128,7 @@ clean:
 	rm -rf $(VENV) build/signoff/fumelo build/signoff/fumelo.sim.* build/test .pytest_cache
 	find fumelo tests scripts -name __pycache__ -type d -prune -exec rm -rf {} +
 
-# the drawn PFD and pump; the kit's PCells run in KLayout's own Python
+# the drawn PFD and pump and the oscillator core; the kit's PCells run in KLayout's own Python
 .PHONY: layout-plot
 
 LAYOUT_PY = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
@@ -137,8 +137,13 @@ build/layout/pfdcp.gds: layout/pfdcp.py
 	@if [ -z "$(PYTHON_EXE)" ]; then echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; fi
 	$(LAYOUT_PY) layout/pfdcp.py $@
 
-layout-plot: build/layout/pfdcp.gds
+build/layout/vco_core.gds: layout/vco_core.py
+	@if [ -z "$(PYTHON_EXE)" ]; then echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; fi
+	$(LAYOUT_PY) layout/vco_core.py $@
+
+layout-plot: build/layout/pfdcp.gds build/layout/vco_core.gds
 	$(LAYOUT_PY) scripts/plot_layout.py build/layout/pfdcp.gds doc/layout_pfdcp.png --width 600
+	$(LAYOUT_PY) scripts/plot_layout.py build/layout/vco_core.gds doc/layout_vco_core.png --width 400
 
 # every block's shortest bench at the four crossings, each run in its own folder under
 # build/crossings/CROSSING/BENCH, then the table in the README; a record, not part of test

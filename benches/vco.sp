@@ -3,7 +3,12 @@ vco tuning curves, fold, amplitude, oxide stress, pushing and drift
 .param vc=0.2 b0=0 b1=0 b2=0 dvco=0
 
 * oscillator
+* signoff supplies the listed cells in place of these copies, and signoff/vco.toml lists the core alone
 .include $ROOT/analog/vco.sp
+.include $ROOT/analog/coil.sp
+.include $ROOT/analog/bias.sp
+.include $ROOT/analog/cml_div2.sp
+.include $ROOT/analog/outbuf.sp
 xdut outp outn vctrl band0 band1 band2 run ibias vdd_vco 0 vco
 vvco vdd_vco 0 {vdd+dvco}
 vsup vdd 0 {vdd}
