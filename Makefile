@@ -18,7 +18,7 @@ $(STAMP): Makefile
 
 # every configuration runs at once, each with its own log, so that the drawn cell's DRC, LVS and
 # faults fill the cores that the long loop and model benches leave idle near the end
-test: $(STAMP) build/layout/pfdcp.gds build/layout/vco_core.gds
+test: $(STAMP) build/layout/pfdcp.gds build/extracted/vco_core.merged.spice
 	$(PY) -m pytest -q tests
 	@if [ -z "$(CONFIGS)" ]; then echo "no signoff configuration in signoff/"; exit 1; fi
 	@mkdir -p build/test
@@ -44,7 +44,7 @@ test: $(STAMP) build/layout/pfdcp.gds build/layout/vco_core.gds
 	exit $$status
 
 # signoff sim exits 1 whenever a row is missed, and the plot is wanted then too
-lock: $(STAMP)
+lock: $(STAMP) build/extracted/vco_core.merged.spice
 	-signoff sim signoff/fumelo.toml loop --corner tt
 	$(PY) scripts/plot_lock.py $(LOCK_RUN) doc/lock_tt.png
 
@@ -52,7 +52,7 @@ lock: $(STAMP)
 # of one core; the figures are in the log
 LONG_OUT = build/signoff/fumelo.sim.loop_long
 
-loop-long: $(STAMP)
+loop-long: $(STAMP) build/extracted/vco_core.merged.spice
 	@mkdir -p $(LONG_OUT)
 	signoff sim signoff/fumelo.toml loop --corner tt -D loop_mode=long --out $(LONG_OUT) > $(LONG_OUT).log 2>&1; \
 		status=$$?; cat $(LONG_OUT)/spec/loop/tt/command.log; exit $$status
@@ -62,11 +62,11 @@ loop-long: $(STAMP)
 RELOCK_OUT = build/signoff/fumelo.sim.relock
 RELOCK_RUN = $(RELOCK_OUT)/spec/relock/tt_temp_125.0
 
-relock-plot: $(STAMP)
+relock-plot: $(STAMP) build/extracted/vco_core.merged.spice
 	-signoff sim signoff/fumelo.toml relock --corner tt --at temp=125 --out $(RELOCK_OUT)
 	$(PY) scripts/plot_relock.py $(RELOCK_RUN) doc/relock_tt.png
 
-tuning: $(STAMP)
+tuning: $(STAMP) build/extracted/vco_core.merged.spice
 	-signoff sim signoff/fumelo.toml vco --corner tt
 	$(PY) scripts/plot_tuning.py $(TUNING_RUN)
 
@@ -79,7 +79,7 @@ CURVE_CORNERS = tt ss_hot ff_cold
 
 .PHONY: curves
 
-curves: $(STAMP)
+curves: $(STAMP) build/extracted/vco_core.merged.spice
 	@mkdir -p $(CURVES_DIR)
 	-for corner in $(CURVE_CORNERS); do \
 		signoff sim signoff/fumelo.toml vco --corner $$corner --out $(CURVES_DIR)/$$corner \
@@ -111,7 +111,7 @@ DRIFT_ENDS = 1.14V_-40C 1.14V_125C 1.26V_-40C 1.26V_125C
 
 .PHONY: drift
 
-$(DRIFT_DIR)/vco_curves_%.csv: $(STAMP)
+$(DRIFT_DIR)/vco_curves_%.csv: $(STAMP) build/extracted/vco_core.merged.spice
 	@mkdir -p $(DRIFT_DIR)
 	vdd=$$(echo $* | sed 's/V_.*//'); temp=$$(echo $* | sed 's/.*V_//; s/C$$//'); \
 	rm -rf $(DRIFT_DIR)/vco_$*; \
@@ -141,6 +141,12 @@ build/layout/vco_core.gds: layout/vco_core.py
 	@if [ -z "$(PYTHON_EXE)" ]; then echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; fi
 	$(LAYOUT_PY) layout/vco_core.py $@
 
+# Magic's netlist of the core with its parallel fingers merged, which the configurations simulate
+# in its place; the unmerged one ran bench vco several times slower
+build/extracted/vco_core.merged.spice: build/layout/vco_core.gds analog/vco_core.sp
+	signoff extract signoff/vco.toml vco_core
+	$(PY) -c "from fumelo import netlist; netlist.merge_file('build/extracted/vco_core.spice', '$@')"
+
 layout-plot: build/layout/pfdcp.gds build/layout/vco_core.gds
 	$(LAYOUT_PY) scripts/plot_layout.py build/layout/pfdcp.gds doc/layout_pfdcp.png --width 600
 	$(LAYOUT_PY) scripts/plot_layout.py build/layout/vco_core.gds doc/layout_vco_core.png --width 400
@@ -158,7 +164,7 @@ CROSSINGS_TABLE = $(PY) scripts/crossings.py $(CROSSINGS_DIR) --crossings "$(CRO
 .PHONY: crossings crossings-runs crossings-table crossings-model
 
 # the runs leave the venv out of their prerequisites, so that the inner make never rebuilds it
-crossings: $(STAMP)
+crossings: $(STAMP) build/extracted/vco_core.merged.spice
 	rm -rf $(CROSSINGS_DIR)
 	@mkdir -p $(CROSSINGS_DIR)
 	git describe --always --dirty > $(CROSSINGS_DIR)/commit
@@ -188,7 +194,7 @@ $(foreach crossing,$(CROSSINGS),tests/cases/vco_curves_$(crossing).csv): tests/c
 # bench model alone at the two low-supply crossings, with the charge gain and bias current
 CROSSINGS_MODEL = ss_1v14_m40c ff_1v14_125c
 
-crossings-model: $(STAMP)
+crossings-model: $(STAMP) build/extracted/vco_core.merged.spice
 	rm -rf $(foreach crossing,$(CROSSINGS_MODEL),$(CROSSINGS_DIR)/$(crossing)/model $(CROSSINGS_DIR)/$(crossing)/model.log)
 	-$(MAKE) -k -j$$(nproc) $(foreach crossing,$(CROSSINGS_MODEL),$(CROSSINGS_DIR)/$(crossing)/model.log)
 	@status=0; for crossing in $(CROSSINGS_MODEL); do \
@@ -204,7 +210,7 @@ NOISE_DIR = build/phase_noise
 
 .PHONY: phase-noise
 
-phase-noise: $(STAMP)
+phase-noise: $(STAMP) build/extracted/vco_core.merged.spice
 	@mkdir -p $(NOISE_DIR)
 	rm -rf $(NOISE_DIR)/run
 	-signoff sim signoff/fumelo.toml model --corner tt --out $(NOISE_DIR)/run > $(NOISE_DIR)/run.log 2>&1

@@ -109,6 +109,17 @@ ROWS = [
     ("n", "xm1:a", "", "xm2:a"),
 ]
 
+# nets joined under a device (first) or over its gate (second) by one Metal1 comb with a single
+# pin, so that the tank and the bank's switched nodes get no stubs between those of another net
+COMBS = {
+    "xm1": ("tail", "outp"), "xm2": ("tail", "outn"),
+    "xs0": ("b0", "a0"), "xs1": ("b1", "a1"), "xs2": ("b2", "a2"),
+    "xcfp": ("vs", None), "xcfn": ("vs", None),
+}
+
+# the bank's switched nodes keep their columns apart
+CLEAR = {"a0", "a1", "a2", "b0", "b1", "b2"}
+
 AXIS = 60.0
 TANK_X = 20.0
 TANK_WIDTH = 2.0
@@ -180,7 +191,7 @@ def unit(name):
     base, _, half = name.partition(":")
     used[base] = used.get(base, 0) + (0.5 if half else 1)
     if base in mos:
-        device = dict(mos[base])
+        device = dict(mos[base], name=base)
         if half:
             device["w"] /= 2
             device["ng"] //= 2
@@ -246,15 +257,33 @@ class Row:
         span("m1", -PAD, fw + 0.11, -0.14, fw + 0.43)
         self.pin(gate, at(-0.30), fw + 0.27, from_m1=True)
 
+        below, above = COMBS.get(device["name"], (None, None))
+        combed = {}
         for index, (left, strip_right, bottom, _) in enumerate(shape["strips"]):
             net = source if index % 2 == 0 else drain
             centre = at((left + strip_right) / 2)
             if net == self.rail:
                 span("m1", left, -RAIL_GAP - 0.3, strip_right, bottom + 0.1)
+            elif net == below:
+                span("m1", left, -0.5, strip_right, bottom + 0.1)
+                combed.setdefault(net, []).append(centre)
+            elif net == above:
+                span("m1", left, fw - 0.1, strip_right, fw + 0.9)
+                combed.setdefault(net, []).append(centre)
             else:
                 rect("m1", centre - 0.105, fw - 0.345, centre + 0.105, fw - 0.055, self.cell)
                 self.pin(net, centre, fw - 0.2, from_m1=True)
-        self.height = max(self.height, fw + 0.43)
+        for net, centres in combed.items():
+            centres.sort()
+            middle = centres[len(centres) // 2]
+            if net == below:
+                rect("m1", centres[0] - 0.08, -0.5, centres[-1] + 0.08, -0.2, self.cell)
+                rect("m1", middle - 0.105, fw - 0.345, middle + 0.105, fw - 0.055, self.cell)
+                self.pin(net, middle, fw - 0.2, from_m1=True)
+            else:
+                rect("m1", centres[0] - 0.08, fw + 0.6, centres[-1] + 0.08, fw + 0.9, self.cell)
+                self.pin(net, middle, fw + 0.75, from_m1=True)
+        self.height = max(self.height, fw + (0.95 if above else 0.43))
 
     def mim(self, device, x, mirror):
         side, top_net, bottom_net = device
@@ -392,11 +421,13 @@ for net in sorted(tracks, key=lambda net: (-len(tracks[net]), net)):
         ys = [track_y for _, track_y in tracks[net]]
         low, high = min(ys), max(ys)
         slot = round(sum(xs) / len(xs) / COLUMN)
+        need = (-1, 0, 1) if net in CLEAR else (0,)
         for shift in sorted(range(-400, 400), key=abs):
-            if free(slot + shift, low, high) and (slot + shift) * COLUMN > 0.5:
+            if all(free(slot + shift + k, low, high) for k in need) and (slot + shift) * COLUMN > 0.5:
                 slot += shift
                 break
-        taken.setdefault(slot, []).append((low, high))
+        for k in (-1, 0, 1) if net in CLEAR else (0,):
+            taken.setdefault(slot + k, []).append((low, high))
         columns[net] = slot * COLUMN
 columns.update(SUPPLY_X)
 
