@@ -144,8 +144,8 @@ build/layout/vco_core.gds: layout/vco_core.py
 # Magic's netlist of the core with its parallel fingers merged, which the configurations simulate
 # in its place; the unmerged one ran bench vco several times slower
 build/extracted/vco_core.merged.spice: build/layout/vco_core.gds analog/vco_core.sp
-	signoff extract signoff/vco.toml vco_core
-	$(PY) -c "from fumelo import netlist; netlist.merge_file('build/extracted/vco_core.spice', '$@')"
+	signoff extract signoff/vco.toml vco_core -D core_netlist= --to build/extracted/magic --out build/signoff/vco.extract
+	$(PY) -c "from fumelo import netlist; netlist.merge_file('build/extracted/magic/vco_core.spice', '$@')"
 
 layout-plot: build/layout/pfdcp.gds build/layout/vco_core.gds
 	$(LAYOUT_PY) scripts/plot_layout.py build/layout/pfdcp.gds doc/layout_pfdcp.png --width 600

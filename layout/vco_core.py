@@ -94,16 +94,21 @@ SUPPLY = {"n": "vss", "p": "vdd_vco", "v": "vctrl"}
 
 # rows from the bottom up, each as the devices left of the tank's axis (outer first), those on
 # it, and the mirrored ones right of it (inner first); a device named x:a or x:b is half of x
+# The bank's resistors stand upright right under the switches. The detector and gate resistors
+# lie flat between the detectors and the tail, so that d1, d2, g1 and g2 stay short: their
+# wiring divides the swing that the detectors and the pair's gates see.
 ROWS = [
     ("n", "xq1", "xi0n xi1n xi2n xm8 xm6 xm5 xm4 xnb xna xnt xd3 xm10", "xq2"),
     ("p", "xqm", "xi0p xi1p xi2p xm7 xpa xpt", "xqx"),
-    ("res", "xr2a xr1a xr0a xrd4 xrg2", "xrv5 xrv4 xrv3 xrv2 xrv1 xra2 xra1 xrb1", "xrg1 xrd5 xr0b xr1b xr2b"),
-    ("mim", "xce1", "xcx xcb xcvs", "xce2"),
+    ("mim", "", "xcx xcb xcvs", ""),
+    ("res", "xr2a xr1a xr0a", "xrv5 xrv4 xrv3 xrv2 xrv1 xra2 xra1 xrb1", "xr0b xr1b xr2b"),
     ("n", "xs2:a xs0:a", "xs1", "xs0:b xs2:b"),
-    ("mim", "xc2p xc1p xc0p xcd1 xcc2", "", "xcc1 xcd2 xc0n xc1n xc2n"),
+    ("mim", "xc2p xc1p xc0p", "", "xc0n xc1n xc2n"),
     ("n", "xcfp", "", "xcfn"),
     ("v", "xv1", "", "xv2"),
+    ("mim", "xcc2 xcd1 xce1", "", "xce2 xcd2 xcc1"),
     ("n", "xd1", "", "xd2"),
+    ("flat", "xrd4 xrg2", "", "xrg1 xrd5"),
     ("n", "xm9:a xm3:a", "", "xm3:b xm9:b"),
     ("n", "xm2:b", "", "xm1:b"),
     ("n", "xm1:a", "", "xm2:a"),
@@ -201,9 +206,11 @@ def unit(name):
     return "res", resistors[base]
 
 
-def footprint(name):
+def footprint(name, flat=False):
     kind, device = unit(name)
     used[name.partition(":")[0]] -= 0.5 if ":" in name else 1
+    if flat:
+        return device[1] + 2.0
     if kind == "mos":
         shape = pcell("n" if device["kind"] == "n" else "p", device["w"], device["l"], device["ng"])
         return PAD + shape["width"] + SPACE
@@ -228,7 +235,7 @@ class Row:
 
     def place(self, name, x, mirror):
         kind, device = unit(name)
-        getattr(self, kind)(device, x, mirror)
+        getattr(self, "flat" if self.kind == "flat" else kind)(device, x, mirror)
 
     def mos(self, device, x, mirror):
         shape = pcell("n" if device["kind"] == "n" else "p", device["w"], device["l"], device["ng"])
@@ -337,6 +344,20 @@ class Row:
         self.height = max(self.height, length + 1.8)
 
 
+    def flat(self, device, x, mirror):
+        w, length, low, high = device
+        cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{w:g}u", "l": f"{length:g}u", "b": 0})
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, x + length + 0.81, 1.0)))
+        ends = (x + 0.53, x + length + 1.09)
+        if mirror:
+            low, high = high, low
+        for net, end in zip((low, high), ends):
+            rect("m1", end - 0.145, 1.0 + w / 2 - 0.105, end + 0.145, 1.0 + w / 2 + 0.105, self.cell)
+            via("via1", end, 1.0 + w / 2, self.cell)
+            self.pins.append((net, end, 1.0 + w / 2))
+        self.height = max(self.height, w + 1.6)
+
+
 # tank caps reach their bar, which is drawn once the row's height is known
 BAR = 0.0
 rows = []
@@ -344,16 +365,17 @@ for kind, left, centre, right in ROWS:
     row = Row(kind)
     rows.append(row)
     left, centre, right = left.split(), centre.split(), right.split()
-    centre_width = sum(footprint(name) for name in centre)
+    flat = kind == "flat"
+    centre_width = sum(footprint(name, flat) for name in centre)
     if kind == "mim":
         BAR = max(mims[name.partition(":")[0]][0] for name in left + centre + right) + 2.6
-    x = AXIS - centre_width / 2 - sum(footprint(name) for name in left)
+    x = AXIS - centre_width / 2 - sum(footprint(name, flat) for name in left)
     for name in left + centre:
         row.place(name, x, False)
-        x += footprint(name)
+        x += footprint(name, flat)
     for name in right:
         row.place(name, x, True)
-        x += footprint(name)
+        x += footprint(name, flat)
     row.x = x
     if row.bars:
         row.height = max(row.height, BAR + 2.5)
@@ -411,6 +433,8 @@ for row in rows:
 # the tank lines take their own slots from the bank up, for the via stacks onto them
 columns = {"outp": AXIS - TANK_X, "outn": AXIS + TANK_X}
 bank = next(row for row in rows if row.bars)
+assert all(row.kind in "nv" or row.bars or row.kind == "flat" for row in rows[rows.index(bank):]), \
+    "only tank caps, flat resistors and transistors under the tank lines"
 for x in columns.values():
     for shift in range(-3, 4):
         taken.setdefault(round(x / COLUMN) + shift, []).append((bank.y, height))
