@@ -48,8 +48,8 @@ xd1 x d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ short, so they follow the 8 GH
 xd2 x d2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xcd1 outp d1 cap_cmim w=5.23u l=5.23u $ 41 fF against 15 fF and the gate: 65 % of the tank swing on the detector
 xcd2 outn d2 cap_cmim w=5.23u l=5.23u
-xce1 d1 vss cap_cmim w=3.16u l=3.16u $ 15 fF
-xce2 d2 vss cap_cmim w=3.16u l=3.16u
+xce1 d1 vss cap_cmim w=1.83u l=1.83u $ 5 fF, the least with room for its top via: the drawn d1 wiring adds about 12 fF
+xce2 d2 vss cap_cmim w=1.83u l=1.83u
 xrd4 d1 vdb vss rppd w=0.5u l=40u $ 21 kohm: corner near 120 MHz
 xrd5 d2 vdb vss rppd w=0.5u l=40u
 
@@ -71,18 +71,18 @@ xi2n en2 band2 vss vss sg13_lv_nmos w=1u l=0.13u
 * sit at vs, a fifth of vdd_vco, in both states, with no dc current. from a diode near 0.45 V
 * the on switches had only 0.1 to 0.2 V of overdrive at ss and -40 C, and the band plan there
 * moved about -2 GHz per volt of vdd_vco.
-xc0p outp a0 cap_cmim w=4.28u l=4.28u $ 27 fF: steps of 75 to 145 MHz over the corners
-xc0n outn b0 cap_cmim w=4.28u l=4.28u
+xc0p outp a0 cap_cmim w=4.9u l=4.9u $ 36 fF: the drawn switch node adds about 22 fF to its off state
+xc0n outn b0 cap_cmim w=4.9u l=4.9u
 xs0 a0 en0 b0 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ scaled with its cap, so every bit has the same q
 xr0a a0 vs vss rppd w=0.5u l=100u $ 52 kohm: negligible loss
 xr0b b0 vs vss rppd w=0.5u l=100u
-xc1p outp a1 cap_cmim w=5.84u l=5.84u $ slightly under twice bit 0, whose off state loses more
-xc1n outn b1 cap_cmim w=5.84u l=5.84u
+xc1p outp a1 cap_cmim w=6.4u l=6.4u $ twice bit 0's step
+xc1n outn b1 cap_cmim w=6.4u l=6.4u
 xs1 a1 en1 b1 vss sg13_lv_nmos w=38u l=0.13u ng=19
 xr1a a1 vs vss rppd w=0.5u l=100u
 xr1b b1 vs vss rppd w=0.5u l=100u
-xc2p outp a2 cap_cmim w=8.14u l=8.14u $ 3.6 times bit 0 for equal steps across bit 2
-xc2n outn b2 cap_cmim w=8.14u l=8.14u
+xc2p outp a2 cap_cmim w=8.9u l=8.9u $ four times bit 0's step
+xc2n outn b2 cap_cmim w=8.9u l=8.9u
 xs2 a2 en2 b2 vss sg13_lv_nmos w=76u l=0.13u ng=38
 xr2a a2 vs vss rppd w=0.5u l=100u
 xr2b b2 vs vss rppd w=0.5u l=100u
@@ -93,8 +93,8 @@ xr2b b2 vs vss rppd w=0.5u l=100u
 * where a pmos held in depletion had followed its threshold. vs at a fifth of vdd_vco keeps
 * gate to channel under 1.6 V at 1.26 V and the trough above threshold at 1.14 V. 0.15 um
 * keeps the channel resistance under 1 ohm a side.
-xcfp vs outp vs vss sg13_lv_nmos w=164u l=0.15u ng=82 $ 0.29 pF: sets band 0 at 0.20 V near 7.53 GHz at tt
-xcfn vs outn vs vss sg13_lv_nmos w=164u l=0.15u ng=82
+xcfp vs outp vs vss sg13_lv_nmos w=138u l=0.15u ng=69 $ 0.24 pF: sets band 0 at 0.20 V near 7.55 GHz at tt
+xcfn vs outn vs vss sg13_lv_nmos w=138u l=0.15u ng=69
 xrv1 vdd_vco vs1 vss rppd w=1u l=23u $ five equal 6 kohm units, so vs is a ratio of vdd_vco
 xrv2 vs1 vs2 vss rppd w=1u l=23u
 xrv3 vs2 vs3 vss rppd w=1u l=23u

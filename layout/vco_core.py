@@ -43,8 +43,8 @@ xi2n   n en2    band2  vss        1  0.13   1
 xs0    n a0     en0    b0        20  0.13  10
 xs1    n a1     en1    b1        38  0.13  19
 xs2    n a2     en2    b2        76  0.13  38
-xcfp   n vs     outp   vs       164  0.15  82
-xcfn   n vs     outn   vs       164  0.15  82
+xcfp   n vs     outp   vs       138  0.15  69
+xcfn   n vs     outn   vs       138  0.15  69
 """
 
 # cap_cmim: name, side in um, top plate, bottom plate
@@ -55,14 +55,14 @@ xcb    20    vb    vss
 xcx    10    x     vss
 xcd1   5.23  outp  d1
 xcd2   5.23  outn  d2
-xce1   3.16  d1    vss
-xce2   3.16  d2    vss
-xc0p   4.28  outp  a0
-xc0n   4.28  outn  b0
-xc1p   5.84  outp  a1
-xc1n   5.84  outn  b1
-xc2p   8.14  outp  a2
-xc2n   8.14  outn  b2
+xce1   1.83  d1    vss
+xce2   1.83  d2    vss
+xc0p   4.9   outp  a0
+xc0n   4.9   outn  b0
+xc1p   6.4   outp  a1
+xc1n   6.4   outn  b1
+xc2p   8.9   outp  a2
+xc2n   8.9   outn  b2
 xcvs   20    vs    vss
 """
 
@@ -312,7 +312,11 @@ class Row:
             rect("topmetal1", x0 + plate.left, side, x0 + plate.right, BAR + 0.5, self.cell)
             self.bars.append((top_net, x0 + plate.left, x0 + plate.right))
         else:
+            # a plate narrower than the least TopMetal1 width is covered whole by its tab
             inner = side - plate.left
+            if plate.width() < 1.7:
+                inner = side / 2 + 0.85
+                rect("topmetal1", at(inner - 1.7), 0.6 + plate.bottom, at(inner), side, self.cell)
             rect("topmetal1", at(inner - 1.7), side - 0.5, at(inner), side + 5.4, self.cell)
             rect("m5", at(inner - 1.5), side + 2.8, at(inner - 0.2), side + 5.2, self.cell)
             centre = at(inner - 0.85)
