@@ -216,12 +216,12 @@ phase-noise: $(STAMP) build/extracted/vco_core.merged.spice
 	-signoff sim signoff/fumelo.toml model --corner tt --out $(NOISE_DIR)/run > $(NOISE_DIR)/run.log 2>&1
 	$(PY) scripts/plot_phase_noise.py $(NOISE_DIR)/run/spec/model/tt doc/phase_noise_tt.png
 
-# device area of every block from its schematic, and the outline of the drawn pfdcp
+# device area of every block from its schematic, and the outlines of the drawn pfdcp and vco_core
 .PHONY: area
 
-area: build/layout/pfdcp.gds
+area: build/layout/pfdcp.gds build/layout/vco_core.gds
 	@mkdir -p build
-	$(LAYOUT_PY) scripts/block_area.py --gds build/layout/pfdcp.gds > build/area.txt; \
+	$(LAYOUT_PY) scripts/block_area.py --gds build/layout/pfdcp.gds --vco-gds build/layout/vco_core.gds > build/area.txt; \
 		status=$$?; cat build/area.txt; exit $$status
 
 # spur from 250 MHz ripple on vdd_vco, from the pushing in the vco runs of make curves

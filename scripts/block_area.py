@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Device area of every analog block from its schematic, and the drawn pfdcp's outline."""
+"""Device area of every analog block from its schematic, and the outlines of the drawn pfdcp and vco_core."""
 
 import argparse
 import sys
@@ -28,6 +28,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--analog", default=str(root / "analog"))
     parser.add_argument("--gds", help="drawn pfdcp, read with the klayout module")
+    parser.add_argument("--vco-gds", help="drawn vco_core, read with the klayout module")
     args = parser.parse_args()
 
     try:
@@ -44,12 +45,14 @@ def main():
         print(f"{name},{count},{area.devices},{area.mos * 1e12:.0f},{area.rppd * 1e12:.0f},"
               f"{area.cap_cmim * 1e12:.0f},{area.total * 1e12:.0f}")
 
-    if args.gds:
-        if not Path(args.gds).is_file():
-            raise SystemExit(f"block_area: no layout {args.gds}")
-        width, height, area = outline_um2(args.gds)
-        print(f"pfdcp_outline_um = {width:.2f} x {height:.2f}")
-        print(f"pfdcp_outline_um2 = {area:.0f}")
+    for cell, gds in (("pfdcp", args.gds), ("vco_core", args.vco_gds)):
+        if not gds:
+            continue
+        if not Path(gds).is_file():
+            raise SystemExit(f"block_area: no layout {gds}")
+        width, height, area = outline_um2(gds)
+        print(f"{cell}_outline_um = {width:.2f} x {height:.2f}")
+        print(f"{cell}_outline_um2 = {area:.0f}")
 
 
 if __name__ == "__main__":
