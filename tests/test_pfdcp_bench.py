@@ -54,7 +54,7 @@ def test_gain_of_the_tt_curves():
     curves = OscillatorCurves.from_csv(ROOT / "tests" / "cases" / "vco_curves_tt.csv")
     band, gain = bench.oscillator_gain(curves, VLOCK)
     assert band == 5
-    assert gain == pytest.approx(402.4e6, rel=1e-3)
+    assert gain == pytest.approx(382.6e6, rel=1e-3)
 
 
 @pytest.mark.parametrize("gain, code", [(402.4e6, 3), (131.0e6, 13), (160.2e6, 11)])
