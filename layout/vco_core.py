@@ -194,7 +194,6 @@ def pcell(kind, w, l, ng):
 def unit(name):
     """Device or half device: kind and its sizes."""
     base, _, half = name.partition(":")
-    used[base] = used.get(base, 0) + (0.5 if half else 1)
     if base in mos:
         device = dict(mos[base], name=base)
         if half:
@@ -208,7 +207,6 @@ def unit(name):
 
 def footprint(name, flat=False):
     kind, device = unit(name)
-    used[name.partition(":")[0]] -= 0.5 if ":" in name else 1
     if flat:
         return device[1] + 2.0
     if kind == "mos":
@@ -234,6 +232,8 @@ class Row:
         self.pins.append((net, x, y))
 
     def place(self, name, x, mirror):
+        base, _, half = name.partition(":")
+        used[base] = used.get(base, 0) + (0.5 if half else 1)
         kind, device = unit(name)
         getattr(self, "flat" if self.kind == "flat" else kind)(device, x, mirror)
 
@@ -346,7 +346,6 @@ class Row:
         via("via1", centre, length + 1.28, self.cell)
         self.pins += [(low, side, 0.72), (high, centre, length + 1.28)]
         self.height = max(self.height, length + 1.8)
-
 
     def flat(self, device, x, mirror):
         w, length, low, high = device
