@@ -63,3 +63,5 @@ ff_cold_wcs    7.287 / 8.230   7.277 / 7.997       7.324 / 8.282
 Before re-centring, range_high was missed at tt, ff_cold and three crossings (7.997 GHz at ff_cold_wcs, 203 MHz short, and 8.19995 GHz at ss_1v14_m40c). After it, the worst margins are 73 MHz for range_low (ss_hot_bcs) and 82 MHz for range_high (ff_cold_wcs), against 47 and 30 MHz on the schematic. One padding finger a side moves the range by about 20 MHz, so the two cannot be brought closer. At the three corners the margins are 239 and 181 MHz (both at ff_cold). With the earlier bias block the same core gave the same figures within 3 MHz (build/vco_post1 and build/cross_post1).
 
 The other rows after re-centring (extracted): band_overlap at least 52.0 MHz at the corners and 36.0 MHz at the crossings (ss_1v14_m40c), tuning_slope at least 97.5 MHz/V at the corners and 55.7 MHz/V at the crossings, oxide_stress at most 1.557 V (ff_cold), and vco_drift 0.132 MHz/K at tt, against 0.001 MHz/K on the schematic. The varactors' span is 153 to 182 MHz at the corners and the largest step between neighbouring bands 109 to 144 MHz, so the span still exceeds the step, as the band search needs. The supply pushing fell with the padding, to -497.5, -463 and -588 MHz/V at tt, ss_hot and ff_cold, against -654, -624.5 and -692 MHz/V on the schematic.
+
+On these curves bench model at tt calibrates to band 5 and pump code 4 with the lock at 0.380 V and 357.1 MHz/V, and places the loop at 4.335 MHz and 61.48 degrees with 0.422 ps of jitter (model with the extracted core and pfdcp, build/model_tt).
