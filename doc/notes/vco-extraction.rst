@@ -3,7 +3,7 @@ Oscillator core extracted
 
 The oscillator is split into vco_core, drawn by layout/vco_core.py and simulated from its extracted netlist (capacitance only), and coil, the pi model, which stays a schematic. analog/vco.sp joins the two with the ports of the former vco and is included by the benches. The core is mirrored about the tank's axis. The tank lines run on 2 um of TopMetal1 from the coil's terminals at the top edge down through the cross-coupled pair (a common-centroid quad in two rows), the tail, the detectors, the coupling capacitors, the varactors and the padding to the bank, where they join the top plates of the bank capacitors. The slow nets cross under them on Metal3 tracks. The outline is 130.5 x 287.6 um (37,527 um2), and signoff's DRC and LVS pass (signoff run of signoff/vco.toml, build/signoff/vco).
 
-Both configurations simulate Magic's netlist with its parallel fingers merged (doc/notes/vco-extracted-cpu.rst), built by `make build/extracted/vco_core.merged.spice`.
+Both configurations simulate Magic's netlist with its parallel fingers merged (see Bench vco on the extracted core), built by `make build/extracted/vco_core.merged.spice`.
 
 Wiring capacitance
 ------------------
