@@ -18,7 +18,7 @@ $(STAMP): Makefile
 
 # every configuration runs at once, each with its own log, so that the drawn cell's DRC, LVS and
 # faults fill the cores that the long loop and model benches leave idle near the end
-test: $(STAMP) build/layout/pfdcp.gds
+test: $(STAMP) build/layout/pfdcp.gds build/extracted/vco_core.merged.spice
 	$(PY) -m pytest -q tests
 	@if [ -z "$(CONFIGS)" ]; then echo "no signoff configuration in signoff/"; exit 1; fi
 	@mkdir -p build/test
@@ -44,7 +44,7 @@ test: $(STAMP) build/layout/pfdcp.gds
 	exit $$status
 
 # signoff sim exits 1 whenever a row is missed, and the plot is wanted then too
-lock: $(STAMP)
+lock: $(STAMP) build/extracted/vco_core.merged.spice
 	-signoff sim signoff/fumelo.toml loop --corner tt
 	$(PY) scripts/plot_lock.py $(LOCK_RUN) doc/lock_tt.png
 
@@ -52,7 +52,7 @@ lock: $(STAMP)
 # of one core; the figures are in the log
 LONG_OUT = build/signoff/fumelo.sim.loop_long
 
-loop-long: $(STAMP)
+loop-long: $(STAMP) build/extracted/vco_core.merged.spice
 	@mkdir -p $(LONG_OUT)
 	signoff sim signoff/fumelo.toml loop --corner tt -D loop_mode=long --out $(LONG_OUT) > $(LONG_OUT).log 2>&1; \
 		status=$$?; cat $(LONG_OUT)/spec/loop/tt/command.log; exit $$status
@@ -62,11 +62,11 @@ loop-long: $(STAMP)
 RELOCK_OUT = build/signoff/fumelo.sim.relock
 RELOCK_RUN = $(RELOCK_OUT)/spec/relock/tt_temp_125.0
 
-relock-plot: $(STAMP)
+relock-plot: $(STAMP) build/extracted/vco_core.merged.spice
 	-signoff sim signoff/fumelo.toml relock --corner tt --at temp=125 --out $(RELOCK_OUT)
 	$(PY) scripts/plot_relock.py $(RELOCK_RUN) doc/relock_tt.png
 
-tuning: $(STAMP)
+tuning: $(STAMP) build/extracted/vco_core.merged.spice
 	-signoff sim signoff/fumelo.toml vco --corner tt
 	$(PY) scripts/plot_tuning.py $(TUNING_RUN)
 
@@ -79,7 +79,7 @@ CURVE_CORNERS = tt ss_hot ff_cold
 
 .PHONY: curves
 
-curves: $(STAMP)
+curves: $(STAMP) build/extracted/vco_core.merged.spice
 	@mkdir -p $(CURVES_DIR)
 	-for corner in $(CURVE_CORNERS); do \
 		signoff sim signoff/fumelo.toml vco --corner $$corner --out $(CURVES_DIR)/$$corner \
@@ -111,7 +111,7 @@ DRIFT_ENDS = 1.14V_-40C 1.14V_125C 1.26V_-40C 1.26V_125C
 
 .PHONY: drift
 
-$(DRIFT_DIR)/vco_curves_%.csv: $(STAMP)
+$(DRIFT_DIR)/vco_curves_%.csv: $(STAMP) build/extracted/vco_core.merged.spice
 	@mkdir -p $(DRIFT_DIR)
 	vdd=$$(echo $* | sed 's/V_.*//'); temp=$$(echo $* | sed 's/.*V_//; s/C$$//'); \
 	rm -rf $(DRIFT_DIR)/vco_$*; \
@@ -128,7 +128,7 @@ clean:
 	rm -rf $(VENV) build/signoff/fumelo build/signoff/fumelo.sim.* build/test .pytest_cache
 	find fumelo tests scripts -name __pycache__ -type d -prune -exec rm -rf {} +
 
-# the drawn PFD and pump; the kit's PCells run in KLayout's own Python
+# the drawn PFD and pump and the oscillator core; the kit's PCells run in KLayout's own Python
 .PHONY: layout-plot
 
 LAYOUT_PY = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
@@ -137,8 +137,19 @@ build/layout/pfdcp.gds: layout/pfdcp.py
 	@if [ -z "$(PYTHON_EXE)" ]; then echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; fi
 	$(LAYOUT_PY) layout/pfdcp.py $@
 
-layout-plot: build/layout/pfdcp.gds
+build/layout/vco_core.gds: layout/vco_core.py
+	@if [ -z "$(PYTHON_EXE)" ]; then echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; fi
+	$(LAYOUT_PY) layout/vco_core.py $@
+
+# Magic's netlist of the core with its parallel fingers merged, which the configurations simulate
+# in its place; the unmerged one ran bench vco several times slower
+build/extracted/vco_core.merged.spice: build/layout/vco_core.gds analog/vco_core.sp
+	signoff extract signoff/vco.toml vco_core -D core_netlist= --to build/extracted/magic --out build/signoff/vco.extract
+	$(PY) -c "from fumelo import netlist; netlist.merge_file('build/extracted/magic/vco_core.spice', '$@')"
+
+layout-plot: build/layout/pfdcp.gds build/layout/vco_core.gds
 	$(LAYOUT_PY) scripts/plot_layout.py build/layout/pfdcp.gds doc/layout_pfdcp.png --width 600
+	$(LAYOUT_PY) scripts/plot_layout.py build/layout/vco_core.gds doc/layout_vco_core.png --width 400
 
 # every block's shortest bench at the four crossings, each run in its own folder under
 # build/crossings/CROSSING/BENCH, then the table in the README; a record, not part of test
@@ -153,7 +164,7 @@ CROSSINGS_TABLE = $(PY) scripts/crossings.py $(CROSSINGS_DIR) --crossings "$(CRO
 .PHONY: crossings crossings-runs crossings-table crossings-model
 
 # the runs leave the venv out of their prerequisites, so that the inner make never rebuilds it
-crossings: $(STAMP)
+crossings: $(STAMP) build/extracted/vco_core.merged.spice
 	rm -rf $(CROSSINGS_DIR)
 	@mkdir -p $(CROSSINGS_DIR)
 	git describe --always --dirty > $(CROSSINGS_DIR)/commit
@@ -183,7 +194,7 @@ $(foreach crossing,$(CROSSINGS),tests/cases/vco_curves_$(crossing).csv): tests/c
 # bench model alone at the two low-supply crossings, with the charge gain and bias current
 CROSSINGS_MODEL = ss_1v14_m40c ff_1v14_125c
 
-crossings-model: $(STAMP)
+crossings-model: $(STAMP) build/extracted/vco_core.merged.spice
 	rm -rf $(foreach crossing,$(CROSSINGS_MODEL),$(CROSSINGS_DIR)/$(crossing)/model $(CROSSINGS_DIR)/$(crossing)/model.log)
 	-$(MAKE) -k -j$$(nproc) $(foreach crossing,$(CROSSINGS_MODEL),$(CROSSINGS_DIR)/$(crossing)/model.log)
 	@status=0; for crossing in $(CROSSINGS_MODEL); do \
@@ -199,18 +210,18 @@ NOISE_DIR = build/phase_noise
 
 .PHONY: phase-noise
 
-phase-noise: $(STAMP)
+phase-noise: $(STAMP) build/extracted/vco_core.merged.spice
 	@mkdir -p $(NOISE_DIR)
 	rm -rf $(NOISE_DIR)/run
 	-signoff sim signoff/fumelo.toml model --corner tt --out $(NOISE_DIR)/run > $(NOISE_DIR)/run.log 2>&1
 	$(PY) scripts/plot_phase_noise.py $(NOISE_DIR)/run/spec/model/tt doc/phase_noise_tt.png
 
-# device area of every block from its schematic, and the outline of the drawn pfdcp
+# device area of every block from its schematic, and the outlines of the drawn pfdcp and vco_core
 .PHONY: area
 
-area: build/layout/pfdcp.gds
+area: build/layout/pfdcp.gds build/layout/vco_core.gds
 	@mkdir -p build
-	$(LAYOUT_PY) scripts/block_area.py --gds build/layout/pfdcp.gds > build/area.txt; \
+	$(LAYOUT_PY) scripts/block_area.py --gds build/layout/pfdcp.gds --vco-gds build/layout/vco_core.gds > build/area.txt; \
 		status=$$?; cat build/area.txt; exit $$status
 
 # spur from 250 MHz ripple on vdd_vco, from the pushing in the vco runs of make curves
