@@ -52,11 +52,6 @@ vout2 out2 0 0.55
 
 .csparam supply = {vdd}
 
-* With the bandgap in the bias block a from-scratch operating point fails at ff_cold, as it did
-* at the cold crossings, because some nodes are driven only by off devices. A 1 TOhm shunt on
-* every node settles it and adds at most 1.3 pA to any node.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 let vv = supply

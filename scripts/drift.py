@@ -3,7 +3,7 @@
 
 The loop is calibrated with the oscillator curves of one supply and temperature end (typical
 process), then the curves are moved to another end while the loop runs. Every figure is from
-the model, with curves from the vco bench on the schematic and the nominal pump and filter."""
+the model, with curves from the vco bench (the extracted core since it was drawn) and the nominal pump and filter."""
 
 import argparse
 import itertools
@@ -130,7 +130,7 @@ def main(argv=None):
         raise SystemExit(f"drift: {error}")
     params = LoopParameters.nominal(curves[ENDS[0]])
 
-    print(f"# drift after calibration, model with vco-bench curves (schematic) at the process and "
+    print(f"# drift after calibration, model with vco-bench curves (extracted core) at the process and "
           f"passives of {args.corner}, nominal pump and the typical filter")
     print(f"# lock kept: a lock voltage on the rising branch below the {params.clamp_v} V clamp "
           f"at every point of the move, and within {PPM:.0f} ppm after a {RAMP_S * 1e6:.0f} us "

@@ -33,7 +33,7 @@ def main():
         vctrl = [point[0] for point in points]
         freq = [point[1] / 1e9 for point in points]
         ax.plot(vctrl, freq, marker="o", markersize=3, label=f"band {band}")
-    ax.set_title(f"vco, {args.corner} (schematic)", fontsize=9)
+    ax.set_title(f"vco, {args.corner} (extracted core)", fontsize=9)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.set_xlim(0, vdd)

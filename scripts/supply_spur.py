@@ -44,7 +44,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     print(f"# narrow-band FM sideband at {F_RIPPLE / 1e6:.0f} MHz from the pushing of bench vco "
-          "(schematic), calculated")
+          "(extracted oscillator core), calculated")
     print("corner,pushing_mhz_v,spur_dbc_at_" + f"{args.ripple_mv:g}mv," +
           ",".join(f"ripple_mv_at_{-level:.0f}dbc" for level in LEVELS_DBC))
     for run in args.runs:
