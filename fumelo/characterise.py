@@ -89,8 +89,8 @@ def simulate(corner, name, deck):
 # A deck normally finds its operating point by Newton iteration with gmin and source stepping, and
 # its figures move by some hundredths of a picosecond with the state that another start leaves in
 # floating nodes, so that start is kept wherever it works. Where it fails (the pump's decks at the
-# cold crossings, the bandgap's amplifier at slow process, -40 C and 1.14 V) the deck runs once
-# more from a transient operating point, 2 us in 10 ns steps with the supplies ramped over 1 us.
+# cold crossings) the deck runs once more from a transient operating point, 2 us in 10 ns steps with
+# the supplies ramped over 1 us.
 POWER_UP = "optran 0 0 0 10n 2u 1u"
 OPERATING_POINT_FAILED = "operating point could not be simulated"
 
