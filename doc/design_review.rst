@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was checked by reading and hand calculation, with concrete failing cases worked through it. Eleven faults were shown and the plan was fixed for each. A second reading of the fixed plan gave five more cases (R1 to R5), a reading of the revised plan after the first closed loop gave five more (R6 to R10), and a reading after the drawn cell was back in the loop gave six (R11 to R16). The tables give each case, its severity, the fix and the run that covers it. The status column says what has been run so far and what it showed. Figures name their bench and corner and come from the schematic unless said otherwise.
+Before any design work the plan was checked by reading and hand calculation, with concrete failing cases worked through it. Eleven faults were shown and the plan was fixed for each. A second reading of the fixed plan gave five more cases (R1 to R5), a reading of the revised plan after the first closed loop gave five more (R6 to R10), a reading after the drawn cell was back in the loop gave six (R11 to R16), and a reading of the plan's work beyond the specification gave ten (R17 to R26). The tables give each case, its severity, the fix and the run that covers it. The status column says what has been run so far and what it showed. Figures name their bench and corner and come from the schematic unless said otherwise.
 
 First review
 ------------
@@ -168,12 +168,12 @@ Review after the drawn cell
      - The clean-clone CI run took 86.5 minutes of wall time and 475 CPU-minutes, close to the 120 minutes past which nothing lands, before the flow and standby benches exist.
      - every row, since a refused submission lands nothing
      - A ceiling of 300 CPU-minutes and 60 minutes of wall time. Bench model measures only what the calibration can reach and runs the noise estimate at tt only (doc/notes/model-bench-cpu.rst). The deck benches step their points inside one transient and print their CPU (doc/notes/deck-bench-cpu.rst). Bench pfdcp settles from zero skew in one transient of five held and five free cycles, and cp_offset takes two runs a point (doc/notes/pfdcp-bench-cpu.rst, doc/notes/cp-offset-bench-cpu.rst). The pump_mirror fault is aimed at pump_offset. The loop is judged by two runs (R13). Both configurations run at once. signoff starts the runs in the order of the rows that read them, the locked rows first (vco and div, then the pfdcp samples, model, relock and loop, then the project's own rows), so the order of the benches is not the project's to set.
-     - Met on the machine of the last run, at the ceiling on a slower one. The clean-clone run ci9 of commit 724fc64 took 26.8 minutes of wall time and 139.8 CPU-minutes (run ci10 of the same work on ad17bda, 27.3 minutes and 147.9 CPU-minutes) on a machine more than twice as fast as that of run ci7 (the benches that did not change took 2.2 times less CPU), and about 298 CPU-minutes are estimated for the machine of run ci7, with the flow's density fill and the longer div runs added. Run ci7 of commit 33734b1 took 47.9 minutes of wall time and 290.8 CPU-minutes, faults, signoff/pfdcp.toml and the new benches included: bench flow 2451 s of CPU and bench relock, which now runs the whole deck through standby and wake-up, 700 to 759 s a corner. A separate standby bench would have run the same decks again, so its runs sit in bench relock (doc/notes/standby-bench.rst). Run ci6 of commit 5c24e63, before the flow and standby, took 39 minutes and 246 CPU-minutes. In run ci7 the margin to the ceiling was 3%, above the aim of 240 CPU-minutes. The table of every bench is in the README.
+     - Met on the machine of the last run, at the ceiling on a slower one. The clean-clone run ci9 of commit 724fc64 took 26.8 minutes of wall time and 139.8 CPU-minutes (run ci10 of the same work on ad17bda, 27.3 minutes and 147.9 CPU-minutes) on a machine more than twice as fast as that of run ci7 (the benches that did not change took 2.2 times less CPU), and about 298 CPU-minutes are estimated for the machine of run ci7, with the flow's density fill and the longer div runs added. Run ci7 of commit 33734b1 took 47.9 minutes of wall time and 290.8 CPU-minutes, faults, signoff/pfdcp.toml and the new benches included: bench flow 2451 s of CPU and bench relock, which now runs the whole deck through standby and wake-up, 700 to 759 s a corner. A separate standby bench would have run the same decks again, so its runs sit in bench relock (doc/notes/standby-bench.rst). Run ci6 of commit 5c24e63, before the flow and standby, took 39 minutes and 246 CPU-minutes. In run ci7 the margin to the ceiling was 3%, above the aim of 240 CPU-minutes. The table of every bench is in the README. The clean-clone run ci14 of commit 3d73f4c, with the drawn oscillator core and signoff/vco.toml added, took 27.6 minutes of wall time and 153.8 CPU-minutes.
    * - R13
      - At the placed bandwidth a step's tail decays with R C1, so the whole transistor loop cannot show settling inside its CPU: 44 cycles left about 6 ps and 50 ppm in an earlier trial.
      - lock, lock_tt
      - The specification's two runs: a settling run of clkbuf, the drawn pfdcp, lpf and bias around a phase integrator of the calibrated band's fitted f(vctrl), for as many cycles as the model needs, then ten reference cycles of the whole transistor deck started in lock from its final state with a step of about 10 ps. The model is compared with both, and project rows hold the count and the sign of the correction (doc/notes/loop-two-runs.rst).
-     - Met. Bench loop at the calibrated lock points (run ci9, extracted pfdcp, the feedback chain with two CML stages and two set TSPC stages): 12.34, 12.80 and 8.07 ppm and 1.57, 9.10 and 0.21 ps after 87, 64 and 100 cycles; 320 oscillator cycles in the ten fb periods at every corner, corrections of +6.76, +7.88 and +6.84 ps, 18.01 mW at tt, and the model within 10.46, 6.59 and 5.71% of the settling runs and 15.90, 16.38 and 12.76% of the transistor runs. With one CML stage the transistor runs agreed within 3.96, 4.16 and 2.84% (run ci6); the second stage's bias still settles in the first cycles and moves the chain's delay by a few picoseconds (doc/notes/div-ss-cold.rst). make loop-long ran the whole deck at tt with one CML stage for 87 cycles: 15.03 ppm and 2.06 ps, no slip, 16.43 mW, the model within 8.27%, 2550 s of CPU (run fumelo.sim.loop_long), and was not rerun.
+     - Met. Bench loop at the calibrated lock points (run ci9, extracted pfdcp, the feedback chain with two CML stages and two set TSPC stages): 12.34, 12.80 and 8.07 ppm and 1.57, 9.10 and 0.21 ps after 87, 64 and 100 cycles; 320 oscillator cycles in the ten fb periods at every corner, corrections of +6.76, +7.88 and +6.84 ps, 18.01 mW at tt, and the model within 10.46, 6.59 and 5.71% of the settling runs and 15.90, 16.38 and 12.76% of the transistor runs. With one CML stage the transistor runs agreed within 3.96, 4.16 and 2.84% (run ci6); the second stage's bias still settles in the first cycles and moves the chain's delay by a few picoseconds (doc/notes/div-ss-cold.rst). make loop-long ran the whole deck at tt with one CML stage for 87 cycles: 15.03 ppm and 2.06 ps, no slip, 16.43 mW, the model within 8.27%, 2550 s of CPU (run fumelo.sim.loop_long), and was not rerun. In run ci14, with the extracted oscillator core: 13.29, 17.99, 8.39 ppm and 2.97, 9.76, 1.81 ps, 320 cycles at every corner, corrections of 6.54, 6.73, 6.72 ps, 17.85 mW at tt, and the model within 16.30, 16.61, 13.15% of the transistor runs.
    * - R14
      - The measured supply pushing of -620 to -700 MHz/V breaks the drift margin: calibrated at 1.14 V at ss_hot, a move to 1.26 V needs 74 to 84 MHz where 50 MHz remain, and 1 mV of 250 MHz ripple on vdd_vco gives about -58 dBc.
      - lock over supply after calibration, spur from supply ripple
@@ -183,9 +183,74 @@ Review after the drawn cell
      - A noiseless transient never restarts a symmetric oscillator that has come to rest, so a standby bench that only drops and raises run measures numerical residue, and the controller's fixed start-up count goes unchecked.
      - standby rows, relock's restart term
      - The standby bench runs in two parts, through standby and droop, then from wake-up with the saved state and the tank started by a seeded noise source sized from the tank's .noise.
-     - Bench relock runs the whole deck into standby, holds it, and wakes it from seeded noise sized from the tank's and both CML dividers' own .noise, at 125 C at every corner, and then runs its model on those figures (benches/standby.py, doc/notes/standby-bench.rst, runs ci8 and ci9, extracted pfdcp). Restart 14.74, 26.75 and 6.83 ns, so the 512 ns wait is 34.75, 19.14 and 74.92 times the restart (wake_margin, met). Standby power 2071.7, 1492.2 and 2554.5 uW (standby_power, met). The first comparison comes +247.6, +193.3 and -88.3 ps from its reference edge, since the feedback chain's last two stages are set in reset and its first fb edge falls near the reference edge after the release (wake_first_phase, met). Relock 0.980, 0.884 and 0.888 us (model, its first fb edge placed at the deck's within 1 ps).
+     - Bench relock runs the whole deck into standby, holds it, and wakes it from seeded noise sized from the tank's and both CML dividers' own .noise, at 125 C at every corner, and then runs its model on those figures (benches/standby.py, doc/notes/standby-bench.rst, runs ci8 and ci9, extracted pfdcp). Restart 14.74, 26.75 and 6.83 ns, so the 512 ns wait is 34.75, 19.14 and 74.92 times the restart (wake_margin, met). Standby power 2071.7, 1492.2 and 2554.5 uW (standby_power, met). The first comparison comes +247.6, +193.3 and -88.3 ps from its reference edge, since the feedback chain's last two stages are set in reset and its first fb edge falls near the reference edge after the release (wake_first_phase, met). Relock 0.980, 0.884 and 0.888 us (model, its first fb edge placed at the deck's within 1 ps). In run ci14, with the extracted oscillator core: relock 0.880, 1.040, 0.896 us, standby 1968.6, 1480.1, 2643.7 uW, wait over restart 34.52, 19.06, 76.06, first comparison +162.4, +426.1, +139.4 ps.
    * - R16
      - The pump current follows the bias block's corner, 39% up at ff, 125 C, 1.14 V and 43% down at ss, -40 C, 1.14 V, beyond the loop-gain window of -25% to +33%.
      - bandwidth rows at the crossings
      - A pump reference from a voltage across an rppd of the filter resistor's kind, so that Icp R holds, or the crossings' bandwidth reported and the case listed.
-     - make crossings on 39c0427 (bench model): 5.404 to 5.853 MHz and 60.07 degrees at ff, 125 C, 1.14 V and 3.479 to 3.803 MHz and 62.69 degrees at ss, -40 C, 1.14 V, inside the rows. With fast transistors and worst-case passives (ff, -40 C, 1.26 V) the bias current is 37.3 uA (bench cp), the pump gives 147.4 uA at code 3 and the bandwidth is 2.874 MHz, under the 3 MHz of bandwidth_low. The reference from an rppd is not built, so the case stays open and listed as bias_crossing_current.
+     - Open, listed as bias_crossing_current. A current-mode bandgap on npn13G2 across rppd was built and held Icp R within -1.5% and +1.0% of tt at the three corners and four crossings, against -36% to +27% with the present core, and took ff, -40 C, 1.26 V with wcs passives to 3.173 to 4.569 MHz and 60.92 degrees (bench cp and bench model, commit a80aa94, schematic bias, doc/notes/bias-bandgap.rst). Its operating point could not be found in bench cp at ff_cold with the npn's self-heating off, nor at ss_hot with it on, and seven ways round it in the deck failed or gave unsettled currents (doc/notes/bias-cold-operating-point.rst), so it is not in the design. With the present core the locked crossing rows read 2.77 to 3.08 MHz and 62.47 degrees at ss, -40 C, 1.14 V and 5.40 to 5.86 MHz and 59.55 degrees at ff, 125 C, 1.14 V (run ci14, model), and make crossings on 051170b gives 2.775 to 3.081 MHz at ss, -40 C, 1.14 V, under bandwidth_low, and 3.376 to 3.697 MHz at ff, -40 C, 1.26 V with wcs passives. On the extracted oscillator core the slow, cold point is now the one that misses, because the re-centred band plan locks there with a lower oscillator gain at the pump code that the low bias current leaves, and the locked row bandwidth_ss_cold_low_supply is listed with its figure.
+
+Review beyond the specification
+-------------------------------
+
+With every locked row met, the design was read again, netlists, plots and the crossings table among it, for the work beyond the specification (R17 to R21). A second reading of the plan's new section by hand calculation gave five more (R22 to R26), each checked with the project's own linear model or by reading the benches' runs. R22 to R26 belong to the 125 MHz reference mode and the duty-cycle monitor, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R17
+     - The oscillator's range has the least margin after extraction and the oscillator is not drawn. range_high was 8.295 GHz at ff_cold on the schematic, and the top band's tank holds about 0.61 pF a side, so 14 to 17 fF per side beyond the 30 fF wiring estimate takes the margin.
+     - range_high, and the calibration behind the loop rows
+     - The oscillator's devices other than the coil are drawn as vco_core by layout/vco_core.py, extracted (capacitance only) into every bench, and the band plan is re-centred on the extracted tank.
+     - Fixed. Extraction put 44.7 and 46.1 fF on the tank sides and 19 to 36 fF on each switched bank node, which took band 7's top to 8.093 GHz at ff_cold before re-centring. The bank capacitors were enlarged and the padding cut from 82 to 69 fingers a side (doc/notes/vco-extraction.rst). signoff/vco.toml ends SIGNOFF PASS with DRC and LVS clean and range_high_drawn met (run ci14, extracted; figures in the README). At the four crossings range_low reads 7.484, 7.589, 7.726 and 7.321 GHz and range_high 8.448, 8.388, 8.576 and 8.279 GHz, so at least 74 MHz remain to range_low and 79 MHz to range_high, and band_overlap, tuning_slope and oxide_stress are met there too (make crossings on 051170b, extracted core).
+   * - R18
+     - The controller is the largest block: 1,004 registers and 138,649 um2 of cells on a 603 um square, about 2.7 times the analog blocks with C1 and the coil's footprint. The search keeps both end counts of all eight bands and fits a cubic with a multiplier.
+     - area and power of the IP
+     - The search keeps only the candidate and the best so far, and the fit only the kept band's four counts, for at most half of the cell area.
+     - Open. The controller is reworked with the 125 MHz mode. Bench flow prints the cell area and register count, and logic_setup, logic_hold and logic_route stay met on today's controller (run ci14).
+   * - R19
+     - The README was 31,739 characters and repeated the datasheet.
+     - a new user finds neither the results nor the commands quickly
+     - The README keeps what the IP is, the block diagram, the results with their runs, the commands, the run times and the folders, and its explanations moved to the datasheet and notes.
+     - Fixed, by reading. The README holds about 20,000 characters, of which the results, crossings and run-time tables are about 14,000, so the 12,000 aimed at was not reached.
+   * - R20
+     - The tightest figure of the table, static_phase at ss_hot and 0.30 V, had 0.71 ps to its row, and the bias change moves every current in the clock path.
+     - static_phase
+     - Where a change of the bias currents moves it over, the input stages of clkbuf and the detector are sized up.
+     - Open with the bias case R16: the bias currents are unchanged, so the row keeps its margin, 14.27 ps at ss_hot and 0.30 V (run ci14, extracted pfdcp, ten samples). With the bandgap reference of commit a80aa94 the worst of ten samples read 9.63 / 8.47, 8.96 / 11.17 and 8.12 / 8.47 ps at 0.30 / 0.85 V (tt, ss_hot, ff_cold), but those were other draws, because the bias block held more devices and every block after it in the netlist drew other values for the same sample number.
+   * - R21
+     - benches/pll.py and benches/standby.py imported each other.
+     - a change in one breaks the other at import
+     - What both need (the printed figures and the wake-up wait) moved into fumelo/bench.py, below both.
+     - Fixed. tests/test_bench.py, pytest, and bench relock at tt and 125 C, which read the same figures before and after the move (run relock_tt, extracted pfdcp).
+   * - R22
+     - At 125 MHz and N = 64 the same filter gives 48.9 to 56.1 degrees over the gain window at ff_cold (linear model, half-period delay), and a gain target raised by 20% still 51.5 degrees with a pump current above the top code.
+     - phase_margin_ref125
+     - A second rppd segment of about 0.4 R in series with C1, shorted by an nMOS to vss in the 250 MHz mode, and a gain target of 0.84 of placement.
+     - Open, with the 125 MHz mode: bandwidth_ref125 and phase_margin_ref125 at every corner, lock_ref125 on the settling run. Listed in signoff/pending.
+   * - R23
+     - A duty reading that waited for its filters after every decision would take about 0.75 us of 8 GHz simulation a run, 600 to 1,250 CPU-minutes for the rows' 90 runs.
+     - the CI ceiling, and every row with it
+     - The trim acts inside the comparator, so a decision costs one clock, and the filters settle once.
+     - Open, with the duty-cycle monitor: bench dcm's printed CPU and the README's run-time table.
+   * - R24
+     - The buffer switches fully, so an offset-sine scale reads 53% as 51.9 to 52.2%.
+     - duty_monitor
+     - The DAC step is derived from the buffer's own tail current through an rppd of its load's kind, the constant taken at tt, and the bench runs at tank amplitudes of 0.35 and 0.55 V.
+     - Open, with the duty-cycle monitor: duty_monitor under ten samples at every corner.
+   * - R25
+     - A duty_cycle row read from the bench's injected 47 and 53% cases would fail by construction.
+     - duty_cycle
+     - duty_error_pct comes from the case with no offset only.
+     - Open, with the duty-cycle monitor: duty_cycle under ten samples at every corner.
+   * - R26
+     - The first fb edge after a release at N = 64 is never simulated, and an edge 6 ns early would put 1.6 to 2.4 pC on C1.
+     - relock_ref125
+     - Bench relock runs the whole deck's standby and wake-up at 125 MHz too, with a project row for the first comparison there.
+     - Open, with the 125 MHz mode: relock_ref125 and the project's first-comparison row at 125 MHz. Listed in signoff/pending.

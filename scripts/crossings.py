@@ -171,7 +171,8 @@ def table(folder, crossings, benches, commit, files=LIMITS, config=CONFIG):
         "",
         f"The table was written by `make crossings` from the runs of commit {commit}. Every figure comes "
         "from `signoff sim` on the schematic, except that the phase detector and pump are the drawn and "
-        "extracted pfdcp in benches cp_offset, model and pfdcp. The configuration of the crossings puts a "
+        "extracted pfdcp in benches cp_offset, model and pfdcp, and the oscillator core is the drawn and "
+        "extracted vco_core in benches vco and model. The configuration of the crossings puts a "
         "1 TOhm shunt on every node, which the cold crossings need. Bench pfdcp runs without mismatch, so its "
         "spur and static phase error are the nominal figures of rows that are otherwise held over ten "
         "samples. A run that ended without its figures shows as failed.",

@@ -7,8 +7,7 @@ For the pump this moves the code table by the same ratio: 222 to 1012 uA at the 
 
 This is not fixed. The core cancels temperature against the resistor corner only where the two move together, and a core that holds over both would change the bias of every block fed from it. The case is listed as open.
 
-Status with the bandgap reference
----------------------------------
+Bandgap reference tried
+-----------------------
 
-The current outputs now come from a current-mode bandgap (note Bandgap reference of the bias block). ib_cp reads 47.5 uA at ss, -40 C, 1.14 V, 55.5 uA at ff, 125 C, 1.14 V and 47.5 uA at ff, -40 C, 1.26 V with the slow passives, and ib_cp times the filter's resistor stays within -1.5% and +1.0% of tt at the three corners and four crossings (benches cp and model, commit a80aa94, schematic bias). Bench model then gives 3.173 to 4.569 MHz and 60.92 degrees at the third point, where the earlier core gave 2.874 MHz. The clamp at the fast, hot crossing still trips at 0.832 V, under 0.85 V, as before.
-
+A current-mode bandgap on npn13G2 (note Bandgap reference of the bias block) read 47.5 uA on ib_cp at ss, -40 C, 1.14 V, 55.5 uA at ff, 125 C, 1.14 V and 47.5 uA at ff, -40 C, 1.26 V with the slow passives, and held ib_cp times the filter's resistor within -1.5% and +1.0% of tt at the three corners and four crossings (benches cp and model, commit a80aa94, schematic bias). Bench model then gave 3.173 to 4.569 MHz and 60.92 degrees at the third point, where this core gave 2.874 MHz. Its operating point could not be found in bench cp at ff_cold (note Operating point of the detector deck at ss, -40 C with the bandgap), so the design keeps this core and the case stays open.

@@ -2,7 +2,7 @@
 
 Fumelo is an integer-N charge-pump PLL in IHP SG13G2 1.2 V CMOS that multiplies a 250 MHz reference by 32 and delivers an 8.0 GHz differential clock to an 8 GS/s data converter. The loop is type 2 and third order. The oscillator is an NMOS cross-coupled LC tank tuned by pMOS varactors whose gates sit on the tank and whose source, drain and n-well form the tuning node vctrl. A three-bit cap_cmim bank selects one of eight overlapping bands. A passive filter (4.4 kOhm, 38.5 pF, 1.49 pF) sets a bandwidth near 4 MHz, and a four-bit pump code from 150 to 751 uA holds the loop gain as the oscillator gain changes across the band. A synthesisable controller calibrates the band and the pump code by counting, detects lock and loss of lock, and runs standby and wake-up.
 
-The analog blocks are hand-written SPICE subcircuits on the PDK's devices. The phase detector and pump are drawn as one cell (pfdcp) and are simulated from the extracted layout in every bench that holds them. The other blocks are schematics. The controller is SystemVerilog.
+The analog blocks are hand-written SPICE subcircuits on the PDK's devices. The phase detector and pump are drawn as one cell (pfdcp), and the oscillator's devices other than the coil as another (vco_core). Both are simulated from their extracted layouts in every bench that holds them. The coil is a pi model and the other blocks are schematics. The controller is SystemVerilog.
 
 ## Block diagram
 
@@ -188,49 +188,51 @@ The coil is a pi model (1.2 nH differential, center tap at vdd_vco), because the
 
 ## Electrical characteristics
 
-Figures marked run ci9 come from the sign-off of the design in a clean clone (commit 724fc64). Source says whether a figure comes from the phase-domain model, from schematics or from the extracted pfdcp with the other blocks as schematics.
+Figures marked run ci14 come from the sign-off of the design in a clean clone. Source says whether a figure comes from the phase-domain model, from schematics, or from the extracted pfdcp and oscillator core with the other blocks as schematics.
 
 | Parameter | Specification | tt | ss_hot | ff_cold | Unit | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.527 | 7.532 | 7.486 | GHz | vco | schematic | ci9 |
-| Highest frequency, band 7 at the window top | at least 8.2 | 8.445 | 8.559 | 8.295 | GHz | vco | schematic | ci9 |
-| Smallest overlap of adjacent bands | at least 10 | 83.8 | 59.4 | 108.4 | MHz | vco | schematic | ci9 |
-| Smallest oscillator gain in the window | at least 20 | 113.7 | 105.3 | 137.5 | MHz/V | vco | schematic | ci9 |
-| Largest gate-oxide voltage | at most 1.65 | 1.457 | 1.379 | 1.558 | V | vco | schematic | ci9 |
-| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.001 | | | MHz/K | vco | schematic | ci9 |
-| Divider maximum frequency, top of the grid | at least 9.0 | 12 | 12 | 12 | GHz | div | schematic | ci9 |
-| Calibrated lock point (band, code, vctrl) | | 5, 3, 0.344 V | 4, 5, 0.481 V | 6, 3, 0.422 V | | model | model | ci9 |
-| Loop bandwidth, worst lock point | 3 to 6 | 4.01 to 4.46 | 4.85 to 5.25 | 3.41 to 3.92 | MHz | model | model | ci9 |
-| Phase margin, worst lock point | at least 55 | 61.59 | 59.66 | 60.37 | deg | model | model | ci9 |
-| Charge gain of pfdcp near lock | | 2.51 | 2.78 | 2.37 | times Icp | model | extracted | ci9 |
-| Reset overlap of pfdcp | | 120.9 | 170.6 | 87.6 | ps | model | extracted | ci9 |
-| Frequency error after settling | at most 40 | 12.34 | 12.80 | 8.07 | ppm | loop, settling run | extracted | ci9 |
-| Phase error after settling | at most 15 | 1.57 | 9.10 | 0.21 | ps | loop, settling run | extracted | ci9 |
-| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci9 |
-| Model against loop, phase step | at most 20 | 15.90 | 16.38 | 12.76 | % | loop | model against extracted | ci9 |
-| Relock after 100 us of standby at 125 C | at most 3 | 0.980 | 0.884 | 0.888 | us | relock | model on the whole deck's figures | ci9 |
-| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.45 | | | ps rms | model | model, estimate | ci9 |
-| Power of the analog blocks in lock | at most 36 | 18.01 | 15.14 | 21.85 | mW | loop, transistor run | extracted | ci9 |
-| Clock swing at the converter input | at least 0.5 | 0.870 | 0.750 | 0.953 | V ppd | outbuf | schematic | ci9 |
-| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | V | outbuf | schematic | ci9 |
-| Pump offset, three codes and three lock points | at most 15 | 8.63 | 10.25 | 5.35 | ps | cp_offset | extracted | ci9 |
-| Pump up current kept at 0.85 V | at least 99.5 | 100 | 99.9998 | 100 | % | cp | schematic | ci9 |
-| Net up current at the clamp | -1000 to 1000 | 0.5 | 118.3 | -4.7 | nA | cp | schematic | ci9 |
+| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.530 | 7.469 | 7.559 | GHz | vco | extracted core | ci14 |
+| Highest frequency, band 7 at the window top | at least 8.2 | 8.438 | 8.464 | 8.378 | GHz | vco | extracted core | ci14 |
+| Smallest overlap of adjacent bands | at least 10 | 78.1 | 51.8 | 105.5 | MHz | vco | extracted core | ci14 |
+| Smallest oscillator gain in the window | at least 20 | 108.8 | 97.5 | 136.4 | MHz/V | vco | extracted core | ci14 |
+| Largest gate-oxide voltage | at most 1.65 | 1.436 | 1.352 | 1.555 | V | vco | extracted core | ci14 |
+| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.117 | | | MHz/K | vco | extracted core | ci14 |
+| Divider maximum frequency, top of the grid | at least 9.0 | 12 | 12 | 12 | GHz | div | schematic | ci14 |
+| Calibrated lock point (band, code, vctrl) | | 5, 4, 0.380 V | 5, 5, 0.386 V | 5, 4, 0.479 V | | model | model | ci14 |
+| Loop bandwidth, worst lock point | 3 to 6 | 4.33 | 4.89 to 5.32 | 3.73 to 4.08 | MHz | model | model | ci14 |
+| Phase margin, worst lock point | at least 55 | 61.49 | 58.94 | 60.64 | deg | model | model | ci14 |
+| Charge gain of pfdcp near lock | | 2.58 | 2.81 | 2.50 | times Icp | model | extracted | ci14 |
+| Reset overlap of pfdcp | | 120.8 | 170.8 | 87.5 | ps | model | extracted | ci14 |
+| Frequency error after settling | at most 40 | 13.29 | 17.99 | 8.39 | ppm | loop, settling run | extracted | ci14 |
+| Phase error after settling | at most 15 | 2.97 | 9.76 | 1.81 | ps | loop, settling run | extracted | ci14 |
+| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci14 |
+| Model against loop, phase step | at most 20 | 16.30 | 16.61 | 13.15 | % | loop | model against extracted | ci14 |
+| Relock after 100 us of standby at 125 C | at most 3 | 0.880 | 1.040 | 0.896 | us | relock | model on the whole deck's figures | ci14 |
+| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.42 | | | ps rms | model | model, estimate | ci14 |
+| Power of the analog blocks in lock | at most 36 | 17.85 | 14.95 | 21.73 | mW | loop, transistor run | extracted | ci14 |
+| Clock swing at the converter input | at least 0.5 | 0.870 | 0.750 | 0.953 | V ppd | outbuf | schematic | ci14 |
+| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | V | outbuf | schematic | ci14 |
+| Pump offset, three codes and three lock points | at most 15 | 8.63 | 10.25 | 5.35 | ps | cp_offset | extracted | ci14 |
+| Pump up current kept at 0.85 V | at least 99.5 | 100 | 99.9998 | 100 | % | cp | schematic | ci14 |
+| Net up current at the clamp | -1000 to 1000 | 0.5 | 118.3 | -4.7 | nA | cp | schematic | ci14 |
+| Bandwidth and phase margin at ss, -40 C, 1.14 V | 3 to 6, at least 55 | | 2.77 to 3.08, 62.47 | | MHz, deg | model | model | ci14 |
+| Bandwidth and phase margin at ff, 125 C, 1.14 V | 3 to 6, at least 55 | | | 5.40 to 5.86, 59.55 | MHz, deg | model | model | ci14 |
 
 The specification gives jitter and power at tt only, and the loop bench prints power at every corner. The limits on the cycle count, the clamp current, the up current at 0.85 V and the pump offset are the project's own, and the others are the specification's.
 
 ### Loop filter and lock point
 
-The loop is placed for the charge that the drawn detector and pump deliver near lock, which is 2.51, 2.78 and 2.37 times the pump's DC current for the same skew at tt, ss_hot and ff_cold. The filter is measured from vctrl by bench model, and its C2 includes the pump output and the varactor well. C1 is eleven cap_cmim units.
+The loop is placed for the charge that the drawn detector and pump deliver near lock, which is 2.58, 2.81 and 2.50 times the pump's DC current for the same skew at tt, ss_hot and ff_cold. The filter is measured from vctrl by bench model, and its C2 includes the pump output and the varactor well. C1 is eleven cap_cmim units.
 
 | Figure | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|
-| R | 4.42 | 4.94 | 3.98 | kOhm |
+| R | 4.42 | 4.93 | 3.97 | kOhm |
 | C1 | 38.9 | 42.8 | 35.1 | pF |
-| C2 | 2.04 | 2.15 | 1.89 | pF |
-| Static offset of the model at the calibrated lock point | 0.78 | 6.83 | -0.09 | ps |
+| C2 | 2.08 | 2.21 | 1.92 | pF |
+| Static offset of the model at the calibrated lock point | 2.26 | 7.91 | 1.35 | ps |
 
-All figures are from bench model in run ci9 (extracted pfdcp, model). The calibrated codes (3, 5 and 3) give 194 to 258 uA. The bandwidth and phase margin of the characteristics table are the worst lock point over every calibration that the count errors allow. Beyond about 60 ps of skew the charge falls back to the DC current, and there the loop runs at 1.7 to 2.1 MHz with at least 50.2 degrees of phase margin. The model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap at ss_hot, 170.6 ps, lies above the 150 ps budgeted for it. The placements tried before this one are in doc/notes/model-detector-gain.rst.
+All figures are from bench model in run ci14 (extracted pfdcp and oscillator core, model). The calibrated codes (4, 5 and 4) give 224.4, 221.7 and 261.8 uA. The bandwidth and phase margin of the characteristics table are the worst lock point over every calibration that the count errors allow. Beyond about 60 ps of skew the charge falls back to the DC current, and there the loop runs at 1.7 to 2.1 MHz with at least 50.8 degrees of phase margin. The model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap at ss_hot, 170.8 ps, lies above the 150 ps budgeted for it. The placements tried before this one are in doc/notes/model-detector-gain.rst.
 
 ### Closed-loop runs
 
@@ -238,14 +240,14 @@ Bench loop makes the two runs that the specification allows in place of a whole-
 
 | Figure | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|
-| Cycles of the settling run | 87 | 64 | 100 | |
-| Step taken back by the transistor run | 6.76 | 7.88 | 6.84 | ps |
-| Model against the settling run | 10.46 | 6.59 | 5.71 | % of the step |
-| Model against the transistor run | 15.90 | 16.38 | 12.76 | % of the step |
+| Cycles of the settling run | 82 | 65 | 97 | |
+| Step taken back by the transistor run | 6.54 | 6.73 | 6.72 | ps |
+| Model against the settling run | 9.76 | 10.83 | 4.60 | % of the step |
+| Model against the transistor run | 16.30 | 16.61 | 13.15 | % of the step |
 
-The figures are from run ci9 (extracted pfdcp, with a fitted oscillator in the settling run). With one CML divider stage the transistor runs agreed with the model within 3.96, 4.16 and 2.84% (run ci6). The second stage's tail bias still settles during the first cycles after the release, which moves the chain's delay by a few picoseconds (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt.
+The figures are from run ci14 (extracted pfdcp and oscillator core, with a fitted oscillator in the settling run). With one CML divider stage the transistor runs agreed with the model within 3.96, 4.16 and 2.84% (run ci6). The second stage's tail bias still settles during the first cycles after the release, which moves the chain's delay by a few picoseconds (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt.
 
-`make loop-long` runs the whole transistor deck at tt from the same calibrated preset for as many cycles as the model needs. After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, with 32 oscillator cycles in every fb period, 16.43 mW and the model within 8.27%, in 2550 s of CPU (run fumelo.sim.loop_long, extracted pfdcp, one CML divider stage). It has not been rerun on the present chain.
+`make loop-long` runs the whole transistor deck at tt from the same calibrated preset for as many cycles as the model needs. After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, with 32 oscillator cycles in every fb period, 16.43 mW and the model within 8.27%, in 2550 s of CPU (run fumelo.sim.loop_long, extracted pfdcp, one CML divider stage). It has not been rerun on the present chain, bias block or extracted oscillator core.
 
 ### Reference spur, static phase error and deterministic jitter
 
@@ -253,13 +255,13 @@ Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bi
 
 | Figure (0.30 / 0.85 V) | Specification | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Reference spur, worst of ten samples | at most -45 (stretch -50) | -82.38 / -83.26 | -79.47 / -77.80 | -84.90 / -87.19 | dBc |
-| Static phase error, worst of ten samples | at most 15 | 10.67 / 7.85 | 14.29 / 10.37 | 8.98 / 7.57 | ps |
-| Static phase error, mean of ten samples | | -2.53 / -0.07 | +1.90 / +0.73 | -3.02 / -2.83 | ps |
-| Static phase error, no mismatch, signed | at most 15 | -1.77 / -0.81 | +1.80 / -0.27 | -1.89 / -3.19 | ps |
-| Deterministic jitter, largest of ten samples | | 0.013 / 0.008 | 0.015 / 0.016 | 0.010 / 0.006 | ps pp |
+| Reference spur, worst of ten samples | at most -45 (stretch -50) | -82.72 / -82.44 | -79.76 / -77.16 | -85.75 / -86.75 | dBc |
+| Static phase error, worst of ten samples | at most 15 | 10.62 / 8.46 | 14.27 / 11.35 | 9.06 / 7.15 | ps |
+| Static phase error, mean of ten samples | | -2.51 / +0.58 | +1.91 / +1.77 | -3.03 / -2.27 | ps |
+| Static phase error, no mismatch, signed | at most 15 | -1.75 / -0.27 | +1.74 / +0.69 | -2.00 / -2.73 | ps |
+| Deterministic jitter, largest of ten samples | | 0.012 / 0.009 | 0.015 / 0.017 | 0.010 / 0.007 | ps pp |
 
-All figures are from the extracted pfdcp in run ci9, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. The static phase error at ss_hot and 0.30 V is 0.71 ps inside its limit, the tightest margin of the design. With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
+All figures are from the extracted pfdcp in run ci14, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration.  With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
 
 ## Supply sensitivity
 
@@ -269,12 +271,12 @@ The tank rests at vdd_vco, so the varactors push the frequency by about minus th
 
 | Figure | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|
-| Supply pushing, band 3 at 0.55 V | -654 | -624.5 | -692 | MHz/V |
-| Spur for 1 mV of 250 MHz on vdd_vco | -57.7 | -58.1 | -57.2 | dBc |
-| Ripple that reaches -45 dBc | 4.30 | 4.50 | 4.06 | mV |
-| Ripple that reaches -50 dBc | 2.42 | 2.53 | 2.28 | mV |
+| Supply pushing, band 3 at 0.55 V | -497.5 | -458.0 | -597.0 | MHz/V |
+| Spur for 1 mV of 250 MHz on vdd_vco | -60.04 | -60.76 | -58.46 | dBc |
+| Ripple that reaches -45 dBc | 5.65 | 6.14 | 4.71 | mV |
+| Ripple that reaches -50 dBc | 3.18 | 3.45 | 2.65 | mV |
 
-The pushing comes from bench vco on the schematic, run blocks at tt and runs drift_ss_hot and drift_ff_cold at the ss_hot and ff_cold conditions. The spur and ripple are calculated from it (`make supply-spur`), not simulated. Over every supply and temperature end the pushing lies between -463.5 MHz/V (ss, 1.14 V, -40 C) and -739.5 MHz/V (ff, 1.14 V, 125 C). The 250 MHz ripple on vdd_vco must stay under 4.06 mV for the specification's -45 dBc and under 2.28 mV for the stretch -50 dBc at every corner. At 1 mV the supply's spur lies about 20 dB above the pump's own (-77.6 to -87.2 dBc), so the oscillator supply sets the reference spur.
+The pushing comes from bench vco on the extracted oscillator core in run ci14, and the spur and ripple are calculated from it (scripts/supply_spur.py, as `make supply-spur` does), not simulated. The smaller padding of the re-centred band plan brought the pushing down from -654, -624.5 and -692 MHz/V on the schematic (run ci9). At the four crossings it lies between -337 and -611 MHz/V (bench vco on the same core with the bandgap bias of commit 0a06ea4). The supply and temperature ends of `make drift` have not been rerun on the extracted core, and on the schematic they gave -463.5 to -739.5 MHz/V. The 250 MHz ripple on vdd_vco must stay under 4.71 mV for the specification's -45 dBc and under 2.65 mV for the stretch -50 dBc at every corner. At 1 mV the supply's spur lies about 20 dB above the pump's own (-77.2 to -86.8 dBc), so the oscillator supply sets the reference spur.
 
 ### Supply change after calibration
 
@@ -301,18 +303,18 @@ Random jitter and phase noise are estimates. The pump and bias noise comes from 
 
 | Source | Jitter, 10 kHz to 100 MHz | L at 10 kHz | L at 100 kHz | L at 1 MHz | L at 10 MHz | L at 100 MHz |
 |---|---|---|---|---|---|---|
-| Oscillator | 0.443 ps | -142.3 | -124.3 | -106.8 | -111.5 | -133.2 |
-| Pump and bias | 0.080 ps | -120.2 | -120.2 | -119.1 | -127.5 | -162.9 |
-| Filter resistor | 0.041 ps | -164.5 | -144.5 | -126.7 | -132.5 | -167.9 |
-| Total | 0.452 ps | -120.2 | -118.8 | -106.5 | -111.3 | -133.2 |
+| Oscillator | 0.407 ps | -144.1 | -125.7 | -108.1 | -111.8 | -133.7 |
+| Pump and bias | 0.077 ps | -120.9 | -120.9 | -119.9 | -127.3 | -163.0 |
+| Filter resistor | 0.037 ps | -165.8 | -145.8 | -128.1 | -132.9 | -168.6 |
+| Total | 0.416 ps | -120.9 | -119.6 | -107.8 | -111.7 | -133.7 |
 
-Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from bench model at tt (make phase-noise, run phase_noise, extracted pfdcp and schematics, model estimate) at the calibrated lock point (band 5, code 3, 0.346 V) of the design with one CML divider stage. Run ci9 of the present design gave the same jitter (0.452 ps, 0.443 oscillator, 0.081 pump and bias, 0.041 resistor) at 0.344 V. The pump sets the phase noise in band and the oscillator above about 200 kHz. The tank's device noise has a flicker corner of 2.9 MHz, but the impulse sensitivity has a dc part of only -0.019 against 0.376 rms, which puts the oscillator's 1/f^3 corner near 7 kHz. The pump and bias current noise is 387 pA^2/Hz, and it reaches the filter only during the 120.9 ps reset overlap of each reference period.
+Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from bench model at tt in run ci14 (extracted pfdcp and oscillator core, schematics, model estimate) at the calibrated lock point (band 5, code 4, 0.380 V), and doc/phase_noise_tt.png is drawn from the same run. The pump sets the phase noise in band and the oscillator above about 200 kHz. The tank's device noise has a flicker corner of 3.2 MHz, but the impulse sensitivity has a dc part of only -0.0141 against 0.365 rms, which puts the oscillator's 1/f^3 corner near 5 kHz. The pump and bias current noise reaches the filter only during the 120.8 ps reset overlap of each reference period.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
 
 ## Power and area
 
-The whole analog top draws 18.01 mW in lock at tt, and 15.14 and 21.85 mW at ss_hot and ff_cold (bench loop, transistor run, extracted pfdcp, run ci9). The split by block below comes from the block benches at tt on schematics in run ci9, each with its own load and drive, so it is an estimate of the shares.
+The whole analog top draws 17.85 mW in lock at tt, and 14.95 and 21.73 mW at ss_hot and ff_cold (bench loop, transistor run, extracted pfdcp and oscillator core, run ci14). The split by block below comes from the block benches at tt on schematics in run ci9, before the oscillator core was drawn, each with its own load and drive, so it is an estimate of the shares.
 
 | Block | Supply | Current | Power | Bench and condition |
 |---|---|---|---|---|
@@ -330,14 +332,14 @@ The whole analog top draws 18.01 mW in lock at tt, and 15.14 and 21.85 mW at ss_
 
 The two clock buffers and the four TSPC stages of the logic clocks are not measured alone. The pump is measured at code 11, while the loop locks at code 3 at tt.
 
-Area is given as device area, the sum of gate, resistor body and MIM plate areas with no wiring, wells or spacing, from the schematics by `make area` (scripts/block_area.py). Only pfdcp is drawn, and its outline is 138.1 by 384.3 um (53,083 um2), 4.8 times its device area.
+Area is given as device area, the sum of gate, resistor body, MIM plate and npn emitter areas with no wiring, wells or spacing, from the schematics by `make area` (scripts/block_area.py). pfdcp and the oscillator core are drawn. pfdcp's outline is 138.1 by 384.3 um (53,083 um2), 4.8 times its device area, and vco_core's is 130.5 by 287.6 um (37,527 um2), 16 times its device area, most of its height being the upright rppd row of the bank and the amplitude loop.
 
 | Block | Instances | Device area, each | Of which cap_cmim | Source |
 |---|---|---|---|---|
 | pfdcp | 1 | 11,134 um2 (outline 53,083 um2) | 4,980 um2 | drawn layout, device area from the schematic |
 | lpf | 1 | 26,662 um2 | 26,548 um2 | schematic, estimate |
-| vco | 1 | 2,312 um2 | 1,500 um2 | schematic, estimate |
-| bias | 1 | 872 um2 | 0 | schematic, estimate |
+| vco (vco_core and coil) | 1 | 2,342 um2 (core outline 37,527 um2) | 1,538 um2 | drawn core, device area from the schematic; coil not counted |
+| bias | 1 | 1,797 um2 | 100 um2 | schematic, estimate |
 | outbuf | 1 | 531 um2 | 409 um2 | schematic, estimate |
 | cml_div2 | 1 | 392 um2 | 300 um2 | schematic, estimate |
 | cml_div2_low | 1 | 429 um2 | 300 um2 | schematic, estimate |
@@ -345,7 +347,7 @@ Area is given as device area, the sum of gate, resistor body and MIM plate areas
 | clkbuf | 2 | 5 um2 | 0 | schematic, estimate |
 | tspc_div2 | 5 | 2 um2 | 0 | schematic, estimate |
 | tspc_div2_set | 2 | 3 um2 | 0 | schematic, estimate |
-| fumelo, all blocks | | 42,463 um2 | 34,069 um2 | |
+| fumelo, all blocks | | 43,418 um2 | 34,206 um2 | |
 
 C1 is eleven cap_cmim units of 48.2 by 48.2 um, 25,560 um2 in all, and sets the area of the filter. The coil is not a PDK device and is not counted. Its model assumes an octagon of 200 um across, whose square footprint alone is 40,000 um2.
 
@@ -355,24 +357,36 @@ The phase detector and pump are drawn as one cell, pfdcp, by layout/pfdcp.py on 
 
 The detector ends its pulses through a sense inverter on each flip-flop node and a NAND, so the reset follows the later edge by the same delay at any skew, and the later pulse stays at least 65 ps wide at ff_cold (doc/notes/pfdcp-late-pulse.rst). The stage that drives qdb is 1.1 times its up twin, because its wire in the drawn cell is longer.
 
+## Bias reference
+
+The bias block's current outputs (ib_cp, ib_vco, ib_div, ib_buf) are copies of a weak-inversion PTAT pair plus a VGS over rppd. The two shares cancel along the three corners (51.3, 52.8 and 47.8 uA on ib_cp at tt, ss_hot and ff_cold) but add at the crossings (30.1 to 70.9 uA), so the product of pump current and filter resistor, which sets the bandwidth once the calibration has taken the oscillator gain in, moves by -36% to +27% there. At ff, -40 C, 1.26 V with wcs passives that takes the loop under the 3 MHz of bandwidth_low (make crossings, see the README's crossings table), which stays open as design review R16.
+
+A current-mode bandgap on npn13G2 (Vbe over rppd plus dVbe over rppd, an nMOS amplifier holding both branches level, a start-up and a power-down) was built and characterised on the schematic (doc/notes/bias-bandgap.rst). It held Icp R within -1.5% and +1.0% of tt at the three corners and four crossings and raised the loop at that crossing to 3.173 MHz (bench cp and bench model, commit a80aa94). It is not in the design, because its operating point could not be found in bench cp at ff_cold with the npn's self-heating off, nor at ss_hot with it on (doc/notes/bias-cold-operating-point.rst).
+
+## Oscillator core layout
+
+The oscillator's devices other than the coil form the cell vco_core, drawn by layout/vco_core.py on the PDK's PCells (doc/layout_vco_core.png). The cell is mirrored about the tank's axis. The tank lines run on TopMetal1 from the coil's terminals at the top edge down through the cross-coupled pair, a common-centroid quad, and past the tail, the amplitude detectors, the coupling capacitors, the varactors and the padding to the bank, whose units stand in mirrored pairs. The slow nets cross under them on Metal3. The outline is 130.5 by 287.6 um (37,527 um2). The cell passes the PDK's DRC and LVS, and its extracted netlist (capacitance only, parallel fingers merged) is simulated in every bench that holds the oscillator. The coil stays a pi model (analog/coil.sp), and analog/vco.sp joins the two.
+
+Extraction put 44.7 and 46.1 fF of wiring on outp and outn against the 30 fF per side of the schematic's estimate, and 19 to 36 fF on each switched node of the bank. Those loads sit behind the open switches and narrowed the range, which took the top of band 7 to 8.093 GHz at ff_cold before the band plan was re-centred. The bank capacitors were enlarged so that each bit switches what the schematic's bit did, and the padding was cut from 82 to 69 fingers a side (doc/notes/vco-extraction.rst). The amplitude detectors' divider capacitors were cut to 5 fF, because the drawn detector nodes carry about 13 fF each and had raised the amplitude at ff_cold to 0.60 V.
+
 ## Standby
 
 Bench relock takes the whole deck (extracted pfdcp, the other blocks as schematics) from lock into standby on a controller edge, holds it, and wakes it, at 125 C at every corner, and then runs the relock model on what it measured. The held run gives the leakage of C1 and vctrl with the hold switch open and the supply power over a whole clk_ref4 cycle. The wake run starts the tank and both CML dividers from seeded current noise sized from their own .noise at the wake-up bias, because a noiseless transient never restarts a symmetric oscillator. It releases the divider reset 40 ns after run, not after the controller's 512 ns, to keep the run short. The restart is the time from run until the tank's amplitude stays within 5% and its frequency within 1000 ppm of their values before the release.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Supply power in standby, vdd and vdd_vco | at most 3000 | 2071.7 | 1492.2 | 2554.5 | uW |
+| Supply power in standby, vdd and vdd_vco | at most 3000 | 1968.6 | 1480.1 | 2643.7 | uW |
 | of which vdd_vco | | 459.8 | 297.1 | 809.0 | uW |
-| Current leaving C1 through the open hold switch | | 1665 | 1110 | 952 | pA |
-| Current leaving vctrl | | -3010 | -2703 | -4785 | pA |
-| C1 droop over 100 us, linear | | 4.30 | 2.61 | 2.73 | mV |
-| vctrl droop over 100 us, linear | | -133.3 | -112.2 | -223.3 | mV |
-| Oscillator restart from a seeded noise start | | 14.74 | 26.75 | 6.83 | ns |
-| Controller's wake-up wait over the restart | at least 2 | 34.75 | 19.14 | 74.92 | |
-| Phase error at the first comparison, fb less ref | -1000 to 1000 | +247.6 | +193.3 | -88.3 | ps |
-| Relock after 100 us of standby | at most 3 | 0.980 | 0.884 | 0.888 | us |
+| Current leaving C1 through the open hold switch | | 1089 | 925 | 1497 | pA |
+| Current leaving vctrl | | -3383 | -2758 | -4272 | pA |
+| C1 droop over 100 us, linear | | 2.81 | 2.17 | 4.29 | mV |
+| vctrl droop over 100 us, linear | | -144.6 | -110.9 | -198.1 | mV |
+| Oscillator restart from a seeded noise start | | 14.83 | 26.87 | 6.73 | ns |
+| Controller's wake-up wait over the restart | at least 2 | 34.52 | 19.06 | 76.06 | |
+| Phase error at the first comparison, fb less ref | -1000 to 1000 | +162.4 | +426.1 | +139.4 | ps |
+| Relock after 100 us of standby | at most 3 | 0.880 | 1.040 | 0.896 | us |
 
-All figures are at 125 C from bench relock in run ci9. The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 23 to 30 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The sequencer releases the feedback chain about 0.45 ns after a reference edge, and the chain's two set stages make its first fb edge come about 3.5 ns after the release, so the phase detector, enabled on the same edge, first compares the next reference edge with an fb edge close to it. With every stage cleared in reset the first fb edge came 0.8 ns after the release, and the detector compared it with the next reference edge 2757.5 to 3082.1 ps early (run ci7), which took relock to 1.328 to 1.640 us. The relock model releases its dividers at the deck's first fb edge, and the bench fails unless the model's first comparison agrees with the deck's within 1 ps. doc/relock_tt.png shows the relock transient at tt.
+All figures are at 125 C from bench relock in run ci14 (extracted pfdcp and oscillator core, the other blocks as schematics). The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 23 to 30 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The sequencer releases the feedback chain about 0.45 ns after a reference edge, and the chain's two set stages make its first fb edge come about 3.5 ns after the release, so the phase detector, enabled on the same edge, first compares the next reference edge with an fb edge close to it. With every stage cleared in reset the first fb edge came 0.8 ns after the release, and the detector compared it with the next reference edge 2757.5 to 3082.1 ps early (run ci7), which took relock to 1.328 to 1.640 us. The relock model releases its dividers at the deck's first fb edge, and the bench fails unless the model's first comparison agrees with the deck's within 1 ps. doc/relock_tt.png shows the relock transient at tt.
 
 ## Controller implementation
 
@@ -391,62 +405,47 @@ Yosys reads the SystemVerilog with read_slang and maps for area against the 16 n
 | Block | | 603 um square |
 | Density, fill included (Activ, Metal1 to Metal5) | at least 35% | 42.7%, 41.6 to 44.9% |
 
-The figures come from run ci9 (bench flow, extracted), the densities from run dens_fill2 of the same configuration. Gaps of four sites or more between cells hold the kit's decaps, and flow/fill.py draws density fill on Activ outside the core, on Metal1 to Metal5 and on both top metals at the kit's filler rules, in KLayout on the merged cells, so that it sees every shape inside them. The stock merge places that fill into the block. The platform's own fill sees only the cells' abstracts and places no Activ, and with it the block missed eight global density rules (doc/notes/ctrl-flow.rst). The flow's own `make lvs` fails as installed and is not run. doc/ctrl_routed.png shows the routed block. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs.
+The figures come from run ci14 (bench flow, extracted), the densities from run dens_fill2 of the same configuration. Gaps of four sites or more between cells hold the kit's decaps, and flow/fill.py draws density fill on Activ outside the core, on Metal1 to Metal5 and on both top metals at the kit's filler rules, in KLayout on the merged cells, so that it sees every shape inside them. The stock merge places that fill into the block. The platform's own fill sees only the cells' abstracts and places no Activ, and with it the block missed eight global density rules (doc/notes/ctrl-flow.rst). The flow's own `make lvs` fails as installed and is not run. doc/ctrl_routed.png shows the routed block. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs.
 
 ## Crossings
 
-The crossings are the corners of the specification's ranges that the sign-off corners leave out: slow transistors, cold, at 1.14 V (ss_1v14_m40c), fast transistors, hot, at 1.14 V (ff_1v14_125c), and slow and fast transistors with the other extreme of the passives (ss_hot_bcs, ff_cold_wcs). `make crossings` runs every block's shortest bench at each, outside sign-off, and writes the README's crossings table. The runs of that table and of the figures below are of commit 39c0427 (schematics, with the drawn and extracted pfdcp where noted). Bench pfdcp runs there without mismatch.
+The crossings are the corners of the specification's ranges that the sign-off corners leave out: slow transistors, cold, at 1.14 V (ss_1v14_m40c), fast transistors, hot, at 1.14 V (ff_1v14_125c), and slow and fast transistors with the other extreme of the passives (ss_hot_bcs, ff_cold_wcs). `make crossings` runs every block's shortest bench at each, outside sign-off, and writes the README's crossings table. The runs of that table and of the figures below are of commit 051170b (schematics, with the drawn and extracted pfdcp and oscillator core where noted), run before and partly alongside the clean-clone run ci13, which was stopped once the row bandwidth_ss_cold_low_supply had been read. Bench pfdcp runs there without mismatch.
 
 | Figure | ss_1v14_m40c | ff_1v14_125c | ss_hot_bcs | ff_cold_wcs | Bench | Source |
 |---|---|---|---|---|---|---|
-| Frequency range over all bands | 7.529 to 8.517 GHz | 7.547 to 8.344 GHz | 7.753 to 8.633 GHz | 7.287 to 8.230 GHz | vco | schematic |
-| Smallest oscillator gain in the window | 56.5 MHz/V | 59.4 MHz/V | 115.6 MHz/V | 123.3 MHz/V | vco | schematic |
-| Lowest tuning fold | 1.14 V | 0.901 V | 0.991 V | 1.053 V | vco | schematic |
+| Frequency range over all bands | 7.484 to 8.448 GHz | 7.589 to 8.388 GHz | 7.726 to 8.576 GHz | 7.321 to 8.279 GHz | vco | extracted core |
+| Smallest oscillator gain in the window | 54.6 MHz/V | 68.3 MHz/V | 112.0 MHz/V | 115.3 MHz/V | vco | extracted core |
+| Lowest tuning fold | 1.14 V | 0.909 V | 1.000 V | 1.069 V | vco | extracted core |
 | Divider maximum frequency | 10 GHz | 12 GHz | 10 GHz | 12 GHz | div | schematic |
 | Bias block output current (51.3 uA at tt) | 30.1 uA | 70.9 uA | 57.8 uA | 37.3 uA | cp | schematic |
 | Pump up current kept at 0.85 V | 100% | 0.087% | 100% | 100% | cp | schematic |
 | Net up current at the clamp | -0.49 nA | 897.7 nA | 122.9 nA | -4.55 nA | cp | schematic |
 | Pump offset, worst of nine points | 10.45 ps | 439.8 ps at 0.85 V | 9.78 ps | 5.15 ps | cp_offset | extracted |
-| Loop bandwidth, worst lock point | 3.48 to 3.80 MHz | 5.40 to 5.85 MHz | 4.36 to 4.76 MHz | 2.87 MHz | model | model |
-| Phase margin, worst lock point | 62.7 deg | 60.1 deg | 61.4 deg | 62.6 deg | model | model |
-| Reference spur, 0.30 / 0.85 V | -78.5 / -92.1 dBc | -86.1 dBc / rejected | -80.2 / -76.5 dBc | -86.4 / -91.5 dBc | pfdcp | extracted |
-| Static phase error, 0.30 / 0.85 V | 3.43 / 2.31 ps | 0.58 ps / rejected | 2.61 / 1.19 ps | 2.37 / 4.13 ps | pfdcp | extracted |
+| Loop bandwidth, worst lock point | 2.78 to 3.08 MHz | 5.40 to 5.86 MHz | 4.46 to 4.84 MHz | 3.38 to 3.70 MHz | model | model |
+| Phase margin, worst lock point | 62.5 deg | 59.6 deg | 60.9 deg | 62.3 deg | model | model |
+| Reference spur, 0.30 / 0.85 V | -78.8 / -91.8 dBc | failed | -80.4 / -76.5 dBc | -86.8 / -91.7 dBc | pfdcp | extracted |
+| Static phase error, 0.30 / 0.85 V | 3.34 / 2.48 ps | failed | 2.61 / 1.28 ps | 2.42 / 3.57 ps | pfdcp | extracted |
 | Output buffer rows | met | met | met | met | outbuf | schematic |
 
-At ff_1v14_125c the clamp trips at 0.832 V under the 0.901 V fold, so the lock point of 0.85 V at which cp, cp_offset and pfdcp read the pump does not exist there, and the calibration keeps the loop under its 0.815 V top tap. Bench pfdcp printed its 0.30 V figures there and rejected its 0.85 V run. At ff_cold_wcs the bias current follows the worst-case resistors down and the bandwidth falls to 2.87 MHz, under the specification's 3 MHz (design review R16). At ss_1v14_m40c bench pfdcp takes its operating point from a power-up transient, because source stepping fails there (doc/notes/crossings.rst). The loop and relock were not run at the crossings. Each open case stands in signoff/pending.
+At ff_1v14_125c the clamp trips at 0.832 V under the 0.909 V fold, so the lock point of 0.85 V at which cp, cp_offset and pfdcp read the pump does not exist there, and the calibration keeps the loop under its 0.815 V top tap. Bench pfdcp rejected its 0.85 V run there and so gave no figure at that crossing. At ss_1v14_m40c the bias current is 41% under its tt value and, on the extracted oscillator core, the calibrated loop runs at 2.78 MHz, under the specification's 3 MHz (design review R16, and the locked row bandwidth_ss_cold_low_supply, which reads the same point). On the schematic oscillator that crossing read 3.48 MHz and ff_cold_wcs 2.87 MHz (run of commit 39c0427). At ss_1v14_m40c bench pfdcp takes its operating point from a power-up transient, because source stepping fails there (doc/notes/crossings.rst). The loop and relock were not run at the crossings. Each open case stands in signoff/pending.
 
 ## Plots
 
 | Plot | Contents | Made by | Run |
 |---|---|---|---|
-| doc/tuning_tt.png, doc/tuning_ss_hot.png, doc/tuning_ff_cold.png | frequency against vctrl of each band | scripts/plot_tuning.py, as in `make curves` | bench vco, runs blocks (tt), drift_ss_hot and drift_ff_cold at the corners' own supply and temperature |
-| doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | bench loop at tt in run ci8 |
-| doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt, run phase_noise |
+| doc/tuning_tt.png, doc/tuning_ss_hot.png, doc/tuning_ff_cold.png | frequency against vctrl of each band | scripts/plot_tuning.py, as in `make curves` | bench vco at each corner in run ci14, extracted core |
+| doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | bench loop at tt in run ci14 |
+| doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt in run ci14 |
 | doc/layout_pfdcp.png | drawn pfdcp | `make layout-plot` (scripts/plot_layout.py) | build/layout/pfdcp.gds of this commit |
-| doc/relock_tt.png | relock transient at tt: the model's frequency error after wake-up and the whole deck's restart | `make relock-plot` (scripts/plot_relock.py) | bench relock at tt and 125 C in run ci8 |
+| doc/layout_vco_core.png | drawn oscillator core | `make layout-plot` (scripts/plot_layout.py) | build/layout/vco_core.gds of this commit |
+| doc/relock_tt.png | relock transient at tt: the model's frequency error after wake-up and the whole deck's restart | `make relock-plot` (scripts/plot_relock.py) | bench relock at tt and 125 C in run ci14 |
 | doc/ctrl_routed.png | routing layers of the routed controller | `make flow-plot` (scripts/plot_layout.py) | bench flow, run flow_cdc of the final RTL, before the decaps and the density fill, with the same routing |
 
 ## Bench run times
 
-The table gives the CPU time of each bench in run ci9 as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The Python of the command benches is not counted. The machine ran more than twice as fast as in run ci7, whose figures for the same benches are given beside them.
+The CPU time of each bench in run ci14 is given in the README's run-time table, as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The faults reran bench model (filter_swap, 82 to 129 s a corner), bench cp_offset (pump_mirror, 134 to 182 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp and the pump_open fault. signoff/vco.toml ran its DRC, LVS, extraction and bench vco at the three corners. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
 
-| Bench | tt | ss_hot | ff_cold | ci7, tt / ss_hot / ff_cold |
-|---|---|---|---|---|
-| vco | 147 s | 156 s | 146 s | 349 / 364 / 340 s |
-| div | 84 s | 80 s | 81 s | 99 / 161 / 162 s |
-| cp | 170 s | 149 s | 133 s | 379 / 321 / 292 s |
-| outbuf | 5 s | 5 s | 6 s | 12 / 11 / 13 s |
-| cp_offset (nine points) | 165 s | 153 s | 179 s | 400 / 320 / 371 s |
-| pfdcp (ten samples at two lock points) | 369 s | 317 s | 346 s | 773 / 747 / 817 s |
-| model | 138 s | 67 s | 87 s | 325 / 163 / 190 s |
-| relock (125 C, standby runs and model) | 319 s | 311 s | 343 s | 700 / 700 / 759 s |
-| loop (settling run, transistor run) | 559 s (146, 266) | 510 s (112, 255) | 598 s (164, 269) | 1221 / 1123 / 1288 s |
-| logic (no corner) | 34 s | | | 80 s |
-| flow (no corner, two threads) | 1486 s | | | 2451 s |
-
-The faults reran bench model (filter_swap, 79 to 149 s a corner), bench cp_offset (pump_mirror, 174 to 226 s) and the logic bench (37 s), and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp (16 to 19 s each) and the pump_open fault. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
-
-The whole sign-off, faults and the configuration of the drawn cell included, took 139.8 CPU-minutes and 26.8 minutes of wall time on 8 cores in run ci9, 147.9 CPU-minutes and 27.3 minutes in the final run ci10 of the same work (commit ad17bda), and 290.8 CPU-minutes and 47.9 minutes in run ci7. In run ci10 each bench took up to 22% more CPU than in the table (bench div at tt, 102 against 84 s), which is the spread of the machine. Bench vco has not changed since run ci7 and took 2.2 to 2.4 times less CPU in run ci9, so most of the drop comes from the machine. The work differs from that of run ci7 in three places. Bench div passes every frequency of its grid at every corner with runs 8 input cycles longer, the flow adds its density fill (about 160 s of CPU for the fill script and the DRC deck on the filled block, run dens_fill2), and bench cp sweeps to its clamp and idle points, which took no more CPU than its operating points side by side (doc/notes/crossings.rst). The benches that did not change took 2.2 times less CPU in all than in run ci7. Scaled by that ratio, the fill and the longer div runs add about 7 CPU-minutes to the 290.8 of run ci7, so the present design would take about 298 CPU-minutes on that machine (estimate), at the ceiling of 300, and the margin on a machine of that speed is not established.
+The whole sign-off, faults and the configurations of both drawn cells included, took 153.8 CPU-minutes and 27.6 minutes of wall time on 8 cores in run ci14. Bench vco on the extracted core takes about as much CPU as on the schematic, because the extracted netlist's parallel fingers are merged before it is simulated (doc/notes/vco-extracted-cpu.rst). The runs before this work took 139.8 CPU-minutes and 26.8 minutes in run ci9 and 290.8 CPU-minutes and 47.9 minutes in run ci7, on machines that differed by more than two times in speed.
 
 The runs made for this manual are listed below with their CPU. They ran on the decks and model of run ci6, with one CML divider stage, on one core each.
 
