@@ -1,7 +1,7 @@
 Bandgap reference of the bias block
 ===================================
 
-This reference was built and characterised on the schematic at commit a80aa94 (branch h-bias) and then taken out of the design again, because its operating point could not be found in bench cp at ff_cold (note Operating point of the detector deck at ss, -40 C with the bandgap). The figures below are those of that commit.
+This reference was built and characterised on the schematic at commit a80aa94 and then taken out of the design again, because its operating point could not be found in bench cp at ff_cold (note Operating point of the detector deck at ss, -40 C with the bandgap). The figures below are those of that commit.
 
 The bias block's current outputs (ib_cp, ib_vco, ib_div, ib_buf) come from a current-mode bandgap reference on the kit's npn13G2. Each of its two branches carries a current I = Vbe/R1 + dVbe/R0 with both resistors of rppd, so I times any other rppd is a ratio of two rppd values times a bandgap voltage. The loop bandwidth goes with the pump current times the filter's zero resistor, also rppd, and the calibration takes the oscillator gain in through the pump code, so the loop gain no longer follows the bias block's corner. The CML loads, rppd driven by copies of the same current, keep their swings for the same reason.
 
