@@ -167,7 +167,7 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The table gives each bench's CPU time in seconds in run ci14, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The model rows at the two crossing conditions and the rows of the 125 MHz mode, which stop at once, are left out.
+The table gives each bench's CPU time in seconds in run ci14, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The runs of the 125 MHz mode's rows, which stop at once, are left out.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -180,11 +180,12 @@ The table gives each bench's CPU time in seconds in run ci14, as the bench print
 | model | 148 | 96 | 96 |
 | relock (125 C, standby runs and model) | 362 | 369 | 347 |
 | loop | 591 | 555 | 616 |
+| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 95 | 84 |
 | vco in vco.toml (extracted core) | 153 | 150 | 154 |
 | logic (no corner) | 41 | | |
 | flow (no corner, two threads) | 1427 | | |
 
-The whole `.ci/run` took 27.6 minutes of wall time and 153.8 CPU-minutes in run ci14 (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. signoff/vco.toml, new in this run, adds its DRC, LVS, extraction and three runs of bench vco. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
+The whole `.ci/run` took 27.6 minutes of wall time and 153.8 CPU-minutes in run ci14 (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. signoff/vco.toml, new in this run, adds its DRC, LVS, extraction and three runs of bench vco. The machine of run ci7 ran the same benches 2.2 times slower than that of run ci9, and scaled by that ratio this run would take about 340 CPU-minutes there (estimate), over the ceiling, so on a machine of that speed the longest benches (the flow, the loop and the pfdcp samples) must shorten first. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
 
 ## Folders
 
