@@ -4,18 +4,19 @@ shift implies."""
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from fumelo.netlist import spice_number  # noqa: E402
 
 
 def farads(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)f?", text.lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a capacitance")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise ValueError(f"{text!r} is not a capacitance") from None
 
 
 def capacitors(text):
