@@ -8,10 +8,55 @@ xmt0n tap0b tap0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmt1p tap1b tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmt1n tap1b tap1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* reference core
-* The 8:1 pair runs in weak inversion, so its PTAT current rises with
-* temperature while the VGS current through xrc falls. Their sum tracks the
-* rppd corner, which keeps the outputs within 7% over the corners.
+* bandgap core
+* Each branch carries vbe/xrb + dvbe/xr0, a bandgap voltage over rppd, so ib_cp times the
+* filter's rppd holds over process, supply and temperature. The diodes are the kit's vertical
+* pnp, base and collector at vss. With npn13G2 diodes the pump's decks lost their operating
+* point at ff_cold and ss_hot (doc/notes/bias-cold-operating-point.rst).
+xmpa va pb vdd vdd sg13_lv_pmos w=20u l=2u ng=2 $ half an output unit, 25.6 uA
+xmpb vb pb vdd vdd sg13_lv_pmos w=20u l=2u ng=2
+xq1 vss vss va pnpMPA a=20p p=18u $ 20 um2, 0.84 V at 12 uA and -40 C leaves 0.3 V for xmpa at 1.14 V
+xra va vss vss rppd w=1u l=215.56u $ 8% above xrb, so the amplifier raises the current while the diodes are off
+xrb vb vss vss rppd w=1u l=199.30u $ about 52 kOhm, sets the vbe share
+xr0 vb vq vss rppd w=1u l=20.35u $ about 5.4 kOhm, sets the dvbe share; the two lengths flatten Icp R over the corners and crossings
+xq2a vss vss vq pnpMPA a=20p p=18u $ eight of xq1, 1.3 uA each at 27 C
+xq2b vss vss vq pnpMPA a=20p p=18u
+xq2c vss vss vq pnpMPA a=20p p=18u
+xq2d vss vss vq pnpMPA a=20p p=18u
+xq2e vss vss vq pnpMPA a=20p p=18u
+xq2f vss vss vq pnpMPA a=20p p=18u
+xq2g vss vss vq pnpMPA a=20p p=18u
+xq2h vss vss vq pnpMPA a=20p p=18u
+
+* amplifier
+* nmos pair, because the diodes leave too little room above them for a pmos pair at 1.14 V
+xmaa ad vb at vss sg13_lv_nmos w=8u l=2u
+xmab pb va at vss sg13_lv_nmos w=8u l=2u
+xmal ad ad vdd vdd sg13_lv_pmos w=4u l=2u $ same density as xmpa, so pb and ad sit level
+xmam pb ad vdd vdd sg13_lv_pmos w=4u l=2u
+xmat at nb vss vss sg13_lv_nmos w=2u l=2u $ 10 uA tail
+xmac nb pb vdd vdd sg13_lv_pmos w=8u l=2u
+xmad nb nb vss vss sg13_lv_nmos w=2u l=2u
+xcc pb vdd cap_cmim w=10u l=10u $ 0.15 pF on the dominant node
+
+* bandgap start-up and power down
+xmbu1 bu enb vdd vdd sg13_lv_pmos w=0.3u l=20u $ below 0.1 uA pull-up
+xmbu2 bu va vss vss sg13_lv_nmos w=2u l=0.5u
+xmbu3 pb bu vss vss sg13_lv_nmos w=1u l=1u
+xmbu4 bu enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmboff pb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmbnoff nb enb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* current outputs
+* fingers of 10 um at most, because a wider single finger gave a third of its current
+xmocp ib_cp pb vdd vdd sg13_lv_pmos w=40u l=2u ng=4 $ L 2u for 0.4 to 0.8 V at the receiving diode
+xmovco ib_vco pb vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xmodiv ib_div pb vdd vdd sg13_lv_pmos w=74.4u l=2u ng=8 $ 95 uA, the earlier 20 um single finger's current, shared by cml_div2 and cml_div2_low
+xmobuf ib_buf pb vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+
+* fold core
+* The fold reference, clamp and top tap were tuned on the current of the earlier core, whose
+* temperature and corner behaviour they need, so that core stays for them alone.
 xmn1 ng ng vss vss sg13_lv_nmos w=10u l=1u
 xmn2 pg ng ns vss sg13_lv_nmos w=10u l=1u m=8
 xrs ns vss vss rppd w=1u l=8u $ 2.1 kOhm, about 0.11 V of PTAT drop
@@ -19,21 +64,15 @@ xrc ng vss vss rppd w=1u l=193u $ 50 kOhm, VGS over this adds the falling share
 xmp1 ng pg vdd vdd sg13_lv_pmos w=10u l=2u
 xmp2 pg pg vdd vdd sg13_lv_pmos w=10u l=2u
 
-* start-up
+* fold core start-up
 xmsu1 su enb vdd vdd sg13_lv_pmos w=0.3u l=20u $ below 0.1 uA pull-up
 xmsu2 su ng vss vss sg13_lv_nmos w=2u l=0.5u
 xmsu3 pg su ng vss sg13_lv_nmos w=1u l=0.13u
 xmsu4 su enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* power down
+* fold core power down
 xmoffp pg en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmoffn ng enb vss vss sg13_lv_nmos w=1u l=0.13u
-
-* current outputs
-xmocp ib_cp pg vdd vdd sg13_lv_pmos w=10u l=2u $ L 2u for 0.4 to 0.8 V at the receiving diode
-xmovco ib_vco pg vdd vdd sg13_lv_pmos w=10u l=2u
-xmodiv ib_div pg vdd vdd sg13_lv_pmos w=20u l=2u $ twice the unit, because the references of cml_div2 and cml_div2_low split it
-xmobuf ib_buf pg vdd vdd sg13_lv_pmos w=10u l=2u
 
 * fold reference
 * The varactors invert once the tank trough, vdd_vco less the amplitude, falls about a pMOS
