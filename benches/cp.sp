@@ -65,6 +65,16 @@ set vmid = "$&vm"
 * and failed outright at ff_cold once it moved out and the code together, so every code gets
 * its own sweep
 
+* every analysis starts from a reloaded circuit with the held levels set again. where gmin
+* and source stepping fail, ngspice falls back to a transient operating point, and after it
+* the analyses that follow in the same circuit converged to wrong points (the bandgap at
+* 356 uA on ib_cp at ff_cold). a reset clears that
+set code = 8
+set up = 0
+set upb = $vhigh
+set dn = 0
+set dnb = $vhigh
+
 * bias and taps, the four tap codes in one sweep
 dc vt0 0 $vhigh $vhigh vt1 0 $vhigh $vhigh
 let ib_cp_ua = i(vmcp)[0]*1e6
@@ -79,7 +89,13 @@ let vtap3_v = v(vtap)[3]
 print ib_cp_ua ib_vco_ua ib_div_ua ib_buf_ua idd_bias_ma vtap0_v vtap1_v vtap2_v vtap3_v
 
 * idle supply at code 11, the 489 uA point
-alter vcode dc=11
+set code = 11
+reset
+alter vcode dc=$code
+alter vup dc=$up
+alter vupb dc=$upb
+alter vdn dc=$dn
+alter vdnb dc=$dnb
 op
 let idd_cp_ma = -i(vddc)*1e3
 let idd_lpf_ma = -i(vddl)*1e3
@@ -91,21 +107,32 @@ print idd_cp_ma idd_lpf_ma
 set worst = 0
 set worst_code = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set up = $vhigh
+  set upb = 0
+  reset
   alter vcode dc=$code
-  alter vup dc=$vhigh
-  alter vupb dc=0
+  alter vup dc=$up
+  alter vupb dc=$upb
+  alter vdn dc=$dn
+  alter vdnb dc=$dnb
   dc vout 0.25 0.85 0.05
   let iup = i(vout)
   set upplot = $curplot
-  alter vup dc=0
-  alter vupb dc=$vhigh
-  alter vdn dc=$vhigh
-  alter vdnb dc=0
+  set up = 0
+  set upb = $vhigh
+  set dn = $vhigh
+  set dnb = 0
+  reset
+  alter vcode dc=$code
+  alter vup dc=$up
+  alter vupb dc=$upb
+  alter vdn dc=$dn
+  alter vdnb dc=$dnb
   dc vout 0.25 0.85 0.05
   let idn = -i(vout)
   let iup = {$upplot}.iup
-  alter vdn dc=0
-  alter vdnb dc=$vhigh
+  set dn = 0
+  set dnb = $vhigh
   let err = vecmax(abs(iup - idn)/(iup + idn)*200)
   if err > $worst
     set worst = "$&err"
@@ -143,10 +170,15 @@ let index = lead + 2 + lead + 1
 set far_lifted = "$&index"
 set clamp_worst = 0
 set kept_worst = 200
-alter vup dc=$vhigh
-alter vupb dc=0
+set up = $vhigh
+set upb = 0
 foreach code 0 15
+  reset
   alter vcode dc=$code
+  alter vup dc=$up
+  alter vupb dc=$upb
+  alter vdn dc=$dn
+  alter vdnb dc=$dnb
   dc vout $clamp_start $clamp_level $clamp_step vlift 0 0.5 0.5
   let kept = i(vout)[$near]/i(vout)[$near_lifted]*100
   let up085 = i(vout)[$near]*1e6
@@ -164,13 +196,19 @@ foreach code 0 15
   if abs(stopped) > abs($clamp_worst)
     set clamp_worst = "$&stopped"
   end
+  reset
+  alter vcode dc=$code
+  alter vup dc=$up
+  alter vupb dc=$upb
+  alter vdn dc=$dn
+  alter vdnb dc=$dnb
   dc vout 0.6 1.2 0.005
   let iclamp = i(vout)
   meas dc trip when iclamp=$half_level fall=1
   echo "clamp_trip_v_c$code = $&trip"
 end
-alter vup dc=0
-alter vupb dc=$vhigh
+set up = 0
+set upb = $vhigh
 let stopped = $clamp_worst*1000
 echo "clamp_up_na = $&stopped"
 echo "up_kept_085_pct = $kept_worst"
@@ -207,7 +245,13 @@ print overlap_ps overlap_up_ps overlap_dn_ps skew_ps delay_up_ps delay_dn_ps cro
 * The point is reached by a sweep from 0.25 V. From scratch at 0.85 V it failed gmin and
 * source stepping at tt and ff_cold, and the transient operating point that then took over
 * left up to 1.8 uA in i(vout) where the sweep reads a few nA.
-alter vcode dc=15
+set code = 15
+reset
+alter vcode dc=$code
+alter vup dc=$up
+alter vupb dc=$upb
+alter vdn dc=$dn
+alter vdnb dc=$dnb
 dc vout 0.25 0.85 0.05
 let leak = i(vout)[12]*1e9
 echo "idle_leak_085_na = $&leak"
