@@ -28,9 +28,9 @@ xcp up upb dn dnb b0 b1 b2 b3 ibias vclamp_cp out vddc 0 cp
 vlift vclamp_cp vclamp 0
 vout out 0 0.55
 vup up 0 0
-vupb upb 0 {vdd}
 vdn dn 0 0
-vdnb dnb 0 {vdd}
+bupb upb 0 v = {vdd} - v(up)
+bdnb dnb 0 v = {vdd} - v(dn)
 
 * pump code from one source
 vcode code 0 8
@@ -71,11 +71,11 @@ set vmid = "$&vm"
 * 356 uA on ib_cp at ff_cold). a reset clears that
 set code = 8
 set up = 0
-set upb = $vhigh
 set dn = 0
-set dnb = $vhigh
 
 * bias and taps, the four tap codes in one sweep
+* with the pump under test sourcing, which does not change the bias or the taps
+alter vup dc=$vhigh
 dc vt0 0 $vhigh $vhigh vt1 0 $vhigh $vhigh
 let ib_cp_ua = i(vmcp)[0]*1e6
 let ib_vco_ua = i(vmvco)[0]*1e6
@@ -89,17 +89,22 @@ let vtap3_v = v(vtap)[3]
 print ib_cp_ua ib_vco_ua ib_div_ua ib_buf_ua idd_bias_ma vtap0_v vtap1_v vtap2_v vtap3_v
 
 * idle supply at code 11, the 489 uA point
+* the idle point is reached from a sourcing one by a sweep of vup. from scratch it failed
+* gmin stepping, source stepping and the transient operating point at ff_cold with the
+* bandgap, since the switches leave several of the pump's nodes to off devices
+let fall = -vv/10
+set fall = "$&fall"
 set code = 11
+set up = $vhigh
 reset
 alter vcode dc=$code
 alter vup dc=$up
-alter vupb dc=$upb
 alter vdn dc=$dn
-alter vdnb dc=$dnb
-op
-let idd_cp_ma = -i(vddc)*1e3
-let idd_lpf_ma = -i(vddl)*1e3
-let level = v(vclamp)
+dc vup $vhigh 0 $fall
+let idd_cp_ma = -i(vddc)[10]*1e3
+let idd_lpf_ma = -i(vddl)[10]*1e3
+let level = v(vclamp)[10]
+set up = 0
 set clamp_level = "$&level"
 print idd_cp_ma idd_lpf_ma
 
@@ -108,31 +113,23 @@ set worst = 0
 set worst_code = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set up = $vhigh
-  set upb = 0
   reset
   alter vcode dc=$code
   alter vup dc=$up
-  alter vupb dc=$upb
   alter vdn dc=$dn
-  alter vdnb dc=$dnb
   dc vout 0.25 0.85 0.05
   let iup = i(vout)
   set upplot = $curplot
   set up = 0
-  set upb = $vhigh
   set dn = $vhigh
-  set dnb = 0
   reset
   alter vcode dc=$code
   alter vup dc=$up
-  alter vupb dc=$upb
   alter vdn dc=$dn
-  alter vdnb dc=$dnb
   dc vout 0.25 0.85 0.05
   let idn = -i(vout)
   let iup = {$upplot}.iup
   set dn = 0
-  set dnb = $vhigh
   let err = vecmax(abs(iup - idn)/(iup + idn)*200)
   if err > $worst
     set worst = "$&err"
@@ -171,14 +168,11 @@ set far_lifted = "$&index"
 set clamp_worst = 0
 set kept_worst = 200
 set up = $vhigh
-set upb = 0
 foreach code 0 15
   reset
   alter vcode dc=$code
   alter vup dc=$up
-  alter vupb dc=$upb
   alter vdn dc=$dn
-  alter vdnb dc=$dnb
   dc vout $clamp_start $clamp_level $clamp_step vlift 0 0.5 0.5
   let kept = i(vout)[$near]/i(vout)[$near_lifted]*100
   let up085 = i(vout)[$near]*1e6
@@ -199,24 +193,22 @@ foreach code 0 15
   reset
   alter vcode dc=$code
   alter vup dc=$up
-  alter vupb dc=$upb
   alter vdn dc=$dn
-  alter vdnb dc=$dnb
   dc vout 0.6 1.2 0.005
   let iclamp = i(vout)
   meas dc trip when iclamp=$half_level fall=1
   echo "clamp_trip_v_c$code = $&trip"
 end
 set up = 0
-set upb = $vhigh
 let stopped = $clamp_worst*1000
 echo "clamp_up_na = $&stopped"
 echo "up_kept_085_pct = $kept_worst"
 
 * pfd in lock, third cycle, and its supply over the second
-* the circuit is reloaded first, so the transient starts from the same operating point as the
-* taps. from the last clamp or leakage point its operating point failed at ff_cold
+* the pump under test sources meanwhile, because its idle point failed from scratch at
+* ff_cold. it has its own supply and does not load the pfd
 reset
+alter vup dc=$vhigh
 tran 2p 10n
 meas tran wup trig v(pu) val=$vmid rise=3 targ v(pu) val=$vmid fall=3
 meas tran wdn trig v(pd) val=$vmid rise=3 targ v(pd) val=$vmid fall=3
@@ -242,18 +234,19 @@ let idd_pfd_ma = -ipfd*1e3
 print overlap_ps overlap_up_ps overlap_dn_ps skew_ps delay_up_ps delay_dn_ps cross_up_ps cross_dn_ps idd_pfd_ma
 
 * leakage into out at 0.85 V with the pump idle, code 15
-* The point is reached by a sweep from 0.25 V. From scratch at 0.85 V it failed gmin and
-* source stepping at tt and ff_cold, and the transient operating point that then took over
-* left up to 1.8 uA in i(vout) where the sweep reads a few nA.
+* the idle point is reached from the sourcing one at 0.85 V by a sweep of vup. idle from
+* scratch at 0.85 V failed gmin and source stepping at tt and ff_cold, and the transient
+* operating point that then took over left up to 1.8 uA in i(vout) where a sweep reads a
+* few nA
 set code = 15
+set up = $vhigh
 reset
 alter vcode dc=$code
 alter vup dc=$up
-alter vupb dc=$upb
 alter vdn dc=$dn
-alter vdnb dc=$dnb
-dc vout 0.25 0.85 0.05
-let leak = i(vout)[12]*1e9
+alter vout dc=0.85
+dc vup $vhigh 0 $fall
+let leak = i(vout)[10]*1e9
 echo "idle_leak_085_na = $&leak"
 
 * cpu time of this run
