@@ -26,18 +26,38 @@ xdbuf dbuf dbuf 0 0 sg13_lv_nmos w=4u l=2u m=7
 * vlift raises the pump's clamp reference to read the same pump unclamped
 xcp up upb dn dnb b0 b1 b2 b3 ibias vclamp_cp out vddc 0 cp
 vlift vclamp_cp vclamp 0
-vout out 0 0.55
-vup up 0 0
-vdn dn 0 0
+vout out path_out 0.55
+vup upset 0 0
+vdn dnset 0 0
+bup up 0 v = v(pen) > 0.5 ? {vdd}*path_up(v(path)) : v(upset)
+bdn dn 0 v = v(pen) > 0.5 ? {vdd}*path_dn(v(path)) : v(dnset)
 bupb upb 0 v = {vdd} - v(up)
 bdnb dnb 0 v = {vdd} - v(dn)
 
+* one sweep of vpath walks every code up and then down, out zigzagging over 0.25 to 0.85 V
+* within each code and the code ramping between them, so that each point starts from the one
+* before. blocks of 23 points per code, 13 on out and 10 to the next code
+vpen pen 0 0
+vpath path 0 0
+.func path_block(p) {min(floor(p/23), 15)}
+.func path_step(p) {p - 23*path_block(p)}
+.func path_code(p) {path_block(p) + max(path_step(p) - 12, 0)/10}
+.func path_index(p) {min(path_step(p), 12) + (path_block(p) - 2*floor(path_block(p)/2))*(12 - 2*min(path_step(p), 12))}
+.func path_v(p) {0.25 + 0.05*path_index(p)}
+.func path_up(p) {p <= 357 ? 1 : (p < 367 ? 1 - (p - 357)/10 : 0)}
+.func path_dn(p) {1 - path_up(p)}
+bpath path_out 0 v = v(pen) > 0.5 ? (v(path) <= 357 ? path_v(v(path)) : (v(path) < 367 ? 0.25 : path_v(v(path) - 367))) : 0
+
 * pump code from one source
-vcode code 0 8
-bb0 b0 0 v = {vdd}*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
-bb1 b1 0 v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
-bb2 b2 0 v = {vdd}*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
-bb3 b3 0 v = {vdd}*floor((v(code) + 0.5)/8)
+vcode codeset 0 8
+bcode code 0 v = v(pen) > 0.5 ? (v(path) <= 357 ? path_code(v(path)) : (v(path) < 367 ? 15 : 15 - path_code(v(path) - 367))) : v(codeset)
+* between two codes each bit moves linearly, so that the sweep of vpath is continuous
+.func code_bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
+.func ramp_bit(x, w) {code_bit(floor(x), w) + (code_bit(floor(x) + 1, w) - code_bit(floor(x), w))*(x - floor(x))}
+bb0 b0 0 v = {vdd}*ramp_bit(v(code), 1)
+bb1 b1 0 v = {vdd}*ramp_bit(v(code), 2)
+bb2 b2 0 v = {vdd}*ramp_bit(v(code), 4)
+bb3 b3 0 v = {vdd}*ramp_bit(v(code), 8)
 xlpf out vtap 0 0 vddl 0 lpf
 
 * pfd from 250 MHz clocks, 50 Ohm and 50 ps edges, loaded by a second pump
@@ -108,28 +128,30 @@ set up = 0
 set clamp_level = "$&level"
 print idd_cp_ma idd_lpf_ma
 
-* pump currents over out for every code
+* pump currents over out for every code, from the one sweep of vpath
+reset
+alter vout dc=0
+alter vpen dc=1
+dc vpath 0 724 1
+let ipath = i(vout)
 set worst = 0
 set worst_code = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  set up = $vhigh
-  reset
-  alter vcode dc=$code
-  alter vup dc=$up
-  alter vdn dc=$dn
-  dc vout 0.25 0.85 0.05
-  let iup = i(vout)
-  set upplot = $curplot
-  set up = 0
-  set dn = $vhigh
-  reset
-  alter vcode dc=$code
-  alter vup dc=$up
-  alter vdn dc=$dn
-  dc vout 0.25 0.85 0.05
-  let idn = -i(vout)
-  let iup = {$upplot}.iup
-  set dn = 0
+  let iup = vector(13)
+  let idn = vector(13)
+  let down = 15 - $code
+  let upbase = 23*$code
+  let dnbase = 367 + 23*down
+  let upodd = $code - 2*floor($code/2)
+  let dnodd = down - 2*floor(down/2)
+  foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12
+    let k = upbase + $j + upodd*(12 - 2*$j)
+    set kk = "$&k"
+    let iup[$j] = ipath[$kk]
+    let k = dnbase + $j + dnodd*(12 - 2*$j)
+    set kk = "$&k"
+    let idn[$j] = -ipath[$kk]
+  end
   let err = vecmax(abs(iup - idn)/(iup + idn)*200)
   if err > $worst
     set worst = "$&err"
