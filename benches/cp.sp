@@ -87,8 +87,8 @@ set vmid = "$&vm"
 
 * every analysis starts from a reloaded circuit with the held levels set again. where gmin
 * and source stepping fail, ngspice falls back to a transient operating point, and after it
-* the analyses that follow in the same circuit converged to wrong points (the bandgap at
-* 356 uA on ib_cp at ff_cold). a reset clears that
+* the analyses that follow in the same circuit converged to wrong points (356 uA on ib_cp
+* at ff_cold with a bandgap bias block). a reset clears that
 set code = 8
 set up = 0
 set dn = 0

@@ -92,7 +92,7 @@ Second review
      - A 25 MHz drift margin does not cover a calibration at one supply and temperature extreme followed by operation at the other.
      - function over supply and temperature
      - The band plan leaves more calibrated margin than the summed supply and temperature drift, the model reports the range tracked, and the logic bench fails when lock is lost between the extremes without a recalibration.
-     - make drift on the filter placed for the charge slope (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, nominal pump, runs drift, drift_ss_hot and drift_ff_cold) kept lock in all 12 moves with the curves of each of tt, ss_hot and ff_cold process and passives. At the end of every move the lock voltage lay at least 59.8 MHz from 0 V and the 0.95 V clamp at tt and 78.6 MHz at ss_hot, but only 2.7 MHz from the clamp at ff_cold after a calibration at 1.14 V and -40 C and a move to 1.26 V and 125 C. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.002 MHz/K (run ci6), but its pushing is -463.5 to -739.5 MHz/V over the ends (bench vco), so the drift rule, taken as 0.12 V either way after calibration, fails at ss_hot on the 0.20 V side, 79 MHz against 43 MHz (doc/notes/vco-tank-budget.rst, R14). The pump and filter are not measured at those ends, so the case stays listed.
+     - make drift on the filter placed for the charge slope (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, nominal pump, runs drift, drift_ss_hot and drift_ff_cold) kept lock in all 12 moves with the curves of each of tt, ss_hot and ff_cold process and passives. At the end of every move the lock voltage lay at least 59.8 MHz from 0 V and the 0.95 V clamp at tt and 78.6 MHz at ss_hot, but only 2.7 MHz from the clamp at ff_cold after a calibration at 1.14 V and -40 C and a move to 1.26 V and 125 C. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.002 MHz/K (run ci6), but its pushing is -463.5 to -739.5 MHz/V over the ends (bench vco), so the drift rule, taken as 0.12 V either way after calibration, fails at ss_hot on the 0.20 V side, 79 MHz against 43 MHz (doc/notes/vco-tank-budget.rst, R14). make drift on the extracted oscillator core (commit 41de1d6) kept lock in all 12 moves at each corner, with lock voltages of 0.162 to 0.795 V and at least 22.9 MHz to a band end, and pushing of -340.5 to -621.5 MHz/V at the ends, but at tt and 125 C a supply fall of 29 mV after a calibration at 1.26 V takes the lock voltage under 0.30 V. The pump and filter are not measured at those ends, so the case stays listed.
    * - R3
      - The lock detector compares counts only, so a loop pinned at a rail 125 ppm off frequency still reads as locked.
      - function
@@ -188,7 +188,7 @@ Review after the drawn cell
      - The pump current follows the bias block's corner, 39% up at ff, 125 C, 1.14 V and 43% down at ss, -40 C, 1.14 V, beyond the loop-gain window of -25% to +33%.
      - bandwidth rows at the crossings
      - A pump reference from a voltage across an rppd of the filter resistor's kind, so that Icp R holds, or the crossings' bandwidth reported and the case listed.
-     - Open, listed as bias_crossing_current. A current-mode bandgap on npn13G2 across rppd was built and held Icp R within -1.5% and +1.0% of tt at the three corners and four crossings, against -36% to +27% with the present core, and took ff, -40 C, 1.26 V with wcs passives to 3.173 to 4.569 MHz and 60.92 degrees (bench cp and bench model, commit a80aa94, schematic bias, doc/notes/bias-bandgap.rst). Its operating point could not be found in bench cp at ff_cold with the npn's self-heating off, nor at ss_hot with it on, and seven ways round it in the deck failed or gave unsettled currents (doc/notes/bias-cold-operating-point.rst), so it is not in the design. With the present core the locked crossing rows read 2.77 to 3.08 MHz and 62.47 degrees at ss, -40 C, 1.14 V and 5.40 to 5.86 MHz and 59.55 degrees at ff, 125 C, 1.14 V (run ci14, model), and make crossings on 051170b gives 2.775 to 3.081 MHz at ss, -40 C, 1.14 V, under bandwidth_low, and 3.376 to 3.697 MHz at ff, -40 C, 1.26 V with wcs passives. On the extracted oscillator core the slow, cold point is now the one that misses, because the re-centred band plan locks there with a lower oscillator gain at the pump code that the low bias current leaves, and the locked row bandwidth_ss_cold_low_supply is listed with its figure.
+     - Open, listed as bias_crossing_current. A current-mode bandgap on npn13G2 across rppd was built and held Icp R within -1.5% and +1.0% of tt at the three corners and four crossings, against -36% to +27% with the present core, and took ff, -40 C, 1.26 V with wcs passives to 3.173 to 4.569 MHz and 60.92 degrees (bench cp and bench model, commit a80aa94, schematic bias, doc/notes/bias-bandgap.rst). Its operating point could not be found in bench cp at ff_cold with the npn's self-heating off, nor at ss_hot with it on, and seven ways round it in the deck failed or gave unsettled currents (doc/notes/bias-cold-operating-point.rst), so it is not in the design. With the present core the locked crossing rows read 2.77 to 3.08 MHz and 62.47 degrees at ss, -40 C, 1.14 V and 5.40 to 5.86 MHz and 59.55 degrees at ff, 125 C, 1.14 V (run ci14, model), and make crossings on 051170b gives 2.775 to 3.081 MHz at ss, -40 C, 1.14 V, under bandwidth_low, and 3.376 to 3.697 MHz at ff, -40 C, 1.26 V with wcs passives. On the extracted oscillator core the slow, cold point is now the one that misses, because the re-centred band plan locks there with a lower oscillator gain at the pump code that the low bias current leaves, and the locked row bandwidth_ss_cold_low_supply is listed with its figure. A second round tried npn13G2 with its thermal node tied to vss, a two-stage amplifier and the kit's vertical pnp (Icp R within -0.97% and +0.74% of tt, commit f34bc9a), and in bench cp node shunts, longer transient operating points, a reload before every analysis and idle points reached by continuation (commit 3f50d25). Bench cp still lost operating points at ff_cold with each bandgap, and it showed that after ngspice's transient fallback the analyses that follow in the same circuit converge to wrong points (doc/notes/bias-cold-operating-point.rst). Bench cp now reloads its circuit before every analysis, which reads the present core exactly as before.
 
 Review beyond the specification
 -------------------------------

@@ -44,3 +44,26 @@ Bench cp is a deck, not a command, and every one of its sweeps starts from scrat
 - Self-heating at 1e-3 of its thermal resistance (selft=1e-3): ss_hot failed at its first operating point with NaN in the npn's temperature limiting, as with full self-heating, while ff_cold had no failure when the run was stopped.
 
 None of them serves, so the design keeps the earlier core and the case stays open (design review R16). The command benches keep the power-up fallback, which the pump's decks at the cold crossings also use. The bandgap needs a form whose operating point every deck finds, and the last two cases point at the npn's thermal node, left with only the model's 1 GOhm to ground when rth is zero, and at its temperature limiting at 125 C.
+
+Second round
+------------
+
+The bandgap was taken up again with the bias block alone in a deck of its own, its outputs into the diodes of bench cp and an rppd of the filter resistor's size beside it, at the three corners and four crossings (direct ngspice runs, schematic bias), and with bench cp's own deck at ff_cold. That deck was also cut down to an operating-point test, 15 operating points from scratch at codes 0, 5, 8, 11 and 15 with the pump idle, sourcing and sinking. The earlier core needs gmin stepping for 14 of them and the transient operating point for one. Every bandgap below needs the transient operating point for three to five:
+
+- npn13G2 diodes with the thermal terminal tied to vss (npn13G2_5t), so that the thermal node is defined with self-heating on: bench cp met both rows at ss_hot in 133 s of CPU, and at ff_cold the down sweep at code 15 and the clamp sweeps failed again with "trouble with xbias.xq1".
+- A two-stage amplifier, whose second stage drives a diode-connected pMOS at pb, so that the only high-impedance node is the first stage's output: Icp R held within -1.5% and +0.9% of tt, and the operating-point test still took five transient operating points.
+- The kit's vertical pnp (pnpMPA, 20 um2, base and collector at vss) in place of the npn diodes, with xrb at 199.3 um and xr0 at 20.35 um for its steeper Vbe: Icp R within -0.97% and +0.74% of tt at the corners and crossings, 51.28 uA on ib_cp at tt (commit f34bc9a).
+- The same pnp bandgap with the bias block fed to every output but ib_cp, which came from the earlier core: one transient operating point, as with the earlier core. The difficulty lies in the pump solved together with the bandgap's output, not in the bandgap alone.
+- Bench cp with a 1 TOhm or 10 GOhm shunt on every node: the first operating point failed with 1 TOhm, and with 10 GOhm the run ended with a mismatch of 20%.
+- Bench cp with longer transient operating points (10 us in 10 ns steps, 200 us in 100 ns steps) and with the transient operating point as the only fallback: the wrong currents below remained, and without gmin stepping the first operating point failed at every corner.
+
+Wrong points after a transient operating point
+----------------------------------------------
+
+The runs of the pnp bandgap in bench cp read pump currents that were plainly wrong, while every analysis reported convergence. At ff_cold code 0 read 964 uA and code 9 read 2383 uA, against 175 and 450 uA expected from ib_cp, and at tt code 0 read 198 uA against 154 uA. The first analyses of the run (the tap sweep and the idle point) had fallen back to the transient operating point. Every analysis after that converged by gmin stepping to a point with ib_cp at 356 uA, va at 0.25 V and vq at 0.03 V, which no state of the bias block allows (136 uA through xr0 into diodes at 0.03 V). The same sweep run alone, or after a reset, read 450 uA. So after a transient operating point ngspice carries something into the analyses that follow in the same circuit, and they converge to wrong points.
+
+Bench cp now reloads the circuit before every analysis and sets its held levels again (commit bb232a6). With that, the pnp bandgap read 154.0, 393.5 and 744.3 uA at codes 0, 9 and 15 at tt and 137.6, 346.2 and 650.8 uA at ss_hot, in line with ib_cp (runs build/bg/cpr_tt and cpr_ss_hot of that commit), and both rows were met there. At ff_cold the idle operating points still fail outright: the idle point at code 11 and the pfd transient, whose initial point is the idle state, stop with "timestep too small" after gmin stepping, source stepping and the transient operating point have all failed, so vclamp and the clamp rows are not measured. With both switches off, several of the pump's nodes are held only by off devices, and the bandgap's output tips that solve over.
+
+A last form of the bench reached the idle points by continuation instead: upb and dnb followed up and dn through B sources, the idle point at code 11 and the leakage point at 0.85 V came from a sweep of vup down from a sourcing point, and the tap sweep and the pfd transient ran with the pump under test sourcing, which has its own supply and does not load the pfd (commit 3f50d25, runs build/cpc_CORNER). At tt and ss_hot every operating point then converged, with the same currents as above. At ff_cold the sourcing sweep at code 5 failed from its first point at 0.25 V with "trouble with xbias.xq1", after gmin stepping, source stepping and the transient operating point, so the failures move with the bandgap rather than stay with the idle state.
+
+The design keeps the earlier core, and the case stays open. Bench cp keeps the reload before every analysis, which reads the earlier core exactly as before (every figure of bench cp at ff_cold equal to run ci14, 193 s of CPU against 185 s). A bandgap for this deck needs a form whose operating point the pump's decks find by gmin stepping from scratch, as the earlier core's is, and not one that leans on the transient fallback.

@@ -276,7 +276,7 @@ The tank rests at vdd_vco, so the varactors push the frequency by about minus th
 | Ripple that reaches -45 dBc | 5.65 | 6.14 | 4.71 | mV |
 | Ripple that reaches -50 dBc | 3.18 | 3.45 | 2.65 | mV |
 
-The pushing comes from bench vco on the extracted oscillator core in run ci14, and the spur and ripple are calculated from it (scripts/supply_spur.py, as `make supply-spur` does), not simulated. The smaller padding of the re-centred band plan brought the pushing down from -654, -624.5 and -692 MHz/V on the schematic (run ci9). At the four crossings it lies between -337 and -611 MHz/V (bench vco on the same core with the bandgap bias of commit 0a06ea4). The supply and temperature ends of `make drift` have not been rerun on the extracted core, and on the schematic they gave -463.5 to -739.5 MHz/V. The 250 MHz ripple on vdd_vco must stay under 4.71 mV for the specification's -45 dBc and under 2.65 mV for the stretch -50 dBc at every corner. At 1 mV the supply's spur lies about 20 dB above the pump's own (-77.2 to -86.8 dBc), so the oscillator supply sets the reference spur.
+The pushing comes from bench vco on the extracted oscillator core in run ci14, and the spur and ripple are calculated from it (scripts/supply_spur.py, as `make supply-spur` does), not simulated. The smaller padding of the re-centred band plan brought the pushing down from -654, -624.5 and -692 MHz/V on the schematic (run ci9). At the four crossings it lies between -337 and -611 MHz/V (bench vco on the same core with the bandgap bias of commit 0a06ea4). At the supply and temperature ends of `make drift` it lies between -340.5 and -621.5 MHz/V (bench vco, extracted core, runs drift, drift_ss_hot and drift_ff_cold below). The 250 MHz ripple on vdd_vco must stay under 4.71 mV for the specification's -45 dBc and under 2.65 mV for the stretch -50 dBc at every corner. At 1 mV the supply's spur lies about 20 dB above the pump's own (-77.2 to -86.8 dBc), so the oscillator supply sets the reference spur.
 
 ### Supply change after calibration
 
@@ -286,14 +286,14 @@ With the curves of each corner's process and passives, lock was kept in all 12 m
 
 | Curves | Temperature | Rise after calibration at 1.14 V | Fall after calibration at 1.26 V |
 |---|---|---|---|
-| tt | -40 C | +320 mV / +263 mV | beyond -360 mV / -185 mV |
-| tt | 125 C | +273 mV / +218 mV | beyond -360 mV / -167 mV |
-| ss_hot | -40 C | beyond +360 mV / beyond +360 mV | beyond -360 mV / -161 mV |
-| ss_hot | 125 C | beyond +360 mV / +305 mV | beyond -360 mV / -129 mV |
-| ff_cold | -40 C | +154 mV / +119 mV | -323 mV / -108 mV |
-| ff_cold | 125 C | +125 mV / +104 mV | -288 mV / -110 mV |
+| tt | -40 C | beyond +360 mV / beyond +360 mV | beyond -360 mV / -217 mV |
+| tt | 125 C | +280 mV / +208 mV | -248 mV / -29 mV |
+| ss_hot | -40 C | +302 mV / +206 mV | beyond -360 mV / -53 mV |
+| ss_hot | 125 C | +225 mV / +154 mV | -337 mV / -56 mV |
+| ff_cold | -40 C | beyond +360 mV / +327 mV | beyond -360 mV / -166 mV |
+| ff_cold | 125 C | +237 mV / +187 mV | -244 mV / -54 mV |
 
-The figures are from the model on bench vco curves (schematic), runs drift, drift_ss_hot and drift_ff_cold (`make drift` with DRIFT_CORNER set to each corner). At ff_cold process a calibration at 1.14 V leaves the lock voltage at 0.919 V after a rise to 1.26 V at 125 C, 2.7 MHz short of the 0.95 V clamp, so the whole range is tolerated there with little to spare. Supply steps of up to 104 mV keep the lock voltage inside 0.30 to 0.85 V at every process and temperature end. The bandwidth and phase margin that the drift runs print are at the pump's DC current, which applies only to large phase errors, and are not the loop's figures.
+The figures are from the model on bench vco curves (extracted oscillator core), runs drift, drift_ss_hot and drift_ff_cold (`make drift` with DRIFT_CORNER set to each corner, on commit 41de1d6). The lock voltage stays between 0.162 and 0.795 V in every move, and the nearest approach to a band end is 22.9 MHz, at ss_hot process after a calibration at 1.14 V and -40 C and a rise to 1.26 V. A fall of the supply takes the lock voltage under 0.30 V sooner than it did on the schematic oscillator, where steps of up to 104 mV kept it inside 0.30 to 0.85 V at every end. At tt process and 125 C a fall of 29 mV after a calibration at 1.26 V already does, and the lock voltage then settles at 0.162 V at 1.14 V. The loop stays locked there, but the spur and static phase error are judged at 0.30 and 0.85 V only. The bandwidth and phase margin that the drift runs print are at the pump's DC current, which applies only to large phase errors, and are not the loop's figures.
 
 Design review R14 stays open, because the pushing that is not the varactors' own has not come down. Its drift margin rule, taken as 0.12 V of supply in either direction after calibration, still fails at ss_hot (79 MHz needed against 43 MHz to the 0.20 V tap), but a supply inside the range can only rise from 1.14 V, and that moves the lock point away from the 0.20 V tap.
 
@@ -361,7 +361,7 @@ The detector ends its pulses through a sense inverter on each flip-flop node and
 
 The bias block's current outputs (ib_cp, ib_vco, ib_div, ib_buf) are copies of a weak-inversion PTAT pair plus a VGS over rppd. The two shares cancel along the three corners (51.3, 52.8 and 47.8 uA on ib_cp at tt, ss_hot and ff_cold) but add at the crossings (30.1 to 70.9 uA), so the product of pump current and filter resistor, which sets the bandwidth once the calibration has taken the oscillator gain in, moves by -36% to +27% there. At ff, -40 C, 1.26 V with wcs passives that takes the loop under the 3 MHz of bandwidth_low (make crossings, see the README's crossings table), which stays open as design review R16.
 
-A current-mode bandgap on npn13G2 (Vbe over rppd plus dVbe over rppd, an nMOS amplifier holding both branches level, a start-up and a power-down) was built and characterised on the schematic (doc/notes/bias-bandgap.rst). It held Icp R within -1.5% and +1.0% of tt at the three corners and four crossings and raised the loop at that crossing to 3.173 MHz (bench cp and bench model, commit a80aa94). It is not in the design, because its operating point could not be found in bench cp at ff_cold with the npn's self-heating off, nor at ss_hot with it on (doc/notes/bias-cold-operating-point.rst).
+A current-mode bandgap on npn13G2 (Vbe over rppd plus dVbe over rppd, an nMOS amplifier holding both branches level, a start-up and a power-down) was built and characterised on the schematic (doc/notes/bias-bandgap.rst). It held Icp R within -1.5% and +1.0% of tt at the three corners and four crossings and raised the loop at that crossing to 3.173 MHz (bench cp and bench model, commit a80aa94). It is not in the design, because its operating point could not be found in bench cp at ff_cold with the npn's self-heating off, nor at ss_hot with it on (doc/notes/bias-cold-operating-point.rst). A second round built the same reference on the kit's vertical pnp (pnpMPA), which held Icp R within -0.97% and +0.74% of tt in a deck of the bias block alone (direct ngspice runs, schematic, commit f34bc9a), and it too lost operating points in bench cp at ff_cold. The same runs showed that once ngspice has fallen back to its transient operating point, the analyses that follow in the same circuit can converge to wrong points, so bench cp now reloads its circuit before every analysis.
 
 ## Oscillator core layout
 
@@ -454,8 +454,8 @@ The runs made for this manual are listed below with their CPU. They ran on the d
 | blocks | build/blocks | vco, cp, div and outbuf at tt | 294, 424, 160 and 13 s |
 | phase_noise | build/phase_noise | model at tt (`make phase-noise`) | 296 s |
 | logic | build/logic | logic bench and reset test (`make logic`) | 96.8 s |
-| drift | build/drift | vco at tt process at the four supply and temperature ends (`make drift`) | 254, 271, 223 and 260 s |
-| drift_ss_hot | build/drift_ss_hot | the same at ss_hot process and passives | 334, 302, 259 and 317 s |
-| drift_ff_cold | build/drift_ff_cold | the same at ff_cold process and passives | 335, 345, 363 and 323 s |
+| drift | build/drift | vco at tt process at the four supply and temperature ends (`make drift`, commit 41de1d6, extracted core) | 147.1, 149.0, 145.8 and 147.3 s |
+| drift_ss_hot | build/drift_ss_hot | the same at ss_hot process and passives | 145.1, 143.4, 147.0 and 147.4 s |
+| drift_ff_cold | build/drift_ff_cold | the same at ff_cold process and passives | 138.4, 136.7, 137.9 and 138.0 s |
 
 The drift CPU is given for the ends 1.14 V and -40 C, 1.14 V and 125 C, 1.26 V and -40 C, and 1.26 V and 125 C, in that order.
