@@ -81,9 +81,8 @@ set vmid = "$&vm"
 
 * an operating point from scratch needs about 1600 newton iterations of gmin stepping. a
 * sweep continues from its last point, but a nested sweep starts from scratch at every step
-* of its outer source. a sweep across pump codes fell back to gmin stepping at every code,
-* and failed outright at ff_cold once it moved out and the code together, so every code gets
-* its own sweep
+* of its outer source. code steps in a sweep fell back to gmin stepping at every code and
+* failed at ff_cold, so the codes are walked by the path below with their bits ramping
 
 * every analysis starts from a reloaded circuit with the held levels set again. where gmin
 * and source stepping fail, ngspice falls back to a transient operating point, and after it

@@ -1,9 +1,9 @@
 Bandgap reference of the bias block
 ===================================
 
-This reference was built and characterised on the schematic at commit a80aa94 and then taken out of the design again, because its operating point could not be found in bench cp at ff_cold (note Operating point of the detector deck at ss, -40 C with the bandgap). The figures below are those of that commit.
+The bias block's current outputs (ib_cp, ib_vco, ib_div, ib_buf) come from a current-mode bandgap reference on the kit's vertical pnp (pnpMPA). Each of its two branches carries a current I = Veb/R1 + dVeb/R0 with both resistors of rppd, so I times any other rppd is a ratio of two rppd values times a bandgap voltage. The loop bandwidth goes with the pump current times the filter's zero resistor, also rppd, and the calibration takes the oscillator gain in through the pump code, so the loop gain no longer follows the bias block's corner. The CML loads, rppd driven by copies of the same current, keep their swings for the same reason.
 
-The bias block's current outputs (ib_cp, ib_vco, ib_div, ib_buf) come from a current-mode bandgap reference on the kit's npn13G2. Each of its two branches carries a current I = Vbe/R1 + dVbe/R0 with both resistors of rppd, so I times any other rppd is a ratio of two rppd values times a bandgap voltage. The loop bandwidth goes with the pump current times the filter's zero resistor, also rppd, and the calibration takes the oscillator gain in through the pump code, so the loop gain no longer follows the bias block's corner. The CML loads, rppd driven by copies of the same current, keep their swings for the same reason.
+The reference was first built on npn13G2 diodes (commit a80aa94) and taken out again, because bench cp could not find its operating points at ff_cold (note Operating point of the detector deck at ss, -40 C with the bandgap). The pnp version below (commit f34bc9a) went in once bench cp reached its points by continuation.
 
 Core
 ----
@@ -12,11 +12,11 @@ Core
 device                     size                                purpose
 =========================  ==================================  ===============================================
 xmpa, xmpb                 sg13_lv_pmos 20u/2u, 2 fingers      branch sources, 25.6 uA each at tt
-xq1                        one npn13G2                         diode of the Vbe branch
-xq2a to xq2h               eight npn13G2 in parallel           diode of the dVbe branch, ratio 8
-xr0                        rppd 1u x 26.9u, 7.1 kOhm           dVbe share, 8 uA in each diode at 27 C
-xrb                        rppd 1u x 167.66u, 43.7 kOhm        Vbe share of the dVbe branch
-xra                        rppd 1u x 181.35u, 8% above xrb     Vbe share of the Vbe branch
+xq1                        one pnpMPA, 20 um2                  diode of the Veb branch
+xq2a to xq2h               eight pnpMPA in parallel            diode of the dVeb branch, ratio 8
+xr0                        rppd 1u x 20.35u, about 5.4 kOhm    dVeb share, 1.3 uA in each diode at 27 C
+xrb                        rppd 1u x 199.3u, about 52 kOhm     Veb share of the dVeb branch
+xra                        rppd 1u x 215.56u, 8% above xrb     Veb share of the Veb branch
 xmaa, xmab                 sg13_lv_nmos 8u/2u                  amplifier input pair, weak inversion
 xmal, xmam                 sg13_lv_pmos 4u/2u                  amplifier load, at the density of xmpa
 xmat, xmac, xmad           10 uA tail from a copy of the core  amplifier bias
@@ -25,11 +25,11 @@ xmocp, xmovco, xmobuf      sg13_lv_pmos 40u/2u, 4 fingers      outputs, twice a 
 xmodiv                     sg13_lv_pmos 74.4u/2u, 8 fingers    divider output, 95.3 uA at tt
 =========================  ==================================  ===============================================
 
-The amplifier holds the two branch nodes (va on xq1, vb on xr0 and xrb) at the same voltage. Its input pair is nMOS, because the diodes sit at 0.80 V at ss, -40 C and leave only 0.34 V under the 1.14 V supply, too little for a pMOS pair and its tail. The branch sources run at about 4 uA a square of l=2u, so that the gate node pb stays 0.5 V or more above ground there and the output device of the amplifier keeps its drain above its tail. The ratio R1/R0 of 6.2 was set so that the product of ib_cp and the filter's resistor reads the same at ss_hot and ff_cold as at tt, which cancels the falling Vbe of about -1.1 mV/K against the rising dVbe share. The three resistors were then scaled together to bring ib_cp to the earlier core's 51.3 uA at tt.
+The amplifier holds the two branch nodes (va on xq1, vb on xr0 and xrb) at the same voltage. Its input pair is nMOS, because the diodes sit at 0.84 V at ss, -40 C and leave only 0.30 V under the 1.14 V supply, too little for a pMOS pair and its tail. The branch sources run at about 4 uA a square of l=2u, so that the gate node pb stays 0.5 V or more above ground there and the output device of the amplifier keeps its drain above its tail. The ratio R1/R0 of 9.8 was set so that the product of ib_cp and the filter's resistor reads the same at ss_hot and ff_cold as at tt, which cancels the falling Veb of about -1.7 mV/K against the rising dVeb share. The resistors were then scaled together to bring ib_cp to the earlier core's 51.3 uA at tt.
 
 Start-up and power-down follow the earlier core. A pull-up below 0.1 uA lifts node bu while va is low, and xmbu3 then pulls pb down. Once the diodes conduct, xmbu2 holds bu at ground. With en low, xmboff lifts pb to vdd and xmbnoff grounds the amplifier's bias, so the block draws no current but the leakage of the output devices (19 nA on ib_cp at ff, 125 C, 1.14 V) and the fold divider it had before.
 
-xq1 and the eight diodes of xq2 run with self-heating off (selft=0). Their dissipation heats them by about 0.06 K, and with the thermal node in place the operating point at ss_hot failed with NaN on every node.
+The pnp's model (Gummel-Poon, level 1) has no thermal node. The npn13G2 version ran with self-heating off, because with its thermal node in place the operating point at ss_hot failed with NaN on every node, and it left bench cp without operating points at ff_cold in every form tried (note Operating point of the detector deck at ss, -40 C with the bandgap). A 20 um2 pnpMPA at 12 uA reads 0.84 V at -40 C, 0.04 V above the npn, which the 0.30 V left for xmpa still covers.
 
 Fold core
 ---------

@@ -66,4 +66,13 @@ Bench cp now reloads the circuit before every analysis and sets its held levels 
 
 A last form of the bench reached the idle points by continuation instead: upb and dnb followed up and dn through B sources, the idle point at code 11 and the leakage point at 0.85 V came from a sweep of vup down from a sourcing point, and the tap sweep and the pfd transient ran with the pump under test sourcing, which has its own supply and does not load the pfd (commit 3f50d25, runs build/cpc_CORNER). At tt and ss_hot every operating point then converged, with the same currents as above. At ff_cold the sourcing sweep at code 5 failed from its first point at 0.25 V with "trouble with xbias.xq1", after gmin stepping, source stepping and the transient operating point, so the failures move with the bandgap rather than stay with the idle state.
 
-The design keeps the earlier core, and the case stays open. Bench cp keeps the reload before every analysis, which reads the earlier core exactly as before (every figure of bench cp at ff_cold equal to run ci14, 193 s of CPU against 185 s). A bandgap for this deck needs a form whose operating point the pump's decks find by gmin stepping from scratch, as the earlier core's is, and not one that leans on the transient fallback.
+With the reload in place, make crossings on the pnp bandgap (commit bb232a6) ran every bench at the four crossings. Bench model met the bandwidth and phase margin rows at all four, 4.142 to 4.854 MHz and 60.76 to 60.93 degrees, where the earlier core gives 2.775 MHz at ss, -40 C, 1.14 V. Benches cp_offset, vco, div, outbuf and pfdcp gave the same picture as with the earlier core, with the known clamp case at ff, 125 C, 1.14 V. Bench cp alone lost operating points again, at ss, -40 C, 1.14 V, with the clamp rows not measured. Bench cp is therefore the one deck that stands between this reference and the design.
+
+Retuning the earlier core's two resistors instead was also tried, in the bias block alone at the same seven points (direct ngspice runs). Lengths of xrs and xrc exist that keep Icp R within -22% and +20% of tt, inside what the bandwidth window allows, but only in a narrow region where the point at ff, 125 C, 1.14 V moves by tens of percent for a few microns of resistor, so that core was not changed.
+
+Continuous sweep in bench cp
+----------------------------
+
+What remained were the from-scratch starts of the pump's sweeps, sixteen codes each way, any of which could fail. Bench cp now reads every code's up and down currents from one sweep of a path source (commit efade7f). Along the path out zigzags over 0.25 to 0.85 V within each code, the code ramps to the next one in ten steps at the end of each zigzag, the bits moving linearly between their values at the two codes, and after code 15 the up switch hands over to the down switch in ten steps before the codes are walked back. The 725 points start from one operating point (code 0, sourcing, 0.25 V), and each later point starts from the one before. The idle points are reached by continuation as above, and the circuit is reloaded before every other analysis.
+
+With the pnp bandgap this form read the same currents as the reloaded form where both worked (codes 0, 9 and 15 at 153.99, 393.51 and 744.25 uA at tt, mismatch 0.069%), and it found every point at tt, ss_hot and ff_cold, with one transient operating point inside the path sweep at ff_cold, and at the four crossings (runs build/cpq_CORNER and build/crossings/CROSSING/cp). Both rows of bench cp are met at the three corners. The bias block therefore takes the pnp bandgap.
