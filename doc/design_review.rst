@@ -92,7 +92,7 @@ Second review
      - A 25 MHz drift margin does not cover a calibration at one supply and temperature extreme followed by operation at the other.
      - function over supply and temperature
      - The band plan leaves more calibrated margin than the summed supply and temperature drift, the model reports the range tracked, and the logic bench fails when lock is lost between the extremes without a recalibration.
-     - make drift on the filter placed for the charge slope (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, nominal pump, runs drift, drift_ss_hot and drift_ff_cold) kept lock in all 12 moves with the curves of each of tt, ss_hot and ff_cold process and passives. At the end of every move the lock voltage lay at least 59.8 MHz from 0 V and the 0.95 V clamp at tt and 78.6 MHz at ss_hot, but only 2.7 MHz from the clamp at ff_cold after a calibration at 1.14 V and -40 C and a move to 1.26 V and 125 C. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.002 MHz/K (run ci6), but its pushing is -463.5 to -739.5 MHz/V over the ends (bench vco), so the drift rule, taken as 0.12 V either way after calibration, fails at ss_hot on the 0.20 V side, 79 MHz against 43 MHz (doc/notes/vco-tank-budget.rst, R14). make drift on the extracted oscillator core (commit 41de1d6) kept lock in all 12 moves at each corner, with lock voltages of 0.162 to 0.795 V and at least 22.9 MHz to a band end, and pushing of -340.5 to -621.5 MHz/V at the ends, but at tt and 125 C a supply fall of 29 mV after a calibration at 1.26 V takes the lock voltage under 0.30 V. The pump and filter are not measured at those ends, so the case stays listed.
+     - make drift on the filter placed for the charge slope (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, nominal pump, runs drift, drift_ss_hot and drift_ff_cold) kept lock in all 12 moves with the curves of each of tt, ss_hot and ff_cold process and passives. At the end of every move the lock voltage lay at least 59.8 MHz from 0 V and the 0.95 V clamp at tt and 78.6 MHz at ss_hot, but only 2.7 MHz from the clamp at ff_cold after a calibration at 1.14 V and -40 C and a move to 1.26 V and 125 C. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.002 MHz/K (run ci6), but its pushing is -463.5 to -739.5 MHz/V over the ends (bench vco), so the drift rule, taken as 0.12 V either way after calibration, fails at ss_hot on the 0.20 V side, 79 MHz against 43 MHz (doc/notes/vco-tank-budget.rst, R14). make drift on the extracted oscillator core with the bandgap bias (commit e6b48a5) kept lock in all 12 moves at each corner, with lock voltages of 0.141 to 0.800 V and at least 22.6 MHz to a band end, and pushing of -335.5 to -626.5 MHz/V at the ends, but at tt and 125 C a supply fall of 36 mV after a calibration at 1.26 V takes the lock voltage under 0.30 V. The pump and filter are not measured at those ends, so the case stays listed.
    * - R3
      - The lock detector compares counts only, so a loop pinned at a rail 125 ppm off frequency still reads as locked.
      - function
@@ -188,7 +188,7 @@ Review after the drawn cell
      - The pump current follows the bias block's corner, 39% up at ff, 125 C, 1.14 V and 43% down at ss, -40 C, 1.14 V, beyond the loop-gain window of -25% to +33%.
      - bandwidth rows at the crossings
      - A pump reference from a voltage across an rppd of the filter resistor's kind, so that Icp R holds, or the crossings' bandwidth reported and the case listed.
-     - Done. The bias block's outputs come from a current-mode bandgap on the kit's vertical pnp across rppd (commit f34bc9a, doc/notes/bias-bandgap.rst), which holds Icp R within -0.97% and +0.74% of tt at the three corners and four crossings (bias block alone, direct ngspice runs), against -36% to +27% with the earlier core. The first version on npn13G2 (commit a80aa94) held it as well but left bench cp without operating points at ff_cold in every form tried, and so did the pnp until bench cp walked every code along one continuous sweep (doc/notes/bias-cold-operating-point.rst). The locked crossing rows read BW_SSCOLD MHz and PM_SSCOLD degrees at ss, -40 C, 1.14 V and BW_FFHOT MHz and PM_FFHOT degrees at ff, 125 C, 1.14 V (run RUNNAME, model), and make crossings gives 4.142 to 4.854 MHz and 60.76 to 60.93 degrees at the four crossings (model). Bench cp still loses points of its code path at the two cold crossings with slow passives, listed as crossing_cp_points.
+     - Done. The bias block's outputs come from a current-mode bandgap on the kit's vertical pnp across rppd (commit f34bc9a, doc/notes/bias-bandgap.rst), which holds Icp R within -0.97% and +0.74% of tt at the three corners and four crossings (bias block alone, direct ngspice runs), against -36% to +27% with the earlier core. The first version on npn13G2 (commit a80aa94) held it as well but left bench cp without operating points at ff_cold in every form tried, and so did the pnp until bench cp walked every code along one continuous sweep (doc/notes/bias-cold-operating-point.rst). The locked crossing rows read 4.14 to 4.59 MHz and 60.87 degrees at ss, -40 C, 1.14 V and 4.47 to 4.86 MHz and 60.76 degrees at ff, 125 C, 1.14 V (run ci15, model), and make crossings gives 4.142 to 4.854 MHz and 60.76 to 60.93 degrees at the four crossings (model). Bench cp still loses points of its code path at the two cold crossings with slow passives, listed as crossing_cp_points.
 
 Review beyond the specification
 -------------------------------
@@ -223,7 +223,7 @@ With every locked row met, the design was read again, netlists, plots and the cr
      - The tightest figure of the table, static_phase at ss_hot and 0.30 V, had 0.71 ps to its row, and the bias change moves every current in the clock path.
      - static_phase
      - Where a change of the bias currents moves it over, the input stages of clkbuf and the detector are sized up.
-     - Met with the pnp bandgap in the bias block, with the clock buffers and the detector unchanged: the worst of ten samples at ss_hot reads SP_SSHOT ps against 15 (run RUNNAME, extracted pfdcp). The samples are other draws than before, because the bias block holds more devices and every block after it in the netlist draws other values for the same sample number, so the figure shows that the row holds with the new currents, not that the spread fell.
+     - Met with the pnp bandgap in the bias block, with the clock buffers and the detector unchanged: the worst of ten samples at ss_hot reads 11.72 and 14.21 ps at 0.30 and 0.85 V against 15 (run ci15, extracted pfdcp). The samples are other draws than before, because the bias block holds more devices and every block after it in the netlist draws other values for the same sample number, so the figure shows that the row holds with the new currents, not that the spread fell.
    * - R21
      - benches/pll.py and benches/standby.py imported each other.
      - a change in one breaks the other at import

@@ -48,63 +48,32 @@ The outputs were first drawn as single fingers of 40 um and gave a third of thei
 Currents at the corners and crossings
 -------------------------------------
 
-Bench cp prints the outputs, each into its receiving diode, and bench model prints the filter's zero resistor at the same corner (r_kohm), so Icp R below is ib_cp times that resistance (commit a80aa94, schematic bias; runs build/h/cp_CORNER and build/h/x/CROSSING/cp, and build/h/model_CORNER and build/h/x/CROSSING/model). The earlier core's ib_cp is from the crossings run of 39c0427 and the note Bias currents at the crossings.
+Bench cp prints the outputs, each into its receiving diode (run ci15 at the corners, make crossings at the crossings, schematic bias). R is the filter's zero resistor, an rppd of 2 by 33.2 um, read in a deck of the bias block alone at the same corner (direct ngspice runs), and Icp R is ib_cp times R. The earlier core's column comes from the same deck.
 
-==============  =======  =======  =======  =======  ========  =======  ========  ========  ===========
-corner          ib_cp    ib_vco   ib_div   ib_buf   idd bias  R        Icp R     earlier   earlier
-                (uA)     (uA)     (uA)     (uA)     (mA)      (kOhm)   (mV)      ib_cp     Icp R
-==============  =======  =======  =======  =======  ========  =======  ========  ========  ===========
-tt              51.29    51.20    95.28    51.20    0.557     4.424    226.9     51.26     226.8
-ss_hot          45.83    45.74    85.06    45.74    0.509     4.935    226.2     52.8      +14.9%
-ff_cold         57.43    57.35    106.78   57.35    0.604     3.984    228.8     47.8      -16.0%
-ss_1v14_m40c    47.52    47.42    88.22    47.42    0.460     4.818    228.9     30.14     -36.0%
-ff_1v14_125c    55.54    55.44    103.14   55.44    0.644     4.062    225.6     70.88     +27.0%
-ss_hot_bcs      55.16    55.05    102.35   55.05    0.596     4.052    223.5     57.75     +3.2%
-ff_cold_wcs     47.46    47.40    88.27    47.40    0.494     4.828    229.1     37.30     -20.6%
-==============  =======  =======  =======  =======  ========  =======  ========  ========  ===========
+==============  =======  =======  =======  =======  ========  =======  ========  ===========
+corner          ib_cp    ib_vco   ib_div   ib_buf   idd bias  R        Icp R     earlier
+                (uA)     (uA)     (uA)     (uA)     (mA)      (kOhm)   (mV)      Icp R
+==============  =======  =======  =======  =======  ========  =======  ========  ===========
+tt              51.36    51.28    95.42    51.28    0.556     4.325    222.2     221.4
+ss_hot          45.80    45.71    85.01    45.71    0.509     4.848    222.0     +15.3%
+ff_cold         57.54    57.46    106.99   57.46    0.609     3.861    222.2     -16.8%
+ss_1v14_m40c    46.72    46.62    86.74    46.62    0.455     4.711    220.1     -36.0%
+ff_1v14_125c    56.35    56.25    104.64   56.25    0.649     3.972    223.8     +26.8%
+ss_hot_bcs      55.91    55.79    103.72   55.79    0.601     3.972    222.1     +3.3%
+ff_cold_wcs     46.99    46.92    87.38    46.92    0.494     4.711    221.4     -20.7%
+==============  =======  =======  =======  =======  ========  =======  ========  ===========
 
-Icp R stays within -1.5% and +1.0% of tt at every corner and crossing, against -36% to +27% with the earlier core. The rest is the npn13G2 corner (hbt bcs against wcs moves Vbe by 11 to 19 mV at 2 uA) and the amplifier's finite gain at the cold, low-supply end, where va and vb stand 0.5 mV apart. At tt the bias block draws 73 uA more than before, the bandgap's two branches and its amplifier. In standby at ff_cold and 125 C the whole deck draws 2441.7 uW against 2554.5 uW in run ci9, since at ff and 125 C the bandgap gives less current than the earlier core did (bench relock, run build/h/relock_ff_cold, extracted pfdcp). The same run relocked in 0.740 us with the first comparison 34.9 ps from its reference edge.
+Icp R stays within -0.93% and +0.75% of tt at every corner and crossing. The largest departure is at the cold, low-supply end, where the amplifier's finite gain leaves va and vb 1.4 mV apart. At tt the bias block draws 0.072 mA more than with the earlier core alone, the bandgap's two branches and its amplifier.
 
-The fold core keeps vclamp, the top tap and the fold reference exactly. The trip of the pump's clamp at code 15 moves a little where the pump current changes, because the clamp's own bias is a copy of ib_cp (bench cp, schematic):
+The loop at the crossings (bench model, worst lock point over the calibrations, make crossings on commit bb232a6, extracted pfdcp and oscillator core):
 
-=============  ======  ===========  ==========  ===============
-corner         vclamp  trip, c15    top tap     trip before
-=============  ======  ===========  ==========  ===============
-tt             1.001   0.967        0.902       0.967
-ss_hot         0.944   0.902        0.855       0.898
-ff_cold        1.011   0.983        0.945       0.982
-ss_1v14_m40c   1.005   0.992        0.857       0.982
-ff_1v14_125c   0.877   0.832        0.815       0.832
-=============  ======  ===========  ==========  ===============
+=============  ===============  ========
+crossing       bandwidth (MHz)  PM (deg)
+=============  ===============  ========
+ss_1v14_m40c   4.142 to 4.589   60.86
+ff_1v14_125c   4.473 to 4.854   60.76
+ss_hot_bcs     4.349 to 4.719   60.93
+ff_cold_wcs    4.181 to 4.571   60.87
+=============  ===============  ========
 
-The loop with the bandgap (bench model, worst lock point over the calibrations, model with parameters measured on the schematic and the extracted pfdcp, commit a80aa94):
-
-===================================  ================  ==========  ===============  ========
-corner                               lock point        charge/DC   bandwidth (MHz)  PM (deg)
-===================================  ================  ==========  ===============  ========
-tt                                   band 5, code 3    2.51        4.012 to 4.460   61.59
-ss_hot                               band 4, code 5    2.80        4.319 to 4.677   61.03
-ff_cold                              band 6, code 3    2.48        4.178 to 4.622   61.07
-ff_cold, 125 C, 1.14 V, coil_q 10    band 5, code 5    2.70        4.770 to 5.182   60.94
-ss_1v14_m40c                         band 4, code 6    2.99        4.995 to 5.445   59.42
-ff_1v14_125c                         band 5, code 5    2.70        4.770 to 5.182   60.94
-ss_hot_bcs                           band 2, code 6    2.67        4.210 to 4.591   61.47
-ff_cold_wcs                          band 7, code 3    2.11        3.173 to 4.569   60.92
-===================================  ================  ==========  ===============  ========
-
-ff_cold_wcs, which read 2.874 MHz with the earlier core, now meets the 3 MHz of bandwidth_low with 5.8% to spare. Its lowest figure is set by the charge gain of 2.11 at code 3 there, the lowest of the table. The jitter estimate at tt is 0.459 ps (0.452 ps before). At ss_hot with temp = -40 and coil_q = 12 the bench did not run (note Operating point of the detector deck at ss, -40 C with the bandgap), and ss_1v14_m40c stands for that point.
-
-Static phase error under mismatch
----------------------------------
-
-Bench pfdcp with ten mismatch samples at each lock point (extracted pfdcp, schematic bias, clock buffers and filter, commit a80aa94, runs build/h/pfdcp_CORNER):
-
-=======  ==========================  ==========================  ================
-corner   worst of ten, 0.30 V (ps)   worst of ten, 0.85 V (ps)   worst spur (dBc)
-=======  ==========================  ==========================  ================
-tt       9.631 (sample 3)            8.473 (sample 3)            -81.87
-ss_hot   8.962 (sample 8)            11.170 (sample 3)           -79.50
-ff_cold  8.119 (sample 3)            8.465 (sample 3)            -84.11
-=======  ==========================  ==========================  ================
-
-The earlier design read 10.67 / 7.85, 14.29 / 10.37 and 8.98 / 7.57 ps. The samples are not the same draws as before. The kit's mismatch parameters are drawn in netlist order from each sample's seed, and the bias block, which comes first, now holds more devices, so every block after it draws other values for the same sample number. The figures therefore show that the rows hold with the new currents, not that the spread itself fell. The clock buffers and the detector were not resized.
+Before, with the earlier core on the extracted oscillator core, they read 2.775 to 3.081, 5.402 to 5.864, 4.464 to 4.843 and 3.376 to 3.697 MHz. The corners' figures are in the datasheet (run ci15).

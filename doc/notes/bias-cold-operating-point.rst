@@ -75,4 +75,6 @@ Continuous sweep in bench cp
 
 What remained were the from-scratch starts of the pump's sweeps, sixteen codes each way, any of which could fail. Bench cp now reads every code's up and down currents from one sweep of a path source (commit efade7f). Along the path out zigzags over 0.25 to 0.85 V within each code, the code ramps to the next one in ten steps at the end of each zigzag, the bits moving linearly between their values at the two codes, and after code 15 the up switch hands over to the down switch in ten steps before the codes are walked back. The 725 points start from one operating point (code 0, sourcing, 0.25 V), and each later point starts from the one before. The idle points are reached by continuation as above, and the circuit is reloaded before every other analysis.
 
-With the pnp bandgap this form read the same currents as the reloaded form where both worked (codes 0, 9 and 15 at 153.99, 393.51 and 744.25 uA at tt, mismatch 0.069%), and it found every point at tt, ss_hot and ff_cold, with one transient operating point inside the path sweep at ff_cold, and at the four crossings (runs build/cpq_CORNER and build/crossings/CROSSING/cp). Both rows of bench cp are met at the three corners. The bias block therefore takes the pnp bandgap.
+With the pnp bandgap this form read the same currents as the reloaded form where both worked (codes 0, 9 and 15 at 153.99, 393.51 and 744.25 uA at tt, mismatch 0.069%), and it found every point at tt, ss_hot and ff_cold, with one transient operating point inside the path sweep at ff_cold (runs build/cpq_CORNER). Both rows of bench cp are met at the three corners, and at ss_hot_bcs and ff_1v14_125c among the crossings. The bias block therefore takes the pnp bandgap.
+
+At the two cold crossings with slow passives the path still breaks. At ss_1v14_m40c the point at vpath = 615 fails (dn, between codes 5 and 4, "trouble with node xbias.ng"), and at ff_cold_wcs the point at 454 (dn, between codes 12 and 11), after gmin stepping, source stepping and the transient operating point, so the rest of the path and the clamp rows are lost there (make crossings, bench cp of commit e6b48a5). Half steps and 500 newton iterations a point moved the failures only to 522 and 453.5. The case is listed as crossing_cp_points.

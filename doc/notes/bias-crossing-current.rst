@@ -5,9 +5,9 @@ The bias core adds a PTAT current from the 8:1 pair to a VGS current through xrc
 
 For the pump this moves the code table by the same ratio: 222 to 1012 uA at the fast, hot crossing and 88 to 426 uA at the slow, cold one, against 154 to 743 uA at tt. The calibration chooses the code from the oscillator's gain on the assumption of the nominal table, so the loop gain at those crossings lands 38% above or 41% below the placement value, outside its window of -25% to +33%. The clamp still trips at both crossings, at 0.832 V against a vclamp of 0.877 V at the fast, hot one and at 0.982 V against 1.005 V at the slow, cold one (code 15).
 
-This is not fixed. The core cancels temperature against the resistor corner only where the two move together, and a core that holds over both would change the bias of every block fed from it. The case is listed as open.
+The core cancels temperature against the resistor corner only where the two move together, so the current outputs now come from a bandgap reference instead (below), and this core feeds only the fold reference, the clamp level and the top tap.
 
-Bandgap reference tried
------------------------
+Bandgap reference
+-----------------
 
-A current-mode bandgap on npn13G2 (note Bandgap reference of the bias block) read 47.5 uA on ib_cp at ss, -40 C, 1.14 V, 55.5 uA at ff, 125 C, 1.14 V and 47.5 uA at ff, -40 C, 1.26 V with the slow passives, and held ib_cp times the filter's resistor within -1.5% and +1.0% of tt at the three corners and four crossings (benches cp and model, commit a80aa94, schematic bias). Bench model then gave 3.173 to 4.569 MHz and 60.92 degrees at the third point, where this core gave 2.874 MHz. Its operating point could not be found in bench cp at ff_cold (note Operating point of the detector deck at ss, -40 C with the bandgap), so the design keeps this core and the case stays open.
+A current-mode bandgap on the kit's vertical pnp (note Bandgap reference of the bias block, commit f34bc9a) now drives the current outputs. It holds ib_cp times the filter's resistor within -0.93% and +0.75% of tt at the three corners and four crossings (bench cp, and the resistor from a deck of the bias block alone), and bench model gives 4.142 to 4.854 MHz and 60.76 to 60.93 degrees at the four crossings (make crossings), where this core gave 2.775 MHz at ss, -40 C, 1.14 V. A first version on npn13G2 (commit a80aa94) held the current as well, but bench cp could not find its operating points (note Operating point of the detector deck at ss, -40 C with the bandgap).

@@ -32,14 +32,16 @@ row or bench                 crossing        figure                             
 pump_up_085                  ff_1v14_125c    0.087 % against 99.5 %                           listed
 pump_offset                  ff_1v14_125c    439.8 ps at 0.85 V against 15 ps                 listed
 pfdcp at 0.85 V              ff_1v14_125c    run rejected                                     listed
-bandwidth_low                ff_cold_wcs     2.874 MHz against 3 MHz                          listed
+bandwidth_low                ff_cold_wcs     2.874 MHz against 3 MHz                          mended
+bench cp                     ss_1v14_m40c    operating point lost along the code path         listed
+bench cp                     ff_cold_wcs     operating point lost along the code path         listed
 ===========================  ==============  ===============================================  ==========
 
 Divider at the slow, cold crossing. With one CML stage the converter and the first tspc_div2 failed from 8 GHz there (make crossings on b25d29a). The cause, three attempts and the second CML stage that mends it are in Divider chain at the slow, cold crossing, and the chain now divides 10 GHz there.
 
 Clamp at the fast, hot, low-supply crossing. The tuning folds at 0.9015 V there, and the clamp, which follows the fold by design, trips at 0.832 V at code 15 (vclamp 0.877 V, bench cp). The up current at 0.85 V is therefore 0.087 % of the unclamped pump's, and bench cp_offset reads -439.9 and -320.4 ps at 0.85 V with codes 8 and 15 (-12.6 ps at code 0), while its 0.30 and 0.68 V points stay within 5.2 ps (b25d29a, 439.8 ps at worst on 39c0427). Bench pfdcp met its 0.30 V point (-86.42 dBc, 0.521 ps) and rejected its 0.85 V run, because the phase integrator's fb edges strayed 2.649 ps from their ideal times. A lock point at 0.85 V does not exist at this crossing: the top tap is 0.815 V, so calibration never places the loop above it. Raising the clamp by 40 mV would leave it 20 mV under the fold at ff_cold, where it trips at 0.982 V against a fold of 1.042 V. The case is listed with review_rail_fold and not mended.
 
-Loop gain with worst-case passives and fast transistors. The bias block's current follows the rppd corner, and ib_cp reads 37.3 uA at ff_cold_wcs against 47.8 uA at ff_cold (bench cp). The calibration takes the pump code from the nominal table, so code 3 gives 147.4 uA, and the bandwidth falls to 2.874 MHz at the one lock point (band 7, 0.338 V), with 62.61 degrees (2.869 MHz on b25d29a). This is the case of bias_crossing_current, which the pump reference from an rppd would mend. It is listed there.
+Loop gain with worst-case passives and fast transistors. The bias block's current follows the rppd corner, and ib_cp reads 37.3 uA at ff_cold_wcs against 47.8 uA at ff_cold (bench cp). The calibration takes the pump code from the nominal table, so code 3 gives 147.4 uA, and the bandwidth falls to 2.874 MHz at the one lock point (band 7, 0.338 V), with 62.61 degrees (2.869 MHz on b25d29a). The bandgap reference of the bias block (note Bandgap reference of the bias block) mends it. With it, bench model reads 4.181 to 4.571 MHz there and 4.142 to 4.854 MHz at every crossing (make crossings on bb232a6), and bench cp at the two cold crossings with slow passives loses operating points along its code path (note Operating point of the detector deck at ss, -40 C with the bandgap), so its clamp rows are not measured there. The case is listed as crossing_cp_points.
 
 Operating point at the cold crossings
 -------------------------------------

@@ -17,55 +17,55 @@ Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13
 
 ## Results
 
-Every figure of the table comes from one `.ci/run` in a clean clone of commit 3d73f4c with an empty HOME (run ci14), that is the `signoff run` of signoff/fumelo.toml and, for static_phase_drawn, of signoff/pfdcp.toml and, for range_high_drawn, of signoff/vco.toml. The phase detector and pump (pfdcp) and the oscillator core (vco_core) are simulated from their extracted layouts in every bench that holds them, with pfdcp as a schematic in bench cp. The other blocks are schematics, the coil is a pi model, and model figures come from the phase-domain model with parameters measured at the same corner. A row is met only where every corner shown meets it.
+Every figure of the table comes from one `.ci/run` in a clean clone of commit e6b48a5 with an empty HOME (run ci15), that is the `signoff run` of signoff/fumelo.toml and, for static_phase_drawn, of signoff/pfdcp.toml and, for range_high_drawn, of signoff/vco.toml. The phase detector and pump (pfdcp) and the oscillator core (vco_core) are simulated from their extracted layouts in every bench that holds them, with pfdcp as a schematic in bench cp. The other blocks are schematics, the coil is a pi model, and model figures come from the phase-domain model with parameters measured at the same corner. A row is met only where every corner shown meets it.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 7.8 GHz | 7.530 | 7.469 | 7.559 | vco | extracted core | met |
-| range_high | at least 8.2 GHz | 8.438 | 8.464 | 8.378 | vco | extracted core | met |
-| range_high_drawn (vco.toml) | at least 8.2 GHz | 8.438 | 8.464 | 8.378 | vco | extracted core | met |
-| band_overlap | at least 10 MHz | 78.1 | 51.8 | 105.5 | vco | extracted core | met |
-| tuning_slope | at least 20 MHz/V | 108.8 | 97.5 | 136.4 | vco | extracted core | met |
-| oxide_stress | at most 1.65 V | 1.436 | 1.352 | 1.555 | vco | extracted core | met |
-| vco_drift (project) | at most 0.5 MHz/K | 0.117 | | | vco | extracted core | met |
+| range_low | at most 7.8 GHz | 7.530 | 7.469 | 7.561 | vco | extracted core | met |
+| range_high | at least 8.2 GHz | 8.438 | 8.465 | 8.381 | vco | extracted core | met |
+| range_high_drawn (vco.toml) | at least 8.2 GHz | 8.438 | 8.465 | 8.381 | vco | extracted core | met |
+| band_overlap | at least 10 MHz | 78.1 | 52.0 | 105.4 | vco | extracted core | met |
+| tuning_slope | at least 20 MHz/V | 107.7 | 98.6 | 137.7 | vco | extracted core | met |
+| oxide_stress | at most 1.65 V | 1.436 | 1.360 | 1.557 | vco | extracted core | met |
+| vco_drift (project) | at most 0.5 MHz/K | 0.132 | | | vco | extracted core | met |
 | divider_speed | at least 9.0 GHz | 12 | 12 | 12 | div | schematic | met |
-| lock_tt | at most 40 ppm | 13.29 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
-| lock_tt_phase | at most 15 ps | 2.97 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
-| lock | at most 40 ppm | 13.29 | 17.99 | 8.39 | loop, settling run | extracted pfdcp, fitted oscillator | met |
-| lock_phase | at most 15 ps | 2.97 | 9.76 | 1.81 | loop, settling run | extracted pfdcp, fitted oscillator | met |
-| power | at most 36 mW | 17.85 | | | loop, transistor run | extracted pfdcp and core | met |
+| lock_tt | at most 40 ppm | 11.52 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| lock_tt_phase | at most 15 ps | 2.98 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| lock | at most 40 ppm | 11.52 | 14.06 | 9.47 | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| lock_phase | at most 15 ps | 2.98 | 8.41 | 2.61 | loop, settling run | extracted pfdcp, fitted oscillator | met |
+| power | at most 36 mW | 17.94 | | | loop, transistor run | extracted pfdcp and core | met |
 | loop_count (project) | exactly 320 cycles | 320 | 320 | 320 | loop, transistor run | extracted pfdcp and core | met |
-| loop_correction (project) | at least 1 ps | 6.54 | 6.73 | 6.72 | loop, transistor run | extracted pfdcp and core | met |
-| agreement | at most 20% | 16.30 | 16.61 | 13.15 | loop, both runs | model against extracted pfdcp and core | met |
-| bandwidth_low | at least 3 MHz | 4.33 | 4.89 | 3.73 | model | model | met |
-| bandwidth_high | at most 6 MHz | 4.33 | 5.32 | 4.08 | model | model | met |
-| phase_margin | at least 55 deg | 61.49 | 58.94 | 60.64 | model | model | met |
-| bandwidth, ss, -40 C, 1.14 V (from ss_hot) | 3 to 6 MHz | | 2.77 to 3.08 | | model | model | missed, listed |
-| phase_margin, ss, -40 C, 1.14 V (from ss_hot) | at least 55 deg | | 62.47 | | model | model | met |
-| bandwidth, ff, 125 C, 1.14 V (from ff_cold) | 3 to 6 MHz | | | 5.40 to 5.86 | model | model | met |
-| phase_margin, ff, 125 C, 1.14 V (from ff_cold) | at least 55 deg | | | 59.55 | model | model | met |
+| loop_correction (project) | at least 1 ps | 6.55 | 6.34 | 7.65 | loop, transistor run | extracted pfdcp and core | met |
+| agreement | at most 20% | 16.24 | 16.99 | 11.41 | loop, both runs | model against extracted pfdcp and core | met |
+| bandwidth_low | at least 3 MHz | 4.34 | 4.33 | 4.39 | model | model | met |
+| bandwidth_high | at most 6 MHz | 4.34 | 4.72 | 4.81 | model | model | met |
+| phase_margin | at least 55 deg | 61.48 | 60.45 | 60.77 | model | model | met |
+| bandwidth, ss, -40 C, 1.14 V (from ss_hot) | 3 to 6 MHz | | 4.14 to 4.59 | | model | model | met |
+| phase_margin, ss, -40 C, 1.14 V (from ss_hot) | at least 55 deg | | 60.87 | | model | model | met |
+| bandwidth, ff, 125 C, 1.14 V (from ff_cold) | 3 to 6 MHz | | | 4.47 to 4.86 | model | model | met |
+| phase_margin, ff, 125 C, 1.14 V (from ff_cold) | at least 55 deg | | | 60.76 | model | model | met |
 | jitter | at most 1.5 ps | 0.42 | | | model | model, estimate | met (stretch 1.2 ps met) |
-| relock (at 125 C) | at most 3 us | 0.880 | 1.040 | 0.896 | relock | model on the whole deck's standby figures | met |
-| standby_power (project, 125 C) | at most 3000 uW | 1968.6 | 1480.1 | 2643.7 | relock, standby runs | extracted pfdcp and core | met |
-| wake_margin (project, 125 C) | at least 2 | 34.52 | 19.06 | 76.06 | relock, standby runs | extracted pfdcp and core | met |
-| wake_first_phase (project, 125 C) | -1000 to 1000 ps | +162.4 | +426.1 | +139.4 | relock, standby runs | extracted pfdcp and core | met |
+| relock (at 125 C) | at most 3 us | 0.896 | 0.876 | 0.912 | relock | model on the whole deck's standby figures | met |
+| standby_power (project, 125 C) | at most 3000 uW | 1862.1 | 1496.1 | 2475.4 | relock, standby runs | extracted pfdcp and core | met |
+| wake_margin (project, 125 C) | at least 2 | 32.36 | 19.06 | 58.72 | relock, standby runs | extracted pfdcp and core | met |
+| wake_first_phase (project, 125 C) | -1000 to 1000 ps | +158.4 | +178.3 | +139.0 | relock, standby runs | extracted pfdcp and core | met |
 | logic_bench | 0 failures | 0 | | | logic | model stand-in | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | Icarus | met |
 | logic_setup | at least 0 ns | 4.242 | | | flow | extracted (OpenRCX) | met |
 | logic_hold | at least 0 ns | 0.068 | | | flow | extracted (OpenRCX) | met |
 | logic_route | 0 violations | 0 | | | flow | routed and filled layout | met |
-| pump_offset (project) | at most 15 ps | 8.63 | 10.25 | 5.35 | cp_offset | extracted pfdcp | met |
-| clamp_up_current (project) | -1000 to 1000 nA | 0.5 | 118.3 | -4.7 | cp | schematic | met |
-| pump_up_085 (project) | at least 99.5% | 100 | 99.9998 | 100 | cp | schematic | met |
-| clock_swing (project) | at least 0.5 V | 0.870 | 0.750 | 0.953 | outbuf | schematic | met |
-| clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | outbuf | schematic | met |
-| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -82.72 / -82.44 | -79.76 / -77.16 | -85.75 / -86.75 | pfdcp | extracted | met (stretch -50 dBc met) |
-| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 10.62 / 8.46 | 14.27 / 11.35 | 9.06 / 7.15 | pfdcp | extracted | met |
-| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V) | at most 15 ps | -1.75 / -0.27 | +1.74 / +0.69 | -2.00 / -2.73 | pfdcp (pfdcp.toml) | extracted | met |
-| ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.012 / 0.009 | 0.015 / 0.017 | 0.010 / 0.007 | pfdcp | extracted | printed |
+| pump_offset (project) | at most 15 ps | 8.60 | 10.84 | 5.17 | cp_offset | extracted pfdcp | met |
+| clamp_up_current (project) | -1000 to 1000 nA | 0.5 | 113.6 | -4.7 | cp | schematic | met |
+| pump_up_085 (project) | at least 99.5% | 100 | 100 | 100 | cp | schematic | met |
+| clock_swing (project) | at least 0.5 V | 0.870 | 0.751 | 0.951 | outbuf | schematic | met |
+| clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.94 to 0.95 | outbuf | schematic | met |
+| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -81.96 / -83.94 | -78.61 / -79.68 | -84.79 / -86.52 | pfdcp | extracted | met (stretch -50 dBc met) |
+| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 8.47 / 10.38 | 11.72 / 14.21 | 7.31 / 6.00 | pfdcp | extracted | met |
+| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V) | at most 15 ps | -1.78 / -0.27 | +0.63 / -0.54 | -1.47 / -2.01 | pfdcp (pfdcp.toml) | extracted | met |
+| ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.014 / 0.007 | 0.017 / 0.013 | 0.010 / 0.006 | pfdcp | extracted | printed |
 | rows of the 125 MHz reference and the duty-cycle monitor | | | | | loop, model, pfdcp, relock, dcm | | not built, listed in signoff/pending |
 
-In run ci14 signoff ended SIGNOFF OPEN for fumelo.toml and SIGNOFF PASS for pfdcp.toml and vco.toml. The rows that failed are all in signoff/pending: those of the 125 MHz reference mode and the duty-cycle monitor, which are not built, and the locked crossing row bandwidth_ss_cold_low_supply, which reads 2.774 to 3.080 MHz at ss, -40 C, 1.14 V on the extracted oscillator core against its 3 MHz. The pending list also holds the open review cases R1, R2 with R14 and R16, one on single wide fingers in the MOS models, and one tool entry. Every fault was caught: filter_swap took phase_margin to -1.17, -1.14 and -1.29 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.78, 19.64 and 8.79 ps, band_search_inverted failed the logic bench with 12 failures and pump_open failed LVS. The bias block keeps its PTAT-plus-VGS core: a bandgap reference on npn13G2 held Icp R within -1.5% and +1.0% of tt at the corners and crossings, but its operating point failed in bench cp at ff_cold, so it is not in the design (datasheet, [Bias reference](doc/datasheet.md#bias-reference)). The datasheet gives the detail behind the table in these sections:
+In run ci15 signoff ended SIGNOFF OPEN for fumelo.toml and SIGNOFF PASS for pfdcp.toml and vco.toml. The only rows that failed are those of the 125 MHz reference mode and the duty-cycle monitor, which are not built and stand in signoff/pending. Every other locked row is met at every corner it names, the four crossing rows included. The pending list also holds the open review cases R1 and R2 with R14, one on single wide fingers in the MOS models, bench cp's two cold crossings with slow passives, and one tool entry. Every fault was caught: filter_swap took phase_margin to -1.17, -1.07 and -1.41 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.76, 19.89 and 9.10 ps, band_search_inverted failed the logic bench and pump_open failed LVS. The bias block's current outputs now come from a bandgap reference on the kit's vertical pnp, which holds the product of pump current and filter resistor within -0.93% and +0.75% of tt at the corners and crossings, so the bandwidth reads 4.33 to 4.81 MHz at the three corners and 4.14 to 4.85 MHz at the crossings (datasheet, [Bias reference](doc/datasheet.md#bias-reference)). The datasheet gives the detail behind the table in these sections:
 
 - [Loop filter and lock point](doc/datasheet.md#loop-filter-and-lock-point) and [Closed-loop runs](doc/datasheet.md#closed-loop-runs)
 - [Reference spur, static phase error and deterministic jitter](doc/datasheet.md#reference-spur-static-phase-error-and-deterministic-jitter)
@@ -76,11 +76,11 @@ The design notes in [doc/notes/](doc/notes/) record every failure met, and [doc/
 
 ### Crossings
 
-The open cases at the crossings, the clamp below the 0.85 V lock point at ff, 125 C, 1.14 V and the bandwidth of 2.775 MHz at ss, -40 C, 1.14 V, are explained in the datasheet's [Crossings](doc/datasheet.md#crossings) section and in [doc/notes/crossings.rst](doc/notes/crossings.rst).
+The open cases at the crossings, the clamp below the 0.85 V lock point at ff, 125 C, 1.14 V and bench cp's lost operating points at the two cold crossings with slow passives, are explained in the datasheet's [Crossings](doc/datasheet.md#crossings) section and in [doc/notes/crossings.rst](doc/notes/crossings.rst).
 
 <!-- crossings table: written by make crossings -->
 
-The table was written by `make crossings` from the runs of commit 051170b-dirty. Every figure comes from `signoff sim` on the schematic, except that the phase detector and pump are the drawn and extracted pfdcp in benches cp_offset, model and pfdcp, and the oscillator core is the drawn and extracted vco_core in benches vco and model. The configuration of the crossings puts a 1 TOhm shunt on every node, which the cold crossings need. Bench pfdcp runs without mismatch, so its spur and static phase error are the nominal figures of rows that are otherwise held over ten samples. A run that ended without its figures shows as failed.
+The table was written by `make crossings` from the runs of commit bb232a6, and e6b48a5 for bench cp. Every figure comes from `signoff sim` on the schematic, except that the phase detector and pump are the drawn and extracted pfdcp in benches cp_offset, model and pfdcp, and the oscillator core is the drawn and extracted vco_core in benches vco and model. The configuration of the crossings puts a 1 TOhm shunt on every node, which the cold crossings need. Bench pfdcp runs without mismatch, so its spur and static phase error are the nominal figures of rows that are otherwise held over ten samples. A run that ended without its figures shows as failed.
 
 | Crossing | Corner |
 |---|---|
@@ -91,46 +91,46 @@ The table was written by `make crossings` from the runs of commit 051170b-dirty.
 
 | Bench | Figure | Row | Limit | ss_1v14_m40c | ff_1v14_125c | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|---|
-| cp | clamp_up_na | clamp_up_current | -1000 to 1000 nA | -0.4855 met | 897.7 met | 122.9 met | -4.549 met |
-| cp | up_kept_085_pct | pump_up_085 | at least 99.5 % | 100 met | 0.08708 missed | 100 met | 100 met |
-| cp | ib_cp_ua |  |  | 30.14 | 70.88 | 57.75 | 37.3 |
-| cp | ib_vco_ua |  |  | 30.1 | 70.67 | 57.57 | 37.26 |
-| cp | ib_div_ua |  |  | 54.96 | 132.8 | 108 | 68.44 |
-| cp | ib_buf_ua |  |  | 30.1 | 70.67 | 57.57 | 37.26 |
-| cp | vclamp_v |  |  | 1.005 | 0.8767 | 0.9332 | 1 |
-| cp | cpu_s |  |  | 226.8 | 175.3 | 139.5 | 170.9 |
-| cp_offset | offset_max_ps | pump_offset | at most 15 ps | 10.45 met | 439.8 missed | 9.778 met | 5.151 met |
-| cp_offset | cpu_s |  |  | 184 | 170 | 186 | 192 |
-| vco | fmin_ghz | range_low | at most 7.8 GHz | 7.484 met | 7.589 met | 7.726 met | 7.321 met |
-| vco | fmax_ghz | range_high | at least 8.2 GHz | 8.448 met | 8.388 met | 8.576 met | 8.279 met |
-| vco | overlap_min_mhz | band_overlap | at least 10 MHz | 36.67 met | 78.46 met | 85.9 met | 73.12 met |
-| vco | kvco_min_mhz_v | tuning_slope | at least 20 MHz/V | 54.59 met | 68.34 met | 112 met | 115.3 met |
-| vco | vox_max_v | oxide_stress | at most 1.65 V | 1.324 met | 1.436 met | 1.36 met | 1.531 met |
-| vco | kvco_max_mhz_v |  |  | 435.7 | 359.3 | 388.2 | 395.8 |
-| vco | fold_min_v |  |  | 1.14 | 0.909 | 1 | 1.069 |
-| vco | amplitude_min_v |  |  | 0.3507 | 0.5116 | 0.425 | 0.4979 |
-| vco | amplitude_max_v |  |  | 0.3648 | 0.5319 | 0.4463 | 0.5077 |
-| vco | cpu_s |  |  | 149.2 | 148.9 | 149.4 | 149.2 |
-| model | bw_mhz | bandwidth_low | at least 3 MHz | 2.775 / 3.081 missed | 5.402 / 5.864 met | 4.464 / 4.843 met | 3.376 / 3.697 met |
-| model | bw_mhz | bandwidth_high | at most 6 MHz | 2.775 / 3.081 met | 5.402 / 5.864 met | 4.464 / 4.843 met | 3.376 / 3.697 met |
-| model | pm_deg | phase_margin | at least 55 deg | 62.47 met | 59.55 met | 60.85 met | 62.34 met |
+| cp | clamp_up_na | clamp_up_current | -1000 to 1000 nA | failed | 834.6 met | 121.6 met | failed |
+| cp | up_kept_085_pct | pump_up_085 | at least 99.5 % | failed | 0.1006 missed | 100 met | failed |
+| cp | ib_cp_ua |  |  | failed | 56.35 | 55.91 | failed |
+| cp | ib_vco_ua |  |  | failed | 56.25 | 55.79 | failed |
+| cp | ib_div_ua |  |  | failed | 104.6 | 103.7 | failed |
+| cp | ib_buf_ua |  |  | failed | 56.25 | 55.79 | failed |
+| cp | vclamp_v |  |  | failed | 0.8767 | 0.9332 | failed |
+| cp | cpu_s |  |  | failed | 311.9 | 208.4 | failed |
+| cp_offset | offset_max_ps | pump_offset | at most 15 ps | 11.11 met | 321.1 missed | 10.02 met | 5.099 met |
+| cp_offset | cpu_s |  |  | 252 | 193 | 195 | 222 |
+| vco | fmin_ghz | range_low | at most 7.8 GHz | 7.482 met | 7.587 met | 7.726 met | 7.324 met |
+| vco | fmax_ghz | range_high | at least 8.2 GHz | 8.445 met | 8.386 met | 8.577 met | 8.282 met |
+| vco | overlap_min_mhz | band_overlap | at least 10 MHz | 35.99 met | 78.98 met | 85.85 met | 72.91 met |
+| vco | kvco_min_mhz_v | tuning_slope | at least 20 MHz/V | 55.73 met | 69.51 met | 112 met | 115.4 met |
+| vco | vox_max_v | oxide_stress | at most 1.65 V | 1.295 met | 1.431 met | 1.36 met | 1.534 met |
+| vco | kvco_max_mhz_v |  |  | 430.6 | 360.6 | 388.2 | 394.9 |
+| vco | fold_min_v |  |  | 1.14 | 0.9098 | 1 | 1.067 |
+| vco | amplitude_min_v |  |  | 0.3529 | 0.5077 | 0.4249 | 0.5001 |
+| vco | amplitude_max_v |  |  | 0.37 | 0.526 | 0.4461 | 0.5111 |
+| vco | cpu_s |  |  | 183.3 | 187 | 181.1 | 184.4 |
+| model | bw_mhz | bandwidth_low | at least 3 MHz | 4.142 / 4.589 met | 4.473 / 4.854 met | 4.349 / 4.719 met | 4.181 / 4.571 met |
+| model | bw_mhz | bandwidth_high | at most 6 MHz | 4.142 / 4.589 met | 4.473 / 4.854 met | 4.349 / 4.719 met | 4.181 / 4.571 met |
+| model | pm_deg | phase_margin | at least 55 deg | 60.86 met | 60.76 met | 60.93 met | 60.87 met |
 | model | lock_band |  |  | 5 | 5 | 3 | 6 |
 | model | lock_code |  |  | 3 | 5 | 5 | 4 |
-| model | lock_v |  |  | 0.3332 | 0.3943 | 0.4149 | 0.5288 |
-| model | icp_ua |  |  | 114 | 351.1 | 277.1 | 178.4 |
-| model | charge_gain |  |  | 2.675 | 2.727 | 2.798 | 2.44 |
-| model | cpu_s |  |  | 104 | 96 | 83 | 97 |
-| div | fmax_ghz | divider_speed | at least 9 GHz | 10 met | 12 met | 10 met | 12 met |
-| div | cpu_s |  |  | 75.8 | 79.3 | 78.7 | 87.1 |
-| pfdcp | spur_dbc | spur | at most -45 dBc | -78.82 / -91.75 met | failed | -80.37 / -76.48 met | -86.84 / -91.69 met |
-| pfdcp | phase_error_ps | static_phase | at most 15 ps | 3.337 / 2.476 met | failed | 2.609 / 1.276 met | 2.417 / 3.57 met |
-| pfdcp | kvco_mhz_v |  |  | 428.5 / 63.1 | failed | 354.5 / 124 | 390 / 143.1 |
+| model | lock_v |  |  | 0.338 | 0.4008 | 0.4144 | 0.5201 |
+| model | icp_ua |  |  | 174.2 | 285.2 | 268.8 | 220.5 |
+| model | charge_gain |  |  | 2.74 | 2.727 | 2.802 | 2.476 |
+| model | cpu_s |  |  | 133 | 131 | 117 | 156 |
+| div | fmax_ghz | divider_speed | at least 9 GHz | 12 met | 12 met | 10 met | 12 met |
+| div | cpu_s |  |  | 115.7 | 105.3 | 103.2 | 110.5 |
+| pfdcp | spur_dbc | spur | at most -45 dBc | -79.15 / -86.37 met | failed | -80.36 / -76.79 met | -87.05 / -90.96 met |
+| pfdcp | phase_error_ps | static_phase | at most 15 ps | 0.714 / 4.822 met | failed | 2.322 / 1.2 met | 1.931 / 2.767 met |
+| pfdcp | kvco_mhz_v |  |  | 426.3 / 63.2 | failed | 354.4 / 126.3 | 389.4 / 144.8 |
 | pfdcp | code |  |  | 2 / 15 | failed | 4 / 14 | 3 / 12 |
-| pfdcp | cpu_s |  |  | 43 | failed | 31 | 30 |
-| outbuf | swing_vppd | clock_swing | at least 0.5 V | 0.8795 met | 0.7779 met | 0.7577 met | 0.9125 met |
-| outbuf | cm_min_v | clock_common_mode_low | at least 0.75 V | 0.8368 met | 0.839 met | 0.8438 met | 0.9361 met |
-| outbuf | cm_max_v | clock_common_mode_high | at most 1.05 V | 0.8618 met | 0.8468 met | 0.8535 met | 0.9561 met |
-| outbuf | cpu_s |  |  | 6.2 | 6 | 5.9 | 6.1 |
+| pfdcp | cpu_s |  |  | 61 | failed | 38 | 37 |
+| outbuf | swing_vppd | clock_swing | at least 0.5 V | 0.8738 met | 0.7793 met | 0.7572 met | 0.9099 met |
+| outbuf | cm_min_v | clock_common_mode_low | at least 0.75 V | 0.8393 met | 0.8377 met | 0.8442 met | 0.9374 met |
+| outbuf | cm_max_v | clock_common_mode_high | at most 1.05 V | 0.8645 met | 0.8454 met | 0.854 met | 0.9576 met |
+| outbuf | cpu_s |  |  | 9.7 | 8.6 | 8.1 | 8.3 |
 
 <!-- end of crossings table -->
 
@@ -167,25 +167,25 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The table gives each bench's CPU time in seconds in run ci14, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The runs of the 125 MHz mode's rows, which stop at once, are left out.
+The table gives each bench's CPU time in seconds in run ci15, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The rows of the 125 MHz mode, which stop at once, are left out.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco (extracted core) | 153 | 154 | 156 |
-| div | 77 | 76 | 78 |
-| cp | 185 | 164 | 142 |
-| outbuf | 5 | 5 | 5 |
-| cp_offset (nine points) | 163 | 142 | 171 |
-| pfdcp (ten samples at two lock points) | 322 | 314 | 388 |
-| model | 148 | 96 | 96 |
-| relock (125 C, standby runs and model) | 362 | 369 | 347 |
-| loop | 591 | 555 | 616 |
-| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 95 | 84 |
-| vco in vco.toml (extracted core) | 153 | 150 | 154 |
-| logic (no corner) | 41 | | |
-| flow (no corner, two threads) | 1427 | | |
+| vco (extracted core) | 231 | 220 | 228 |
+| div | 113 | 111 | 117 |
+| cp | 218 | 200 | 299 |
+| outbuf | 7 | 7 | 7 |
+| cp_offset (nine points) | 217 | 190 | 232 |
+| pfdcp (ten samples at two lock points) | 459 | 493 | 432 |
+| model | 181 | 100 | 115 |
+| relock (125 C, standby runs and model) | 457 | 457 | 447 |
+| loop | 726 | 720 | 772 |
+| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 122 | 105 |
+| vco in vco.toml (extracted core) | 225 | 225 | 241 |
+| logic (no corner) | 42 | | |
+| flow (no corner, two threads) | 1604 | | |
 
-The whole `.ci/run` took 27.6 minutes of wall time and 153.8 CPU-minutes in run ci14 (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. signoff/vco.toml, new in this run, adds its DRC, LVS, extraction and three runs of bench vco. The machine of run ci7 ran the same benches 2.2 times slower than that of run ci9, and scaled by that ratio this run would take about 340 CPU-minutes there (estimate), over the ceiling, so on a machine of that speed the longest benches (the flow, the loop and the pfdcp samples) must shorten first. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
+The whole `.ci/run` took 37.5 minutes of wall time and 197.3 CPU-minutes in run ci15 (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. The run shared the machine with up to six simulations of this work outside it during its first twenty minutes, which lengthened its wall time but not its own CPU time. Against run ci14 (153.8 CPU-minutes) bench cp takes longer with the bandgap's harder operating points and its continuous sweep over the codes (200 to 299 s against 142 to 185 s), and the other benches ran slower on the loaded machine. Scaled by the 2.2 times of run ci7's slower machine the run would need about 430 CPU-minutes, over the ceiling, so that machine could not run it. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
 
 ## Folders
 

@@ -43,13 +43,13 @@ The oscillator core has a separate supply pin, vdd_vco. The other blocks run fro
 | cal | input | ties vctrl to the tap voltage vtap |
 | div_rst | input | holds the feedback TSPC dividers in reset |
 | band0 to band2 | input | band code, frequency rising with the code |
-| icp0 to icp3 | input | pump code, about 150 uA x 5^(code/15) (153.7 to 743.0 uA at tt) |
+| icp0 to icp3 | input | pump code, about 150 uA x 5^(code/15) (154.0 to 744.3 uA at tt) |
 | tap0, tap1 | input | tap voltage on vtap: 0.20, 0.43, 0.67 or 0.90 V for tap 0 to 3 |
 | vdd | supply | 1.2 V for all blocks except the oscillator core |
 | vdd_vco | supply | 1.2 V for the oscillator core |
 | vss | ground | common ground |
 
-Every control input is active high at CMOS levels. The pump currents are those of bench cp on the schematic (run blocks). The top tap is the lower of 0.90 V and 60 mV under the clamp reference vclamp, which follows the tuning fold, so that the top count is taken below the fold.
+Every control input is active high at CMOS levels. The pump currents are those of bench cp on the schematic (run ci15). The top tap is the lower of 0.90 V and 60 mV under the clamp reference vclamp, which follows the tuning fold, so that the top count is taken below the fold.
 
 ## Controller (ctrl)
 
@@ -188,51 +188,51 @@ The coil is a pi model (1.2 nH differential, center tap at vdd_vco), because the
 
 ## Electrical characteristics
 
-Figures marked run ci14 come from the sign-off of the design in a clean clone. Source says whether a figure comes from the phase-domain model, from schematics, or from the extracted pfdcp and oscillator core with the other blocks as schematics.
+Figures marked run ci15 come from the sign-off of the design in a clean clone. Source says whether a figure comes from the phase-domain model, from schematics, or from the extracted pfdcp and oscillator core with the other blocks as schematics.
 
 | Parameter | Specification | tt | ss_hot | ff_cold | Unit | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.530 | 7.469 | 7.559 | GHz | vco | extracted core | ci14 |
-| Highest frequency, band 7 at the window top | at least 8.2 | 8.438 | 8.464 | 8.378 | GHz | vco | extracted core | ci14 |
-| Smallest overlap of adjacent bands | at least 10 | 78.1 | 51.8 | 105.5 | MHz | vco | extracted core | ci14 |
-| Smallest oscillator gain in the window | at least 20 | 108.8 | 97.5 | 136.4 | MHz/V | vco | extracted core | ci14 |
-| Largest gate-oxide voltage | at most 1.65 | 1.436 | 1.352 | 1.555 | V | vco | extracted core | ci14 |
-| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.117 | | | MHz/K | vco | extracted core | ci14 |
-| Divider maximum frequency, top of the grid | at least 9.0 | 12 | 12 | 12 | GHz | div | schematic | ci14 |
-| Calibrated lock point (band, code, vctrl) | | 5, 4, 0.380 V | 5, 5, 0.386 V | 5, 4, 0.479 V | | model | model | ci14 |
-| Loop bandwidth, worst lock point | 3 to 6 | 4.33 | 4.89 to 5.32 | 3.73 to 4.08 | MHz | model | model | ci14 |
-| Phase margin, worst lock point | at least 55 | 61.49 | 58.94 | 60.64 | deg | model | model | ci14 |
-| Charge gain of pfdcp near lock | | 2.58 | 2.81 | 2.50 | times Icp | model | extracted | ci14 |
-| Reset overlap of pfdcp | | 120.8 | 170.8 | 87.5 | ps | model | extracted | ci14 |
-| Frequency error after settling | at most 40 | 13.29 | 17.99 | 8.39 | ppm | loop, settling run | extracted | ci14 |
-| Phase error after settling | at most 15 | 2.97 | 9.76 | 1.81 | ps | loop, settling run | extracted | ci14 |
-| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci14 |
-| Model against loop, phase step | at most 20 | 16.30 | 16.61 | 13.15 | % | loop | model against extracted | ci14 |
-| Relock after 100 us of standby at 125 C | at most 3 | 0.880 | 1.040 | 0.896 | us | relock | model on the whole deck's figures | ci14 |
-| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.42 | | | ps rms | model | model, estimate | ci14 |
-| Power of the analog blocks in lock | at most 36 | 17.85 | 14.95 | 21.73 | mW | loop, transistor run | extracted | ci14 |
-| Clock swing at the converter input | at least 0.5 | 0.870 | 0.750 | 0.953 | V ppd | outbuf | schematic | ci14 |
-| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.93 to 0.95 | V | outbuf | schematic | ci14 |
-| Pump offset, three codes and three lock points | at most 15 | 8.63 | 10.25 | 5.35 | ps | cp_offset | extracted | ci14 |
-| Pump up current kept at 0.85 V | at least 99.5 | 100 | 99.9998 | 100 | % | cp | schematic | ci14 |
-| Net up current at the clamp | -1000 to 1000 | 0.5 | 118.3 | -4.7 | nA | cp | schematic | ci14 |
-| Bandwidth and phase margin at ss, -40 C, 1.14 V | 3 to 6, at least 55 | | 2.77 to 3.08, 62.47 | | MHz, deg | model | model | ci14 |
-| Bandwidth and phase margin at ff, 125 C, 1.14 V | 3 to 6, at least 55 | | | 5.40 to 5.86, 59.55 | MHz, deg | model | model | ci14 |
+| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.530 | 7.469 | 7.561 | GHz | vco | extracted core | ci15 |
+| Highest frequency, band 7 at the window top | at least 8.2 | 8.438 | 8.465 | 8.381 | GHz | vco | extracted core | ci15 |
+| Smallest overlap of adjacent bands | at least 10 | 78.1 | 52.0 | 105.4 | MHz | vco | extracted core | ci15 |
+| Smallest oscillator gain in the window | at least 20 | 107.7 | 98.6 | 137.7 | MHz/V | vco | extracted core | ci15 |
+| Largest gate-oxide voltage | at most 1.65 | 1.436 | 1.360 | 1.557 | V | vco | extracted core | ci15 |
+| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.132 | | | MHz/K | vco | extracted core | ci15 |
+| Divider maximum frequency, top of the grid | at least 9.0 | 12 | 12 | 12 | GHz | div | schematic | ci15 |
+| Calibrated lock point (band, code, vctrl) | | 5, 4, 0.380 V | 5, 5, 0.386 V | 5, 4, 0.472 V | | model | model | ci15 |
+| Loop bandwidth, worst lock point | 3 to 6 | 4.34 | 4.33 to 4.72 | 4.39 to 4.81 | MHz | model | model | ci15 |
+| Phase margin, worst lock point | at least 55 | 61.48 | 60.45 | 60.77 | deg | model | model | ci15 |
+| Charge gain of pfdcp near lock | | 2.58 | 2.80 | 2.52 | times Icp | model | extracted | ci15 |
+| Reset overlap of pfdcp | | 120.8 | 170.8 | 87.5 | ps | model | extracted | ci15 |
+| Frequency error after settling | at most 40 | 11.52 | 14.06 | 9.47 | ppm | loop, settling run | extracted | ci15 |
+| Phase error after settling | at most 15 | 2.98 | 8.41 | 2.61 | ps | loop, settling run | extracted | ci15 |
+| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci15 |
+| Model against loop, phase step | at most 20 | 16.24 | 16.99 | 11.41 | % | loop | model against extracted | ci15 |
+| Relock after 100 us of standby at 125 C | at most 3 | 0.896 | 0.876 | 0.912 | us | relock | model on the whole deck's figures | ci15 |
+| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.42 | | | ps rms | model | model, estimate | ci15 |
+| Power of the analog blocks in lock | at most 36 | 17.94 | 14.74 | 22.31 | mW | loop, transistor run | extracted | ci15 |
+| Clock swing at the converter input | at least 0.5 | 0.870 | 0.751 | 0.951 | V ppd | outbuf | schematic | ci15 |
+| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.94 to 0.95 | V | outbuf | schematic | ci15 |
+| Pump offset, three codes and three lock points | at most 15 | 8.60 | 10.84 | 5.17 | ps | cp_offset | extracted | ci15 |
+| Pump up current kept at 0.85 V | at least 99.5 | 100 | 100 | 100 | % | cp | schematic | ci15 |
+| Net up current at the clamp | -1000 to 1000 | 0.5 | 113.6 | -4.7 | nA | cp | schematic | ci15 |
+| Bandwidth and phase margin at ss, -40 C, 1.14 V | 3 to 6, at least 55 | | 4.14 to 4.59, 60.87 | | MHz, deg | model | model | ci15 |
+| Bandwidth and phase margin at ff, 125 C, 1.14 V | 3 to 6, at least 55 | | | 4.47 to 4.86, 60.76 | MHz, deg | model | model | ci15 |
 
 The specification gives jitter and power at tt only, and the loop bench prints power at every corner. The limits on the cycle count, the clamp current, the up current at 0.85 V and the pump offset are the project's own, and the others are the specification's.
 
 ### Loop filter and lock point
 
-The loop is placed for the charge that the drawn detector and pump deliver near lock, which is 2.58, 2.81 and 2.50 times the pump's DC current for the same skew at tt, ss_hot and ff_cold. The filter is measured from vctrl by bench model, and its C2 includes the pump output and the varactor well. C1 is eleven cap_cmim units.
+The loop is placed for the charge that the drawn detector and pump deliver near lock, which is 2.58, 2.80 and 2.52 times the pump's DC current for the same skew at tt, ss_hot and ff_cold. The filter is measured from vctrl by bench model, and its C2 includes the pump output and the varactor well. C1 is eleven cap_cmim units.
 
 | Figure | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|
-| R | 4.42 | 4.93 | 3.97 | kOhm |
+| R | 4.42 | 4.93 | 3.98 | kOhm |
 | C1 | 38.9 | 42.8 | 35.1 | pF |
-| C2 | 2.08 | 2.21 | 1.92 | pF |
-| Static offset of the model at the calibrated lock point | 2.26 | 7.91 | 1.35 | ps |
+| C2 | 2.08 | 2.21 | 1.93 | pF |
+| Static offset of the model at the calibrated lock point | 2.27 | 7.11 | 1.91 | ps |
 
-All figures are from bench model in run ci14 (extracted pfdcp and oscillator core, model). The calibrated codes (4, 5 and 4) give 224.4, 221.7 and 261.8 uA. The bandwidth and phase margin of the characteristics table are the worst lock point over every calibration that the count errors allow. Beyond about 60 ps of skew the charge falls back to the DC current, and there the loop runs at 1.7 to 2.1 MHz with at least 50.8 degrees of phase margin. The model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap at ss_hot, 170.8 ps, lies above the 150 ps budgeted for it. The placements tried before this one are in doc/notes/model-detector-gain.rst.
+All figures are from bench model in run ci15 (extracted pfdcp and oscillator core, model). The calibrated codes (4, 5 and 4) give 224.4, 221.7 and 261.8 uA. The bandwidth and phase margin of the characteristics table are the worst lock point over every calibration that the count errors allow. Beyond about 60 ps of skew the charge falls back to the DC current, and there the loop runs at 1.72 to 2.14 MHz with at least 53.5 degrees of phase margin. The model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap at ss_hot, 170.8 ps, lies above the 150 ps budgeted for it. The placements tried before this one are in doc/notes/model-detector-gain.rst.
 
 ### Closed-loop runs
 
@@ -240,12 +240,12 @@ Bench loop makes the two runs that the specification allows in place of a whole-
 
 | Figure | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|
-| Cycles of the settling run | 82 | 65 | 97 | |
-| Step taken back by the transistor run | 6.54 | 6.73 | 6.72 | ps |
-| Model against the settling run | 9.76 | 10.83 | 4.60 | % of the step |
-| Model against the transistor run | 16.30 | 16.61 | 13.15 | % of the step |
+| Cycles of the settling run | 82 | 77 | 83 | |
+| Step taken back by the transistor run | 6.55 | 6.34 | 7.65 | ps |
+| Model against the settling run | 9.73 | 11.07 | 4.67 | % of the step |
+| Model against the transistor run | 16.24 | 16.99 | 11.41 | % of the step |
 
-The figures are from run ci14 (extracted pfdcp and oscillator core, with a fitted oscillator in the settling run). With one CML divider stage the transistor runs agreed with the model within 3.96, 4.16 and 2.84% (run ci6). The second stage's tail bias still settles during the first cycles after the release, which moves the chain's delay by a few picoseconds (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt.
+The figures are from run ci15 (extracted pfdcp and oscillator core, with a fitted oscillator in the settling run). With one CML divider stage the transistor runs agreed with the model within 3.96, 4.16 and 2.84% (run ci6). The second stage's tail bias still settles during the first cycles after the release, which moves the chain's delay by a few picoseconds (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt.
 
 `make loop-long` runs the whole transistor deck at tt from the same calibrated preset for as many cycles as the model needs. After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, with 32 oscillator cycles in every fb period, 16.43 mW and the model within 8.27%, in 2550 s of CPU (run fumelo.sim.loop_long, extracted pfdcp, one CML divider stage). It has not been rerun on the present chain, bias block or extracted oscillator core.
 
@@ -255,13 +255,13 @@ Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bi
 
 | Figure (0.30 / 0.85 V) | Specification | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Reference spur, worst of ten samples | at most -45 (stretch -50) | -82.72 / -82.44 | -79.76 / -77.16 | -85.75 / -86.75 | dBc |
-| Static phase error, worst of ten samples | at most 15 | 10.62 / 8.46 | 14.27 / 11.35 | 9.06 / 7.15 | ps |
-| Static phase error, mean of ten samples | | -2.51 / +0.58 | +1.91 / +1.77 | -3.03 / -2.27 | ps |
-| Static phase error, no mismatch, signed | at most 15 | -1.75 / -0.27 | +1.74 / +0.69 | -2.00 / -2.73 | ps |
-| Deterministic jitter, largest of ten samples | | 0.012 / 0.009 | 0.015 / 0.017 | 0.010 / 0.007 | ps pp |
+| Reference spur, worst of ten samples | at most -45 (stretch -50) | -81.96 / -83.94 | -78.61 / -79.68 | -84.79 / -86.52 | dBc |
+| Static phase error, worst of ten samples | at most 15 | 8.47 / 10.38 | 11.72 / 14.21 | 7.31 / 6.00 | ps |
+| Static phase error, mean of ten samples | | +0.31 / +1.80 | +3.40 / +2.15 | +0.06 / -0.68 | ps |
+| Static phase error, no mismatch, signed | at most 15 | -1.78 / -0.27 | +0.63 / -0.54 | -1.47 / -2.01 | ps |
+| Deterministic jitter, largest of ten samples | | 0.014 / 0.007 | 0.017 / 0.013 | 0.010 / 0.006 | ps pp |
 
-All figures are from the extracted pfdcp in run ci14, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration.  With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
+All figures are from the extracted pfdcp in run ci15, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration.  With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
 
 ## Supply sensitivity
 
@@ -271,12 +271,12 @@ The tank rests at vdd_vco, so the varactors push the frequency by about minus th
 
 | Figure | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|
-| Supply pushing, band 3 at 0.55 V | -497.5 | -458.0 | -597.0 | MHz/V |
-| Spur for 1 mV of 250 MHz on vdd_vco | -60.04 | -60.76 | -58.46 | dBc |
-| Ripple that reaches -45 dBc | 5.65 | 6.14 | 4.71 | mV |
-| Ripple that reaches -50 dBc | 3.18 | 3.45 | 2.65 | mV |
+| Supply pushing, band 3 at 0.55 V | -498.5 | -462.0 | -588.0 | MHz/V |
+| Spur for 1 mV of 250 MHz on vdd_vco | -60.03 | -60.69 | -58.59 | dBc |
+| Ripple that reaches -45 dBc | 5.64 | 6.09 | 4.78 | mV |
+| Ripple that reaches -50 dBc | 3.17 | 3.42 | 2.69 | mV |
 
-The pushing comes from bench vco on the extracted oscillator core in run ci14, and the spur and ripple are calculated from it (scripts/supply_spur.py, as `make supply-spur` does), not simulated. The smaller padding of the re-centred band plan brought the pushing down from -654, -624.5 and -692 MHz/V on the schematic (run ci9). At the four crossings it lies between -337 and -611 MHz/V (bench vco on the same core with the bandgap bias of commit 0a06ea4). At the supply and temperature ends of `make drift` it lies between -340.5 and -621.5 MHz/V (bench vco, extracted core, runs drift, drift_ss_hot and drift_ff_cold below). The 250 MHz ripple on vdd_vco must stay under 4.71 mV for the specification's -45 dBc and under 2.65 mV for the stretch -50 dBc at every corner. At 1 mV the supply's spur lies about 20 dB above the pump's own (-77.2 to -86.8 dBc), so the oscillator supply sets the reference spur.
+The pushing comes from bench vco on the extracted oscillator core in run ci15, and the spur and ripple are calculated from it (scripts/supply_spur.py, as `make supply-spur` does), not simulated. The smaller padding of the re-centred band plan brought the pushing down from -654, -624.5 and -692 MHz/V on the schematic (run ci9). At the four crossings it lies between -337 and -610.5 MHz/V (bench vco on the same core, make crossings on commit bb232a6). At the supply and temperature ends of `make drift` it lies between -335.5 and -626.5 MHz/V (bench vco, extracted core, runs drift, drift_ss_hot and drift_ff_cold below). The 250 MHz ripple on vdd_vco must stay under 4.78 mV for the specification's -45 dBc and under 2.69 mV for the stretch -50 dBc at every corner. At 1 mV the supply's spur lies about 20 dB above the pump's own (-77.2 to -86.8 dBc), so the oscillator supply sets the reference spur.
 
 ### Supply change after calibration
 
@@ -286,14 +286,14 @@ With the curves of each corner's process and passives, lock was kept in all 12 m
 
 | Curves | Temperature | Rise after calibration at 1.14 V | Fall after calibration at 1.26 V |
 |---|---|---|---|
-| tt | -40 C | beyond +360 mV / beyond +360 mV | beyond -360 mV / -217 mV |
-| tt | 125 C | +280 mV / +208 mV | -248 mV / -29 mV |
-| ss_hot | -40 C | +302 mV / +206 mV | beyond -360 mV / -53 mV |
-| ss_hot | 125 C | +225 mV / +154 mV | -337 mV / -56 mV |
-| ff_cold | -40 C | beyond +360 mV / +327 mV | beyond -360 mV / -166 mV |
-| ff_cold | 125 C | +237 mV / +187 mV | -244 mV / -54 mV |
+| tt | -40 C | beyond +360 mV / beyond +360 mV | beyond -360 mV / -219 mV |
+| tt | 125 C | +260 mV / +196 mV | -244 mV / -36 mV |
+| ss_hot | -40 C | +324 mV / +212 mV | beyond -360 mV / -55 mV |
+| ss_hot | 125 C | +216 mV / +150 mV | -328 mV / -58 mV |
+| ff_cold | -40 C | beyond +360 mV / +337 mV | beyond -360 mV / -163 mV |
+| ff_cold | 125 C | +222 mV / +176 mV | -242 mV / -61 mV |
 
-The figures are from the model on bench vco curves (extracted oscillator core), runs drift, drift_ss_hot and drift_ff_cold (`make drift` with DRIFT_CORNER set to each corner, on commit 41de1d6). The lock voltage stays between 0.162 and 0.795 V in every move, and the nearest approach to a band end is 22.9 MHz, at ss_hot process after a calibration at 1.14 V and -40 C and a rise to 1.26 V. A fall of the supply takes the lock voltage under 0.30 V sooner than it did on the schematic oscillator, where steps of up to 104 mV kept it inside 0.30 to 0.85 V at every end. At tt process and 125 C a fall of 29 mV after a calibration at 1.26 V already does, and the lock voltage then settles at 0.162 V at 1.14 V. The loop stays locked there, but the spur and static phase error are judged at 0.30 and 0.85 V only. The bandwidth and phase margin that the drift runs print are at the pump's DC current, which applies only to large phase errors, and are not the loop's figures.
+The figures are from the model on bench vco curves (extracted oscillator core), runs drift, drift_ss_hot and drift_ff_cold (`make drift` with DRIFT_CORNER set to each corner, on commit e6b48a5 with the bandgap bias). The lock voltage stays between 0.141 and 0.800 V in every move, and the nearest approach to a band end is 22.6 MHz, at ss_hot process after a calibration at 1.14 V and -40 C and a rise to 1.26 V. A fall of the supply takes the lock voltage under 0.30 V sooner than it did on the schematic oscillator, where steps of up to 104 mV kept it inside 0.30 to 0.85 V at every end. At tt process and 125 C a fall of 36 mV after a calibration at 1.26 V already does, and the lock voltage then settles at 0.166 V at 1.14 V. The loop stays locked there, but the spur and static phase error are judged at 0.30 and 0.85 V only. The bandwidth and phase margin that the drift runs print are at the pump's DC current, which applies only to large phase errors, and are not the loop's figures.
 
 Design review R14 stays open, because the pushing that is not the varactors' own has not come down. Its drift margin rule, taken as 0.12 V of supply in either direction after calibration, still fails at ss_hot (79 MHz needed against 43 MHz to the 0.20 V tap), but a supply inside the range can only rise from 1.14 V, and that moves the lock point away from the 0.20 V tap.
 
@@ -303,18 +303,18 @@ Random jitter and phase noise are estimates. The pump and bias noise comes from 
 
 | Source | Jitter, 10 kHz to 100 MHz | L at 10 kHz | L at 100 kHz | L at 1 MHz | L at 10 MHz | L at 100 MHz |
 |---|---|---|---|---|---|---|
-| Oscillator | 0.407 ps | -144.1 | -125.7 | -108.1 | -111.8 | -133.7 |
+| Oscillator | 0.413 ps | -144.0 | -125.5 | -108.0 | -111.7 | -133.6 |
 | Pump and bias | 0.077 ps | -120.9 | -120.9 | -119.9 | -127.3 | -163.0 |
 | Filter resistor | 0.037 ps | -165.8 | -145.8 | -128.1 | -132.9 | -168.6 |
-| Total | 0.416 ps | -120.9 | -119.6 | -107.8 | -111.7 | -133.7 |
+| Total | 0.422 ps | -120.9 | -119.6 | -107.7 | -111.5 | -133.6 |
 
-Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from bench model at tt in run ci14 (extracted pfdcp and oscillator core, schematics, model estimate) at the calibrated lock point (band 5, code 4, 0.380 V), and doc/phase_noise_tt.png is drawn from the same run. The pump sets the phase noise in band and the oscillator above about 200 kHz. The tank's device noise has a flicker corner of 3.2 MHz, but the impulse sensitivity has a dc part of only -0.0141 against 0.365 rms, which puts the oscillator's 1/f^3 corner near 5 kHz. The pump and bias current noise reaches the filter only during the 120.8 ps reset overlap of each reference period.
+Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from bench model at tt in run ci15 (extracted pfdcp and oscillator core, schematics, model estimate) at the calibrated lock point (band 5, code 4, 0.380 V), and doc/phase_noise_tt.png is drawn from the same run. The pump sets the phase noise in band and the oscillator above about 200 kHz. The tank's device noise has a flicker corner of 3.1 MHz, but the impulse sensitivity has a dc part of only -0.0146 against 0.365 rms, which puts the oscillator's 1/f^3 corner near 5 kHz. The pump and bias current noise reaches the filter only during the 120.8 ps reset overlap of each reference period.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
 
 ## Power and area
 
-The whole analog top draws 17.85 mW in lock at tt, and 14.95 and 21.73 mW at ss_hot and ff_cold (bench loop, transistor run, extracted pfdcp and oscillator core, run ci14). The split by block below comes from the block benches at tt on schematics in run ci9, before the oscillator core was drawn, each with its own load and drive, so it is an estimate of the shares.
+The whole analog top draws 17.94 mW in lock at tt, and 14.74 and 22.31 mW at ss_hot and ff_cold (bench loop, transistor run, extracted pfdcp and oscillator core, run ci15). The split by block below comes from the block benches at tt on schematics in run ci9, before the oscillator core was drawn, each with its own load and drive, so it is an estimate of the shares.
 
 | Block | Supply | Current | Power | Bench and condition |
 |---|---|---|---|---|
@@ -326,20 +326,20 @@ The whole analog top draws 17.85 mW in lock at tt, and 14.95 and 21.73 mW at ss_
 | tspc_div2 and tspc_div2_set, feedback chain (three) | vdd | 0.09 mA | 0.11 mW | div, 8 GHz input |
 | pump of pfdcp | vdd | 1.00 mA | 1.20 mW | cp, code 11, idle |
 | phase detector of pfdcp | vdd | 0.18 mA | 0.21 mW | cp, in lock |
-| bias | vdd | 0.48 mA | 0.58 mW | cp |
+| bias | vdd | 0.56 mA | 0.67 mW | cp, bandgap reference (run ci15) |
 | lpf | vdd | under 1 nA | | cp |
-| Sum | | | 17.88 mW | |
+| Sum | | | 17.97 mW | |
 
 The two clock buffers and the four TSPC stages of the logic clocks are not measured alone. The pump is measured at code 11, while the loop locks at code 3 at tt.
 
-Area is given as device area, the sum of gate, resistor body, MIM plate and npn emitter areas with no wiring, wells or spacing, from the schematics by `make area` (scripts/block_area.py). pfdcp and the oscillator core are drawn. pfdcp's outline is 138.1 by 384.3 um (53,083 um2), 4.8 times its device area, and vco_core's is 130.5 by 287.6 um (37,527 um2), 16 times its device area, most of its height being the upright rppd row of the bank and the amplitude loop.
+Area is given as device area, the sum of gate, resistor body, MIM plate and pnp emitter areas with no wiring, wells or spacing, from the schematics by `make area` (scripts/block_area.py). pfdcp and the oscillator core are drawn. pfdcp's outline is 138.1 by 384.3 um (53,083 um2), 4.8 times its device area, and vco_core's is 130.5 by 287.6 um (37,527 um2), 16 times its device area, most of its height being the upright rppd row of the bank and the amplitude loop.
 
 | Block | Instances | Device area, each | Of which cap_cmim | Source |
 |---|---|---|---|---|
 | pfdcp | 1 | 11,134 um2 (outline 53,083 um2) | 4,980 um2 | drawn layout, device area from the schematic |
 | lpf | 1 | 26,662 um2 | 26,548 um2 | schematic, estimate |
 | vco (vco_core and coil) | 1 | 2,342 um2 (core outline 37,527 um2) | 1,538 um2 | drawn core, device area from the schematic; coil not counted |
-| bias | 1 | 1,797 um2 | 100 um2 | schematic, estimate |
+| bias | 1 | 2,036 um2, of which 180 um2 of pnp emitter | 100 um2 | schematic, estimate |
 | outbuf | 1 | 531 um2 | 409 um2 | schematic, estimate |
 | cml_div2 | 1 | 392 um2 | 300 um2 | schematic, estimate |
 | cml_div2_low | 1 | 429 um2 | 300 um2 | schematic, estimate |
@@ -347,7 +347,7 @@ Area is given as device area, the sum of gate, resistor body, MIM plate and npn 
 | clkbuf | 2 | 5 um2 | 0 | schematic, estimate |
 | tspc_div2 | 5 | 2 um2 | 0 | schematic, estimate |
 | tspc_div2_set | 2 | 3 um2 | 0 | schematic, estimate |
-| fumelo, all blocks | | 43,418 um2 | 34,206 um2 | |
+| fumelo, all blocks | | 43,657 um2 | 34,206 um2 | |
 
 C1 is eleven cap_cmim units of 48.2 by 48.2 um, 25,560 um2 in all, and sets the area of the filter. The coil is not a PDK device and is not counted. Its model assumes an octagon of 200 um across, whose square footprint alone is 40,000 um2.
 
@@ -359,9 +359,21 @@ The detector ends its pulses through a sense inverter on each flip-flop node and
 
 ## Bias reference
 
-The bias block's current outputs (ib_cp, ib_vco, ib_div, ib_buf) are copies of a weak-inversion PTAT pair plus a VGS over rppd. The two shares cancel along the three corners (51.3, 52.8 and 47.8 uA on ib_cp at tt, ss_hot and ff_cold) but add at the crossings (30.1 to 70.9 uA), so the product of pump current and filter resistor, which sets the bandwidth once the calibration has taken the oscillator gain in, moves by -36% to +27% there. At ff, -40 C, 1.26 V with wcs passives that takes the loop under the 3 MHz of bandwidth_low (make crossings, see the README's crossings table), which stays open as design review R16.
+The bias block's current outputs (ib_cp, ib_vco, ib_div, ib_buf) are copies of a current-mode bandgap reference on the kit's vertical pnp (pnpMPA). Each branch carries Veb over rppd plus dVeb over rppd, an nMOS amplifier holds both branches level, and a start-up and a power-down follow the earlier core (doc/notes/bias-bandgap.rst). The product of pump current and filter resistor, which sets the bandwidth once the calibration has taken the oscillator gain in, is then a ratio of rppd values times a bandgap voltage. The fold reference, the clamp level and the top tap stay on the earlier core, a weak-inversion PTAT pair plus a VGS over rppd, whose temperature behaviour they were fitted to.
 
-A current-mode bandgap on npn13G2 (Vbe over rppd plus dVbe over rppd, an nMOS amplifier holding both branches level, a start-up and a power-down) was built and characterised on the schematic (doc/notes/bias-bandgap.rst). It held Icp R within -1.5% and +1.0% of tt at the three corners and four crossings and raised the loop at that crossing to 3.173 MHz (bench cp and bench model, commit a80aa94). It is not in the design, because its operating point could not be found in bench cp at ff_cold with the npn's self-heating off, nor at ss_hot with it on (doc/notes/bias-cold-operating-point.rst). A second round built the same reference on the kit's vertical pnp (pnpMPA), which held Icp R within -0.97% and +0.74% of tt in a deck of the bias block alone (direct ngspice runs, schematic, commit f34bc9a), and it too lost operating points in bench cp at ff_cold. The same runs showed that once ngspice has fallen back to its transient operating point, the analyses that follow in the same circuit can converge to wrong points, so bench cp now reloads its circuit before every analysis.
+| Corner | ib_cp (uA) | Filter R (kOhm) | Icp R (mV) | Against tt | Earlier core, against tt |
+|---|---|---|---|---|---|
+| tt | 51.36 | 4.325 | 222.2 | +0.00% | +0.0% |
+| ss_hot | 45.80 | 4.848 | 222.0 | -0.06% | +15.3% |
+| ff_cold | 57.54 | 3.861 | 222.2 | +0.02% | -16.8% |
+| ss_1v14_m40c | 46.72 | 4.711 | 220.1 | -0.93% | -36.0% |
+| ff_1v14_125c | 56.35 | 3.972 | 223.8 | +0.75% | +26.8% |
+| ss_hot_bcs | 55.91 | 3.972 | 222.1 | -0.03% | +3.3% |
+| ff_cold_wcs | 46.99 | 4.711 | 221.4 | -0.36% | -20.7% |
+
+ib_cp is bench cp's figure (run ci15 at the three corners, make crossings at the crossings, schematic bias). R is the filter resistor's rppd at the same corner, read in a deck of the bias block alone with the bench's diode loads (direct ngspice runs), which also gives the earlier core's column. Icp R stays within -0.93% and +0.75% of tt over the three corners and four crossings, where the earlier core spread by -36% to +27%, and the loop's bandwidth follows it (Crossings below). The bias block draws 0.556 mA at tt against 0.484 mA with the earlier core alone (bench cp, runs ci15 and ci14), the bandgap's two branches and amplifier.
+
+An earlier version on npn13G2 (commit a80aa94) held Icp R as well, but bench cp could not find its operating points at ff_cold. With the pnp the same happened until bench cp reached every code along one continuous sweep instead of sixteen sweeps from scratch. Its two cold crossings with slow passives still lose points of that sweep and stand in signoff/pending (doc/notes/bias-cold-operating-point.rst).
 
 ## Oscillator core layout
 
@@ -375,18 +387,18 @@ Bench relock takes the whole deck (extracted pfdcp, the other blocks as schemati
 
 | Figure | Limit | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Supply power in standby, vdd and vdd_vco | at most 3000 | 1968.6 | 1480.1 | 2643.7 | uW |
+| Supply power in standby, vdd and vdd_vco | at most 3000 | 1862.1 | 1496.1 | 2475.4 | uW |
 | of which vdd_vco | | 459.8 | 297.1 | 809.0 | uW |
-| Current leaving C1 through the open hold switch | | 1089 | 925 | 1497 | pA |
-| Current leaving vctrl | | -3383 | -2758 | -4272 | pA |
-| C1 droop over 100 us, linear | | 2.81 | 2.17 | 4.29 | mV |
-| vctrl droop over 100 us, linear | | -144.6 | -110.9 | -198.1 | mV |
-| Oscillator restart from a seeded noise start | | 14.83 | 26.87 | 6.73 | ns |
-| Controller's wake-up wait over the restart | at least 2 | 34.52 | 19.06 | 76.06 | |
-| Phase error at the first comparison, fb less ref | -1000 to 1000 | +162.4 | +426.1 | +139.4 | ps |
-| Relock after 100 us of standby | at most 3 | 0.880 | 1.040 | 0.896 | us |
+| Current leaving C1 through the open hold switch | | 1113 | 925 | 1581 | pA |
+| Current leaving vctrl | | -3372 | -2758 | -4219 | pA |
+| C1 droop over 100 us, linear | | 2.87 | 2.17 | 4.53 | mV |
+| vctrl droop over 100 us, linear | | -144.7 | -111.0 | -196.2 | mV |
+| Oscillator restart from a seeded noise start | | 15.82 | 26.87 | 8.72 | ns |
+| Controller's wake-up wait over the restart | at least 2 | 32.36 | 19.06 | 58.72 | |
+| Phase error at the first comparison, fb less ref | -1000 to 1000 | +158.4 | +178.3 | +139.0 | ps |
+| Relock after 100 us of standby | at most 3 | 0.896 | 0.876 | 0.912 | us |
 
-All figures are at 125 C from bench relock in run ci14 (extracted pfdcp and oscillator core, the other blocks as schematics). The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 23 to 30 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The sequencer releases the feedback chain about 0.45 ns after a reference edge, and the chain's two set stages make its first fb edge come about 3.5 ns after the release, so the phase detector, enabled on the same edge, first compares the next reference edge with an fb edge close to it. With every stage cleared in reset the first fb edge came 0.8 ns after the release, and the detector compared it with the next reference edge 2757.5 to 3082.1 ps early (run ci7), which took relock to 1.328 to 1.640 us. The relock model releases its dividers at the deck's first fb edge, and the bench fails unless the model's first comparison agrees with the deck's within 1 ps. doc/relock_tt.png shows the relock transient at tt.
+All figures are at 125 C from bench relock in run ci15 (extracted pfdcp and oscillator core, the other blocks as schematics). The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 24 to 40 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The sequencer releases the feedback chain about 0.45 ns after a reference edge, and the chain's two set stages make its first fb edge come about 3.5 ns after the release, so the phase detector, enabled on the same edge, first compares the next reference edge with an fb edge close to it. With every stage cleared in reset the first fb edge came 0.8 ns after the release, and the detector compared it with the next reference edge 2757.5 to 3082.1 ps early (run ci7), which took relock to 1.328 to 1.640 us. The relock model releases its dividers at the deck's first fb edge, and the bench fails unless the model's first comparison agrees with the deck's within 1 ps. doc/relock_tt.png shows the relock transient at tt.
 
 ## Controller implementation
 
@@ -405,47 +417,47 @@ Yosys reads the SystemVerilog with read_slang and maps for area against the 16 n
 | Block | | 603 um square |
 | Density, fill included (Activ, Metal1 to Metal5) | at least 35% | 42.7%, 41.6 to 44.9% |
 
-The figures come from run ci14 (bench flow, extracted), the densities from run dens_fill2 of the same configuration. Gaps of four sites or more between cells hold the kit's decaps, and flow/fill.py draws density fill on Activ outside the core, on Metal1 to Metal5 and on both top metals at the kit's filler rules, in KLayout on the merged cells, so that it sees every shape inside them. The stock merge places that fill into the block. The platform's own fill sees only the cells' abstracts and places no Activ, and with it the block missed eight global density rules (doc/notes/ctrl-flow.rst). The flow's own `make lvs` fails as installed and is not run. doc/ctrl_routed.png shows the routed block. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs.
+The figures come from run ci15 (bench flow, extracted), the densities from run dens_fill2 of the same configuration. Gaps of four sites or more between cells hold the kit's decaps, and flow/fill.py draws density fill on Activ outside the core, on Metal1 to Metal5 and on both top metals at the kit's filler rules, in KLayout on the merged cells, so that it sees every shape inside them. The stock merge places that fill into the block. The platform's own fill sees only the cells' abstracts and places no Activ, and with it the block missed eight global density rules (doc/notes/ctrl-flow.rst). The flow's own `make lvs` fails as installed and is not run. doc/ctrl_routed.png shows the routed block. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs.
 
 ## Crossings
 
-The crossings are the corners of the specification's ranges that the sign-off corners leave out: slow transistors, cold, at 1.14 V (ss_1v14_m40c), fast transistors, hot, at 1.14 V (ff_1v14_125c), and slow and fast transistors with the other extreme of the passives (ss_hot_bcs, ff_cold_wcs). `make crossings` runs every block's shortest bench at each, outside sign-off, and writes the README's crossings table. The runs of that table and of the figures below are of commit 051170b (schematics, with the drawn and extracted pfdcp and oscillator core where noted), run before and partly alongside the clean-clone run ci13, which was stopped once the row bandwidth_ss_cold_low_supply had been read. Bench pfdcp runs there without mismatch.
+The crossings are the corners of the specification's ranges that the sign-off corners leave out: slow transistors, cold, at 1.14 V (ss_1v14_m40c), fast transistors, hot, at 1.14 V (ff_1v14_125c), and slow and fast transistors with the other extreme of the passives (ss_hot_bcs, ff_cold_wcs). `make crossings` runs every block's shortest bench at each, outside sign-off, and writes the README's crossings table. The runs of that table and of the figures below are of commit bb232a6, the bandgap bias with bench cp reloading before every analysis, and of commit e6b48a5 for bench cp (schematics, with the drawn and extracted pfdcp and oscillator core where noted). Bench pfdcp runs there without mismatch.
 
 | Figure | ss_1v14_m40c | ff_1v14_125c | ss_hot_bcs | ff_cold_wcs | Bench | Source |
 |---|---|---|---|---|---|---|
-| Frequency range over all bands | 7.484 to 8.448 GHz | 7.589 to 8.388 GHz | 7.726 to 8.576 GHz | 7.321 to 8.279 GHz | vco | extracted core |
-| Smallest oscillator gain in the window | 54.6 MHz/V | 68.3 MHz/V | 112.0 MHz/V | 115.3 MHz/V | vco | extracted core |
-| Lowest tuning fold | 1.14 V | 0.909 V | 1.000 V | 1.069 V | vco | extracted core |
-| Divider maximum frequency | 10 GHz | 12 GHz | 10 GHz | 12 GHz | div | schematic |
-| Bias block output current (51.3 uA at tt) | 30.1 uA | 70.9 uA | 57.8 uA | 37.3 uA | cp | schematic |
-| Pump up current kept at 0.85 V | 100% | 0.087% | 100% | 100% | cp | schematic |
-| Net up current at the clamp | -0.49 nA | 897.7 nA | 122.9 nA | -4.55 nA | cp | schematic |
-| Pump offset, worst of nine points | 10.45 ps | 439.8 ps at 0.85 V | 9.78 ps | 5.15 ps | cp_offset | extracted |
-| Loop bandwidth, worst lock point | 2.78 to 3.08 MHz | 5.40 to 5.86 MHz | 4.46 to 4.84 MHz | 3.38 to 3.70 MHz | model | model |
-| Phase margin, worst lock point | 62.5 deg | 59.6 deg | 60.9 deg | 62.3 deg | model | model |
-| Reference spur, 0.30 / 0.85 V | -78.8 / -91.8 dBc | failed | -80.4 / -76.5 dBc | -86.8 / -91.7 dBc | pfdcp | extracted |
-| Static phase error, 0.30 / 0.85 V | 3.34 / 2.48 ps | failed | 2.61 / 1.28 ps | 2.42 / 3.57 ps | pfdcp | extracted |
+| Frequency range over all bands | 7.482 to 8.445 GHz | 7.587 to 8.386 GHz | 7.726 to 8.577 GHz | 7.324 to 8.282 GHz | vco | extracted core |
+| Smallest oscillator gain in the window | 55.7 MHz/V | 69.5 MHz/V | 112.0 MHz/V | 115.4 MHz/V | vco | extracted core |
+| Lowest tuning fold | 1.14 V | 0.910 V | 1.000 V | 1.067 V | vco | extracted core |
+| Divider maximum frequency | 12 GHz | 12 GHz | 10 GHz | 12 GHz | div | schematic |
+| Bias block output current (51.36 uA at tt) | 46.72 uA | 56.35 uA | 55.91 uA | 46.99 uA | cp | schematic |
+| Pump up current kept at 0.85 V | not measured | 0.10% | 100% | not measured | cp | schematic |
+| Net up current at the clamp | not measured | 834.6 nA | 121.6 nA | not measured | cp | schematic |
+| Pump offset, worst of nine points | 11.11 ps | 321.1 ps at 0.85 V | 10.02 ps | 5.10 ps | cp_offset | extracted |
+| Loop bandwidth, worst lock point | 4.14 to 4.59 MHz | 4.47 to 4.85 MHz | 4.35 to 4.72 MHz | 4.18 to 4.57 MHz | model | model |
+| Phase margin, worst lock point | 60.9 deg | 60.8 deg | 60.9 deg | 60.9 deg | model | model |
+| Reference spur, 0.30 / 0.85 V | -79.2 / -86.4 dBc | failed | -80.4 / -76.8 dBc | -87.1 / -91.0 dBc | pfdcp | extracted |
+| Static phase error, 0.30 / 0.85 V | 0.71 / 4.82 ps | failed | 2.32 / 1.20 ps | 1.93 / 2.77 ps | pfdcp | extracted |
 | Output buffer rows | met | met | met | met | outbuf | schematic |
 
-At ff_1v14_125c the clamp trips at 0.832 V under the 0.909 V fold, so the lock point of 0.85 V at which cp, cp_offset and pfdcp read the pump does not exist there, and the calibration keeps the loop under its 0.815 V top tap. Bench pfdcp rejected its 0.85 V run there and so gave no figure at that crossing. At ss_1v14_m40c the bias current is 41% under its tt value and, on the extracted oscillator core, the calibrated loop runs at 2.78 MHz, under the specification's 3 MHz (design review R16, and the locked row bandwidth_ss_cold_low_supply, which reads the same point). On the schematic oscillator that crossing read 3.48 MHz and ff_cold_wcs 2.87 MHz (run of commit 39c0427). At ss_1v14_m40c bench pfdcp takes its operating point from a power-up transient, because source stepping fails there (doc/notes/crossings.rst). The loop and relock were not run at the crossings. Each open case stands in signoff/pending.
+At ff_1v14_125c the clamp trips under the 0.910 V fold, so the lock point of 0.85 V at which cp, cp_offset and pfdcp read the pump does not exist there, and the calibration keeps the loop under its 0.815 V top tap. Bench pfdcp rejected its 0.85 V run there and so gave no figure at that crossing. With the bandgap reference in the bias block the loop stays between 4.14 and 4.85 MHz at every crossing, where the earlier core gave 2.78 MHz at ss_1v14_m40c on the extracted oscillator core. At ss_1v14_m40c and ff_cold_wcs bench cp prints the bias currents and then loses an operating point along its code path, so its clamp rows are not measured there (doc/notes/bias-cold-operating-point.rst). The loop and relock were not run at the crossings. Each open case stands in signoff/pending.
 
 ## Plots
 
 | Plot | Contents | Made by | Run |
 |---|---|---|---|
-| doc/tuning_tt.png, doc/tuning_ss_hot.png, doc/tuning_ff_cold.png | frequency against vctrl of each band | scripts/plot_tuning.py, as in `make curves` | bench vco at each corner in run ci14, extracted core |
-| doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | bench loop at tt in run ci14 |
-| doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt in run ci14 |
+| doc/tuning_tt.png, doc/tuning_ss_hot.png, doc/tuning_ff_cold.png | frequency against vctrl of each band | scripts/plot_tuning.py, as in `make curves` | bench vco at each corner, `make curves` on commit f34bc9a with the bandgap bias, extracted core |
+| doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | bench loop at tt in run ci15 |
+| doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt in run ci15 |
 | doc/layout_pfdcp.png | drawn pfdcp | `make layout-plot` (scripts/plot_layout.py) | build/layout/pfdcp.gds of this commit |
 | doc/layout_vco_core.png | drawn oscillator core | `make layout-plot` (scripts/plot_layout.py) | build/layout/vco_core.gds of this commit |
-| doc/relock_tt.png | relock transient at tt: the model's frequency error after wake-up and the whole deck's restart | `make relock-plot` (scripts/plot_relock.py) | bench relock at tt and 125 C in run ci14 |
+| doc/relock_tt.png | relock transient at tt: the model's frequency error after wake-up and the whole deck's restart | `make relock-plot` (scripts/plot_relock.py) | bench relock at tt and 125 C in run ci15 |
 | doc/ctrl_routed.png | routing layers of the routed controller | `make flow-plot` (scripts/plot_layout.py) | bench flow, run flow_cdc of the final RTL, before the decaps and the density fill, with the same routing |
 
 ## Bench run times
 
-The CPU time of each bench in run ci14 is given in the README's run-time table, as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The faults reran bench model (filter_swap, 82 to 129 s a corner), bench cp_offset (pump_mirror, 134 to 182 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp and the pump_open fault. signoff/vco.toml ran its DRC, LVS, extraction and bench vco at the three corners. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
+The CPU time of each bench in run ci15 is given in the README's run-time table, as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The faults reran bench model (filter_swap, 102 to 162 s a corner), bench cp_offset (pump_mirror, 181 to 213 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp and the pump_open fault. signoff/vco.toml ran its DRC, LVS, extraction and bench vco at the three corners. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
 
-The whole sign-off, faults and the configurations of both drawn cells included, took 153.8 CPU-minutes and 27.6 minutes of wall time on 8 cores in run ci14. Bench vco on the extracted core takes about as much CPU as on the schematic, because the extracted netlist's parallel fingers are merged before it is simulated (doc/notes/vco-extracted-cpu.rst). The runs before this work took 139.8 CPU-minutes and 26.8 minutes in run ci9 and 290.8 CPU-minutes and 47.9 minutes in run ci7, on machines that differed by more than two times in speed.
+The whole sign-off, faults and the configurations of both drawn cells included, took 197.3 CPU-minutes and 37.5 minutes of wall time on 8 cores in run ci15. Bench vco on the extracted core takes about as much CPU as on the schematic, because the extracted netlist's parallel fingers are merged before it is simulated (doc/notes/vco-extracted-cpu.rst). The runs before this work took 139.8 CPU-minutes and 26.8 minutes in run ci9 and 290.8 CPU-minutes and 47.9 minutes in run ci7, on machines that differed by more than two times in speed.
 
 The runs made for this manual are listed below with their CPU. They ran on the decks and model of run ci6, with one CML divider stage, on one core each.
 
@@ -454,8 +466,8 @@ The runs made for this manual are listed below with their CPU. They ran on the d
 | blocks | build/blocks | vco, cp, div and outbuf at tt | 294, 424, 160 and 13 s |
 | phase_noise | build/phase_noise | model at tt (`make phase-noise`) | 296 s |
 | logic | build/logic | logic bench and reset test (`make logic`) | 96.8 s |
-| drift | build/drift | vco at tt process at the four supply and temperature ends (`make drift`, commit 41de1d6, extracted core) | 147.1, 149.0, 145.8 and 147.3 s |
-| drift_ss_hot | build/drift_ss_hot | the same at ss_hot process and passives | 145.1, 143.4, 147.0 and 147.4 s |
-| drift_ff_cold | build/drift_ff_cold | the same at ff_cold process and passives | 138.4, 136.7, 137.9 and 138.0 s |
+| drift | build/drift | vco at tt process at the four supply and temperature ends (`make drift`, commit e6b48a5, extracted core) | 198.2, 194.1, 209.2 and 204.6 s |
+| drift_ss_hot | build/drift_ss_hot | the same at ss_hot process and passives | 205.4, 197.5, 213.0 and 196.7 s |
+| drift_ff_cold | build/drift_ff_cold | the same at ff_cold process and passives | 231.7, 224.6, 236.9 and 233.5 s |
 
 The drift CPU is given for the ends 1.14 V and -40 C, 1.14 V and 125 C, 1.26 V and -40 C, and 1.26 V and 125 C, in that order.
