@@ -8,21 +8,24 @@ KINDS = {"sg13_lv_nmos": "mos", "sg13_lv_pmos": "mos", "rppd": "rppd", "cap_cmim
 
 @dataclass
 class Area:
-    """Drawn device area in m2 by kind: gates (w l), rppd bodies (w l) and MIM plates (w l)."""
+    """Drawn device area in m2 by kind: gates (w l), rppd bodies (w l), MIM plates (w l) and pnp
+    emitters (a)."""
     mos: float = 0.0
     rppd: float = 0.0
     cap_cmim: float = 0.0
+    pnp: float = 0.0
     devices: int = 0
     children: dict = field(default_factory=dict)
 
     @property
     def total(self):
-        return self.mos + self.rppd + self.cap_cmim
+        return self.mos + self.rppd + self.cap_cmim + self.pnp
 
     def add(self, other, count=1):
         self.mos += count * other.mos
         self.rppd += count * other.rppd
         self.cap_cmim += count * other.cap_cmim
+        self.pnp += count * other.pnp
         self.devices += count * other.devices
 
 
@@ -106,6 +109,9 @@ def device_area(bodies, name, _path=()):
             size = _size(fields, params, "w") * _size(fields, params, "l") * count
             setattr(area, KINDS[model], getattr(area, KINDS[model]) + size)
             area.devices += int(count)
+        elif model == "pnpmpa":
+            area.pnp += _size(fields, params, "a")
+            area.devices += 1
         elif model in bodies:
             if "m" in params:
                 raise ValueError(f"{fields[0]}: m= on subcircuit {model}")

@@ -36,14 +36,14 @@ def main():
     except (OSError, ValueError) as error:
         raise SystemExit(f"block_area: {error}")
 
-    print("# device area from the schematics in um2: gates, rppd bodies and MIM plates, no wiring")
-    print("block,instances,devices,mos_um2,rppd_um2,cap_cmim_um2,total_um2")
+    print("# device area from the schematics in um2: gates, rppd bodies, MIM plates and pnp emitters, no wiring")
+    print("block,instances,devices,mos_um2,rppd_um2,cap_cmim_um2,pnp_um2,total_um2")
     instances = areas["fumelo"].children
     for name in BLOCKS:
         area = areas[name]
         count = 1 if name == "fumelo" else instances.get(name, 0)
         print(f"{name},{count},{area.devices},{area.mos * 1e12:.0f},{area.rppd * 1e12:.0f},"
-              f"{area.cap_cmim * 1e12:.0f},{area.total * 1e12:.0f}")
+              f"{area.cap_cmim * 1e12:.0f},{area.pnp * 1e12:.0f},{area.total * 1e12:.0f}")
 
     for cell, gds in (("pfdcp", args.gds), ("vco_core", args.vco_gds)):
         if not gds:

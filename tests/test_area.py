@@ -10,6 +10,7 @@ xp out in vdd vdd sg13_lv_pmos w=4u
 + l=0.25u m=3
 xr in mid vss rppd w=0.5u l=20u
 xc mid vss cap_cmim w=10u l=10u
+xq vss vss mid pnpMPA a=20p p=18u
 rw mid vss 1k
 .ends stage
 .subckt pair a b vdd vss
@@ -26,9 +27,10 @@ def test_area_of_a_known_block():
     assert stage.mos * 1e12 == pytest.approx(1.0 + 3.0)
     assert stage.rppd * 1e12 == pytest.approx(10.0)
     assert stage.cap_cmim * 1e12 == pytest.approx(100.0)
-    assert stage.devices == 6
+    assert stage.pnp * 1e12 == pytest.approx(20.0)
+    assert stage.devices == 7
     pair = device_area(bodies, "pair")
-    assert pair.total * 1e12 == pytest.approx(2 * 114.0)
+    assert pair.total * 1e12 == pytest.approx(2 * 134.0)
     assert pair.children == {"stage": 2}
 
 
@@ -45,6 +47,7 @@ def test_area_from_files(tmp_path):
     (".subckt a x\nxn x x x x sg13_lv_nmos w=abc l=1u\n.ends a\n", "not a number"),
     (".subckt a x\nxn x x x x sg13_lv_nmos w=-1u l=1u\n.ends a\n", "positive"),
     (".subckt a x\nxn x y unknown\n.ends a\n", "neither"),
+    (".subckt a x\nxq x x y pnpMPA p=18u\n.ends a\n", "no a="),
     (".subckt a x\nxb x a\n.ends a\n", "contains itself"),
     (".subckt a x\nxb x b m=2\n.ends a\n.subckt b x\n.ends b\n", "m= on subcircuit"),
 ])
