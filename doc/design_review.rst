@@ -92,7 +92,7 @@ Second review
      - A 25 MHz drift margin does not cover a calibration at one supply and temperature extreme followed by operation at the other.
      - function over supply and temperature
      - The band plan leaves more calibrated margin than the summed supply and temperature drift, the model reports the range tracked, and the logic bench fails when lock is lost between the extremes without a recalibration.
-     - make drift on the filter placed for the charge slope (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, nominal pump, runs drift, drift_ss_hot and drift_ff_cold) kept lock in all 12 moves with the curves of each of tt, ss_hot and ff_cold process and passives. At the end of every move the lock voltage lay at least 59.8 MHz from 0 V and the 0.95 V clamp at tt and 78.6 MHz at ss_hot, but only 2.7 MHz from the clamp at ff_cold after a calibration at 1.14 V and -40 C and a move to 1.26 V and 125 C. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.002 MHz/K (run ci6), but its pushing is -463.5 to -739.5 MHz/V over the ends (bench vco), so the drift rule, taken as 0.12 V either way after calibration, fails at ss_hot on the 0.20 V side, 79 MHz against 43 MHz (doc/notes/vco-tank-budget.rst, R14). make drift on the extracted oscillator core with the bandgap bias (commit e6b48a5) kept lock in all 12 moves at each corner, with lock voltages of 0.141 to 0.800 V and at least 22.6 MHz to a band end, and pushing of -335.5 to -626.5 MHz/V at the ends, but at tt and 125 C a supply fall of 36 mV after a calibration at 1.26 V takes the lock voltage under 0.30 V. The pump and filter are not measured at those ends, so the case stays listed.
+     - make drift on the filter placed for the charge slope (model on bench vco curves at 1.14 and 1.26 V and -40 and 125 C, nominal pump, runs drift, drift_ss_hot and drift_ff_cold) kept lock in all 12 moves with the curves of each of tt, ss_hot and ff_cold process and passives. At the end of every move the lock voltage lay at least 59.8 MHz from 0 V and the 0.95 V clamp at tt and 78.6 MHz at ss_hot, but only 2.7 MHz from the clamp at ff_cold after a calibration at 1.14 V and -40 C and a move to 1.26 V and 125 C. The logic bench kept lock with no recalibration after a 31 MHz shift at every corner's curves. The oscillator's drift is now 0.002 MHz/K (run ci6), but its pushing is -463.5 to -739.5 MHz/V over the ends (bench vco), so the drift rule, taken as 0.12 V either way after calibration, fails at ss_hot on the 0.20 V side, 79 MHz against 43 MHz (doc/notes/vco-tank-budget.rst, R14). make drift on the extracted oscillator core with the bandgap bias (commit 61ce0b2) kept lock in all 12 moves at each corner, with lock voltages of 0.141 to 0.800 V and at least 22.6 MHz to a band end, and pushing of -335.5 to -626.5 MHz/V at the ends, but at tt and 125 C a supply fall of 36 mV after a calibration at 1.26 V takes the lock voltage under 0.30 V. The pump and filter are not measured at those ends, so the case stays listed.
    * - R3
      - The lock detector compares counts only, so a loop pinned at a rail 125 ppm off frequency still reads as locked.
      - function

@@ -293,7 +293,7 @@ With the curves of each corner's process and passives, lock was kept in all 12 m
 | ff_cold | -40 C | beyond +360 mV / +337 mV | beyond -360 mV / -163 mV |
 | ff_cold | 125 C | +222 mV / +176 mV | -242 mV / -61 mV |
 
-The figures are from the model on bench vco curves (extracted oscillator core), runs drift, drift_ss_hot and drift_ff_cold (`make drift` with DRIFT_CORNER set to each corner, on commit e6b48a5 with the bandgap bias). The lock voltage stays between 0.141 and 0.800 V in every move, and the nearest approach to a band end is 22.6 MHz, at ss_hot process after a calibration at 1.14 V and -40 C and a rise to 1.26 V. A fall of the supply takes the lock voltage under 0.30 V sooner than it did on the schematic oscillator, where steps of up to 104 mV kept it inside 0.30 to 0.85 V at every end. At tt process and 125 C a fall of 36 mV after a calibration at 1.26 V already does, and the lock voltage then settles at 0.166 V at 1.14 V. The loop stays locked there, but the spur and static phase error are judged at 0.30 and 0.85 V only. The bandwidth and phase margin that the drift runs print are at the pump's DC current, which applies only to large phase errors, and are not the loop's figures.
+The figures are from the model on bench vco curves (extracted oscillator core), runs drift, drift_ss_hot and drift_ff_cold (`make drift` with DRIFT_CORNER set to each corner, on commit 61ce0b2 with the bandgap bias). The lock voltage stays between 0.141 and 0.800 V in every move, and the nearest approach to a band end is 22.6 MHz, at ss_hot process after a calibration at 1.14 V and -40 C and a rise to 1.26 V. A fall of the supply takes the lock voltage under 0.30 V sooner than it did on the schematic oscillator, where steps of up to 104 mV kept it inside 0.30 to 0.85 V at every end. At tt process and 125 C a fall of 36 mV after a calibration at 1.26 V already does, and the lock voltage then settles at 0.166 V at 1.14 V. The loop stays locked there, but the spur and static phase error are judged at 0.30 and 0.85 V only. The bandwidth and phase margin that the drift runs print are at the pump's DC current, which applies only to large phase errors, and are not the loop's figures.
 
 Design review R14 stays open, because the pushing that is not the varactors' own has not come down. Its drift margin rule, taken as 0.12 V of supply in either direction after calibration, still fails at ss_hot (79 MHz needed against 43 MHz to the 0.20 V tap), but a supply inside the range can only rise from 1.14 V, and that moves the lock point away from the 0.20 V tap.
 
@@ -466,7 +466,7 @@ The runs made for this manual are listed below with their CPU. They ran on the d
 | blocks | build/blocks | vco, cp, div and outbuf at tt | 294, 424, 160 and 13 s |
 | phase_noise | build/phase_noise | model at tt (`make phase-noise`) | 296 s |
 | logic | build/logic | logic bench and reset test (`make logic`) | 96.8 s |
-| drift | build/drift | vco at tt process at the four supply and temperature ends (`make drift`, commit e6b48a5, extracted core) | 198.2, 194.1, 209.2 and 204.6 s |
+| drift | build/drift | vco at tt process at the four supply and temperature ends (`make drift`, commit 61ce0b2, extracted core) | 198.2, 194.1, 209.2 and 204.6 s |
 | drift_ss_hot | build/drift_ss_hot | the same at ss_hot process and passives | 205.4, 197.5, 213.0 and 196.7 s |
 | drift_ff_cold | build/drift_ff_cold | the same at ff_cold process and passives | 231.7, 224.6, 236.9 and 233.5 s |
 
