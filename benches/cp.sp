@@ -90,7 +90,6 @@ set vmid = "$&vm"
 * at ff_cold with a bandgap bias block). a reset clears that
 set code = 8
 set up = 0
-set dn = 0
 
 * bias and taps, the four tap codes in one sweep
 * with the pump under test sourcing, which does not change the bias or the taps
@@ -118,7 +117,6 @@ set up = $vhigh
 reset
 alter vcode dc=$code
 alter vup dc=$up
-alter vdn dc=$dn
 dc vup $vhigh 0 $fall
 let idd_cp_ma = -i(vddc)[10]*1e3
 let idd_lpf_ma = -i(vddl)[10]*1e3
@@ -193,7 +191,6 @@ foreach code 0 15
   reset
   alter vcode dc=$code
   alter vup dc=$up
-  alter vdn dc=$dn
   dc vout $clamp_start $clamp_level $clamp_step vlift 0 0.5 0.5
   let kept = i(vout)[$near]/i(vout)[$near_lifted]*100
   let up085 = i(vout)[$near]*1e6
@@ -214,7 +211,6 @@ foreach code 0 15
   reset
   alter vcode dc=$code
   alter vup dc=$up
-  alter vdn dc=$dn
   dc vout 0.6 1.2 0.005
   let iclamp = i(vout)
   meas dc trip when iclamp=$half_level fall=1
@@ -264,7 +260,6 @@ set up = $vhigh
 reset
 alter vcode dc=$code
 alter vup dc=$up
-alter vdn dc=$dn
 alter vout dc=0.85
 dc vup $vhigh 0 $fall
 let leak = i(vout)[10]*1e9

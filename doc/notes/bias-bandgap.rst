@@ -27,19 +27,19 @@ xmodiv                     sg13_lv_pmos 74.4u/2u, 8 fingers    divider output, 9
 
 The amplifier holds the two branch nodes (va on xq1, vb on xr0 and xrb) at the same voltage. Its input pair is nMOS, because the diodes sit at 0.84 V at ss, -40 C and leave only 0.30 V under the 1.14 V supply, too little for a pMOS pair and its tail. The branch sources run at about 4 uA a square of l=2u, so that the gate node pb stays 0.5 V or more above ground there and the output device of the amplifier keeps its drain above its tail. The ratio R1/R0 of 9.8 was set so that the product of ib_cp and the filter's resistor reads the same at ss_hot and ff_cold as at tt, which cancels the falling Veb of about -1.7 mV/K against the rising dVeb share. The resistors were then scaled together to bring ib_cp to the earlier core's 51.3 uA at tt.
 
-Start-up and power-down follow the earlier core. A pull-up below 0.1 uA lifts node bu while va is low, and xmbu3 then pulls pb down. Once the diodes conduct, xmbu2 holds bu at ground. With en low, xmboff lifts pb to vdd and xmbnoff grounds the amplifier's bias, so the block draws no current but the leakage of the output devices (19 nA on ib_cp at ff, 125 C, 1.14 V) and the fold divider it had before.
+Start-up and power-down follow the earlier core. A pull-up below 0.1 uA lifts node bu while va is low, and xmbu3 then pulls pb down. Once the diodes conduct, xmbu2 holds bu at ground. With en low, xmboff lifts pb to vdd and xmbnoff grounds the amplifier's bias, so the block draws no current but the leakage of the output devices (19 nA on ib_cp at ff, 125 C, 1.14 V, measured on the npn version of commit a80aa94) and the fold divider it had before.
 
-The pnp's model (Gummel-Poon, level 1) has no thermal node. The npn13G2 version ran with self-heating off, because with its thermal node in place the operating point at ss_hot failed with NaN on every node, and it left bench cp without operating points at ff_cold in every form tried (note Operating point of the detector deck at ss, -40 C with the bandgap). A 20 um2 pnpMPA at 12 uA reads 0.84 V at -40 C, 0.04 V above the npn, which the 0.30 V left for xmpa still covers.
+The pnp's model (Gummel-Poon, level 1) has no thermal node. The npn13G2 version ran with self-heating off, because with its thermal node in place the operating point at ss_hot failed with NaN on every node, and it left bench cp without operating points at ff_cold in every form tried (note Operating point of the detector deck at ss, -40 C with the bandgap). A 20 um2 pnpMPA at 12 uA reads 0.84 V at -40 C, about 0.04 V above the npn diodes of the first version (direct ngspice runs), which the 0.30 V left for xmpa still covers.
 
 Fold core
 ---------
 
-The fold reference (tr, tr2), the clamp level vclamp and the top tap vtop take their currents from gate pg of the earlier core, a weak-inversion PTAT pair plus a VGS over rppd. Their temperature behaviour was fitted with that current (note Clamp reference over temperature and supply), so that core stays in the block, unchanged and loaded only by those branches. vclamp, tr and vtop read exactly as before at every corner and crossing.
+The fold reference (tr, tr2), the clamp level vclamp and the top tap vtop take their currents from gate pg of the earlier core, a weak-inversion PTAT pair plus a VGS over rppd. Their temperature behaviour was fitted with that current (note Clamp reference over temperature and supply), so that core stays in the block, unchanged and loaded only by those branches. vclamp reads as before within 1 mV at the three corners and at ff_1v14_125c (bench cp, run ci15 and make crossings); tr and vtop were not read again.
 
 Failures on the way
 -------------------
 
-The first core had equal resistors across both diodes (xra = xrb). At ff_cold it came to rest with both diodes off, va = vb = 0.27 V and 14 uA on the outputs. With the diodes off the two branches are two equal resistors, the amplifier sees no difference, and the start-up had already let go because xmbu2 conducts at 0.27 V at ff, -40 C. xra is now 8% longer than xrb. With the diodes off va then sits 8% above vb, and the amplifier itself raises the current until the diodes take over. In the normal state this moves about 0.8 uA from the dVbe branch's diode to xq1, which the ratio R1/R0 absorbs.
+These were met on the npn version. The first core had equal resistors across both diodes (xra = xrb). At ff_cold it came to rest with both diodes off, va = vb = 0.27 V and 14 uA on the outputs. With the diodes off the two branches are two equal resistors, the amplifier sees no difference, and the start-up had already let go because xmbu2 conducts at 0.27 V at ff, -40 C. xra is now 8% longer than xrb. With the diodes off va then sits 8% above vb, and the amplifier itself raises the current until the diodes take over. In the normal state this moves about 0.8 uA from the dVbe branch's diode to xq1, which the ratio R1/R0 absorbs.
 
 The same first core ran its sources at 10 uA a square. pb fell to 0.39 V at tt, the amplifier's output device left saturation and va and vb stood 20 mV apart. The sources are now four times wider.
 
