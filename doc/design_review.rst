@@ -188,7 +188,7 @@ Review after the drawn cell
      - The pump current follows the bias block's corner, 39% up at ff, 125 C, 1.14 V and 43% down at ss, -40 C, 1.14 V, beyond the loop-gain window of -25% to +33%.
      - bandwidth rows at the crossings
      - A pump reference from a voltage across an rppd of the filter resistor's kind, so that Icp R holds, or the crossings' bandwidth reported and the case listed.
-     - Done. The bias block's outputs come from a current-mode bandgap on the kit's vertical pnp across rppd (commit f34bc9a, doc/notes/bias-bandgap.rst), which holds Icp R within -0.97% and +0.74% of tt at the three corners and four crossings (bias block alone, direct ngspice runs), against -36% to +27% with the earlier core. The first version on npn13G2 (commit a80aa94) held it as well but left bench cp without operating points at ff_cold in every form tried, and so did the pnp until bench cp walked every code along one continuous sweep (doc/notes/bias-cold-operating-point.rst). The locked crossing rows read 4.14 to 4.59 MHz and 60.87 degrees at ss, -40 C, 1.14 V and 4.47 to 4.86 MHz and 60.76 degrees at ff, 125 C, 1.14 V (run ci15, model), and make crossings gives 4.142 to 4.854 MHz and 60.76 to 60.93 degrees at the four crossings (model). Bench cp still loses points of its code path at the two cold crossings with slow passives, listed as crossing_cp_points.
+     - Done. The bias block's outputs come from a current-mode bandgap on the kit's vertical pnp across rppd (commit f34bc9a, doc/notes/bias-bandgap.rst), which holds Icp R within -0.97% and +0.74% of tt at the three corners and four crossings (bias block alone, direct ngspice runs), against -36% to +27% with the earlier core. The first version on npn13G2 (commit a80aa94) held it as well but left bench cp without operating points at ff_cold in every form tried, and so did the pnp until bench cp walked every code along one continuous sweep (doc/notes/bias-cold-operating-point.rst). The locked crossing rows read 4.14 to 4.59 MHz and 60.87 degrees at ss, -40 C, 1.14 V and 4.47 to 4.86 MHz and 60.76 degrees at ff, 125 C, 1.14 V (run ci16, model), and make crossings gives 4.142 to 4.854 MHz and 60.76 to 60.93 degrees at the four crossings (model). Bench cp still loses points of its code path at the two cold crossings with slow passives, listed as crossing_cp_points.
 
 Review beyond the specification
 -------------------------------
@@ -223,7 +223,7 @@ With every locked row met, the design was read again, netlists, plots and the cr
      - The tightest figure of the table, static_phase at ss_hot and 0.30 V, had 0.71 ps to its row, and the bias change moves every current in the clock path.
      - static_phase
      - Where a change of the bias currents moves it over, the input stages of clkbuf and the detector are sized up.
-     - Met with the pnp bandgap in the bias block, with the clock buffers and the detector unchanged: the worst of ten samples at ss_hot reads 11.72 and 14.21 ps at 0.30 and 0.85 V against 15 (run ci15, extracted pfdcp). The samples are other draws than before, because the bias block holds more devices and every block after it in the netlist draws other values for the same sample number, so the figure shows that the row holds with the new currents, not that the spread fell.
+     - Met with the pnp bandgap in the bias block, with the clock buffers and the detector unchanged: the worst of ten samples at ss_hot reads 11.72 and 14.21 ps at 0.30 and 0.85 V against 15 (run ci16, extracted pfdcp). The samples are other draws than before, because the bias block holds more devices and every block after it in the netlist draws other values for the same sample number, so the figure shows that the row holds with the new currents, not that the spread fell.
    * - R21
      - benches/pll.py and benches/standby.py imported each other.
      - a change in one breaks the other at import

@@ -34,7 +34,7 @@ The pnp's model (Gummel-Poon, level 1) has no thermal node. The npn13G2 version 
 Fold core
 ---------
 
-The fold reference (tr, tr2), the clamp level vclamp and the top tap vtop take their currents from gate pg of the earlier core, a weak-inversion PTAT pair plus a VGS over rppd. Their temperature behaviour was fitted with that current (note Clamp reference over temperature and supply), so that core stays in the block, unchanged and loaded only by those branches. vclamp reads as before within 1 mV at the three corners and at ff_1v14_125c (bench cp, run ci15 and make crossings); tr and vtop were not read again.
+The fold reference (tr, tr2), the clamp level vclamp and the top tap vtop take their currents from gate pg of the earlier core, a weak-inversion PTAT pair plus a VGS over rppd. Their temperature behaviour was fitted with that current (note Clamp reference over temperature and supply), so that core stays in the block, unchanged and loaded only by those branches. vclamp reads as before within 1 mV at the three corners and at ff_1v14_125c (bench cp, run ci16 and make crossings); tr and vtop were not read again.
 
 Failures on the way
 -------------------
@@ -48,7 +48,7 @@ The outputs were first drawn as single fingers of 40 um and gave a third of thei
 Currents at the corners and crossings
 -------------------------------------
 
-Bench cp prints the outputs, each into its receiving diode (run ci15 at the corners, make crossings at the crossings, schematic bias). R is the filter's zero resistor, an rppd of 2 by 33.2 um, read in a deck of the bias block alone at the same corner (direct ngspice runs), and Icp R is ib_cp times R. The earlier core's column comes from the same deck.
+Bench cp prints the outputs, each into its receiving diode (run ci16 at the corners, make crossings at the crossings, schematic bias). R is the filter's zero resistor, an rppd of 2 by 33.2 um, read in a deck of the bias block alone at the same corner (direct ngspice runs), and Icp R is ib_cp times R. The earlier core's column comes from the same deck.
 
 ==============  =======  =======  =======  =======  ========  =======  ========  ===========
 corner          ib_cp    ib_vco   ib_div   ib_buf   idd bias  R        Icp R     earlier
@@ -76,4 +76,4 @@ ss_hot_bcs     4.349 to 4.719   60.93
 ff_cold_wcs    4.181 to 4.571   60.87
 =============  ===============  ========
 
-Before, with the earlier core on the extracted oscillator core, they read 2.775 to 3.081, 5.402 to 5.864, 4.464 to 4.843 and 3.376 to 3.697 MHz. The corners' figures are in the datasheet (run ci15).
+Before, with the earlier core on the extracted oscillator core, they read 2.775 to 3.081, 5.402 to 5.864, 4.464 to 4.843 and 3.376 to 3.697 MHz. The corners' figures are in the datasheet (run ci16).

@@ -17,7 +17,7 @@ Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13
 
 ## Results
 
-Every figure of the table comes from one `.ci/run` in a clean clone of commit e6b48a5 with an empty HOME (run ci15), that is the `signoff run` of signoff/fumelo.toml and, for static_phase_drawn, of signoff/pfdcp.toml and, for range_high_drawn, of signoff/vco.toml. The phase detector and pump (pfdcp) and the oscillator core (vco_core) are simulated from their extracted layouts in every bench that holds them, with pfdcp as a schematic in bench cp. The other blocks are schematics, the coil is a pi model, and model figures come from the phase-domain model with parameters measured at the same corner. A row is met only where every corner shown meets it.
+Every figure of the table comes from one `.ci/run` in a clean clone of commit c3a22fc with an empty HOME (run ci16), that is the `signoff run` of signoff/fumelo.toml and, for static_phase_drawn, of signoff/pfdcp.toml and, for range_high_drawn, of signoff/vco.toml. The phase detector and pump (pfdcp) and the oscillator core (vco_core) are simulated from their extracted layouts in every bench that holds them, with pfdcp as a schematic in bench cp. The other blocks are schematics, the coil is a pi model, and model figures come from the phase-domain model with parameters measured at the same corner. A row is met only where every corner shown meets it.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Every figure of the table comes from one `.ci/run` in a clean clone of commit e6
 | ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.014 / 0.007 | 0.017 / 0.013 | 0.010 / 0.006 | pfdcp | extracted | printed |
 | rows of the 125 MHz reference and the duty-cycle monitor | | | | | loop, model, pfdcp, relock, dcm | | not built, listed in signoff/pending |
 
-In run ci15 signoff ended SIGNOFF OPEN for fumelo.toml and SIGNOFF PASS for pfdcp.toml and vco.toml. The only rows that failed are those of the 125 MHz reference mode and the duty-cycle monitor, which are not built and stand in signoff/pending. Every other locked row is met at every corner it names, the four crossing rows included. The pending list also holds the open review cases R1 and R2 with R14, one on single wide fingers in the MOS models, bench cp's two cold crossings with slow passives, and one tool entry. Every fault was caught: filter_swap took phase_margin to -1.17, -1.07 and -1.41 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.76, 19.89 and 9.10 ps, band_search_inverted failed the logic bench and pump_open failed LVS. The bias block's current outputs now come from a bandgap reference on the kit's vertical pnp, which holds the product of pump current and filter resistor within -0.93% and +0.75% of tt at the corners and crossings, so the bandwidth reads 4.33 to 4.81 MHz at the three corners and 4.14 to 4.85 MHz at the crossings (datasheet, [Bias reference](doc/datasheet.md#bias-reference)). The datasheet gives the detail behind the table in these sections:
+In run ci16 signoff ended SIGNOFF OPEN for fumelo.toml and SIGNOFF PASS for pfdcp.toml and vco.toml. The only rows that failed are those of the 125 MHz reference mode and the duty-cycle monitor, which are not built and stand in signoff/pending. Every other locked row is met at every corner it names, the four crossing rows included. The pending list also holds the open review cases R1 and R2 with R14, one on single wide fingers in the MOS models, bench cp's two cold crossings with slow passives, and one tool entry. Every fault was caught: filter_swap took phase_margin to -1.17, -1.07 and -1.41 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.76, 19.89 and 9.10 ps, band_search_inverted failed the logic bench and pump_open failed LVS. The bias block's current outputs now come from a bandgap reference on the kit's vertical pnp, which holds the product of pump current and filter resistor within -0.93% and +0.75% of tt at the corners and crossings, so the bandwidth reads 4.33 to 4.81 MHz at the three corners and 4.14 to 4.85 MHz at the crossings (datasheet, [Bias reference](doc/datasheet.md#bias-reference)). The datasheet gives the detail behind the table in these sections:
 
 - [Loop filter and lock point](doc/datasheet.md#loop-filter-and-lock-point) and [Closed-loop runs](doc/datasheet.md#closed-loop-runs)
 - [Reference spur, static phase error and deterministic jitter](doc/datasheet.md#reference-spur-static-phase-error-and-deterministic-jitter)
@@ -167,25 +167,25 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The table gives each bench's CPU time in seconds in run ci15, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The rows of the 125 MHz mode, which stop at once, are left out.
+The table gives each bench's CPU time in seconds in run ci16, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The rows of the 125 MHz mode, which stop at once, are left out.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco (extracted core) | 231 | 220 | 228 |
-| div | 113 | 111 | 117 |
-| cp | 218 | 200 | 299 |
-| outbuf | 7 | 7 | 7 |
-| cp_offset (nine points) | 217 | 190 | 232 |
-| pfdcp (ten samples at two lock points) | 459 | 493 | 432 |
-| model | 181 | 100 | 115 |
-| relock (125 C, standby runs and model) | 457 | 457 | 447 |
-| loop | 726 | 720 | 772 |
-| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 122 | 105 |
-| vco in vco.toml (extracted core) | 225 | 225 | 241 |
-| logic (no corner) | 42 | | |
-| flow (no corner, two threads) | 1604 | | |
+| vco (extracted core) | 186 | 183 | 194 |
+| div | 90 | 89 | 92 |
+| cp | 226 | 213 | 323 |
+| outbuf | 7 | 8 | 9 |
+| cp_offset (nine points) | 227 | 189 | 218 |
+| pfdcp (ten samples at two lock points) | 371 | 394 | 360 |
+| model | 162 | 101 | 112 |
+| relock (125 C, standby runs and model) | 457 | 453 | 463 |
+| loop | 713 | 709 | 779 |
+| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 122 | 102 |
+| vco in vco.toml (extracted core) | 185 | 180 | 192 |
+| logic (no corner) | 38 | | |
+| flow (no corner, two threads) | 1648 | | |
 
-The whole `.ci/run` took 37.5 minutes of wall time and 197.3 CPU-minutes in run ci15 (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. The run shared the machine with up to six simulations of this work outside it during its first twenty minutes, which lengthened its wall time but not its own CPU time. Against run ci14 (153.8 CPU-minutes) bench cp takes longer with the bandgap's harder operating points and its continuous sweep over the codes (200 to 299 s against 142 to 185 s), and the other benches ran slower on the loaded machine. Scaled by the 2.2 times of run ci7's slower machine the run would need about 430 CPU-minutes, over the ceiling, so that machine could not run it. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
+The whole `.ci/run` took 32.9 minutes of wall time and 192.1 CPU-minutes in run ci16 (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. Against run ci14 (153.8 CPU-minutes) bench cp takes longer with the bandgap's harder operating points and its continuous sweep over the codes (213 to 323 s against 142 to 185 s), and the other benches took 9 to 39% longer than in run ci14, bench vco 22% longer on a deck that only its bias current changed, so most of that is the speed of this machine. Scaled by the 2.2 times of run ci7's slower machine the run would need about 420 CPU-minutes, over the ceiling, so that machine could not run it. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
 
 ## Folders
 

@@ -49,7 +49,7 @@ The oscillator core has a separate supply pin, vdd_vco. The other blocks run fro
 | vdd_vco | supply | 1.2 V for the oscillator core |
 | vss | ground | common ground |
 
-Every control input is active high at CMOS levels. The pump currents are those of bench cp on the schematic (run ci15). The top tap is the lower of 0.90 V and 60 mV under the clamp reference vclamp, which follows the tuning fold, so that the top count is taken below the fold.
+Every control input is active high at CMOS levels. The pump currents are those of bench cp on the schematic (run ci16). The top tap is the lower of 0.90 V and 60 mV under the clamp reference vclamp, which follows the tuning fold, so that the top count is taken below the fold.
 
 ## Controller (ctrl)
 
@@ -188,36 +188,36 @@ The coil is a pi model (1.2 nH differential, center tap at vdd_vco), because the
 
 ## Electrical characteristics
 
-Figures marked run ci15 come from the sign-off of the design in a clean clone. Source says whether a figure comes from the phase-domain model, from schematics, or from the extracted pfdcp and oscillator core with the other blocks as schematics.
+Figures marked run ci16 come from the sign-off of the design in a clean clone. Source says whether a figure comes from the phase-domain model, from schematics, or from the extracted pfdcp and oscillator core with the other blocks as schematics.
 
 | Parameter | Specification | tt | ss_hot | ff_cold | Unit | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.530 | 7.469 | 7.561 | GHz | vco | extracted core | ci15 |
-| Highest frequency, band 7 at the window top | at least 8.2 | 8.438 | 8.465 | 8.381 | GHz | vco | extracted core | ci15 |
-| Smallest overlap of adjacent bands | at least 10 | 78.1 | 52.0 | 105.4 | MHz | vco | extracted core | ci15 |
-| Smallest oscillator gain in the window | at least 20 | 107.7 | 98.6 | 137.7 | MHz/V | vco | extracted core | ci15 |
-| Largest gate-oxide voltage | at most 1.65 | 1.436 | 1.360 | 1.557 | V | vco | extracted core | ci15 |
-| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.132 | | | MHz/K | vco | extracted core | ci15 |
-| Divider maximum frequency, top of the grid | at least 9.0 | 12 | 12 | 12 | GHz | div | schematic | ci15 |
-| Calibrated lock point (band, code, vctrl) | | 5, 4, 0.380 V | 5, 5, 0.386 V | 5, 4, 0.472 V | | model | model | ci15 |
-| Loop bandwidth, worst lock point | 3 to 6 | 4.34 | 4.33 to 4.72 | 4.39 to 4.81 | MHz | model | model | ci15 |
-| Phase margin, worst lock point | at least 55 | 61.48 | 60.45 | 60.77 | deg | model | model | ci15 |
-| Charge gain of pfdcp near lock | | 2.58 | 2.80 | 2.52 | times Icp | model | extracted | ci15 |
-| Reset overlap of pfdcp | | 120.8 | 170.8 | 87.5 | ps | model | extracted | ci15 |
-| Frequency error after settling | at most 40 | 11.52 | 14.06 | 9.47 | ppm | loop, settling run | extracted | ci15 |
-| Phase error after settling | at most 15 | 2.98 | 8.41 | 2.61 | ps | loop, settling run | extracted | ci15 |
-| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci15 |
-| Model against loop, phase step | at most 20 | 16.24 | 16.99 | 11.41 | % | loop | model against extracted | ci15 |
-| Relock after 100 us of standby at 125 C | at most 3 | 0.896 | 0.876 | 0.912 | us | relock | model on the whole deck's figures | ci15 |
-| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.42 | | | ps rms | model | model, estimate | ci15 |
-| Power of the analog blocks in lock | at most 36 | 17.94 | 14.74 | 22.31 | mW | loop, transistor run | extracted | ci15 |
-| Clock swing at the converter input | at least 0.5 | 0.870 | 0.751 | 0.951 | V ppd | outbuf | schematic | ci15 |
-| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.94 to 0.95 | V | outbuf | schematic | ci15 |
-| Pump offset, three codes and three lock points | at most 15 | 8.60 | 10.84 | 5.17 | ps | cp_offset | extracted | ci15 |
-| Pump up current kept at 0.85 V | at least 99.5 | 100 | 100 | 100 | % | cp | schematic | ci15 |
-| Net up current at the clamp | -1000 to 1000 | 0.5 | 113.6 | -4.7 | nA | cp | schematic | ci15 |
-| Bandwidth and phase margin at ss, -40 C, 1.14 V | 3 to 6, at least 55 | | 4.14 to 4.59, 60.87 | | MHz, deg | model | model | ci15 |
-| Bandwidth and phase margin at ff, 125 C, 1.14 V | 3 to 6, at least 55 | | | 4.47 to 4.86, 60.76 | MHz, deg | model | model | ci15 |
+| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.530 | 7.469 | 7.561 | GHz | vco | extracted core | ci16 |
+| Highest frequency, band 7 at the window top | at least 8.2 | 8.438 | 8.465 | 8.381 | GHz | vco | extracted core | ci16 |
+| Smallest overlap of adjacent bands | at least 10 | 78.1 | 52.0 | 105.4 | MHz | vco | extracted core | ci16 |
+| Smallest oscillator gain in the window | at least 20 | 107.7 | 98.6 | 137.7 | MHz/V | vco | extracted core | ci16 |
+| Largest gate-oxide voltage | at most 1.65 | 1.436 | 1.360 | 1.557 | V | vco | extracted core | ci16 |
+| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.132 | | | MHz/K | vco | extracted core | ci16 |
+| Divider maximum frequency, top of the grid | at least 9.0 | 12 | 12 | 12 | GHz | div | schematic | ci16 |
+| Calibrated lock point (band, code, vctrl) | | 5, 4, 0.380 V | 5, 5, 0.386 V | 5, 4, 0.472 V | | model | model | ci16 |
+| Loop bandwidth, worst lock point | 3 to 6 | 4.34 | 4.33 to 4.72 | 4.39 to 4.81 | MHz | model | model | ci16 |
+| Phase margin, worst lock point | at least 55 | 61.48 | 60.45 | 60.77 | deg | model | model | ci16 |
+| Charge gain of pfdcp near lock | | 2.58 | 2.80 | 2.52 | times Icp | model | extracted | ci16 |
+| Reset overlap of pfdcp | | 120.8 | 170.8 | 87.5 | ps | model | extracted | ci16 |
+| Frequency error after settling | at most 40 | 11.52 | 14.06 | 9.47 | ppm | loop, settling run | extracted | ci16 |
+| Phase error after settling | at most 15 | 2.98 | 8.41 | 2.61 | ps | loop, settling run | extracted | ci16 |
+| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci16 |
+| Model against loop, phase step | at most 20 | 16.24 | 16.99 | 11.41 | % | loop | model against extracted | ci16 |
+| Relock after 100 us of standby at 125 C | at most 3 | 0.896 | 0.876 | 0.912 | us | relock | model on the whole deck's figures | ci16 |
+| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.42 | | | ps rms | model | model, estimate | ci16 |
+| Power of the analog blocks in lock | at most 36 | 17.94 | 14.74 | 22.31 | mW | loop, transistor run | extracted | ci16 |
+| Clock swing at the converter input | at least 0.5 | 0.870 | 0.751 | 0.951 | V ppd | outbuf | schematic | ci16 |
+| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.94 to 0.95 | V | outbuf | schematic | ci16 |
+| Pump offset, three codes and three lock points | at most 15 | 8.60 | 10.84 | 5.17 | ps | cp_offset | extracted | ci16 |
+| Pump up current kept at 0.85 V | at least 99.5 | 100 | 100 | 100 | % | cp | schematic | ci16 |
+| Net up current at the clamp | -1000 to 1000 | 0.5 | 113.6 | -4.7 | nA | cp | schematic | ci16 |
+| Bandwidth and phase margin at ss, -40 C, 1.14 V | 3 to 6, at least 55 | | 4.14 to 4.59, 60.87 | | MHz, deg | model | model | ci16 |
+| Bandwidth and phase margin at ff, 125 C, 1.14 V | 3 to 6, at least 55 | | | 4.47 to 4.86, 60.76 | MHz, deg | model | model | ci16 |
 
 The specification gives jitter and power at tt only, and the loop bench prints power at every corner. The limits on the cycle count, the clamp current, the up current at 0.85 V and the pump offset are the project's own, and the others are the specification's.
 
@@ -232,7 +232,7 @@ The loop is placed for the charge that the drawn detector and pump deliver near 
 | C2 | 2.08 | 2.21 | 1.93 | pF |
 | Static offset of the model at the calibrated lock point | 2.27 | 7.11 | 1.91 | ps |
 
-All figures are from bench model in run ci15 (extracted pfdcp and oscillator core, model). The calibrated codes (4, 5 and 4) give 224.4, 221.7 and 261.8 uA. The bandwidth and phase margin of the characteristics table are the worst lock point over every calibration that the count errors allow. Beyond about 60 ps of skew the charge falls back to the DC current, and there the loop runs at 1.72 to 2.14 MHz with at least 53.5 degrees of phase margin. The model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap at ss_hot, 170.8 ps, lies above the 150 ps budgeted for it. The placements tried before this one are in doc/notes/model-detector-gain.rst.
+All figures are from bench model in run ci16 (extracted pfdcp and oscillator core, model). The calibrated codes (4, 5 and 4) give 224.4, 221.7 and 261.8 uA. The bandwidth and phase margin of the characteristics table are the worst lock point over every calibration that the count errors allow. Beyond about 60 ps of skew the charge falls back to the DC current, and there the loop runs at 1.72 to 2.14 MHz with at least 53.5 degrees of phase margin. The model's cold start from 16 phases settles within 40 ppm in 0.82 to 1.53 us at every corner and at the fast, hot, low-supply crossing (pytest, model). The reset overlap at ss_hot, 170.8 ps, lies above the 150 ps budgeted for it. The placements tried before this one are in doc/notes/model-detector-gain.rst.
 
 ### Closed-loop runs
 
@@ -245,7 +245,7 @@ Bench loop makes the two runs that the specification allows in place of a whole-
 | Model against the settling run | 9.73 | 11.07 | 4.67 | % of the step |
 | Model against the transistor run | 16.24 | 16.99 | 11.41 | % of the step |
 
-The figures are from run ci15 (extracted pfdcp and oscillator core, with a fitted oscillator in the settling run). With one CML divider stage the transistor runs agreed with the model within 3.96, 4.16 and 2.84% (run ci6). The second stage's tail bias still settles during the first cycles after the release, which moves the chain's delay by a few picoseconds (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt.
+The figures are from run ci16 (extracted pfdcp and oscillator core, with a fitted oscillator in the settling run). With one CML divider stage the transistor runs agreed with the model within 3.96, 4.16 and 2.84% (run ci6). The second stage's tail bias still settles during the first cycles after the release, which moves the chain's delay by a few picoseconds (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt.
 
 `make loop-long` runs the whole transistor deck at tt from the same calibrated preset for as many cycles as the model needs. After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, with 32 oscillator cycles in every fb period, 16.43 mW and the model within 8.27%, in 2550 s of CPU (run fumelo.sim.loop_long, extracted pfdcp, one CML divider stage). It has not been rerun on the present chain, bias block or extracted oscillator core.
 
@@ -261,7 +261,7 @@ Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bi
 | Static phase error, no mismatch, signed | at most 15 | -1.78 / -0.27 | +0.63 / -0.54 | -1.47 / -2.01 | ps |
 | Deterministic jitter, largest of ten samples | | 0.014 / 0.007 | 0.017 / 0.013 | 0.010 / 0.006 | ps pp |
 
-All figures are from the extracted pfdcp in run ci15, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration.  With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
+All figures are from the extracted pfdcp in run ci16, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration.  With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
 
 ## Supply sensitivity
 
@@ -276,7 +276,7 @@ The tank rests at vdd_vco, so the varactors push the frequency by about minus th
 | Ripple that reaches -45 dBc | 5.64 | 6.09 | 4.78 | mV |
 | Ripple that reaches -50 dBc | 3.17 | 3.42 | 2.69 | mV |
 
-The pushing comes from bench vco on the extracted oscillator core in run ci15, and the spur and ripple are calculated from it (scripts/supply_spur.py, as `make supply-spur` does), not simulated. The smaller padding of the re-centred band plan brought the pushing down from -654, -624.5 and -692 MHz/V on the schematic (run ci9). At the four crossings it lies between -337 and -610.5 MHz/V (bench vco on the same core, make crossings on commit bb232a6). At the supply and temperature ends of `make drift` it lies between -335.5 and -626.5 MHz/V (bench vco, extracted core, runs drift, drift_ss_hot and drift_ff_cold below). The 250 MHz ripple on vdd_vco must stay under 4.78 mV for the specification's -45 dBc and under 2.69 mV for the stretch -50 dBc at every corner. At 1 mV the supply's spur lies about 20 dB above the pump's own (-77.2 to -86.8 dBc), so the oscillator supply sets the reference spur.
+The pushing comes from bench vco on the extracted oscillator core in run ci16, and the spur and ripple are calculated from it (scripts/supply_spur.py, as `make supply-spur` does), not simulated. The smaller padding of the re-centred band plan brought the pushing down from -654, -624.5 and -692 MHz/V on the schematic (run ci9). At the four crossings it lies between -337 and -610.5 MHz/V (bench vco on the same core, make crossings on commit bb232a6). At the supply and temperature ends of `make drift` it lies between -335.5 and -626.5 MHz/V (bench vco, extracted core, runs drift, drift_ss_hot and drift_ff_cold below). The 250 MHz ripple on vdd_vco must stay under 4.78 mV for the specification's -45 dBc and under 2.69 mV for the stretch -50 dBc at every corner. At 1 mV the supply's spur lies about 20 dB above the pump's own (-77.2 to -86.8 dBc), so the oscillator supply sets the reference spur.
 
 ### Supply change after calibration
 
@@ -308,13 +308,13 @@ Random jitter and phase noise are estimates. The pump and bias noise comes from 
 | Filter resistor | 0.037 ps | -165.8 | -145.8 | -128.1 | -132.9 | -168.6 |
 | Total | 0.422 ps | -120.9 | -119.6 | -107.7 | -111.5 | -133.6 |
 
-Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from bench model at tt in run ci15 (extracted pfdcp and oscillator core, schematics, model estimate) at the calibrated lock point (band 5, code 4, 0.380 V), and doc/phase_noise_tt.png is drawn from the same run. The pump sets the phase noise in band and the oscillator above about 200 kHz. The tank's device noise has a flicker corner of 3.1 MHz, but the impulse sensitivity has a dc part of only -0.0146 against 0.365 rms, which puts the oscillator's 1/f^3 corner near 5 kHz. The pump and bias current noise reaches the filter only during the 120.8 ps reset overlap of each reference period.
+Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from bench model at tt in run ci16 (extracted pfdcp and oscillator core, schematics, model estimate) at the calibrated lock point (band 5, code 4, 0.380 V), and doc/phase_noise_tt.png is drawn from the same run. The pump sets the phase noise in band and the oscillator above about 200 kHz. The tank's device noise has a flicker corner of 3.1 MHz, but the impulse sensitivity has a dc part of only -0.0146 against 0.365 rms, which puts the oscillator's 1/f^3 corner near 5 kHz. The pump and bias current noise reaches the filter only during the 120.8 ps reset overlap of each reference period.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
 
 ## Power and area
 
-The whole analog top draws 17.94 mW in lock at tt, and 14.74 and 22.31 mW at ss_hot and ff_cold (bench loop, transistor run, extracted pfdcp and oscillator core, run ci15). The split by block below comes from the block benches at tt on schematics in run ci9, before the oscillator core was drawn, each with its own load and drive, so it is an estimate of the shares.
+The whole analog top draws 17.94 mW in lock at tt, and 14.74 and 22.31 mW at ss_hot and ff_cold (bench loop, transistor run, extracted pfdcp and oscillator core, run ci16). The split by block below comes from the block benches at tt on schematics in run ci9, before the oscillator core was drawn, each with its own load and drive, so it is an estimate of the shares.
 
 | Block | Supply | Current | Power | Bench and condition |
 |---|---|---|---|---|
@@ -326,7 +326,7 @@ The whole analog top draws 17.94 mW in lock at tt, and 14.74 and 22.31 mW at ss_
 | tspc_div2 and tspc_div2_set, feedback chain (three) | vdd | 0.09 mA | 0.11 mW | div, 8 GHz input |
 | pump of pfdcp | vdd | 1.00 mA | 1.20 mW | cp, code 11, idle |
 | phase detector of pfdcp | vdd | 0.18 mA | 0.21 mW | cp, in lock |
-| bias | vdd | 0.56 mA | 0.67 mW | cp, bandgap reference (run ci15) |
+| bias | vdd | 0.56 mA | 0.67 mW | cp, bandgap reference (run ci16) |
 | lpf | vdd | under 1 nA | | cp |
 | Sum | | | 17.97 mW | |
 
@@ -371,7 +371,7 @@ The bias block's current outputs (ib_cp, ib_vco, ib_div, ib_buf) are copies of a
 | ss_hot_bcs | 55.91 | 3.972 | 222.1 | -0.03% | +3.3% |
 | ff_cold_wcs | 46.99 | 4.711 | 221.4 | -0.36% | -20.7% |
 
-ib_cp is bench cp's figure (run ci15 at the three corners, make crossings at the crossings, schematic bias). R is the filter resistor's rppd at the same corner, read in a deck of the bias block alone with the bench's diode loads (direct ngspice runs), which also gives the earlier core's column. Icp R stays within -0.93% and +0.75% of tt over the three corners and four crossings, where the earlier core spread by -36% to +27%, and the loop's bandwidth follows it (Crossings below). The bias block draws 0.556 mA at tt against 0.484 mA with the earlier core alone (bench cp, runs ci15 and ci14), the bandgap's two branches and amplifier.
+ib_cp is bench cp's figure (run ci16 at the three corners, make crossings at the crossings, schematic bias). R is the filter resistor's rppd at the same corner, read in a deck of the bias block alone with the bench's diode loads (direct ngspice runs), which also gives the earlier core's column. Icp R stays within -0.93% and +0.75% of tt over the three corners and four crossings, where the earlier core spread by -36% to +27%, and the loop's bandwidth follows it (Crossings below). The bias block draws 0.556 mA at tt against 0.484 mA with the earlier core alone (bench cp, runs ci16 and ci14), the bandgap's two branches and amplifier.
 
 An earlier version on npn13G2 (commit a80aa94) held Icp R as well, but bench cp could not find its operating points at ff_cold. With the pnp the same happened until bench cp reached every code along one continuous sweep instead of sixteen sweeps from scratch. Its two cold crossings with slow passives still lose points of that sweep and stand in signoff/pending (doc/notes/bias-cold-operating-point.rst).
 
@@ -398,7 +398,7 @@ Bench relock takes the whole deck (extracted pfdcp, the other blocks as schemati
 | Phase error at the first comparison, fb less ref | -1000 to 1000 | +158.4 | +178.3 | +139.0 | ps |
 | Relock after 100 us of standby | at most 3 | 0.896 | 0.876 | 0.912 | us |
 
-All figures are at 125 C from bench relock in run ci15 (extracted pfdcp and oscillator core, the other blocks as schematics). The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 24 to 40 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The sequencer releases the feedback chain about 0.45 ns after a reference edge, and the chain's two set stages make its first fb edge come about 3.5 ns after the release, so the phase detector, enabled on the same edge, first compares the next reference edge with an fb edge close to it. With every stage cleared in reset the first fb edge came 0.8 ns after the release, and the detector compared it with the next reference edge 2757.5 to 3082.1 ps early (run ci7), which took relock to 1.328 to 1.640 us. The relock model releases its dividers at the deck's first fb edge, and the bench fails unless the model's first comparison agrees with the deck's within 1 ps. doc/relock_tt.png shows the relock transient at tt.
+All figures are at 125 C from bench relock in run ci16 (extracted pfdcp and oscillator core, the other blocks as schematics). The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 24 to 40 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The sequencer releases the feedback chain about 0.45 ns after a reference edge, and the chain's two set stages make its first fb edge come about 3.5 ns after the release, so the phase detector, enabled on the same edge, first compares the next reference edge with an fb edge close to it. With every stage cleared in reset the first fb edge came 0.8 ns after the release, and the detector compared it with the next reference edge 2757.5 to 3082.1 ps early (run ci7), which took relock to 1.328 to 1.640 us. The relock model releases its dividers at the deck's first fb edge, and the bench fails unless the model's first comparison agrees with the deck's within 1 ps. doc/relock_tt.png shows the relock transient at tt.
 
 ## Controller implementation
 
@@ -417,7 +417,7 @@ Yosys reads the SystemVerilog with read_slang and maps for area against the 16 n
 | Block | | 603 um square |
 | Density, fill included (Activ, Metal1 to Metal5) | at least 35% | 42.7%, 41.6 to 44.9% |
 
-The figures come from run ci15 (bench flow, extracted), the densities from run dens_fill2 of the same configuration. Gaps of four sites or more between cells hold the kit's decaps, and flow/fill.py draws density fill on Activ outside the core, on Metal1 to Metal5 and on both top metals at the kit's filler rules, in KLayout on the merged cells, so that it sees every shape inside them. The stock merge places that fill into the block. The platform's own fill sees only the cells' abstracts and places no Activ, and with it the block missed eight global density rules (doc/notes/ctrl-flow.rst). The flow's own `make lvs` fails as installed and is not run. doc/ctrl_routed.png shows the routed block. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs.
+The figures come from run ci16 (bench flow, extracted), the densities from run dens_fill2 of the same configuration. Gaps of four sites or more between cells hold the kit's decaps, and flow/fill.py draws density fill on Activ outside the core, on Metal1 to Metal5 and on both top metals at the kit's filler rules, in KLayout on the merged cells, so that it sees every shape inside them. The stock merge places that fill into the block. The platform's own fill sees only the cells' abstracts and places no Activ, and with it the block missed eight global density rules (doc/notes/ctrl-flow.rst). The flow's own `make lvs` fails as installed and is not run. doc/ctrl_routed.png shows the routed block. The controller's function is checked by the logic bench and the reset test (section Operation), with 0 failures and 0 unknown outputs.
 
 ## Crossings
 
@@ -446,18 +446,18 @@ At ff_1v14_125c the clamp trips under the 0.910 V fold, so the lock point of 0.8
 | Plot | Contents | Made by | Run |
 |---|---|---|---|
 | doc/tuning_tt.png, doc/tuning_ss_hot.png, doc/tuning_ff_cold.png | frequency against vctrl of each band | scripts/plot_tuning.py, as in `make curves` | bench vco at each corner, `make curves` on commit f34bc9a with the bandgap bias, extracted core |
-| doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | bench loop at tt in run ci15 |
-| doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt in run ci15 |
+| doc/lock_tt.png | phase error of the settling run and the transistor run at tt | `make lock` (scripts/plot_lock.py) | bench loop at tt in run ci16 |
+| doc/phase_noise_tt.png | phase noise by source at tt | `make phase-noise` (scripts/plot_phase_noise.py) | bench model at tt in run ci16 |
 | doc/layout_pfdcp.png | drawn pfdcp | `make layout-plot` (scripts/plot_layout.py) | build/layout/pfdcp.gds of this commit |
 | doc/layout_vco_core.png | drawn oscillator core | `make layout-plot` (scripts/plot_layout.py) | build/layout/vco_core.gds of this commit |
-| doc/relock_tt.png | relock transient at tt: the model's frequency error after wake-up and the whole deck's restart | `make relock-plot` (scripts/plot_relock.py) | bench relock at tt and 125 C in run ci15 |
+| doc/relock_tt.png | relock transient at tt: the model's frequency error after wake-up and the whole deck's restart | `make relock-plot` (scripts/plot_relock.py) | bench relock at tt and 125 C in run ci16 |
 | doc/ctrl_routed.png | routing layers of the routed controller | `make flow-plot` (scripts/plot_layout.py) | bench flow, run flow_cdc of the final RTL, before the decaps and the density fill, with the same routing |
 
 ## Bench run times
 
-The CPU time of each bench in run ci15 is given in the README's run-time table, as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The faults reran bench model (filter_swap, 102 to 162 s a corner), bench cp_offset (pump_mirror, 181 to 213 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp and the pump_open fault. signoff/vco.toml ran its DRC, LVS, extraction and bench vco at the three corners. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
+The CPU time of each bench in run ci16 is given in the README's run-time table, as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The faults reran bench model (filter_swap, 117 to 175 s a corner), bench cp_offset (pump_mirror, 238 to 292 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp and the pump_open fault. signoff/vco.toml ran its DRC, LVS, extraction and bench vco at the three corners. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
 
-The whole sign-off, faults and the configurations of both drawn cells included, took 197.3 CPU-minutes and 37.5 minutes of wall time on 8 cores in run ci15. Bench vco on the extracted core takes about as much CPU as on the schematic, because the extracted netlist's parallel fingers are merged before it is simulated (doc/notes/vco-extracted-cpu.rst). The runs before this work took 139.8 CPU-minutes and 26.8 minutes in run ci9 and 290.8 CPU-minutes and 47.9 minutes in run ci7, on machines that differed by more than two times in speed.
+The whole sign-off, faults and the configurations of both drawn cells included, took 192.1 CPU-minutes and 32.9 minutes of wall time on 8 cores in run ci16. Bench vco on the extracted core takes about as much CPU as on the schematic, because the extracted netlist's parallel fingers are merged before it is simulated (doc/notes/vco-extracted-cpu.rst). The runs before this work took 139.8 CPU-minutes and 26.8 minutes in run ci9 and 290.8 CPU-minutes and 47.9 minutes in run ci7, on machines that differed by more than two times in speed.
 
 The runs made for this manual are listed below with their CPU. They ran on the decks and model of run ci6, with one CML divider stage, on one core each.
 
