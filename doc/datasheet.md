@@ -31,7 +31,7 @@ The oscillator core has a separate supply pin, vdd_vco. The other blocks run fro
 
 | Port | Direction | Function |
 |---|---|---|
-| ref | input | 250 MHz reference, CMOS levels |
+| ref | input | 250 MHz reference, CMOS levels, from 50 Ohm with 50 ps edges, for which the static phase error is given |
 | outp, outn | output | 8.0 GHz differential clock for the converter's clock input (150 fF per side) |
 | clk_ref4 | output | reference divided by 4, 62.5 MHz, clock of the controller |
 | clk_fb4 | output | feedback clock divided by 4, 62.5 MHz, counted by the controller |
@@ -251,7 +251,7 @@ The figures are from run ci16 (extracted pfdcp and oscillator core, with a fitte
 
 ### Reference spur, static phase error and deterministic jitter
 
-Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bias block and the filter, under a phase integrator that stands for the oscillator and dividers at the oscillator gain of the band that holds 8.0 GHz. The spur is the 250 MHz tone of vctrl through that gain as narrowband FM. The deterministic jitter (dj_ps) is the peak-to-peak time deviation of the output that the vctrl ripple causes within one reference period, the largest over the samples. The static phase error is fb minus ref at the phase detector. The bench starts at zero skew in one transient, settles for five cycles with C1 held and vctrl damped between the pump pulses, then releases C1 and runs five free cycles. A run is accepted only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst).
+Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bias block and the filter, under a phase integrator that stands for the oscillator and dividers at the oscillator gain of the band that holds 8.0 GHz. The spur is the 250 MHz tone of vctrl through that gain as narrowband FM. The deterministic jitter (dj_ps) is the peak-to-peak time deviation of the output that the vctrl ripple causes within one reference period, the largest over the samples. The static phase error is fb minus ref at the inputs of the two clock buffers, that is at the ref pin and at the output of the last feedback divider stage. The figures hold for a reference driven from 50 Ohm with 50 ps edges. The reference buffer's delay grows with the reference's edge time, so with slower edges fb lags the ref pin by more. The bench starts at zero skew in one transient, settles for five cycles with C1 held and vctrl damped between the pump pulses, then releases C1 and runs five free cycles. A run is accepted only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst).
 
 | Figure (0.30 / 0.85 V) | Specification | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
@@ -261,7 +261,9 @@ Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bi
 | Static phase error, no mismatch, signed | at most 15 | -1.78 / -0.27 | +0.63 / -0.54 | -1.47 / -2.01 | ps |
 | Deterministic jitter, largest of ten samples | | 0.014 / 0.007 | 0.017 / 0.013 | 0.010 / 0.006 | ps pp |
 
-All figures are from the extracted pfdcp in run ci16, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration.  With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
+All figures are from the extracted pfdcp in run ci16, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
+
+In bench pfdcp the feedback clock buffer is driven from 50 Ohm with 30 ps edges. In the top level the last feedback divider stage drives it with a slower edge, which adds delay in that buffer and moves fb ahead of the ref pin, so these figures are not those of the chip.
 
 ## Supply sensitivity
 
