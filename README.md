@@ -185,7 +185,7 @@ The table gives each bench's CPU time in seconds in run ci16, as the bench print
 | logic (no corner) | 38 | | |
 | flow (no corner, two threads) | 1648 | | |
 
-The whole `.ci/run` took 32.9 minutes of wall time and 192.1 CPU-minutes in run ci16 (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. Against run ci14 (153.8 CPU-minutes) bench cp takes longer with the bandgap's harder operating points and its continuous sweep over the codes (213 to 323 s against 142 to 185 s), and the other benches took 9 to 39% longer than in run ci14, bench vco 22% longer on a deck that only its bias current changed, so most of that is the speed of this machine. Scaled by the 2.2 times of run ci7's slower machine the run would need about 420 CPU-minutes, over the ceiling, so that machine could not run it. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
+The whole `.ci/run` took 32.9 minutes of wall time and 192.1 CPU-minutes in run ci16 (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. Against run ci14 (153.8 CPU-minutes) bench cp takes longer with the bandgap's harder operating points and its continuous sweep over the codes (213 to 323 s against 142 to 185 s), and the other benches took 9 to 39% longer than in run ci14, bench vco 22% longer on a deck that only its bias current changed, so most of that is the speed of this machine. Scaled by the 2.2 times of run ci7's slower machine the run would need about 420 CPU-minutes, over the ceiling, so that machine could not run it. Run ci17, a clean clone of d96f397, which differs from c3a22fc only in its documents and the text of signoff/pending, gave the same worst figure as run ci16 for every row and exited 0, but each bench took 1.5 to 2.4 times its CPU of run ci16 (flow 3047 s, loop 1305 to 1430 s), and the whole run took 61.4 minutes of wall time and 362.2 CPU-minutes, over both ceilings. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
 
 ## Folders
 
