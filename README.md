@@ -167,25 +167,25 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The table gives each bench's CPU time in seconds in run ci16, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The rows of the 125 MHz mode, which stop at once, are left out.
+The table gives each bench's CPU time in seconds in run ci17, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The rows of the 125 MHz mode, which stop at once, are left out.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco (extracted core) | 186 | 183 | 194 |
-| div | 90 | 89 | 92 |
-| cp | 226 | 213 | 323 |
-| outbuf | 7 | 8 | 9 |
-| cp_offset (nine points) | 227 | 189 | 218 |
-| pfdcp (ten samples at two lock points) | 371 | 394 | 360 |
-| model | 162 | 101 | 112 |
-| relock (125 C, standby runs and model) | 457 | 453 | 463 |
-| loop | 713 | 709 | 779 |
-| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 122 | 102 |
-| vco in vco.toml (extracted core) | 185 | 180 | 192 |
-| logic (no corner) | 38 | | |
-| flow (no corner, two threads) | 1648 | | |
+| vco (extracted core) | 408 | 409 | 421 |
+| div | 213 | 210 | 213 |
+| cp | 429 | 383 | 596 |
+| outbuf | 13 | 11 | 14 |
+| cp_offset (nine points) | 348 | 298 | 373 |
+| pfdcp (ten samples at two lock points) | 807 | 694 | 737 |
+| model | 346 | 208 | 239 |
+| relock (125 C, standby runs and model) | 819 | 829 | 824 |
+| loop | 1310 | 1305 | 1430 |
+| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 220 | 222 |
+| vco in vco.toml (extracted core) | 411 | 408 | 422 |
+| logic (no corner) | 70 | | |
+| flow (no corner, two threads) | 3047 | | |
 
-The whole `.ci/run` took 32.9 minutes of wall time and 192.1 CPU-minutes in run ci16 (user and system time of every process, from `/usr/bin/time`), against the ceiling of 60 minutes and 300 CPU-minutes and the aim of 240 CPU-minutes. Against run ci14 (153.8 CPU-minutes) bench cp takes longer with the bandgap's harder operating points and its continuous sweep over the codes (213 to 323 s against 142 to 185 s), and the other benches took 9 to 39% longer than in run ci14, bench vco 22% longer on a deck that only its bias current changed, so most of that is the speed of this machine. Scaled by the 2.2 times of run ci7's slower machine the run would need about 420 CPU-minutes, over the ceiling, so that machine could not run it. Run ci17, a clean clone of d96f397, which differs from c3a22fc only in its documents and the text of signoff/pending, gave the same worst figure as run ci16 for every row and exited 0, but each bench took 1.5 to 2.4 times its CPU of run ci16 (flow 3047 s, loop 1305 to 1430 s), and the whole run took 61.4 minutes of wall time and 362.2 CPU-minutes, over both ceilings. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
+The whole `.ci/run` took 61.4 minutes of wall time and 362.2 CPU-minutes in run ci17 (user and system time of every process, from `/usr/bin/time`), over the ceiling of 60 minutes and 300 CPU-minutes. Run ci16 of c3a22fc, with the same benches, netlists and figures, took 32.9 minutes and 192.1 CPU-minutes, and every bench printed 1.5 to 2.4 times less CPU there, so the difference is the speed of the machine. On a machine as slow as that of run ci17 the run does not fit its ceiling. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
 
 ## Folders
 

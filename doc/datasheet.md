@@ -457,9 +457,9 @@ At ff_1v14_125c the clamp trips under the 0.910 V fold, so the lock point of 0.8
 
 ## Bench run times
 
-The CPU time of each bench in run ci16 is given in the README's run-time table, as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The faults reran bench model (filter_swap, 117 to 175 s a corner), bench cp_offset (pump_mirror, 238 to 292 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp and the pump_open fault. signoff/vco.toml ran its DRC, LVS, extraction and bench vco at the three corners. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
+The CPU time of each bench in run ci17 is given in the README's run-time table, as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The faults reran bench model (filter_swap, 195 to 331 s a corner), bench cp_offset (pump_mirror, 385 to 429 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp and the pump_open fault. signoff/vco.toml ran its DRC, LVS, extraction and bench vco at the three corners. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
 
-The whole sign-off, faults and the configurations of both drawn cells included, took 192.1 CPU-minutes and 32.9 minutes of wall time on 8 cores in run ci16. Bench vco on the extracted core takes about as much CPU as on the schematic, because the extracted netlist's parallel fingers are merged before it is simulated (doc/notes/vco-extracted-cpu.rst). The runs before this work took 139.8 CPU-minutes and 26.8 minutes in run ci9 and 290.8 CPU-minutes and 47.9 minutes in run ci7, on machines that differed by more than two times in speed.
+The whole sign-off, faults and the configurations of both drawn cells included, took 362.2 CPU-minutes and 61.4 minutes of wall time on 8 cores in run ci17. The README's run-time section compares it with run ci16. Bench vco on the extracted core takes about as much CPU as on the schematic, because the extracted netlist's parallel fingers are merged before it is simulated (doc/notes/vco-extracted-cpu.rst). The runs before this work took 139.8 CPU-minutes and 26.8 minutes in run ci9 and 290.8 CPU-minutes and 47.9 minutes in run ci7, on machines that differed by more than two times in speed.
 
 The runs made for this manual are listed below with their CPU. They ran on the decks and model of run ci6, with one CML divider stage, on one core each.
 
