@@ -24,7 +24,11 @@ LIMITS = root / "signoff" / "fumelo.limits.toml"
 F_REF = 250e6
 PERIOD = 1 / F_REF
 F_OUT = 8e9
-T_REF = 1e-9
+
+# Two 500 MHz clock cycles come before the first reference edge: the last divider stage leaves
+# reset in the first, and its q falls on the first clock edge and rises on the second, next to
+# the reference edge at T_REF.
+T_REF = 3e-9
 STEP = 200e-12
 KEPT = 4
 
@@ -44,8 +48,13 @@ CHARGE_GAIN = 0.8
 SLOPE_RATIO = 2.0
 SETTLE_RATE = 2.5e8
 
-# tanh(k sin) rises from 20 to 80% in 0.8825 ns / k at 250 MHz, so 29.4 gives ref's 30 ps
-SHARPNESS = 29.4
+# tanh(k sin) rises from 20 to 80% in 0.441 ns / k at 500 MHz, so 8.83 gives the 50 ps of a
+# TSPC stage's output
+CLOCK_SHARPNESS = 8.83
+
+# The clock edge that raises q comes this long before the reference crosses half the supply, so
+# that the held cycles start near lock.
+CLOCK_LEAD = 130e-12
 
 # A drift of 0.05 ps a cycle in the phase error leaves the figure within a few tenths of a
 # picosecond of the periodic state (runs of 32 cycles at tt). C1 keeps drifting by 2 to 3 uV a
@@ -109,6 +118,11 @@ def held_gain(code):
     return CHARGE_GAIN / (SLOPE_RATIO * pump_current(code) * 1e3)
 
 
+def clock_start():
+    """Time of the 500 MHz clock's first rising edge at tau = 0."""
+    return T_REF + 25e-12 - CLOCK_LEAD - PERIOD / 2
+
+
 def setup_text(corner, vlock, gain, code, missing):
     includes = [corner.header, corner.netlist] + [str(ANALOG / f"{name}.sp") for name in missing]
     release = T_REF + (HELD_CYCLES - 0.5) * PERIOD
@@ -120,7 +134,9 @@ def setup_text(corner, vlock, gain, code, missing):
         "settle_rate": SETTLE_RATE,
         "period": PERIOD,
         "tref": T_REF,
-        "sharp": SHARPNESS,
+        "clk_sharp": CLOCK_SHARPNESS,
+        "tclk": clock_start(),
+        "trst": clock_start() - PERIOD / 8,
         "release": release,
         "stop": release + FREE_CYCLES * PERIOD,
         "step": STEP,
@@ -130,18 +146,44 @@ def setup_text(corner, vlock, gain, code, missing):
         "".join(f".param {name}={value:.10g}\n" for name, value in params.items())
 
 
+# Where the step collapses ("timestep too small"), which happened at clock edges in a few mismatch
+# samples at ff_cold, the run is repeated with a looser step tolerance and then with Gear
+# integration. The clock-edge check still applies, and trtol 2 moved the phase error by 0.03 ps
+# at most where both ran.
+OPTIONS = ".option reltol=5e-4 chgtol=1e-16 trtol=1 gminsteps=0"
+RETRY_OPTIONS = [".option reltol=5e-4 chgtol=1e-16 trtol=2 gminsteps=0",
+                 ".option reltol=5e-4 chgtol=1e-16 trtol=1 gminsteps=0 method=gear"]
+STEP_COLLAPSED = "timestep too small"
+
+
+def simulate_with_retries(corner, name, deck):
+    if deck.count(OPTIONS) != 1:
+        raise ValueError(f"deck holds {deck.count(OPTIONS)} lines '{OPTIONS}', 1 expected")
+    decks = [deck] + [deck.replace(OPTIONS, options) for options in RETRY_OPTIONS]
+    for attempt, text in enumerate(decks):
+        try:
+            return simulate_with_fallback(corner, name, text)
+        except ch.SimulationError:
+            log = corner.folder / name / "run.log"
+            if attempt == len(decks) - 1 or STEP_COLLAPSED not in log.read_text(errors="replace").lower():
+                raise
+            log.rename(log.with_name(f"run_step_collapsed_{attempt + 1}.log"))
+            print(f"{name}: the step collapsed, run again with {RETRY_OPTIONS[attempt]}")
+
+
 def missing_cells(netlist):
     """Cells that the deck needs and the netlist lacks, to be taken from their schematics; pfd and
     cp only where pfdcp itself is missing."""
     defined = ch.defined_cells(netlist)
-    needed = ["bias", "clkbuf", "lpf", "pfdcp"] + ([] if "pfdcp" in defined else ["pfd", "cp"])
+    needed = ["bias", "clkbuf", "lpf", "tspc_div2", "tspc_div2_set", "pfdcp"] + \
+        ([] if "pfdcp" in defined else ["pfd", "cp"])
     return [name for name in needed if name not in defined]
 
 
 # figures from the closed run
 
 def settled_figures(signals, vdd, vlock, gain):
-    t_fs, fs = signals["fs"]
+    t_clk, clk = signals["c500"]
     t_tau, tau = signals["tau"]
     t_vctrl, vctrl = signals["vctrl"]
     t_c1, c1 = signals["c1"]
@@ -156,19 +198,25 @@ def settled_figures(signals, vdd, vlock, gain):
     if abs(tau[0]) > 1e-3:
         raise ValueError(f"tau starts at {tau[0]:.4f} ps")
 
-    # fb source against its ideal edges
-    edges = measure.crossings(t_fs, fs, vdd / 2, "rise")
-    count = np.rint((edges - T_REF) / PERIOD)
-    ideal = T_REF + 25e-12 + count * PERIOD - np.interp(edges, t_tau, tau) * 1e-12
+    # 500 MHz clock against its ideal edges
+    edges = measure.crossings(t_clk, clk, vdd / 2, "rise")
+    count = np.rint((edges - clock_start()) / (PERIOD / 2))
+    ideal = clock_start() + count * PERIOD / 2 - np.interp(edges, t_tau, tau) * 1e-12
     edge_error = float(np.max(np.abs(edges - ideal)))
     if edge_error > EDGE_LIMIT:
-        raise ValueError(f"fb source edges miss their ideal times by {edge_error * 1e12:.3f} ps")
+        raise ValueError(f"500 MHz clock edges miss their ideal times by {edge_error * 1e12:.3f} ps")
 
+    # fb minus ref at the clock buffer inputs, the ref pin and the last divider stage's q, and
+    # at the phase detector's inputs
     ref = measure.crossings(*signals["refin"], vdd / 2, "rise")
     fb = measure.crossings(*signals["fbin"], vdd / 2, "rise")
     errors = spur.edge_pairs(ref, fb)
     if errors.size != HELD_CYCLES + FREE_CYCLES:
         raise ValueError(f"{errors.size} reference edges, {HELD_CYCLES + FREE_CYCLES} expected")
+    ref_pfd = measure.crossings(*signals["refp"], vdd / 2, "rise")
+    fb_pfd = measure.crossings(*signals["fb"], vdd / 2, "rise")
+    if spur.edge_pairs(ref_pfd, fb_pfd).size != HELD_CYCLES + FREE_CYCLES:
+        raise ValueError("the phase detector's inputs miss reference edges")
 
     # periodic over the last cycles
     c1_samples = spur.samples_at(t_c1, c1, ref - PERIOD / 4)
@@ -184,6 +232,9 @@ def settled_figures(signals, vdd, vlock, gain):
     return {
         "spur_dbc": spur.spur_dbc(amplitude, gain, F_REF),
         "phase_error": spur.static_phase(ref, fb, KEPT),
+        "detector_error": spur.static_phase(ref_pfd, fb_pfd, KEPT),
+        "ref_edge": float(np.mean(measure.rise_times(*signals["refin"], 0.2 * vdd, 0.8 * vdd)[-KEPT:])),
+        "fb_edge": float(np.mean(measure.rise_times(*signals["fbin"], 0.2 * vdd, 0.8 * vdd)[-KEPT:])),
         "balance": float(errors[HELD_CYCLES - 1]),
         "dj": spur.ripple_jitter(t_vctrl, vctrl, PERIOD, *window, gain, F_OUT),
         "ripple": amplitude,
@@ -203,8 +254,8 @@ def run_lock_point(corner, vlock, name):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "setup.sp").write_text(setup_text(corner, vlock, gain, code, missing_cells(corner.netlist)))
-    simulate_with_fallback(corner, name, DECK.read_text())
-    names = ["refin", "fbin", "fs", "vctrl", "c1", "tau"]
+    simulate_with_retries(corner, name, DECK.read_text())
+    names = ["refin", "fbin", "c500", "vctrl", "c1", "tau", "refp", "fb"]
     figures = settled_figures(spur.read_loop(folder / "loop.txt", names), corner.vdd, vlock, gain)
 
     print(f"vlock {vlock:.3f} V: band {band}, kvco {gain / 1e6:.1f} MHz/V, code {code} "
@@ -214,11 +265,14 @@ def run_lock_point(corner, vlock, name):
     print(f"C1 released after cycle {HELD_CYCLES}; over the last {KEPT} cycles the phase error moves "
           f"{figures['phase_step'] * 1e12:.4f} ps and C1 {figures['c1_step'] * 1e6:.2f} uV a cycle; "
           f"ripple {figures['ripple'] * 1e6:.2f} uV at 250 MHz; vctrl and C1 within "
-          f"{figures['start'] * 1e6:.2f} uV of vlock at the start and C1 at the release; fb source within "
+          f"{figures['start'] * 1e6:.2f} uV of vlock at the start and C1 at the release; 500 MHz clock within "
           f"{figures['edge_error'] * 1e15:.1f} fs of its ideal edges")
     report("spur_dbc", figures["spur_dbc"], 2)
     report("phase_error_ps", abs(figures["phase_error"]) * 1e12)
     report("phase_error_signed_ps", figures["phase_error"] * 1e12)
+    report("phase_error_detector_ps", figures["detector_error"] * 1e12)
+    report("ref_edge_ps", figures["ref_edge"] * 1e12, 1)
+    report("fb_edge_ps", figures["fb_edge"] * 1e12, 1)
     report("dj_ps", figures["dj"] * 1e12, 4)
     report("kvco_mhz_v", gain / 1e6, 1)
     report("band", band, 0)

@@ -18,7 +18,11 @@ vc0 c0 0 {code0*vdd}
 vc1 c1 0 {code1*vdd}
 vc2 c2 0 {code2*vdd}
 vc3 c3 0 {code3*vdd}
-xdut refp fb vdd c0 c1 c2 c3 ib_cp vclamp pump vdd 0 pfdcp
+xdut refp fb pump_en c0 c1 c2 c3 ib_cp vclamp pump vdd 0 pfdcp
+* The detector is held clear while the last divider stage leaves reset with q high and over the
+* first pair of ref and fb edges, which only aligns the integrator (below). Its first comparison
+* is the second pair.
+vpump_en pump_en 0 pwl(0 0 {tref+1n} 0 {tref+1n+50p} {vdd})
 vpump pump vctrl 0
 
 * filter with hold and cal low, and the oscillator's varactors at rest as its load
@@ -27,21 +31,32 @@ cw_vctrl vctrl 0 10f
 xv1 vctrl vdd vctrl vctrl sg13_lv_pmos w=13u l=0.5u ng=13 $ xv1 and xv2 of vco, tank at vdd
 xv2 vctrl vdd vctrl vctrl sg13_lv_pmos w=13u l=0.5u ng=13
 
-* reference from 50 Ohm with 50 ps edges, through the input buffer
+* reference from 50 Ohm with 50 ps edges, into its clock buffer and its logic divider, as on the
+* ref pin of the top level
 vref rs 0 pulse(0 {vdd} {tref} 50p 50p {period/2-50p} {period})
 rref rs refin 50
 xrefbuf refin refp vdd 0 clkbuf
+xref1 refin 0 r125 r125b vdd 0 tspc_div2
+xref2 r125 0 clk_ref4 clk_ref4b vdd 0 tspc_div2
 cw_refp refp 0 5f
 
 * oscillator and divider as a phase integrator
 * tau is the advance of fb in ps, held as a node voltage so that the tolerances act on
 * picoseconds and not on a large running phase. While C1 is held it also takes kq ps for every
 * fC that leaves vctrl through R and the damping below, so each cycle's net charge is corrected
-* before the next edge.
-btau 0 tau i=v(start)*({gain}*(v(vctrl)-{vlock})+{kq}*1e15*(v(xlpf.nc)-{vlock}+{damping}*(v(vctrl)-{vlock}+v(vd))*v(gate))*v(held))
-ctau tau 0 1
+* before the next edge. tau and vd integrate on 1 nF, because on 1 F the matrix lost its
+* conditioning once the step shrank at a clock edge, and the step then collapsed ("timestep too
+* small") at ff_cold.
+btau 0 tau i=1e-9*v(start)*({gain}*(v(vctrl)-{vlock})+{kq}*1e15*(v(xlpf.nc)-{vlock}+{damping}*(v(vctrl)-{vlock}+v(vd))*v(gate))*v(held))
+ctau tau 0 1n
 
-* The integrator is off in the operating point. Its gain of some 1e10 A/V on vctrl would
+* The last stage's clock-to-q delay is not known ahead, so over the first pair of edges tau takes
+* the time by which fb follows ref at the buffer inputs, the integral of their difference over
+* the supply, and the held cycles start near lock at every corner.
+balign 0 tau i=1e-9*v(align)*1e12*(v(refin)-v(fbin))/{vdd}
+valign align 0 pwl(0 0 {tref-500p} 0 {tref-490p} 1 {tref+490p} 1 {tref+500p} 0)
+
+* The integrator is off in the operating point. Its gain of some 1e10 ps/s a volt on vctrl would
 * otherwise turn the small error of the .ic clamp into tens of picoseconds of tau.
 vstart start 0 pwl(0 0 10p 1)
 
@@ -52,13 +67,21 @@ vstart start 0 pwl(0 0 10p 1)
 * averages vlock, as it must once C1 is free.
 bgate gate 0 v=0.5*(1+tanh(8*(cos(4*pi*(time-1.2n-{tref})/{period})-0.309)))
 bdamp vctrl 0 i={damping}*(v(vctrl)-{vlock}+v(vd))*v(gate)*v(held)*v(start)
-bvd 0 vd i={settle_rate}*(v(vctrl)-{vlock})*v(held)*v(start)
-cvd vd 0 1
+bvd 0 vd i=1e-9*{settle_rate}*(v(vctrl)-{vlock})*v(held)*v(start)
+cvd vd 0 1n
 
-* fb edges lead their ideal place by v(tau) ps, 30 ps from 20 to 80% as on ref
-bfb fs 0 v={vdd}/2*(1+tanh({sharp}*sin(2*pi*(time-{tref}-25p+v(tau)*1e-12)/{period})))
-rfb fs fbin 50
+* the oscillator and the first divider stages clock the last stage at 500 MHz, with edges that lead
+* their ideal place by v(tau) ps and take 50 ps from 20 to 80%
+* The last stage drives the fb clock buffer from q and the fb logic divider from qb, as in the
+* top level. Its reset sets q high until trst, so that q first rises on the second clock edge
+* after the release, near the first reference edge. A 15 ps source behind a 34 ps RC stopped
+* the step with "timestep too small" in one mismatch sample at ff_cold.
+bclk c500 0 v={vdd}/2*(1+tanh({clk_sharp}*sin(4*pi*(time-{tclk}+v(tau)*1e-12)/{period})))
+vrst div_rst 0 pwl(0 {vdd} {trst} {vdd} {trst+50p} 0)
+xfb3 c500 div_rst fbin fbb vdd 0 tspc_div2_set
 xfbbuf fbin fb vdd 0 clkbuf
+xlog1 fbb div_rst f125 f125b vdd 0 tspc_div2
+xlog2 f125 div_rst clk_fb4 clk_fb4b vdd 0 tspc_div2
 cw_fb fb 0 5f
 
 * C1 held at vlock until the release, in the quiet half of a reference cycle
@@ -73,20 +96,22 @@ bhold xlpf.nc 0 i=(v(xlpf.nc)-{vlock})*v(held)
 
 * The default charge tolerance (10 fC) exceeds a whole pump pulse, so the step would follow
 * only its limit. With these the step shrinks around the edges and grows between them.
-* reltol 5e-4 takes a quarter fewer iterations than 2e-4. trtol 14 took a fifth fewer than 7,
-* but sampled the fb edges at up to 13 ps and placed them up to 0.13 ps from their ideal
-* times, which the bench rejects, so 10 is used. Leave out noopiter, because without the
+* reltol 5e-4 takes a quarter fewer iterations than 2e-4, and at 1e-3 clock edges were placed
+* up to 1.9 ps from their ideal times. At trtol 10 the step passed whole
+* edges of the 500 MHz clock and placed them up to 47 ps from their ideal times, which the
+* bench rejects; trtol 2 and 4 took more CPU than 1, for more iterations on fewer points, so
+* 1 is used. Leave out noopiter, because without the
 * plain Newton attempt gmin stepping fails here and the operating point then costs several
 * times as many iterations. Source stepping alone (gminsteps=0) finds it in fewer iterations
 * than gmin stepping did.
-.option reltol=5e-4 chgtol=1e-16 trtol=10 gminsteps=0
+.option reltol=5e-4 chgtol=1e-16 trtol=1 gminsteps=0
 
 .control
 set num_threads=1
-save v(refin) v(fbin) v(fs) v(vctrl) v(xlpf.nc) v(tau)
+save v(refin) v(fbin) v(c500) v(vctrl) v(xlpf.nc) v(tau) v(refp) v(fb)
 
-* held cycles from zero skew, release, free cycles
+* alignment, held cycles, release, free cycles
 tran $&step $&stop 0 $&step
-wrdata loop.txt v(refin) v(fbin) v(fs) v(vctrl) v(xlpf.nc) v(tau)
+wrdata loop.txt v(refin) v(fbin) v(c500) v(vctrl) v(xlpf.nc) v(tau) v(refp) v(fb)
 .endc
 .end

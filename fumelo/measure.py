@@ -93,6 +93,31 @@ def crossings(t, v, level, edge):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def rise_times(t, v, low, high):
+    """Time from low to high of every rising edge that passes both levels, from the edge's last
+    rising crossing of low to its first rising crossing of high."""
+    if not low < high:
+        raise ValueError(f"low level {low} is not below high level {high}")
+    lows = crossings(t, v, low, "rise")
+    highs = crossings(t, v, high, "rise")
+    falls = crossings(t, v, low, "fall")
+    times = []
+    for end in highs:
+        start = lows[lows < end]
+        if start.size == 0:
+            continue
+        # a fall below low between the two would make them parts of different edges
+        if np.any((falls > start[-1]) & (falls < end)):
+            continue
+        previous = highs[highs < end]
+        if previous.size and previous[-1] > start[-1]:
+            continue
+        times.append(end - start[-1])
+    if not times:
+        raise ValueError(f"no rising edge passes from {low} to {high}")
+    return np.array(times)
+
+
 def freq_error_ppm(fb_edges, period, cycles=10):
     edges = _edge_array(fb_edges, "fb edges")
     if not period > 0:

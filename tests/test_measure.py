@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from fumelo.measure import (crossings, freq_error_ppm, phase_error_ps, phase_errors,
-                            read_wrdata, settle_time)
+                            read_wrdata, rise_times, settle_time)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 4e-9
@@ -112,6 +112,58 @@ def test_crossings_none():
 def test_crossings_bad_input(time, value, edge, message):
     with pytest.raises(ValueError, match=message):
         crossings(time, value, 0.5, edge)
+
+
+# rise times
+
+def ramps(*widths):
+    """Edges from 0 to 1 V, one every nanosecond, each rising linearly over its width in s and
+    falling in 10 ps; sampled every picosecond."""
+    t = np.arange(0.0, len(widths) * 1e-9, 1e-12)
+    v = np.zeros_like(t)
+    for index, width in enumerate(widths):
+        start = index * 1e-9 + 100e-12
+        v = np.where((t >= start) & (t < start + 500e-12), np.clip((t - start) / width, 0, 1), v)
+        v = np.where((t >= start + 500e-12) & (t < start + 510e-12), 1 - (t - start - 500e-12) / 10e-12, v)
+    return t, v
+
+
+def test_rise_time_of_a_ramp():
+    # 20 to 80% of a 100 ps ramp
+    assert rise_times(*ramps(100e-12), 0.2, 0.8) == pytest.approx([60e-12], abs=0.01e-12)
+
+
+@pytest.mark.parametrize("widths", [(50e-12, 100e-12), (100e-12, 50e-12)])
+def test_rise_times_keep_each_edge(widths):
+    assert rise_times(*ramps(*widths), 0.2, 0.8) == pytest.approx([0.6 * w for w in widths], abs=0.01e-12)
+
+
+def test_rise_times_take_the_rising_edge_only():
+    # inverted, the slow edge falls and the 10 ps edge rises
+    t, v = ramps(100e-12)
+    assert rise_times(t, 1 - v, 0.2, 0.8) == pytest.approx([6e-12], abs=0.01e-12)
+
+
+def test_rise_times_need_an_edge():
+    with pytest.raises(ValueError, match="no rising edge"):
+        rise_times([0, 1e-9, 2e-9], [0.1, 0.3, 0.1], 0.2, 0.8)
+
+
+def test_rise_times_need_ordered_levels():
+    with pytest.raises(ValueError, match="not below"):
+        rise_times(*ramps(100e-12), 0.8, 0.2)
+
+
+def test_rise_times_refuse_garbled_input():
+    with pytest.raises(ValueError, match="NaN"):
+        rise_times([0, 1e-9, 2e-9], [0, np.nan, 1], 0.2, 0.8)
+
+
+def test_rise_times_skip_a_runt():
+    # an edge that turns back below the low level before it reaches the high level is no edge
+    t = np.arange(0.0, 1e-9, 1e-12)
+    v = np.interp(t, [0, 100e-12, 150e-12, 200e-12, 300e-12, 400e-12], [0, 0, 0.5, 0.1, 1, 1])
+    assert rise_times(t, v, 0.2, 0.8) == pytest.approx([(0.8 - 0.2) / 0.9 * 100e-12], rel=1e-3)
 
 
 # frequency error

@@ -81,20 +81,23 @@ def netlist(tmp_path, cells):
     return path
 
 
-def test_cells_today_add_only_the_drawn_cell(tmp_path):
-    assert bench.missing_cells(netlist(tmp_path, ["bias", "clkbuf", "pfd", "cp", "lpf"])) == ["pfdcp"]
+LEAVES = ["bias", "clkbuf", "lpf", "tspc_div2", "tspc_div2_set"]
+
+
+def test_schematic_cells_add_only_the_drawn_cell(tmp_path):
+    assert bench.missing_cells(netlist(tmp_path, LEAVES + ["pfd", "cp"])) == ["pfdcp"]
 
 
 def test_extracted_cell_needs_no_pfd_or_cp(tmp_path):
-    assert bench.missing_cells(netlist(tmp_path, ["bias", "clkbuf", "lpf", "pfdcp"])) == []
+    assert bench.missing_cells(netlist(tmp_path, LEAVES + ["pfdcp"])) == []
 
 
 def test_drawn_cell_alone_takes_the_rest_from_schematics(tmp_path):
-    assert bench.missing_cells(netlist(tmp_path, ["pfdcp"])) == ["bias", "clkbuf", "lpf"]
+    assert bench.missing_cells(netlist(tmp_path, ["pfdcp"])) == LEAVES
 
 
 def test_a_comment_is_not_a_cell(tmp_path):
-    path = netlist(tmp_path, ["bias", "clkbuf", "pfd", "cp", "lpf"])
+    path = netlist(tmp_path, LEAVES + ["pfd", "cp"])
     path.write_text(path.read_text() + "* .subckt pfdcp comes later\n")
     assert bench.missing_cells(path) == ["pfdcp"]
 
@@ -121,6 +124,24 @@ def test_release_and_stop_follow_the_cycle_counts():
     release = bench.T_REF + (bench.HELD_CYCLES - 0.5) * bench.PERIOD
     assert float(params["release"]) == pytest.approx(release)
     assert float(params["stop"]) == pytest.approx(release + bench.FREE_CYCLES * bench.PERIOD)
+
+
+def test_clock_raises_q_next_to_the_first_reference_edge():
+    class Corner:
+        header, netlist = "/h.spice", "/n.spice"
+
+    params = dict(line[len(".param "):].split("=") for line in bench.setup_text(Corner, 0.3, GAIN, 5, []).splitlines()
+                  if line.startswith(".param"))
+    clock, reset = float(params["tclk"]), float(params["trst"])
+    # reset ends in the clock's low half before its first edge, and q rises on the second edge
+    assert clock - bench.PERIOD / 4 < reset < clock
+    assert clock + bench.PERIOD / 2 + bench.CLOCK_LEAD == pytest.approx(bench.T_REF + 25e-12)
+
+
+def test_deck_aligns_tau_only_over_the_first_pair_of_edges():
+    deck = bench.DECK.read_text()
+    assert "valign align 0 pwl(0 0 {tref-500p} 0 {tref-490p} 1 {tref+490p} 1 {tref+500p} 0)" in deck
+    assert "vpump_en pump_en 0 pwl(0 0 {tref+1n} 0" in deck
 
 
 # second start where source stepping fails
@@ -199,6 +220,45 @@ def test_power_up_that_fails_too_is_reported(tmp_path, monkeypatch):
     assert len(decks) == 2
 
 
+STEP_ERROR = "doAnalyses: TRAN:  Timestep too small; time = 2.9e-08, timestep = 2.5e-22\nError: no simulations run\n"
+DECK_TEXT = f"x\n{bench.OPTIONS}\ntran 1p 1n\n"
+
+
+def test_deck_has_the_options_that_a_retry_replaces():
+    assert bench.DECK.read_text().count(bench.OPTIONS + "\n") == 1
+
+
+def test_collapsed_step_runs_again_with_looser_options(tmp_path, monkeypatch):
+    simulate, decks = fake_simulate([STEP_ERROR, STEP_ERROR, "done\n"])
+    monkeypatch.setattr(bench.ch, "simulate", simulate)
+    bench.simulate_with_retries(corner_in(tmp_path), "lock_300mv", DECK_TEXT)
+    assert [deck.splitlines()[1] for deck in decks] == [bench.OPTIONS] + bench.RETRY_OPTIONS
+    assert "trtol=2" in decks[1] and "method=gear" in decks[2]
+    assert (tmp_path / "lock_300mv" / "run_step_collapsed_1.log").read_text() == STEP_ERROR
+    assert (tmp_path / "lock_300mv" / "run.log").read_text() == "done\n"
+
+
+def test_collapsed_step_in_every_attempt_fails(tmp_path, monkeypatch):
+    simulate, decks = fake_simulate([STEP_ERROR] * 3)
+    monkeypatch.setattr(bench.ch, "simulate", simulate)
+    with pytest.raises(bench.ch.SimulationError):
+        bench.simulate_with_retries(corner_in(tmp_path), "lock_300mv", DECK_TEXT)
+    assert len(decks) == 3
+
+
+def test_other_errors_are_not_retried_with_other_options(tmp_path, monkeypatch):
+    simulate, decks = fake_simulate(["Error: measure tfb4 out of interval\n"])
+    monkeypatch.setattr(bench.ch, "simulate", simulate)
+    with pytest.raises(bench.ch.SimulationError):
+        bench.simulate_with_retries(corner_in(tmp_path), "lock_300mv", DECK_TEXT)
+    assert len(decks) == 1
+
+
+def test_retry_needs_the_options_line():
+    with pytest.raises(ValueError, match="1 expected"):
+        bench.simulate_with_retries(None, "lock_300mv", "x\ntran 1p 1n\n")
+
+
 def test_deck_takes_the_held_gain_from_setup():
     deck = bench.DECK.read_text()
     assert "{kq}*1e15" in deck
@@ -221,24 +281,28 @@ def test_held_gain_falls_as_the_code_rises():
 # figures from a synthetic closed run
 
 def closed_run(skew=-4e-12, ripple=200e-6, drift_ps=0.0, c1_drift=0.0, start_error=0.0):
-    """Waveforms of a locked run: ref and fb edges with 30 ps ramps, fb skew s behind ref, a tone
-    of the given amplitude on vctrl, and optional drifts of the phase and of C1 each cycle. tau
-starts at zero and reaches the skew before the first edge."""
+    """Waveforms of a locked run: ref edges from 0 to 100% in 60 ps at the pin and fb edges in
+    100 ps at the last divider stage's q, fb skew s behind ref there and 16 ps later at the
+    detector's inputs, the 500 MHz clock where tau puts it, a tone of the given amplitude on
+    vctrl, and optional drifts of the phase and of C1 each cycle. tau starts at zero and reaches
+    the skew before the first edge."""
     cycles = bench.HELD_CYCLES + bench.FREE_CYCLES
     stop = bench.T_REF + (cycles - 0.5) * bench.PERIOD
     t = np.arange(0.0, stop + 0.5e-12, 1e-12)
     t[-1] = stop
     count = np.floor((t - bench.T_REF + bench.PERIOD / 2) / bench.PERIOD)
 
-    def clock(delay):
-        phase = np.mod(t - bench.T_REF - delay + bench.PERIOD / 2, bench.PERIOD) - bench.PERIOD / 2
-        return VDD * np.clip(0.5 + phase / 60e-12, 0, 1) * (phase < bench.PERIOD / 4)
+    def clock(delay, ramp=60e-12, period=bench.PERIOD):
+        phase = np.mod(t - bench.T_REF - delay + period / 2, period) - period / 2
+        return VDD * np.clip(0.5 + phase / ramp, 0, 1) * (phase < period / 4)
 
     fb_delay = skew + drift_ps * 1e-12 * np.clip(count, 0, None)
     tau = -skew * 1e12 * np.clip(t / 0.5e-9, 0, 1) - drift_ps * np.clip(count, 0, None)
     vctrl = VLOCK + start_error + ripple * np.sin(2 * np.pi * t / bench.PERIOD)
     c1 = np.full_like(t, VLOCK) + start_error + c1_drift * np.clip(count - bench.HELD_CYCLES, 0, None)
-    signals = {"refin": clock(0.0), "fbin": clock(fb_delay), "fs": clock(fb_delay + 25e-12),
+    signals = {"refin": clock(0.0), "fbin": clock(fb_delay, ramp=100e-12),
+               "c500": clock(bench.clock_start() - bench.T_REF + fb_delay, period=bench.PERIOD / 2),
+               "refp": clock(30e-12), "fb": clock(fb_delay + 46e-12),
                "vctrl": vctrl, "c1": c1, "tau": tau}
     return {name: (t, value) for name, value in signals.items()}
 
@@ -258,6 +322,17 @@ def test_figures_of_a_known_lock():
 def test_figures_keep_the_sign_of_the_skew():
     figures = figures_of(skew=6e-12)
     assert figures["phase_error"] == pytest.approx(6e-12, abs=1e-15)
+
+
+def test_figures_at_the_pins_and_at_the_detector():
+    figures = figures_of(skew=6e-12)
+    assert figures["detector_error"] == pytest.approx(22e-12, abs=1e-15)
+
+
+def test_edge_times_of_ref_and_fb():
+    figures = figures_of()
+    assert figures["ref_edge"] == pytest.approx(36e-12, abs=0.1e-12)
+    assert figures["fb_edge"] == pytest.approx(60e-12, abs=0.1e-12)
 
 
 def test_figures_accept_a_small_drift():
@@ -280,7 +355,7 @@ def test_figures_need_the_preset():
         figures_of(start_error=1e-3)
 
 
-def test_figures_need_fb_edges_where_tau_puts_them():
+def test_figures_need_clock_edges_where_tau_puts_them():
     signals = closed_run()
     t, tau = signals["tau"]
     signals["tau"] = (t, tau + 0.2 * (t > bench.T_REF / 2))

@@ -60,8 +60,8 @@ Every figure of the table comes from one `.ci/run` in a clean clone of commit c3
 | clock_swing (project) | at least 0.5 V | 0.870 | 0.751 | 0.951 | outbuf | schematic | met |
 | clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.94 to 0.95 | outbuf | schematic | met |
 | spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -81.96 / -83.94 | -78.61 / -79.68 | -84.79 / -86.52 | pfdcp | extracted | met (stretch -50 dBc met) |
-| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 8.47 / 10.38 | 11.72 / 14.21 | 7.31 / 6.00 | pfdcp | extracted | met |
-| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V) | at most 15 ps | -1.78 / -0.27 | +0.63 / -0.54 | -1.47 / -2.01 | pfdcp (pfdcp.toml) | extracted | met |
+| static_phase (worst of 10 samples, 0.30 / 0.85 V, run drive.before) | at most 15 ps | 15.54 / 10.05 | 20.07 / 18.05 | 9.61 / 6.48 | pfdcp | extracted | missed at tt and ss_hot, listed in signoff/pending |
+| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V, run drive.before) | at most 15 ps | -8.15 / -6.80 | -12.26 / -14.04 | -3.30 / -3.80 | pfdcp (pfdcp.toml) | extracted | met |
 | ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.014 / 0.007 | 0.017 / 0.013 | 0.010 / 0.006 | pfdcp | extracted | printed |
 | rows of the 125 MHz reference and the duty-cycle monitor | | | | | loop, model, pfdcp, relock, dcm | | not built, listed in signoff/pending |
 

@@ -251,19 +251,17 @@ The figures are from run ci16 (extracted pfdcp and oscillator core, with a fitte
 
 ### Reference spur, static phase error and deterministic jitter
 
-Bench pfdcp locks the extracted pfdcp, behind both clock buffers and with the bias block and the filter, under a phase integrator that stands for the oscillator and dividers at the oscillator gain of the band that holds 8.0 GHz. The spur is the 250 MHz tone of vctrl through that gain as narrowband FM. The deterministic jitter (dj_ps) is the peak-to-peak time deviation of the output that the vctrl ripple causes within one reference period, the largest over the samples. The static phase error is fb minus ref at the inputs of the two clock buffers, that is at the ref pin and at the output of the last feedback divider stage. The figures hold for a reference driven from 50 Ohm with 50 ps edges. The reference buffer's delay grows with the reference's edge time, so with slower edges fb lags the ref pin by more. The bench starts at zero skew in one transient, settles for five cycles with C1 held and vctrl damped between the pump pulses, then releases C1 and runs five free cycles. A run is accepted only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst).
+Bench pfdcp locks the extracted pfdcp with the bias block and the filter, and drives both clock buffers as the top level does. The reference comes from 50 Ohm with 50 ps edges into its clock buffer and its logic divider. The last feedback divider stage drives the fb clock buffer from q and the fb logic divider from qb, and a phase integrator, which stands for the oscillator and the first divider stages at the oscillator gain of the band that holds 8.0 GHz, clocks it at 500 MHz with 50 ps edges. The spur is the 250 MHz tone of vctrl through that gain as narrowband FM. The deterministic jitter (dj_ps) is the peak-to-peak time deviation of the output that the vctrl ripple causes within one reference period, the largest over the samples. The static phase error is fb minus ref at the inputs of the two clock buffers, that is at the ref pin and at the output of the last feedback divider stage. The figures hold for a reference driven from 50 Ohm with 50 ps edges. The reference buffer's delay grows with the reference's edge time, so with slower edges fb lags the ref pin by more. In one transient the first pair of ref and fb edges aligns the integrator with the detector disabled, four cycles settle with C1 held and vctrl damped between the pump pulses, and five free cycles follow the release of C1. A run is accepted only once the phase error and C1 move by less than 0.05 ps and 50 uV a cycle (doc/notes/pfdcp-bench-cpu.rst).
 
 | Figure (0.30 / 0.85 V) | Specification | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Reference spur, worst of ten samples | at most -45 (stretch -50) | -81.96 / -83.94 | -78.61 / -79.68 | -84.79 / -86.52 | dBc |
-| Static phase error, worst of ten samples | at most 15 | 8.47 / 10.38 | 11.72 / 14.21 | 7.31 / 6.00 | ps |
-| Static phase error, mean of ten samples | | +0.31 / +1.80 | +3.40 / +2.15 | +0.06 / -0.68 | ps |
-| Static phase error, no mismatch, signed | at most 15 | -1.78 / -0.27 | +0.63 / -0.54 | -1.47 / -2.01 | ps |
-| Deterministic jitter, largest of ten samples | | 0.014 / 0.007 | 0.017 / 0.013 | 0.010 / 0.006 | ps pp |
+| Reference spur, worst of ten samples | at most -45 (stretch -50) | -81.10 / -84.10 | -78.07 / -79.88 | -84.75 / -87.02 | dBc |
+| Static phase error, worst of ten samples | at most 15 | 15.54 / 10.05 | 20.07 / 18.05 | 9.61 / 6.48 | ps |
+| Static phase error, mean of ten samples | | -5.68 / -4.52 | -9.28 / -11.08 | -1.38 / -2.10 | ps |
+| Static phase error, no mismatch, signed | at most 15 | -8.15 / -6.80 | -12.26 / -14.04 | -3.30 / -3.80 | ps |
+| Deterministic jitter, largest of ten samples | | 0.014 / 0.008 | 0.018 / 0.013 | 0.010 / 0.006 | ps pp |
 
-All figures are from the extracted pfdcp in run ci16, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
-
-In bench pfdcp the feedback clock buffer is driven from 50 Ohm with 30 ps edges. In the top level the last feedback divider stage drives it with a slower edge, which adds delay in that buffer and moves fb ahead of the ref pin, so these figures are not those of the chip.
+All figures are from the extracted pfdcp in run drive.before (`signoff sim` of bench pfdcp at each corner), and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
 
 ## Supply sensitivity
 
