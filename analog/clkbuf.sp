@@ -1,7 +1,7 @@
 .subckt clkbuf in out vdd vss
 
 * tapered chain, light load on the divider output
-* four stages regenerate the divider's 100 ps edge at ss_hot into an edge close to ref's
+* four stages give the pfd the same sharp edge on both inputs
 * Only the rising edge reaches the pfd, so the devices that drive it (xmn1, xmp2, xmn3, xmp4) are
 * twice the plain taper. Their mismatch adds directly to the static phase error, and the falling
 * edge, which nothing times, is slower.

@@ -33,8 +33,15 @@ xm9 x4 b vss vss sg13_lv_nmos w=0.8u l=0.13u
 xms3 c rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * buffers
-xm10 q c vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xm11 q c vss vss sg13_lv_nmos w=0.75u l=0.13u
+* q follows the slow fall of c through three inverters, so that its rising edge is about as sharp
+* as ref's at its pin. The fb clock buffer's delay grows with its input's edge time, and the two
+* clock buffers must match for the static phase error at the pins.
+xm10 qa c vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ c keeps the load it was timed with
+xm11 qa c vss vss sg13_lv_nmos w=0.75u l=0.13u
+xm14 qn qa vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xm15 qn qa vss vss sg13_lv_nmos w=1.5u l=0.13u
+xm16 q qn vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ 16, 22 and 31 ps from 20 to 80% at ff_cold, tt and ss_hot
+xm17 q qn vss vss sg13_lv_nmos w=1.25u l=0.13u
 xm12 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm13 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 

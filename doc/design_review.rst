@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was checked by reading and hand calculation, with concrete failing cases worked through it. Eleven faults were shown and the plan was fixed for each. A second reading of the fixed plan gave five more cases (R1 to R5), a reading of the revised plan after the first closed loop gave five more (R6 to R10), a reading after the drawn cell was back in the loop gave six (R11 to R16), and a reading of the plan's work beyond the specification gave ten (R17 to R26). The tables give each case, its severity, the fix and the run that covers it. The status column says what has been run so far and what it showed. Figures name their bench and corner and come from the schematic unless said otherwise.
+Before any design work the plan was checked by reading and hand calculation, with concrete failing cases worked through it. Eleven faults were shown and the plan was fixed for each. A second reading of the fixed plan gave five more cases (R1 to R5), a reading of the revised plan after the first closed loop gave five more (R6 to R10), a reading after the drawn cell was back in the loop gave six (R11 to R16), a reading of the plan's work beyond the specification gave ten (R17 to R26), and a comparison of bench pfdcp with the top level gave one (R27). The tables give each case, its severity, the fix and the run that covers it. The status column says what has been run so far and what it showed. Figures name their bench and corner and come from the schematic unless said otherwise.
 
 First review
 ------------
@@ -254,3 +254,8 @@ With every locked row met, the design was read again, netlists, plots and the cr
      - relock_ref125
      - Bench relock runs the whole deck's standby and wake-up at 125 MHz too, with a project row for the first comparison there.
      - Open, with the 125 MHz mode: relock_ref125 and the project's first-comparison row at 125 MHz. Listed in signoff/pending.
+   * - R27
+     - The bench drove the fb buffer from 50 Ohm, and the last divider stage's slower edge delays it.
+     - static_phase
+     - Top-level drive in bench pfdcp, and q of tspc_div2_set follows c through three inverters.
+     - static_phase_pins, bench pfdcp, run ci18: met.

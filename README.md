@@ -59,10 +59,11 @@ Every figure of the table comes from one `.ci/run` in a clean clone of commit c3
 | pump_up_085 (project) | at least 99.5% | 100 | 100 | 100 | cp | schematic | met |
 | clock_swing (project) | at least 0.5 V | 0.870 | 0.751 | 0.951 | outbuf | schematic | met |
 | clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.94 to 0.95 | outbuf | schematic | met |
-| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -81.96 / -83.94 | -78.61 / -79.68 | -84.79 / -86.52 | pfdcp | extracted | met (stretch -50 dBc met) |
-| static_phase (worst of 10 samples, 0.30 / 0.85 V, run drive.before) | at most 15 ps | 15.54 / 10.05 | 20.07 / 18.05 | 9.61 / 6.48 | pfdcp | extracted | missed at tt and ss_hot, listed in signoff/pending |
-| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V, run drive.before) | at most 15 ps | -8.15 / -6.80 | -12.26 / -14.04 | -3.30 / -3.80 | pfdcp (pfdcp.toml) | extracted | met |
-| ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.014 / 0.007 | 0.017 / 0.013 | 0.010 / 0.006 | pfdcp | extracted | printed |
+| spur (worst of 10 samples, 0.30 / 0.85 V, run drive.after) | at most -45 dBc | -81.31 / -84.41 | -78.28 / -80.19 | -84.83 / -87.56 | pfdcp | extracted | met (stretch -50 dBc met) |
+| static_phase (worst of 10 samples, 0.30 / 0.85 V, run drive.after) | at most 15 ps | 9.22 / 12.60 | 11.73 / 12.23 | 8.90 / 10.13 | pfdcp | extracted | met |
+| static_phase_pins (project, worst of 10 samples, signed, 0.30 / 0.85 V, run drive.after) | -15 to 15 ps | -9.22 / +12.60 | -11.73 / +12.23 | +8.90 / +10.13 | pfdcp | extracted | met |
+| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V, run drive.after) | at most 15 ps | -1.07 / +0.29 | -2.83 / -4.50 | +2.03 / +1.51 | pfdcp (pfdcp.toml) | extracted | met |
+| ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.014 / 0.007 | 0.018 / 0.013 | 0.010 / 0.006 | pfdcp | extracted | printed |
 | rows of the 125 MHz reference and the duty-cycle monitor | | | | | loop, model, pfdcp, relock, dcm | | not built, listed in signoff/pending |
 
 In run ci16 signoff ended SIGNOFF OPEN for fumelo.toml and SIGNOFF PASS for pfdcp.toml and vco.toml. The only rows that failed are those of the 125 MHz reference mode and the duty-cycle monitor, which are not built and stand in signoff/pending. Every other locked row is met at every corner it names, the four crossing rows included. The pending list also holds the open review cases R1 and R2 with R14, one on single wide fingers in the MOS models, bench cp's two cold crossings with slow passives, and one tool entry. Every fault was caught: filter_swap took phase_margin to -1.17, -1.07 and -1.41 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.76, 19.89 and 9.10 ps, band_search_inverted failed the logic bench and pump_open failed LVS. The bias block's current outputs now come from a bandgap reference on the kit's vertical pnp, which holds the product of pump current and filter resistor within -0.93% and +0.75% of tt at the corners and crossings, so the bandwidth reads 4.33 to 4.81 MHz at the three corners and 4.14 to 4.85 MHz at the crossings (datasheet, [Bias reference](doc/datasheet.md#bias-reference)). The datasheet gives the detail behind the table in these sections:

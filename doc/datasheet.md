@@ -255,13 +255,15 @@ Bench pfdcp locks the extracted pfdcp with the bias block and the filter, and dr
 
 | Figure (0.30 / 0.85 V) | Specification | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Reference spur, worst of ten samples | at most -45 (stretch -50) | -81.10 / -84.10 | -78.07 / -79.88 | -84.75 / -87.02 | dBc |
-| Static phase error, worst of ten samples | at most 15 | 15.54 / 10.05 | 20.07 / 18.05 | 9.61 / 6.48 | ps |
-| Static phase error, mean of ten samples | | -5.68 / -4.52 | -9.28 / -11.08 | -1.38 / -2.10 | ps |
-| Static phase error, no mismatch, signed | at most 15 | -8.15 / -6.80 | -12.26 / -14.04 | -3.30 / -3.80 | ps |
-| Deterministic jitter, largest of ten samples | | 0.014 / 0.008 | 0.018 / 0.013 | 0.010 / 0.006 | ps pp |
+| Reference spur, worst of ten samples | at most -45 (stretch -50) | -81.31 / -84.41 | -78.28 / -80.19 | -84.83 / -87.56 | dBc |
+| Static phase error, worst of ten samples | at most 15 | 9.22 / 12.60 | 11.73 / 12.23 | 8.90 / 10.13 | ps |
+| Static phase error, worst of ten samples, signed | -15 to 15 (project) | -9.22 / +12.60 | -11.73 / +12.23 | +8.90 / +10.13 | ps |
+| Static phase error, mean of ten samples | | +1.60 / +2.76 | +0.36 / -1.35 | +4.12 / +3.36 | ps |
+| Static phase error, no mismatch, signed | at most 15 | -1.07 / +0.29 | -2.83 / -4.50 | +2.03 / +1.51 | ps |
+| fb edge at the buffer input, 20 to 80%, no mismatch | | 22.3 | 30.7 | 16.2 | ps |
+| Deterministic jitter, largest of ten samples | | 0.014 / 0.007 | 0.018 / 0.013 | 0.010 / 0.006 | ps pp |
 
-All figures are from the extracted pfdcp in run drive.before (`signoff sim` of bench pfdcp at each corner), and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. With the filter placed for the pump's DC current it was 10.49 ps there (run ci4). Its spread over the samples (a standard deviation of 2.1 to 5.8 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
+All figures are from the extracted pfdcp in run drive.after (`signoff sim` of bench pfdcp at each corner), and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. The ref pin rises in 30 ps at every corner, and the last divider stage's three-inverter output keeps fb's edge near it, so the two clock buffers are delayed alike (doc/notes/pfdcp-feedback-edge.rst). The spread over the samples (a standard deviation of 4.2 to 7.7 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
 
 ## Supply sensitivity
 
@@ -323,12 +325,12 @@ The whole analog top draws 17.94 mW in lock at tt, and 14.74 and 22.31 mW at ss_
 | cml_div2 | vdd | 2.20 mA | 2.65 mW | div, 8 GHz input |
 | cml_div2_low | vdd | 1.56 mA | 1.87 mW | div, 8 GHz input |
 | cml2cmos | vdd | 0.70 mA | 0.84 mW | div, 8 GHz input |
-| tspc_div2 and tspc_div2_set, feedback chain (three) | vdd | 0.09 mA | 0.11 mW | div, 8 GHz input |
+| tspc_div2 and tspc_div2_set, feedback chain (three) | vdd | 0.11 mA | 0.13 mW | div, 8 GHz input (run div_tt) |
 | pump of pfdcp | vdd | 1.00 mA | 1.20 mW | cp, code 11, idle |
 | phase detector of pfdcp | vdd | 0.18 mA | 0.21 mW | cp, in lock |
 | bias | vdd | 0.56 mA | 0.67 mW | cp, bandgap reference (run ci16) |
 | lpf | vdd | under 1 nA | | cp |
-| Sum | | | 17.97 mW | |
+| Sum | | | 17.99 mW | |
 
 The two clock buffers and the four TSPC stages of the logic clocks are not measured alone. The pump is measured at code 11, while the loop locks at code 3 at tt.
 
