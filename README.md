@@ -17,7 +17,7 @@ Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13
 
 ## Results
 
-Every figure of the table comes from one `.ci/run` in a clean clone of commit c3a22fc with an empty HOME (run ci16), that is the `signoff run` of signoff/fumelo.toml and, for static_phase_drawn, of signoff/pfdcp.toml and, for range_high_drawn, of signoff/vco.toml. The phase detector and pump (pfdcp) and the oscillator core (vco_core) are simulated from their extracted layouts in every bench that holds them, with pfdcp as a schematic in bench cp. The other blocks are schematics, the coil is a pi model, and model figures come from the phase-domain model with parameters measured at the same corner. A row is met only where every corner shown meets it.
+Every figure of the table comes from one `.ci/run` in a clean clone of commit 0fed760 with an empty HOME (run ci18), that is the `signoff run` of signoff/fumelo.toml and, for static_phase_drawn, of signoff/pfdcp.toml and, for range_high_drawn, of signoff/vco.toml. The phase detector and pump (pfdcp) and the oscillator core (vco_core) are simulated from their extracted layouts in every bench that holds them, with pfdcp as a schematic in bench cp. The other blocks are schematics, the coil is a pi model, and model figures come from the phase-domain model with parameters measured at the same corner. A row is met only where every corner shown meets it.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,10 +33,10 @@ Every figure of the table comes from one `.ci/run` in a clean clone of commit c3
 | lock_tt_phase | at most 15 ps | 2.98 | | | loop, settling run | extracted pfdcp, fitted oscillator | met |
 | lock | at most 40 ppm | 11.52 | 14.06 | 9.47 | loop, settling run | extracted pfdcp, fitted oscillator | met |
 | lock_phase | at most 15 ps | 2.98 | 8.41 | 2.61 | loop, settling run | extracted pfdcp, fitted oscillator | met |
-| power | at most 36 mW | 17.94 | | | loop, transistor run | extracted pfdcp and core | met |
+| power | at most 36 mW | 17.97 | | | loop, transistor run | extracted pfdcp and core | met |
 | loop_count (project) | exactly 320 cycles | 320 | 320 | 320 | loop, transistor run | extracted pfdcp and core | met |
-| loop_correction (project) | at least 1 ps | 6.55 | 6.34 | 7.65 | loop, transistor run | extracted pfdcp and core | met |
-| agreement | at most 20% | 16.24 | 16.99 | 11.41 | loop, both runs | model against extracted pfdcp and core | met |
+| loop_correction (project) | at least 1 ps | 6.55 | 6.40 | 7.52 | loop, transistor run | extracted pfdcp and core | met |
+| agreement | at most 20% | 16.40 | 16.93 | 11.67 | loop, both runs | model against extracted pfdcp and core | met |
 | bandwidth_low | at least 3 MHz | 4.34 | 4.33 | 4.39 | model | model | met |
 | bandwidth_high | at most 6 MHz | 4.34 | 4.72 | 4.81 | model | model | met |
 | phase_margin | at least 55 deg | 61.48 | 60.45 | 60.77 | model | model | met |
@@ -45,10 +45,10 @@ Every figure of the table comes from one `.ci/run` in a clean clone of commit c3
 | bandwidth, ff, 125 C, 1.14 V (from ff_cold) | 3 to 6 MHz | | | 4.47 to 4.86 | model | model | met |
 | phase_margin, ff, 125 C, 1.14 V (from ff_cold) | at least 55 deg | | | 60.76 | model | model | met |
 | jitter | at most 1.5 ps | 0.42 | | | model | model, estimate | met (stretch 1.2 ps met) |
-| relock (at 125 C) | at most 3 us | 0.896 | 0.876 | 0.912 | relock | model on the whole deck's standby figures | met |
-| standby_power (project, 125 C) | at most 3000 uW | 1862.1 | 1496.1 | 2475.4 | relock, standby runs | extracted pfdcp and core | met |
+| relock (at 125 C) | at most 3 us | 0.956 | 0.968 | 0.952 | relock | model on the whole deck's standby figures | met |
+| standby_power (project, 125 C) | at most 3000 uW | 1862.1 | 1496.1 | 2475.5 | relock, standby runs | extracted pfdcp and core | met |
 | wake_margin (project, 125 C) | at least 2 | 32.36 | 19.06 | 58.72 | relock, standby runs | extracted pfdcp and core | met |
-| wake_first_phase (project, 125 C) | -1000 to 1000 ps | +158.4 | +178.3 | +139.0 | relock, standby runs | extracted pfdcp and core | met |
+| wake_first_phase (project, 125 C) | -1000 to 1000 ps | +233.1 | +280.4 | +195.8 | relock, standby runs | extracted pfdcp and core | met |
 | logic_bench | 0 failures | 0 | | | logic | model stand-in | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | Icarus | met |
 | logic_setup | at least 0 ns | 4.242 | | | flow | extracted (OpenRCX) | met |
@@ -59,14 +59,14 @@ Every figure of the table comes from one `.ci/run` in a clean clone of commit c3
 | pump_up_085 (project) | at least 99.5% | 100 | 100 | 100 | cp | schematic | met |
 | clock_swing (project) | at least 0.5 V | 0.870 | 0.751 | 0.951 | outbuf | schematic | met |
 | clock common mode (project) | 0.75 to 1.05 V | 0.89 to 0.91 | 0.85 to 0.86 | 0.94 to 0.95 | outbuf | schematic | met |
-| spur (worst of 10 samples, 0.30 / 0.85 V, run drive.after) | at most -45 dBc | -81.31 / -84.41 | -78.28 / -80.19 | -84.83 / -87.56 | pfdcp | extracted | met (stretch -50 dBc met) |
-| static_phase (worst of 10 samples, 0.30 / 0.85 V, run drive.after) | at most 15 ps | 9.22 / 12.60 | 11.73 / 12.23 | 8.90 / 10.13 | pfdcp | extracted | met |
-| static_phase_pins (project, worst of 10 samples, signed, 0.30 / 0.85 V, run drive.after) | -15 to 15 ps | -9.22 / +12.60 | -11.73 / +12.23 | +8.90 / +10.13 | pfdcp | extracted | met |
-| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V, run drive.after) | at most 15 ps | -1.07 / +0.29 | -2.83 / -4.50 | +2.03 / +1.51 | pfdcp (pfdcp.toml) | extracted | met |
+| spur (worst of 10 samples, 0.30 / 0.85 V) | at most -45 dBc | -81.31 / -84.41 | -78.28 / -80.19 | -84.83 / -87.56 | pfdcp | extracted | met (stretch -50 dBc met) |
+| static_phase (worst of 10 samples, 0.30 / 0.85 V) | at most 15 ps | 9.22 / 12.60 | 11.73 / 12.23 | 8.90 / 10.13 | pfdcp | extracted | met |
+| static_phase_pins (project, worst of 10 samples, signed, 0.30 / 0.85 V) | -15 to 15 ps | -9.22 / +12.60 | -11.73 / +12.23 | +8.90 / +10.13 | pfdcp | extracted | met |
+| static_phase_drawn (no mismatch, signed, 0.30 / 0.85 V) | at most 15 ps | -1.07 / +0.29 | -2.83 / -4.50 | +2.03 / +1.51 | pfdcp (pfdcp.toml) | extracted | met |
 | ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.014 / 0.007 | 0.018 / 0.013 | 0.010 / 0.006 | pfdcp | extracted | printed |
 | rows of the 125 MHz reference and the duty-cycle monitor | | | | | loop, model, pfdcp, relock, dcm | | not built, listed in signoff/pending |
 
-In run ci16 signoff ended SIGNOFF OPEN for fumelo.toml and SIGNOFF PASS for pfdcp.toml and vco.toml. The only rows that failed are those of the 125 MHz reference mode and the duty-cycle monitor, which are not built and stand in signoff/pending. Every other locked row is met at every corner it names, the four crossing rows included. The pending list also holds the open review cases R1 and R2 with R14, one on single wide fingers in the MOS models, bench cp's two cold crossings with slow passives, and one tool entry. Every fault was caught: filter_swap took phase_margin to -1.17, -1.07 and -1.41 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.76, 19.89 and 9.10 ps, band_search_inverted failed the logic bench and pump_open failed LVS. The bias block's current outputs now come from a bandgap reference on the kit's vertical pnp, which holds the product of pump current and filter resistor within -0.93% and +0.75% of tt at the corners and crossings, so the bandwidth reads 4.33 to 4.81 MHz at the three corners and 4.14 to 4.85 MHz at the crossings (datasheet, [Bias reference](doc/datasheet.md#bias-reference)). The datasheet gives the detail behind the table in these sections:
+In run ci18 signoff ended SIGNOFF OPEN for fumelo.toml and SIGNOFF PASS for pfdcp.toml and vco.toml. The only rows that failed are those of the 125 MHz reference mode and the duty-cycle monitor, which are not built and stand in signoff/pending. Every other locked row is met at every corner it names, the four crossing rows included. The pending list also holds the open review cases R1 and R2 with R14, one on single wide fingers in the MOS models, bench cp's two cold crossings with slow passives, and one tool entry. Every fault was caught: filter_swap took phase_margin to -1.17, -1.07 and -1.41 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.76, 19.89 and 9.10 ps, band_search_inverted failed the logic bench and pump_open failed LVS. The bias block's current outputs now come from a bandgap reference on the kit's vertical pnp, which holds the product of pump current and filter resistor within -0.93% and +0.75% of tt at the corners and crossings, so the bandwidth reads 4.33 to 4.81 MHz at the three corners and 4.14 to 4.85 MHz at the crossings (datasheet, [Bias reference](doc/datasheet.md#bias-reference)). The datasheet gives the detail behind the table in these sections:
 
 - [Loop filter and lock point](doc/datasheet.md#loop-filter-and-lock-point) and [Closed-loop runs](doc/datasheet.md#closed-loop-runs)
 - [Reference spur, static phase error and deterministic jitter](doc/datasheet.md#reference-spur-static-phase-error-and-deterministic-jitter)
@@ -78,6 +78,8 @@ The design notes in [doc/notes/](doc/notes/) record every failure met, and [doc/
 ### Crossings
 
 The open cases at the crossings, the clamp below the 0.85 V lock point at ff, 125 C, 1.14 V and bench cp's lost operating points at the two cold crossings with slow passives, are explained in the datasheet's [Crossings](doc/datasheet.md#crossings) section and in [doc/notes/crossings.rst](doc/notes/crossings.rst).
+
+In the runs of the table below, bench pfdcp still drove its fb clock buffer from 50 Ohm with 30 ps edges, and the last divider stage still had a single output inverter, so its pfdcp rows are not those of the present bench and divider. `make crossings` has not been run since.
 
 <!-- crossings table: written by make crossings -->
 
@@ -168,25 +170,25 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The table gives each bench's CPU time in seconds in run ci17, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The rows of the 125 MHz mode, which stop at once, are left out.
+The table gives each bench's CPU time in seconds in run ci18, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The rows of the 125 MHz mode, which stop at once, are left out.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco (extracted core) | 408 | 409 | 421 |
-| div | 213 | 210 | 213 |
-| cp | 429 | 383 | 596 |
-| outbuf | 13 | 11 | 14 |
-| cp_offset (nine points) | 348 | 298 | 373 |
-| pfdcp (ten samples at two lock points) | 807 | 694 | 737 |
-| model | 346 | 208 | 239 |
-| relock (125 C, standby runs and model) | 819 | 829 | 824 |
-| loop | 1310 | 1305 | 1430 |
-| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 220 | 222 |
-| vco in vco.toml (extracted core) | 411 | 408 | 422 |
-| logic (no corner) | 70 | | |
-| flow (no corner, two threads) | 3047 | | |
+| vco (extracted core) | 230 | 228 | 237 |
+| div | 125 | 127 | 133 |
+| cp | 234 | 217 | 332 |
+| outbuf | 8 | 8 | 8 |
+| cp_offset (nine points) | 243 | 213 | 206 |
+| pfdcp (ten samples and the no-mismatch run, at two lock points) | 1830 | 1578 | 1849 |
+| model | 176 | 233 | 236 |
+| relock (125 C, standby runs and model) | 477 | 469 | 457 |
+| loop | 749 | 718 | 801 |
+| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 121 | 113 |
+| vco in vco.toml (extracted core) | 225 | 231 | 239 |
+| logic (no corner) | 47 | | |
+| flow (no corner, two threads) | 1708 | | |
 
-The whole `.ci/run` took 61.4 minutes of wall time and 362.2 CPU-minutes in run ci17 (user and system time of every process, from `/usr/bin/time`), over the ceiling of 60 minutes and 300 CPU-minutes. Run ci16 of c3a22fc, with the same benches, netlists and figures, took 32.9 minutes and 192.1 CPU-minutes, and every bench printed 1.5 to 2.4 times less CPU there, so the difference is the speed of the machine. On a machine as slow as that of run ci17 the run does not fit its ceiling. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
+The whole `.ci/run` took 43.3 minutes of wall time and 275.5 CPU-minutes in run ci18 (user and system time of the run and all its children, as .ci/run prints it), within the ceiling of 60 minutes and 300 CPU-minutes. Bench pfdcp is the largest part. It simulates the last divider stage and both logic dividers at trtol 1, and took about four times its CPU of run ci17, where every other bench took 1.4 to 2.0 times its CPU of run ci18 on a slower machine. Run ci17 took 61.4 minutes and 362.2 CPU-minutes, and run ci16 32.9 minutes and 192.1 CPU-minutes, with the former bench pfdcp. On a machine as slow as that of run ci17 this run would miss both ceilings. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
 
 ## Folders
 
