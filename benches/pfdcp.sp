@@ -74,8 +74,7 @@ cvd vd 0 1n
 * their ideal place by v(tau) ps and take 50 ps from 20 to 80%
 * The last stage drives the fb clock buffer from q and the fb logic divider from qb, as in the
 * top level. Its reset sets q high until trst, so that q first rises on the second clock edge
-* after the release, near the first reference edge. A 15 ps source behind a 34 ps RC stopped
-* the step with "timestep too small" in one mismatch sample at ff_cold.
+* after the release, near the first reference edge.
 bclk c500 0 v={vdd}/2*(1+tanh({clk_sharp}*sin(4*pi*(time-{tclk}+v(tau)*1e-12)/{period})))
 vrst div_rst 0 pwl(0 {vdd} {trst} {vdd} {trst+50p} 0)
 xfb3 c500 div_rst fbin fbb vdd 0 tspc_div2_set
@@ -97,13 +96,12 @@ bhold xlpf.nc 0 i=(v(xlpf.nc)-{vlock})*v(held)
 * The default charge tolerance (10 fC) exceeds a whole pump pulse, so the step would follow
 * only its limit. With these the step shrinks around the edges and grows between them.
 * reltol 5e-4 takes a quarter fewer iterations than 2e-4, and at 1e-3 clock edges were placed
-* up to 1.9 ps from their ideal times. At trtol 10 the step passed whole
-* edges of the 500 MHz clock and placed them up to 47 ps from their ideal times, which the
-* bench rejects; trtol 2 and 4 took more CPU than 1, for more iterations on fewer points, so
-* 1 is used. Leave out noopiter, because without the
-* plain Newton attempt gmin stepping fails here and the operating point then costs several
-* times as many iterations. Source stepping alone (gminsteps=0) finds it in fewer iterations
-* than gmin stepping did.
+* up to 1.9 ps from their ideal times. At trtol 10 the step passed whole edges of the 500 MHz
+* clock and placed them up to 47 ps off, which the bench rejects. trtol 2 and 4 took more CPU
+* than 1, for more iterations on fewer points. Leave out noopiter, because without the plain
+* Newton attempt gmin stepping fails here and the operating point then costs several times as
+* many iterations. Source stepping alone (gminsteps=0) finds it in fewer iterations than gmin
+* stepping did.
 .option reltol=5e-4 chgtol=1e-16 trtol=1 gminsteps=0
 
 .control

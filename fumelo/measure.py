@@ -100,14 +100,10 @@ def rise_times(t, v, low, high):
         raise ValueError(f"low level {low} is not below high level {high}")
     lows = crossings(t, v, low, "rise")
     highs = crossings(t, v, high, "rise")
-    falls = crossings(t, v, low, "fall")
     times = []
     for end in highs:
         start = lows[lows < end]
         if start.size == 0:
-            continue
-        # a fall below low between the two would make them parts of different edges
-        if np.any((falls > start[-1]) & (falls < end)):
             continue
         previous = highs[highs < end]
         if previous.size and previous[-1] > start[-1]:

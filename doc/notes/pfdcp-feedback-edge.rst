@@ -56,4 +56,4 @@ The spread over the samples is that of the detector and the clock buffers, which
 Bench
 -----
 
-The stage's clock-to-q delay is not known before the run, so the first pair of edges only aligns the integrator, with the detector held off by pump_en, and four held cycles follow. At trtol 10 the step passed whole edges of the 500 MHz clock, and trtol 1 costs about twice the CPU of the former bench. With tau and vd on 1 F the step collapsed ("timestep too small") at a clock edge in one run without mismatch and two samples at ff_cold, and on 1 nF with the same scale every run completes.
+The stage's clock-to-q delay is not known before the run, so the first pair of edges only aligns the integrator, with the detector held off by pump_en, and four held cycles follow. At trtol 10 the step passed whole edges of the 500 MHz clock, and trtol 1 costs about twice the CPU of the former bench. A 15 ps clock source behind a 34 ps RC collapsed the step in one mismatch sample at ff_cold, so the clock source now has the 50 ps edges itself. With tau and vd on 1 F the step collapsed ("timestep too small") at a clock edge in one run without mismatch and two samples at ff_cold, and on 1 nF with the same scale every run completes.

@@ -185,6 +185,7 @@ The table gives each bench's CPU time in seconds in run ci18, as the bench print
 | loop | 749 | 718 | 801 |
 | model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 121 | 113 |
 | vco in vco.toml (extracted core) | 225 | 231 | 239 |
+| pfdcp in pfdcp.toml (no mismatch, two lock points) | 201 | 185 | 206 |
 | logic (no corner) | 47 | | |
 | flow (no corner, two threads) | 1708 | | |
 
