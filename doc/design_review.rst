@@ -258,4 +258,4 @@ With every locked row met, the design was read again, netlists, plots and the cr
      - The bench drove the fb buffer from 50 Ohm, and the last divider stage's slower edge delays it.
      - static_phase
      - Top-level drive in bench pfdcp, and q of tspc_div2_set follows c through three inverters.
-     - static_phase_pins, bench pfdcp, run ci18: met.
+     - static_phase_pins, bench pfdcp, run ci19: met.

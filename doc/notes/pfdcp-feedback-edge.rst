@@ -36,7 +36,7 @@ All three kept the stage's input and evaluate devices, so the load on c and the 
 Fix
 ---
 
-q of tspc_div2_set now follows c through three inverters (1.5 / 0.75, 1.5 / 1.5 and 2.5 / 1.25 um). The change also sharpens q500, which clocks the last stage in the top level, and the feedback chain draws 0.11 mA instead of 0.09 mA at tt (bench div). Run drive.after gives these figures, and run ci18 the same:
+q of tspc_div2_set now follows c through three inverters (1.5 / 0.75, 1.5 / 1.5 and 2.5 / 1.25 um). The change also sharpens q500, which clocks the last stage in the top level, and the feedback chain draws 0.11 mA instead of 0.09 mA at tt (bench div). Run drive.after gives these figures, and runs ci18 and ci19 the same:
 
 =======  ======  ===========  ==============  ============  ============
 corner   vlock   no mismatch  worst of ten    mean of ten   fb edge (ps)

@@ -17,7 +17,7 @@ Fumelo is an 8.0 GHz integer-N charge-pump PLL with an LC oscillator in IHP SG13
 
 ## Results
 
-Every figure of the table comes from one `.ci/run` in a clean clone of commit 0fed760 with an empty HOME (run ci18), that is the `signoff run` of signoff/fumelo.toml and, for static_phase_drawn, of signoff/pfdcp.toml and, for range_high_drawn, of signoff/vco.toml. The phase detector and pump (pfdcp) and the oscillator core (vco_core) are simulated from their extracted layouts in every bench that holds them, with pfdcp as a schematic in bench cp. The other blocks are schematics, the coil is a pi model, and model figures come from the phase-domain model with parameters measured at the same corner. A row is met only where every corner shown meets it.
+Every figure of the table comes from one `.ci/run` in a clean clone of commit 59fbd84 (run ci19; run ci18 of 0fed760, with an empty HOME, gave the same figures), that is the `signoff run` of signoff/fumelo.toml and, for static_phase_drawn, of signoff/pfdcp.toml and, for range_high_drawn, of signoff/vco.toml. The phase detector and pump (pfdcp) and the oscillator core (vco_core) are simulated from their extracted layouts in every bench that holds them, with pfdcp as a schematic in bench cp. The other blocks are schematics, the coil is a pi model, and model figures come from the phase-domain model with parameters measured at the same corner. A row is met only where every corner shown meets it.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Every figure of the table comes from one `.ci/run` in a clean clone of commit 0f
 | ripple jitter dj_ps (largest of 10 samples, 0.30 / 0.85 V, no row) | | 0.014 / 0.007 | 0.018 / 0.013 | 0.010 / 0.006 | pfdcp | extracted | printed |
 | rows of the 125 MHz reference and the duty-cycle monitor | | | | | loop, model, pfdcp, relock, dcm | | not built, listed in signoff/pending |
 
-In run ci18 signoff ended SIGNOFF OPEN for fumelo.toml and SIGNOFF PASS for pfdcp.toml and vco.toml. The only rows that failed are those of the 125 MHz reference mode and the duty-cycle monitor, which are not built and stand in signoff/pending. Every other locked row is met at every corner it names, the four crossing rows included. The pending list also holds the open review cases R1 and R2 with R14, one on single wide fingers in the MOS models, bench cp's two cold crossings with slow passives, and one tool entry. Every fault was caught: filter_swap took phase_margin to -1.17, -1.07 and -1.41 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.76, 19.89 and 9.10 ps, band_search_inverted failed the logic bench and pump_open failed LVS. The bias block's current outputs now come from a bandgap reference on the kit's vertical pnp, which holds the product of pump current and filter resistor within -0.93% and +0.75% of tt at the corners and crossings, so the bandwidth reads 4.33 to 4.81 MHz at the three corners and 4.14 to 4.85 MHz at the crossings (datasheet, [Bias reference](doc/datasheet.md#bias-reference)). The datasheet gives the detail behind the table in these sections:
+In run ci19 signoff ended SIGNOFF OPEN for fumelo.toml and SIGNOFF PASS for pfdcp.toml and vco.toml. The only rows that failed are those of the 125 MHz reference mode and the duty-cycle monitor, which are not built and stand in signoff/pending. Every other locked row is met at every corner it names, the four crossing rows included. The pending list also holds the open review cases R1 and R2 with R14, one on single wide fingers in the MOS models, bench cp's two cold crossings with slow passives, and one tool entry. Every fault was caught: filter_swap took phase_margin to -1.17, -1.07 and -1.41 degrees (tt, ss_hot, ff_cold), pump_mirror took pump_offset to 11.76, 19.89 and 9.10 ps, band_search_inverted failed the logic bench and pump_open failed LVS. The bias block's current outputs now come from a bandgap reference on the kit's vertical pnp, which holds the product of pump current and filter resistor within -0.93% and +0.75% of tt at the corners and crossings, so the bandwidth reads 4.33 to 4.81 MHz at the three corners and 4.14 to 4.85 MHz at the crossings (datasheet, [Bias reference](doc/datasheet.md#bias-reference)). The datasheet gives the detail behind the table in these sections:
 
 - [Loop filter and lock point](doc/datasheet.md#loop-filter-and-lock-point) and [Closed-loop runs](doc/datasheet.md#closed-loop-runs)
 - [Reference spur, static phase error and deterministic jitter](doc/datasheet.md#reference-spur-static-phase-error-and-deterministic-jitter)
@@ -170,26 +170,26 @@ Both create a project-local virtual environment (.venv) with NumPy, SciPy, Matpl
 
 ## Run times
 
-The table gives each bench's CPU time in seconds in run ci18, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The rows of the 125 MHz mode, which stop at once, are left out.
+The table gives each bench's CPU time in seconds in run ci19, as the bench printed it (cpu_s, all its ngspice runs at one thread each, or every process of the flow), with signoff running up to eight jobs at once on 8 cores and the three configurations at the same time. The Python of the command benches is not counted. The rows of the 125 MHz mode, which stop at once, are left out.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco (extracted core) | 230 | 228 | 237 |
-| div | 125 | 127 | 133 |
-| cp | 234 | 217 | 332 |
-| outbuf | 8 | 8 | 8 |
-| cp_offset (nine points) | 243 | 213 | 206 |
-| pfdcp (ten samples and the no-mismatch run, at two lock points) | 1830 | 1578 | 1849 |
-| model | 176 | 233 | 236 |
-| relock (125 C, standby runs and model) | 477 | 469 | 457 |
-| loop | 749 | 718 | 801 |
-| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 121 | 113 |
-| vco in vco.toml (extracted core) | 225 | 231 | 239 |
-| pfdcp in pfdcp.toml (no mismatch, two lock points) | 201 | 185 | 206 |
-| logic (no corner) | 47 | | |
-| flow (no corner, two threads) | 1708 | | |
+| vco (extracted core) | 228 | 219 | 224 |
+| div | 123 | 130 | 124 |
+| cp | 208 | 181 | 283 |
+| outbuf | 8 | 7 | 7 |
+| cp_offset (nine points) | 201 | 173 | 193 |
+| pfdcp (ten samples and the no-mismatch run, at two lock points) | 1737 | 1443 | 1636 |
+| model | 172 | 108 | 116 |
+| relock (125 C, standby runs and model) | 433 | 425 | 418 |
+| loop | 657 | 628 | 705 |
+| model at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V (crossing rows) | | 103 | 98 |
+| vco in vco.toml (extracted core) | 229 | 223 | 233 |
+| pfdcp in pfdcp.toml (no mismatch, two lock points) | 187 | 174 | 195 |
+| logic (no corner) | 41 | | |
+| flow (no corner, two threads) | 1506 | | |
 
-The whole `.ci/run` took 43.3 minutes of wall time and 275.5 CPU-minutes in run ci18 (user and system time of the run and all its children, as .ci/run prints it), within the ceiling of 60 minutes and 300 CPU-minutes. Bench pfdcp is the largest part. It simulates the last divider stage and both logic dividers at trtol 1, and took about four times its CPU of run ci17, where every other bench took 1.4 to 2.0 times its CPU of run ci18 on a slower machine. Run ci17 took 61.4 minutes and 362.2 CPU-minutes, and run ci16 32.9 minutes and 192.1 CPU-minutes, with the former bench pfdcp. On a machine as slow as that of run ci17 this run would miss both ceilings. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
+The whole `.ci/run` took 39.0 minutes of wall time and 248.5 CPU-minutes in run ci19 (user and system time of the run and all its children, as .ci/run prints it), within the ceiling of 60 minutes and 300 CPU-minutes. Bench pfdcp is the largest part. It simulates the last divider stage and both logic dividers at trtol 1, and took about four times its CPU of run ci17, where every other bench took 1.7 to 2.1 times its CPU of run ci19 on a slower machine. Run ci18 of 0fed760 took 43.3 minutes and 275.5 CPU-minutes. Run ci17 took 61.4 minutes and 362.2 CPU-minutes, and run ci16 32.9 minutes and 192.1 CPU-minutes, with the former bench pfdcp. On a machine as slow as that of run ci17 this run would miss both ceilings. The datasheet's [Bench run times](doc/datasheet.md#bench-run-times) section gives the faults' CPU.
 
 ## Folders
 

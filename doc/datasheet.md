@@ -188,36 +188,36 @@ The coil is a pi model (1.2 nH differential, center tap at vdd_vco), because the
 
 ## Electrical characteristics
 
-Figures marked run ci18 come from the sign-off of the design in a clean clone. Source says whether a figure comes from the phase-domain model, from schematics, or from the extracted pfdcp and oscillator core with the other blocks as schematics.
+Figures marked run ci19 come from the sign-off of the design in a clean clone. Source says whether a figure comes from the phase-domain model, from schematics, or from the extracted pfdcp and oscillator core with the other blocks as schematics.
 
 | Parameter | Specification | tt | ss_hot | ff_cold | Unit | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.530 | 7.469 | 7.561 | GHz | vco | extracted core | ci18 |
-| Highest frequency, band 7 at the window top | at least 8.2 | 8.438 | 8.465 | 8.381 | GHz | vco | extracted core | ci18 |
-| Smallest overlap of adjacent bands | at least 10 | 78.1 | 52.0 | 105.4 | MHz | vco | extracted core | ci18 |
-| Smallest oscillator gain in the window | at least 20 | 107.7 | 98.6 | 137.7 | MHz/V | vco | extracted core | ci18 |
-| Largest gate-oxide voltage | at most 1.65 | 1.436 | 1.360 | 1.557 | V | vco | extracted core | ci18 |
-| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.132 | | | MHz/K | vco | extracted core | ci18 |
-| Divider maximum frequency, top of the grid | at least 9.0 | 12 | 12 | 12 | GHz | div | schematic | ci18 |
-| Calibrated lock point (band, code, vctrl) | | 5, 4, 0.380 V | 5, 5, 0.386 V | 5, 4, 0.472 V | | model | model | ci18 |
-| Loop bandwidth, worst lock point | 3 to 6 | 4.34 | 4.33 to 4.72 | 4.39 to 4.81 | MHz | model | model | ci18 |
-| Phase margin, worst lock point | at least 55 | 61.48 | 60.45 | 60.77 | deg | model | model | ci18 |
-| Charge gain of pfdcp near lock | | 2.58 | 2.80 | 2.52 | times Icp | model | extracted | ci18 |
-| Reset overlap of pfdcp | | 120.8 | 170.8 | 87.5 | ps | model | extracted | ci18 |
-| Frequency error after settling | at most 40 | 11.52 | 14.06 | 9.47 | ppm | loop, settling run | extracted | ci18 |
-| Phase error after settling | at most 15 | 2.98 | 8.41 | 2.61 | ps | loop, settling run | extracted | ci18 |
-| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci18 |
-| Model against loop, phase step | at most 20 | 16.40 | 16.93 | 11.67 | % | loop | model against extracted | ci18 |
-| Relock after 100 us of standby at 125 C | at most 3 | 0.956 | 0.968 | 0.952 | us | relock | model on the whole deck's figures | ci18 |
-| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.42 | | | ps rms | model | model, estimate | ci18 |
-| Power of the analog blocks in lock | at most 36 | 17.97 | 14.76 | 22.34 | mW | loop, transistor run | extracted | ci18 |
-| Clock swing at the converter input | at least 0.5 | 0.870 | 0.751 | 0.951 | V ppd | outbuf | schematic | ci18 |
-| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.94 to 0.95 | V | outbuf | schematic | ci18 |
-| Pump offset, three codes and three lock points | at most 15 | 8.60 | 10.84 | 5.17 | ps | cp_offset | extracted | ci18 |
-| Pump up current kept at 0.85 V | at least 99.5 | 100 | 100 | 100 | % | cp | schematic | ci18 |
-| Net up current at the clamp | -1000 to 1000 | 0.5 | 113.6 | -4.7 | nA | cp | schematic | ci18 |
-| Bandwidth and phase margin at ss, -40 C, 1.14 V | 3 to 6, at least 55 | | 4.14 to 4.59, 60.87 | | MHz, deg | model | model | ci18 |
-| Bandwidth and phase margin at ff, 125 C, 1.14 V | 3 to 6, at least 55 | | | 4.47 to 4.86, 60.76 | MHz, deg | model | model | ci18 |
+| Lowest frequency, band 0 at the window bottom | at most 7.8 | 7.530 | 7.469 | 7.561 | GHz | vco | extracted core | ci19 |
+| Highest frequency, band 7 at the window top | at least 8.2 | 8.438 | 8.465 | 8.381 | GHz | vco | extracted core | ci19 |
+| Smallest overlap of adjacent bands | at least 10 | 78.1 | 52.0 | 105.4 | MHz | vco | extracted core | ci19 |
+| Smallest oscillator gain in the window | at least 20 | 107.7 | 98.6 | 137.7 | MHz/V | vco | extracted core | ci19 |
+| Largest gate-oxide voltage | at most 1.65 | 1.436 | 1.360 | 1.557 | V | vco | extracted core | ci19 |
+| Temperature drift, band 3 at 0.55 V | at most 0.5 | 0.132 | | | MHz/K | vco | extracted core | ci19 |
+| Divider maximum frequency, top of the grid | at least 9.0 | 12 | 12 | 12 | GHz | div | schematic | ci19 |
+| Calibrated lock point (band, code, vctrl) | | 5, 4, 0.380 V | 5, 5, 0.386 V | 5, 4, 0.472 V | | model | model | ci19 |
+| Loop bandwidth, worst lock point | 3 to 6 | 4.34 | 4.33 to 4.72 | 4.39 to 4.81 | MHz | model | model | ci19 |
+| Phase margin, worst lock point | at least 55 | 61.48 | 60.45 | 60.77 | deg | model | model | ci19 |
+| Charge gain of pfdcp near lock | | 2.58 | 2.80 | 2.52 | times Icp | model | extracted | ci19 |
+| Reset overlap of pfdcp | | 120.8 | 170.8 | 87.5 | ps | model | extracted | ci19 |
+| Frequency error after settling | at most 40 | 11.52 | 14.06 | 9.47 | ppm | loop, settling run | extracted | ci19 |
+| Phase error after settling | at most 15 | 2.98 | 8.41 | 2.61 | ps | loop, settling run | extracted | ci19 |
+| Oscillator cycles in ten fb periods | exactly 320 | 320 | 320 | 320 | | loop, transistor run | extracted | ci19 |
+| Model against loop, phase step | at most 20 | 16.40 | 16.93 | 11.67 | % | loop | model against extracted | ci19 |
+| Relock after 100 us of standby at 125 C | at most 3 | 0.956 | 0.968 | 0.952 | us | relock | model on the whole deck's figures | ci19 |
+| Integrated random jitter, 10 kHz to 100 MHz | at most 1.5 | 0.42 | | | ps rms | model | model, estimate | ci19 |
+| Power of the analog blocks in lock | at most 36 | 17.97 | 14.76 | 22.34 | mW | loop, transistor run | extracted | ci19 |
+| Clock swing at the converter input | at least 0.5 | 0.870 | 0.751 | 0.951 | V ppd | outbuf | schematic | ci19 |
+| Clock common mode | 0.75 to 1.05 | 0.89 to 0.91 | 0.85 to 0.86 | 0.94 to 0.95 | V | outbuf | schematic | ci19 |
+| Pump offset, three codes and three lock points | at most 15 | 8.60 | 10.84 | 5.17 | ps | cp_offset | extracted | ci19 |
+| Pump up current kept at 0.85 V | at least 99.5 | 100 | 100 | 100 | % | cp | schematic | ci19 |
+| Net up current at the clamp | -1000 to 1000 | 0.5 | 113.6 | -4.7 | nA | cp | schematic | ci19 |
+| Bandwidth and phase margin at ss, -40 C, 1.14 V | 3 to 6, at least 55 | | 4.14 to 4.59, 60.87 | | MHz, deg | model | model | ci19 |
+| Bandwidth and phase margin at ff, 125 C, 1.14 V | 3 to 6, at least 55 | | | 4.47 to 4.86, 60.76 | MHz, deg | model | model | ci19 |
 
 The specification gives jitter and power at tt only, and the loop bench prints power at every corner. The limits on the cycle count, the clamp current, the up current at 0.85 V and the pump offset are the project's own, and the others are the specification's.
 
@@ -245,7 +245,7 @@ Bench loop makes the two runs that the specification allows in place of a whole-
 | Model against the settling run | 9.73 | 11.07 | 4.67 | % of the step |
 | Model against the transistor run | 16.40 | 16.93 | 11.67 | % of the step |
 
-The figures are from run ci18 (extracted pfdcp and oscillator core, with a fitted oscillator in the settling run). With one CML divider stage the transistor runs agreed with the model within 3.96, 4.16 and 2.84% (run ci6). The second stage's tail bias still settles during the first cycles after the release, which moves the chain's delay by a few picoseconds (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt.
+The figures are from run ci19 (extracted pfdcp and oscillator core, with a fitted oscillator in the settling run). With one CML divider stage the transistor runs agreed with the model within 3.96, 4.16 and 2.84% (run ci6). The second stage's tail bias still settles during the first cycles after the release, which moves the chain's delay by a few picoseconds (doc/notes/loop-two-runs.rst). doc/lock_tt.png shows both runs at tt.
 
 `make loop-long` runs the whole transistor deck at tt from the same calibrated preset for as many cycles as the model needs. After a step of -29.15 ps it ended at 15.03 ppm and 2.06 ps after 87 cycles, with 32 oscillator cycles in every fb period, 16.43 mW and the model within 8.27%, in 2550 s of CPU (run fumelo.sim.loop_long, extracted pfdcp, one CML divider stage). It has not been rerun on the present chain, bias block or extracted oscillator core.
 
@@ -263,7 +263,7 @@ Bench pfdcp locks the extracted pfdcp with the bias block and the filter, and dr
 | fb edge at the buffer input, 20 to 80%, no mismatch | | 22.3 | 30.7 | 16.2 | ps |
 | Deterministic jitter, largest of ten samples | | 0.014 / 0.007 | 0.018 / 0.013 | 0.010 / 0.006 | ps pp |
 
-All figures are from the extracted pfdcp in run ci18, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. The ref pin rises in 30 ps at every corner, and the last divider stage's three-inverter output keeps fb's edge near it, so the two clock buffers are delayed alike (doc/notes/pfdcp-feedback-edge.rst). The spread over the samples (a standard deviation of 4.2 to 7.7 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
+All figures are from the extracted pfdcp in run ci19, and figures under mismatch come from ten fixed-seed samples of the PDK's mismatch models. The row without mismatch is bench pfdcp of the drawn cell's own configuration. The ref pin rises in 30 ps at every corner, and the last divider stage's three-inverter output keeps fb's edge near it, so the two clock buffers are delayed alike (doc/notes/pfdcp-feedback-edge.rst). The spread over the samples (a standard deviation of 4.2 to 7.7 ps) is set mostly by the clock buffers and the detector's own flip-flops, not by the pump's current sources (doc/notes/pfdcp-mismatch-contributors.rst).
 
 ## Supply sensitivity
 
@@ -316,7 +316,7 @@ Phase noise L is in dBc/Hz at 8.0 GHz and jitter is rms. The figures are from be
 
 ## Power and area
 
-The whole analog top draws 17.97 mW in lock at tt, and 14.76 and 22.34 mW at ss_hot and ff_cold (bench loop, transistor run, extracted pfdcp and oscillator core, run ci18). The split by block below comes from the block benches at tt on schematics in run ci9, before the oscillator core was drawn, each with its own load and drive, so it is an estimate of the shares.
+The whole analog top draws 17.97 mW in lock at tt, and 14.76 and 22.34 mW at ss_hot and ff_cold (bench loop, transistor run, extracted pfdcp and oscillator core, run ci19). The split by block below comes from the block benches at tt on schematics in run ci9, before the oscillator core was drawn, each with its own load and drive, so it is an estimate of the shares.
 
 | Block | Supply | Current | Power | Bench and condition |
 |---|---|---|---|---|
@@ -325,7 +325,7 @@ The whole analog top draws 17.97 mW in lock at tt, and 14.76 and 22.34 mW at ss_
 | cml_div2 | vdd | 2.20 mA | 2.65 mW | div, 8 GHz input |
 | cml_div2_low | vdd | 1.56 mA | 1.87 mW | div, 8 GHz input |
 | cml2cmos | vdd | 0.70 mA | 0.84 mW | div, 8 GHz input |
-| tspc_div2 and tspc_div2_set, feedback chain (three) | vdd | 0.11 mA | 0.13 mW | div, 8 GHz input (run ci18) |
+| tspc_div2 and tspc_div2_set, feedback chain (three) | vdd | 0.11 mA | 0.13 mW | div, 8 GHz input (run ci19) |
 | pump of pfdcp | vdd | 1.00 mA | 1.20 mW | cp, code 11, idle |
 | phase detector of pfdcp | vdd | 0.18 mA | 0.21 mW | cp, in lock |
 | bias | vdd | 0.56 mA | 0.67 mW | cp, bandgap reference (run ci16) |
@@ -400,7 +400,7 @@ Bench relock takes the whole deck (extracted pfdcp, the other blocks as schemati
 | Phase error at the first comparison, fb less ref | -1000 to 1000 | +233.1 | +280.4 | +195.8 | ps |
 | Relock after 100 us of standby | at most 3 | 0.956 | 0.968 | 0.952 | us |
 
-All figures are at 125 C from bench relock in run ci18 (extracted pfdcp and oscillator core, the other blocks as schematics). The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 24 to 40 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The sequencer releases the feedback chain about 0.45 ns after a reference edge, and the chain's two set stages make its first fb edge come about 3.5 ns after the release, so the phase detector, enabled on the same edge, first compares the next reference edge with an fb edge close to it. With every stage cleared in reset the first fb edge came 0.8 ns after the release, and the detector compared it with the next reference edge 2757.5 to 3082.1 ps early (run ci7), which took relock to 1.328 to 1.640 us. The relock model releases its dividers at the deck's first fb edge, and the bench fails unless the model's first comparison agrees with the deck's within 1 ps. doc/relock_tt.png shows the relock transient at tt.
+All figures are at 125 C from bench relock in run ci19 (extracted pfdcp and oscillator core, the other blocks as schematics). The limits on standby power, the wait and the first comparison are the project's own. A negative current flows into the node, so vctrl rises in standby. Opening the hold switch leaves vctrl 24 to 40 mV under C1, which raises the leakage from C1 to about 1 nA, so its droop is an upper bound. The sequencer releases the feedback chain about 0.45 ns after a reference edge, and the chain's two set stages make its first fb edge come about 3.5 ns after the release, so the phase detector, enabled on the same edge, first compares the next reference edge with an fb edge close to it. With every stage cleared in reset the first fb edge came 0.8 ns after the release, and the detector compared it with the next reference edge 2757.5 to 3082.1 ps early (run ci7), which took relock to 1.328 to 1.640 us. The relock model releases its dividers at the deck's first fb edge, and the bench fails unless the model's first comparison agrees with the deck's within 1 ps. doc/relock_tt.png shows the relock transient at tt.
 
 ## Controller implementation
 
@@ -457,9 +457,9 @@ At ff_1v14_125c the clamp trips under the 0.910 V fold, so the lock point of 0.8
 
 ## Bench run times
 
-The CPU time of each bench in run ci18 is given in the README's run-time table, as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The faults reran bench model (filter_swap, 112 to 171 s a corner), bench cp_offset (pump_mirror, 197 to 226 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp and the pump_open fault. signoff/vco.toml ran its DRC, LVS, extraction and bench vco at the three corners. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
+The CPU time of each bench in run ci19 is given in the README's run-time table, as the bench printed it (cpu_s, all ngspice runs of the bench, or every process of the flow, one thread an ngspice run). The faults reran bench model (filter_swap, 88 to 141 s a corner), bench cp_offset (pump_mirror, 161 to 180 s) and the logic bench, and signoff/pfdcp.toml ran its DRC, LVS, extraction, six runs of bench pfdcp and the pump_open fault. signoff/vco.toml ran its DRC, LVS, extraction and bench vco at the three corners. signoff starts its runs in the order of the rows that read them, the locked rows first, so the flow and the faults ran last.
 
-The whole sign-off, faults and the configurations of both drawn cells included, took 275.5 CPU-minutes and 43.3 minutes of wall time on 8 cores in run ci18. The README's run-time section compares it with runs ci16 and ci17. Bench vco on the extracted core takes about as much CPU as on the schematic, because the extracted netlist's parallel fingers are merged before it is simulated (doc/notes/vco-extracted-cpu.rst). The runs before this work took 139.8 CPU-minutes and 26.8 minutes in run ci9 and 290.8 CPU-minutes and 47.9 minutes in run ci7, on machines that differed by more than two times in speed.
+The whole sign-off, faults and the configurations of both drawn cells included, took 248.5 CPU-minutes and 39.0 minutes of wall time on 8 cores in run ci19. The README's run-time section compares it with runs ci16 and ci17. Bench vco on the extracted core takes about as much CPU as on the schematic, because the extracted netlist's parallel fingers are merged before it is simulated (doc/notes/vco-extracted-cpu.rst). The runs before this work took 139.8 CPU-minutes and 26.8 minutes in run ci9 and 290.8 CPU-minutes and 47.9 minutes in run ci7, on machines that differed by more than two times in speed.
 
 The runs made for this manual are listed below with their CPU. They ran on the decks and model of run ci6, with one CML divider stage, on one core each.
 
